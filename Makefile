@@ -1,0 +1,59 @@
+# kagres: fourth-order SC bandpass delta-sigma modulator, SKY130.
+# Leaf cells are xschem schematics (xschem/), netlisted here to build/; the levels above are
+# hand-written SPICE (spice/); benches are plain ngspice decks (benches/) run through signoff,
+# the project's sign-off command.
+
+SHELL      := /bin/bash
+XSCHEMRC   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES     := ota tgate topsw comparator dac bias clkgen
+CONFIG     := signoff/kagres.toml
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS    := tt ss ss_hot ff
+CYCLES     ?= 1024
+BIN        ?= 259
+SAMPLES    ?= 10
+
+.PHONY: all netlist rtl typ corners mismatch core pex sndr wake test clean
+all: netlist rtl
+
+netlist: $(LEAVES:%=build/%.spice)
+
+# xschem writes a .subckt named after the file, ports in the order of the pin symbols.
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build -N $*.spice $< >build/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/$*.xschem.log; echo "netlisting $< failed"; exit 1; }
+	@! grep -q '^\*\*.subckt' $@ || { echo "$@: xschem wrote no .subckt"; exit 1; }
+
+# The wake-up sequencer, compiled for the transistor benches' d_cosim (Icarus).
+rtl: build/sequencer.vvp
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# The whole modulator, every block as transistors, for CYCLES periods after VALID with a -6 dBFS
+# tone on bin BIN (coherent). Prints progress, then the bitstream and the figures.
+typ: netlist rtl
+	@CORNER=tt CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG)
+
+corners: netlist rtl
+	@for c in $(CORNERS); do CORNER=$$c CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG) || exit 1; done
+
+# Block benches over fixed-seed mismatch samples at typical.
+mismatch: netlist rtl
+	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES)
+	signoff sim $(CONFIG) comparator --corner tt --samples $(SAMPLES)
+
+core pex sndr wake:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+# The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
+test: netlist rtl
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	echo "---- signoff/pending (unmet figures and parts not built yet) ----"; cat signoff/pending; \
+	exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""modulator: the whole kagres macro on transistors digitises a -6 dBFS tone.
+
+A command bench (architecture section 6). It writes one ngspice deck around the top cell kagres
+(spice/kagres.spice over the leaf cells' netlist in $SIGNOFF_NETLIST and the corner's models in
+$SIGNOFF_HEADER), runs it, and prints what that one simulation measured:
+
+    tone_err_db   |tone level in the bitstream - input level|, dB   (row modulator_tone)
+    power_mw      VDDA plus VDDD power over whole periods after VALID (row active_power)
+    valid_us      PD release to VALID
+    sndr_db       in-band SNDR of the short record (a figure for the record only: 256 points hold
+                  two or three bins of the 200 kHz band; the sndr row is the model's 65536 points)
+
+Stimulus: PD high for 100 ns, then released; CLK runs throughout. The tone sits on bin BIN of CYCLES
+(coherent), at 0.25 V differential peak (-6 dBFS of the 0.5 V DAC reference), common mode VCM.
+After VALID, CYCLES periods are kept. D is read in the middle of p1 of each period.
+
+It also writes record.csv in the run folder: from RES release, each period's x as sampled (bottom minus
+top plate of A1's Cx, P minus N, at P1E falling), D, and y1 held in p1 (at P1E falling). The model
+replays x and D from zero state at RES release (design-review finding R3).
+
+Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDD (set by signoff,
+or by the Makefile for `make typ` and `make corners`); CYCLES (default 256), BIN (default 65 for 256,
+259 for 1024). The bitstream and a spectrum summary go to summary.txt in the run folder. Exits
+non-zero when the simulation fails.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+FS = 20e6
+T = 1.0 / FS
+VCM = 0.95
+VREFP = 1.20
+VREFN = 0.70
+FULL_SCALE = VREFP - VREFN          # 0.5 V differential
+AMP = 0.25                          # differential peak: -6.02 dBFS
+T_PD = 100e-9                       # PD released here
+SEQ_CYCLES = 2 + 20 + 2             # synchroniser, N_RES, N_RUN of rtl/sequencer.sv
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def env(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        sys.exit(f"modulator: {name} is not set")
+    return value
+
+
+def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
+    f0 = tone_bin / cycles * FS
+    levels = "\n".join(f".include {ROOT}/spice/{name}.spice"
+                       for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres"))
+    a1 = "x1.xr1.xa1"
+    return f"""* kagres modulator bench: whole macro, -6 dBFS tone on bin {tone_bin} of {cycles}
+.include {header}
+.include {netlist}
+{levels}
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/sequencer.vvp"]
+
+X1 vdda vddd 0 inp inn vrefp vrefn vcm iref clk pd dout valid kagres
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VCM vcm 0 {VCM}
+VRP vrefp 0 {VREFP}
+VRN vrefn 0 {VREFN}
+* IREF: a bench mirror sinks 10 uA from the pin (real compliance: no current once the pin is at VSS)
+IB vbr nbr 10u
+VBR vbr 0 {vdd}
+MB1 nbr nbr 0 0 nbench W=10u L=2u
+MB2 iref nbr 0 0 nbench W=10u L=2u
+.model nbench nmos level=1 vto=0.5 kp=100u
+VCLK clk 0 pulse(0 {vddd} 0 0.2n 0.2n {T/2 - 0.2e-9} {T})
+VPD pd 0 pwl(0 {vddd} {T_PD} {vddd} {T_PD + 0.2e-9} 0)
+VIP inp 0 sin({VCM} {AMP/2} {f0})
+VIN inn 0 sin({VCM} {-AMP/2} {f0})
+* DSP input load on DOUT and VALID
+CDOUT dout 0 20f
+CVALID valid 0 20f
+
+.save v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) v({a1}.bxp) v({a1}.tp) v({a1}.bxn) v({a1}.tn)
++ v(x1.y1p) v(x1.y1n)
+
+.control
+set num_threads=1
+option method=gear
+tran 0.1n {stop} 0 0.5n
+wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) v({a1}.bxp) v({a1}.tp) v({a1}.bxn) v({a1}.tn) v(x1.y1p) v(x1.y1n)
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(path, stop):
+    """Run ngspice (not in batch mode, so that it reports its progress on its standard output) with its
+    output in files, and relay that progress."""
+    log_out, log_err = path + ".log", path + ".err"
+    with open(log_out, "w") as fo, open(log_err, "w") as fe:
+        proc = subprocess.Popen(["ngspice", path], stdin=subprocess.DEVNULL, stdout=fo, stderr=fe,
+                                cwd=os.path.dirname(path))
+        last = -1
+        while proc.poll() is None:
+            time.sleep(2)
+            with open(log_out, errors="replace") as f:
+                f.seek(max(0, os.path.getsize(log_out) - 400))
+                tail = f.read()
+            found = re.findall(r"Reference value\s*:\s*([0-9.eE+-]+)", tail)
+            if found:
+                pct = int(100 * float(found[-1]) / stop)
+                if pct // 10 > last:
+                    last = pct // 10
+                    print(f"modulator: {pct:3d} % of {stop * 1e6:.1f} us simulated", file=sys.stderr, flush=True)
+    with open(log_out, errors="replace") as f:
+        text = f.read()
+    if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        sys.exit(f"modulator: ngspice failed (exit {proc.returncode}); see {log_out}")
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    idx = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    # linear interpolation of each crossing
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def tone_dbfs(bits_pm1, tone_bin):
+    n = len(bits_pm1)
+    w = np.hanning(n)
+    spec = np.fft.rfft(bits_pm1 * w)
+    amp = 2 * np.abs(spec[tone_bin]) / np.sum(w)       # +-1 stream: full scale 1
+    return 20 * np.log10(amp), spec, w
+
+
+def inband_sndr(spec, w, tone_bin, n):
+    """SNDR over 4.9 to 5.1 MHz, tone = bins tone_bin-1..+1 (Hann main lobe)."""
+    p = np.abs(spec) ** 2
+    f = np.arange(len(p)) * FS / n
+    band = (f >= 4.9e6) & (f <= 5.1e6)
+    sig = np.zeros_like(band)
+    sig[tone_bin - 1:tone_bin + 2] = True
+    noise = p[band & ~sig].sum()
+    return 10 * np.log10(p[sig].sum() / noise) if noise > 0 else float("nan")
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    work = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    vddd = float(env("SIGNOFF_VDDD", str(vdd)))
+    cycles = int(env("CYCLES", "256"))
+    tone_bin = int(env("BIN", "65" if cycles == 256 else "259" if cycles == 1024 else "0"))
+    if tone_bin <= 0 or tone_bin >= cycles // 2:
+        sys.exit(f"modulator: give BIN for CYCLES={cycles}")
+    os.makedirs(work, exist_ok=True)
+    stop = T_PD + (SEQ_CYCLES + 2 + cycles + 1) * T
+    out = os.path.join(work, "modulator.dat")
+    path = os.path.join(work, "modulator.cir")
+    with open(path, "w") as f:
+        f.write(deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out))
+    run_ngspice(path, stop)
+
+    d = np.loadtxt(out)
+    t = d[:, 0]
+    dout, valid, p1e, res = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+    idda, iddd = -d[:, 9], -d[:, 11]
+    bxp, tp, bxn, tn, y1p, y1n = (d[:, k] for k in (13, 15, 17, 19, 21, 23))
+    half = vddd / 2
+
+    t_valid = crossings(t, valid, half, True)
+    if len(t_valid) == 0:
+        sys.exit("modulator: VALID never rose")
+    t_valid = t_valid[0]
+    # periods start at CLK rising (k T); keep the first whole period after VALID
+    k0 = int(np.ceil(t_valid / T - 1e-6))
+    if (k0 + cycles) * T > t[-1] + 1e-12:
+        sys.exit("modulator: the run is shorter than the record")
+    ts = (k0 + np.arange(cycles)) * T + 0.4 * T        # middle of p1: D settled, held by the SR latch
+    bits = np.interp(ts, t, dout) > half
+    pm1 = np.where(bits, 1.0, -1.0)
+
+    level, spec, w = tone_dbfs(pm1, tone_bin)
+    want = 20 * np.log10(AMP / FULL_SCALE)
+    tone_err = abs(level - want)
+    sndr = inband_sndr(spec, w, tone_bin, cycles)
+
+    # power over whole periods after VALID
+    ta, tb = k0 * T, (k0 + cycles) * T
+    sel = (t >= ta) & (t <= tb)
+    p_w = (np.trapezoid(idda[sel], t[sel]) * vdd + np.trapezoid(iddd[sel], t[sel]) * vddd) / (tb - ta)
+
+    # record from RES release: x as sampled on A1's Cx at P1E falling, D, y1 held in p1
+    t_rel = crossings(t, res, half, False)
+    t_p1e = crossings(t, p1e, half, False)
+    if len(t_rel) == 0 or len(t_p1e) == 0:
+        sys.exit("modulator: RES or P1E never fell")
+    samp = t_p1e[t_p1e > t_rel[0]]
+    x_s = np.interp(samp, t, bxp - tp) - np.interp(samp, t, bxn - tn)
+    y1_s = np.interp(samp, t, y1p - y1n)
+    d_s = np.interp(samp - 0.1 * T, t, dout) > half     # D that the DAC sampled in that p1
+    with open(os.path.join(work, "record.csv"), "w") as f:
+        f.write("# kagres modulator record from RES release (generated by benches/modulator.py)\n")
+        f.write("# t_s,x_v,d,y1_v\n")
+        for row in zip(samp, x_s, d_s.astype(int), y1_s):
+            f.write("%.6e,%.6e,%d,%.6e\n" % row)
+    # the bitstream and a spectrum summary for `make typ` and `make corners` (benches/run_modulator.sh)
+    s = "".join("1" if b else "0" for b in bits)
+    p = 20 * np.log10(np.abs(spec) / (np.sum(w) / 2) + 1e-12)
+    top = np.argsort(p)[::-1][:5]
+    with open(os.path.join(work, "summary.txt"), "w") as f:
+        f.write("bitstream after VALID (%d bits, D = 1 when y2 > 0):\n" % cycles)
+        for i in range(0, len(s), 64):
+            f.write("  " + s[i:i + 64] + "\n")
+        f.write("spectrum (Hann, dBFS): tone bin %d (%.3f MHz) %.2f; largest bins: %s\n" % (
+            tone_bin, tone_bin * FS / cycles / 1e6, p[tone_bin],
+            ", ".join("%d: %.1f" % (k, p[k]) for k in sorted(top))))
+    print("tone_err_db = %.4f" % tone_err)
+    print("tone_dbfs = %.4f" % level)
+    print("sndr_db = %.2f" % sndr)
+    print("power_mw = %.4f" % (p_w * 1e3))
+    print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
+
+
+if __name__ == "__main__":
+    main()

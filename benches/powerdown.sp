@@ -1,0 +1,46 @@
+* powerdown: the whole macro in power-down (row powerdown_current, at ff 85 C)
+*
+* Architecture section 6 and design-review finding R8: PD high from the start, CLK stopped (low), the
+* bench's IREF sink still on. VDDA current averaged over the second microsecond of a transient (an idle
+* current from a transient, not an operating point, which could leave a latch metastable).
+*   idda_ua   VDDA current (row)
+*   iddd_ua   VDDD current, for the record
+*
+.include $ROOT/spice/delay_a.spice
+.include $ROOT/spice/delay_b.spice
+.include $ROOT/spice/resonator1.spice
+.include $ROOT/spice/resonator2.spice
+.include $ROOT/spice/kagres.spice
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+
+X1 vdda vddd 0 inp inn vrefp vrefn vcm iref clk pd dout valid kagres
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+VCM vcm 0 0.95
+VRP vrefp 0 1.2
+VRN vrefn 0 0.7
+VIP inp 0 0.95
+VIN inn 0 0.95
+* IREF: a bench mirror sinks 10 uA from the pin (real compliance: no current once the pin is at VSS);
+* its own reference current comes from a separate bench supply, not from VDDA
+VBR vbr 0 {vdd}
+IB vbr nbr 10u
+MB1 nbr nbr 0 0 nbench W=10u L=2u
+MB2 iref nbr 0 0 nbench W=10u L=2u
+.model nbench nmos level=1 vto=0.5 kp=100u
+VCLK clk 0 0
+VPD pd 0 {vddd}
+CDOUT dout 0 20f
+CVALID valid 0 20f
+
+.control
+set num_threads=1
+tran 1n 2u
+meas tran ia avg i(vdda) from=1u to=2u
+meas tran id avg i(vddd) from=1u to=2u
+let idda = -ia*1e6
+let iddd = -id*1e6
+echo "idda_ua = $&idda"
+echo "iddd_ua = $&iddd"
+.endc
+.end

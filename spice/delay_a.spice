@@ -1,0 +1,74 @@
+* delay_a: delay cell A of a resonator (A1 or A2): one OTA, a true z^-1.
+*
+*   vA(n) = 0.5 u(n-1) + vB(n-1) = (Cu/2Cu) (x - d)(n-1) + (2Cu/2Cu) y(n-1) - (2Cu/2Cu) vA(n-1) + vA(n-1)
+*
+* Every input capacitor of a side shares one top-plate node (TP, TN). In p1 (P1, P1T) each bottom plate
+* samples its signal and the top plate sits on VICM; in p2 (P2, P2T) each bottom plate goes to VCM and
+* the top plate joins the summing node (SP, SN). C2 is never switched in operation, so by charge balance
+*   OUTP(n) = OUTP(n-1) + sum_i (C_i/C2) (v_i,P(n-1) - VCM)        (a capacitor wired straight)
+* and a capacitor whose bottom plate samples the other side's signal (crossed) enters with a minus sign.
+* The P-side summing node SP feeds the OTA's inverting input INN (OUTP back through C2: negative feedback).
+*
+* Terms (architecture section 1, polarity table):
+*   Cx  = Cu,  straight, x (resonator input)            +0.5 x
+*   Cd  = Cu,  DAC bottom plate, driven by the dac cell  -0.5 d  (D = 1 puts VREFN on the P side)
+*   Cy  = 2Cu, straight, y (cell B's output)            +y
+*   C3  = 2Cu, crossed, own output                       -vA(n-1), which cancels the +vA(n-1) of C2's memory
+*   C2  = 2Cu, feedback                                  gain of one half for Cu inputs
+* Every 2Cu is two unit instances (a unit array: ratios set by count, matched by common centroid).
+*
+* Parameters: wu = unit MIM side in um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw = unit switches per Cu
+* (the tgate and topsw units are sized for 0.5 pF each).
+*
+.subckt delay_a XP XN DP DN YP YN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
++ NTAIL NCAS PCAS PD VDDA VDDD VSS wu=27.24 sw=3
+
+* ---- P side ----
+* Cx: input sampled on the bottom plate in p1, to VCM in p2
+XCXP TP BXP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSXP1 BXP XP  P1 P1B VDDD VSS tgate m={sw}
+XSXP2 BXP VCM P2 P2B VDDD VSS tgate m={sw}
+* Cd: the dac cell drives DP in p1; this cell takes it to VCM in p2
+XCDP TP DP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSDP2 DP VCM P2 P2B VDDD VSS tgate m={sw}
+* Cy = 2Cu: the resonator's output y fed back straight
+XCYP1 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XCYP2 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSYP1 BYP YP  P1 P1B VDDD VSS tgate m={2*sw}
+XSYP2 BYP VCM P2 P2B VDDD VSS tgate m={2*sw}
+* C3 = 2Cu, crossed: the P side samples OUTN
+XC3P1 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC3P2 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XS3P1 B3P OUTN P1 P1B VDDD VSS tgate m={2*sw}
+XS3P2 B3P VCM  P2 P2B VDDD VSS tgate m={2*sw}
+* top plate: VICM in p1, summing node in p2; 6Cu on TP, so 6 units of topsw per Cu unit of sw
+XTP1 TP VICM P1T VSS topsw m={6*sw}
+XTP2 TP SP   P2T VSS topsw m={6*sw}
+* C2 = 2Cu from the summing node to OUTP; RES clears it
+XC2P1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC2P2 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XRSP SP OUTP RES RESB VDDD VSS tgate m={2*sw}
+
+* ---- N side, the mirror image ----
+XCXN TN BXN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSXN1 BXN XN  P1 P1B VDDD VSS tgate m={sw}
+XSXN2 BXN VCM P2 P2B VDDD VSS tgate m={sw}
+XCDN TN DN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSDN2 DN VCM P2 P2B VDDD VSS tgate m={sw}
+XCYN1 TN BYN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XCYN2 TN BYN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XSYN1 BYN YN  P1 P1B VDDD VSS tgate m={2*sw}
+XSYN2 BYN VCM P2 P2B VDDD VSS tgate m={2*sw}
+XC3N1 TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC3N2 TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XS3N1 B3N OUTP P1 P1B VDDD VSS tgate m={2*sw}
+XS3N2 B3N VCM  P2 P2B VDDD VSS tgate m={2*sw}
+XTN1 TN VICM P1T VSS topsw m={6*sw}
+XTN2 TN SN   P2T VSS topsw m={6*sw}
+XC2N1 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC2N2 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XRSN SN OUTN RES RESB VDDD VSS tgate m={2*sw}
+
+* ---- the OTA: SN on INP and SP on INN, so OUTP answers SP with the opposite sign ----
+XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES ota
+.ends delay_a

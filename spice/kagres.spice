@@ -1,0 +1,40 @@
+* kagres: fourth-order SC bandpass delta-sigma modulator, top cell (architecture sections 1 and 4).
+*
+*  INP/N -> resonator1 (A1, B1) -> y1 -> resonator2 (A2, B2) -> y2 -> comparator -> D = DOUT
+*  D -> dac1 (resonator 1's Cd pair), dac2 (resonator 2's Cd pair), sampled in p1
+*  CLK -> clkgen -> P1, P1B, P1E, P2, P2B, P2E, boosted P1T / P2T, STROBE
+*  IREF -> bias -> NTAIL1..4 (A1, B1, A2, B2), NCAS, PCAS, VICM;  PD -> sequencer -> RES, VALID
+*
+* The sequencer is rtl/sequencer.sv; in transistor runs it is an XSPICE d_cosim instance of Icarus,
+* whose model card `seq_cosim` the bench defines (it names the compiled .vvp by the project's path).
+* Power-up: hold PD high until VDDA and VDDD are valid (the sequencer has no other reset).
+*
+.subckt kagres VDDA VDDD VSS INP INN VREFP VREFN VCM IREF CLK PD DOUT VALID
+
+XBIAS VDDA VSS IREF PD NT1 NT2 NT3 NT4 NCAS PCAS VICM VICMB bias
+* VICM holds the top plates in p1: their common-mode charge moves it each period, so decouple it
+* (10 pF against 2 x 6 x 1.5 pF of top plates whose common-mode error is a few mV).
+XCVICM VICM VSS sky130_fd_pr__cap_mim_m3_1 W=70.5 L=70.5 MF=1 m=1
+* VICMB, VICM's buffered copy, recharges the boosters' capacitors (about 1.3 pC a phase): 5 pF holds it
+* through each pulse (the bias block's follower refills it between pulses)
+XCVICMB VICMB VSS sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
+
+XCLK VDDD VSS CLK VICMB P1 P1B P1E P2 P2B P2E P1T P2T STROBE clkgen
+
+XR1 INP INN D1P D1N Y1P Y1N A1P A1N VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
++ NT1 NT2 NCAS PCAS PD VDDA VDDD VSS resonator1
+XR2 Y1P Y1N D2P D2N Y2P Y2N A2P A2N VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
++ NT3 NT4 NCAS PCAS PD VDDA VDDD VSS resonator2
+
+* comparator on y2 = B2's output, INP on B2's OUTP: D = 1 when y2 > 0; D is the macro's DOUT
+XCMP VDDA VDDD VSS Y2P Y2N STROBE DOUT DB comparator
+XDAC1 VDDD VSS DOUT P1 VREFP VREFN D1P D1N dac
+XDAC2 VDDD VSS DOUT P1 VREFP VREFN D2P D2N dac
+
+* wake-up sequencer (rtl/sequencer.sv) through d_cosim: CLK and PD in at half VDDD, RES, RESB, VALID out
+.model seq_in  adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+.model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+ASEQIN [CLK PD] [SEQ_CLK SEQ_PD] seq_in
+ASEQ [SEQ_CLK SEQ_PD] [SEQ_RES SEQ_RESB SEQ_VALID] seq_cosim
+ASEQOUT [SEQ_RES SEQ_RESB SEQ_VALID] [RES RESB VALID] seq_out
+.ends kagres

@@ -1,0 +1,90 @@
+# kagres
+
+kagres is a hard macro for SKY130: a fourth-order switched-capacitor bandpass delta-sigma modulator for the
+IF strip of a digital radio receiver. It samples at 20 MHz and digitises a 5 MHz IF into a one-bit stream
+for the receiver's DSP, aiming at 60 dB SNDR in the 200 kHz band around 5 MHz (OSR 50). It powers down to
+under 1 uA and wakes in under 2 us. The loop is the second-order lowpass prototype (Boser and Wooley, both
+coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two unity-gain SC delay cells in negative
+feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass sigma-delta modulator designed on a
+digital CMOS process".
+
+This is the first cut: every block is transistors on the kit and the loop is closed. Corners, mismatch,
+layout, the behavioural model and the logic flow are still to come (signoff/pending lists all of it).
+
+```
+ INP/N --Cu1--> [A1] --x--> [B1] --y1--+--Cu2--> [A2] --x--> [B2] --y2--> StrongARM + SR --> D = DOUT
+          DAC1->  ^  (x = crossed)     |  DAC2->  ^                  |
+                  +------- 2Cu1 -------+          +----- 2Cu2 -------+
+ CLK -> clkgen -> P1, P1B, P1E, P2, P2B, P2E, STROBE, boosted P1T/P2T (top-plate switches)
+ IREF -> bias (PD) -> NTAIL1..4 (one per OTA), NCAS, PCAS, VICM, VICMB     PD -> sequencer -> RES, VALID
+ VREFP, VREFN, VCM from the user
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs this machine kind's tools on PATH: ngspice 45 (with d_cosim and Icarus' ivlng),
+xschem, Icarus Verilog 13, the SKY130 kit under $PDK_ROOT, and **signoff**, the project's sign-off
+command. signoff judges every bench against the specification; its last line is the verdict, and only a
+last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failing item is listed in
+signoff/pending).
+
+Set-up, once:
+
+    /usr/bin/python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest
+    export PATH=$PWD/build/venv/bin:$PATH && make netlist rtl
+
+Then:
+
+    make typ        # the whole modulator, every block as transistors, at typical: 1024 periods after VALID
+                    # (CYCLES=, BIN= to change), progress on the way, then the bitstream and its tone
+    make test       # what CI runs: signoff run on each configuration in signoff/, then signoff/pending
+
+Also: `make corners` (the same run at tt, ss, ss_hot and ff), `make mismatch` (block benches over
+fixed-seed mismatch samples), and `signoff sim signoff/kagres.toml BENCH --corner tt` for one bench at one
+corner. `make core`, `make pex`, `make sndr` and `make wake` are not built yet (signoff/pending).
+
+CI (`.ci/run`) installs what it uses, netlists from source and runs `make test`. CI_TIME
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| VDDA, VDDD | supply | 1.71 to 1.89 V, analog and digital |
+| VSS | ground | one ground; both grounds tap the substrate |
+| INP, INN | in | IF input, common mode VCM; full scale 0.5 V differential peak (-6 dBFS = 0.25 V) |
+| VREFP, VREFN | in | DAC reference: VCM + 0.25 V and VCM - 0.25 V |
+| VCM | in | 0.95 V: bottom-plate reference, input common mode and the OTAs' output common mode |
+| IREF | in | 10 uA sunk by the user (a sink with real compliance); cut off and clamped to VSS in power-down |
+| CLK | in | 20 MHz, 50 %; high = sampling phase |
+| PD | in | high = power-down. **Hold PD high until VDDA and VDDD are valid**: the sequencer has no other reset |
+| DOUT | out | the bitstream, 1 when the second resonator's output is positive; changes just after CLK rises, sample it on CLK falling |
+| VALID | out | high once the sequencer has reset the resonators and counted its wake-up cycles after PD falls |
+
+## Cells
+
+| cell | file | ports |
+|---|---|---|
+| ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES |
+| tgate | xschem/tgate.sch | A B EN ENB VDDD VSS |
+| topsw | xschem/topsw.sch | A B G VSS |
+| comparator | xschem/comparator.sch | VDDA VDDD VSS INP INN STROBE D DB |
+| dac | xschem/dac.sch | VDDD VSS D P1 VREFP VREFN OUTP OUTN |
+| bias | xschem/bias.sch | VDDA VSS IREF PD NTAIL1 NTAIL2 NTAIL3 NTAIL4 NCAS PCAS VICM VICMB |
+| clkgen | xschem/clkgen.sch | VDDD VSS CLK VICM P1 P1B P1E P2 P2B P2E P1T P2T STROBE |
+| delay_a, delay_b | spice/delay_a.spice, spice/delay_b.spice | signals, DAC plates, clocks, RES, biases, supplies |
+| resonator1, resonator2 | spice/resonator1.spice, spice/resonator2.spice | two cells each |
+| kagres | spice/kagres.spice | VDDA VDDD VSS INP INN VREFP VREFN VCM IREF CLK PD DOUT VALID |
+| sequencer | rtl/sequencer.sv | clk, pd, res, res_n, valid (d_cosim with Icarus in the transistor runs) |
+
+The OTA has a RES port beyond the plan's list: RES presets its CMFB capacitors on every wake-up (second
+review, case C1). The bias block has VICMB beyond the plan's list: a buffered copy of VICM that carries the
+boosters' gate charge, so that VICM itself only holds the top plates.
+
+## Documents
+
+docs/datasheet.md (figures and their sources), docs/design-review.md (each review finding, the test that
+shows it and its status), docs/failures.md (each design failure met, with cause and fix).

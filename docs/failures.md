@@ -1,0 +1,107 @@
+# kagres design failures
+
+Each design failure met, with its cause and its fix (or, where it is still open, what stands). Newest last.
+
+## Blocks (first cut)
+### bias: standard-Vt pfet mirror does not fit 1.71 V
+Cause: pfet_01v8 at L >= 0.5 needs Vsg of about 1.2 V at 2 uA/um (1.35 V at ss cold); a cascoded diode and a series cut left the IREF pin near 0.1 V, under the sink's compliance. Fix: pfet_01v8_lvt mirror (Vsg 0.75 V at tt, 0.92 V at ss) fed from VDDS, a node that one standard pfet (MSW) cuts from VDDA in PD, so no VDDA path is held off by LVT devices alone.
+
+### bias: VICM replica at 10 uA/um sits at 0.93-0.96 V, not 0.70 V
+Cause: nfet_01v8_lvt, L = 0.5, at 10 uA/um needs Vgs of about 0.74 V (tt); with the 0.2 V drop VICM is 0.95 V at tt (0.90 ff, 0.96 ss). Fix: none in the bias block (the replica follows the brief); the OTA designer must take VICM about 0.95 V or choose a lower density (wider D1R/D1 at the same current).
+
+### bias: NMOS follower for VICM had no headroom with its body at VSS
+Cause: with the source near 1.0 V the lvt follower needed Vgs of 0.70 V at ss, so its gate (NCAS) would sit at 1.70 V with VDDA at 1.71 V. Fix: follower and its replica diode (MB, MBR) with body to source in a deep n-well; Vgs 0.46 V.
+
+### bias: VICM wake 0.83 us, then 0.54 us, against 0.5 us
+Cause: (1) the reference and the output stacks shared one 0.2 V resistor, so the loaded output pulled the reference and the follower gate with it; (2) the follower at 4.2 uA had too little gm for 20 pF; (3) NCAS (0.5 pF) was charged by 4.2 uA only. Fix: separate resistors RTR and RT, follower and reference stack at 8.4 uA each; wake 0.30-0.37 us over the four corners. Cost: VDDA current 128 uA at tt (0.230 mW, budget 0.2 mW, missed).
+
+### bias: res_high_po with mult=2 did not halve the resistance
+Cause: the symbol writes both mult and m; the two do not combine as a parallel pair, and the follower ran at 3 uA instead of 8.4 uA. Fix: resistors set by L only, no mult.
+
+### bias bench: nfet-mirror IREF sink 3.4 % low at ss cold
+Cause: channel-length modulation of the sink mirror (diode at 0.8 V, output at 0.5 V). Fix: the sink is 10 uA in series with a diode-connected nfet, as the brief gives; NTAIL lines within 0.2 % at ss, 2.4 % high at ff.
+
+### topsw: 363 ohm at ss against 300
+Cause: first sized with the kit's sky130.lib.spice; signoff runs the combined continuous models, about 25 % weaker for this device at ss cold. Fix: W 2.6 -> 3.3 um, 285 ohm at ss.
+
+### comparator: hysteresis from the SR latch load
+NAND SR latch wired straight to the StrongARM outputs: the NAND input capacitance depends on the held state, so the
+outputs were loaded unequally by the last decision; +-1 mV never toggled D and the ramp showed 8.5 mV of hysteresis
+with no mismatch. Fix: one identical inverter on each output (both in the same state at every decision start,
+threshold set low so the common-mode dip does not fire both), then a NOR SR latch. Offset with no mismatch -0.25 mV
+(half the ramp step).
+
+### comparator: offset sigma near the limit
+Input pair 4/0.3 with minimum-L cross pairs: sigma 9.0 mV over 6 samples, limit 10 mV. Fix: pair 8/0.5, cross pairs
+L = 0.25: sigma 3.3 mV over 12 samples at tt, 4.2 mV over 6 at ss; decision 1.48 ns at ss.
+
+### dac: on-resistance at VREFP
+Symmetric gates (NMOS 12/0.15, PMOS 24/0.35 LVT): 318 ohm at VREFP at tt (tau 0.48 ns > 0.4 ns); at 1.20 V only the PMOS
+conducts (NMOS Vgs about 0.5 V with body effect). Fix: each gate sized for the level it carries: VREFP switches PMOS
+56/0.35 with a 6 um NMOS helper, VREFN switches NMOS 16/0.15 with a 12 um PMOS helper: 172 ohm worst (ss_hot),
+tau 0.26 ns.
+
+### clkgen: edges, non-overlap and boosted level
+P1/P2 drivers with PMOS = 2x NMOS rose in 0.74 to 0.78 ns at ss_hot (limit 0.5): PMOS 3x (12/36). The stronger drivers
+shortened the feedback path and cut the non-overlap to 0.97 ns at ff: feedback delay stages at L = 0.65 (1.27 ns at
+ff, p2 22.69 ns at ss_hot). P1T rose in 0.55 ns at ss cold: pass PMOS 20 -> 32 um (0.37 ns). Booster 40 x 40 um gave
+P1T high 2.08 V at tt by charge sharing with the 0.6 pF load: 50 x 50 um gives 2.21 V (2.16 V at ss); the full
+VICM + VDDD would need several times the load.
+
+### ota: LVT PMOS loads and cascodes gave 43 dB
+Cause: pfet_01v8_lvt has gm/gds of about 9 (L 0.35) to 15 (L 0.5); the PMOS side of the telescopic stage reached only 20 kOhm. Fix: standard pfet_01v8, W 300 / L 0.5 for loads and cascodes (gm/gds about 55, Vdsat 0.16 V at 1.7 uA/um): 69.7 dB at tt. Cost: the CMFB node sits near VDDA - 1.15 V and PCAS must be about VDDA - 1.5 V, not VDDA - 0.8 V.
+
+### ota: input pair at 10 uA/um left the tail in triode
+Cause: nfet_01v8_lvt, L 0.5, at 10 uA/um needs Vgs about 0.69 V; with VICM 0.70 V the tail had under 0.1 V, and gm was 5.9 mS at tt (6 mS needed at ss_hot). Fix: W 150 per side (3.3 uA/um, gm/Id 15): gm 6.6 mS at tt, VICM 0.80 V; tail W 300 (Vdsat 0.1 V).
+
+### ota: gain fell 6 dB at +-0.4 V differential
+Cause: NCAS 1.25 V put the input drains at 0.57 V, so the NMOS cascode on the low output was out of saturation from 0.75 V down. Fix: NCAS 1.10 V, VICM 0.80 V, NMOS cascode W 200 / L 1, PMOS widened to W 300: 6 dB swing +-0.625 V at tt. Gain at +-0.75 V stays below 54 dB at tt (51.8 dB, copy B2), ss_hot and ff (44 dB).
+
+### ota: power-down current 0.40 uA at ff
+Cause: the VDDA-powered phase and PD inverters used L 0.15 devices, whose off-state leakage at 85 C dominated. Fix: L 0.5 for every logic device: 0.18 nA at ff 85 C.
+
+### ota_loop: operating point failed, then converged to a non-physical point
+Cause: a leftover voltage loop on PCAS, then unclamped high-gain servos (VBP at -1.1 V, CMG at -19.7 V). Fix: PCAS from one B source; servo outputs clamped (+-0.3 V differential, +-0.6 V on the CMFB node).
+
+### ota_loop: gm read 4.0 mS against 6.6 mS in the device
+Cause: the DC servo's B source also acts in AC and fed the 1 Ohm sense voltage back into the inputs, so the inputs saw 0.6 V, not 1 V. Fix: gm = short-circuit differential current over the input voltage actually present.
+
+### ota: gain with the fixed stand-in PCAS misses the +-0.5 V row at ss_hot
+Cause: PCAS = VDDA - 1.50 V does not follow the PMOS threshold; at 85 C the PMOS cascode on the high output leaves saturation (53.1 dB at vod = -0.5). A sweep shows PCAS = VDDA - 1.40 V gives 61.2 dB there. Fix (open): PCAS from a pfet_01v8 replica of the load (VDDA - Vsg at 1.7 uA/um, less about 0.3 V) in the bias block.
+
+### ota: A1's gm 5.88 mS at ss_hot against 6 mS (open)
+Cause: the tail runs about 9 % below 20 times NTAIL, because it sits at 0.2 V Vds while its NTAIL diode sits at 0.75 V. Fix still open: a low-Vds (cascoded) NTAIL diode or slightly wider input devices. The settling row at ss_hot is what binds.
+
+## Loop, benches and logic
+### sequencer in d_cosim: every clock edge counted twice
+Cause: an adc_bridge with in_low below in_high passes through the unknown state on each edge, and Verilog counts both 0 to X and X to 1 as posedges: the sequencer dropped RES after 13 periods instead of 22. Fix: in_low = in_high = VDDD/2 in the macro's bridges.
+
+### settle bench: a cell that never moved read as settled
+Cause: with no sample outside the 0.5 mV band the last-exit time is zero, so a dead cell gave -1328 ns, a pass. Fix: a cell whose step is not within 5 % of 0.5 V counts the whole p2 as its settling time, with a line saying why.
+
+### settle bench: D held low moved the resonator before the step
+Cause: the DAC with D low adds 0.25 V to A1 every period, so by the step A1 and B1 were no longer at zero. Fix: RES is released at the same clock edge as x steps.
+
+### settle bench: the reference copy ran on the wrong bias and its final value held the switch's charge injection
+Cause: copy 2 took NTAIL3 and NTAIL4 (0.4 and 0.2 mA tails) for A1 and B1, and its final value was read after P2E fell, when the top-plate switch's channel charge had already moved the output by about 2 mV: settling read 23.3 ns against the 14.6 ns of the circuit. Fix: a bias block for each copy; the transfer ends, and both the final value and the window are read, where P2E falls through 80 % of VDDD.
+
+### wake bench: two macro copies cannot share the sequencer's d_cosim
+Cause: the second d_cosim instance of the same compiled sequencer got no ports ('mismatched XSPICE/co-simulator input counts: 2/0'). Fix: one macro wakes twice in one run, the capacitors pulled to one rail before the first wake and to the other before the second.
+
+### wake bench: the common mode read 60 mV off from the top-plate switch's glitch
+Cause: the sample window (P2 high, P2E low) held the moment P2T falls, when the top-plate switches' channel charge kicks the outputs; the held common mode was 8 mV off. Fix: sample while P2E falls from 90 % to 60 % of VDDD, before the switches open.
+
+### bias: VICMB follower on VDDS rippled the NTAIL lines
+Cause: the booster follower drew its 0.43 mA pulses through MSW, so VDDS under the NTAIL mirror moved with every pulse; NTAIL1 stayed outside 1 % for the whole run (start-up read 3.98 us). Fix: the follower has its own series cut (MSWB, standard pfet 20/0.15) and supply node VDDB; NTAIL1 settles in 0.06 us.
+
+### bias: VICMB follower on NG moved VICM by 16 mV
+Cause: MBB's Cgs coupled each VICMB dip into NG (+-75 mV), and the one-sided follower MB rectified it: VICM sat 16 mV above its DC level. An RC (50 k, 2 pF) between NG and MBB cured the kick but made NG lag: VICM and VICMB took 0.7 to 0.9 us to start. Fix: MBB has its own gate stack (MPGB, MBRB, D1RB, RTRB), 8.4 uA more.
+
+### bias: VICMB 75 to 100 mV above VICM between pulses
+Cause: a 300 um follower at the replica's 0.21 uA/um had about 1 pF of Cgs against a diode of 4 k: its gate followed the source through each pulse (1.15 to 1.32 V) and the recovery overshot. Fix: follower and replica at 1 uA/um (MBB 8/0.5 x 8, MBRB 8/0.5) and 1 pF of MIM (CB) on NGB.
+
+### bias: VICMB mean and pre-pulse level 80 mV apart
+Cause: with 8.4 uA standing in the follower the 54 uA pulses move its Vgs by n Vt ln(62/8.4); no one width puts both the mean and the level recovered before the next pulse within 30 mV. Fix: standing load D1 x 4 (34 uA); mean -3 to -23 mV over the corners and both benches, pre-pulse level +17 to +35 mV (ff above 30 mV, open).
+
+### bias: PCAS 1.47 V below VDDA at ss_hot (window 1.30 to 1.40 V)
+Cause: the offset under the pfet replica is 6 uA (MPB has no cascode) times RP, and res_high_po rises with temperature, so the offset was 0.38 V at ss cold and 0.44 V at ss_hot. Fix: RP L 66 -> 52.8: VDDA - PCAS = 1.44 (tt), 1.54 (ss), 1.39 (ss_hot), 1.34 (ff) V.
