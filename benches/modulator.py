@@ -97,11 +97,11 @@ quit
 
 
 def run_ngspice(path, stop):
-    """Run ngspice (not in batch mode, so that it reports its progress on its standard output) with its
-    output in files, and relay that progress."""
+    """Run ngspice (not in batch mode, so that it reports its progress on its standard output; unbuffered,
+    so that the progress reaches the file as it is made) with its output in files, and relay it."""
     log_out, log_err = path + ".log", path + ".err"
     with open(log_out, "w") as fo, open(log_err, "w") as fe:
-        proc = subprocess.Popen(["ngspice", path], stdin=subprocess.DEVNULL, stdout=fo, stderr=fe,
+        proc = subprocess.Popen(["stdbuf", "-o0", "ngspice", path], stdin=subprocess.DEVNULL, stdout=fo, stderr=fe,
                                 cwd=os.path.dirname(path))
         last = -1
         while proc.poll() is None:

@@ -5,26 +5,25 @@
 * nodes) and the output common mode at VCM (through 1e9 H to the CMFB node): DC only, open in AC.
 * Loop gains come from two current injections: beta = vS/vout (injected at the output),
 * A = vout/vS (injected at the summing node), T = -A*beta; the same for the CM loop at the CMFB node.
+* The biases are the real bias block's: each copy has its own bias instance and NTAIL line, and takes
+* VICM, NCAS and PCAS from it, as in the macro.
 
 .param vod=0
-.param vcm=0.95 vicm=0.80 ncas=1.10 pcasdrop=1.50
+.param vcm=0.95
 .param ido=0 ids=0 ico=0 icg=0
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
+* quiet bench supply for the IREF sinks
+VBS vbs 0 {vdd}
 VCM vcm 0 {vcm}
-VICM vicm 0 {vicm}
-VNCAS ncas 0 {ncas}
-* PCAS = VDDA - pcasdrop, referred to VDDA
-BPCAS pcasr 0 V = V(vdda) - {pcasdrop}
 VPD pd 0 0
 VRES res 0 0
 VOD vodn 0 {vod}
 
 * delay cell network around one OTA copy; phase 2 when ph2 = 1
-.subckt cell vdda vddd vcm vicm ncas pcas pd res vodn itail=50u c2=3p cin=9p cl=0.2p ph2=1
+.subckt cell vdda vddd vcm vicm ncas pcas pd res vodn nt c2=3p cin=9p cl=0.2p ph2=1
 XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
-IT vdda nt {itail}
 VP1 p1 0 {vddd*(1-ph2)}
 VP2 p2 0 {vddd*ph2}
 * integrating capacitor C2, crossed: OUTP to INN
@@ -56,9 +55,8 @@ ICG 0 xo.cmg dc 0 ac {icg}
 .ends
 
 * A1 copy with its outputs shorted to AC ground: gm = short-circuit output current over input
-.subckt gmcell vdda vddd vcm vicm ncas pcas pd res vodn itail=50u
+.subckt gmcell vdda vddd vcm vicm ncas pcas pd res vodn nt
 XO vdda 0 ip in op on vcm p1 p2 nt ncas pcas pd res ota
-IT vdda nt {itail}
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 CSP op osp 1
@@ -74,18 +72,83 @@ BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm
 LCM cmd xo.cmg 1e9
 .ends
 
-XGM vdda vddd vcm vicm ncas pcasr pd res vodn gmcell itail=50u
-XA1P2 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=50u c2=3p   cin=9p  cl=0.2p ph2=1
-XA1P1 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=50u c2=3p   cin=0   cl=4.7p ph2=0
-XB1P2 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=20u c2=1.5p cin=3p  cl=0.2p ph2=1
-XB1P1 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=20u c2=1.5p cin=0   cl=5.2p ph2=0
-XA2P2 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=20u c2=1p   cin=3p  cl=0.1p ph2=1
-XA2P1 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=20u c2=1p   cin=0   cl=1.6p ph2=0
-XB2P2 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=10u c2=0.5p cin=1p  cl=0.1p ph2=1
-XB2P1 vdda vddd vcm vicm ncas pcasr pd res vodn cell itail=10u c2=0.5p cin=0   cl=1.6p ph2=0
+* Biases from the real bias block: one bias instance per OTA copy, each fed by its own 10 uA IREF
+* sink (a bench mirror: 10 uA from the quiet bench supply VBS into a diode-connected nfet, mirrored
+* by an nfet whose drain is the IREF pin; L 4 for low channel-length modulation), PD low. The copy
+* takes the NTAIL line the macro gives it; the three other lines end in a diode like an OTA's NTAIL pin.
+.subckt irefsink vbs iref
+IR vbs nd 10u
+XM1 nd nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 iref nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+.subckt ntload nt
+XM nt nt 0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+.ends
+* line 1 (A1, 50 uA), 2 (B1, 20 uA), 3 (A2, 20 uA), 4 (B2, 10 uA)
+.subckt biasl1 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd nt n2 n3 n4 ncas pcas vicm vicmb bias
+XL2 n2 ntload
+XL3 n3 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl2 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 nt n3 n4 ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL3 n3 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl3 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 n2 nt n4 ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL2 n2 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl4 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 n2 n3 nt ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL2 n2 ntload
+XL3 n3 ntload
+.ends
+
+* A1 gm copy and the eight loop copies, each on its own bias instance
+XBGM vdda vbs pd ntgm ncasgm pcasgm vicmgm biasl1
+XGM vdda vddd vcm vicmgm ncasgm pcasgm pd res vodn ntgm gmcell
+XBXA1P2 vdda vbs pd ntxa1p2 ncasxa1p2 pcasxa1p2 vicmxa1p2 biasl1
+XA1P2 vdda vddd vcm vicmxa1p2 ncasxa1p2 pcasxa1p2 pd res vodn ntxa1p2 cell c2=3p   cin=9p  cl=0.2p ph2=1
+XBXA1P1 vdda vbs pd ntxa1p1 ncasxa1p1 pcasxa1p1 vicmxa1p1 biasl1
+XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodn ntxa1p1 cell c2=3p   cin=0   cl=4.7p ph2=0
+XBXB1P2 vdda vbs pd ntxb1p2 ncasxb1p2 pcasxb1p2 vicmxb1p2 biasl2
+XB1P2 vdda vddd vcm vicmxb1p2 ncasxb1p2 pcasxb1p2 pd res vodn ntxb1p2 cell c2=1.5p cin=3p  cl=0.2p ph2=1
+XBXB1P1 vdda vbs pd ntxb1p1 ncasxb1p1 pcasxb1p1 vicmxb1p1 biasl2
+XB1P1 vdda vddd vcm vicmxb1p1 ncasxb1p1 pcasxb1p1 pd res vodn ntxb1p1 cell c2=1.5p cin=0   cl=5.2p ph2=0
+XBXA2P2 vdda vbs pd ntxa2p2 ncasxa2p2 pcasxa2p2 vicmxa2p2 biasl3
+XA2P2 vdda vddd vcm vicmxa2p2 ncasxa2p2 pcasxa2p2 pd res vodn ntxa2p2 cell c2=1p   cin=3p  cl=0.1p ph2=1
+XBXA2P1 vdda vbs pd ntxa2p1 ncasxa2p1 pcasxa2p1 vicmxa2p1 biasl3
+XA2P1 vdda vddd vcm vicmxa2p1 ncasxa2p1 pcasxa2p1 pd res vodn ntxa2p1 cell c2=1p   cin=0   cl=1.6p ph2=0
+XBXB2P2 vdda vbs pd ntxb2p2 ncasxb2p2 pcasxb2p2 vicmxb2p2 biasl4
+XB2P2 vdda vddd vcm vicmxb2p2 ncasxb2p2 pcasxb2p2 pd res vodn ntxb2p2 cell c2=0.5p cin=1p  cl=0.1p ph2=1
+XBXB2P1 vdda vbs pd ntxb2p1 ncasxb2p1 pcasxb2p1 vicmxb2p1 biasl4
+XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodn ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0
 
 .control
 set num_threads=1
+* operating point of the biases (diagnostic lines): VICM, NCAS, VDDA - PCAS, the IREF pin, and the
+* A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
+op
+foreach c xa1p2 xb1p2 xa2p2 xb2p2
+  let bvicm = v(vicm{$c})
+  let bncas = v(ncas{$c})
+  let bpcas = v(vdda) - v(pcas{$c})
+  let biref = v(xb{$c}.iref)
+  let bnt = v(nt{$c})
+  let bsrc = v({$c}.xo.src)
+  let bndr = v({$c}.xo.ndr)
+  echo "bias $c vicm" $&bvicm "ncas" $&bncas "vdda_pcas" $&bpcas "iref_pin" $&biref "nt" $&bnt "src" $&bsrc "ndr" $&bndr
+end
 * run 1: differential current into the outputs -> beta; run 2: into the summing nodes -> A
 * run 3: common-mode current into the outputs -> CM beta; run 4: into the CMFB node -> CM forward gain
 alterparam ido=1
@@ -160,64 +223,115 @@ echo "loopgain_db = $&lgmin_db"
 echo "pm_deg = $&pmmin"
 echo "cm_pm_deg = $&cmpmmin"
 echo "gm_a1_ms = $&gm_a1"
-* gain against output offset (printed from the vod = 0 run only): DC sweep of the servo target,
-* gain = d vout / d vS
+* gain against output offset (vod = 0 run only): the DC servo target is moved with alter and the
+* gain d vout / d vS read from a 100 Hz AC point (the servo is open there); each operating point
+* starts from the default tolerances, which the real bias block needs (a DC sweep at reltol 1e-6
+* does not converge with it).
 let vodv = @vod[dc]
 if abs(vodv) < 0.01
-alterparam ids=0
+alterparam icg=0
+alterparam ids=1
 reset
-option reltol=1e-6 vntol=1e-10 abstol=1e-15
-dc VOD -1.2 1.2 0.025
-let g75min = 1000
-let swmin = 1000
-foreach c xa1p2 xb1p2 xa2p2 xb2p2
-  let vdo = v({$c}.op) - v({$c}.on)
-  let vds = v({$c}.sp) - v({$c}.sn)
-  let gdb = db(deriv(vdo) / deriv(vds))
-  let vx = v(vodn)
-  let n = length(vx)
-  let i0 = floor(n / 2)
-  let g0 = gdb[i0]
-  let k = 0
-  let lo = -1.2
-  let hi = 1.2
-  while k < n
-    if gdb[k] < g0 - 6
-      if vx[k] < 0
-        let lo = vx[k]
-      end
-      if vx[k] > 0
-        if hi > vx[k]
-          let hi = vx[k]
-        end
-      end
+alter @vod[dc] = 0
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+set g0a = "$&ta"
+set g0b = "$&tb"
+set g0c = "$&tc"
+set g0d = "$&td"
+echo "gain0_db" $g0a $g0b $g0c $g0d
+* -0.75 V and +0.75 V
+alter @vod[dc] = -0.75
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+let m1 = ta
+if tb < m1
+  let m1 = tb
+end
+if tc < m1
+  let m1 = tc
+end
+if td < m1
+  let m1 = td
+end
+set gm75 = "$&m1"
+echo "gain_m075_db" $&ta $&tb $&tc $&td
+alter @vod[dc] = 0.75
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+let m2 = ta
+if tb < m2
+  let m2 = tb
+end
+if tc < m2
+  let m2 = tc
+end
+if td < m2
+  let m2 = td
+end
+set gp75 = "$&m2"
+echo "gain_p075_db" $&ta $&tb $&tc $&td
+set g75 = $gm75
+if $gp75 < $gm75
+  set g75 = $gp75
+end
+* 6 dB swing: on each side, bisection (6 steps, 19 mV) for the smallest |vod| at which any copy's
+* gain is 6 dB under its gain at vod = 0; the first failing bound is kept
+set swmin = 1.2
+foreach sg 1 -1
+  set lo = 0
+  set hi = 1.2
+  repeat 6
+    let mid = ($lo + $hi) / 2
+    let vt = $sg * mid
+    set mid = "$&mid"
+    set vt = "$&vt"
+    alter @vod[dc] = $vt
+    ac lin 1 100 100
+    let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+    let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+    let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+    let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+    let ta = ta - $g0a
+    let tb = tb - $g0b
+    let tc = tc - $g0c
+    let td = td - $g0d
+    let ma = ta
+    if tb < ma
+      let ma = tb
     end
-    let k = k + 1
+    if tc < ma
+      let ma = tc
+    end
+    if td < ma
+      let ma = td
+    end
+    let ma = ma + 6
+    if ma < 0
+      set hi = $mid
+    else
+      set lo = $mid
+    end
   end
-* -0.75 V and +0.75 V are points 18 and 78 of the sweep
-  let gm75 = gdb[18]
-  let gp75 = gdb[78]
-  let sw = hi
-  if -lo < hi
-    let sw = -lo
-  end
-  let g75 = gm75
-  if gp75 < gm75
-    let g75 = gp75
-  end
-  echo "cell $c gain0_db" $&g0 "gain_m075_db" $&gm75 "gain_p075_db" $&gp75 "swing6_lo" $&lo "swing6_hi" $&hi
-  if g75 < g75min
-    let g75min = g75
-  end
-  if sw < swmin
-    let swmin = sw
+  echo "swing6 side" $sg "pass" $lo "fail" $hi
+  if $hi < $swmin
+    set swmin = $hi
   end
 end
-echo "gain_075_db = $&g75min"
-if swmin < 1.19
-  echo "swing_6db_v = $&swmin"
+echo "gain_075_db = $g75"
+if $swmin < 1.19
+  echo "swing_6db_v = $swmin"
 else
-  echo "swing_6db_v: above the 1.2 V sweep, not printed"
+  echo "swing_6db_v: above 1.2 V, not printed"
 end
 end
 .endc

@@ -19,7 +19,7 @@ C {devices/ipin.sym} -600 -470 0 0 {name=p12 lab=PCAS}
 C {devices/ipin.sym} -600 -440 0 0 {name=p13 lab=PD}
 C {devices/ipin.sym} -600 -410 0 0 {name=p14 lab=RES}
 T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up drives OUTP up.} -600 -900 0 0 0.3 0.3 {}
-T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA). PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
+T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 2080 300 0 0 {name=l39 lab=PDB}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l40 lab=VSS}
 T {MTX: PD series cut-off, standard Vt: 15 mV drop, copied in MDX and MRX} 2220 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MD L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 270 0 1 {name=l41 lab=NTAIL}
+C {devices/lab_pin.sym} 2820 270 0 1 {name=l41 lab=NDR}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l42 lab=NDS}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l43 lab=NTAIL}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l44 lab=VSS}
-T {MD: NTAIL diode, one tail finger: NTAIL = 1/20 of the tail} 2920 280 0 0 0.2 0.2 {}
+T {MD: NTAIL diode, 1/20 of MT; drain on NDR, the replica pair's source, so it sees the tail's 0.2 V Vds, not its own Vgs} 2920 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MDX L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 270 0 1 {name=l45 lab=NDS}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l46 lab=VSS}
@@ -403,3 +403,15 @@ C {devices/lab_pin.sym} 2820 3030 0 1 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l251 lab=PRE}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l252 lab=VSS}
 T {MIPREN: inverter pull-down, L 0.5 for PD leakage} 2920 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3520 2970 0 1 {name=l253 lab=NTAIL}
+C {devices/lab_pin.sym} 3520 3030 0 1 {name=l254 lab=NDR}
+C {devices/lab_pin.sym} 3480 3000 0 0 {name=l255 lab=INP}
+C {devices/lab_pin.sym} 3520 3000 0 1 {name=l256 lab=VSS}
+T {MDRP: input replica, 1/20 of MIP at its 3.3 uA/um: NDR follows SRC, the tail's drain} 3620 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l257 lab=NTAIL}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l258 lab=NDR}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l259 lab=INN}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l260 lab=VSS}
+T {MDRN: as MDRP on INN; the pair's sum does not move with the differential input} 120 3280 0 0 0.2 0.2 {}

@@ -69,9 +69,6 @@ Cause: the DC servo's B source also acts in AC and fed the 1 Ohm sense voltage b
 ### ota: gain with the fixed stand-in PCAS misses the +-0.5 V row at ss_hot
 Cause: PCAS = VDDA - 1.50 V does not follow the PMOS threshold; at 85 C the PMOS cascode on the high output leaves saturation (53.1 dB at vod = -0.5). A sweep shows PCAS = VDDA - 1.40 V gives 61.2 dB there. Fix (open): PCAS from a pfet_01v8 replica of the load (VDDA - Vsg at 1.7 uA/um, less about 0.3 V) in the bias block.
 
-### ota: A1's gm 5.88 mS at ss_hot against 6 mS (open)
-Cause: the tail runs about 9 % below 20 times NTAIL, because it sits at 0.2 V Vds while its NTAIL diode sits at 0.75 V. Fix still open: a low-Vds (cascoded) NTAIL diode or slightly wider input devices. The settling row at ss_hot is what binds.
-
 ## Loop, benches and logic
 ### sequencer in d_cosim: every clock edge counted twice
 Cause: an adc_bridge with in_low below in_high passes through the unknown state on each edge, and Verilog counts both 0 to X and X to 1 as posedges: the sequencer dropped RES after 13 periods instead of 22. Fix: in_low = in_high = VDDD/2 in the macro's bridges.
@@ -105,3 +102,9 @@ Cause: with 8.4 uA standing in the follower the 54 uA pulses move its Vgs by n V
 
 ### bias: PCAS 1.47 V below VDDA at ss_hot (window 1.30 to 1.40 V)
 Cause: the offset under the pfet replica is 6 uA (MPB has no cascode) times RP, and res_high_po rises with temperature, so the offset was 0.38 V at ss cold and 0.44 V at ss_hot. Fix: RP L 66 -> 52.8: VDDA - PCAS = 1.44 (tt), 1.54 (ss), 1.39 (ss_hot), 1.34 (ff) V.
+
+### ota: A1's gm 5.88 mS at ss_hot (closed)
+Cause: the tail MT sat at about 0.16-0.2 V Vds while its NTAIL diode MD sat at its own Vgs (0.75 V), so the tail ran about 9 % under 20 x NTAIL. Fix: MD's drain moved off NTAIL onto NDR, the source of an input replica pair (MDRP on INP, MDRN on INN, nfet_01v8_lvt 7.5/0.5 each, 1/20 of MIP at its density) whose drains are NTAIL: NDR follows SRC within 8 mV, MD and MT see the same Vds. gm 6.37 mS at ss_hot, 7.19 mS at tt. Ports, the 1:20 ratio, NTAIL level (one Vgs), input common mode and cascode levels unchanged; cost: 5 % more gate capacitance on each summing node.
+
+### ota_loop: gain-against-offset sweep fails on the real bias block
+Cause: with the bias block in the bench the DC sweep at reltol 1e-6 / vntol 1e-10 found no operating point (gmin, source stepping and transient op all failed, from vod = -1.2 V and from 0); the aborted sweep then printed the 1000 sentinel as gain_075_db, and the ngspice errors voided the run's other figures. Fix: the gain is read from 100 Hz AC points (servo open there) at vod moved with alter, at default tolerances; the 6 dB swing by bisection on each side (19 mV); values kept across analyses in shell variables (a let vector does not survive into the next analysis's plot).
