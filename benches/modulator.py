@@ -56,6 +56,10 @@ def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
     levels = "\n".join(f".include {ROOT}/spice/{name}.spice"
                        for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres"))
     a1 = "x1.xr1.xa1"
+    marks = [stop * k / 10 for k in range(1, 10)]
+    stops = "\n".join("stop when time = %.6e" % t for t in marks)
+    resumes = "\n".join('echo "modulator: %3d %% of %.1f us simulated"\nresume' % (10 * k, stop * 1e6)
+                         for k in range(1, 10))
     return f"""* kagres modulator bench: whole macro, -6 dBFS tone on bin {tone_bin} of {cycles}
 .include {header}
 .include {netlist}
@@ -88,7 +92,10 @@ CVALID valid 0 20f
 .control
 set num_threads=1
 option method=gear
+* progress: the transient halts at each tenth of the run, says so and resumes
+{stops}
 tran 0.1n {stop} 0 0.5n
+{resumes}
 wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) v({a1}.bxp) v({a1}.tp) v({a1}.bxn) v({a1}.tn) v(x1.y1p) v(x1.y1n)
 quit
 .endc
@@ -97,24 +104,22 @@ quit
 
 
 def run_ngspice(path, stop):
-    """Run ngspice (not in batch mode, so that it reports its progress on its standard output; unbuffered,
-    so that the progress reaches the file as it is made) with its output in files, and relay it."""
+    """Run ngspice with its output in files (unbuffered, so that the deck's progress lines reach the file
+    as the transient halts at each tenth) and relay that progress on standard error."""
     log_out, log_err = path + ".log", path + ".err"
     with open(log_out, "w") as fo, open(log_err, "w") as fe:
         proc = subprocess.Popen(["stdbuf", "-o0", "ngspice", path], stdin=subprocess.DEVNULL, stdout=fo, stderr=fe,
                                 cwd=os.path.dirname(path))
-        last = -1
+        last = 0
         while proc.poll() is None:
             time.sleep(2)
             with open(log_out, errors="replace") as f:
                 f.seek(max(0, os.path.getsize(log_out) - 400))
                 tail = f.read()
-            found = re.findall(r"Reference value\s*:\s*([0-9.eE+-]+)", tail)
-            if found:
-                pct = int(100 * float(found[-1]) / stop)
-                if pct // 10 > last:
-                    last = pct // 10
-                    print(f"modulator: {pct:3d} % of {stop * 1e6:.1f} us simulated", file=sys.stderr, flush=True)
+            found = re.findall(r"modulator: +([0-9]+) % of", tail)
+            if found and int(found[-1]) > last:
+                last = int(found[-1])
+                print(f"modulator: {last:3d} % of {stop * 1e6:.1f} us simulated", file=sys.stderr, flush=True)
     with open(log_out, errors="replace") as f:
         text = f.read()
     if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
@@ -222,7 +227,8 @@ def main():
             ", ".join("%d: %.1f" % (k, p[k]) for k in sorted(top))))
     print("tone_err_db = %.4f" % tone_err)
     print("tone_dbfs = %.4f" % level)
-    print("sndr_db = %.2f" % sndr)
+    if np.isfinite(sndr):
+        print("sndr_db = %.2f" % sndr)
     print("power_mw = %.4f" % (p_w * 1e3))
     print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
 
