@@ -223,116 +223,5 @@ echo "loopgain_db = $&lgmin_db"
 echo "pm_deg = $&pmmin"
 echo "cm_pm_deg = $&cmpmmin"
 echo "gm_a1_ms = $&gm_a1"
-* gain against output offset (vod = 0 run only): the DC servo target is moved with alter and the
-* gain d vout / d vS read from a 100 Hz AC point (the servo is open there); each operating point
-* starts from the default tolerances, which the real bias block needs (a DC sweep at reltol 1e-6
-* does not converge with it).
-let vodv = @vod[dc]
-if abs(vodv) < 0.01
-alterparam icg=0
-alterparam ids=1
-reset
-alter @vod[dc] = 0
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-set g0a = "$&ta"
-set g0b = "$&tb"
-set g0c = "$&tc"
-set g0d = "$&td"
-echo "gain0_db" $g0a $g0b $g0c $g0d
-* -0.75 V and +0.75 V
-alter @vod[dc] = -0.75
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-let m1 = ta
-if tb < m1
-  let m1 = tb
-end
-if tc < m1
-  let m1 = tc
-end
-if td < m1
-  let m1 = td
-end
-set gm75 = "$&m1"
-echo "gain_m075_db" $&ta $&tb $&tc $&td
-alter @vod[dc] = 0.75
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-let m2 = ta
-if tb < m2
-  let m2 = tb
-end
-if tc < m2
-  let m2 = tc
-end
-if td < m2
-  let m2 = td
-end
-set gp75 = "$&m2"
-echo "gain_p075_db" $&ta $&tb $&tc $&td
-set g75 = $gm75
-if $gp75 < $gm75
-  set g75 = $gp75
-end
-* 6 dB swing: on each side, bisection (6 steps, 19 mV) for the smallest |vod| at which any copy's
-* gain is 6 dB under its gain at vod = 0; the first failing bound is kept
-set swmin = 1.2
-foreach sg 1 -1
-  set lo = 0
-  set hi = 1.2
-  repeat 6
-    let mid = ($lo + $hi) / 2
-    let vt = $sg * mid
-    set mid = "$&mid"
-    set vt = "$&vt"
-    alter @vod[dc] = $vt
-    ac lin 1 100 100
-    let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-    let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-    let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-    let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-    let ta = ta - $g0a
-    let tb = tb - $g0b
-    let tc = tc - $g0c
-    let td = td - $g0d
-    let ma = ta
-    if tb < ma
-      let ma = tb
-    end
-    if tc < ma
-      let ma = tc
-    end
-    if td < ma
-      let ma = td
-    end
-    let ma = ma + 6
-    if ma < 0
-      set hi = $mid
-    else
-      set lo = $mid
-    end
-  end
-  echo "swing6 side" $sg "pass" $lo "fail" $hi
-  if $hi < $swmin
-    set swmin = $hi
-  end
-end
-echo "gain_075_db = $g75"
-if $swmin < 1.19
-  echo "swing_6db_v = $swmin"
-else
-  echo "swing_6db_v: above 1.2 V, not printed"
-end
-end
 .endc
 .end

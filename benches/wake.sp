@@ -8,8 +8,9 @@
 *   open otherwise) pull every C2 plate and every OTA's CMFB capacitor plate to a rail, as leakage does over
 *   a long power-down: before wake A each C2's output plate and each CMFB capacitor's output side to VDDA and
 *   the other plates to VSS; before wake B the other way round. They open 50 ns before the release.
-* - Wake A: PD falls at 1.5 us, CLK starts 50 ns later. PD rises again and CLK stops at 3.5 us.
-*   Wake B: PD falls at 5.0 us, CLK starts 50 ns later; the run ends at 7.0 us.
+* - Wake A: PD falls at 1.5 us, CLK starts 50 ns later. PD rises again and CLK stops at 4.0 us.
+*   Wake B: PD falls at 5.5 us, CLK starts 50 ns later; the run ends at 8.0 us. Each active interval
+*   (2.5 us) is longer than the 2 us row, so a wake that never settles fails it.
 * - Each OTA's output common mode is sampled at the end of every p2 (P2E falling, before the top-plate
 *   switches open). A wake is
 *   settled after the last sample of its active interval, in any OTA, more than 20 mV from VCM.
@@ -25,7 +26,7 @@
 .include $ROOT/spice/kagres.spice
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 
-.param T=50n tra=1.5u tpd=3.5u trb=5.0u tstop=7.0u vcm=0.95
+.param T=50n tra=1.5u tpd=4.0u trb=5.5u tstop=8.0u vcm=0.95
 
 X1 vdda vddd 0 vcm vcm vrefp vrefn vcm iref clk pd dout valid kagres
 VDDA vdda 0 pwl(0 0 200n {vdd})
@@ -128,7 +129,7 @@ SB36 x1.xr2.xb2.xota.csnb vdda drb 0 sdrift
 .control
 set num_threads=1
 option method=gear
-tran 0.1n 7u 0 0.5n
+tran 0.1n 8u 0 0.5n
 let half = vddd/2
 * VALID before the first release (power-up with PD high)
 let early = vecmax(v(valid) * (time le 1.5u))
@@ -137,7 +138,7 @@ if early gt half
   let powerup_valid = 1
 end
 meas tran tva when v(valid)=half rise=1 from=1.5u
-meas tran tvb when v(valid)=half rise=1 from=5.0u
+meas tran tvb when v(valid)=half rise=1 from=5.5u
 * common-mode error of each OTA output pair, the worst of the four
 let e1 = abs((v(x1.a1p)+v(x1.a1n))/2 - 0.95)
 let e2 = abs((v(x1.y1p)+v(x1.y1n))/2 - 0.95)
@@ -152,19 +153,19 @@ let e = e4 * (e4 gt e) + e * (e4 le e)
 let p2e = v(x1.p2e)
 let win = (v(x1.p2) gt half) * (p2e lt 0.9*vddd) * (p2e gt 0.6*vddd) * (deriv(p2e) lt 0)
 let bad = (e gt 20m) * win
-let tbada = vecmax(bad * time * (time gt 1.5u) * (time lt 3.5u))
-let tbadb = vecmax(bad * time * (time gt 5.0u))
+let tbada = vecmax(bad * time * (time gt 1.5u) * (time lt 4.0u))
+let tbadb = vecmax(bad * time * (time gt 5.5u))
 let cma = vecmax(e * win * (time le tva) * (time ge tva - 50n)) * 1000
 let cmb = vecmax(e * win * (time le tvb) * (time ge tvb - 50n)) * 1000
 let wa = (tva - 1.5u) * 1e6
-let wb = (tvb - 5.0u) * 1e6
+let wb = (tvb - 5.5u) * 1e6
 if tbada ge tva
   echo "wake: wake A had a common mode more than 20 mV from VCM after VALID; its wake_us is the interval's length"
-  let wa = (3.5u - 1.5u) * 1e6
+  let wa = (4.0u - 1.5u) * 1e6
 end
 if tbadb ge tvb
   echo "wake: wake B had a common mode more than 20 mV from VCM after VALID; its wake_us is the interval's length"
-  let wb = (7.0u - 5.0u) * 1e6
+  let wb = (8.0u - 5.5u) * 1e6
 end
 let wake = wa
 if wb gt wa

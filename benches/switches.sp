@@ -1,4 +1,4 @@
-tgate: on-resistance of the unit bottom-plate transmission gate and the unit top-plate switch
+switches: on-resistance of the unit bottom-plate transmission gate and the unit top-plate switch
 * The gate under test: EN at VDDD, ENB at VSS, A on a source at the signal level, B 1 mV below it.
 * R_on = 1 mV / I at each level from 0.5 to 1.4 V in 10 mV steps; the top-plate switch has its
 * channel at 0.7 V and its gate at 0.7 V + VDDD (the boosted phase).

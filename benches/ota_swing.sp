@@ -1,0 +1,253 @@
+ota_swing: OTA gain against output offset, in each cell's network (architecture section 5, finding R9)
+* The netlist is ota_loop's (the OTA copies in their cells' networks with the real bias block); this
+* deck reads only the gain against output offset, apart from ota_loop so that an operating point that
+* fails at a large offset voids only these figures: gain_075_db (the lower of -0.75 and +0.75 V, over
+* the copies) and swing_6db_v.
+* Copies A1 (50 uA NTAIL, Cu 1.5 pF), B1 (20 uA, 1.5 pF), A2 (20 uA, 0.5 pF), B2 (10 uA, 0.5 pF),
+* each with the network frozen as in p2 (transfer) and as in p1 (hold). OUTP follows INP; C2 runs
+* from OUTP to INN. A slow servo holds the output at vod differential (through 1e9 H to the summing
+* nodes) and the output common mode at VCM (through 1e9 H to the CMFB node): DC only, open in AC.
+* Loop gains come from two current injections: beta = vS/vout (injected at the output),
+* A = vout/vS (injected at the summing node), T = -A*beta; the same for the CM loop at the CMFB node.
+* The biases are the real bias block's: each copy has its own bias instance and NTAIL line, and takes
+* VICM, NCAS and PCAS from it, as in the macro.
+
+.param vod=0
+.param vcm=0.95
+.param ido=0 ids=0 ico=0 icg=0
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+* quiet bench supply for the IREF sinks
+VBS vbs 0 {vdd}
+VCM vcm 0 {vcm}
+VPD pd 0 0
+VRES res 0 0
+VOD vodn 0 {vod}
+
+* delay cell network around one OTA copy; phase 2 when ph2 = 1
+.subckt cell vdda vddd vcm vicm ncas pcas pd res vodn nt c2=3p cin=9p cl=0.2p ph2=1
+XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
+VP1 p1 0 {vddd*(1-ph2)}
+VP2 p2 0 {vddd*ph2}
+* integrating capacitor C2, crossed: OUTP to INN
+C2P op sn {c2}
+C2N on sp {c2}
+* input side in p2 (top plates on the summing node, bottom plates on VCM); switch parasitics 20 fF
+CINP sp bp {cin}
+CINN sn bn {cin}
+VBP bp vcm 0
+VBN bn vcm 0
+CSWP sp 0 20f
+CSWN sn 0 20f
+* output load: next cells' sampling capacitors in p1, wiring in both phases
+CLP op vicm {cl}
+CLN on vicm {cl}
+* slow servos, DC only
+BSP spd 0 V = V(vicm) + max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+BSN snd 0 V = V(vicm) - max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+LSP spd sp 1e9
+LSN snd sn 1e9
+BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm))))
+LCM cmd xo.cmg 1e9
+* injections for the loop gains (one at a time)
+IDO on op dc 0 ac {ido}
+IDS sn sp dc 0 ac {ids}
+ICP 0 op dc 0 ac {0.5*ico}
+ICN 0 on dc 0 ac {0.5*ico}
+ICG 0 xo.cmg dc 0 ac {icg}
+.ends
+
+* A1 copy with its outputs shorted to AC ground: gm = short-circuit output current over input
+.subckt gmcell vdda vddd vcm vicm ncas pcas pd res vodn nt
+XO vdda 0 ip in op on vcm p1 p2 nt ncas pcas pd res ota
+VP1 p1 0 0
+VP2 p2 0 {vddd}
+CSP op osp 1
+CSN on osn 1
+* 1 Ohm sense resistors: the output sees a short against its 100 kOhm
+RMP osp vcm 1
+RMN osn vcm 1
+BSP ipd 0 V = V(vicm) + max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+BSN ind 0 V = V(vicm) - max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+VIP ip ipd dc 0 ac {0.5*ids}
+VIN in ind dc 0 ac {-0.5*ids}
+BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm))))
+LCM cmd xo.cmg 1e9
+.ends
+
+* Biases from the real bias block: one bias instance per OTA copy, each fed by its own 10 uA IREF
+* sink (a bench mirror: 10 uA from the quiet bench supply VBS into a diode-connected nfet, mirrored
+* by an nfet whose drain is the IREF pin; L 4 for low channel-length modulation), PD low. The copy
+* takes the NTAIL line the macro gives it; the three other lines end in a diode like an OTA's NTAIL pin.
+.subckt irefsink vbs iref
+IR vbs nd 10u
+XM1 nd nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 iref nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+.subckt ntload nt
+XM nt nt 0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+.ends
+* line 1 (A1, 50 uA), 2 (B1, 20 uA), 3 (A2, 20 uA), 4 (B2, 10 uA)
+.subckt biasl1 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd nt n2 n3 n4 ncas pcas vicm vicmb bias
+XL2 n2 ntload
+XL3 n3 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl2 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 nt n3 n4 ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL3 n3 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl3 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 n2 nt n4 ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL2 n2 ntload
+XL4 n4 ntload
+.ends
+.subckt biasl4 vdda vbs pd nt ncas pcas vicm
+XI vbs iref irefsink
+XB vdda 0 iref pd n1 n2 n3 nt ncas pcas vicm vicmb bias
+XL1 n1 ntload
+XL2 n2 ntload
+XL3 n3 ntload
+.ends
+
+* A1 gm copy and the eight loop copies, each on its own bias instance
+XBGM vdda vbs pd ntgm ncasgm pcasgm vicmgm biasl1
+XGM vdda vddd vcm vicmgm ncasgm pcasgm pd res vodn ntgm gmcell
+XBXA1P2 vdda vbs pd ntxa1p2 ncasxa1p2 pcasxa1p2 vicmxa1p2 biasl1
+XA1P2 vdda vddd vcm vicmxa1p2 ncasxa1p2 pcasxa1p2 pd res vodn ntxa1p2 cell c2=3p   cin=9p  cl=0.2p ph2=1
+XBXA1P1 vdda vbs pd ntxa1p1 ncasxa1p1 pcasxa1p1 vicmxa1p1 biasl1
+XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodn ntxa1p1 cell c2=3p   cin=0   cl=4.7p ph2=0
+XBXB1P2 vdda vbs pd ntxb1p2 ncasxb1p2 pcasxb1p2 vicmxb1p2 biasl2
+XB1P2 vdda vddd vcm vicmxb1p2 ncasxb1p2 pcasxb1p2 pd res vodn ntxb1p2 cell c2=1.5p cin=3p  cl=0.2p ph2=1
+XBXB1P1 vdda vbs pd ntxb1p1 ncasxb1p1 pcasxb1p1 vicmxb1p1 biasl2
+XB1P1 vdda vddd vcm vicmxb1p1 ncasxb1p1 pcasxb1p1 pd res vodn ntxb1p1 cell c2=1.5p cin=0   cl=5.2p ph2=0
+XBXA2P2 vdda vbs pd ntxa2p2 ncasxa2p2 pcasxa2p2 vicmxa2p2 biasl3
+XA2P2 vdda vddd vcm vicmxa2p2 ncasxa2p2 pcasxa2p2 pd res vodn ntxa2p2 cell c2=1p   cin=3p  cl=0.1p ph2=1
+XBXA2P1 vdda vbs pd ntxa2p1 ncasxa2p1 pcasxa2p1 vicmxa2p1 biasl3
+XA2P1 vdda vddd vcm vicmxa2p1 ncasxa2p1 pcasxa2p1 pd res vodn ntxa2p1 cell c2=1p   cin=0   cl=1.6p ph2=0
+XBXB2P2 vdda vbs pd ntxb2p2 ncasxb2p2 pcasxb2p2 vicmxb2p2 biasl4
+XB2P2 vdda vddd vcm vicmxb2p2 ncasxb2p2 pcasxb2p2 pd res vodn ntxb2p2 cell c2=0.5p cin=1p  cl=0.1p ph2=1
+XBXB2P1 vdda vbs pd ntxb2p1 ncasxb2p1 pcasxb2p1 vicmxb2p1 biasl4
+XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodn ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0
+
+.control
+set num_threads=1
+* gain against output offset (vod = 0 run only): the DC servo target is moved with alter and the
+* gain d vout / d vS read from a 100 Hz AC point (the servo is open there); each operating point
+* starts from the default tolerances, which the real bias block needs (a DC sweep at reltol 1e-6
+* does not converge with it).
+alterparam icg=0
+alterparam ids=1
+reset
+alter @vod[dc] = 0
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+set g0a = "$&ta"
+set g0b = "$&tb"
+set g0c = "$&tc"
+set g0d = "$&td"
+echo "gain0_db" $g0a $g0b $g0c $g0d
+* -0.75 V and +0.75 V
+alter @vod[dc] = -0.75
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+let m1 = ta
+if tb < m1
+  let m1 = tb
+end
+if tc < m1
+  let m1 = tc
+end
+if td < m1
+  let m1 = td
+end
+set gm75 = "$&m1"
+echo "gain_m075_db" $&ta $&tb $&tc $&td
+alter @vod[dc] = 0.75
+ac lin 1 100 100
+  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+let m2 = ta
+if tb < m2
+  let m2 = tb
+end
+if tc < m2
+  let m2 = tc
+end
+if td < m2
+  let m2 = td
+end
+set gp75 = "$&m2"
+echo "gain_p075_db" $&ta $&tb $&tc $&td
+set g75 = $gm75
+if $gp75 < $gm75
+  set g75 = $gp75
+end
+* 6 dB swing: on each side, bisection between 0.3 and 0.9 V (4 steps, 37.5 mV: each step is an
+* operating point, slow at ss cold) for the smallest |vod| at which any copy's gain is 6 dB under its
+* gain at vod = 0; the first failing bound is kept
+set swmin = 0.9
+foreach sg 1 -1
+  set lo = 0.3
+  set hi = 0.9
+  repeat 4
+    let mid = ($lo + $hi) / 2
+    let vt = $sg * mid
+    set mid = "$&mid"
+    set vt = "$&vt"
+    alter @vod[dc] = $vt
+    ac lin 1 100 100
+    let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
+    let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
+    let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
+    let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
+    let ta = ta - $g0a
+    let tb = tb - $g0b
+    let tc = tc - $g0c
+    let td = td - $g0d
+    let ma = ta
+    if tb < ma
+      let ma = tb
+    end
+    if tc < ma
+      let ma = tc
+    end
+    if td < ma
+      let ma = td
+    end
+    let ma = ma + 6
+    if ma < 0
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  echo "swing6 side" $sg "pass" $lo "fail" $hi
+  if $hi < $swmin
+    set swmin = $hi
+  end
+end
+echo "gain_075_db = $g75"
+if $swmin < 0.89
+  echo "swing_6db_v = $swmin"
+else
+  echo "swing_6db_v: above 0.9 V, not printed"
+end
+.endc
+.end

@@ -108,3 +108,9 @@ Cause: the tail MT sat at about 0.16-0.2 V Vds while its NTAIL diode MD sat at i
 
 ### ota_loop: gain-against-offset sweep fails on the real bias block
 Cause: with the bias block in the bench the DC sweep at reltol 1e-6 / vntol 1e-10 found no operating point (gmin, source stepping and transient op all failed, from vod = -1.2 V and from 0); the aborted sweep then printed the 1000 sentinel as gain_075_db, and the ngspice errors voided the run's other figures. Fix: the gain is read from 100 Hz AC points (servo open there) at vod moved with alter, at default tolerances; the 6 dB swing by bisection on each side (19 mV); values kept across analyses in shell variables (a let vector does not survive into the next analysis's plot).
+
+### wake bench: an unsettled wake read exactly the 2 us limit
+Cause: a wake not settled by VALID reports the length of its active interval, which was 2.0 us: at ss and ff (common mode 22.6 and 33.9 mV from VCM at VALID) the wake row read 2.0 us and passed its limit of at most 2 us. Fix: each active interval lasts 2.5 us, so an unsettled wake fails the row.
+
+### resonator reset: RES leaves 10 to 25 mV on each cell (open)
+Cause, as far as the settle bench shows: the sequencer drops RES at CLK rising, about 1 ns before P2 falls, so the clearing switches open while the last transfer of the reset is still connected, and their charge goes onto C2 with it. A1 starts its step 8 to 17 mV and B1 -16 to -23 mV from zero; at ff the step reads 0.475 V, outside the bench's 5 % guard (settle bench, CI run of commit a30d620). Fix still open (corners step): release the clearing switches inside p1, after P2 has fallen.
