@@ -83,7 +83,14 @@ def main():
             figs.append("" if not vals else "%.4g" % (min(vals) if limit.startswith("at least") else max(vals)))
         out.append("| %s | %s | %s | %s | %s | %s |" % (about, limit, unit, " | ".join(figs), status,
                                                        SOURCES.get(name or "", "")))
-    out.append("")
+    out += ["", "## Block figures", "",
+            "Every bench prints more than its row; each run's figures are in that run's folder "
+            "(build/signoff/kagres/spec/BENCH/CORNER/run.log, command.log for the modulator).", ""]
+    if os.path.exists(os.path.join(ROOT, "docs/spectrum_tt.png")):
+        out += ["## Spectrum", "",
+                "![bitstream spectrum at tt](spectrum_tt.png)", "",
+                "The modulator bench's bitstream at tt (256 periods after VALID, -6 dBFS tone on bin 65, Hann "
+                "window), drawn by docs/plot_spectrum.py; its title names the run.", ""]
     with open(os.path.join(ROOT, "docs/datasheet.md"), "w") as f:
         f.write("\n".join(out))
 
