@@ -22,7 +22,7 @@ layout, the behavioural model and the logic flow are still to come (signoff/pend
 
 ## Results
 
-Figures from the CI run of commit a30d620 (`bash .ci/run` on a clean clone: `signoff run
+Figures from the CI run of commit 4f29645 (`bash .ci/run` on a clean clone, SIGNOFF OPEN: `signoff run
 signoff/kagres.toml` at tt, ss, ss_hot and ff, every block as transistors; the mismatch rows over fixed
 seeds). The datasheet lists every row with its source; signoff/pending holds each miss with its reason.
 
@@ -31,14 +31,16 @@ seeds). The datasheet lists every row with its source; signoff/pending holds eac
 | modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.07 | 0.03 | 0.11 | 0.09 | met |
 | active_power (VDDA + VDDD) | <= 8 mW at tt | 4.72 | | | | met |
 | powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.013 | met |
-| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | not settled | 1.25 | not settled | missed at ss, ff (CMFB offset 23, 34 mV) |
+| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | not settled (2.5) | 1.25 | not settled (2.5) | missed at ss, ff (CMFB offset 23, 34 mV) |
 | settling: 0.1 % of 0.5 V, from p2 start | <= 20 ns | 14.9 | 15.2 | 21.5 | (reset residue) | missed at ss_hot, ff |
 | ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 66.0 | 67.6 | 60.7 | 64.2 | met |
 | ota_phase_margin (lowest cell and phase) | >= 60 deg | 64.4 | 63.8 | 64.5 | 64.2 | met |
-| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 55 or more at every corner | | | | met |
+| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 55.4 | 55.5 | 55.3 | 56.0 | met |
 | sndr, model_agreement (the model), sequencer and flow rows | | not built yet | | | | pending |
 
-Stretch rows: wake_stretch (1 us) is missed, 1.25 us at best; sndr_stretch waits for the model. The
+Project rows missed as well: settling_p1 (0.26 % at ss_hot, 0.41 % at ff against 0.1 %), wake_cm (23 and
+34 mV at ss and ff against 20), ota_swing_gain (42.9 dB at ss_hot, 53.4 at ff against 54). Stretch rows:
+wake_stretch (1 us) is missed, 1.25 us at best; sndr_stretch waits for the model. The
 short bitstream's own in-band SNDR (256 points hold only a few bins of the band; not the sndr row) read
 54.8, 58.6, 55.1 and 57.4 dB at tt, ss, ss_hot and ff.
 
@@ -66,7 +68,7 @@ fixed-seed mismatch samples), and `signoff sim signoff/kagres.toml BENCH --corne
 corner. `make core`, `make pex`, `make sndr` and `make wake` are not built yet (signoff/pending).
 
 CI (`.ci/run`) installs what it uses, netlists from source and runs `make test`. The CI run of commit
-a30d620 took 47 minutes on 8 cores (the modulator bench, 256 periods after VALID at four corners, is
+4f29645 took 39 minutes on 8 cores (the modulator bench, 256 periods after VALID at four corners, is
 about 35 minutes of it), over the 30 minutes aimed at; longer records are `make typ` and `make corners`.
 
 ## Pins

@@ -5,28 +5,27 @@ design review) and a second reading of the plan and the specification (C1 to C3 
 each finding, which bench or run shows it in this project and what that run gave. Figures name their run;
 "pending" means the part that shows it is not built yet, with the row of signoff/pending that holds it.
 
-Runs named below: `signoff sim signoff/kagres.toml BENCH --corner C` on the commit that carries this
-table (the first-cut transistor circuit), and the CI run of that commit (`bash .ci/run`, which runs
-`signoff run signoff/kagres.toml` whole).
+Figures below come from the CI run of commit 4f29645 (`bash .ci/run` on a clean clone, which runs
+`signoff run signoff/kagres.toml` whole at tt, ss, ss_hot and ff), unless a row names another run.
 
 ## First review (R1 to R14)
 
 | id | finding, in short | the fix in the circuit | shown by | status |
 |---|---|---|---|---|
 | R1 | C3 wired straight doubles the old output: a pole at z = 2 | C3 crossed in spice/delay_a.spice and spice/delay_b.spice (the P side samples OUTN) | settle bench: step_a1_v, step_b1_v within 1 % of +-0.5 V and held a period | held: final values +0.492 to +0.498 V (A1) and -0.491 to -0.497 V (B1) over the four corners, each a period after the other; the steps read 0.469 to 0.499 V because RES leaves 8 to 23 mV on the cells (kagres design failures, 'resonator reset', open) |
-| R2 | signs as drawn make the loop diverge | polarity table wired in the delay cells; comparator INP on B2's OUTP | modulator bench (modulator_tone) at every corner; the model pytest comes with the model | held at tt: the tone comes out within 0.07 dB of its level (modulator bench, 256 periods); the other corners: see the CI run and signoff/pending |
+| R2 | signs as drawn make the loop diverge | polarity table wired in the delay cells; comparator INP on B2's OUTP | modulator bench (modulator_tone) at every corner; the model pytest comes with the model | held: the tone comes out within 0.11 dB of its level at every corner (modulator bench, 256 periods: 0.07, 0.03, 0.11, 0.09 dB at tt, ss, ss_hot, ff); the pytest comes with the model |
 | R3 | model agreement fails for a correct circuit unless the replay starts where the record starts | the modulator bench records x as sampled on A1's Cx at P1E falling, D and y1 from RES release (record.csv) | model_agreement, with the model | pending: kagres:spec:model_agreement |
 | R4 | ota_loop reported the loop gain as the OTA's gain | ota_loop prints gain_db (the OTA's own gain, output over summing-node voltage) and loopgain_db apart | ota_loop bench | held: gain_db 60.7 to 69.7 dB over corners and offsets, loop gain printed apart (52 to 54 dB at vod 0) |
 | R5 | the settle step into x gave A1 only 0.25 V | x steps 0.5 V with D held low from RES release; each cell timed from its own p2 | settle bench prints each cell's step and time | held: the settle bench steps x with D held low from RES release and times each cell from its own p2 |
 | R6 | mid-rail standard transmission gates do not conduct at ss cold | top plates: NMOS topsw with boosted phases from clkgen; bottom plates: LVT tgate | switches bench (switch_ron, topswitch_ron at ss); settle bench at ss | held at ss: tgate and topsw on-resistance from the switches bench (switch_ron, topswitch_ron at ss); settling at ss 15.2 ns |
-| R7 | the wake bench passed with VALID before the common mode settled | wake bench: PD high with CLK stopped, common mode sampled at each p2's end, fails unless settled by VALID, prints cm_err_mv | wake bench (wake, wake_cm) | held: wake bench as described; wake 1.25 us at tt and ss_hot; at ss and ff the common mode stays 23 and 34 mV from VCM (the CMFB offset), so the wake fails there: pending |
+| R7 | the wake bench passed with VALID before the common mode settled | wake bench: PD high with CLK stopped, common mode sampled at each p2's end, fails unless settled by VALID, prints cm_err_mv | wake bench (wake, wake_cm) | held: wake bench as described; wake 1.25 us at tt and ss_hot; at ss and ff the common mode stays 23 and 34 mV from VCM (the CMFB offset), so the wake reads its 2.5 us interval and fails there: pending |
 | R8 | pulling the mirror gate high in PD with the sink still on feeds 10 uA from VDDA | bias: series cut-off at the IREF pin and a clamp to VSS; the benches' sink is a mirror with real compliance | powerdown bench at ff | held: 0.013 uA from VDDA in power-down at ff 85 C with the sink on (powerdown bench) |
-| R9 | y1 peaks at 0.68 V against the stack's swing | ota_loop prints gain_075_db and swing_6db_v; the model's clip comes with the model | ota_loop bench | printed: gain at +-0.75 V 54.7 dB at tt, 42.9 dB at ss_hot (copy B2, which shares NCAS at a fifth of A1's current density): the budget of 54 dB is missed at ss_hot and ff; the model's clip comes with the model |
+| R9 | y1 peaks at 0.68 V against the stack's swing | ota_loop prints gain_075_db and swing_6db_v; the model's clip comes with the model | ota_loop bench | printed: ota_swing bench (project row ota_swing_gain): gain at +-0.75 V 54.7 dB at tt, 42.9 dB at ss_hot and 53.4 dB at ff (copy B2, which shares NCAS at a fifth of A1's current density): the budget of 54 dB is missed at ss_hot and ff, pending; the model's clip comes with the model |
 | R10 | PD clamps the CMFB node, losing the CMFB charge | the OTA's CMFB capacitors are preset during RES (outputs to VCM, CMG to its replica bias); the OTA is cut off by series devices | wake bench with drifted capacitors (C1 below) | held: see C1 |
 | R11 | thermal noise counted A1 only | Cu1 = 1.5 pF, Cu2 = 0.5 pF; four copies of one OTA with per-copy tails | the sndr bench's .noise figures, with the model | pending: kagres:spec:sndr |
 | R12 | quantization budgeted above the ideal loop | budget 64.5 dB; the stretch row stays printed unmet | the model pytest prints the ideal ceiling, with the model | pending: kagres:spec:sndr |
 | R13 | settling sized at typical | A1's gm sized at ss_hot; switches sized at ss cold | settle bench at ss_hot; switches bench at ss | open: settling 14.9 ns at tt and 15.2 ns at ss, 21.5 ns at ss_hot against 20 (pending); switches sized at ss cold |
-| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | CI wall time written in the README from the CI run of this commit |
+| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | 39 minutes for the CI run of 4f29645, written in the README: over the 30-minute aim, the modulator bench is most of it |
 
 ## Second review (cases C1 to C3)
 
