@@ -43,8 +43,8 @@ corners: netlist rtl
 
 # Block benches over fixed-seed mismatch samples at typical.
 mismatch: netlist rtl
-	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES)
-	signoff sim $(CONFIG) comparator --corner tt --samples $(SAMPLES)
+	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2
+	signoff sim $(CONFIG) comparator --corner tt --samples $(SAMPLES) -j 2
 
 core pex sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1

@@ -34,6 +34,7 @@ SOURCES = {   # the bench or model behind each row's figure
     "settling_p1": "settle bench: charge sampled at P1E falling against a 200 ns p1",
     "wake_cm": "wake bench",
     "powerup_valid": "wake bench: supplies ramped with PD high",
+    "ota_swing_gain": "ota_swing bench: OTA copies in their networks, gain at +-0.75 V offset",
     "switch_ron": "switches bench (tgate cell)",
     "topswitch_ron": "switches bench (topsw cell)",
     "comparator_decision": "comparator bench",
