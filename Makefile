@@ -10,12 +10,22 @@ CONFIG     := signoff/kagres.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS    := tt ss ss_hot ff
-CYCLES     ?= 1024
-BIN        ?= 259
+CYCLES     ?= 256
+BIN        ?= $(if $(filter 256,$(CYCLES)),65,$(if $(filter 1024,$(CYCLES)),259,0))
 SAMPLES    ?= 10
+VENV       := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist rtl typ corners mismatch core pex sndr wake test clean
-all: netlist rtl
+.PHONY: all venv netlist rtl typ corners mismatch core pex sndr wake test clean
+all: venv netlist rtl
+
+# The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
+# for the model), in a venv of the project's own.
+venv: $(VENV)/.done
+$(VENV)/.done:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	@touch $@
 
 netlist: $(LEAVES:%=build/%.spice)
 
@@ -33,24 +43,27 @@ build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
-# The whole modulator, every block as transistors, for CYCLES periods after VALID with a -6 dBFS
-# tone on bin BIN (coherent). Prints progress, then the bitstream and the figures.
-typ: netlist rtl
+# The whole modulator, every block as transistors, for CYCLES periods after VALID (256; CYCLES=1024
+# takes bin 259) with a -6 dBFS tone on bin BIN (coherent). Prints progress, then the bitstream and
+# the figures.
+typ: venv netlist rtl
 	@CORNER=tt CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG)
 
-corners: netlist rtl
+corners: venv netlist rtl
 	@for c in $(CORNERS); do CORNER=$$c CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG) || exit 1; done
 
-# Block benches over fixed-seed mismatch samples at typical.
-mismatch: netlist rtl
-	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2
-	signoff sim $(CONFIG) comparator --corner tt --samples $(SAMPLES) -j 2
+# Block benches over fixed-seed mismatch samples at typical: the figures the model takes (comparator
+# offset, capacitor ratios) and the OTA's supply rejection. Each sample's figures are in the run's
+# folder; signoff prints the range and sigma of each.
+mismatch: venv netlist rtl
+	signoff sim $(CONFIG) comparator caps --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
+	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.ota
 
 core pex sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 # The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
-test: netlist rtl
+test: venv netlist rtl
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	echo "---- signoff/pending (unmet figures and parts not built yet) ----"; cat signoff/pending; \
 	exit $$rc

@@ -6,7 +6,7 @@
 set -uo pipefail
 config=${1:?config}
 corner=${CORNER:-tt}
-export CYCLES=${CYCLES:-1024} BIN=${BIN:-259}
+export CYCLES=${CYCLES:-256} BIN=${BIN:-65}
 dir=build/signoff/kagres.sim.modulator/spec/modulator/$corner
 echo "modulator at $corner: $CYCLES periods after VALID, tone on bin $BIN"
 rm -f "$dir/summary.txt"
