@@ -16,7 +16,7 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch core pex sndr wake test clean
+.PHONY: all venv netlist rtl typ corners mismatch crossings core pex sndr wake test clean
 all: venv netlist rtl
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
@@ -58,6 +58,13 @@ corners: venv netlist rtl
 mismatch: venv netlist rtl
 	signoff sim $(CONFIG) comparator caps --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
 	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.ota
+
+# Each block's shortest bench once at the crossings that the specification's ranges allow
+# (architecture section 6; corners in signoff/crossings/kagres.toml), outside CI.
+XCORNERS   := ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low
+XBENCHES   := switches bias comparator clkgen dac ota_loop settle
+crossings: venv netlist rtl
+	signoff sim signoff/crossings/kagres.toml $(XBENCHES) --corner $(XCORNERS) -j 4 --out build/signoff/crossings
 
 core pex sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
