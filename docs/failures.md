@@ -114,3 +114,30 @@ Cause: a wake not settled by VALID reports the length of its active interval, wh
 
 ### resonator reset: RES leaves 10 to 25 mV on each cell (open)
 Cause, as far as the settle bench shows: the sequencer drops RES at CLK rising, about 1 ns before P2 falls, so the clearing switches open while the last transfer of the reset is still connected, and their charge goes onto C2 with it. A1 starts its step 8 to 17 mV and B1 -16 to -23 mV from zero; at ff the step reads 0.475 V, outside the bench's 5 % guard (settle bench, CI run of commit a30d620). Fix still open (corners step): release the clearing switches inside p1, after P2 has fallen.
+
+## Simulation settings (design review W7, X4)
+### XSPICE sequencer doubles the modulator's run time
+Cause: the d_cosim sequencer makes ngspice cut trtol to 1 for the whole transient. Trial: whole runs of
+the first-cut macro at commit 1241077 with gear (as run) and with `option method=trap xtrtol=7`, each
+`signoff sim signoff/kagres.toml BENCH --corner C` on one core. Tolerance set before adopting: tone
+error within 0.05 dB, power within 0.5 %, the recorded x within 0.1 mV rms and y1 within 0.1 mV until
+the first bit that differs, wake_us within 0.01 us, cm_err_mv within 0.5 mV, the common mode's settle
+time within one period.
+| bench, corner | gear | trap, xtrtol=7 |
+|---|---|---|
+| modulator tt (256 periods) | 1330 s; tone error 0.069 dB, 4.7203 mW | 483 s; 0.058 dB, 4.7246 mW |
+| modulator ss_hot | 1291 s; 0.108 dB, 4.456 mW | 447 s; 0.097 dB, 4.462 mW |
+| record x (261 periods) | | 0.034 mV rms (tt), 0.025 mV rms (ss_hot) from gear |
+| wake tt | 483 s; wake 1.2512 us, cm_err 5.911 mV, settled 0.750 us | 191 s; 1.2512 us, 5.937 mV, 0.750 us |
+The bitstreams part at the first decision after RES release in both corners: the resonators start
+from zero, so that decision is made on y2 = 0 and falls to numerical noise; y1 agrees within 0.006 mV
+until then, and the two streams are alike only in their figures after it. Fix: the modulator and
+wake decks run with trap and xtrtol=7; the settle bench has no XSPICE device and keeps gear.
+
+### wake bench: the common-mode window held no time point and read 0 mV
+Cause: the wake bench took the largest common-mode error over the time points inside a window of P2E's
+fall (90 % to 60 % of VDDD); with trap and xtrtol=7 the solver stepped over that window, no point lay in
+it and cm_err_mv read 0 mV, a pass (5.9 mV with gear). Fix: one sample a period, interpolated where P2E
+falls through 75 % of VDDD (the first measured, the rest k T later on the bench's clock); a missing
+sample before VALID fails the figure. The bench also prints cm_settle_us, the last sample outside
+20 mV after the release, for the sequencer's count.
