@@ -26,6 +26,11 @@ build/%.spice: xschem/%.sch
 	    -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/$*.xschem.log; echo "netlisting $< failed"; exit 1; }
 	@! grep -q '^\*\*.subckt' $@ || { echo "$@: xschem wrote no .subckt"; exit 1; }
+# xschem writes no parameters on the top .subckt line: a cell with parameters (tgate, topsw: width w)
+# keeps their defaults in its schematic's template, and they go onto that line here.
+	@p=$$(sed -n 's/^K {.*template="\([^"]*\)".*}$$/\1/p' $<); \
+	if [ -n "$$p" ]; then sed -i "s/^\.subckt $* .*/& $$p/" $@; grep -q "^\.subckt $* .* $$p$$" $@ || \
+	{ echo "$@: parameters $$p not written"; exit 1; }; fi
 
 # The wake-up sequencer, compiled for the transistor benches' d_cosim (Icarus).
 rtl: build/sequencer.vvp

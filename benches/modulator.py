@@ -8,6 +8,8 @@ $SIGNOFF_HEADER), runs it, and prints what that one simulation measured:
     tone_err_db   |tone level in the bitstream - input level|, dB   (row modulator_tone)
     power_mw      VDDA plus VDDD power over whole periods after VALID (row active_power)
     valid_us      PD release to VALID
+    res_after_p2_ns  RES falling minus the nearest P2 falling edge (design review W4, X3: the clearing
+                  switches open inside p1, so at least zero)
     sndr_db       in-band SNDR of the short record (a figure for the record only: 256 points hold
                   two or three bins of the 200 kHz band; the sndr row is the model's 65536 points)
 
@@ -17,7 +19,13 @@ After VALID, CYCLES periods are kept. D is read in the middle of p1 of each peri
 
 It also writes record.csv in the run folder: from RES release, each period's x as sampled (bottom minus
 top plate of A1's Cx, P minus N, at P1E falling), D, and y1 held in p1 (at P1E falling). The model
-replays x and D from zero state at RES release (design-review finding R3).
+replays x and D from zero state at RES release (design-review finding R3). A1's plates are read through
+resonator1's probe ports (the top cell's nets A1BXP, A1TP, A1BXN, A1TN), which stay nets of the deck once
+the core is extracted (design review X1); a probe that is missing, or that never moves, ends the bench
+with a non-zero exit.
+
+The pins are driven as in use (design review W3): a driver of 50 ohm and 1.5 pF of pad, ESD and bond
+capacitance on INP, INN, VCM, VREFP, VREFN and CLK; CLK's source edges are 0.5 ns.
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDD (set by signoff,
 or by the Makefile for `make typ` and `make corners`); CYCLES (default 256), BIN (default 65 for 256,
@@ -41,6 +49,11 @@ FULL_SCALE = VREFP - VREFN          # 0.5 V differential
 AMP = 0.25                          # differential peak: -6.02 dBFS
 T_PD = 100e-9                       # PD released here
 SEQ_CYCLES = 2 + 20 + 2             # synchroniser, N_RES, N_RUN of rtl/sequencer.sv
+RSRC = 50.0                         # pin drivers: a reference buffer's or the IF driver's output, ohm
+CPIN = 1.5e-12                      # pad, ESD and bond capacitance on each driven pin
+TCLK = 0.5e-9                       # CLK source edges
+# A1's Cx plates, through resonator1's probe ports as the top cell names them (design review X1)
+PROBES = ("x1.a1bxp", "x1.a1tp", "x1.a1bxn", "x1.a1tn")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -55,8 +68,8 @@ def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
     f0 = tone_bin / cycles * FS
     levels = "\n".join(f".include {ROOT}/spice/{name}.spice"
                        for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres"))
-    a1 = "x1.xr1.xa1"
     marks = [stop * k / 10 for k in range(1, 10)]
+    probes = " ".join("v(%s)" % n for n in PROBES)
     stops = "\n".join("stop when time = %.6e" % t for t in marks)
     resumes = "\n".join('echo "modulator: %3d %% of %.1f us simulated"\nresume' % (10 * k, stop * 1e6)
                          for k in range(1, 10))
@@ -69,25 +82,38 @@ def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
 X1 vdda vddd 0 inp inn vrefp vrefn vcm iref clk pd dout valid kagres
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-VCM vcm 0 {VCM}
-VRP vrefp 0 {VREFP}
-VRN vrefn 0 {VREFN}
+* pins: a driver of {RSRC:g} ohm and {CPIN*1e12:g} pF of pad, ESD and bond capacitance on each (design review W3)
+VCMS vcms 0 {VCM}
+RCM vcms vcm {RSRC}
+CPCM vcm 0 {CPIN}
+VRP vrps 0 {VREFP}
+RRP vrps vrefp {RSRC}
+CPRP vrefp 0 {CPIN}
+VRN vrns 0 {VREFN}
+RRN vrns vrefn {RSRC}
+CPRN vrefn 0 {CPIN}
 * IREF: a bench mirror sinks 10 uA from the pin (real compliance: no current once the pin is at VSS)
 IB vbr nbr 10u
 VBR vbr 0 {vdd}
 MB1 nbr nbr 0 0 nbench W=10u L=2u
 MB2 iref nbr 0 0 nbench W=10u L=2u
 .model nbench nmos level=1 vto=0.5 kp=100u
-VCLK clk 0 pulse(0 {vddd} 0 0.2n 0.2n {T/2 - 0.2e-9} {T})
+VCLK clks 0 pulse(0 {vddd} 0 {TCLK} {TCLK} {T/2 - TCLK} {T})
+RCLK clks clk {RSRC}
+CPCLK clk 0 {CPIN}
 VPD pd 0 pwl(0 {vddd} {T_PD} {vddd} {T_PD + 0.2e-9} 0)
-VIP inp 0 sin({VCM} {AMP/2} {f0})
-VIN inn 0 sin({VCM} {-AMP/2} {f0})
+VIP inps 0 sin({VCM} {AMP/2} {f0})
+RIP inps inp {RSRC}
+CPIP inp 0 {CPIN}
+VIN inns 0 sin({VCM} {-AMP/2} {f0})
+RIN inns inn {RSRC}
+CPIN inn 0 {CPIN}
 * DSP input load on DOUT and VALID
 CDOUT dout 0 20f
 CVALID valid 0 20f
 
-.save v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) v({a1}.bxp) v({a1}.tp) v({a1}.bxn) v({a1}.tn)
-+ v(x1.y1p) v(x1.y1n)
+.save v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes}
++ v(x1.y1p) v(x1.y1n) v(x1.p2)
 
 .control
 set num_threads=1
@@ -96,7 +122,7 @@ option method=gear
 {stops}
 tran 0.1n {stop} 0 0.5n
 {resumes}
-wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) v({a1}.bxp) v({a1}.tp) v({a1}.bxn) v({a1}.tn) v(x1.y1p) v(x1.y1n)
+wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes} v(x1.y1p) v(x1.y1n) v(x1.p2)
 quit
 .endc
 .end
@@ -124,6 +150,12 @@ def run_ngspice(path, stop):
         text = f.read()
     if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
         sys.exit(f"modulator: ngspice failed (exit {proc.returncode}); see {log_out}")
+    with open(log_err, errors="replace") as f:
+        err = f.read()
+    missing = [n for n in PROBES if re.search(r"\b%s\b.*(not found|no such)|(not found|no such).*\b%s\b"
+                                               % (re.escape(n), re.escape(n)), text + err, re.I)]
+    if missing:
+        sys.exit(f"modulator: probe(s) {', '.join(missing)} missing from the circuit; see {log_out}")
 
 
 def crossings(t, v, level, rising):
@@ -175,8 +207,12 @@ def main():
     t = d[:, 0]
     dout, valid, p1e, res = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
     idda, iddd = -d[:, 9], -d[:, 11]
-    bxp, tp, bxn, tn, y1p, y1n = (d[:, k] for k in (13, 15, 17, 19, 21, 23))
+    bxp, tp, bxn, tn, y1p, y1n, p2 = (d[:, k] for k in (13, 15, 17, 19, 21, 23, 25))
     half = vddd / 2
+    # a probe on a node that is not in the circuit floats still: fail rather than record it
+    for name, v in zip(PROBES, (bxp, tp, bxn, tn)):
+        if np.ptp(v[t > T_PD + SEQ_CYCLES * T]) < 1e-3:
+            sys.exit(f"modulator: probe {name} does not move: not a node of the circuit")
 
     t_valid = crossings(t, valid, half, True)
     if len(t_valid) == 0:
@@ -205,6 +241,12 @@ def main():
     t_p1e = crossings(t, p1e, half, False)
     if len(t_rel) == 0 or len(t_p1e) == 0:
         sys.exit("modulator: RES or P1E never fell")
+    # RES release against the nearest P2 falling edge: positive when RES falls after P2 (inside p1)
+    t_p2f = crossings(t, p2, half, False)
+    if len(t_p2f) == 0:
+        sys.exit("modulator: P2 never fell")
+    gaps = [tr - t_p2f[np.argmin(np.abs(t_p2f - tr))] for tr in t_rel]
+    res_gap = min(gaps)
     samp = t_p1e[t_p1e > t_rel[0]]
     x_s = np.interp(samp, t, bxp - tp) - np.interp(samp, t, bxn - tn)
     y1_s = np.interp(samp, t, y1p - y1n)
@@ -231,6 +273,7 @@ def main():
         print("sndr_db = %.2f" % sndr)
     print("power_mw = %.4f" % (p_w * 1e3))
     print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
+    print("res_after_p2_ns = %.4f" % (res_gap * 1e9))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,10 @@
 *                 B1's input capacitors (A1 after its step) and on A1's Cy (y1 after B1's step), against
 *                 copy 2 whose p1 lasted 200 ns, in % of the 0.5 V step; the larger of the two
 *   cm_err_mv     A1's and B1's output common mode against VCM at the end of p2 of cycle 26
+*   step_err_pct  the larger of the two steps' errors against 0.5 V, in % (row settle_step: 1 %)
+*   res_after_p2_ns  RES falling minus P2 falling at the release (at least zero: inside p1)
+* The x, VCM, reference and CLK pins are driven through a real source impedance (W3), and resonator1
+* carries its estimated wire loads (W2).
 *
 .include $ROOT/spice/delay_a.spice
 .include $ROOT/spice/delay_b.spice
@@ -23,9 +27,25 @@
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-VCM vcm 0 {vcm}
-VRP vrefp 0 1.2
-VRN vrefn 0 0.7
+* Sources as the macro's pins see them (design review W3), one set per copy so that the copies do not
+* disturb each other: a driver of 50 ohm (a reference buffer's or the IF driver's output) and 1.5 pF of
+* pad, ESD and bond capacitance on each pin. CLK: 0.5 ns source edges through the same 50 ohm and 1.5 pF.
+.param rsrc=50 cpin=1.5p tclk=0.5n
+VCMS vcms 0 {vcm}
+RCM1 vcms vcm1 {rsrc}
+CPCM1 vcm1 0 {cpin}
+RCM2 vcms vcm2 {rsrc}
+CPCM2 vcm2 0 {cpin}
+VRPS vrps 0 1.2
+VRNS vrns 0 0.7
+RRP1 vrps vrefp1 {rsrc}
+CPRP1 vrefp1 0 {cpin}
+RRN1 vrns vrefn1 {rsrc}
+CPRN1 vrefn1 0 {cpin}
+RRP2 vrps vrefp2 {rsrc}
+CPRP2 vrefp2 0 {cpin}
+RRN2 vrns vrefn2 {rsrc}
+CPRN2 vrefn2 0 {cpin}
 * IREF: a bench mirror sinks 10 uA (real compliance)
 IB vdda nbr 20u
 MB0 nbr nbr 0 0 nbench W=10u L=2u
@@ -41,36 +61,60 @@ XBIAS2 vdda 0 iref2 0 mt1 mt2 mt3 mt4 ncas2 pcas2 vicm2 vicmb2 bias
 XCV2 vicm2 0 sky130_fd_pr__cap_mim_m3_1 W=70.5 L=70.5 MF=1 m=1
 XCVB2 vicmb2 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 
-* RES high for the first 25 cycles (bias settles, CMFB preset), released at CLK rising of cycle 25,
-* so both cells start from zero as x steps (D is held low, and the DAC would move them otherwise)
-VRES res 0 pwl(0 {vddd} {ts} {vddd} {ts+tr} 0)
-VRESB resb 0 pwl(0 0 {ts} 0 {ts+tr} {vddd})
+* RES: high for the first 25 cycles (bias settles, CMFB preset); released by the macro's rule (design
+* review W4, X3): inside p1, a set delay (2 ns) after copy 1's P2 falls at the end of p2 of cycle 24, so that
+* no transfer is connected when the clearing switches open and both cells start from zero as x steps
+* (D is held low, and the DAC would move them otherwise). The release follows P2's own falling edge
+* (between 40 and 60 % of VDDD), delayed by an ideal line (2 ns, matched).
+.param tresd=2n
+BRESR resr 0 V = time < {ts-10n} ? v(vddd) : (time > {ts+20n} ? 0 :
++ v(vddd)*min(1, max(0, (v(p2a) - 0.4*v(vddd))/(0.2*v(vddd)))))
+TRES resr 0 resd 0 Z0=50 TD={tresd}
+RRES resd 0 50
+BRES res 0 V = v(resd)
+BRESB resb 0 V = v(vddd) - v(resd)
 * x: 0 until the end of p2 of cycle 24, then +0.5 V differential around VCM; p1 of cycle 25 samples it
-VXP xp 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
-VXN xn 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
+VXP xps 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
+VXN xns 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
+RXP1 xps xp1 {rsrc}
+CPXP1 xp1 0 {cpin}
+RXN1 xns xn1 {rsrc}
+CPXN1 xn1 0 {cpin}
+RXP2 xps xp2 {rsrc}
+CPXP2 xp2 0 {cpin}
+RXN2 xns xn2 {rsrc}
+CPXN2 xn2 0 {cpin}
 
 * copy 1: 20 MHz
-VCLK1 clk1 0 pulse(0 {vddd} 0 {tr} {tr} {T/2-tr} {T})
+VCLK1 clk1s 0 pulse(0 {vddd} 0 {tclk} {tclk} {T/2-tclk} {T})
+RCK1 clk1s clk1 {rsrc}
+CPCK1 clk1 0 {cpin}
 XCK1 vddd 0 clk1 vicmb p1a p1ba p1ea p2a p2ba p2ea p1ta p2ta sta clkgen
-XDA1 vddd 0 0 p1a vrefp vrefn d1p d1n dac
-X1 xp xn d1p d1n y1p y1n a1p a1n vcm vicm p1a p1ba p2a p2ba p1ta p2ta res resb
-+ nt1 nt2 ncas pcas 0 vdda vddd 0 resonator1
+XDA1 vddd 0 0 p1a vrefp1 vrefn1 d1p d1n dac
+X1 xp1 xn1 d1p d1n y1p y1n a1p a1n vcm1 vicm p1a p1ba p2a p2ba p1ta p2ta res resb
++ nt1 nt2 ncas pcas 0 vdda vddd 0
++ c1a1sp c1a1sn c1a1tp c1a1tn c1a1bxp c1a1bxn c1a1byp c1a1byn
++ c1b1sp c1b1sn c1b1tp c1b1tn c1b1bip c1b1bin resonator1
 
 * copy 2: p2 of 25, p1 of 26, p2 of 26, p1 of 27 stretched to L = 200 ns each
 .param L=200n
-VCLK2 clk2 0 pwl(0 0 tr {vddd}
-+ {ts+T/2-tr} {vddd} {ts+T/2} 0
-+ {ts+T/2+L-tr} 0 {ts+T/2+L} {vddd}
-+ {ts+T/2+2*L-tr} {vddd} {ts+T/2+2*L} 0
-+ {ts+T/2+3*L-tr} 0 {ts+T/2+3*L} {vddd}
-+ {ts+T/2+4*L-tr} {vddd} {ts+T/2+4*L} 0)
+VCLK2 clk2 0 pwl(0 0 {tclk} {vddd}
++ {ts+T/2-tclk} {vddd} {ts+T/2} 0
++ {ts+T/2+L-tclk} 0 {ts+T/2+L} {vddd}
++ {ts+T/2+2*L-tclk} {vddd} {ts+T/2+2*L} 0
++ {ts+T/2+3*L-tclk} 0 {ts+T/2+3*L} {vddd}
++ {ts+T/2+4*L-tclk} {vddd} {ts+T/2+4*L} 0)
 * up to the end of p1 of cycle 25 copy 2 takes the 20 MHz pulse below (26 periods), then the pwl above
-VCLK2A clk2a 0 pulse(0 {vddd} 0 {tr} {tr} {T/2-tr} {T} {ks+1})
-BCLK2 clk2b 0 V = time < {ts+T/2-tr} ? v(clk2a) : v(clk2)
-XCK2 vddd 0 clk2b vicmb2 p1b p1bb p1eb p2b p2bb p2eb p1tb p2tb stb clkgen
-XDA2 vddd 0 0 p1b vrefp vrefn d2p d2n dac
-X2 xp xn d2p d2n z1p z1n b1p b1n vcm vicm2 p1b p1bb p2b p2bb p1tb p2tb res resb
-+ mt1 mt2 ncas2 pcas2 0 vdda vddd 0 resonator1
+VCLK2A clk2a 0 pulse(0 {vddd} 0 {tclk} {tclk} {T/2-tclk} {T} {ks+1})
+BCLK2 clk2b 0 V = time < {ts+T/2-tclk} ? v(clk2a) : v(clk2)
+RCK2 clk2b clk2c {rsrc}
+CPCK2 clk2c 0 {cpin}
+XCK2 vddd 0 clk2c vicmb2 p1b p1bb p1eb p2b p2bb p2eb p1tb p2tb stb clkgen
+XDA2 vddd 0 0 p1b vrefp2 vrefn2 d2p d2n dac
+X2 xp2 xn2 d2p d2n z1p z1n b1p b1n vcm2 vicm2 p1b p1bb p2b p2bb p1tb p2tb res resb
++ mt1 mt2 ncas2 pcas2 0 vdda vddd 0
++ c2a1sp c2a1sn c2a1tp c2a1tn c2a1bxp c2a1bxn c2a1byp c2a1byn
++ c2b1sp c2b1sn c2b1tp c2b1tn c2b1bip c2b1bin resonator1
 
 .control
 set num_threads=1
@@ -96,10 +140,11 @@ let va1 = v(a1p) - v(a1n)
 let vb1 = v(y1p) - v(y1n)
 let wa1 = v(b1p) - v(b1n)
 let wb1 = v(z1p) - v(z1n)
-let qb1 = v(x1.xb1.bip) - v(x1.xb1.tp) - v(x1.xb1.bin) + v(x1.xb1.tn)
-let qb2 = v(x2.xb1.bip) - v(x2.xb1.tp) - v(x2.xb1.bin) + v(x2.xb1.tn)
-let qa1 = v(x1.xa1.byp) - v(x1.xa1.tp) - v(x1.xa1.byn) + v(x1.xa1.tn)
-let qa2 = v(x2.xa1.byp) - v(x2.xa1.tp) - v(x2.xa1.byn) + v(x2.xa1.tn)
+* sampled charge through resonator1's probe ports (design review X1)
+let qb1 = v(c1b1bip) - v(c1b1tp) - v(c1b1bin) + v(c1b1tn)
+let qb2 = v(c2b1bip) - v(c2b1tp) - v(c2b1bin) + v(c2b1tn)
+let qa1 = v(c1a1byp) - v(c1a1tp) - v(c1a1byn) + v(c1a1tn)
+let qa2 = v(c2a1byp) - v(c2a1tp) - v(c2a1byn) + v(c2a1tn)
 let cma = (v(a1p) + v(a1n))/2
 let cmb = (v(y1p) + v(y1n))/2
 * final values and steps
@@ -107,8 +152,12 @@ let t_fa = up2a_0
 let t_fb = up2b_0
 meas tran va_fin find wa1 at=t_fa
 meas tran vb_fin find wb1 at=t_fb
-meas tran va_old find va1 at=tp2a_1
-meas tran vb_old find vb1 at=tp2b_1
+* each cell's held output before its transfer: at P1 falling, the end of the p1 before it (at P2's
+* half-way rise the transfer has already begun: P2E and P2T lead P2)
+meas tran tp1a_f when v(p1a)=half fall=1 from=1.26u
+meas tran tp1b_f when v(p1a)=half fall=1 from=tp2a_0
+meas tran va_old find va1 at=tp1a_f
+meas tran vb_old find vb1 at=tp1b_f
 let step_a = va_fin - va_old
 let step_b = vb_fin - vb_old
 * settling: the last time point inside each p2 of copy 1 where the error is outside +-0.5 mV
@@ -129,6 +178,16 @@ meas tran cm_a1 find cma at=tp2b_0
 meas tran cm_b1 find cmb at=tp2b_0
 let cm_a = abs(cm_a1 - 0.95)*1000
 let cm_b = abs(cm_b1 - 0.95)*1000
+* RES release against P2 falling (copy 1, end of p2 of cycle 24), and each step's error in % of 0.5 V
+meas tran tp2f when v(p2a)=half fall=1 from=1.24u
+meas tran tresf when v(res)=half fall=1 from=1.24u
+let resgap = (tresf - tp2f)*1e9
+let erra = abs(abs(step_a) - 0.5)/0.5*100
+let errb = abs(abs(step_b) - 0.5)/0.5*100
+let steperr = erra
+if errb gt erra
+  let steperr = errb
+end
 * a cell whose step is not within 5 % of 0.5 V (finding R1) has not settled at all: count the whole p2
 let p2len = (tp2a_0 - tp2a_1)*1e9
 if abs(abs(step_a) - 0.5) gt 0.025
@@ -158,5 +217,7 @@ echo "step_a1_v = $&step_a"
 echo "step_b1_v = $&step_b"
 echo "p1_err_pct = $&p1err"
 echo "cm_err_mv = $&cmerr"
+echo "step_err_pct = $&steperr"
+echo "res_after_p2_ns = $&resgap"
 .endc
 .end

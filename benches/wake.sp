@@ -4,10 +4,15 @@
 * charge (C1) and power-up (C3):
 * - Power-up: VDDA and VDDD ramp from 0 in 200 ns with PD already high (the pin rule of the datasheet),
 *   CLK stopped low. powerup_valid = 1 if VALID is high at any time before the first release, else 0.
-* - Kept charge is not relied on. The macro wakes twice. During each power-down, bench switches (1 kohm,
-*   open otherwise) pull every C2 plate and every OTA's CMFB capacitor plate to a rail, as leakage does over
-*   a long power-down: before wake A each C2's output plate and each CMFB capacitor's output side to VDDA and
-*   the other plates to VSS; before wake B the other way round. They open 50 ns before the release.
+* - Kept charge is not relied on. The macro wakes twice. During each power-down, bench switches (10 ohm,
+*   open otherwise; strong enough to set a node through whatever holds it in power-down) pull every C2
+*   plate and every OTA's CMFB capacitor plate to a rail, as leakage does over a long power-down: before
+*   wake A each C2 (both plates: RES shorts them in power-down) and each CMFB capacitor's output side to
+*   VDDA and the other CMFB plates to VSS; before wake B the other way round. They open 50 ns before the
+*   release. Each drifted node is printed at the end of its drift window; a node that did not reach its
+*   rail (within 0.1 V), or that stays still through wake A's active interval (less than 0.1 mV of
+*   movement: a probe on a node that is not in the circuit, design review X1), fails the bench: wake_us
+*   is then the interval's length, with a line saying why.
 * - Wake A: PD falls at 1.5 us, CLK starts 50 ns later. PD rises again and CLK stops at 4.0 us.
 *   Wake B: PD falls at 5.5 us, CLK starts 50 ns later; the run ends at 8.0 us. Each active interval
 *   (2.5 us) is longer than the 2 us row, so a wake that never settles fails it.
@@ -28,12 +33,26 @@
 
 .param T=50n tra=1.5u tpd=4.0u trb=5.5u tstop=8.0u vcm=0.95
 
-X1 vdda vddd 0 vcm vcm vrefp vrefn vcm iref clk pd dout valid kagres
+* Pins driven as in use (design review W3): a driver of 50 ohm (the reference buffer's or the IF driver's
+* output) and 1.5 pF of pad, ESD and bond capacitance on INP, INN, VCM, VREFP, VREFN and CLK; CLK's
+* source edges 0.5 ns.
+.param rsrc=50 cpin=1.5p tclk=0.5n
+X1 vdda vddd 0 inp inn vrefp vrefn vcm iref clk pd dout valid kagres
 VDDA vdda 0 pwl(0 0 200n {vdd})
 VDDD vddd 0 pwl(0 0 200n {vddd})
-VCM vcm 0 pwl(0 0 200n {vcm})
-VRP vrefp 0 pwl(0 0 200n 1.2)
-VRN vrefn 0 pwl(0 0 200n 0.7)
+VCMS vcms 0 pwl(0 0 200n {vcm})
+RCM vcms vcm {rsrc}
+CPCM vcm 0 {cpin}
+RINP vcms inp {rsrc}
+CPINP inp 0 {cpin}
+RINN vcms inn {rsrc}
+CPINN inn 0 {cpin}
+VRP vrps 0 pwl(0 0 200n 1.2)
+RRP vrps vrefp {rsrc}
+CPRP vrefp 0 {cpin}
+VRN vrns 0 pwl(0 0 200n 0.7)
+RRN vrns vrefn {rsrc}
+CPRN vrefn 0 {cpin}
 * IREF: a bench mirror sinks 10 uA from the pin (real compliance); its reference from a bench supply
 VBR vbr 0 {vdd}
 IB vbr nbr 10u
@@ -43,94 +62,113 @@ MB2 iref nbr 0 0 nbench W=10u L=2u
 * PD follows VDDD up (held high), falls at tra, rises at tpd, falls at trb
 VPD pd 0 pwl(0 0 200n {vddd} {tra} {vddd} {tra+0.2n} 0 {tpd} 0 {tpd+0.2n} {vddd} {trb} {vddd} {trb+0.2n} 0)
 * CLK: 20 MHz from 50 ns after each release, stopped low in power-down
-VCLKR clkr 0 pulse(0 {vddd} {tra+T} 0.2n 0.2n {T/2-0.2n} {T})
-VCLKS clks 0 pulse(0 {vddd} {trb+T} 0.2n 0.2n {T/2-0.2n} {T})
-BCLK clk 0 V = time < {tpd} ? v(clkr) : (time > {trb} ? v(clks) : 0)
+VCLKR clkr 0 pulse(0 {vddd} {tra+T} {tclk} {tclk} {T/2-tclk} {T})
+VCLKS clks 0 pulse(0 {vddd} {trb+T} {tclk} {tclk} {T/2-tclk} {T})
+BCLK clkd 0 V = time < {tpd} ? v(clkr) : (time > {trb} ? v(clks) : 0)
+RCLK clkd clk {rsrc}
+CPCLK clk 0 {cpin}
 CD dout 0 20f
 CV valid 0 20f
 
 * drift switches: A before the first release, B before the second
 VDRA dra 0 pwl(0 0 {200n} 0 {200.1n} 1 {tra-50n} 1 {tra-49.9n} 0)
 VDRB drb 0 pwl(0 0 {tpd+50n} 0 {tpd+50.1n} 1 {trb-50n} 1 {trb-49.9n} 0)
-.model sdrift sw(vt=0.5 vh=0 ron=1k roff=1e15)
-SA1 x1.xr1.xa1.sp 0 dra 0 sdrift
-SB1 x1.xr1.xa1.sp vdda drb 0 sdrift
-SA2 x1.xr1.xa1.sn 0 dra 0 sdrift
-SB2 x1.xr1.xa1.sn vdda drb 0 sdrift
-SA3 x1.a1p vdda dra 0 sdrift
-SB3 x1.a1p 0 drb 0 sdrift
-SA4 x1.a1n vdda dra 0 sdrift
-SB4 x1.a1n 0 drb 0 sdrift
-SA5 x1.xr1.xa1.xota.cmg 0 dra 0 sdrift
-SB5 x1.xr1.xa1.xota.cmg vdda drb 0 sdrift
-SA6 x1.xr1.xa1.xota.cspt vdda dra 0 sdrift
-SB6 x1.xr1.xa1.xota.cspt 0 drb 0 sdrift
-SA7 x1.xr1.xa1.xota.cspb 0 dra 0 sdrift
-SB7 x1.xr1.xa1.xota.cspb vdda drb 0 sdrift
-SA8 x1.xr1.xa1.xota.csnt vdda dra 0 sdrift
-SB8 x1.xr1.xa1.xota.csnt 0 drb 0 sdrift
-SA9 x1.xr1.xa1.xota.csnb 0 dra 0 sdrift
-SB9 x1.xr1.xa1.xota.csnb vdda drb 0 sdrift
-SA10 x1.xr1.xb1.sp 0 dra 0 sdrift
-SB10 x1.xr1.xb1.sp vdda drb 0 sdrift
-SA11 x1.xr1.xb1.sn 0 dra 0 sdrift
-SB11 x1.xr1.xb1.sn vdda drb 0 sdrift
-SA12 x1.y1p vdda dra 0 sdrift
-SB12 x1.y1p 0 drb 0 sdrift
-SA13 x1.y1n vdda dra 0 sdrift
-SB13 x1.y1n 0 drb 0 sdrift
-SA14 x1.xr1.xb1.xota.cmg 0 dra 0 sdrift
-SB14 x1.xr1.xb1.xota.cmg vdda drb 0 sdrift
-SA15 x1.xr1.xb1.xota.cspt vdda dra 0 sdrift
-SB15 x1.xr1.xb1.xota.cspt 0 drb 0 sdrift
-SA16 x1.xr1.xb1.xota.cspb 0 dra 0 sdrift
-SB16 x1.xr1.xb1.xota.cspb vdda drb 0 sdrift
-SA17 x1.xr1.xb1.xota.csnt vdda dra 0 sdrift
-SB17 x1.xr1.xb1.xota.csnt 0 drb 0 sdrift
-SA18 x1.xr1.xb1.xota.csnb 0 dra 0 sdrift
-SB18 x1.xr1.xb1.xota.csnb vdda drb 0 sdrift
-SA19 x1.xr2.xa2.sp 0 dra 0 sdrift
-SB19 x1.xr2.xa2.sp vdda drb 0 sdrift
-SA20 x1.xr2.xa2.sn 0 dra 0 sdrift
-SB20 x1.xr2.xa2.sn vdda drb 0 sdrift
-SA21 x1.a2p vdda dra 0 sdrift
-SB21 x1.a2p 0 drb 0 sdrift
-SA22 x1.a2n vdda dra 0 sdrift
-SB22 x1.a2n 0 drb 0 sdrift
-SA23 x1.xr2.xa2.xota.cmg 0 dra 0 sdrift
-SB23 x1.xr2.xa2.xota.cmg vdda drb 0 sdrift
-SA24 x1.xr2.xa2.xota.cspt vdda dra 0 sdrift
-SB24 x1.xr2.xa2.xota.cspt 0 drb 0 sdrift
-SA25 x1.xr2.xa2.xota.cspb 0 dra 0 sdrift
-SB25 x1.xr2.xa2.xota.cspb vdda drb 0 sdrift
-SA26 x1.xr2.xa2.xota.csnt vdda dra 0 sdrift
-SB26 x1.xr2.xa2.xota.csnt 0 drb 0 sdrift
-SA27 x1.xr2.xa2.xota.csnb 0 dra 0 sdrift
-SB27 x1.xr2.xa2.xota.csnb vdda drb 0 sdrift
-SA28 x1.xr2.xb2.sp 0 dra 0 sdrift
-SB28 x1.xr2.xb2.sp vdda drb 0 sdrift
-SA29 x1.xr2.xb2.sn 0 dra 0 sdrift
-SB29 x1.xr2.xb2.sn vdda drb 0 sdrift
-SA30 x1.y2p vdda dra 0 sdrift
-SB30 x1.y2p 0 drb 0 sdrift
-SA31 x1.y2n vdda dra 0 sdrift
-SB31 x1.y2n 0 drb 0 sdrift
-SA32 x1.xr2.xb2.xota.cmg 0 dra 0 sdrift
-SB32 x1.xr2.xb2.xota.cmg vdda drb 0 sdrift
-SA33 x1.xr2.xb2.xota.cspt vdda dra 0 sdrift
-SB33 x1.xr2.xb2.xota.cspt 0 drb 0 sdrift
-SA34 x1.xr2.xb2.xota.cspb 0 dra 0 sdrift
-SB34 x1.xr2.xb2.xota.cspb vdda drb 0 sdrift
-SA35 x1.xr2.xb2.xota.csnt vdda dra 0 sdrift
-SB35 x1.xr2.xb2.xota.csnt 0 drb 0 sdrift
-SA36 x1.xr2.xb2.xota.csnb 0 dra 0 sdrift
-SB36 x1.xr2.xb2.xota.csnb vdda drb 0 sdrift
+.model sdrift sw(vt=0.5 vh=0 ron=10 roff=1e15)
+* driftu: the node to VDDA before wake A and to VSS before wake B; driftd the other way round.
+* NI is the node itself (through 0 V), read by the checks as x<instance>.ni.
+.subckt driftu N DRA DRB VDDA
+VS N NI 0
+SA NI VDDA DRA 0 sdrift
+SB NI 0 DRB 0 sdrift
+.ends driftu
+.subckt driftd N DRA DRB VDDA
+VS N NI 0
+SA NI 0 DRA 0 sdrift
+SB NI VDDA DRB 0 sdrift
+.ends driftd
+* ---- the drifted nodes: the one list (the checks below loop over these instances) ----
+* each cell's C2 plates: its summing nodes (resonator1's probe ports; resonator2's local nets) and outputs
+XU1 x1.a1sp dra drb vdda driftu
+XU2 x1.a1sn dra drb vdda driftu
+XU3 x1.a1p dra drb vdda driftu
+XU4 x1.a1n dra drb vdda driftu
+XU5 x1.b1sp dra drb vdda driftu
+XU6 x1.b1sn dra drb vdda driftu
+XU7 x1.y1p dra drb vdda driftu
+XU8 x1.y1n dra drb vdda driftu
+XU9 x1.xr2.a2sp dra drb vdda driftu
+XU10 x1.xr2.a2sn dra drb vdda driftu
+XU11 x1.a2p dra drb vdda driftu
+XU12 x1.a2n dra drb vdda driftu
+XU13 x1.xr2.b2sp dra drb vdda driftu
+XU14 x1.xr2.b2sn dra drb vdda driftu
+XU15 x1.y2p dra drb vdda driftu
+XU16 x1.y2n dra drb vdda driftu
+* each OTA's CMFB capacitor plates (nets inside the OTA cell, by its internal names: CMG, the Cs plates
+* CSPT, CSPB, CSNT, CSNB): output sides up, the others down
+XU17 x1.xr1.xa1.xota.cspt dra drb vdda driftu
+XU18 x1.xr1.xa1.xota.csnt dra drb vdda driftu
+XU19 x1.xr1.xb1.xota.cspt dra drb vdda driftu
+XU20 x1.xr1.xb1.xota.csnt dra drb vdda driftu
+XU21 x1.xr2.xa2.xota.cspt dra drb vdda driftu
+XU22 x1.xr2.xa2.xota.csnt dra drb vdda driftu
+XU23 x1.xr2.xb2.xota.cspt dra drb vdda driftu
+XU24 x1.xr2.xb2.xota.csnt dra drb vdda driftu
+XD1 x1.xr1.xa1.xota.cmg dra drb vdda driftd
+XD2 x1.xr1.xa1.xota.cspb dra drb vdda driftd
+XD3 x1.xr1.xa1.xota.csnb dra drb vdda driftd
+XD4 x1.xr1.xb1.xota.cmg dra drb vdda driftd
+XD5 x1.xr1.xb1.xota.cspb dra drb vdda driftd
+XD6 x1.xr1.xb1.xota.csnb dra drb vdda driftd
+XD7 x1.xr2.xa2.xota.cmg dra drb vdda driftd
+XD8 x1.xr2.xa2.xota.cspb dra drb vdda driftd
+XD9 x1.xr2.xa2.xota.csnb dra drb vdda driftd
+XD10 x1.xr2.xb2.xota.cmg dra drb vdda driftd
+XD11 x1.xr2.xb2.xota.cspb dra drb vdda driftd
+XD12 x1.xr2.xb2.xota.csnb dra drb vdda driftd
 
 .control
 set num_threads=1
 option method=gear
 tran 0.1n 8u 0 0.5n
 let half = vddd/2
+* each drifted node at the end of its drift windows, and its movement through wake A's active interval:
+* instances XU1..XU24 (up before wake A), then XD1..XD12
+let ta_end = 1.5u - 51n
+let tb_end = 5.5u - 51n
+let vtop = vecmax(v(vdda))
+let nbad = 0
+let k = 1
+while k le 36
+  if k le 24
+    let j = k
+    set jj = "$&j"
+    set nm = "xu{$jj}"
+    let railA = vtop
+    let railB = 0
+  else
+    let j = k - 24
+    set jj = "$&j"
+    set nm = "xd{$jj}"
+    let railA = 0
+    let railB = vtop
+  end
+  meas tran dva find v({$nm}.ni) at=$&ta_end
+  meas tran dvb find v({$nm}.ni) at=$&tb_end
+  meas tran dmx max v({$nm}.ni) from=3.0u to=4.0u
+  meas tran dmn min v({$nm}.ni) from=3.0u to=4.0u
+  let mov = (dmx - dmn)*1000
+  echo "drift $nm: $&dva V at the end of drift A, $&dvb V at the end of drift B, $&mov mV of movement in wake A"
+  if (abs(dva - railA) gt 0.1) | (abs(dvb - railB) gt 0.1)
+    echo "wake: drifted node $nm did not reach its rail"
+    let nbad = nbad + 1
+  end
+  if mov lt 0.1
+    echo "wake: drifted node $nm does not move in wake A: not a node of the circuit"
+    let nbad = nbad + 1
+  end
+  let k = k + 1
+end
 * VALID before the first release (power-up with PD high)
 let early = vecmax(v(valid) * (time le 1.5u))
 let powerup_valid = 0
@@ -171,6 +209,10 @@ let wake = wa
 if wb gt wa
   let wake = wb
 end
+if nbad gt 0
+  echo "wake: $&nbad drift checks failed, so the wake is not shown; wake_us is the interval's length"
+  let wake = (4.0u - 1.5u) * 1e6
+end
 let cmv = cma
 if cmb gt cma
   let cmv = cmb
@@ -180,5 +222,6 @@ echo "wake_a_us = $&wa"
 echo "wake_b_us = $&wb"
 echo "cm_err_mv = $&cmv"
 echo "powerup_valid = $&powerup_valid"
+echo "drift_fail = $&nbad"
 .endc
 .end

@@ -1,8 +1,10 @@
 // kagres wake-up sequencer.
 // PD high resets every register at once (asynchronous assert) and holds RES high, VALID low.
-// The release of PD is taken through a two-flop synchroniser on CLK; the sequencer then counts
+// The release of PD is taken through a two-flop synchroniser on clk; the sequencer then counts
 // N_RES clock cycles with RES high (the resonators' C2 and C3 are cleared and each OTA's CMFB is
 // preset while the bias settles), drops RES, counts N_RUN more cycles and raises VALID.
+// clk is the clock generator's P1 phase, not the CLK pin: RES falls just after P1 rises, a
+// non-overlap gap after P2 has fallen, so the clearing switches open inside p1 (design review W4).
 // Power-up: PD must be held high until VDDA and VDDD are valid (datasheet, pins): these
 // registers have no other reset.
 `timescale 1ns / 1ps

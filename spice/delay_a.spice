@@ -18,56 +18,71 @@
 * Every 2Cu is two unit instances (a unit array: ratios set by count, matched by common centroid).
 *
 * Parameters: wu = unit MIM side in um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw = unit switches per Cu
-* (the tgate and topsw units are sized for 0.5 pF each).
+* (the tgate and topsw cells take their width as units of 0.5 pF: units={sw} for Cu, never m=).
+* Probe ports (last line): the summing nodes, top plates and the Cx and Cy bottom plates, which benches
+* probe or drive; a drawn cell labels them as pins (design review X1).
+* Wire loads (CW*, estimated, one per line): MIM pitch wu + 2 um; 0.1 fF/um to substrate for M2/M3 runs.
 *
 .subckt delay_a XP XN DP DN YP YN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
-+ NTAIL NCAS PCAS PD VDDA VDDD VSS wu=27.24 sw=3
++ NTAIL NCAS PCAS PD VDDA VDDD VSS
++ SP SN TP TN BXP BXN BYP BYN wu=27.24 sw=3
 
 * ---- P side ----
 * Cx: input sampled on the bottom plate in p1, to VCM in p2
 XCXP TP BXP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSXP1 BXP XP  P1 P1B VDDD VSS tgate m={sw}
-XSXP2 BXP VCM P2 P2B VDDD VSS tgate m={sw}
+XSXP1 BXP XP  P1 P1B VDDD VSS tgate units={sw}
+XSXP2 BXP VCM P2 P2B VDDD VSS tgate units={sw}
 * Cd: the dac cell drives DP in p1; this cell takes it to VCM in p2
 XCDP TP DP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSDP2 DP VCM P2 P2B VDDD VSS tgate m={sw}
+XSDP2 DP VCM P2 P2B VDDD VSS tgate units={sw}
 * Cy = 2Cu: the resonator's output y fed back straight
 XCYP1 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XCYP2 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSYP1 BYP YP  P1 P1B VDDD VSS tgate m={2*sw}
-XSYP2 BYP VCM P2 P2B VDDD VSS tgate m={2*sw}
+XSYP1 BYP YP  P1 P1B VDDD VSS tgate units={2*sw}
+XSYP2 BYP VCM P2 P2B VDDD VSS tgate units={2*sw}
 * C3 = 2Cu, crossed: the P side samples OUTN
 XC3P1 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC3P2 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XS3P1 B3P OUTN P1 P1B VDDD VSS tgate m={2*sw}
-XS3P2 B3P VCM  P2 P2B VDDD VSS tgate m={2*sw}
-* top plate: VICM in p1, summing node in p2; 6Cu on TP, so 6 units of topsw per Cu unit of sw
-XTP1 TP VICM P1T VSS topsw m={6*sw}
-XTP2 TP SP   P2T VSS topsw m={6*sw}
+XS3P1 B3P OUTN P1 P1B VDDD VSS tgate units={2*sw}
+XS3P2 B3P VCM  P2 P2B VDDD VSS tgate units={2*sw}
+* top plate: VICM in p1, summing node in p2; 6Cu on TP, so topsw units={6*sw}
+XTP1 TP VICM P1T VSS topsw units={6*sw}
+XTP2 TP SP   P2T VSS topsw units={6*sw}
 * C2 = 2Cu from the summing node to OUTP; RES clears it
 XC2P1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC2P2 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XRSP SP OUTP RES RESB VDDD VSS tgate m={2*sw}
+XRSP SP OUTP RES RESB VDDD VSS tgate units={2*sw}
 
 * ---- N side, the mirror image ----
 XCXN TN BXN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSXN1 BXN XN  P1 P1B VDDD VSS tgate m={sw}
-XSXN2 BXN VCM P2 P2B VDDD VSS tgate m={sw}
+XSXN1 BXN XN  P1 P1B VDDD VSS tgate units={sw}
+XSXN2 BXN VCM P2 P2B VDDD VSS tgate units={sw}
 XCDN TN DN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSDN2 DN VCM P2 P2B VDDD VSS tgate m={sw}
+XSDN2 DN VCM P2 P2B VDDD VSS tgate units={sw}
 XCYN1 TN BYN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XCYN2 TN BYN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XSYN1 BYN YN  P1 P1B VDDD VSS tgate m={2*sw}
-XSYN2 BYN VCM P2 P2B VDDD VSS tgate m={2*sw}
+XSYN1 BYN YN  P1 P1B VDDD VSS tgate units={2*sw}
+XSYN2 BYN VCM P2 P2B VDDD VSS tgate units={2*sw}
 XC3N1 TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC3N2 TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XS3N1 B3N OUTP P1 P1B VDDD VSS tgate m={2*sw}
-XS3N2 B3N VCM  P2 P2B VDDD VSS tgate m={2*sw}
-XTN1 TN VICM P1T VSS topsw m={6*sw}
-XTN2 TN SN   P2T VSS topsw m={6*sw}
+XS3N1 B3N OUTP P1 P1B VDDD VSS tgate units={2*sw}
+XS3N2 B3N VCM  P2 P2B VDDD VSS tgate units={2*sw}
+XTN1 TN VICM P1T VSS topsw units={6*sw}
+XTN2 TN SN   P2T VSS topsw units={6*sw}
 XC2N1 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC2N2 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XRSN SN OUTN RES RESB VDDD VSS tgate m={2*sw}
+XRSN SN OUTN RES RESB VDDD VSS tgate units={2*sw}
+
+* ---- estimated wire loads ----
+* summing node: OTA input to the top-plate switch and C2, about 4 pitches (117 um at Cu1)
+CWSP SP VSS {0.1f*4*(wu+2)}
+CWSN SN VSS {0.1f*4*(wu+2)}
+* top plate: 6 units spread over the 22-unit common-centroid array, about 12 pitches (351 um at Cu1)
+CWTP TP VSS {0.1f*12*(wu+2)}
+CWTN TN VSS {0.1f*12*(wu+2)}
+* OTA output: to its C2 and to the crossed C3 switch on the far side, about 8 pitches (234 um at Cu1)
+CWOP OUTP VSS {0.1f*8*(wu+2)}
+CWON OUTN VSS {0.1f*8*(wu+2)}
 
 * ---- the OTA: SN on INP and SP on INN, so OUTP answers SP with the opposite sign ----
 XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES ota

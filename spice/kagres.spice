@@ -5,6 +5,11 @@
 *  CLK -> clkgen -> P1, P1B, P1E, P2, P2B, P2E, boosted P1T / P2T, STROBE
 *  IREF -> bias -> NTAIL1..4 (A1, B1, A2, B2), NCAS, PCAS, VICM;  PD -> sequencer -> RES, VALID
 *
+* The sequencer is clocked by P1, not CLK (design review W4): RES then falls just after P1 rises, a
+* non-overlap gap after P2 has fallen, so the clearing switches open inside p1 with no transfer
+* connected, and every cell starts from zero. Clocking from a clkgen phase keeps the sequencer plain
+* synchronous logic; no new timing path is drawn in transistors.
+*
 * The sequencer is rtl/sequencer.sv; in transistor runs it is an XSPICE d_cosim instance of Icarus,
 * whose model card `seq_cosim` the bench defines (it names the compiled .vvp by the project's path).
 * Power-up: hold PD high until VDDA and VDDD are valid (the sequencer has no other reset).
@@ -22,7 +27,9 @@ XCVICMB VICMB VSS sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 XCLK VDDD VSS CLK VICMB P1 P1B P1E P2 P2B P2E P1T P2T STROBE clkgen
 
 XR1 INP INN D1P D1N Y1P Y1N A1P A1N VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
-+ NT1 NT2 NCAS PCAS PD VDDA VDDD VSS resonator1
++ NT1 NT2 NCAS PCAS PD VDDA VDDD VSS
++ A1SP A1SN A1TP A1TN A1BXP A1BXN A1BYP A1BYN
++ B1SP B1SN B1TP B1TN B1BIP B1BIN resonator1
 XR2 Y1P Y1N D2P D2N Y2P Y2N A2P A2N VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NT3 NT4 NCAS PCAS PD VDDA VDDD VSS resonator2
 
@@ -31,10 +38,37 @@ XCMP VDDA VDDD VSS Y2P Y2N STROBE DOUT DB comparator
 XDAC1 VDDD VSS DOUT P1 VREFP VREFN D1P D1N dac
 XDAC2 VDDD VSS DOUT P1 VREFP VREFN D2P D2N dac
 
-* wake-up sequencer (rtl/sequencer.sv) through d_cosim: CLK and PD in at half VDDD, RES, RESB, VALID out
+* estimated wire loads (CW*, one per line; 0.1 fF/um to substrate for M2/M3 runs): the trunks between the
+* pins, clkgen, the two resonators, the comparator and the DACs (each resonator carries its own segments)
+* phase lines, clkgen to both resonators: 300 um
+CWP1 P1 VSS 30f
+CWP1B P1B VSS 30f
+CWP2 P2 VSS 30f
+CWP2B P2B VSS 30f
+CWP1T P1T VSS 30f
+CWP2T P2T VSS 30f
+* VICM, bias block to both resonators: 300 um; VCM, pin to both resonators: 300 um
+CWVICM VICM VSS 30f
+CWVCM VCM VSS 30f
+* references, pins to the two DACs: 400 um
+CWVRP VREFP VSS 40f
+CWVRN VREFN VSS 40f
+* input, pins to resonator 1: 200 um; y1 to resonator 2: 250 um; y2 to the comparator: 100 um
+CWINP INP VSS 20f
+CWINN INN VSS 20f
+CWY1P Y1P VSS 25f
+CWY1N Y1N VSS 25f
+CWY2P Y2P VSS 10f
+CWY2N Y2N VSS 10f
+* D to both DACs and the pin: 400 um; CLK pin to clkgen: 100 um
+CWD DOUT VSS 40f
+CWCLK CLK VSS 10f
+
+* wake-up sequencer (rtl/sequencer.sv) through d_cosim, clocked by P1 (see the header): P1 and PD in at
+* half VDDD, RES, RESB, VALID out
 .model seq_in  adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
-ASEQIN [CLK PD] [SEQ_CLK SEQ_PD] seq_in
+ASEQIN [P1 PD] [SEQ_CLK SEQ_PD] seq_in
 ASEQ [SEQ_CLK SEQ_PD] [SEQ_RES SEQ_RESB SEQ_VALID] seq_cosim
 ASEQOUT [SEQ_RES SEQ_RESB SEQ_VALID] [RES RESB VALID] seq_out
 .ends kagres
