@@ -28,8 +28,12 @@ C3 p2 0 1p
 C4 p2b 0 1p
 C5 p1e 0 0.2p
 C6 p2e 0 0.2p
-C7 p1t 0 0.6p
-C8 p2t 0 0.6p
+* P1T, P2T: the gates of every top-plate switch of the macro (2 x (18 + 6 + 6 + 2) = 64 units, channels
+* on the bias block's VICM) and the phase line's estimated wire load (1500 um at 0.1 fF/um)
+XL1 vicmr vicmr p1t 0 topsw units=64
+XL2 vicmr vicmr p2t 0 topsw units=64
+CW7 p1t 0 150f
+CW8 p2t 0 150f
 C9 strobe 0 50f
 .control
 set num_threads=1

@@ -27,8 +27,12 @@ C3 p2 0 1p
 C4 p2b 0 1p
 C5 p1e 0 0.2p
 C6 p2e 0 0.2p
-C7 p1t 0 0.6p
-C8 p2t 0 0.6p
+* P1T, P2T: the gates of every top-plate switch of the macro (2 x (18 + 6 + 6 + 2) = 64 units, channels
+* on VICM) and the phase line's estimated wire load (1500 um at 0.1 fF/um)
+XL1 vicm vicm p1t 0 topsw units=64
+XL2 vicm vicm p2t 0 topsw units=64
+CW7 p1t 0 150f
+CW8 p2t 0 150f
 * comparator input: +20 mV differential in even periods, -20 mV in odd ones, changing at 12.5 ns into the period
 VIN vin 0 PULSE(20m -20m 12.5n 0.2n 0.2n 49.8n 100n)
 EP inp 0 vol = '{vcm} + 0.5*v(vin)'

@@ -91,16 +91,16 @@ about 35 minutes of it), over the 30 minutes aimed at; longer records are `make 
 | cell | file | ports |
 |---|---|---|
 | ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES |
-| tgate | xschem/tgate.sch | A B EN ENB VDDD VSS |
-| topsw | xschem/topsw.sch | A B G VSS |
+| tgate | xschem/tgate.sch | A B EN ENB VDDD VSS; parameter units (width in 0.5 pF unit switches) |
+| topsw | xschem/topsw.sch | A B G VSS; parameter units (width in 0.5 pF units of top plate) |
 | comparator | xschem/comparator.sch | VDDA VDDD VSS INP INN STROBE D DB |
 | dac | xschem/dac.sch | VDDD VSS D P1 VREFP VREFN OUTP OUTN |
 | bias | xschem/bias.sch | VDDA VSS IREF PD NTAIL1 NTAIL2 NTAIL3 NTAIL4 NCAS PCAS VICM VICMB |
 | clkgen | xschem/clkgen.sch | VDDD VSS CLK VICM P1 P1B P1E P2 P2B P2E P1T P2T STROBE |
-| delay_a, delay_b | spice/delay_a.spice, spice/delay_b.spice | signals, DAC plates, clocks, RES, biases, supplies |
-| resonator1, resonator2 | spice/resonator1.spice, spice/resonator2.spice | two cells each |
+| delay_a, delay_b | spice/delay_a.spice, spice/delay_b.spice | signals, DAC plates, clocks, RES, biases, supplies; probe ports SP SN TP TN and the sampled bottom plates (BXP BXN BYP BYN; BIP BIN) |
+| resonator1, resonator2 | spice/resonator1.spice, spice/resonator2.spice | two cells each; resonator1 also brings out A1SP A1SN A1TP A1TN A1BXP A1BXN A1BYP A1BYN B1SP B1SN B1TP B1TN B1BIP B1BIN, the nets benches probe or drive |
 | kagres | spice/kagres.spice | VDDA VDDD VSS INP INN VREFP VREFN VCM IREF CLK PD DOUT VALID |
-| sequencer | rtl/sequencer.sv | clk, pd, res, res_n, valid (d_cosim with Icarus in the transistor runs) |
+| sequencer | rtl/sequencer.sv | clk (clkgen's P1 in the macro), pd, res, res_n, valid (d_cosim with Icarus in the transistor runs) |
 
 The OTA has a RES port beyond the plan's list: RES presets its CMFB capacitors on every wake-up (second
 review, case C1). The bias block has VICMB beyond the plan's list: a buffered copy of VICM that carries the

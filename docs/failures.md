@@ -114,3 +114,22 @@ Cause: a wake not settled by VALID reports the length of its active interval, wh
 
 ### resonator reset: RES leaves 10 to 25 mV on each cell (open)
 Cause, as far as the settle bench shows: the sequencer drops RES at CLK rising, about 1 ns before P2 falls, so the clearing switches open while the last transfer of the reset is still connected, and their charge goes onto C2 with it. A1 starts its step 8 to 17 mV and B1 -16 to -23 mV from zero; at ff the step reads 0.475 V, outside the bench's 5 % guard (settle bench, CI run of commit a30d620). Fix still open (corners step): release the clearing switches inside p1, after P2 has fallen.
+
+## Switches, wire loads and reset timing
+### topsw: 492 ohm at the drive clkgen really gives (design review X2)
+Cause: the switches bench drove topsw's gate at channel + VDDD with the channel at 0.7 V. With clkgen and the bias block in the bench (macro load on P1T and P2T), the gate reaches 2.38 V at ss while VICM sits at 0.84 V; over the channel range VICM to VICM + 0.25 V the standard-Vt 3.3 um unit read 332 to 492 ohm (limit 300). Fix: nfet_01v8_lvt, 5 um a unit: 190 to 254 ohm at ss, gate 2.34 V (switches bench, ss). Off leakage stays harmless: the gate sits at VSS, Vgs = -VICM.
+
+### tgate, topsw: xschem writes no parameters on the top .subckt line
+Cause: with top_is_subckt, xschem writes the ports only (from the schematic or its .sym), never a template's parameters, so `units=` on an instance was an unknown parameter. Fix: each cell keeps its parameter defaults in its schematic's template (K block), and the Makefile copies them onto the .subckt line and checks that they are there.
+
+### tgate, topsw: a width parameter named w took the device's W
+Cause: ngspice names are case-insensitive, so a subcircuit parameter w and the device parameter W on the same line are one name: the kit's bin selection failed ("could not find a valid modelname", w = 16 with the wrong nf). Fix: the parameter is named units.
+
+### settle bench: the step's starting value was read after the transfer had begun
+Cause: the starting value of each step was read at P2's half-way rise, but P2E and P2T lead P2, so the transfer was already under way: with RES released inside p1, A1 read +18 mV there and -0.3 mV 1 ns earlier (debug run at tt), and the step 0.479 V. Part of the 8 to 23 mV "reset residue" of the first cut came from this reading; how much was not separated. Fix: each cell's starting value is its held output at P1 falling, the end of the p1 before its transfer (A1 -2.7 mV, B1 +1.6 mV at tt, steps 0.4995 and -0.4976 V).
+
+### resonator reset: clearing switches opened during a transfer (design review W4, X3), closed
+Cause: the sequencer dropped RES on CLK rising, about 1 ns before P2 fell. Fix: the sequencer is clocked by clkgen's P1, so RES falls a non-overlap gap after P2 (the modulator bench prints the least gap); the settle bench releases its own RES 2 ns after its P2 falls (2.0 ns read at tt).
+
+### wake bench: drift switches fought RES
+Cause: before wake A each C2's output plate was pulled to VDDA and its summing-node plate to VSS through 1 kohm, but RES holds every C2 shorted in power-down, so neither plate reached its rail. Fix: both plates of a C2 go to the same rail; the switches are 10 ohm so that a node held in power-down (CMG by its pull-up, the Cs plates by the p2 switches) is still set; the bench prints each node at the end of its drift window and fails unless it reached its rail and moved in the active interval.
