@@ -129,7 +129,11 @@ Cause: ngspice names are case-insensitive, so a subcircuit parameter w and the d
 Cause: the starting value of each step was read at P2's half-way rise, but P2E and P2T lead P2, so the transfer was already under way: with RES released inside p1, A1 read +18 mV there and -0.3 mV 1 ns earlier (debug run at tt), and the step 0.479 V. Part of the 8 to 23 mV "reset residue" of the first cut came from this reading; how much was not separated. Fix: each cell's starting value is its held output at P1 falling, the end of the p1 before its transfer (A1 -2.7 mV, B1 +1.6 mV at tt, steps 0.4995 and -0.4976 V).
 
 ### resonator reset: clearing switches opened during a transfer (design review W4, X3), closed
-Cause: the sequencer dropped RES on CLK rising, about 1 ns before P2 fell. Fix: the sequencer is clocked by clkgen's P1, so RES falls a non-overlap gap after P2 (the modulator bench prints the least gap); the settle bench releases its own RES 2 ns after its P2 falls (2.0 ns read at tt).
+Cause: the sequencer dropped RES on CLK rising, about 1 ns before P2 fell. Fix: the sequencer is clocked by clkgen's P1, so RES falls just after P1 rises, a non-overlap gap after P2 (modulator bench at tt: 2.97 ns); the settle bench releases its own RES 2 ns after its P2 falls (2.0 ns read at every corner). Held outputs before the steps: -2.7 and +1.6 mV at tt, +1.3 and -2.0 mV at ff.
 
 ### wake bench: drift switches fought RES
 Cause: before wake A each C2's output plate was pulled to VDDA and its summing-node plate to VSS through 1 kohm, but RES holds every C2 shorted in power-down, so neither plate reached its rail. Fix: both plates of a C2 go to the same rail; the switches are 10 ohm so that a node held in power-down (CMG by its pull-up, the Cs plates by the p2 switches) is still set; the bench prints each node at the end of its drift window and fails unless it reached its rail and moved in the active interval.
+
+### resonator reset: the summing nodes leave reset at VCM (open)
+Cause: RES shorts each C2 (SP to OUTP) while the CMFB holds the outputs at VCM, so the summing nodes leave reset at about VCM, 0.17 V above their working level (0.94 V against VICM 0.77 V at ff, settle bench), and converge only over several periods. At ff the first steps come out 3.3 % short in the 20 MHz copy and the 200 ns copy alike (settle_step 3.5 %, settling 22.8 ns). Tried: RES ties SP to VICM while the OTA's preset holds the outputs at VCM (C2 left at its working charge). At ff settling fell to 12.5 ns and the p1 error to 0.008 %, but two periods after the release the outputs' common mode sat 36 mV off VCM at tt (settle bench), wake A at tt failed with 32.5 mV at VALID, and a release 1 ns into p1 left -8.8 mV on A1 at ff (-2.3 mV when released in the gap before p1, -2.2 mV when released 10 ns into p1). Not kept. Open: a clearing that leaves the summing nodes at VICM without upsetting the output common mode (the preset and the CMFB are the OTA block's), and a release away from p1's first nanoseconds.
+
