@@ -117,7 +117,8 @@ CVALID valid 0 20f
 
 .control
 set num_threads=1
-option method=gear
+* trap with xtrtol=7: compared with gear on whole runs (kagres design failures, simulation settings)
+option method=trap xtrtol=7
 * progress: the transient halts at each tenth of the run, says so and resumes
 {stops}
 tran 0.1n {stop} 0 0.5n

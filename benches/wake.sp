@@ -129,7 +129,8 @@ XD12 x1.xr2.xb2.xota.csnb dra drb vdda driftd
 
 .control
 set num_threads=1
-option method=gear
+* trap with xtrtol=7: compared with gear on whole runs (kagres design failures, simulation settings)
+option method=trap xtrtol=7
 tran 0.1n 8u 0 0.5n
 let half = vddd/2
 * each drifted node at the end of its drift windows, and its movement through wake A's active interval:
@@ -186,15 +187,48 @@ let e = e1
 let e = e2 * (e2 gt e) + e * (e2 le e)
 let e = e3 * (e3 gt e) + e * (e3 le e)
 let e = e4 * (e4 gt e) + e * (e4 le e)
-* sample windows: the end of each p2's transfer, while P2E falls from 90 % to 60 % of VDDD (the top-plate
-* switch is still on; its charge injection when P2T falls is a glitch, not the held common mode)
-let p2e = v(x1.p2e)
-let win = (v(x1.p2) gt half) * (p2e lt 0.9*vddd) * (p2e gt 0.6*vddd) * (deriv(p2e) lt 0)
-let bad = (e gt 20m) * win
-let tbada = vecmax(bad * time * (time gt 1.5u) * (time lt 4.0u))
-let tbadb = vecmax(bad * time * (time gt 5.5u))
-let cma = vecmax(e * win * (time le tva) * (time ge tva - 50n)) * 1000
-let cmb = vecmax(e * win * (time le tvb) * (time ge tvb - 50n)) * 1000
+* samples: one a period, where P2E falls through 75 % of VDDD (the end of the transfer, the top-plate
+* switch still on). The first after each release is measured; the others follow the bench's clock,
+* k T later. Each is interpolated at its time, so no figure depends on where the solver put its time
+* points (a window over time points held none with larger steps and read 0 mV).
+let p2x = 0.75*vddd
+meas tran t0a when v(x1.p2e)=p2x fall=1 from=1.55u
+meas tran t0b when v(x1.p2e)=p2x fall=1 from=5.55u
+let tbada = 0
+let tbadb = 0
+let cma = -1
+let cmb = -1
+let k = 0
+while k < 49
+  let tk = t0a + k*50n
+  meas tran cm_sample find e at=$&tk
+  if cm_sample gt 20m
+    let tbada = tk
+  end
+  if (tk le tva) and (tk gt tva - 50n)
+    let cma = cm_sample*1000
+  end
+  let tk = t0b + k*50n
+  meas tran cm_sample find e at=$&tk
+  if cm_sample gt 20m
+    let tbadb = tk
+  end
+  if (tk le tvb) and (tk gt tvb - 50n)
+    let cmb = cm_sample*1000
+  end
+  let k = k + 1
+end
+if (cma lt 0) or (cmb lt 0)
+  echo "wake: no common-mode sample in the last period before VALID; cm_err_mv fails"
+  let cma = 1000
+end
+* the last sample more than 20 mV off, from its release (0 if none): what the sequencer's count must cover
+let csa = (tbada - 1.5u) * 1e6 * (tbada gt 0)
+let csb = (tbadb - 5.5u) * 1e6 * (tbadb gt 0)
+let cms = csa
+if csb gt csa
+  let cms = csb
+end
 let wa = (tva - 1.5u) * 1e6
 let wb = (tvb - 5.5u) * 1e6
 if tbada ge tva
@@ -217,6 +251,7 @@ let cmv = cma
 if cmb gt cma
   let cmv = cmb
 end
+echo "cm_settle_us = $&cms"
 echo "wake_us = $&wake"
 echo "wake_a_us = $&wa"
 echo "wake_b_us = $&wb"
