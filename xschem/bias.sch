@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 50/20/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.3 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
+T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 50/20/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.21 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PD}
@@ -202,11 +202,11 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=l214 lab=PG}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l215 lab=NCAS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l216 lab=VDDA}
 T {as MPG: 8.4 uA into the NCAS stack; it charges NCAS at wake} 3670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=31.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=21.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 370 0 1 {name=l217 lab=NCAS}
 C {devices/lab_pin.sym} 3600 430 0 1 {name=l218 lab=VN}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l219 lab=VSS}
-T {L = 31.9: NCAS = VICM + 8.4 uA * RN, about 0.30 V (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
+T {L = 21.3: NCAS = VICM + 8.4 uA * RN, 0.21 V at tt (0.23 ss, 0.23 ss_hot, 0.20 ff): the OTA input sits 0.23 V across at ss_hot (Vdsat 0.135 V) and OUTN keeps 0.17 V over the cascode at 0.575 V; 0.30 V cost the swing at ss_hot and ff (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l220 lab=VN}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l221 lab=VN}
@@ -286,17 +286,17 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 3/0.5 at about 6 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.5 mA), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=52.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pfet_01v8 7.2/0.5 at about 6 uA (0.83 uA/um), replica of the OTA load (600/0.5 at 0.5 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 52.8: PCAS = PR - 6 uA * RP, the load's Vsd of about 0.33 V; VDDA - 1.44 V at tt (1.54 ss, 1.39 ss_hot, 1.34 ff)} 5670 380 0 0 0.2 0.2 {}
+T {L = 40: PCAS = PR - 6 uA * RP, the load's Vsd of about 0.22 V (A1 load Vdsat 0.13 V at ss_hot), so the PMOS cascode keeps its Vdsat at OUTP = VCM + 0.375 V; VDDA - 1.31 V at tt (1.42 ss, 1.25 ss_hot, 1.20 ff)} 5670 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
