@@ -1,120 +1,96 @@
 ota_swing: OTA gain against output offset, in each cell's network (architecture section 5, finding R9)
 * The netlist is ota_loop's (the OTA copies in their cells' networks with the real bias block); this
 * deck reads only the gain against output offset, apart from ota_loop so that an operating point that
-* fails at a large offset voids only these figures: gain_075_db (the lower of -0.75 and +0.75 V, over
-* the copies) and swing_6db_v.
+* fails at a large offset voids only these figures. Prints, for each transfer-phase copy (A1, B1, A2,
+* B2) and as the lowest over them:
+*   gain_075_db   the lower of the gains at -0.75 and +0.75 V differential output
+*   swing_6db_v   the smallest |vod| at which the gain is 6 dB under its gain at vod = 0
+* The gain d vout / d vS is read from a 100 Hz AC point (the DC servo is open there) with the servo's
+* target vod moved with alter. Each operating point holds one active copy: every other copy and its
+* bias instance are in power-down (PD at 1.7 V, a logic high at every corner's VDDD), because with all
+* nine active the operating point at vod = +-0.75 V did not converge at ss (gmin and source stepping
+* and the transient operating point all failed, while each copy alone converged). A failed analysis
+* leaves no plot: each reading starts from an empty set of plots and a sentinel, and a copy whose
+* analysis failed is named, its figure is not printed, and the deck prints no row figure.
 .include $ROOT/benches/ota_network.spice
 
 .control
 set num_threads=1
-* gain against output offset (vod = 0 run only): the DC servo target is moved with alter and the
-* gain d vout / d vS read from a 100 Hz AC point (the servo is open there); each operating point
-* starts from the default tolerances, which the real bias block needs (a DC sweep at reltol 1e-6
-* does not converge with it).
 alterparam icg=0
 alterparam ids=1
 reset
-alter @vod[dc] = 0
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-set g0a = "$&ta"
-set g0b = "$&tb"
-set g0c = "$&tc"
-set g0d = "$&td"
-echo "gain0_db" $g0a $g0b $g0c $g0d
-* -0.75 V and +0.75 V
-alter @vod[dc] = -0.75
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-let m1 = ta
-if tb < m1
-  let m1 = tb
-end
-if tc < m1
-  let m1 = tc
-end
-if td < m1
-  let m1 = td
-end
-set gm75 = "$&m1"
-echo "gain_m075_db" $&ta $&tb $&tc $&td
-alter @vod[dc] = 0.75
-ac lin 1 100 100
-  let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-  let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-  let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-  let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-let m2 = ta
-if tb < m2
-  let m2 = tb
-end
-if tc < m2
-  let m2 = tc
-end
-if td < m2
-  let m2 = td
-end
-set gp75 = "$&m2"
-echo "gain_p075_db" $&ta $&tb $&tc $&td
-set g75 = $gm75
-if $gp75 < $gm75
-  set g75 = $gp75
-end
-* 6 dB swing: on each side, bisection between 0.3 and 0.9 V (4 steps, 37.5 mV: each step is an
-* operating point, slow at ss cold) for the smallest |vod| at which any copy's gain is 6 dB under its
-* gain at vod = 0; the first failing bound is kept
+set allcopies = ( gm xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1 )
+set failed = 0
+set g75min = 1000
 set swmin = 0.9
-foreach sg 1 -1
-  set lo = 0.3
-  set hi = 0.9
-  repeat 4
-    let mid = ($lo + $hi) / 2
-    let vt = $sg * mid
-    set mid = "$&mid"
-    set vt = "$&vt"
-    alter @vod[dc] = $vt
-    ac lin 1 100 100
-    let ta = db(mag((v(xa1p2.op) - v(xa1p2.on)) / (v(xa1p2.sp) - v(xa1p2.sn))))
-    let tb = db(mag((v(xb1p2.op) - v(xb1p2.on)) / (v(xb1p2.sp) - v(xb1p2.sn))))
-    let tc = db(mag((v(xa2p2.op) - v(xa2p2.on)) / (v(xa2p2.sp) - v(xa2p2.sn))))
-    let td = db(mag((v(xb2p2.op) - v(xb2p2.on)) / (v(xb2p2.sp) - v(xb2p2.sn))))
-    let ta = ta - $g0a
-    let tb = tb - $g0b
-    let tc = tc - $g0c
-    let td = td - $g0d
-    let ma = ta
-    if tb < ma
-      let ma = tb
-    end
-    if tc < ma
-      let ma = tc
-    end
-    if td < ma
-      let ma = td
-    end
-    let ma = ma + 6
-    if ma < 0
-      set hi = $mid
-    else
-      set lo = $mid
-    end
+foreach c xa1p2 xb1p2 xa2p2 xb2p2
+  foreach d $allcopies
+    alter @vpd{$d}[dc] = 1.7
   end
-  echo "swing6 side" $sg "pass" $lo "fail" $hi
-  if $hi < $swmin
-    set swmin = $hi
+  alter @vpd{$c}[dc] = 0
+  * vod = 0, -0.75 and +0.75 V
+  foreach vt 0 -0.75 0.75
+    alter @vod[dc] = $vt
+    destroy all
+    let gx = -1000
+    ac lin 1 100 100
+    let gx = db(mag((v({$c}.op) - v({$c}.on)) / (v({$c}.sp) - v({$c}.sn))))
+    set gv = "$&gx"
+    if $gv < -999
+      echo "ota_swing: copy $c, vod $vt V: the analysis failed"
+      set failed = 1
+    end
+    if $vt = 0
+      set g0 = $gv
+    else
+      if $gv < $g75min
+        set g75min = $gv
+      end
+    end
+    echo "copy $c vod $vt gain_db $gv"
+  end
+  * 6 dB swing: on each side, bisection between 0.3 and 0.9 V (4 steps, 37.5 mV) for the smallest
+  * |vod| at which the gain is 6 dB under its gain at vod = 0; the first failing bound is kept
+  foreach sg 1 -1
+    set lo = 0.3
+    set hi = 0.9
+    repeat 4
+      let mid = ($lo + $hi) / 2
+      let vt = $sg * mid
+      set mid = "$&mid"
+      set vt = "$&vt"
+      alter @vod[dc] = $vt
+      destroy all
+      let gx = -1000
+      ac lin 1 100 100
+      let gx = db(mag((v({$c}.op) - v({$c}.on)) / (v({$c}.sp) - v({$c}.sn))))
+      set gv = "$&gx"
+      if $gv < -999
+        echo "ota_swing: copy $c, vod $vt V: the analysis failed"
+        set failed = 1
+      end
+      let dg = $gv - $g0 + 6
+      if dg < 0
+        set hi = $mid
+      else
+        set lo = $mid
+      end
+    end
+    echo "copy $c swing6 side" $sg "pass" $lo "fail" $hi
+    if $hi < $swmin
+      set swmin = $hi
+    end
   end
 end
-echo "gain_075_db = $g75"
-if $swmin < 0.89
-  echo "swing_6db_v = $swmin"
+if $failed = 0
+  echo "gain_075_db = $g75min"
+  if $swmin < 0.89
+    echo "swing_6db_v = $swmin"
+  else
+    echo "swing_6db_v: above 0.9 V, not printed"
+  end
 else
-  echo "swing_6db_v: above 0.9 V, not printed"
+  echo "ota_swing: an analysis failed; no figure printed"
 end
 .endc
 .end

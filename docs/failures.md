@@ -114,3 +114,13 @@ Cause: a wake not settled by VALID reports the length of its active interval, wh
 
 ### resonator reset: RES leaves 10 to 25 mV on each cell (open)
 Cause, as far as the settle bench shows: the sequencer drops RES at CLK rising, about 1 ns before P2 falls, so the clearing switches open while the last transfer of the reset is still connected, and their charge goes onto C2 with it. A1 starts its step 8 to 17 mV and B1 -16 to -23 mV from zero; at ff the step reads 0.475 V, outside the bench's 5 % guard (settle bench, CI run of commit a30d620). Fix still open (corners step): release the clearing switches inside p1, after P2 has fallen.
+
+## OTA and bias (second cut: findings W5, W6, W9)
+### ota: CMFB replica carried 9 % more than a load's half current (W6)
+Cause: the replica sink MRS (= MD, 1/20 of the tail) had its drain on the cascode replica's source RN, about 0.25 V above the tail's drain SRC, so at L 0.5 it sank more than MT's share: VBP sat 11 mV off the gate the loads need at ss_hot, and the output common mode 23 mV (ss) and 34 mV (ff) off VCM in the wake bench. Fix: an input replica MRIP/MRIN (nfet_01v8_lvt 7.5/0.5 on INP and INN, as MDRP/MDRN) between RN and MRS's drain RS, so that RS follows SRC; the static error (CMG the loads need minus VBP, ota_offset bench) is under 1 mV at every corner in the schematic.
+
+### ota: gain at +-0.75 V no better than 46 dB at ss_hot for any NCAS and PCAS (W5)
+Cause: A1 runs 0.5 mA a side through 300/0.5 PMOS loads and cascodes (Vdsat 0.17 V at ss_hot) and 200/1 NMOS cascodes (0.16 V); at 1.71 V the stack (tail 0.16 V, input 0.27 V, load 0.29 V) left about 0.1 V for each cascode at OUTP = 1.325 V and OUTN = 0.575 V. A sweep of ideal NCAS and PCAS on A1 at ss_hot gave at most 46.5 dB at +-0.75 V. Fix: loads and PMOS cascodes 600/0.5 and NMOS cascodes 300/1 (Vdsat 0.13 to 0.14 V at ss_hot); NCAS 0.21 V over VICM (was 0.30) and the load held 0.22 V from VDDA (was 0.33), the PCAS replica pfet at the new load density (7.2/0.5 at 6 uA).
+
+### ota: one Sooch-style cascode bias inside each copy does not serve A1 and B2 (W5, open)
+Cause: a replica stack in each copy (diode cascode over a triode device sharing its gate, fed from the copy's own NTAIL) sets each Vds to a multiple of the cascode's overdrive; A1 is in moderate inversion and B2 (a fifth of the current, same widths) in weak inversion, where the overdrive goes to zero while Vdsat stays near 0.1 V. One ratio gave A1 61.7/46.3 dB (centre/+-0.75 V) and B2 55.2/53.0 dB at ss_hot; the ratio that suits B2 (64.8/61.1 dB) left A1 at 40.9 dB. Not adopted: the copies keep the shared NCAS and PCAS of the bias block, now placed for A1; per-copy lines from the bias block (a port change) remain the way to give B2 its own levels.
