@@ -6,9 +6,8 @@ ota_swing: OTA gain against output offset, in each cell's network (architecture 
 *   gain_075_db   the lower of the gains at -0.75 and +0.75 V differential output
 *   swing_6db_v   the smallest |vod| at which the gain is 6 dB under its gain at vod = 0
 * The gain d vout / d vS is read from a 100 Hz AC point (the DC servo is open there) with the servo's
-* target vod moved with alter. Each operating point holds one active copy: every other copy and its
-* bias instance are in power-down (PD at 1.7 V, a logic high at every corner's VDDD), because with all
-* nine active the operating point at vod = +-0.75 V did not converge at ss (gmin and source stepping
+* target vod moved with alter, one copy at a time: the other copies' servos stay at vod = 0, because
+* with all nine moved to +-0.75 V the operating point did not converge at ss (gmin and source stepping
 * and the transient operating point all failed, while each copy alone converged). A failed analysis
 * leaves no plot: each reading starts from an empty set of plots and a sentinel, and a copy whose
 * analysis failed is named, its figure is not printed, and the deck prints no row figure.
@@ -19,18 +18,13 @@ set num_threads=1
 alterparam icg=0
 alterparam ids=1
 reset
-set allcopies = ( gm xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1 )
 set failed = 0
 set g75min = 1000
 set swmin = 0.9
 foreach c xa1p2 xb1p2 xa2p2 xb2p2
-  foreach d $allcopies
-    alter @vpd{$d}[dc] = 1.7
-  end
-  alter @vpd{$c}[dc] = 0
   * vod = 0, -0.75 and +0.75 V
   foreach vt 0 -0.75 0.75
-    alter @vod[dc] = $vt
+    alter @vod{$c}[dc] = $vt
     destroy all
     let gx = -1000
     ac lin 1 100 100
@@ -59,7 +53,7 @@ foreach c xa1p2 xb1p2 xa2p2 xb2p2
       let vt = $sg * mid
       set mid = "$&mid"
       set vt = "$&vt"
-      alter @vod[dc] = $vt
+      alter @vod{$c}[dc] = $vt
       destroy all
       let gx = -1000
       ac lin 1 100 100
@@ -81,6 +75,7 @@ foreach c xa1p2 xb1p2 xa2p2 xb2p2
       set swmin = $hi
     end
   end
+  alter @vod{$c}[dc] = 0
 end
 if $failed = 0
   echo "gain_075_db = $g75min"
