@@ -124,3 +124,6 @@ Cause: A1 runs 0.5 mA a side through 300/0.5 PMOS loads and cascodes (Vdsat 0.17
 
 ### ota: one Sooch-style cascode bias inside each copy does not serve A1 and B2 (W5, open)
 Cause: a replica stack in each copy (diode cascode over a triode device sharing its gate, fed from the copy's own NTAIL) sets each Vds to a multiple of the cascode's overdrive; A1 is in moderate inversion and B2 (a fifth of the current, same widths) in weak inversion, where the overdrive goes to zero while Vdsat stays near 0.1 V. One ratio gave A1 61.7/46.3 dB (centre/+-0.75 V) and B2 55.2/53.0 dB at ss_hot; the ratio that suits B2 (64.8/61.1 dB) left A1 at 40.9 dB. Not adopted: the copies keep the shared NCAS and PCAS of the bias block, now placed for A1; per-copy lines from the bias block (a port change) remain the way to give B2 its own levels.
+
+### ota, bias: the wider cascodes starved NCAS and PCAS at wake (wake bench at ss, 922 mV)
+Cause: doubling the cascode widths put about 12 pF of gate (1.44 pF per cascode device, with their Cgd to the outputs) on each of NCAS and PCAS, driven by 8.4 uA into 120 kohm and by a 6 uA sink behind 230 kohm. 0.5 us after the release NCAS was 0.58 V and PCAS 1.28 V (targets 1.06 and 0.29 V); the CMFB replicas starved, VBP fell to 0.2 V and then near 0 V, the RES preset copied it onto CMG, and the outputs' swing to the rails dragged NCAS down to 0.7 V through the cascodes' Cgd: every output sat near VSS at VALID. The bias bench had 0.5 pF on NCAS and PCAS and did not show it. Fix: the NCAS stack at 34 uA (MPN x 4, D1N x 4, RN L 4, RTN L 4) and the PCAS stack at 48 uA (MNS x 8, MPR 57.6/0.5, RP L 4.2), 0.12 mW more; the bias bench loads NCAS and PCAS with 12 pF each.
