@@ -127,3 +127,6 @@ Cause: a replica stack in each copy (diode cascode over a triode device sharing 
 
 ### ota, bias: the wider cascodes starved NCAS and PCAS at wake (wake bench at ss, 922 mV)
 Cause: doubling the cascode widths put about 12 pF of gate (1.44 pF per cascode device, with their Cgd to the outputs) on each of NCAS and PCAS, driven by 8.4 uA into 120 kohm and by a 6 uA sink behind 230 kohm. 0.5 us after the release NCAS was 0.58 V and PCAS 1.28 V (targets 1.06 and 0.29 V); the CMFB replicas starved, VBP fell to 0.2 V and then near 0 V, the RES preset copied it onto CMG, and the outputs' swing to the rails dragged NCAS down to 0.7 V through the cascodes' Cgd: every output sat near VSS at VALID. The bias bench had 0.5 pF on NCAS and PCAS and did not show it. Fix: the NCAS stack at 34 uA (MPN x 4, D1N x 4, RN L 4, RTN L 4) and the PCAS stack at 48 uA (MNS x 8, MPR 57.6/0.5, RP L 4.2), 0.12 mW more; the bias bench loads NCAS and PCAS with 12 pF each.
+
+### ota_swing: no operating point at ss, and a failed analysis printed the last good gain
+Cause: with all nine copies' servos moved to +-0.75 V together, gmin stepping, source stepping and the transient operating point all failed at ss (each copy alone converged); the failed AC left the previous plot current, so gain_m075_db read the vod = 0 gains (68.7 dB). Powering the other copies down instead made the vod = 0 point fail. Fix: each copy has its own servo target and only the measured copy's moves; each reading starts from no plots and a sentinel, a failed reading is named and the deck then prints no figure.
