@@ -130,3 +130,6 @@ Cause: doubling the cascode widths put about 12 pF of gate (1.44 pF per cascode 
 
 ### ota_swing: no operating point at ss, and a failed analysis printed the last good gain
 Cause: with all nine copies' servos moved to +-0.75 V together, gmin stepping, source stepping and the transient operating point all failed at ss (each copy alone converged); the failed AC left the previous plot current, so gain_m075_db read the vod = 0 gains (68.7 dB). Powering the other copies down instead made the vod = 0 point fail. Fix: each copy has its own servo target and only the measured copy's moves; each reading starts from no plots and a sentinel, a failed reading is named and the deck then prints no figure.
+
+### ota: a 300 um input pair doubled the sampling-phase error (open)
+Cause: the pair was widened from 150 to 300 um for gm (6.5 to 8.1 mS at ss_hot); its gate capacitance on the summing node lowered the feedback factor, and the p1 error at ss_hot read 0.95 % against 0.53 % with 150 um (settle bench), while the p2 settling figure stayed at the length of the window (21.85 ns) in both. Fix: back to 150 um. Still open: the p1 error is 0.53 % at ss_hot against 0.26 % before the cascodes were widened and the biases moved, and the settle bench's A1 error decays with about 2.9 ns to 1.0 mV at the end of p2 (B1 stays near 1.4 mV), so neither settling row is met at ss_hot.
