@@ -133,3 +133,9 @@ Cause: with all nine copies' servos moved to +-0.75 V together, gmin stepping, s
 
 ### ota: a 300 um input pair doubled the sampling-phase error (open)
 Cause: the pair was widened from 150 to 300 um for gm (6.5 to 8.1 mS at ss_hot); its gate capacitance on the summing node lowered the feedback factor, and the p1 error at ss_hot read 0.95 % against 0.53 % with 150 um (settle bench), while the p2 settling figure stayed at the length of the window (21.85 ns) in both. Fix: back to 150 um. Still open: the p1 error is 0.53 % at ss_hot against 0.26 % before the cascodes were widened and the biases moved, and the settle bench's A1 error decays with about 2.9 ns to 1.0 mV at the end of p2 (B1 stays near 1.4 mV), so neither settling row is met at ss_hot.
+
+### bias: start-up 0.73 us once NCAS and PCAS carry the OTAs' gates (open)
+Cause: with 12 pF on each line (bias bench, now the four OTAs' cascode and replica gates instead of 0.5 pF) NCAS settles through RN (about 21 kohm) in 0.73 us and PCAS through RP in 0.62 us at tt, against 0.5 us. Not fixed in this cut: a lower RN or RP at the same level costs current, a precharge in power-down must not open a VDDA path.
+
+### wake bench: common mode 31 mV from VCM at ff (open)
+Cause not found. With the replica matched, the static error (load gate needed minus VBP) is under 1 mV at ff in the schematic, and the wake at ss reads 8.6 mV (it read 23 mV); at ff it reads 31.3 mV against 33.9 mV before, so the ff error comes from the switching (CMFB switch charge or leakage at 85 C on CMG, or the sampling window), not from the replica.
