@@ -139,3 +139,6 @@ Cause: with 12 pF on each line (bias bench, now the four OTAs' cascode and repli
 
 ### wake bench: common mode 31 mV from VCM at ff (open)
 Cause not found. With the replica matched, the static error (load gate needed minus VBP) is under 1 mV at ff in the schematic, and the wake at ss reads 8.6 mV (it read 23 mV); at ff it reads 31.3 mV against 33.9 mV before, so the ff error comes from the switching (CMFB switch charge or leakage at 85 C on CMG, or the sampling window), not from the replica.
+
+### ota_loop: no operating point at ss, vod = +0.5 V (open)
+Cause: as in ota_swing, the nine copies' servos all at +0.5 V leave gmin stepping, source stepping and the transient operating point without a solution at ss (-40 C, 1.71 V) with the wider cascodes and the new NCAS and PCAS; vod = -0.5 and 0 converge. The row then has no figure at ss, which fails it. Fix still open: ota_loop reads all copies from one operating point, so the one-copy-at-a-time cure of ota_swing costs eight times the AC runs; a nodeset from the vod = 0 solution is the other way to try.
