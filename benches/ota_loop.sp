@@ -91,10 +91,23 @@ let igd = (ac2.v(xgm.osp) - ac2.v(xgm.osn)) / (ac2.v(xgm.ip) - ac2.v(xgm.in))
 let igm = mag(igd)
 meas ac gma1 find igm at=1e6
 let gm_a1 = gma1 * 1e3
-echo "gain_db = $&gmin_db"
-echo "loopgain_db = $&lgmin_db"
-echo "pm_deg = $&pmmin"
-echo "cm_pm_deg = $&cmpmmin"
+* the 1000 starting values stand only where an analysis failed: then nothing is printed
+if gmin_db < 999
+  echo "gain_db = $&gmin_db"
+  echo "loopgain_db = $&lgmin_db"
+else
+  echo "ota_loop: an analysis failed; gain_db not printed"
+end
+if pmmin < 999
+  echo "pm_deg = $&pmmin"
+else
+  echo "ota_loop: an analysis failed; pm_deg not printed"
+end
+if cmpmmin < 999
+  echo "cm_pm_deg = $&cmpmmin"
+else
+  echo "ota_loop: an analysis failed; cm_pm_deg not printed"
+end
 echo "gm_a1_ms = $&gm_a1"
 .endc
 .end
