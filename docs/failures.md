@@ -164,3 +164,31 @@ it and cm_err_mv read 0 mV, a pass (5.9 mV with gear). Fix: one sample a period,
 falls through 75 % of VDDD (the first measured, the rest k T later on the bench's clock); a missing
 sample before VALID fails the figure. The bench also prints cm_settle_us, the last sample outside
 20 mV after the release, for the sequencer's count.
+
+## OTA and bias (second cut: findings W5, W6, W9)
+### ota: CMFB replica carried 9 % more than a load's half current (W6)
+Cause: the replica sink MRS (= MD, 1/20 of the tail) had its drain on the cascode replica's source RN, about 0.25 V above the tail's drain SRC, so at L 0.5 it sank more than MT's share: VBP sat 11 mV off the gate the loads need at ss_hot, and the output common mode 23 mV (ss) and 34 mV (ff) off VCM in the wake bench. Fix: an input replica MRIP/MRIN (nfet_01v8_lvt 7.5/0.5 on INP and INN, as MDRP/MDRN) between RN and MRS's drain RS, so that RS follows SRC; the static error (CMG the loads need minus VBP, ota_offset bench) is under 1 mV at every corner in the schematic.
+
+### ota: gain at +-0.75 V no better than 46 dB at ss_hot for any NCAS and PCAS (W5)
+Cause: A1 runs 0.5 mA a side through 300/0.5 PMOS loads and cascodes (Vdsat 0.17 V at ss_hot) and 200/1 NMOS cascodes (0.16 V); at 1.71 V the stack (tail 0.16 V, input 0.27 V, load 0.29 V) left about 0.1 V for each cascode at OUTP = 1.325 V and OUTN = 0.575 V. A sweep of ideal NCAS and PCAS on A1 at ss_hot gave at most 46.5 dB at +-0.75 V. Fix: loads and PMOS cascodes 600/0.5 and NMOS cascodes 300/1 (Vdsat 0.13 to 0.14 V at ss_hot); NCAS 0.21 V over VICM (was 0.30) and the load held 0.22 V from VDDA (was 0.33), the PCAS replica pfet at the new load density (7.2/0.5 at 6 uA).
+
+### ota: one Sooch-style cascode bias inside each copy does not serve A1 and B2 (W5, open)
+Cause: a replica stack in each copy (diode cascode over a triode device sharing its gate, fed from the copy's own NTAIL) sets each Vds to a multiple of the cascode's overdrive; A1 is in moderate inversion and B2 (a fifth of the current, same widths) in weak inversion, where the overdrive goes to zero while Vdsat stays near 0.1 V. One ratio gave A1 61.7/46.3 dB (centre/+-0.75 V) and B2 55.2/53.0 dB at ss_hot; the ratio that suits B2 (64.8/61.1 dB) left A1 at 40.9 dB. Not adopted: the copies keep the shared NCAS and PCAS of the bias block, now placed for A1; per-copy lines from the bias block (a port change) remain the way to give B2 its own levels.
+
+### ota, bias: the wider cascodes starved NCAS and PCAS at wake (wake bench at ss, 922 mV)
+Cause: doubling the cascode widths put about 12 pF of gate (1.44 pF per cascode device, with their Cgd to the outputs) on each of NCAS and PCAS, driven by 8.4 uA into 120 kohm and by a 6 uA sink behind 230 kohm. 0.5 us after the release NCAS was 0.58 V and PCAS 1.28 V (targets 1.06 and 0.29 V); the CMFB replicas starved, VBP fell to 0.2 V and then near 0 V, the RES preset copied it onto CMG, and the outputs' swing to the rails dragged NCAS down to 0.7 V through the cascodes' Cgd: every output sat near VSS at VALID. The bias bench had 0.5 pF on NCAS and PCAS and did not show it. Fix: the NCAS stack at 34 uA (MPN x 4, D1N x 4, RN L 4, RTN L 4) and the PCAS stack at 48 uA (MNS x 8, MPR 57.6/0.5, RP L 4.2), 0.12 mW more; the bias bench loads NCAS and PCAS with 12 pF each.
+
+### ota_swing: no operating point at ss, and a failed analysis printed the last good gain
+Cause: with all nine copies' servos moved to +-0.75 V together, gmin stepping, source stepping and the transient operating point all failed at ss (each copy alone converged); the failed AC left the previous plot current, so gain_m075_db read the vod = 0 gains (68.7 dB). Powering the other copies down instead made the vod = 0 point fail. Fix: each copy has its own servo target and only the measured copy's moves; each reading starts from no plots and a sentinel, a failed reading is named and the deck then prints no figure.
+
+### ota: a 300 um input pair doubled the sampling-phase error (open)
+Cause: the pair was widened from 150 to 300 um for gm (6.5 to 8.1 mS at ss_hot); its gate capacitance on the summing node lowered the feedback factor, and the p1 error at ss_hot read 0.95 % against 0.53 % with 150 um (settle bench), while the p2 settling figure stayed at the length of the window (21.85 ns) in both. Fix: back to 150 um. Still open: the p1 error is 0.53 % at ss_hot against 0.26 % before the cascodes were widened and the biases moved, and the settle bench's A1 error decays with about 2.9 ns to 1.0 mV at the end of p2 (B1 stays near 1.4 mV), so neither settling row is met at ss_hot.
+
+### bias: start-up 0.73 us once NCAS and PCAS carry the OTAs' gates (open)
+Cause: with 12 pF on each line (bias bench, now the four OTAs' cascode and replica gates instead of 0.5 pF) NCAS settles through RN (about 21 kohm) in 0.73 us and PCAS through RP in 0.62 us at tt, against 0.5 us. Not fixed in this cut: a lower RN or RP at the same level costs current, a precharge in power-down must not open a VDDA path.
+
+### wake bench: common mode 31 mV from VCM at ff (open)
+Cause not found. With the replica matched, the static error (load gate needed minus VBP) is under 1 mV at ff in the schematic, and the wake at ss reads 8.6 mV (it read 23 mV); at ff it reads 31.3 mV against 33.9 mV before, so the ff error comes from the switching (CMFB switch charge or leakage at 85 C on CMG, or the sampling window), not from the replica.
+
+### ota_loop: no operating point at ss, vod = +0.5 V (open)
+Cause: as in ota_swing, the nine copies' servos all at +0.5 V leave gmin stepping, source stepping and the transient operating point without a solution at ss (-40 C, 1.71 V) with the wider cascodes and the new NCAS and PCAS; vod = -0.5 and 0 converge. The row then has no figure at ss, which fails it. Fix still open: ota_loop reads all copies from one operating point, so the one-copy-at-a-time cure of ota_swing costs eight times the AC runs; a nodeset from the vod = 0 solution is the other way to try.
