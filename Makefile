@@ -46,7 +46,27 @@ mismatch: netlist rtl
 	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2
 	signoff sim $(CONFIG) comparator --corner tt --samples $(SAMPLES) -j 2
 
-core pex sndr wake:
+# The drawn first resonator: layout/resonator1.tcl in batch Magic with the kit's generators, into
+# build/layout/ (.mag and .gds); its LVS schematic is the SPICE levels without the estimated wire
+# loads (capacitors named CW...), which the drawn core replaces.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LVS_LEVELS := build/ota.spice build/tgate.spice build/topsw.spice spice/delay_a.spice spice/delay_b.spice spice/resonator1.spice
+
+core: build/layout/resonator1.gds build/lvs/resonator1.spice
+build/layout/resonator1.gds: layout/resonator1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/resonator1.tcl >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+build/lvs/resonator1.spice: $(LVS_LEVELS)
+	@mkdir -p build/lvs
+	cat $^ | grep -v -i '^CW' >$@
+
+# DRC, LVS and extraction of the drawn core through signoff.
+pex: netlist core
+	signoff run signoff/resonator1.toml
+
+sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 # The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
