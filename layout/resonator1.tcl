@@ -42,6 +42,55 @@ set TOPBUS(A) {A1_TP A1_TN A1_SP A1_SN}
 set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
 set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
 
+# Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
+#   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
+#   topsw unit:          nfet_01v8 W 3.3 L 0.15 nf 1
+set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
+set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
+set TS_N {sky130_fd_pr__nfet_01v8 3.3 0.15 1}
+# Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates.
+set SW(A) {
+    {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
+    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
+    {SDP2 tg 3 DP     VCM  {P2 P2B}}
+    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
+    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
+    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
+    {TP1  ts 18 A1_TP VICM {P1T}}
+    {TP2  ts 18 A1_TP A1_SP {P2T}}
+    {RSP  tg 6 A1_SP  AP   {RES RESB}}
+    {RSN  tg 6 A1_SN  AN   {RES RESB}}
+    {TN2  ts 18 A1_TN A1_SN {P2T}}
+    {TN1  ts 18 A1_TN VICM {P1T}}
+    {S3N2 tg 6 A1_B3N VCM  {P2 P2B}}
+    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYN2 tg 6 A1_BYN VCM  {P2 P2B}}
+    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
+    {SDN2 tg 3 DN     VCM  {P2 P2B}}
+    {SXN2 tg 3 A1_BXN VCM  {P2 P2B}}
+    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
+}
+set SW(B) {
+    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
+    {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
+    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
+    {TP1  ts 6 B1_TP VICM  {P1T}}
+    {TP2  ts 6 B1_TP B1_SP {P2T}}
+    {RSP  tg 3 B1_SP YP    {RES RESB}}
+    {RSN  tg 3 B1_SN YN    {RES RESB}}
+    {TN2  ts 6 B1_TN B1_SN {P2T}}
+    {TN1  ts 6 B1_TN VICM  {P1T}}
+    {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
+    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
+    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
+    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
+}
+# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first.
+set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
+set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
+
 # ---------------------------------------------------------------- helpers
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -57,7 +106,7 @@ proc v3 {x y} {
 proc v4 {x y} {
     rect m4 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
     rect m5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
-    rect via4 [expr {$x-0.7}] [expr {$y-0.7}] [expr {$x+0.7}] [expr {$y+0.7}]
+    rect via4 [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
 }
 # one generated device, its bounding box's lower-left corner put at (x, y); returns its bbox
 proc place {def x y} {
@@ -83,8 +132,116 @@ proc gendef {dev args} {
     return $def
 }
 
+# via1 + via2 stack (met1 to met3) and via2 (met2 to met3), 0.5 square pads
+proc v12 {x y} {
+    foreach m {m1 m2 m3} { rect $m [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
+    rect via1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc v2 {x y} {
+    foreach m {m2 m3} { rect $m [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
+    rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+# a generated MOS: the definition, and from its saved .mag the contacts (viali, 0.005 um units):
+# source/drain stripes (tall), gate contacts above and below them, the guard ring's bottom side
+proc gendev {dev w l nf args} {
+    global OUT GEO
+    set def [eval gendef $dev w $w l $l nf $nf guard 1 viagb 100 $args]
+    load $def
+    save $OUT/$def
+    load resonator1
+    set f [open $OUT/$def.mag]
+    set sec ""
+    set vs {}
+    set u 0.01
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set u [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {$sec eq "viali" && [lindex $line 0] eq "rect"} {
+            lappend vs [lmap v [lrange $line 1 4] {expr {$v * $u}}]
+        }
+    }
+    close $f
+    set ymin 1e9
+    foreach r $vs { if {[lindex $r 1] < $ymin} { set ymin [lindex $r 1] } }
+    set sd {}; set gt {}; set gb {}; set ring {}
+    foreach r $vs {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 1.0} { lappend sd $r } \
+        elseif {abs($y1 - $ymin) < 0.001} { lappend ring $r } \
+        elseif {$y1 > 0} { lappend gt $r } else { lappend gb $r }
+    }
+    set GEO($def) [list [lsort -real -index 0 $sd] $gt $gb $ring]
+    # half width of its bounding box
+    box 0 0 0 0
+    getcell $def
+    set b [box values]
+    delete
+    set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    return $def
+}
+# place a device's origin (its centre) at (cx, cy); returns its bbox
+proc mosat {def cx cy} {
+    box 0 0 0 0
+    getcell $def
+    set b [box values]
+    set dx [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dy [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move e ${dx}um
+    move n ${dy}um
+    return [box values]
+}
+# wire one placed device: drains (odd stripes) on a met2 strap at ya, sources (even) at yb;
+# gate contacts joined by met1 bars, out to xg; guard ring's bottom side out to xr.
+# returns the strap ends and the gate bar's lower y
+proc moswire {def cx cy ya yb xg xr} {
+    global GEO
+    lassign $GEO($def) sd gt gb ring
+    set i 0
+    foreach r $sd {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {$cx + ($x1 + $x2) / 2.0}]
+        set y [expr {($i % 2) ? $ya : $yb}]
+        rect m1 [expr {$xc-0.13}] [expr {$y-0.2}] [expr {$xc+0.13}] [expr {$y+0.2}]
+        rect m2 [expr {$xc-0.13}] [expr {$y-0.2}] [expr {$xc+0.13}] [expr {$y+0.2}]
+        rect via1 [expr {$xc-0.13}] [expr {$y-0.13}] [expr {$xc+0.13}] [expr {$y+0.13}]
+        incr i
+    }
+    set xs [expr {$cx + [lindex $sd 0 0]}]
+    set xe [expr {$cx + [lindex $sd end 2]}]
+    rect m2 $xs [expr {$ya-0.2}] $xe [expr {$ya+0.2}]
+    rect m2 $xs [expr {$yb-0.2}] $xe [expr {$yb+0.2}]
+    set glow 1e9
+    foreach pads [list $gt $gb] {
+        if {[llength $pads] == 0} continue
+        set px1 1e9; set px2 -1e9
+        foreach r $pads {
+            lassign $r x1 y1 x2 y2
+            if {$x1 < $px1} { set px1 $x1 }
+            if {$x2 > $px2} { set px2 $x2 }
+        }
+        set y1 [expr {$cy + $y1 - 0.03}]
+        set y2 [expr {$cy + $y2 + 0.03}]
+        set a [expr {min($cx + $px1 - 0.06, $xg - 0.2)}]
+        set b [expr {max($cx + $px2 + 0.06, $xg + 0.2)}]
+        rect m1 $a $y1 $b $y2
+        if {$y1 < $glow} { set glow $y1 }
+        set gtop $y2
+    }
+    lassign [lindex $ring 0] x1 y1 x2 y2
+    foreach r $ring { if {[lindex $r 2] > $x2} { set x2 [lindex $r 2] } }
+    set ry1 [expr {$cy + $y1 - 0.03}]
+    set ry2 [expr {$cy + $y2 + 0.03}]
+    set a [expr {min($cx + $x1, $xr - 0.2)}]
+    set b [expr {max($cx + $x2, $xr + 0.2)}]
+    rect m1 $a $ry1 $b $ry2
+    return [list $xs $xe $glow $gtop $ry1]
+}
 # ---------------------------------------------------------------- start
 drc off
+set OUT [file normalize build/layout]
+file mkdir $OUT
+addpath $OUT
 snap internal
 units microns
 crashbackups stop
@@ -93,6 +250,25 @@ load resonator1
 
 # ---------------------------------------------------------------- capacitor array
 set CAP [gendef sky130_fd_pr__cap_mim_m3_1 w $CU l $CU nx 1 ny 1]
+# switch devices, one definition per size
+foreach side {A B} {
+    foreach sw $SW($side) {
+        lassign $sw name kind k
+        if {$kind eq "tg"} {
+            foreach {t dv} [list n $TG_N p $TG_P] {
+                lassign $dv dev w l nf
+                set key $t$k
+                if {![info exists DEV($key)]} {
+                    if {$t eq "p"} { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}] topc 1 botc 0] } \
+                    else           { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}]] }
+                }
+            }
+        } else {
+            lassign $TS_N dev w l nf
+            if {![info exists DEV(s$k)]} { set DEV(s$k) [gendev $dev $w $l [expr {$nf*$k}]] }
+        }
+    }
+}
 # unit geometry from its lower-left corner: met3 plate 29.1 x 27.64, top-plate met4 inside
 set UW 29.1
 set UH 27.64
@@ -118,13 +294,15 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
         set yc [expr {$y + $UH/2}]
         # bottom plate: met3 jumper into the channel, via3 onto its met4 line
         set lx [expr {$x + $UW + 1.0 + $k*1.6 + 0.4}]
-        rect m3 [expr {$x+$UW-1.0}] [expr {$yc-0.5}] [expr {$lx+0.5}] [expr {$yc+0.5}]
+        rect m3 [expr {$x+$UW-0.01}] [expr {$yc-0.5}] [expr {$lx+0.5}] [expr {$yc+0.5}]
         v3 $lx $yc
         # top plate: via4 onto its met5 track over the column
         set tx [expr {$x + 2.4 + $k*6.0}]
-        v4 $tx $yc
+        set ty [expr {$y + $UH + 1.0}]
+        rect m4 [expr {$tx-0.8}] [expr {$y+$UH-0.45}] [expr {$tx+0.8}] $ty
+        v4 $tx $ty
         lappend LINES [list $cell $bot $lx $yc m4]
-        lappend LINES [list $cell $top $tx $yc m5]
+        lappend LINES [list $cell $top $tx $ty m5]
     }
 }
 # dummy ring: met3 bridges between neighbouring dummies
@@ -139,6 +317,91 @@ for {set r 0} {$r <= $NROW} {incr r} {
     foreach x [list 0 $XR] {
         rect m3 [expr {$x+2}] [expr {$r*$PY + $UH - 1}] [expr {$x+$UW-2}] [expr {($r+1)*$PY + 1}]
     }
+}
+
+# ---------------------------------------------------------------- switch rows
+# A1's row under its buses, B1's over. Across a row: for a tgate, VSS tie, nfet, gate lines, the
+# two strap lines (to the array, to the rails), pfet, VDDD tie; a topsw is the nfet half.
+# Drains (odd stripes) face the array; sources and gates go to the rails on the far side.
+set ARRW [expr {$XR + $UW}]
+set ARRH [expr {$YT + $UH}]
+# rows centred on the array: widths from the same steps as the drawing below
+foreach side {A B} {
+    set w 0.0
+    foreach sw $SW($side) {
+        lassign $sw name kind k
+        if {$kind eq "tg"} {
+            set w [expr {$w + 2*$GEO($DEV(n$k),hw) + 3.9 + 2*$GEO($DEV(p$k),hw) + 1.8 + 1.0}]
+        } else {
+            set w [expr {$w + 2*$GEO($DEV(s$k),hw) + 3.9 + 1.0}]
+        }
+    }
+    set ROWX($side) [expr {($ARRW - $w) / 2.0}]
+}
+set SWY(A) -52.0
+set SWY(B) [expr {$ARRH + 52.0}]
+set RY0(A) -60.0
+set RY0(B) [expr {$ARRH + 60.0}]
+foreach side {A B} {
+    set d [expr {$side eq "A" ? 1 : -1}]
+    set cy $SWY($side)
+    set ya [expr {$cy + 0.9*$d}]
+    set yb [expr {$cy - 1.1*$d}]
+    set i 0
+    foreach n $RAILS($side) {
+        set RAILY($side,$n) [expr {$RY0($side) - 1.6*$d*$i}]
+        incr i
+    }
+    set x0 $ROWX($side)
+    foreach sw $SW($side) {
+        lassign $sw name kind k up dn gates
+        set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
+        set first 1
+        foreach t $devs {
+            set def $DEV($t)
+            set hw $GEO($def,hw)
+            if {[string index $t 0] ne "p"} {
+                # nfet: VSS tie left, gate right
+                set xr [expr {$x0 + 0.5}]
+                set cx [expr {$x0 + 1.0 + $hw}]
+                set xg [expr {$cx + $hw + 0.4}]
+                set gnet [lindex $gates 0]
+                set tnet VSS
+                set xup [expr {$xg + 0.8}]
+                set xdn [expr {$xup + 0.9}]
+                set next [expr {$xdn + 0.8}]
+            } else {
+                # pfet: gate left, VDDD tie right
+                set xg [expr {$x0 + 0.4}]
+                set cx [expr {$xg + 0.4 + $hw}]
+                set xr [expr {$cx + $hw + 0.5}]
+                set gnet [lindex $gates 1]
+                set tnet VDDD
+                set next [expr {$xr + 0.5}]
+            }
+            mosat $def $cx $cy
+            lassign [moswire $def $cx $cy $ya $yb $xg $xr] xs xe glow gtop ry1
+            # straps out to the strap lines
+            rect m2 [expr {min($xs, $xup)}] [expr {$ya-0.2}] [expr {max($xe, $xup)}] [expr {$ya+0.2}]
+            rect m2 [expr {min($xs, $xdn)}] [expr {$yb-0.2}] [expr {max($xe, $xdn)}] [expr {$yb+0.2}]
+            # gate and tie lines (met1) to their rails
+            set gy [expr {$d > 0 ? $gtop : $glow}]
+            rect m1 [expr {$xg-0.15}] [expr {min($gy, $RAILY($side,$gnet))}] [expr {$xg+0.15}] [expr {max($gy, $RAILY($side,$gnet))}]
+            v12 $xg $RAILY($side,$gnet)
+            rect m1 [expr {$xr-0.15}] [expr {min($ry1, $RAILY($side,$tnet))}] [expr {$xr+0.15}] [expr {max($ry1, $RAILY($side,$tnet))}]
+            v12 $xr $RAILY($side,$tnet)
+            lappend RAILX($side,$gnet) $xg
+            lappend RAILX($side,$tnet) $xr
+            set x0 $next
+        }
+        # strap lines: to the array bus, and to the rail
+        lappend TAPS($up) [list $xup $ya]
+        rect m2 [expr {$xdn-0.2}] [expr {min($yb, $RAILY($side,$dn))}] [expr {$xdn+0.2}] [expr {max($yb, $RAILY($side,$dn))}]
+        v2 $xdn $RAILY($side,$dn)
+        lappend RAILX($side,$dn) $xdn
+        set x0 [expr {$x0 + 1.0}]
+    }
+    set ROWE($side) $x0
 }
 
 # ---------------------------------------------------------------- buses over and under the array
@@ -183,6 +446,57 @@ foreach l $LINES {
         v4 $x $by
     }
 }
+# switch strap lines up to their buses (met2; via2 onto a met3 bus, via2 and via3 onto a met4 bus)
+proc bustap {net x y} {
+    global BUSY BUSL XS
+    set by $BUSY($net)
+    rect m2 [expr {$x-0.2}] [expr {min($y, $by)}] [expr {$x+0.2}] [expr {max($y, $by)}]
+    v2 $x $by
+    if {$BUSL($net) eq "m4"} { v3 $x $by }
+    lappend XS($net) $x
+}
+foreach net [array names TAPS] {
+    foreach t $TAPS($net) { bustap $net {*}$t }
+}
+# nets on a bus and a rail: a met2 line past the row's far end
+foreach side {A B} {
+    set xl [expr {$ROWE($side) + 1.5}]
+    foreach net [concat $BOTBUS($side) $TOPBUS($side)] {
+        if {![info exists RAILY($side,$net)]} continue
+        bustap $net $xl $RAILY($side,$net)
+        v2 $xl $RAILY($side,$net)
+        lappend RAILX($side,$net) $xl
+        set xl [expr {$xl + 1.5}]
+    }
+}
+# rails common to both rows: met2 lines up the array's left side
+set xl [expr {min($ROWX(A), $ROWX(B), 0.0) - 4.0}]
+foreach net $RAILS(A) {
+    if {![info exists RAILY(B,$net)]} continue
+    set y1 $RAILY(A,$net)
+    set y2 $RAILY(B,$net)
+    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
+    v2 $xl $y1
+    v2 $xl $y2
+    lappend RAILX(A,$net) $xl
+    lappend RAILX(B,$net) $xl
+    if {$net eq "VSS"} {
+        # the dummy ring: met3 out of its lower left unit, down to the VSS line
+        rect m3 $xl 4.0 2.0 6.0
+        v2 $xl 5.0
+    }
+    set xl [expr {$xl - 1.5}]
+}
+# rails: met3, 0.8 wide, over every line that lands on them; ports labelled at the left end
+foreach side {A B} {
+    foreach net $RAILS($side) {
+        if {![info exists RAILX($side,$net)]} continue
+        set xs [lsort -real $RAILX($side,$net)]
+        set y $RAILY($side,$net)
+        rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+        set RAILL($side,$net) [lindex $xs 0]
+    }
+}
 foreach net [array names XS] {
     set xs [lsort -real $XS($net)]
     set x1 [expr {[lindex $xs 0] - 1.0}]
@@ -197,8 +511,7 @@ foreach net [array names XS] {
 
 # ---------------------------------------------------------------- write
 select top cell
-file mkdir build/layout
-cd build/layout
+cd $OUT
 writeall force
 gds write resonator1.gds
 puts "resonator1: [box values]"
