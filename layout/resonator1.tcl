@@ -91,6 +91,10 @@ set SW(B) {
 set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
 set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
 
+# Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
+set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
+           NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS}
+
 # ---------------------------------------------------------------- helpers
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -212,6 +216,7 @@ proc moswire {def cx cy ya yb xg xr} {
     rect m2 $xs [expr {$ya-0.2}] $xe [expr {$ya+0.2}]
     rect m2 $xs [expr {$yb-0.2}] $xe [expr {$yb+0.2}]
     set glow 1e9
+    set gtop -1e9
     foreach pads [list $gt $gb] {
         if {[llength $pads] == 0} continue
         set px1 1e9; set px2 -1e9
@@ -226,7 +231,7 @@ proc moswire {def cx cy ya yb xg xr} {
         set b [expr {max($cx + $px2 + 0.06, $xg + 0.2)}]
         rect m1 $a $y1 $b $y2
         if {$y1 < $glow} { set glow $y1 }
-        set gtop $y2
+        if {$y2 > $gtop} { set gtop $y2 }
     }
     lassign [lindex $ring 0] x1 y1 x2 y2
     foreach r $ring { if {[lindex $r 2] > $x2} { set x2 [lindex $r 2] } }
@@ -502,11 +507,30 @@ foreach net [array names XS] {
     set x1 [expr {[lindex $xs 0] - 1.0}]
     set x2 [expr {[lindex $xs end] + 1.0}]
     set by $BUSY($net)
+    set BUSX1($net) $x1
     if {$BUSL($net) eq "m3"} {
         rect m3 $x1 [expr {$by-0.5}] $x2 [expr {$by+0.5}]
     } else {
         rect m4 $x1 [expr {$by-0.8}] $x2 [expr {$by+0.8}]
     }
+}
+
+# ---------------------------------------------------------------- ports
+set i 1
+foreach net $PORTS {
+    if {[info exists RAILL(A,$net)]} {
+        set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
+    } elseif {[info exists BUSY($net)]} {
+        set x [expr {$BUSX1($net) + 0.5}]; set y $BUSY($net); set layer $BUSL($net)
+    } else {
+        puts "resonator1: port $net not drawn yet"
+        incr i
+        continue
+    }
+    box [expr {$x-0.3}]um [expr {$y-0.3}]um [expr {$x+0.3}]um [expr {$y+0.3}]um
+    label $net c $layer
+    port make $i
+    incr i
 }
 
 # ---------------------------------------------------------------- write
