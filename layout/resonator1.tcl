@@ -91,6 +91,88 @@ set SW(B) {
 set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
 set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
 
+# OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
+# source, body; a MIM row gives W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt,
+# n nfet_01v8, p pfet_01v8, plvt pfet_01v8_lvt, cap cap_mim_m3_1.
+set OTA {
+    {MIP    nlvt 150 0.5 30 X1N INP SRC VSS}
+    {MIN    nlvt 150 0.5 30 X1P INN SRC VSS}
+    {MCN    nlvt 200 1 20 OUTN NCAS X1N VSS}
+    {MCP    nlvt 200 1 20 OUTP NCAS X1P VSS}
+    {MPCN   p    300 0.5 30 OUTN PCAS YN VDDA}
+    {MPCP   p    300 0.5 30 OUTP PCAS YP VDDA}
+    {MLN    p    300 0.5 30 YN CMG VDDA VDDA}
+    {MLP    p    300 0.5 30 YP CMG VDDA VDDA}
+    {MT     n    300 0.5 30 SRC NTAIL TS VSS}
+    {MTX    n    150 0.5 15 TS PDB VSS VSS}
+    {MD     n    15 0.5 1 NDR NTAIL NDS VSS}
+    {MDX    n    7.5 0.5 1 NDS PDB VSS VSS}
+    {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
+    {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
+    {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
+    {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
+    {MRS    n    15 0.5 1 RN NTAIL RSX VSS}
+    {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
+    {MPU    p    1 0.5 1 CMG PDB VDDA VDDA}
+    {CCP    cap 10 10 1 OUTP CMG - -}
+    {CCN    cap 10 10 1 OUTN CMG - -}
+    {CSP    cap 7 7 1 CSPT CSPB - -}
+    {CSN    cap 7 7 1 CSNT CSNB - -}
+    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
+    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
+    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
+    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
+    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
+    {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
+    {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
+    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
+    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
+    {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
+    {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
+    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
+    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
+    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
+    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
+    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
+    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
+    {MSRCN  nlvt 2 0.15 1 CMG PRE VBP VSS}
+    {MSRCP  plvt 2 0.35 1 CMG PREB VBP VDDA}
+    {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
+    {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
+    {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
+    {MIP1AN n    1 0.5 1 P1A P1B VSS VSS}
+    {MIP2P  p    2 0.5 1 P2B P2 VDDA VDDA}
+    {MIP2N  n    1 0.5 1 P2B P2 VSS VSS}
+    {MIP2AP p    2 0.5 1 P2A P2B VDDA VDDA}
+    {MIP2AN n    1 0.5 1 P2A P2B VSS VSS}
+    {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
+    {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
+    {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
+    {MIPDAN n    1 0.5 1 PDA PDB VSS VSS}
+    {MIRSP  p    2 0.5 1 RESB RES VDDA VDDA}
+    {MIRSN  n    1 0.5 1 RESB RES VSS VSS}
+    {MNR1P  p    2 0.5 1 NRM RESB VDDA VDDA}
+    {MNR2P  p    2 0.5 1 PRE PDA NRM VDDA}
+    {MNR1N  n    1 0.5 1 PRE RESB VSS VSS}
+    {MNR2N  n    1 0.5 1 PRE PDA VSS VSS}
+    {MIPREP p    2 0.5 1 PREB PRE VDDA VDDA}
+    {MIPREN n    1 0.5 1 PREB PRE VSS VSS}
+    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
+    {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
+}
+array set OTAKIND {
+    nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
+    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt
+}
+# Each copy's ports on resonator1's nets (resonator1.spice: A1 on NTAILA, B1 on NTAILB); its inner
+# nets take the copy's prefix.
+set OTAPORTS {VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES}
+set OTANETS(A) {VDDA VSS A1_SN A1_SP AP AN VCM P1 P2 NTAILA NCAS PCAS PD RES}
+set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD RES}
+
 # Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
 set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
            NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS}
@@ -171,7 +253,7 @@ proc gendev {dev w l nf args} {
     set sd {}; set gt {}; set gb {}; set ring {}
     foreach r $vs {
         lassign $r x1 y1 x2 y2
-        if {$y2 - $y1 > 1.0} { lappend sd $r } \
+        if {$y2 - $y1 > 0.4} { lappend sd $r } \
         elseif {abs($y1 - $ymin) < 0.001} { lappend ring $r } \
         elseif {$y1 > 0} { lappend gt $r } else { lappend gb $r }
     }
@@ -182,6 +264,7 @@ proc gendev {dev w l nf args} {
     set b [box values]
     delete
     set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
     return $def
 }
 # place a device's origin (its centre) at (cx, cy); returns its bbox
@@ -198,23 +281,24 @@ proc mosat {def cx cy} {
 # wire one placed device: drains (odd stripes) on a met2 strap at ya, sources (even) at yb;
 # gate contacts joined by met1 bars, out to xg; guard ring's bottom side out to xr.
 # returns the strap ends and the gate bar's lower y
-proc moswire {def cx cy ya yb xg xr} {
+proc moswire {def cx cy ya yb xg xr {sh 0.2}} {
     global GEO
     lassign $GEO($def) sd gt gb ring
     set i 0
+    set p [expr {max($sh, 0.16)}]
     foreach r $sd {
         lassign $r x1 y1 x2 y2
         set xc [expr {$cx + ($x1 + $x2) / 2.0}]
         set y [expr {($i % 2) ? $ya : $yb}]
-        rect m1 [expr {$xc-0.13}] [expr {$y-0.2}] [expr {$xc+0.13}] [expr {$y+0.2}]
-        rect m2 [expr {$xc-0.13}] [expr {$y-0.2}] [expr {$xc+0.13}] [expr {$y+0.2}]
+        rect m1 [expr {$xc-0.13}] [expr {$y-$p}] [expr {$xc+0.13}] [expr {$y+$p}]
+        rect m2 [expr {$xc-0.16}] [expr {$y-$sh}] [expr {$xc+0.16}] [expr {$y+$sh}]
         rect via1 [expr {$xc-0.13}] [expr {$y-0.13}] [expr {$xc+0.13}] [expr {$y+0.13}]
         incr i
     }
     set xs [expr {$cx + [lindex $sd 0 0]}]
     set xe [expr {$cx + [lindex $sd end 2]}]
-    rect m2 $xs [expr {$ya-0.2}] $xe [expr {$ya+0.2}]
-    rect m2 $xs [expr {$yb-0.2}] $xe [expr {$yb+0.2}]
+    rect m2 $xs [expr {$ya-$sh}] $xe [expr {$ya+$sh}]
+    rect m2 $xs [expr {$yb-$sh}] $xe [expr {$yb+$sh}]
     set glow 1e9
     set gtop -1e9
     foreach pads [list $gt $gb] {
@@ -409,6 +493,184 @@ foreach side {A B} {
     set ROWE($side) $x0
 }
 
+# ---------------------------------------------------------------- OTA copies
+# Each copy is one row beyond its switch rails: drains face the array and land on the near rails,
+# sources, gates and guard rings on the far rails (met3, 1.6 pitch), as in the switch rows.
+# A MIM's top plate goes to a near rail, its bottom plate to a far one.
+foreach o $OTA {
+    lassign $o name kind w l nf
+    if {$kind eq "cap"} {
+        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
+        continue
+    }
+    set key $kind/$w/$l/$nf
+    if {![info exists ODEV($key)]} {
+        set fw [expr {$w / double($nf)}]
+        if {[string index $kind 0] eq "p"} {
+            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
+        } else {
+            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf]
+        }
+    }
+}
+proc otanet {side n} {
+    global OTAPORTS OTANETS
+    set i [lsearch -exact $OTAPORTS $n]
+    if {$i >= 0} { return [lindex $OTANETS($side) $i] }
+    return ${side}1o_$n
+}
+set XEND 0.0
+foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
+foreach side {A B} {
+    set d [expr {$side eq "A" ? 1 : -1}]
+    # rail sets: near (drains, top plates), far (the rest)
+    set near {}; set far {}
+    set hmax 0.0
+    foreach o $OTA {
+        lassign $o name kind w l nf dn gn sn bn
+        if {$kind eq "cap"} {
+            set tn [otanet $side $dn]; set bt [otanet $side $gn]
+            if {[lsearch $near $tn] < 0} { lappend near $tn }
+            if {[lsearch $far $bt] < 0} { lappend far $bt }
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        if {$GEO($def,hh) > $hmax} { set hmax $GEO($def,hh) }
+        set dn [otanet $side $dn]
+        if {[lsearch $near $dn] < 0} { lappend near $dn }
+        foreach n [list [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]] {
+            if {[lsearch $far $n] < 0} { lappend far $n }
+        }
+    }
+    set y0 [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
+    set i 0
+    foreach n $near { set ORY($side,near,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
+    set cy [expr {$y0 - $d*(1.6*$i + 4.0 + $hmax)}]
+    set y0 [expr {$cy - $d*($hmax + 4.0)}]
+    set i 0
+    foreach n $far { set ORY($side,far,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
+    set OEND($side) [expr {$y0 - $d*1.6*$i}]
+    set x0 $ROWX($side)
+    foreach o $OTA {
+        lassign $o name kind w l nf dn gn sn bn
+        if {$kind eq "cap"} {
+            set def $ODEV($w)
+            box ${x0}um ${cy}um ${x0}um ${cy}um
+            getcell $def
+            lassign [box values] bx1 by1 bx2 by2
+            move n [expr {$cy - ($by1 + $by2)/2.0}]um
+            move e [expr {$x0 + 0.5 - $bx1}]um
+            lassign [box values] bx1 by1 bx2 by2
+            set tn [otanet $side $dn]; set bt [otanet $side $gn]
+            # top plate: met4 tab out of the MIM toward the near rails, via3 and via2, met2 line
+            set tx [expr {$bx1 + 1.4}]
+            if {$d > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+            v3 $tx $ty
+            v2 $tx $ty
+            set ry $ORY($side,near,$tn)
+            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
+            v2 $tx $ry
+            lappend ORX($side,near,$tn) $tx
+            # bottom plate: met3 out of its right edge, via2, met2 line to the far rails
+            set jx [expr {$bx2 + 1.5}]
+            set jy [expr {($by1 + $by2) / 2.0}]
+            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+            v2 $jx $jy
+            set ry $ORY($side,far,$bt)
+            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
+            v2 $jx $ry
+            lappend ORX($side,far,$bt) $jx
+            set x0 [expr {$jx + 2.0}]
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        set hw $GEO($def,hw)
+        set xr [expr {$x0 + 0.5}]
+        set cx [expr {$x0 + 1.0 + $hw}]
+        set xg [expr {$cx + $hw + 0.4}]
+        set xnear [expr {$xg + 0.8}]
+        set xfar [expr {$xnear + 0.9}]
+        mosat $def $cx $cy
+        # straps inside the stripes: drains toward the array
+        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+        set ya [expr {$sc + $d*$off}]
+        set yb [expr {$sc - $d*$off}]
+        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh] xs xe glow gtop ry1
+        rect m2 [expr {min($xs, $xnear)}] [expr {$ya-$sh}] [expr {max($xe, $xnear)}] [expr {$ya+$sh}]
+        rect m2 [expr {min($xs, $xfar)}] [expr {$yb-$sh}] [expr {max($xe, $xfar)}] [expr {$yb+$sh}]
+        set dn [otanet $side $dn]; set gn [otanet $side $gn]
+        set sn [otanet $side $sn]; set bn [otanet $side $bn]
+        # drain line to its near rail
+        set ry $ORY($side,near,$dn)
+        rect m2 [expr {$xnear-0.2}] [expr {min($ya,$ry)}] [expr {$xnear+0.2}] [expr {max($ya,$ry)}]
+        v2 $xnear $ry
+        lappend ORX($side,near,$dn) $xnear
+        # source line to its far rail
+        set ry $ORY($side,far,$sn)
+        rect m2 [expr {$xfar-0.2}] [expr {min($yb,$ry)}] [expr {$xfar+0.2}] [expr {max($yb,$ry)}]
+        v2 $xfar $ry
+        lappend ORX($side,far,$sn) $xfar
+        # gate and guard ring (met1) to their far rails
+        set gy [expr {$d > 0 ? $gtop : $glow}]
+        set ry $ORY($side,far,$gn)
+        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
+        v12 $xg $ry
+        lappend ORX($side,far,$gn) $xg
+        set ry $ORY($side,far,$bn)
+        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
+        v12 $xr $ry
+        lappend ORX($side,far,$bn) $xr
+        set x0 [expr {$xfar + 0.8}]
+    }
+    if {$x0 > $XEND} { set XEND $x0 }
+}
+# links past the rows' far ends (met2): a net on both rail sets of a copy, and a copy's port on
+# its switch row's rail
+set xl [expr {$XEND + 20.0}]
+foreach side {A B} {
+    foreach key [array names ORY $side,near,*] {
+        set n [lindex [split $key ,] 2]
+        foreach other [list $side,far,$n] {
+            if {![info exists ORY($other)]} continue
+            set y1 $ORY($key); set y2 $ORY($other)
+            rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
+            v2 $xl $y1; v2 $xl $y2
+            lappend ORX($key) $xl; lappend ORX($other) $xl
+            set xl [expr {$xl + 1.5}]
+        }
+    }
+    foreach n $OTANETS($side) {
+        if {![info exists RAILY($side,$n)]} continue
+        set key $side,far,$n
+        if {![info exists ORY($key)]} { set key $side,near,$n }
+        if {![info exists ORY($key)]} continue
+        set y1 $ORY($key); set y2 $RAILY($side,$n)
+        rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
+        v2 $xl $y1; v2 $xl $y2
+        lappend ORX($key) $xl; lappend RAILX($side,$n) $xl
+        set xl [expr {$xl + 1.5}]
+    }
+}
+# ports that only the OTAs use, common to both copies: met2 lines up the left side
+set xl [expr {min($ROWX(A), $ROWX(B), 0.0) - 4.0 - 1.5*[llength $RAILS(A)] - 2.0}]
+foreach n {VDDA NCAS PCAS PD} {
+    set y1 $ORY(A,far,$n); set y2 $ORY(B,far,$n)
+    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
+    v2 $xl $y1; v2 $xl $y2
+    lappend ORX(A,far,$n) $xl; lappend ORX(B,far,$n) $xl
+    set xl [expr {$xl - 1.5}]
+}
+foreach key [array names ORY] {
+    set xs [lsort -real $ORX($key)]
+    set y $ORY($key)
+    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+    set ORL($key) [lindex $xs 0]
+}
+
 # ---------------------------------------------------------------- buses over and under the array
 # A1's lines run down to buses under the array, B1's up to buses over it: bottom plates first
 # (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) past the ends of the met4 lines.
@@ -520,6 +782,10 @@ set i 1
 foreach net $PORTS {
     if {[info exists RAILL(A,$net)]} {
         set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
+    } elseif {[info exists ORL(A,far,$net)]} {
+        set x $ORL(A,far,$net); set y $ORY(A,far,$net); set layer m3
+    } elseif {[info exists ORL(B,far,$net)]} {
+        set x $ORL(B,far,$net); set y $ORY(B,far,$net); set layer m3
     } elseif {[info exists BUSY($net)]} {
         set x [expr {$BUSX1($net) + 0.5}]; set y $BUSY($net); set layer $BUSL($net)
     } else {
