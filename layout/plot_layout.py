@@ -17,4 +17,4 @@ while not it.at_end():
     it.next()
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 1400, 1100)
+view.save_image(png, 1000, 640)

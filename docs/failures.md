@@ -114,3 +114,17 @@ Cause: a wake not settled by VALID reports the length of its active interval, wh
 
 ### resonator reset: RES leaves 10 to 25 mV on each cell (open)
 Cause, as far as the settle bench shows: the sequencer drops RES at CLK rising, about 1 ns before P2 falls, so the clearing switches open while the last transfer of the reset is still connected, and their charge goes onto C2 with it. A1 starts its step 8 to 17 mV and B1 -16 to -23 mV from zero; at ff the step reads 0.475 V, outside the bench's 5 % guard (settle bench, CI run of commit a30d620). Fix still open (corners step): release the clearing switches inside p1, after P2 has fallen.
+
+## Drawn first resonator
+
+### array: bottom-plate jumpers 1.3 um from the next column's MIM (capm.11)
+Cause: the met3 jumper from each unit's plate to its met4 line ran to 1.3 um from the next column's capm; a MIM needs 1.34 um to unrelated metal3. Fix: the lines start 1.0 um into the 8 um channel, so the farthest jumper ends 1.5 um from the next MIM.
+
+### array: via4 dropped on the MIM's top plate
+Cause: via4 painted over the unit's top plate partly overlapped the generator's MIM contact array, which Magic refuses between cells. Fix: a met4 tab takes each top plate out into the 3 um gap over its unit, and via4 sits on the tab.
+
+### switches: half the fingers of each lvt nfet floating in LVS
+Cause: at L 0.15 the kit's generator alternates gate contacts above and below the fingers; the line to the gate rail started at the lower bar's edge (the last bar read), so the upper bar's fingers had no gate net and LVS counted 42 nfets for 26. Fix: the gate line starts at the highest bar edge and passes both bars.
+
+### layout script: generated devices came out of Magic as empty instances
+Cause: each device definition was saved to build/layout/ to read its contacts back, and getcell then looked for the .mag in the working folder and placed nothing; the saved contacts were read with the wrong unit (the file carries no magscale until the grid is halved). Fix: addpath on build/layout, and the unit taken from the file's magscale line.
