@@ -520,6 +520,7 @@ proc otanet {side n} {
     return ${side}1o_$n
 }
 set XEND 0.0
+set VSSTIES {}
 foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
 foreach side {A B} {
     set d [expr {$side eq "A" ? 1 : -1}]
@@ -624,9 +625,27 @@ foreach side {A B} {
         rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
         v12 $xr $ry
         lappend ORX($side,far,$bn) $xr
+        if {$bn eq "VSS"} { lappend VSSTIES $xr }
         set x0 [expr {$xfar + 0.8}]
     }
     if {$x0 > $XEND} { set XEND $x0 }
+    # guard ring round the copy: substrate tap (li), tied to VSS where the nfets' VSS lines cross it
+    set gx1 [expr {$ROWX($side) - 1.5}]
+    set gx2 [expr {$x0 + 1.0}]
+    set gy1 [expr {$cy - $hmax - 1.5}]
+    set gy2 [expr {$cy + $hmax + 1.5}]
+    foreach {a b c e} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
+                            $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
+        rect psd $a $b $c $e
+        rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$e-0.1}]
+        rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$e-0.2}]
+    }
+    set ty [expr {$d > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
+    foreach x $VSSTIES {
+        rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
+        rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+    }
+    set VSSTIES {}
 }
 # links past the rows' far ends (met2): a net on both rail sets of a copy, and a copy's port on
 # its switch row's rail
