@@ -62,6 +62,10 @@ build/lvs/resonator1.spice: $(LVS_LEVELS)
 	@mkdir -p build/lvs
 	cat $^ | grep -v -i '^CW' >$@
 
+# The layout picture of the datasheet.
+docs/resonator1.png: build/layout/resonator1.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
 # DRC, LVS and extraction of the drawn core through signoff.
 pex: netlist core
 	signoff run signoff/resonator1.toml
