@@ -48,8 +48,15 @@ set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
 set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
 set TS_N {sky130_fd_pr__nfet_01v8 3.3 0.15 1}
-# Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates.
+# Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
+# in row order, the summing-node switches first (nearest the OTA's input pair).
 set SW(A) {
+    {RSP  tg 6 A1_SP  AP   {RES RESB}}
+    {TP2  ts 18 A1_TP A1_SP {P2T}}
+    {TN2  ts 18 A1_TN A1_SN {P2T}}
+    {RSN  tg 6 A1_SN  AN   {RES RESB}}
+    {TP1  ts 18 A1_TP VICM {P1T}}
+    {TN1  ts 18 A1_TN VICM {P1T}}
     {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
     {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
     {SDP2 tg 3 DP     VCM  {P2 P2B}}
@@ -57,12 +64,6 @@ set SW(A) {
     {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
     {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
     {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
-    {TP1  ts 18 A1_TP VICM {P1T}}
-    {TP2  ts 18 A1_TP A1_SP {P2T}}
-    {RSP  tg 6 A1_SP  AP   {RES RESB}}
-    {RSN  tg 6 A1_SN  AN   {RES RESB}}
-    {TN2  ts 18 A1_TN A1_SN {P2T}}
-    {TN1  ts 18 A1_TN VICM {P1T}}
     {S3N2 tg 6 A1_B3N VCM  {P2 P2B}}
     {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
     {SYN2 tg 6 A1_BYN VCM  {P2 P2B}}
@@ -72,16 +73,16 @@ set SW(A) {
     {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
 }
 set SW(B) {
+    {RSP  tg 3 B1_SP YP    {RES RESB}}
+    {TP2  ts 6 B1_TP B1_SP {P2T}}
+    {TN2  ts 6 B1_TN B1_SN {P2T}}
+    {RSN  tg 3 B1_SN YN    {RES RESB}}
+    {TP1  ts 6 B1_TP VICM  {P1T}}
+    {TN1  ts 6 B1_TN VICM  {P1T}}
     {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
     {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
     {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
     {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
-    {TP1  ts 6 B1_TP VICM  {P1T}}
-    {TP2  ts 6 B1_TP B1_SP {P2T}}
-    {RSP  tg 3 B1_SP YP    {RES RESB}}
-    {RSN  tg 3 B1_SN YN    {RES RESB}}
-    {TN2  ts 6 B1_TN B1_SN {P2T}}
-    {TN1  ts 6 B1_TN VICM  {P1T}}
     {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
     {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
     {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
@@ -92,11 +93,14 @@ set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES R
 set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
-# source, body; a MIM row gives W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt,
+# source, body; a MIM row gives W, L, 1, top plate, bottom plate. Row order, so the input
+# pair and its replicas come first. Kinds: nlvt nfet_01v8_lvt,
 # n nfet_01v8, p pfet_01v8, plvt pfet_01v8_lvt, cap cap_mim_m3_1.
 set OTA {
     {MIP    nlvt 150 0.5 30 X1N INP SRC VSS}
     {MIN    nlvt 150 0.5 30 X1P INN SRC VSS}
+    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
+    {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
     {MCN    nlvt 200 1 20 OUTN NCAS X1N VSS}
     {MCP    nlvt 200 1 20 OUTP NCAS X1P VSS}
     {MPCN   p    300 0.5 30 OUTN PCAS YN VDDA}
@@ -160,8 +164,6 @@ set OTA {
     {MNR2N  n    1 0.5 1 PRE PDA VSS VSS}
     {MIPREP p    2 0.5 1 PREB PRE VDDA VDDA}
     {MIPREN n    1 0.5 1 PREB PRE VSS VSS}
-    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
-    {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
 }
 array set OTAKIND {
     nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
@@ -414,19 +416,13 @@ for {set r 0} {$r <= $NROW} {incr r} {
 # Drains (odd stripes) face the array; sources and gates go to the rails on the far side.
 set ARRW [expr {$XR + $UW}]
 set ARRH [expr {$YT + $UH}]
-# rows centred on the array: widths from the same steps as the drawing below
+# rows start at the array's left edge; the lines between a row's rails and the buses or the OTA's
+# rails run in a band left of it (XLB), the lines common to both rows further left (XLC)
 foreach side {A B} {
-    set w 0.0
-    foreach sw $SW($side) {
-        lassign $sw name kind k
-        if {$kind eq "tg"} {
-            set w [expr {$w + 2*$GEO($DEV(n$k),hw) + 3.9 + 2*$GEO($DEV(p$k),hw) + 1.8 + 1.0}]
-        } else {
-            set w [expr {$w + 2*$GEO($DEV(s$k),hw) + 3.9 + 1.0}]
-        }
-    }
-    set ROWX($side) [expr {($ARRW - $w) / 2.0}]
+    set ROWX($side) 0.0
+    set XLB($side) -3.0
 }
+set XLC -45.0
 set SWY(A) -52.0
 set SWY(B) [expr {$ARRH + 52.0}]
 set RY0(A) -60.0
@@ -647,8 +643,8 @@ foreach side {A B} {
     }
     set VSSTIES {}
 }
-# links past the rows' far ends (met2): a net on both rail sets of a copy, and a copy's port on
-# its switch row's rail
+# links (met2): a net on both rail sets of a copy, past the row's far end; a copy's port to its
+# switch row's rail, in the band left of the rows
 set xl [expr {$XEND + 20.0}]
 foreach side {A B} {
     foreach key [array names ORY $side,near,*] {
@@ -662,20 +658,22 @@ foreach side {A B} {
             set xl [expr {$xl + 1.5}]
         }
     }
+    set xp $XLB($side)
     foreach n $OTANETS($side) {
         if {![info exists RAILY($side,$n)]} continue
         set key $side,far,$n
         if {![info exists ORY($key)]} { set key $side,near,$n }
         if {![info exists ORY($key)]} continue
         set y1 $ORY($key); set y2 $RAILY($side,$n)
-        rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
-        v2 $xl $y1; v2 $xl $y2
-        lappend ORX($key) $xl; lappend RAILX($side,$n) $xl
-        set xl [expr {$xl + 1.5}]
+        rect m2 [expr {$xp-0.2}] [expr {min($y1,$y2)}] [expr {$xp+0.2}] [expr {max($y1,$y2)}]
+        v2 $xp $y1; v2 $xp $y2
+        lappend ORX($key) $xp; lappend RAILX($side,$n) $xp
+        set xp [expr {$xp - 1.5}]
     }
+    set XLB($side) $xp
 }
 # ports that only the OTAs use, common to both copies: met2 lines up the left side
-set xl [expr {min($ROWX(A), $ROWX(B), 0.0) - 4.0 - 1.5*[llength $RAILS(A)] - 2.0}]
+set xl [expr {$XLC - 1.5*[llength $RAILS(A)] - 2.0}]
 foreach n {VDDA NCAS PCAS PD} {
     set y1 $ORY(A,far,$n); set y2 $ORY(B,far,$n)
     rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
@@ -744,19 +742,19 @@ proc bustap {net x y} {
 foreach net [array names TAPS] {
     foreach t $TAPS($net) { bustap $net {*}$t }
 }
-# nets on a bus and a rail: a met2 line past the row's far end
+# nets on a bus and a rail: a met2 line in the band left of the rows
 foreach side {A B} {
-    set xl [expr {$ROWE($side) + 1.5}]
+    set xl $XLB($side)
     foreach net [concat $BOTBUS($side) $TOPBUS($side)] {
         if {![info exists RAILY($side,$net)]} continue
         bustap $net $xl $RAILY($side,$net)
         v2 $xl $RAILY($side,$net)
         lappend RAILX($side,$net) $xl
-        set xl [expr {$xl + 1.5}]
+        set xl [expr {$xl - 1.5}]
     }
 }
 # rails common to both rows: met2 lines up the array's left side
-set xl [expr {min($ROWX(A), $ROWX(B), 0.0) - 4.0}]
+set xl $XLC
 foreach net $RAILS(A) {
     if {![info exists RAILY(B,$net)]} continue
     set y1 $RAILY(A,$net)
