@@ -376,8 +376,14 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
             set name [lindex $PLACES $ar $ac]
         }
         if {$name eq "DUM"} {
-            # dummy: top plate joined to bottom plate, plates joined to the ring (VSS)
+            # dummy: top plate joined to bottom plate, plates joined to the ring (VSS); an inner one
+            # by a met3 bridge to the ring column beside it
             rect m4 [expr {$x+26.5}] [expr {$y+0.4}] [expr {$x+28.9}] [expr {$y+27.2}]
+            if {$ac == 0} {
+                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+2}] [expr {$x+1}] [expr {$y+$UH-2}]
+            } elseif {$ac == $NCOL-1} {
+                rect m3 [expr {$x+$UW-1}] [expr {$y+2}] [expr {$x+$PX+1}] [expr {$y+$UH-2}]
+            }
             continue
         }
         lassign $UNIT($name) top bot cell
