@@ -178,6 +178,8 @@ set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD RES}
 # Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
 set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
            NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS}
+# A probe port on an inner net: port -> the net as drawn (A1_SP, A1_TP, A1_BXP, A1o_CSPT, ...).
+array set PORTNET {}
 
 # ---------------------------------------------------------------- helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -802,22 +804,30 @@ foreach net [array names XS] {
 
 # ---------------------------------------------------------------- ports
 set i 1
-foreach net $PORTS {
+foreach port $PORTS {
+    set net $port
+    if {[info exists PORTNET($port)]} { set net $PORTNET($port) }
     if {[info exists RAILL(A,$net)]} {
         set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
     } elseif {[info exists ORL(A,far,$net)]} {
         set x $ORL(A,far,$net); set y $ORY(A,far,$net); set layer m3
     } elseif {[info exists ORL(B,far,$net)]} {
         set x $ORL(B,far,$net); set y $ORY(B,far,$net); set layer m3
+    } elseif {[info exists ORL(A,near,$net)]} {
+        set x $ORL(A,near,$net); set y $ORY(A,near,$net); set layer m3
+    } elseif {[info exists ORL(B,near,$net)]} {
+        set x $ORL(B,near,$net); set y $ORY(B,near,$net); set layer m3
+    } elseif {[info exists RAILL(B,$net)]} {
+        set x $RAILL(B,$net); set y $RAILY(B,$net); set layer m3
     } elseif {[info exists BUSY($net)]} {
         set x [expr {$BUSX1($net) + 0.5}]; set y $BUSY($net); set layer $BUSL($net)
     } else {
-        puts "resonator1: port $net not drawn yet"
+        puts "resonator1: port $port not drawn yet"
         incr i
         continue
     }
     box [expr {$x-0.3}]um [expr {$y-0.3}]um [expr {$x+0.3}]um [expr {$y+0.3}]um
-    label $net c $layer
+    label $port c $layer
     port make $i
     incr i
 }
