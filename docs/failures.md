@@ -128,3 +128,6 @@ Cause: at L 0.15 the kit's generator alternates gate contacts above and below th
 
 ### layout script: generated devices came out of Magic as empty instances
 Cause: each device definition was saved to build/layout/ to read its contacts back, and getcell then looked for the .mag in the working folder and placed nothing; the saved contacts were read with the wrong unit (the file carries no magscale until the grid is halved). Fix: addpath on build/layout, and the unit taken from the file's magscale line.
+
+### array: the two inner dummies floated; the extracted settle bench found no operating point
+Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touched neither the dummy ring nor any device, so the extracted netlist held two nets of capacitors alone; ngspice's operating point failed on a singular matrix, fell back to a transient one, and the run had not finished after 30 minutes. Fix: a met3 bridge joins each inner dummy to the ring column beside it (VSS).
