@@ -1,0 +1,841 @@
+# resonator1: the first resonator drawn (cells A1 and B1 of the SPICE level, their OTA copies,
+# switches and the common-centroid array of 22 Cu1 units), with the kit's device generators.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/resonator1.tcl
+# writes build/layout/resonator1.mag and .gds. Every size and net sits in the tables below, so that
+# following a new netlist is an edit of the tables. Coordinates in um; A1 below the array, B1 above.
+
+# ---------------------------------------------------------------- tables
+# Unit capacitor Cu1 (cap_mim_m3_1): 2 fF/um^2 (27.24 + 0.15)^2 = 1.5 pF.
+set CU 27.24
+# Array grid: 6 x 4 active places inside a ring of dummies (8 x 6 in all).
+#   PX: unit 29.1 wide + 8.0 channel for four met4 bottom-plate lines (0.8 wide, 1.6 pitch)
+#   PY: unit 27.64 tall + 3.0 gap (met3 plates, room for dummy bridges)
+set PX 37.1
+set PY 30.64
+set NCOL 6
+set NROW 4
+
+# Active places, bottom row first, left to right. Common centroid: a place and its point
+# reflection (ac, ar) -> (5-ac, 3-ar) hold the two units of a 2Cu group, or the P and N units
+# of a Cu term, so every group and every P/N pair has its centroid at the array's centre.
+set PLACES {
+    {A2P AYN A3P A3N AYP A2N}
+    {DUM AXP BIP ADP B3P B2P}
+    {B2N B3N ADN BIN AXN DUM}
+    {A2N AYP A3N A3P AYN A2P}
+}
+# Unit -> {top plate, bottom plate, cell}. The top plate comes first (sky130 MIM in LVS).
+# A1 (delay_a): Cx, Cd, Cy = 2Cu, C3 = 2Cu crossed, C2 = 2Cu; B1 (delay_b): Cin, C3, C2.
+array set UNIT {
+    AXP {A1_TP  A1_BXP A}   AXN {A1_TN  A1_BXN A}
+    ADP {A1_TP  DP     A}   ADN {A1_TN  DN     A}
+    AYP {A1_TP  A1_BYP A}   AYN {A1_TN  A1_BYN A}
+    A3P {A1_TP  A1_B3P A}   A3N {A1_TN  A1_B3N A}
+    A2P {A1_SP  AP     A}   A2N {A1_SN  AN     A}
+    BIP {B1_TP  B1_BIP B}   BIN {B1_TN  B1_BIN B}
+    B3P {B1_TP  B1_B3P B}   B3N {B1_TN  B1_B3N B}
+    B2P {B1_SP  YP     B}   B2N {B1_SN  YN     B}
+}
+# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4.
+set BOTBUS(A) {A1_BXP A1_BXN DP DN A1_BYP A1_BYN A1_B3P A1_B3N AP AN}
+set TOPBUS(A) {A1_TP A1_TN A1_SP A1_SN}
+set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
+set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
+
+# Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
+#   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
+#   topsw unit:          nfet_01v8 W 3.3 L 0.15 nf 1
+set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
+set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
+set TS_N {sky130_fd_pr__nfet_01v8 3.3 0.15 1}
+# Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
+# in row order, the summing-node switches first (nearest the OTA's input pair).
+set SW(A) {
+    {RSP  tg 6 A1_SP  AP   {RES RESB}}
+    {TP2  ts 18 A1_TP A1_SP {P2T}}
+    {TN2  ts 18 A1_TN A1_SN {P2T}}
+    {RSN  tg 6 A1_SN  AN   {RES RESB}}
+    {TP1  ts 18 A1_TP VICM {P1T}}
+    {TN1  ts 18 A1_TN VICM {P1T}}
+    {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
+    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
+    {SDP2 tg 3 DP     VCM  {P2 P2B}}
+    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
+    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
+    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
+    {S3N2 tg 6 A1_B3N VCM  {P2 P2B}}
+    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYN2 tg 6 A1_BYN VCM  {P2 P2B}}
+    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
+    {SDN2 tg 3 DN     VCM  {P2 P2B}}
+    {SXN2 tg 3 A1_BXN VCM  {P2 P2B}}
+    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
+}
+set SW(B) {
+    {RSP  tg 3 B1_SP YP    {RES RESB}}
+    {TP2  ts 6 B1_TP B1_SP {P2T}}
+    {TN2  ts 6 B1_TN B1_SN {P2T}}
+    {RSN  tg 3 B1_SN YN    {RES RESB}}
+    {TP1  ts 6 B1_TP VICM  {P1T}}
+    {TN1  ts 6 B1_TN VICM  {P1T}}
+    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
+    {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
+    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
+    {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
+    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
+    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
+    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
+}
+# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first.
+set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
+set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
+
+# OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
+# source, body; a MIM row gives W, L, 1, top plate, bottom plate. Row order, so the input
+# pair and its replicas come first. Kinds: nlvt nfet_01v8_lvt,
+# n nfet_01v8, p pfet_01v8, plvt pfet_01v8_lvt, cap cap_mim_m3_1.
+set OTA {
+    {MIP    nlvt 150 0.5 30 X1N INP SRC VSS}
+    {MIN    nlvt 150 0.5 30 X1P INN SRC VSS}
+    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
+    {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
+    {MCN    nlvt 200 1 20 OUTN NCAS X1N VSS}
+    {MCP    nlvt 200 1 20 OUTP NCAS X1P VSS}
+    {MPCN   p    300 0.5 30 OUTN PCAS YN VDDA}
+    {MPCP   p    300 0.5 30 OUTP PCAS YP VDDA}
+    {MLN    p    300 0.5 30 YN CMG VDDA VDDA}
+    {MLP    p    300 0.5 30 YP CMG VDDA VDDA}
+    {MT     n    300 0.5 30 SRC NTAIL TS VSS}
+    {MTX    n    150 0.5 15 TS PDB VSS VSS}
+    {MD     n    15 0.5 1 NDR NTAIL NDS VSS}
+    {MDX    n    7.5 0.5 1 NDS PDB VSS VSS}
+    {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
+    {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
+    {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
+    {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
+    {MRS    n    15 0.5 1 RN NTAIL RSX VSS}
+    {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
+    {MPU    p    1 0.5 1 CMG PDB VDDA VDDA}
+    {CCP    cap 10 10 1 OUTP CMG - -}
+    {CCN    cap 10 10 1 OUTN CMG - -}
+    {CSP    cap 7 7 1 CSPT CSPB - -}
+    {CSN    cap 7 7 1 CSNT CSNB - -}
+    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
+    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
+    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
+    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
+    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
+    {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
+    {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
+    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
+    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
+    {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
+    {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
+    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
+    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
+    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
+    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
+    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
+    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
+    {MSRCN  nlvt 2 0.15 1 CMG PRE VBP VSS}
+    {MSRCP  plvt 2 0.35 1 CMG PREB VBP VDDA}
+    {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
+    {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
+    {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
+    {MIP1AN n    1 0.5 1 P1A P1B VSS VSS}
+    {MIP2P  p    2 0.5 1 P2B P2 VDDA VDDA}
+    {MIP2N  n    1 0.5 1 P2B P2 VSS VSS}
+    {MIP2AP p    2 0.5 1 P2A P2B VDDA VDDA}
+    {MIP2AN n    1 0.5 1 P2A P2B VSS VSS}
+    {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
+    {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
+    {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
+    {MIPDAN n    1 0.5 1 PDA PDB VSS VSS}
+    {MIRSP  p    2 0.5 1 RESB RES VDDA VDDA}
+    {MIRSN  n    1 0.5 1 RESB RES VSS VSS}
+    {MNR1P  p    2 0.5 1 NRM RESB VDDA VDDA}
+    {MNR2P  p    2 0.5 1 PRE PDA NRM VDDA}
+    {MNR1N  n    1 0.5 1 PRE RESB VSS VSS}
+    {MNR2N  n    1 0.5 1 PRE PDA VSS VSS}
+    {MIPREP p    2 0.5 1 PREB PRE VDDA VDDA}
+    {MIPREN n    1 0.5 1 PREB PRE VSS VSS}
+}
+array set OTAKIND {
+    nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
+    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt
+}
+# Each copy's ports on resonator1's nets (resonator1.spice: A1 on NTAILA, B1 on NTAILB); its inner
+# nets take the copy's prefix.
+set OTAPORTS {VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES}
+set OTANETS(A) {VDDA VSS A1_SN A1_SP AP AN VCM P1 P2 NTAILA NCAS PCAS PD RES}
+set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD RES}
+
+# Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
+set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
+           NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS}
+# A probe port on an inner net: port -> the net as drawn (A1_SP, A1_TP, A1_BXP, A1o_CSPT, ...).
+array set PORTNET {}
+
+# ---------------------------------------------------------------- helpers
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# via3 (m3-m4), 0.8 square, metals around it
+proc v3 {x y} {
+    rect m3 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
+    rect m4 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
+    rect via3 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+}
+# via4 (m4-m5), 1.6 square (cut 0.8, met5 enclosure 0.31)
+proc v4 {x y} {
+    rect m4 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    rect m5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    rect via4 [expr {$x-0.6}] [expr {$y-0.6}] [expr {$x+0.6}] [expr {$y+0.6}]
+}
+# one generated device, its bounding box's lower-left corner put at (x, y); returns its bbox
+proc place {def x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $def
+    set b [box values]
+    set dx [expr {$x - [lindex $b 0]}]
+    set dy [expr {$y - [lindex $b 1]}]
+    move e ${dx}um
+    move n ${dy}um
+    return [box values]
+}
+# the cell definition that the kit's generator writes for one set of parameters
+proc gendef {dev args} {
+    set before [cellname list children resonator1]
+    box -3000um -3000um -3000um -3000um
+    eval magic::gencell sky130::$dev [list tmp] $args
+    set def ""
+    foreach c [cellname list children resonator1] { if {[lsearch -exact $before $c] < 0} { set def $c } }
+    # the instance it placed goes; the definition stays for place
+    select cell tmp
+    delete
+    return $def
+}
+
+# via1 + via2 stack (met1 to met3) and via2 (met2 to met3), 0.5 square pads
+proc v12 {x y} {
+    foreach m {m1 m2 m3} { rect $m [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
+    rect via1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc v2 {x y} {
+    foreach m {m2 m3} { rect $m [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
+    rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+# a generated MOS: the definition, and from its saved .mag the contacts (viali, 0.005 um units):
+# source/drain stripes (tall), gate contacts above and below them, the guard ring's bottom side
+proc gendev {dev w l nf args} {
+    global OUT GEO
+    set def [eval gendef $dev w $w l $l nf $nf guard 1 viagb 100 $args]
+    load $def
+    save $OUT/$def
+    load resonator1
+    set f [open $OUT/$def.mag]
+    set sec ""
+    set vs {}
+    set u 0.01
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set u [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {$sec eq "viali" && [lindex $line 0] eq "rect"} {
+            lappend vs [lmap v [lrange $line 1 4] {expr {$v * $u}}]
+        }
+    }
+    close $f
+    set ymin 1e9
+    foreach r $vs { if {[lindex $r 1] < $ymin} { set ymin [lindex $r 1] } }
+    set sd {}; set gt {}; set gb {}; set ring {}
+    foreach r $vs {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 0.4} { lappend sd $r } \
+        elseif {abs($y1 - $ymin) < 0.001} { lappend ring $r } \
+        elseif {$y1 > 0} { lappend gt $r } else { lappend gb $r }
+    }
+    set GEO($def) [list [lsort -real -index 0 $sd] $gt $gb $ring]
+    # half width of its bounding box
+    box 0 0 0 0
+    getcell $def
+    set b [box values]
+    delete
+    set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    return $def
+}
+# place a device's origin (its centre) at (cx, cy); returns its bbox
+proc mosat {def cx cy} {
+    box 0 0 0 0
+    getcell $def
+    set b [box values]
+    set dx [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dy [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move e ${dx}um
+    move n ${dy}um
+    return [box values]
+}
+# wire one placed device: drains (odd stripes) on a met2 strap at ya, sources (even) at yb;
+# gate contacts joined by met1 bars, out to xg; guard ring's bottom side out to xr.
+# returns the strap ends and the gate bar's lower y
+proc moswire {def cx cy ya yb xg xr {sh 0.2}} {
+    global GEO
+    lassign $GEO($def) sd gt gb ring
+    set i 0
+    set p [expr {max($sh, 0.16)}]
+    foreach r $sd {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {$cx + ($x1 + $x2) / 2.0}]
+        set y [expr {($i % 2) ? $ya : $yb}]
+        rect m1 [expr {$xc-0.13}] [expr {$y-$p}] [expr {$xc+0.13}] [expr {$y+$p}]
+        rect m2 [expr {$xc-0.16}] [expr {$y-$sh}] [expr {$xc+0.16}] [expr {$y+$sh}]
+        rect via1 [expr {$xc-0.13}] [expr {$y-0.13}] [expr {$xc+0.13}] [expr {$y+0.13}]
+        incr i
+    }
+    set xs [expr {$cx + [lindex $sd 0 0]}]
+    set xe [expr {$cx + [lindex $sd end 2]}]
+    rect m2 $xs [expr {$ya-$sh}] $xe [expr {$ya+$sh}]
+    rect m2 $xs [expr {$yb-$sh}] $xe [expr {$yb+$sh}]
+    set glow 1e9
+    set gtop -1e9
+    foreach pads [list $gt $gb] {
+        if {[llength $pads] == 0} continue
+        set px1 1e9; set px2 -1e9
+        foreach r $pads {
+            lassign $r x1 y1 x2 y2
+            if {$x1 < $px1} { set px1 $x1 }
+            if {$x2 > $px2} { set px2 $x2 }
+        }
+        set y1 [expr {$cy + $y1 - 0.03}]
+        set y2 [expr {$cy + $y2 + 0.03}]
+        set a [expr {min($cx + $px1 - 0.06, $xg - 0.2)}]
+        set b [expr {max($cx + $px2 + 0.06, $xg + 0.2)}]
+        rect m1 $a $y1 $b $y2
+        if {$y1 < $glow} { set glow $y1 }
+        if {$y2 > $gtop} { set gtop $y2 }
+    }
+    lassign [lindex $ring 0] x1 y1 x2 y2
+    foreach r $ring { if {[lindex $r 2] > $x2} { set x2 [lindex $r 2] } }
+    set ry1 [expr {$cy + $y1 - 0.03}]
+    set ry2 [expr {$cy + $y2 + 0.03}]
+    set a [expr {min($cx + $x1, $xr - 0.2)}]
+    set b [expr {max($cx + $x2, $xr + 0.2)}]
+    rect m1 $a $ry1 $b $ry2
+    return [list $xs $xe $glow $gtop $ry1]
+}
+# ---------------------------------------------------------------- start
+drc off
+set OUT [file normalize build/layout]
+file mkdir $OUT
+addpath $OUT
+snap internal
+units microns
+crashbackups stop
+cellname rename (UNNAMED) resonator1
+load resonator1
+
+# ---------------------------------------------------------------- capacitor array
+set CAP [gendef sky130_fd_pr__cap_mim_m3_1 w $CU l $CU nx 1 ny 1]
+# switch devices, one definition per size
+foreach side {A B} {
+    foreach sw $SW($side) {
+        lassign $sw name kind k
+        if {$kind eq "tg"} {
+            foreach {t dv} [list n $TG_N p $TG_P] {
+                lassign $dv dev w l nf
+                set key $t$k
+                if {![info exists DEV($key)]} {
+                    if {$t eq "p"} { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}] topc 1 botc 0] } \
+                    else           { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}]] }
+                }
+            }
+        } else {
+            lassign $TS_N dev w l nf
+            if {![info exists DEV(s$k)]} { set DEV(s$k) [gendev $dev $w $l [expr {$nf*$k}]] }
+        }
+    }
+}
+# unit geometry from its lower-left corner: met3 plate 29.1 x 27.64, top-plate met4 inside
+set UW 29.1
+set UH 27.64
+set VSSNETS {}
+for {set c 0} {$c < $NCOL + 2} {incr c} {
+    for {set r 0} {$r < $NROW + 2} {incr r} {
+        set x [expr {$c * $PX}]
+        set y [expr {$r * $PY}]
+        place $CAP $x $y
+        set ac [expr {$c - 1}]
+        set ar [expr {$r - 1}]
+        set name DUM
+        if {$ac >= 0 && $ac < $NCOL && $ar >= 0 && $ar < $NROW} {
+            set name [lindex $PLACES $ar $ac]
+        }
+        if {$name eq "DUM"} {
+            # dummy: top plate joined to bottom plate, plates joined to the ring (VSS); an inner one
+            # by a met3 bridge to the ring column beside it
+            rect m4 [expr {$x+26.5}] [expr {$y+0.4}] [expr {$x+28.9}] [expr {$y+27.2}]
+            if {$ac == 0} {
+                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+2}] [expr {$x+1}] [expr {$y+$UH-2}]
+            } elseif {$ac == $NCOL-1} {
+                rect m3 [expr {$x+$UW-1}] [expr {$y+2}] [expr {$x+$PX+1}] [expr {$y+$UH-2}]
+            }
+            continue
+        }
+        lassign $UNIT($name) top bot cell
+        set k $ar
+        set yc [expr {$y + $UH/2}]
+        # bottom plate: met3 jumper into the channel, via3 onto its met4 line
+        set lx [expr {$x + $UW + 1.0 + $k*1.6 + 0.4}]
+        rect m3 [expr {$x+$UW-0.01}] [expr {$yc-0.5}] [expr {$lx+0.5}] [expr {$yc+0.5}]
+        v3 $lx $yc
+        # top plate: via4 onto its met5 track over the column
+        set tx [expr {$x + 2.4 + $k*6.0}]
+        set ty [expr {$y + $UH + 1.0}]
+        rect m4 [expr {$tx-0.8}] [expr {$y+$UH-0.45}] [expr {$tx+0.8}] $ty
+        v4 $tx $ty
+        lappend LINES [list $cell $bot $lx $yc m4]
+        lappend LINES [list $cell $top $tx $ty m5]
+    }
+}
+# dummy ring: met3 bridges between neighbouring dummies
+set XR [expr {($NCOL+1)*$PX}]
+set YT [expr {($NROW+1)*$PY}]
+for {set c 0} {$c <= $NCOL} {incr c} {
+    foreach y [list 0 $YT] {
+        rect m3 [expr {$c*$PX + $UW - 1}] [expr {$y+2}] [expr {($c+1)*$PX + 1}] [expr {$y+$UH-2}]
+    }
+}
+for {set r 0} {$r <= $NROW} {incr r} {
+    foreach x [list 0 $XR] {
+        rect m3 [expr {$x+2}] [expr {$r*$PY + $UH - 1}] [expr {$x+$UW-2}] [expr {($r+1)*$PY + 1}]
+    }
+}
+
+# ---------------------------------------------------------------- switch rows
+# A1's row under its buses, B1's over. Across a row: for a tgate, VSS tie, nfet, gate lines, the
+# two strap lines (to the array, to the rails), pfet, VDDD tie; a topsw is the nfet half.
+# Drains (odd stripes) face the array; sources and gates go to the rails on the far side.
+set ARRW [expr {$XR + $UW}]
+set ARRH [expr {$YT + $UH}]
+# rows start at the array's left edge; the lines between a row's rails and the buses or the OTA's
+# rails run in a band left of it (XLB), the lines common to both rows further left (XLC)
+foreach side {A B} {
+    set ROWX($side) 0.0
+    set XLB($side) -3.0
+}
+set XLC -45.0
+set SWY(A) -52.0
+set SWY(B) [expr {$ARRH + 52.0}]
+set RY0(A) -60.0
+set RY0(B) [expr {$ARRH + 60.0}]
+foreach side {A B} {
+    set d [expr {$side eq "A" ? 1 : -1}]
+    set cy $SWY($side)
+    set ya [expr {$cy + 0.9*$d}]
+    set yb [expr {$cy - 1.1*$d}]
+    set i 0
+    foreach n $RAILS($side) {
+        set RAILY($side,$n) [expr {$RY0($side) - 1.6*$d*$i}]
+        incr i
+    }
+    set x0 $ROWX($side)
+    foreach sw $SW($side) {
+        lassign $sw name kind k up dn gates
+        set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
+        set first 1
+        foreach t $devs {
+            set def $DEV($t)
+            set hw $GEO($def,hw)
+            if {[string index $t 0] ne "p"} {
+                # nfet: VSS tie left, gate right
+                set xr [expr {$x0 + 0.5}]
+                set cx [expr {$x0 + 1.0 + $hw}]
+                set xg [expr {$cx + $hw + 0.4}]
+                set gnet [lindex $gates 0]
+                set tnet VSS
+                set xup [expr {$xg + 0.8}]
+                set xdn [expr {$xup + 0.9}]
+                set next [expr {$xdn + 0.8}]
+            } else {
+                # pfet: gate left, VDDD tie right
+                set xg [expr {$x0 + 0.4}]
+                set cx [expr {$xg + 0.4 + $hw}]
+                set xr [expr {$cx + $hw + 0.5}]
+                set gnet [lindex $gates 1]
+                set tnet VDDD
+                set next [expr {$xr + 0.5}]
+            }
+            mosat $def $cx $cy
+            lassign [moswire $def $cx $cy $ya $yb $xg $xr] xs xe glow gtop ry1
+            # straps out to the strap lines
+            rect m2 [expr {min($xs, $xup)}] [expr {$ya-0.2}] [expr {max($xe, $xup)}] [expr {$ya+0.2}]
+            rect m2 [expr {min($xs, $xdn)}] [expr {$yb-0.2}] [expr {max($xe, $xdn)}] [expr {$yb+0.2}]
+            # gate and tie lines (met1) to their rails
+            set gy [expr {$d > 0 ? $gtop : $glow}]
+            rect m1 [expr {$xg-0.15}] [expr {min($gy, $RAILY($side,$gnet))}] [expr {$xg+0.15}] [expr {max($gy, $RAILY($side,$gnet))}]
+            v12 $xg $RAILY($side,$gnet)
+            rect m1 [expr {$xr-0.15}] [expr {min($ry1, $RAILY($side,$tnet))}] [expr {$xr+0.15}] [expr {max($ry1, $RAILY($side,$tnet))}]
+            v12 $xr $RAILY($side,$tnet)
+            lappend RAILX($side,$gnet) $xg
+            lappend RAILX($side,$tnet) $xr
+            set x0 $next
+        }
+        # strap lines: to the array bus, and to the rail
+        lappend TAPS($up) [list $xup $ya]
+        rect m2 [expr {$xdn-0.2}] [expr {min($yb, $RAILY($side,$dn))}] [expr {$xdn+0.2}] [expr {max($yb, $RAILY($side,$dn))}]
+        v2 $xdn $RAILY($side,$dn)
+        lappend RAILX($side,$dn) $xdn
+        set x0 [expr {$x0 + 1.0}]
+    }
+    set ROWE($side) $x0
+}
+
+# ---------------------------------------------------------------- OTA copies
+# Each copy is one row beyond its switch rails: drains face the array and land on the near rails,
+# sources, gates and guard rings on the far rails (met3, 1.6 pitch), as in the switch rows.
+# A MIM's top plate goes to a near rail, its bottom plate to a far one.
+foreach o $OTA {
+    lassign $o name kind w l nf
+    if {$kind eq "cap"} {
+        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
+        continue
+    }
+    set key $kind/$w/$l/$nf
+    if {![info exists ODEV($key)]} {
+        set fw [expr {$w / double($nf)}]
+        if {[string index $kind 0] eq "p"} {
+            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
+        } else {
+            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf]
+        }
+    }
+}
+proc otanet {side n} {
+    global OTAPORTS OTANETS
+    set i [lsearch -exact $OTAPORTS $n]
+    if {$i >= 0} { return [lindex $OTANETS($side) $i] }
+    return ${side}1o_$n
+}
+set XEND 0.0
+set VSSTIES {}
+foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
+foreach side {A B} {
+    set d [expr {$side eq "A" ? 1 : -1}]
+    # rail sets: near (drains, top plates), far (the rest)
+    set near {}; set far {}
+    set hmax 0.0
+    foreach o $OTA {
+        lassign $o name kind w l nf dn gn sn bn
+        if {$kind eq "cap"} {
+            set tn [otanet $side $dn]; set bt [otanet $side $gn]
+            if {[lsearch $near $tn] < 0} { lappend near $tn }
+            if {[lsearch $far $bt] < 0} { lappend far $bt }
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        if {$GEO($def,hh) > $hmax} { set hmax $GEO($def,hh) }
+        set dn [otanet $side $dn]
+        if {[lsearch $near $dn] < 0} { lappend near $dn }
+        foreach n [list [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]] {
+            if {[lsearch $far $n] < 0} { lappend far $n }
+        }
+    }
+    set y0 [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
+    set i 0
+    foreach n $near { set ORY($side,near,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
+    set cy [expr {$y0 - $d*(1.6*$i + 4.0 + $hmax)}]
+    set y0 [expr {$cy - $d*($hmax + 4.0)}]
+    set i 0
+    foreach n $far { set ORY($side,far,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
+    set OEND($side) [expr {$y0 - $d*1.6*$i}]
+    set x0 $ROWX($side)
+    foreach o $OTA {
+        lassign $o name kind w l nf dn gn sn bn
+        if {$kind eq "cap"} {
+            set def $ODEV($w)
+            box ${x0}um ${cy}um ${x0}um ${cy}um
+            getcell $def
+            lassign [box values] bx1 by1 bx2 by2
+            move n [expr {$cy - ($by1 + $by2)/2.0}]um
+            move e [expr {$x0 + 0.5 - $bx1}]um
+            lassign [box values] bx1 by1 bx2 by2
+            set tn [otanet $side $dn]; set bt [otanet $side $gn]
+            # top plate: met4 tab out of the MIM toward the near rails, via3 and via2, met2 line
+            set tx [expr {$bx1 + 1.4}]
+            if {$d > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+            v3 $tx $ty
+            v2 $tx $ty
+            set ry $ORY($side,near,$tn)
+            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
+            v2 $tx $ry
+            lappend ORX($side,near,$tn) $tx
+            # bottom plate: met3 out of its right edge, via2, met2 line to the far rails
+            set jx [expr {$bx2 + 1.5}]
+            set jy [expr {($by1 + $by2) / 2.0}]
+            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+            v2 $jx $jy
+            set ry $ORY($side,far,$bt)
+            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
+            v2 $jx $ry
+            lappend ORX($side,far,$bt) $jx
+            set x0 [expr {$jx + 2.0}]
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        set hw $GEO($def,hw)
+        set xr [expr {$x0 + 0.5}]
+        set cx [expr {$x0 + 1.0 + $hw}]
+        set xg [expr {$cx + $hw + 0.4}]
+        set xnear [expr {$xg + 0.8}]
+        set xfar [expr {$xnear + 0.9}]
+        mosat $def $cx $cy
+        # straps inside the stripes: drains toward the array
+        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+        set ya [expr {$sc + $d*$off}]
+        set yb [expr {$sc - $d*$off}]
+        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh] xs xe glow gtop ry1
+        rect m2 [expr {min($xs, $xnear)}] [expr {$ya-$sh}] [expr {max($xe, $xnear)}] [expr {$ya+$sh}]
+        rect m2 [expr {min($xs, $xfar)}] [expr {$yb-$sh}] [expr {max($xe, $xfar)}] [expr {$yb+$sh}]
+        set dn [otanet $side $dn]; set gn [otanet $side $gn]
+        set sn [otanet $side $sn]; set bn [otanet $side $bn]
+        # drain line to its near rail
+        set ry $ORY($side,near,$dn)
+        rect m2 [expr {$xnear-0.2}] [expr {min($ya,$ry)}] [expr {$xnear+0.2}] [expr {max($ya,$ry)}]
+        v2 $xnear $ry
+        lappend ORX($side,near,$dn) $xnear
+        # source line to its far rail
+        set ry $ORY($side,far,$sn)
+        rect m2 [expr {$xfar-0.2}] [expr {min($yb,$ry)}] [expr {$xfar+0.2}] [expr {max($yb,$ry)}]
+        v2 $xfar $ry
+        lappend ORX($side,far,$sn) $xfar
+        # gate and guard ring (met1) to their far rails
+        set gy [expr {$d > 0 ? $gtop : $glow}]
+        set ry $ORY($side,far,$gn)
+        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
+        v12 $xg $ry
+        lappend ORX($side,far,$gn) $xg
+        set ry $ORY($side,far,$bn)
+        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
+        v12 $xr $ry
+        lappend ORX($side,far,$bn) $xr
+        if {$bn eq "VSS"} { lappend VSSTIES $xr }
+        set x0 [expr {$xfar + 0.8}]
+    }
+    if {$x0 > $XEND} { set XEND $x0 }
+    # guard ring round the copy: substrate tap (li), tied to VSS where the nfets' VSS lines cross it
+    set gx1 [expr {$ROWX($side) - 1.5}]
+    set gx2 [expr {$x0 + 1.0}]
+    set gy1 [expr {$cy - $hmax - 1.5}]
+    set gy2 [expr {$cy + $hmax + 1.5}]
+    foreach {a b c e} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
+                            $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
+        rect psd $a $b $c $e
+        rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$e-0.1}]
+        rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$e-0.2}]
+    }
+    set ty [expr {$d > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
+    foreach x $VSSTIES {
+        rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
+        rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+    }
+    set VSSTIES {}
+}
+# links (met2): a net on both rail sets of a copy, past the row's far end; a copy's port to its
+# switch row's rail, in the band left of the rows
+set xl [expr {$XEND + 20.0}]
+foreach side {A B} {
+    foreach key [array names ORY $side,near,*] {
+        set n [lindex [split $key ,] 2]
+        foreach other [list $side,far,$n] {
+            if {![info exists ORY($other)]} continue
+            set y1 $ORY($key); set y2 $ORY($other)
+            rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
+            v2 $xl $y1; v2 $xl $y2
+            lappend ORX($key) $xl; lappend ORX($other) $xl
+            set xl [expr {$xl + 1.5}]
+        }
+    }
+    set xp $XLB($side)
+    foreach n $OTANETS($side) {
+        if {![info exists RAILY($side,$n)]} continue
+        set key $side,far,$n
+        if {![info exists ORY($key)]} { set key $side,near,$n }
+        if {![info exists ORY($key)]} continue
+        set y1 $ORY($key); set y2 $RAILY($side,$n)
+        rect m2 [expr {$xp-0.2}] [expr {min($y1,$y2)}] [expr {$xp+0.2}] [expr {max($y1,$y2)}]
+        v2 $xp $y1; v2 $xp $y2
+        lappend ORX($key) $xp; lappend RAILX($side,$n) $xp
+        set xp [expr {$xp - 1.5}]
+    }
+    set XLB($side) $xp
+}
+# ports that only the OTAs use, common to both copies: met2 lines up the left side
+set xl [expr {$XLC - 1.5*[llength $RAILS(A)] - 2.0}]
+foreach n {VDDA NCAS PCAS PD} {
+    set y1 $ORY(A,far,$n); set y2 $ORY(B,far,$n)
+    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
+    v2 $xl $y1; v2 $xl $y2
+    lappend ORX(A,far,$n) $xl; lappend ORX(B,far,$n) $xl
+    set xl [expr {$xl - 1.5}]
+}
+foreach key [array names ORY] {
+    set xs [lsort -real $ORX($key)]
+    set y $ORY($key)
+    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+    set ORL($key) [lindex $xs 0]
+}
+
+# ---------------------------------------------------------------- buses over and under the array
+# A1's lines run down to buses under the array, B1's up to buses over it: bottom plates first
+# (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) past the ends of the met4 lines.
+set ARRW [expr {$XR + $UW}]
+set ARRH [expr {$YT + $UH}]
+foreach side {A B} {
+    set i 0
+    foreach n $BOTBUS($side) {
+        if {$side eq "A"} { set by [expr {-4.0 - 2.0*$i}] } else { set by [expr {$ARRH + 4.0 + 2.0*$i}] }
+        set BUSY($n) $by
+        set BUSL($n) m3
+        incr i
+    }
+    set base [expr {4.0 + 2.0*[llength $BOTBUS($side)] + 2.0}]
+    set i 0
+    foreach n $TOPBUS($side) {
+        if {$side eq "A"} { set by [expr {-$base - 3.0*$i}] } else { set by [expr {$ARRH + $base + 3.0*$i}] }
+        set BUSY($n) $by
+        set BUSL($n) m4
+        incr i
+    }
+}
+# each bus spans its lines
+foreach l $LINES {
+    lassign $l cell net x y layer
+    lappend XS($net) $x
+}
+foreach l $LINES {
+    lassign $l cell net x y layer
+    set by $BUSY($net)
+    if {$layer eq "m4"} {
+        # bottom plate: met4 line to its met3 bus
+        if {$by < $y} { rect m4 [expr {$x-0.4}] [expr {$by-0.5}] [expr {$x+0.4}] $y } \
+        else          { rect m4 [expr {$x-0.4}] $y [expr {$x+0.4}] [expr {$by+0.5}] }
+        v3 $x $by
+    } else {
+        # top plate: met5 track to its met4 bus
+        if {$by < $y} { rect m5 [expr {$x-0.8}] [expr {$by-0.8}] [expr {$x+0.8}] $y } \
+        else          { rect m5 [expr {$x-0.8}] $y [expr {$x+0.8}] [expr {$by+0.8}] }
+        v4 $x $by
+    }
+}
+# switch strap lines up to their buses (met2; via2 onto a met3 bus, via2 and via3 onto a met4 bus)
+proc bustap {net x y} {
+    global BUSY BUSL XS
+    set by $BUSY($net)
+    rect m2 [expr {$x-0.2}] [expr {min($y, $by)}] [expr {$x+0.2}] [expr {max($y, $by)}]
+    v2 $x $by
+    if {$BUSL($net) eq "m4"} { v3 $x $by }
+    lappend XS($net) $x
+}
+foreach net [array names TAPS] {
+    foreach t $TAPS($net) { bustap $net {*}$t }
+}
+# nets on a bus and a rail: a met2 line in the band left of the rows
+foreach side {A B} {
+    set xl $XLB($side)
+    foreach net [concat $BOTBUS($side) $TOPBUS($side)] {
+        if {![info exists RAILY($side,$net)]} continue
+        bustap $net $xl $RAILY($side,$net)
+        v2 $xl $RAILY($side,$net)
+        lappend RAILX($side,$net) $xl
+        set xl [expr {$xl - 1.5}]
+    }
+}
+# rails common to both rows: met2 lines up the array's left side
+set xl $XLC
+foreach net $RAILS(A) {
+    if {![info exists RAILY(B,$net)]} continue
+    set y1 $RAILY(A,$net)
+    set y2 $RAILY(B,$net)
+    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
+    v2 $xl $y1
+    v2 $xl $y2
+    lappend RAILX(A,$net) $xl
+    lappend RAILX(B,$net) $xl
+    if {$net eq "VSS"} {
+        # the dummy ring: met3 out of its lower left unit, down to the VSS line
+        rect m3 $xl 4.0 2.0 6.0
+        v2 $xl 5.0
+    }
+    set xl [expr {$xl - 1.5}]
+}
+# rails: met3, 0.8 wide, over every line that lands on them; ports labelled at the left end
+foreach side {A B} {
+    foreach net $RAILS($side) {
+        if {![info exists RAILX($side,$net)]} continue
+        set xs [lsort -real $RAILX($side,$net)]
+        set y $RAILY($side,$net)
+        rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+        set RAILL($side,$net) [lindex $xs 0]
+    }
+}
+foreach net [array names XS] {
+    set xs [lsort -real $XS($net)]
+    set x1 [expr {[lindex $xs 0] - 1.0}]
+    set x2 [expr {[lindex $xs end] + 1.0}]
+    set by $BUSY($net)
+    set BUSX1($net) $x1
+    if {$BUSL($net) eq "m3"} {
+        rect m3 $x1 [expr {$by-0.5}] $x2 [expr {$by+0.5}]
+    } else {
+        rect m4 $x1 [expr {$by-0.8}] $x2 [expr {$by+0.8}]
+    }
+}
+
+# ---------------------------------------------------------------- ports
+set i 1
+foreach port $PORTS {
+    set net $port
+    if {[info exists PORTNET($port)]} { set net $PORTNET($port) }
+    if {[info exists RAILL(A,$net)]} {
+        set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
+    } elseif {[info exists ORL(A,far,$net)]} {
+        set x $ORL(A,far,$net); set y $ORY(A,far,$net); set layer m3
+    } elseif {[info exists ORL(B,far,$net)]} {
+        set x $ORL(B,far,$net); set y $ORY(B,far,$net); set layer m3
+    } elseif {[info exists ORL(A,near,$net)]} {
+        set x $ORL(A,near,$net); set y $ORY(A,near,$net); set layer m3
+    } elseif {[info exists ORL(B,near,$net)]} {
+        set x $ORL(B,near,$net); set y $ORY(B,near,$net); set layer m3
+    } elseif {[info exists RAILL(B,$net)]} {
+        set x $RAILL(B,$net); set y $RAILY(B,$net); set layer m3
+    } elseif {[info exists BUSY($net)]} {
+        set x [expr {$BUSX1($net) + 0.5}]; set y $BUSY($net); set layer $BUSL($net)
+    } else {
+        puts "resonator1: port $port not drawn yet"
+        incr i
+        continue
+    }
+    box [expr {$x-0.3}]um [expr {$y-0.3}]um [expr {$x+0.3}]um [expr {$y+0.3}]um
+    label $port c $layer
+    port make $i
+    incr i
+}
+
+# ---------------------------------------------------------------- write
+select top cell
+cd $OUT
+writeall force
+gds write resonator1.gds
+puts "resonator1: [box values]"
+quit -noprompt

@@ -192,3 +192,20 @@ Cause not found. With the replica matched, the static error (load gate needed mi
 
 ### ota_loop: no operating point at ss, vod = +0.5 V (open)
 Cause: as in ota_swing, the nine copies' servos all at +0.5 V leave gmin stepping, source stepping and the transient operating point without a solution at ss (-40 C, 1.71 V) with the wider cascodes and the new NCAS and PCAS; vod = -0.5 and 0 converge. The row then has no figure at ss, which fails it. Fix still open: ota_loop reads all copies from one operating point, so the one-copy-at-a-time cure of ota_swing costs eight times the AC runs; a nodeset from the vod = 0 solution is the other way to try.
+
+## Drawn first resonator
+
+### array: bottom-plate jumpers 1.3 um from the next column's MIM (capm.11)
+Cause: the met3 jumper from each unit's plate to its met4 line ran to 1.3 um from the next column's capm; a MIM needs 1.34 um to unrelated metal3. Fix: the lines start 1.0 um into the 8 um channel, so the farthest jumper ends 1.5 um from the next MIM.
+
+### array: via4 dropped on the MIM's top plate
+Cause: via4 painted over the unit's top plate partly overlapped the generator's MIM contact array, which Magic refuses between cells. Fix: a met4 tab takes each top plate out into the 3 um gap over its unit, and via4 sits on the tab.
+
+### switches: half the fingers of each lvt nfet floating in LVS
+Cause: at L 0.15 the kit's generator alternates gate contacts above and below the fingers; the line to the gate rail started at the lower bar's edge (the last bar read), so the upper bar's fingers had no gate net and LVS counted 42 nfets for 26. Fix: the gate line starts at the highest bar edge and passes both bars.
+
+### layout script: generated devices came out of Magic as empty instances
+Cause: each device definition was saved to build/layout/ to read its contacts back, and getcell then looked for the .mag in the working folder and placed nothing; the saved contacts were read with the wrong unit (the file carries no magscale until the grid is halved). Fix: addpath on build/layout, and the unit taken from the file's magscale line.
+
+### array: the two inner dummies floated; the extracted settle bench found no operating point
+Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touched neither the dummy ring nor any device, so the extracted netlist held two nets of capacitors alone; ngspice's operating point failed on a singular matrix, fell back to a transient one, and the run had not finished after 30 minutes. Fix: a met3 bridge joins each inner dummy to the ring column beside it (VSS).
