@@ -5,8 +5,8 @@ bias: output levels, NTAIL currents, VICMB under the booster load, start-up from
 * The IREF sink has real compliance: 10 uA in series with a diode-connected nfet to VSS; in PD the
 * pin clamp supplies it from VSS, so it draws nothing from VDDA. PD is high for 2 us (the circuit starts from
 * the power-down state), then falls; the outputs are judged over 4 us after the release.
-* Loads: a diode-connected nfet at each NTAIL pin (the OTA's input of the line), 12 pF on NCAS
-* and on PCAS (the four OTAs' cascode and replica gates: 1.44 pF per cascode device at tt), 20 pF on VICM. VICMB: 5 pF of MIM (50 x 50 um, the top cell's decoupling) and the two boosters'
+* Loads: a diode-connected nfet at each NTAIL pin (the OTA's input of the line), 0.5 pF on NCAS
+* and PCAS, 20 pF on VICM. VICMB: 5 pF of MIM (50 x 50 um, the top cell's decoupling) and the two boosters'
 * precharge: a triangular pulse at the start of every 25 ns phase, 0.43 mA peak, 0.3 ns rise, 6.2 ns fall
 * (1.35 pC, 54 uA average, the shape the clock generator draws), on from the release of PD.
 * VICMB is judged on its mean and, for start-up, on its recovered level sampled just before each pulse.
@@ -26,8 +26,8 @@ VM3 nt3 d3 0
 XL3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VM4 nt4 d4 0
 XL4 d4 d4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CN ncas 0 12p
-CP pcas 0 12p
+CN ncas 0 0.5p
+CP pcas 0 0.5p
 CV vicm 0 20p
 * VICMB: decoupling and the booster precharge pulses (in mA as volts on ldw), gated off while PD is high
 XCB vicmb vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 50/20/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.21 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
+T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 50/20/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.3 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PD}
@@ -196,28 +196,28 @@ C {devices/lab_pin.sym} 2980 900 0 0 {name=l210 lab=PDA}
 C {devices/lab_pin.sym} 3020 930 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 3020 900 0 1 {name=l212 lab=VSS}
 T {NGB to VSS in PD: the follower MBB off} 3070 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 200 0 0 {name=MPN L=1 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 200 0 0 {name=MPN L=1 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l213 lab=VDDS}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l214 lab=PG}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l215 lab=NCAS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l216 lab=VDDA}
-T {as MPG x 4: 34 uA into the NCAS stack; it charges NCAS at wake (about 14 pF of cascode gates over the four OTAs) and holds it against the outputs' kicks through their Cgd (8.4 uA let NCAS sag to 0.7 V in the wake bench)} 3670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=3.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as MPG: 8.4 uA into the NCAS stack; it charges NCAS at wake} 3670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=31.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 370 0 1 {name=l217 lab=NCAS}
 C {devices/lab_pin.sym} 3600 430 0 1 {name=l218 lab=VN}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l219 lab=VSS}
-T {L = 3.7: NCAS = VICM + 34 uA * RN, 0.21 V at tt (0.23 ss, 0.23 ss_hot, 0.20 ff): the OTA input sits 0.23 V across at ss_hot (Vdsat 0.135 V) and OUTN keeps 0.17 V over the cascode at 0.575 V; 0.30 V cost the swing at ss_hot and ff (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L = 31.9: NCAS = VICM + 8.4 uA * RN, about 0.30 V (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l220 lab=VN}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l221 lab=VN}
 C {devices/lab_pin.sym} 3620 630 0 1 {name=l222 lab=TN}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l223 lab=VSS}
-T {as D1R x 4, at its density: VN = VICM} 3670 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 800 0 0 {name=RTN L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as D1R: VN = VICM} 3670 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 800 0 0 {name=RTN L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 770 0 1 {name=l224 lab=TN}
 C {devices/lab_pin.sym} 3600 830 0 1 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 3580 800 0 0 {name=l226 lab=VSS}
-T {RTR / 4} 3670 780 0 0 0.2 0.2 {}
+T {as RTR} 3670 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 200 0 0 {name=MSWB L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 170 0 1 {name=l227 lab=VDDA}
 C {devices/lab_pin.sym} 4280 200 0 0 {name=l228 lab=PDA}
@@ -286,23 +286,23 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=57.6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 57.6/0.5 at about 48 uA (0.83 uA/um), replica of the OTA load (600/0.5 at 0.5 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=3.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pfet_01v8 3/0.5 at about 6 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.5 mA), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=52.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 3.8: PCAS = PR - 48 uA * RP, the load's Vsd of about 0.22 V (A1 load Vdsat 0.13 V at ss_hot), so the PMOS cascode keeps its Vdsat at OUTP = VCM + 0.375 V; VDDA - 1.30 V at tt (1.41 ss, 1.23 ss_hot, 1.19 ff); B2, a fifth of A1's density on the same line, wants it lower (53 dB at +-0.75 V at ss_hot with 1.25 V), A1 higher} 5670 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 52.8: PCAS = PR - 6 uA * RP, the load's Vsd of about 0.33 V; VDDA - 1.44 V at tt (1.54 ss, 1.39 ss_hot, 1.34 ff)} 5670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l280 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l281 lab=VSS}
-T {MNB x 8: 48 uA sink, in saturation down to about 0.1 V; 6 uA took over 2 us to pull the 14 pF of PMOS cascode gates down at wake, and the replica branches of the CMFB starved meanwhile} 5670 580 0 0 0.2 0.2 {}
+T {as MNB: 6 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V)} 5670 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6100 200 0 0 {name=MPU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 170 0 1 {name=l282 lab=VDDA}
 C {devices/lab_pin.sym} 6080 200 0 0 {name=l283 lab=PDB}

@@ -33,37 +33,37 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=SRC}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=INN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 T {MIN: input, matched to MIP} 820 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l10 lab=X1N}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=NCAS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=VSS}
-T {MCN: NMOS cascode, L 1 for gm/gds 75; LVT keeps NCAS low; W 300 (1.7 uA/um at A1): Vdsat 0.14 V at ss_hot, so OUTN swings down to 0.575 V (-0.75 V differential)} 1520 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MCN: NMOS cascode, L 1 for gm/gds 75; LVT keeps NCAS low so the output swings down to 0.6 V} 1520 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l14 lab=X1P}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=NCAS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l16 lab=VSS}
 T {MCP: NMOS cascode, matched to MCN} 2220 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPCN L=0.5 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPCN L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l17 lab=YN}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l18 lab=OUTN}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l19 lab=PCAS}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l20 lab=VDDA}
-T {MPCN: PMOS cascode, standard Vt: gm/gds 55 against 15 for LVT; W 600 (0.83 uA/um at A1): Vdsat 0.13 V at ss_hot, with the load 0.35 V under VDDA for the +0.375 V output swing at 1.71 V} 2920 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPCP L=0.5 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPCN: PMOS cascode, standard Vt: gm/gds 55 against 15 for LVT; 1.7 uA/um for Vdsat 0.16 V} 2920 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPCP L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l21 lab=YP}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l22 lab=OUTP}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l23 lab=PCAS}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l24 lab=VDDA}
 T {MPCP: PMOS cascode, matched to MPCN} 3620 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLN L=0.5 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLN L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=YN}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=CMG}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=VDDA}
-T {MLN: load, standard Vt (LVT ro too low for 66 dB); W 600 (0.83 uA/um at A1): Vdsat 0.13 V at ss_hot under a Vsd of about 0.22 V (PCAS); gate is the CMFB node} 120 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MLP L=0.5 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MLN: load, standard Vt (LVT ro too low for 66 dB), 1.7 uA/um: Vdsat 0.16 V; gate is the CMFB node} 120 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MLP L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l30 lab=YP}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l31 lab=CMG}
@@ -99,19 +99,19 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l51 lab=PDA}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
 T {MNPD: PD: NTAIL to VSS, every mirror off} 120 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MRL L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MRL L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l53 lab=VDDA}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l54 lab=RB}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l55 lab=VBP}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l56 lab=VDDA}
 T {MRL: replica load, 1/10 of MLN} 820 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MRC L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MRC L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l57 lab=RB}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l59 lab=PCAS}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l60 lab=VDDA}
 T {MRC: replica cascode, 1/10 of MPCN: MRL sees the load Vds} 1520 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l61 lab=VBP}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=RN}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l63 lab=NCAS}
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 720 3270 0 1 {name=l261 lab=RN}
 C {devices/lab_pin.sym} 720 3330 0 1 {name=l262 lab=RS}
 C {devices/lab_pin.sym} 680 3300 0 0 {name=l263 lab=INP}
 C {devices/lab_pin.sym} 720 3300 0 1 {name=l264 lab=VSS}
-T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried 9 % more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
+T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3270 0 1 {name=l265 lab=RN}
 C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}

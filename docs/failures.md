@@ -142,3 +142,6 @@ Cause not found. With the replica matched, the static error (load gate needed mi
 
 ### ota_loop: no operating point at ss, vod = +0.5 V (open)
 Cause: as in ota_swing, the nine copies' servos all at +0.5 V leave gmin stepping, source stepping and the transient operating point without a solution at ss (-40 C, 1.71 V) with the wider cascodes and the new NCAS and PCAS; vod = -0.5 and 0 converge. The row then has no figure at ss, which fails it. Fix still open: ota_loop reads all copies from one operating point, so the one-copy-at-a-time cure of ota_swing costs eight times the AC runs; a nodeset from the vod = 0 solution is the other way to try.
+
+### ota: the swing redesign broke settling at tt (22.5 ns against 14.9)
+Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias lines moved for swing, the settle bench at tt read 22.5 ns (B1; A1 19.3 ns) and p1 0.29 % (commit fa26d2c), where the first cut read 14.9 ns; the extra capacitance on the outputs and cascode nodes and the bias lines' kicks were not separated in the time there was. Fix for this cut: the OTA and bias go back to the first cut's sizes and levels, with only the CMFB replica's input devices (W6) kept; the swing redesign stays in commit fa26d2c (ota_swing_gain 55.3 dB at ss_hot there) for the next round, which must carry it without the settling loss.
