@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 720 270 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l30 lab=YP}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l31 lab=CMG}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l32 lab=VDDA}
-T {MLP: LVT load, matched to MLN} 820 280 0 0 0.2 0.2 {}
+T {MLP: load, matched to MLN} 820 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MT L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l33 lab=SRC}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l34 lab=TS}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 2120 570 0 1 {name=l61 lab=VBP}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=RN}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l63 lab=NCAS}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l64 lab=VSS}
-T {MRN: replica NMOS cascode: MRS sees a low Vds like MT} 2220 580 0 0 0.2 0.2 {}
+T {MRN: replica NMOS cascode, 1/10 of MCN} 2220 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MRS L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l65 lab=RS}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l66 lab=RSX}
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 720 3270 0 1 {name=l261 lab=RN}
 C {devices/lab_pin.sym} 720 3330 0 1 {name=l262 lab=RS}
 C {devices/lab_pin.sym} 680 3300 0 0 {name=l263 lab=INP}
 C {devices/lab_pin.sym} 720 3300 0 1 {name=l264 lab=VSS}
-T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried 9 % more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
+T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3270 0 1 {name=l265 lab=RN}
 C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}
