@@ -58,10 +58,10 @@ corners: venv netlist rtl
 	@for c in $(CORNERS); do CORNER=$$c CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG) || exit 1; done
 
 # Block benches over fixed-seed mismatch samples at typical: the figures the model takes (comparator
-# offset, capacitor ratios) and the OTA's supply rejection. Each sample's figures are in the run's
-# folder; signoff prints the range and sigma of each.
+# offset, capacitor ratios, OTA input offset and CMFB common-mode error) and the OTA's supply
+# rejection. Each sample's figures are in the run's folder; signoff prints the range and sigma of each.
 mismatch: venv netlist rtl
-	signoff sim $(CONFIG) comparator caps --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
+	signoff sim $(CONFIG) comparator caps ota_offset --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
 	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.ota
 
 # Each block's shortest bench once at the crossings that the specification's ranges allow
