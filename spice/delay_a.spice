@@ -51,7 +51,7 @@ XTP2 TP SP   P2T VSS topsw units={6*sw}
 * C2 = 2Cu from the summing node to OUTP; RES clears it
 XC2P1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC2P2 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XRSP SP OUTP RES RESB VDDD VSS tgate units={2*sw}
+XRSP SP VICM RESD RESDB VDDD VSS tgate units={2*sw}
 
 * ---- N side, the mirror image ----
 XCXN TN BXN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
@@ -71,7 +71,23 @@ XTN1 TN VICM P1T VSS topsw units={6*sw}
 XTN2 TN SN   P2T VSS topsw units={6*sw}
 XC2N1 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC2N2 SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-XRSN SN OUTN RES RESB VDDD VSS tgate units={2*sw}
+XRSN SN VICM RESD RESDB VDDD VSS tgate units={2*sw}
+
+* ---- release delay: RES falls just after P1 rises (the sequencer is clocked by P1), while the p1 edges
+* still kick the top plates, VICM and, through C3, the outputs; a clearing released then keeps that kick
+* on C2 (8.8 mV on A1 at ff at 1 ns into p1, 2.2 mV at 10 ns). RESD, RESDB follow RES up at once and down
+* about 6 to 13 ns later, so the clearing switches and the OTA's preset open together well inside p1 (p1 22 ns).
+* weak pull-up (1 um long) charging RDN: the release delay; the 1 um nfet asserts at once
+XMDP1 RDN RES VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN1 RDN RES VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 72 fF on RDN: with the weak pfet, 5.8 ns at ff to 13.2 ns at ss_hot (tt 8.4 ns)
+XCDL RDN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
+* RESD drives the clearing nfets (2 x 96 um, 0.36 pF) and the OTA's RES input: 8/4 um for sub-ns edges
+XMDP2 RESD RDN VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMDN2 RESD RDN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RESDB drives the clearing pfets (2 x 180 um, 1.3 pF): 16/8 um
+XMDP3 RESDB RESD VDDD VDDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMDN3 RESDB RESD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ---- estimated wire loads ----
 * summing node: OTA input to the top-plate switch and C2, about 4 pitches (117 um at Cu1)
@@ -85,5 +101,5 @@ CWOP OUTP VSS {0.1f*8*(wu+2)}
 CWON OUTN VSS {0.1f*8*(wu+2)}
 
 * ---- the OTA: SN on INP and SP on INN, so OUTP answers SP with the opposite sign ----
-XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES ota
+XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RESD ota
 .ends delay_a
