@@ -48,7 +48,9 @@ XS3P2 B3P VCM  P2 P2B VDDD VSS tgate units={2*sw}
 * top plate: VICM in p1, summing node in p2; 6Cu on TP, so topsw units={6*sw}
 XTP1 TP VICM P1T VSS topsw units={6*sw}
 XTP2 TP SP   P2T VSS topsw units={6*sw}
-* C2 = 2Cu from the summing node to OUTP; RES clears it
+* C2 = 2Cu from the summing node to OUTP. In reset C2 is set to its working charge: the summing node to
+* VICM while the OTA's preset holds OUTP at VCM (shorting SP to OUTP left SP at VCM, 0.17 V above its
+* working level, and the first steps at ff 3 % short). 2*sw units: as the other 2Cu switches.
 XC2P1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC2P2 SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XRSP SP VICM RESD RESDB VDDD VSS tgate units={2*sw}
@@ -77,6 +79,7 @@ XRSN SN VICM RESD RESDB VDDD VSS tgate units={2*sw}
 * still kick the top plates, VICM and, through C3, the outputs; a clearing released then keeps that kick
 * on C2 (8.8 mV on A1 at ff at 1 ns into p1, 2.2 mV at 10 ns). RESD, RESDB follow RES up at once and down
 * about 6 to 13 ns later, so the clearing switches and the OTA's preset open together well inside p1 (p1 22 ns).
+* The macro's RESB is then not used inside the cell (the port stays for the resonators' port lists).
 * weak pull-up (1 um long) charging RDN: the release delay; the 1 um nfet asserts at once
 XMDP1 RDN RES VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 RDN RES VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,7 +27,7 @@ XS3P2 B3P VCM  P2 P2B VDDD VSS tgate units={sw}
 * top plate: 2Cu on TP
 XTP1 TP VICM P1T VSS topsw units={2*sw}
 XTP2 TP SP   P2T VSS topsw units={2*sw}
-* C2 = Cu, cleared by RES
+* C2 = Cu, set in reset to its working charge: SP to VICM, OUTP held at VCM by the OTA's preset
 XC2P SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XRSP SP VICM RESD RESDB VDDD VSS tgate units={sw}
 
@@ -47,6 +47,7 @@ XRSN SN VICM RESD RESDB VDDD VSS tgate units={sw}
 * still kick the top plates, VICM and, through C3, the outputs; a clearing released then keeps that kick
 * on C2 (8.8 mV on A1 at ff at 1 ns into p1, 2.2 mV at 10 ns). RESD, RESDB follow RES up at once and down
 * about 6 to 13 ns later, so the clearing switches and the OTA's preset open together well inside p1 (p1 22 ns).
+* The macro's RESB is then not used inside the cell (the port stays for the resonators' port lists).
 * weak pull-up (1 um long) charging RDN: the release delay; the 1 um nfet asserts at once
 XMDP1 RDN RES VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDN1 RDN RES VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
