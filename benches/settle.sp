@@ -65,7 +65,8 @@ XCVB2 vicmb2 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 * review W4, X3): inside p1, a set delay (2 ns) after copy 1's P2 falls at the end of p2 of cycle 24, so that
 * no transfer is connected when the clearing switches open and both cells start from zero as x steps
 * (D is held low, and the DAC would move them otherwise). The release follows P2's own falling edge
-* (between 40 and 60 % of VDDD), delayed by an ideal line (2 ns, matched).
+* (between 40 and 60 % of VDDD), delayed by an ideal line (2 ns, matched). Each delay cell opens its
+* clearing switches and its OTA's preset a further 6 to 13 ns later (its own release delay, RESD).
 .param tresd=2n
 BRESR resr 0 V = time < {ts-10n} ? v(vddd) : (time > {ts+20n} ? 0 :
 + v(vddd)*min(1, max(0, (v(p2a) - 0.4*v(vddd))/(0.2*v(vddd)))))

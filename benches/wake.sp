@@ -7,8 +7,9 @@
 * - Kept charge is not relied on. The macro wakes twice. During each power-down, bench switches (10 ohm,
 *   open otherwise; strong enough to set a node through whatever holds it in power-down) pull every C2
 *   plate and every OTA's CMFB capacitor plate to a rail, as leakage does over a long power-down: before
-*   wake A each C2 (both plates: RES shorts them in power-down) and each CMFB capacitor's output side to
-*   VDDA and the other CMFB plates to VSS; before wake B the other way round. They open 50 ns before the
+*   wake A each C2 (both plates; in power-down RES ties the summing-node plate to VICM, which the bias
+*   block clamps low, and the switch overrides that clamp through the clearing switch) and each CMFB
+*   capacitor's output side to VDDA and the other CMFB plates to VSS; before wake B the other way round. They open 50 ns before the
 *   release. Each drifted node is printed at the end of its drift window; a node that did not reach its
 *   rail (within 0.1 V), or that stays still through wake A's active interval (less than 0.1 mV of
 *   movement: a probe on a node that is not in the circuit, design review X1), fails the bench: wake_us
