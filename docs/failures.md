@@ -212,3 +212,13 @@ Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touc
 
 ### ota: the swing redesign broke settling at tt (22.5 ns against 14.9)
 Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias lines moved for swing, the settle bench at tt read 22.5 ns (B1; A1 19.3 ns) and p1 0.29 % (commit fa26d2c), where the first cut read 14.9 ns; the extra capacitance on the outputs and cascode nodes and the bias lines' kicks were not separated in the time there was. Fix for this cut: the OTA and bias go back to the first cut's sizes and levels, with only the CMFB replica's input devices (W6) kept; the swing redesign stays in commit fa26d2c (ota_swing_gain 55.3 dB at ss_hot there) for the next round, which must carry it without the settling loss.
+
+## Reset level and wake common mode
+### resonator reset: the summing nodes leave reset at VCM (closed at tt, ff, ss_hot)
+Cause: as in the open note "resonator reset: the summing nodes leave reset at VCM": RES shorted each C2 (SP to OUTP) while the OTA's preset held the outputs at VCM, so the summing nodes left reset 0.17 V above their working level. Fix: the clearing switch ties the summing node to VICM (C2 left at its working charge, VICM - VCM, no difference). Alone, with the release where RES falls (about 1 ns into p1), this left the p1 edges' kick on C2: settle bench at ff (commit fdd2d6c with the switch moved) settling 12.7 ns and p1 0.0105 %, but A1 held -9.0 mV and B1 +8.4 mV before the steps, settle_step 2.85 %. A debug run showed the kick: when P1 rises the top plates (x and the DAC on Cx, Cd) kick the outputs through C3 by a few mV against the preset, and the summing nodes by 5 mV, while VICM jumps 60 mV; the clearing switch then stores whatever the outputs hold at its release. Clearing SP to OUTP had been immune to this (C2's charge is zero whatever the outputs hold), which is why the old clearing showed 1 to 2 mV. So each delay cell now delays its own release: RESD and RESDB follow RES up at once and down 5.8 ns (ff) to 13.2 ns (ss_hot) later (weak 0.42/1 pfet on 72 fF, then two inverters; tt 8.4 ns, delay bench by hand), and drive both the clearing switches and the OTA's RES input, so the preset and the clearing open together inside p1, after the kick. The sequencer is unchanged (clocked by P1, RES falls inside p1). Figures, settle bench, commit db892fd:
+| corner | settle_ns | p1_err_pct | settle_step | held A1, B1 before the steps |
+|---|---|---|---|---|
+| tt | 13.12 | 0.0049 | 0.26 % | -2.7, +1.6 mV |
+| ff | 12.65 (was 22.8) | 0.0057 (was 0.43) | 0.45 % (was 3.5) | -2.1, +1.5 mV |
+| ss_hot | 17.48 | 0.134 (row 0.1: missed) | 0.47 % | -1.6, +0.5 mV |
+Wake bench at tt (commit db892fd): wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us, drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
