@@ -222,7 +222,7 @@ Cause: as in the open note "resonator reset: the summing nodes leave reset at VC
 | ff | 12.65 (was 22.8) | 0.0057 (was 0.43) | 0.45 % (was 3.5) | -2.1, +1.5 mV |
 | ss | 14.41 | 0.0090 | 0.60 % | +0.1, -1.2 mV |
 | ss_hot | 17.48 | 0.134 (row 0.1: missed) | 0.47 % | -1.6, +0.5 mV |
-Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
+Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss 1.2552 us, 9.57 mV, 0.95 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
 
 ### wake bench: common mode 31 mV from VCM at ff (open, cause found)
 The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 35.8 mV (33.0 mV with the clearing to VICM released at RES, 31.3 mV at 4899fbb), cm_settle_us 2.45, so the wake row reads the interval's length (2.5 us). A debug copy of the settle bench at ff (db892fd, the CMFB capacitors' voltages probed) shows two parts, each near 15 mV, in A1 four periods after the release:
