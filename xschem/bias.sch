@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 50/20/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.3 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
+T {bias: cascoded plvt mirror from IREF (10 uA sunk by the bench), NTAIL 60/30/20/10 uA; VICM (OTA input replica), VICMB (its booster copy), NCAS (VICM + 0.3 V), PCAS (pfet load replica); PD cuts and clamps} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PD}
@@ -72,24 +72,24 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l44 lab=PDB}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l46 lab=VDDA}
 T {PD: PG (and PX, PCB through R1) to VDDA} 370 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l47 lab=VDDS}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l48 lab=PG}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l50 lab=VDDA}
-T {m=5: 50 uA} 770 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=6: 60 uA (A1 1.2 mA: settling at ss_hot)} 770 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l51 lab=X1}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l52 lab=PCB}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l53 lab=NTAIL1}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l54 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 200 0 0 {name=MP2 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 200 0 0 {name=MP2 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 170 0 1 {name=l55 lab=VDDS}
 C {devices/lab_pin.sym} 1030 200 0 0 {name=l56 lab=PG}
 C {devices/lab_pin.sym} 1070 230 0 1 {name=l57 lab=X2}
 C {devices/lab_pin.sym} 1070 200 0 1 {name=l58 lab=VDDA}
-T {m=2: 20 uA} 1120 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 350 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=3: 30 uA (B1 0.6 mA: its p1 drive of A1 Cy)} 1120 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 350 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 320 0 1 {name=l59 lab=X2}
 C {devices/lab_pin.sym} 1030 350 0 0 {name=l60 lab=PCB}
 C {devices/lab_pin.sym} 1070 380 0 1 {name=l61 lab=NTAIL2}
@@ -196,28 +196,28 @@ C {devices/lab_pin.sym} 2980 900 0 0 {name=l210 lab=PDA}
 C {devices/lab_pin.sym} 3020 930 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 3020 900 0 1 {name=l212 lab=VSS}
 T {NGB to VSS in PD: the follower MBB off} 3070 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 200 0 0 {name=MPN L=1 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 200 0 0 {name=MPN L=1 W=1.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 170 0 1 {name=l213 lab=VDDS}
 C {devices/lab_pin.sym} 3580 200 0 0 {name=l214 lab=PG}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l215 lab=NCAS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l216 lab=VDDA}
-T {as MPG: 8.4 uA into the NCAS stack; it charges NCAS at wake} 3670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=31.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as MPG x 6 (m=12): 50 uA into the NCAS stack; it charges the 8 pF of OTA cascode gates at wake, and the node's R (RN + D1N + RTN, about 10 k) sets tau 80 ns: start-up 0.39 us} 3670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=4.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 370 0 1 {name=l217 lab=NCAS}
 C {devices/lab_pin.sym} 3600 430 0 1 {name=l218 lab=VN}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l219 lab=VSS}
-T {L = 31.9: NCAS = VICM + 8.4 uA * RN, about 0.30 V (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L = 4.59 (about 6.3 k with its contacts): NCAS = VICM + 50 uA * RN, about 0.30 V (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l220 lab=VN}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l221 lab=VN}
 C {devices/lab_pin.sym} 3620 630 0 1 {name=l222 lab=TN}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l223 lab=VSS}
-T {as D1R: VN = VICM} 3670 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 800 0 0 {name=RTN L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {D1R x 6 (m=6), at D1R's density: VN = VICM} 3670 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 800 0 0 {name=RTN L=1.78 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 770 0 1 {name=l224 lab=TN}
 C {devices/lab_pin.sym} 3600 830 0 1 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 3580 800 0 0 {name=l226 lab=VSS}
-T {as RTR} 3670 780 0 0 0.2 0.2 {}
+T {L = 1.78: RTR / 6, for the six D1N} 3670 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 200 0 0 {name=MSWB L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 170 0 1 {name=l227 lab=VDDA}
 C {devices/lab_pin.sym} 4280 200 0 0 {name=l228 lab=PDA}
@@ -286,23 +286,23 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 3/0.5 at about 6 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.5 mA), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=52.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pfet_01v8 36/0.5 at about 72 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.6 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=3.24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 52.8: PCAS = PR - 6 uA * RP, the load's Vsd of about 0.33 V; VDDA - 1.44 V at tt (1.54 ss, 1.39 ss_hot, 1.34 ff)} 5670 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 3.24 (about 4.8 k with its contacts): PCAS = PR - 72 uA * RP, the load's Vsd of about 0.33 V; 72 uA so that RP and the 6 pF of PMOS cascode gates settle with tau about 50 ns (start-up 0.4 us)} 5670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l280 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l281 lab=VSS}
-T {as MNB: 6 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V)} 5670 580 0 0 0.2 0.2 {}
+T {MNB x 12 (m=12): 72 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V); it pulls PCAS down from VDDA at wake} 5670 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6100 200 0 0 {name=MPU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 170 0 1 {name=l282 lab=VDDA}
 C {devices/lab_pin.sym} 6080 200 0 0 {name=l283 lab=PDB}
