@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l44 lab=PDB}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l46 lab=VDDA}
 T {PD: PG (and PX, PCB through R1) to VDDA} 370 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l47 lab=VDDS}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l48 lab=PG}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l50 lab=VDDA}
-T {m=6: 60 uA (A1 1.2 mA: settling at ss_hot)} 770 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=7: 70 uA (A1 1.4 mA: 0.1 % settling in 18 ns at ss_hot)} 770 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l51 lab=X1}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l52 lab=PCB}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l53 lab=NTAIL1}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 36/0.5 at about 72 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.6 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+T {pfet_01v8 33/0.5 at about 72 uA (2.2 uA/um), replica of A1 load (300/0.5 at 0.7 mA, 2.3 uA/um), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=3.24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
