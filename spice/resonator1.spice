@@ -2,7 +2,7 @@
 *   vA(n) = 0.5 (x - d)(n-1) + y(n-1),   y(n) = -vA(n-1)   =>   y = 0.5 R(z) (x - d),  R = -z^-2 / (1 + z^-2)
 * Unit Cu1 = 1.5 pF (cap_mim_m3_1, 27.24 um square): its kT/C noise is the one that reaches the input
 * (design-review finding R11); 11 units a side, 22 in the array. Switch widths: 3 units (0.5 pF each) per Cu1.
-* OTA copies: A1 on NTAILA (70 uA, 1.4 mA tail: 9 pF input side, beta 0.24), B1 on NTAILB (30 uA, 0.6 mA:
+* OTA copies: A1 on NTAILA (50 uA, 1.0 mA tail: 9 pF input side, beta 0.24), B1 on NTAILB (30 uA, 0.6 mA:
 * it drives A1's Cy in p1).
 * Probe ports (last two lines): every net inside resonator1 that a bench probes or drives (the summing
 * nodes, top plates and sampled bottom plates of both cells); the drawn core labels them as pins, so the

@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l44 lab=PDB}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l46 lab=VDDA}
 T {PD: PG (and PX, PCB through R1) to VDDA} 370 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l47 lab=VDDS}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l48 lab=PG}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l50 lab=VDDA}
-T {m=7: 70 uA (A1 1.4 mA: 0.1 % settling in 18 ns at ss_hot)} 770 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=5: 50 uA (A1 1.0 mA: more costs the gain at +-0.5 V, 58.9 dB at 1.2 mA at ss_hot)} 770 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l51 lab=X1}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l52 lab=PCB}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l53 lab=NTAIL1}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1070 170 0 1 {name=l55 lab=VDDS}
 C {devices/lab_pin.sym} 1030 200 0 0 {name=l56 lab=PG}
 C {devices/lab_pin.sym} 1070 230 0 1 {name=l57 lab=X2}
 C {devices/lab_pin.sym} 1070 200 0 1 {name=l58 lab=VDDA}
-T {m=3: 30 uA (B1 0.6 mA: its p1 drive of A1 Cy)} 1120 180 0 0 0.2 0.2 {}
+T {m=3: 30 uA (B1 0.6 mA: its p1 drive of A1 Cy; 0.8 mA read slower, 21.8 ns)} 1120 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 350 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 320 0 1 {name=l59 lab=X2}
 C {devices/lab_pin.sym} 1030 350 0 0 {name=l60 lab=PCB}
@@ -286,12 +286,12 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=33 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 33/0.5 at about 72 uA (2.2 uA/um), replica of A1 load (300/0.5 at 0.7 mA, 2.3 uA/um), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+T {pfet_01v8 36/0.5 at about 72 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.5 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=3.24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}

@@ -19,14 +19,14 @@ C {devices/ipin.sym} -600 -470 0 0 {name=p12 lab=PCAS}
 C {devices/ipin.sym} -600 -440 0 0 {name=p13 lab=PD}
 C {devices/ipin.sym} -600 -410 0 0 {name=p14 lab=RES}
 T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up drives OUTP up.} -600 -900 0 0 0.3 0.3 {}
-T {Tail = 20 x the current sourced into NTAIL (A1: 70 uA -> 1.4 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
+T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=SRC}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MIP: input, 4.7 uA/um at A1 (1.4 mA): gm above 6 mS at ss_hot; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
+T {MIP: input, 3.3 uA/um at A1: gm/Id 13 for 6 mS at ss_hot; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=X1P}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=SRC}

@@ -214,9 +214,9 @@ Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touc
 Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias lines moved for swing, the settle bench at tt read 22.5 ns (B1; A1 19.3 ns) and p1 0.29 % (commit fa26d2c), where the first cut read 14.9 ns; the extra capacitance on the outputs and cascode nodes and the bias lines' kicks were not separated in the time there was. Fix for this cut: the OTA and bias go back to the first cut's sizes and levels, with only the CMFB replica's input devices (W6) kept; the swing redesign stays in commit fa26d2c (ota_swing_gain 55.3 dB at ss_hot there) for the next round, which must carry it without the settling loss.
 
 ## Settling speed and bias start-up (third cut)
-### settle bench: B1's p1 drive of A1's Cy, 0.25 % at ss_hot
-Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was 0.245 % (qa: y1 sampled on A1's Cy, 1.2 mV off the 200 ns reference; qb 0.05 %), settle 19.77 ns (A1; B1 19.60), settle bench at ss_hot on commit fdd2d6c. B1 drives A1's Cy in p1 with too little gm. Fix: NTAIL2 m = 3 (30 uA, B1 0.6 mA): p1 error 0.099 %, B1 17.6 ns (with A1 at 1.2 mA, commit bb75804 without its bias-line change).
-### settle bench: A1 at 1.2 mA still 18.5 ns at ss_hot (design target 18)
-Cause: A1's error decays with its loop's gm over about 5 pF; 1.0 -> 1.2 mA gave 19.77 -> 18.46 ns (ss_hot, commit bb75804). Fix: NTAIL1 m = 7 (70 uA, A1 1.4 mA). Cost: the OTA's gain falls with the current, and the step's static error (settle_step, 1 %) rises with it: 0.79 % at 1.2 mA, 0.95 to 1.01 % at 1.4 mA (1.01 % with the PCAS replica still at the 1.0 mA load density). The PCAS replica pfet goes to A1's new load density (33/0.5 at 72 uA, 2.2 uA/um) so that the loads keep their Vsd. 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio) and were not kept.
+### settle bench: B1's p1 drive of A1's Cy, 0.25 % at ss_hot (open at 0.107 %)
+Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was 0.245 % (qa: y1 sampled on A1's Cy, 1.2 mV off the 200 ns reference; qb 0.05 %), settle 19.77 ns (A1; B1 19.60), settle bench at ss_hot, commit fdd2d6c. B1 drives A1's Cy in p1 with too little gm. Fix: NTAIL2 m = 3 (30 uA, B1 0.6 mA): p1 error 0.107 % (qa 0.53 mV), settle 19.79 ns (A1; B1 19.38), step error 0.64 %. Still 0.007 % over the row. B1 at 0.8 mA read worse (B1 21.79 ns, p1 0.112 %), and both figures follow A1's current more than B1's (A1 at 1.2 mA with B1 at 0.6 mA: B1 15.98 ns, p1 0.094 %), so the rest waits on A1 (next note).
+### settle bench: A1's settling at ss_hot bought with current costs its gain at +-0.5 V (open)
+Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
-Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 33/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
+Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
