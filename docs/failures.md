@@ -229,3 +229,11 @@ The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 
 - In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). The SC CMFB can only come to rest where its capacitors carry no charge into CMG each period, so the 15 mV is charge put on CMG or on Cs by the CMFB switches themselves: about 1.5 fC a period on Cs (98 fF). The CMG-side and VBP-side tgates are nfet 1/0.15 with pfet 1/0.35: the pfet's channel is about twice the nfet's at ff, and the net charge it leaves is positive, which raises CMG and lowers the outputs, the sign seen.
 - In p2 the output CM falls a further 17 mV (0.9356 to 0.9183 V) while CMG stays put: the summing nodes' CM is 25 mV higher in p2 than in p1 (0.776 against 0.751 V, the top-plate switches' gate charge), and with only Cc on CMG (0.2 pF against some 2.5 pF of load gates) the output CM follows the input CM with a gain near -0.7. The bench samples at the end of p2, so it reads both.
 Fix not made in this cut (no time to verify it at four corners): balance the CMG- and VBP-side switches' charge (wider nfets or half-size dummies on CMG), and give CMG a correction in p2 as well (a second Cs pair on opposite phases), both inside the OTA's CMFB switches; the input-CM step comes from the top-plate switches.
+
+## Settling speed and bias start-up (third cut)
+### settle bench: B1's p1 drive of A1's Cy, 0.25 % at ss_hot (open at 0.107 %)
+Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was 0.245 % (qa: y1 sampled on A1's Cy, 1.2 mV off the 200 ns reference; qb 0.05 %), settle 19.77 ns (A1; B1 19.60), settle bench at ss_hot, commit fdd2d6c. B1 drives A1's Cy in p1 with too little gm. Fix: NTAIL2 m = 3 (30 uA, B1 0.6 mA): p1 error 0.107 % (qa 0.53 mV), settle 19.79 ns (A1; B1 19.38), step error 0.64 %. Still 0.007 % over the row. B1 at 0.8 mA read worse (B1 21.79 ns, p1 0.112 %), and both figures follow A1's current more than B1's (A1 at 1.2 mA with B1 at 0.6 mA: B1 15.98 ns, p1 0.094 %), so the rest waits on A1 (next note).
+### settle bench: A1's settling at ss_hot bought with current costs its gain at +-0.5 V (open)
+Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
+### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
+Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
