@@ -44,10 +44,10 @@ set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
 #   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
-#   topsw unit:          nfet_01v8 W 3.3 L 0.15 nf 1
+#   topsw unit:          nfet_01v8_lvt W 5 L 0.15 nf 1
 set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
-set TS_N {sky130_fd_pr__nfet_01v8 3.3 0.15 1}
+set TS_N {sky130_fd_pr__nfet_01v8_lvt 5.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
 # in row order, the summing-node switches first (nearest the OTA's input pair).
 set SW(A) {
@@ -115,7 +115,9 @@ set OTA {
     {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
     {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
     {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
-    {MRS    n    15 0.5 1 RN NTAIL RSX VSS}
+    {MRIP   nlvt 7.5 0.5 1 RN INP RS VSS}
+    {MRIN   nlvt 7.5 0.5 1 RN INN RS VSS}
+    {MRS    n    15 0.5 1 RS NTAIL RSX VSS}
     {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
     {MPU    p    1 0.5 1 CMG PDB VDDA VDDA}
     {CCP    cap 10 10 1 OUTP CMG - -}
@@ -177,9 +179,15 @@ set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD RES}
 
 # Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
 set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
-           NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS}
+           NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS
+           A1SP A1SN A1TP A1TN A1BXP A1BXN A1BYP A1BYN
+           B1SP B1SN B1TP B1TN B1BIP B1BIN}
 # A probe port on an inner net: port -> the net as drawn (A1_SP, A1_TP, A1_BXP, A1o_CSPT, ...).
-array set PORTNET {}
+array set PORTNET {
+    A1SP A1_SP  A1SN A1_SN  A1TP A1_TP  A1TN A1_TN
+    A1BXP A1_BXP  A1BXN A1_BXN  A1BYP A1_BYP  A1BYN A1_BYN
+    B1SP B1_SP  B1SN B1_SN  B1TP B1_TP  B1TN B1_TN  B1BIP B1_BIP  B1BIN B1_BIN
+}
 
 # ---------------------------------------------------------------- helpers
 proc rect {layer x1 y1 x2 y2} {
