@@ -91,9 +91,10 @@ build/lvs/resonator1.spice: $(LVS_LEVELS)
 docs/resonator1.png: build/layout/resonator1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-# DRC, LVS and extraction of the drawn core through signoff.
+# DRC, LVS, extraction and the extracted settle bench of the drawn core through signoff
+# (layout/resonator1.toml: not in CI yet, see signoff/pending).
 pex: netlist core
-	signoff run signoff/resonator1.toml
+	signoff run layout/resonator1.toml
 
 sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
