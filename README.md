@@ -8,8 +8,10 @@ coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two unity-gain SC de
 feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass sigma-delta modulator designed on a
 digital CMOS process".
 
-This is the first cut: every block is transistors on the kit and the loop is closed. Corners, mismatch,
-layout, the behavioural model and the logic flow are still to come (signoff/pending lists all of it).
+This is the second cut: every block is transistors on the kit, the loop is closed, and the first cut's
+review (findings W1 to W9, X1 to X4) is worked into it; the blocks are judged at four corners and over
+mismatch samples on the schematic with estimated wire loads. The first resonator is drawn (work in
+progress); the behavioural model and the logic flow are still to come (signoff/pending lists all of it).
 
 ```
  INP/N --Cu1--> [A1] --x--> [B1] --y1--+--Cu2--> [A2] --x--> [B2] --y2--> StrongARM + SR --> D = DOUT
@@ -52,20 +54,20 @@ command. signoff judges every bench against the specification; its last line is 
 last line of `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failing item is listed in
 signoff/pending).
 
-Set-up, once:
+Each command sets itself up (the project's Python venv with the packages it imports, the xschem
+netlists, the compiled sequencer):
 
-    /usr/bin/python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest
-    export PATH=$PWD/build/venv/bin:$PATH && make netlist rtl
-
-Then:
-
-    make typ        # the whole modulator, every block as transistors, at typical: 1024 periods after VALID
-                    # (CYCLES=, BIN= to change), progress on the way, then the bitstream and its tone
+    make typ        # the whole modulator, every block as transistors, at typical: 256 periods after VALID
+                    # (CYCLES=1024 for the long record, bin 259; BIN= for another tone), progress on the
+                    # way, then the bitstream and its tone; about 8 minutes on one core
     make test       # what CI runs: signoff run on each configuration in signoff/, then signoff/pending
 
 Also: `make corners` (the same run at tt, ss, ss_hot and ff), `make mismatch` (block benches over
-fixed-seed mismatch samples), and `signoff sim signoff/kagres.toml BENCH --corner tt` for one bench at one
-corner. `make core`, `make pex`, `make sndr` and `make wake` are not built yet (signoff/pending).
+fixed-seed mismatch samples; docs/mismatch.md), `make crossings` (each block's shortest bench at the
+crossing corners; docs/crossings.md), `make core` (the first resonator drawn by layout/resonator1.tcl in
+batch Magic) and `make pex` (its DRC, LVS, extraction and extracted settling through signoff; work in
+progress, not in CI yet), and `signoff sim signoff/kagres.toml BENCH --corner tt` for one bench at one
+corner. `make sndr` and `make wake` are not built yet (signoff/pending).
 
 CI (`.ci/run`) installs what it uses, netlists from source and runs `make test`. The CI run of commit
 4f29645 took 39 minutes on 8 cores (the modulator bench, 256 periods after VALID at four corners, is
