@@ -226,6 +226,6 @@ Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 u
 
 ### wake bench: common mode 31 mV from VCM at ff (open, cause found)
 The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 35.8 mV (33.0 mV with the clearing to VICM released at RES, 31.3 mV at 4899fbb), cm_settle_us 2.45, so the wake row reads the interval's length (2.5 us). A debug copy of the settle bench at ff (db892fd, the CMFB capacitors' voltages probed) shows two parts, each near 15 mV, in A1 four periods after the release:
-- In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). The SC CMFB can only come to rest where its capacitors carry no charge into CMG each period, so the 15 mV is charge put on CMG or on Cs by the CMFB switches themselves: about 1.5 fC a period on Cs (98 fF). The CMG-side and VBP-side tgates are nfet 1/0.15 with pfet 1/0.35: the pfet's channel is about twice the nfet's at ff, and the net charge it leaves is positive, which raises CMG and lowers the outputs, the sign seen.
+- In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). Two suspects were tried in the same debug copy and cleared: the CMFB switches' charge (the CMG- and VBP-side nfets doubled to balance the 1/0.35 pfets: 57.9 mV, no better) and the leakage of the power-down pull-up on CMG at 85 C (MPU removed: no change in four digits). Whether this part is still converging four periods after the release was not separated; the wake bench at ff never comes within 20 mV in 49 periods.
 - In p2 the output CM falls a further 17 mV (0.9356 to 0.9183 V) while CMG stays put: the summing nodes' CM is 25 mV higher in p2 than in p1 (0.776 against 0.751 V, the top-plate switches' gate charge), and with only Cc on CMG (0.2 pF against some 2.5 pF of load gates) the output CM follows the input CM with a gain near -0.7. The bench samples at the end of p2, so it reads both.
-Fix not made in this cut (no time to verify it at four corners): balance the CMG- and VBP-side switches' charge (wider nfets or half-size dummies on CMG), and give CMG a correction in p2 as well (a second Cs pair on opposite phases), both inside the OTA's CMFB switches; the input-CM step comes from the top-plate switches.
+Fix not made in this cut: for the p2 part, a correction on CMG in p2 as well (a second Cs pair on opposite phases, inside the OTA's CMFB switches) or a smaller input-CM step between the phases (the top-plate switches' charge); the p1 part needs its cause first.
