@@ -224,7 +224,7 @@ Cause: as in the open note "resonator reset: the summing nodes leave reset at VC
 | ss_hot | 17.48 | 0.134 (row 0.1: missed) | 0.47 % | -1.6, +0.5 mV |
 Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss 1.2552 us, 9.57 mV, 0.95 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
 
-### wake bench: common mode 31 mV from VCM at ff (open, cause found)
+### wake bench: common mode 36 mV from VCM at ff (open, half the cause found)
 The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 35.8 mV (33.0 mV with the clearing to VICM released at RES, 31.3 mV at 4899fbb), cm_settle_us 2.45, so the wake row reads the interval's length (2.5 us). A debug copy of the settle bench at ff (db892fd, the CMFB capacitors' voltages probed) shows two parts, each near 15 mV, in A1 four periods after the release:
 - In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). Two suspects were tried in the same debug copy and cleared: the CMFB switches' charge (the CMG- and VBP-side nfets doubled to balance the 1/0.35 pfets: 57.9 mV, no better) and the leakage of the power-down pull-up on CMG at 85 C (MPU removed: no change in four digits). Whether this part is still converging four periods after the release was not separated; the wake bench at ff never comes within 20 mV in 49 periods.
 - In p2 the output CM falls a further 17 mV (0.9356 to 0.9183 V) while CMG stays put: the summing nodes' CM is 25 mV higher in p2 than in p1 (0.776 against 0.751 V, the top-plate switches' gate charge), and with only Cc on CMG (0.2 pF against some 2.5 pF of load gates) the output CM follows the input CM with a gain near -0.7. The bench samples at the end of p2, so it reads both.
