@@ -224,9 +224,9 @@ Cause: as in the open note "resonator reset: the summing nodes leave reset at VC
 | ss_hot | 17.48 | 0.134 (row 0.1: missed) | 0.47 % | -1.6, +0.5 mV |
 Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss 1.2552 us, 9.57 mV, 0.95 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
 
-### wake bench: common mode 31 mV from VCM at ff (open, cause found)
+### wake bench: common mode 36 mV from VCM at ff (open, half the cause found)
 The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 35.8 mV (33.0 mV with the clearing to VICM released at RES, 31.3 mV at 4899fbb), cm_settle_us 2.45, so the wake row reads the interval's length (2.5 us). A debug copy of the settle bench at ff (db892fd, the CMFB capacitors' voltages probed) shows two parts, each near 15 mV, in A1 four periods after the release:
-- In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). The SC CMFB can only come to rest where its capacitors carry no charge into CMG each period, so the 15 mV is charge put on CMG or on Cs by the CMFB switches themselves: about 1.5 fC a period on Cs (98 fF). The CMG-side and VBP-side tgates are nfet 1/0.15 with pfet 1/0.35: the pfet's channel is about twice the nfet's at ff, and the net charge it leaves is positive, which raises CMG and lowers the outputs, the sign seen.
+- In p1 the CMFB stops short: at the end of p1 the voltage on Cs and Cc (output CM minus CMG) is 59.7 mV against VCM - VBP = 74.7 mV, while CMG sits on VBP within 0.5 mV (0.8758 against 0.8753 V). Two suspects were tried in the same debug copy and cleared: the CMFB switches' charge (the CMG- and VBP-side nfets doubled to balance the 1/0.35 pfets: 57.9 mV, no better) and the leakage of the power-down pull-up on CMG at 85 C (MPU removed: no change in four digits). Whether this part is still converging four periods after the release was not separated; the wake bench at ff never comes within 20 mV in 49 periods.
 - In p2 the output CM falls a further 17 mV (0.9356 to 0.9183 V) while CMG stays put: the summing nodes' CM is 25 mV higher in p2 than in p1 (0.776 against 0.751 V, the top-plate switches' gate charge), and with only Cc on CMG (0.2 pF against some 2.5 pF of load gates) the output CM follows the input CM with a gain near -0.7. The bench samples at the end of p2, so it reads both.
 Fix not made in this cut (no time to verify it at four corners): balance the CMG- and VBP-side switches' charge (wider nfets or half-size dummies on CMG), and give CMG a correction in p2 as well (a second Cs pair on opposite phases), both inside the OTA's CMFB switches; the input-CM step comes from the top-plate switches.
 
@@ -243,3 +243,5 @@ Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of 
 
 ### extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt (open)
 Cause: every OTA net runs on a met3 rail the length of its copy's row (some 700 um at 1.6 um pitch), so the CMFB's small nodes carry more wiring than their own capacitors: CSPB 137 fF and CSPT 149 fF against the 7 x 7 um sampling capacitor's 0.1 pF, CMG 282 fF against the 0.2 pF CC, much of it coupling to neighbouring rails (CSPB to CSNB 35 fF, CMG to YP 44 fF). The switched-capacitor CMFB then balances at cm_a1 0.834 V and cm_b1 0.822 V (schematic 0.951, 0.947), and both cells settle in the whole p2 (settle_ns 22.24, step_a1_v 0.4935, step_b1_v -0.4838, p1_err_pct 0.293; settle bench at tt, extracted core of commit a6bfd24 with parallel fingers merged, outside signoff). With the wiring capacitance of the CMFB's nodes alone taken out of that netlist (a test, not a fix) the common mode comes back to 0.934 and 0.940 V (cm_err_mv 16), but B1 still takes the whole p2 (step -0.4868 V, settle_a1_ns 18.68): the rest of the wiring counts too (each A1 summing node 0.17 pF to its output, top plates 0.13 pF to their own Cy and C3 bottom-plate buses, 4 % more on those capacitors). Fix to come: the CMFB network (CS, CC, its switches) and the other inner nodes wired locally beside their devices, with rails kept for the ports only.
+
+Fix not made in this cut: for the p2 part, a correction on CMG in p2 as well (a second Cs pair on opposite phases, inside the OTA's CMFB switches) or a smaller input-CM step between the phases (the top-plate switches' charge); the p1 part needs its cause first.
