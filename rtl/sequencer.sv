@@ -9,7 +9,8 @@
 // registers have no other reset.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int N_RES = 20,  // 1.0 us of reset at 20 MHz: bias (0.5 us) and CMFB preset settle
+    parameter int N_RES = 20,  // VALID 1.25 us after PD falls: latest common-mode settling in the wake
+                               // bench (ss, 0.95 us, ff not settled) plus 25 % is 1.19 us
     parameter int N_RUN = 2    // loop runs from its cleared state before VALID
 ) (
     input  logic clk,
