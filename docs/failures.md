@@ -215,7 +215,7 @@ Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias li
 
 ## Settling speed and bias start-up (third cut)
 ### settle bench: B1's p1 drive of A1's Cy, 0.25 % at ss_hot (open at 0.107 %)
-Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was 0.245 % (qa: y1 sampled on A1's Cy, 1.2 mV off the 200 ns reference; qb 0.05 %), settle 19.77 ns (A1; B1 19.60), settle bench at ss_hot, commit fdd2d6c. B1 drives A1's Cy in p1 with too little gm. Fix: NTAIL2 m = 3 (30 uA, B1 0.6 mA): p1 error 0.107 % (qa 0.53 mV), settle 19.79 ns (A1; B1 19.38), step error 0.64 %. Still 0.007 % over the row. B1 at 0.8 mA read worse (B1 21.79 ns, p1 0.112 %), and both figures follow A1's current more than B1's (A1 at 1.2 mA with B1 at 0.6 mA: B1 15.98 ns, p1 0.094 %), so the rest waits on A1 (next note).
+Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was 0.245 % (qa: y1 sampled on A1's Cy, 1.2 mV off the 200 ns reference; qb 0.05 %), settle 19.77 ns (A1; B1 19.60), settle bench at ss_hot, commit fdd2d6c. B1 drives A1's Cy in p1 with too little gm. Fix: NTAIL2 m = 3 (30 uA, B1 0.6 mA): p1 error 0.107 % (qa 0.53 mV), settle 19.79 ns (A1; B1 19.38), step error 0.64 %; at tt 15.13 ns (A1; B1 10.85) and 0.064 % (first cut 15.0 ns, 0.077 %). Still 0.007 % over the row at ss_hot. B1 at 0.8 mA read worse (B1 21.79 ns, p1 0.112 %), and both figures follow A1's current more than B1's (A1 at 1.2 mA with B1 at 0.6 mA: B1 15.98 ns, p1 0.094 %), so the rest waits on A1 (next note).
 ### settle bench: A1's settling at ss_hot bought with current costs its gain at +-0.5 V (open)
 Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
