@@ -42,6 +42,8 @@ SOURCES = {   # the bench or model behind each row's figure
     "clock_p2_width": "clkgen bench",
     "bias_startup": "bias bench",
     "dac_settle": "dac bench: D from the comparator",
+    "settle_step": "settle bench: each cell's step against 0.5 V",
+    "res_release": "modulator bench: RES falling after P2 falling",
 }
 
 
