@@ -193,6 +193,9 @@ Cause not found. With the replica matched, the static error (load gate needed mi
 ### ota_loop: no operating point at ss, vod = +0.5 V (open)
 Cause: as in ota_swing, the nine copies' servos all at +0.5 V leave gmin stepping, source stepping and the transient operating point without a solution at ss (-40 C, 1.71 V) with the wider cascodes and the new NCAS and PCAS; vod = -0.5 and 0 converge. The row then has no figure at ss, which fails it. Fix still open: ota_loop reads all copies from one operating point, so the one-copy-at-a-time cure of ota_swing costs eight times the AC runs; a nodeset from the vod = 0 solution is the other way to try.
 
+### ota: the swing redesign broke settling at tt (22.5 ns against 14.9)
+Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias lines moved for swing, the settle bench at tt read 22.5 ns (B1; A1 19.3 ns) and p1 0.29 % (commit fa26d2c), where the first cut read 14.9 ns; the extra capacitance on the outputs and cascode nodes and the bias lines' kicks were not separated in the time there was. Fix for this cut: the OTA and bias go back to the first cut's sizes and levels, with only the CMFB replica's input devices (W6) kept; the swing redesign stays in commit fa26d2c (ota_swing_gain 55.3 dB at ss_hot there) for the next round, which must carry it without the settling loss.
+
 ## Drawn first resonator
 
 ### array: bottom-plate jumpers 1.3 um from the next column's MIM (capm.11)
@@ -210,8 +213,13 @@ Cause: each device definition was saved to build/layout/ to read its contacts ba
 ### array: the two inner dummies floated; the extracted settle bench found no operating point
 Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touched neither the dummy ring nor any device, so the extracted netlist held two nets of capacitors alone; ngspice's operating point failed on a singular matrix, fell back to a transient one, and the run had not finished after 30 minutes. Fix: a met3 bridge joins each inner dummy to the ring column beside it (VSS).
 
-### ota: the swing redesign broke settling at tt (22.5 ns against 14.9)
-Cause: with 600 um PMOS loads and cascodes, 300 um NMOS cascodes and the bias lines moved for swing, the settle bench at tt read 22.5 ns (B1; A1 19.3 ns) and p1 0.29 % (commit fa26d2c), where the first cut read 14.9 ns; the extra capacitance on the outputs and cascode nodes and the bias lines' kicks were not separated in the time there was. Fix for this cut: the OTA and bias go back to the first cut's sizes and levels, with only the CMFB replica's input devices (W6) kept; the swing redesign stays in commit fa26d2c (ota_swing_gain 55.3 dB at ss_hot there) for the next round, which must carry it without the settling loss.
+### extracted settle bench: 49 minutes at tt against 3.5 to 5.5 on the schematic (open)
+Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of a generated transistor as a device of its own: 1,826 MOS instances in resonator1 against 190 in the schematic, and the settle bench holds two copies. The bench's 0.1 ns step limit sets the time points (835 in the first 60 ns with either netlist), so the run time follows the device count: the first 60 ns took 147 s with signoff's netlist and 21.7 s with the same netlist, every one of its 1,957 capacitors kept, and the parallel fingers written as one instance with m= (device evaluation is 63 % of even the merged run's time). Not the capacitors or the solver: KLU took 140 s against 147 s (SPARSE). Tried: breakpoints 0.1 ns apart only over the measured phases, 0.5 ns steps elsewhere: half the time points on the schematic, but settle_ns moved from 15.03 to 14.61 ns and settle_b1_ns from 13.25 to 12.43 ns (the coarser preset moves the held and final values by 15 to 30 uV), so it was dropped. Open: signoff's pex offers no merging of fingers; an own netlist with them merged (signoff's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance) ran the whole bench at tt in 9.8 minutes on a loaded machine and gave the same figures as signoff's netlist to 0.02 ns and 0.1 mV (signoff's, under the 0.1 ns grid: settle_ns 22.25, cm_a1 0.8343 V, step_b1_v -0.48375 V, in 45 minutes with half the time points), and is a decision of the lead's.
+
+### extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt (open)
+Cause: every OTA net runs on a met3 rail the length of its copy's row (some 700 um at 1.6 um pitch), so the CMFB's small nodes carry more wiring than their own capacitors: CSPB 137 fF and CSPT 149 fF against the 7 x 7 um sampling capacitor's 0.1 pF, CMG 282 fF against the 0.2 pF CC, much of it coupling to neighbouring rails (CSPB to CSNB 35 fF, CMG to YP 44 fF). The switched-capacitor CMFB then balances at cm_a1 0.834 V and cm_b1 0.822 V (schematic 0.951, 0.947), and both cells settle in the whole p2 (settle_ns 22.24, step_a1_v 0.4935, step_b1_v -0.4838, p1_err_pct 0.293; settle bench at tt, extracted core of commit a6bfd24 with parallel fingers merged, outside signoff). With the wiring capacitance of the CMFB's nodes alone taken out of that netlist (a test, not a fix) the common mode comes back to 0.934 and 0.940 V (cm_err_mv 16), but B1 still takes the whole p2 (step -0.4868 V, settle_a1_ns 18.68): the rest of the wiring counts too (each A1 summing node 0.17 pF to its output, top plates 0.13 pF to their own Cy and C3 bottom-plate buses, 4 % more on those capacitors). Fix to come: the CMFB network (CS, CC, its switches) and the other inner nodes wired locally beside their devices, with rails kept for the ports only.
+
+Fix not made in this cut: for the p2 part, a correction on CMG in p2 as well (a second Cs pair on opposite phases, inside the OTA's CMFB switches) or a smaller input-CM step between the phases (the top-plate switches' charge); the p1 part needs its cause first.
 
 ## Reset level and wake common mode
 ### resonator reset: the summing nodes leave reset at VCM (closed at tt, ff, ss_hot)
@@ -237,11 +245,3 @@ Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was
 Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
 Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
-
-### extracted settle bench: 49 minutes at tt against 3.5 to 5.5 on the schematic (open)
-Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of a generated transistor as a device of its own: 1,826 MOS instances in resonator1 against 190 in the schematic, and the settle bench holds two copies. The bench's 0.1 ns step limit sets the time points (835 in the first 60 ns with either netlist), so the run time follows the device count: the first 60 ns took 147 s with signoff's netlist and 21.7 s with the same netlist, every one of its 1,957 capacitors kept, and the parallel fingers written as one instance with m= (device evaluation is 63 % of even the merged run's time). Not the capacitors or the solver: KLU took 140 s against 147 s (SPARSE). Tried: breakpoints 0.1 ns apart only over the measured phases, 0.5 ns steps elsewhere: half the time points on the schematic, but settle_ns moved from 15.03 to 14.61 ns and settle_b1_ns from 13.25 to 12.43 ns (the coarser preset moves the held and final values by 15 to 30 uV), so it was dropped. Open: signoff's pex offers no merging of fingers; an own netlist with them merged (signoff's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance) ran the whole bench at tt in 9.8 minutes on a loaded machine and gave the same figures as signoff's netlist to 0.02 ns and 0.1 mV (signoff's, under the 0.1 ns grid: settle_ns 22.25, cm_a1 0.8343 V, step_b1_v -0.48375 V, in 45 minutes with half the time points), and is a decision of the lead's.
-
-### extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt (open)
-Cause: every OTA net runs on a met3 rail the length of its copy's row (some 700 um at 1.6 um pitch), so the CMFB's small nodes carry more wiring than their own capacitors: CSPB 137 fF and CSPT 149 fF against the 7 x 7 um sampling capacitor's 0.1 pF, CMG 282 fF against the 0.2 pF CC, much of it coupling to neighbouring rails (CSPB to CSNB 35 fF, CMG to YP 44 fF). The switched-capacitor CMFB then balances at cm_a1 0.834 V and cm_b1 0.822 V (schematic 0.951, 0.947), and both cells settle in the whole p2 (settle_ns 22.24, step_a1_v 0.4935, step_b1_v -0.4838, p1_err_pct 0.293; settle bench at tt, extracted core of commit a6bfd24 with parallel fingers merged, outside signoff). With the wiring capacitance of the CMFB's nodes alone taken out of that netlist (a test, not a fix) the common mode comes back to 0.934 and 0.940 V (cm_err_mv 16), but B1 still takes the whole p2 (step -0.4868 V, settle_a1_ns 18.68): the rest of the wiring counts too (each A1 summing node 0.17 pF to its output, top plates 0.13 pF to their own Cy and C3 bottom-plate buses, 4 % more on those capacitors). Fix to come: the CMFB network (CS, CC, its switches) and the other inner nodes wired locally beside their devices, with rails kept for the ports only.
-
-Fix not made in this cut: for the p2 part, a correction on CMG in p2 as well (a second Cs pair on opposite phases, inside the OTA's CMFB switches) or a smaller input-CM step between the phases (the top-plate switches' charge); the p1 part needs its cause first.
