@@ -9,8 +9,10 @@
 // registers have no other reset.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int N_RES = 20,  // VALID 1.25 us after PD falls: latest common-mode settling in the wake
-                               // bench (ss, 0.95 us, ff not settled) plus 25 % is 1.19 us
+    parameter int N_RES = 20,  // VALID 1.25 us after PD falls. The wake bench's latest common-mode
+                               // settling at a settled corner (ss, 0.30 us) and the bias start-up
+                               // (ss_hot, 0.43 us), plus 25 %, ask for 0.53 us (N_RES 6); 20 is kept
+                               // until ff's common mode settles and the shorter count is run
     parameter int N_RUN = 2    // loop runs from its cleared state before VALID
 ) (
     input  logic clk,
