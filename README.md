@@ -24,27 +24,37 @@ progress); the behavioural model and the logic flow are still to come (signoff/p
 
 ## Results
 
-Figures from the CI run of commit 4f29645 (`bash .ci/run` on a clean clone, SIGNOFF OPEN: `signoff run
-signoff/kagres.toml` at tt, ss, ss_hot and ff, every block as transistors; the mismatch rows over fixed
-seeds). The datasheet lists every row with its source; signoff/pending holds each miss with its reason.
+Figures from the CI run of commit 769bd13 (`bash .ci/run` on a clean clone with an empty HOME: `signoff run
+signoff/kagres.toml` at tt, ss, ss_hot and ff, every block as transistors on the schematic with estimated
+wire loads and pins driven through 50 ohm and 1.5 pF; the mismatch row over fixed seeds). Its verdict was
+SIGNOFF FAIL only because signoff/pending still held the previous cut's rows; the pending list was then
+rewritten from that run (the commit after it). The datasheet lists every row with its source;
+signoff/pending holds each miss with its reason. The drawn core is not in CI yet.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
 |---|---|---|---|---|---|---|
-| modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.07 | 0.03 | 0.11 | 0.09 | met |
-| active_power (VDDA + VDDD) | <= 8 mW at tt | 4.72 | | | | met |
-| powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.013 | met |
-| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | not settled (2.5) | 1.25 | not settled (2.5) | missed at ss, ff (CMFB offset 23, 34 mV) |
-| settling: 0.1 % of 0.5 V, from p2 start | <= 20 ns | 14.9 | 15.2 | 21.5 | (reset residue) | missed at ss_hot, ff |
-| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 66.0 | 67.6 | 60.7 | 64.2 | met |
-| ota_phase_margin (lowest cell and phase) | >= 60 deg | 64.4 | 63.8 | 64.5 | 64.2 | met |
-| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 55.4 | 55.5 | 55.3 | 56.0 | met |
+| modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.09 | 0.02 | 0.10 | 0.11 | met |
+| active_power (VDDA + VDDD) | <= 8 mW at tt | 5.42 | | | | met |
+| powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.015 | met |
+| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | 1.26 | 1.26 | not settled (2.5) | missed at ff (CM 36 mV) |
+| settling: 0.1 % of 0.5 V, from p2 start (schematic; the extracted core is not judged yet) | <= 20 ns | 13.2 | 14.3 | 17.5 | 12.8 | met on the schematic |
+| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 66.1 | 67.7 | 60.9 | 64.2 | met |
+| ota_phase_margin (lowest cell and phase) | >= 60 deg | 64.6 | 64.2 | 64.7 | 64.5 | met |
+| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 60.7 | 60.1 | 60.3 | 60.0 | met |
 | sndr, model_agreement (the model), sequencer and flow rows | | not built yet | | | | pending |
 
-Project rows missed as well: settling_p1 (0.26 % at ss_hot, 0.41 % at ff against 0.1 %), wake_cm (23 and
-34 mV at ss and ff against 20), ota_swing_gain (42.9 dB at ss_hot, 53.4 at ff against 54). Stretch rows:
-wake_stretch (1 us) is missed, 1.25 us at best; sndr_stretch waits for the model. The
-short bitstream's own in-band SNDR (256 points hold only a few bins of the band; not the sndr row) read
-54.8, 58.6, 55.1 and 57.4 dB at tt, ss, ss_hot and ff.
+Project rows: settling_p1 0.0008 to 0.022 % (0.1 %), settle_step 0.28 to 0.61 % (1 %), res_release 2.7 to
+3.5 ns (at least 0), bias_startup 0.36 to 0.43 us (0.5 us), powerup_valid 0, switch_ron 575 ohm at ss
+(600), comparator, clock and DAC rows met at every corner. Missed: wake_cm 36.1 mV at ff (20),
+ota_swing_gain 43.2 dB at ss_hot and 53.7 dB at ff (54), topswitch_ron 369 ohm at ss_hot (300; 254 at
+ss). The design target of 62 dB for ota_gain is missed at ss_hot (60.9 dB at vod -0.5 V). Stretch rows:
+wake_stretch (1 us) is missed, 1.25 us at best (the sequencer's count is kept at 20 periods of reset;
+signoff/pending and rtl/sequencer.sv say why); sndr_stretch waits for the model. The short bitstream's
+own in-band SNDR (256 points hold only a few bins of the band; not the sndr row) read 57.2, 54.0, 54.6 and
+57.6 dB at tt, ss, ss_hot and ff.
+
+Mismatch sigmas of the model's block figures: docs/mismatch.md (`make mismatch`). Crossing corners:
+docs/crossings.md (`make crossings`).
 
 ## Set-up and use
 
@@ -70,8 +80,10 @@ progress, not in CI yet), and `signoff sim signoff/kagres.toml BENCH --corner tt
 corner. `make sndr` and `make wake` are not built yet (signoff/pending).
 
 CI (`.ci/run`) installs what it uses, netlists from source and runs `make test`. The CI run of commit
-4f29645 took 39 minutes on 8 cores (the modulator bench, 256 periods after VALID at four corners, is
-about 35 minutes of it), over the 30 minutes aimed at; longer records are `make typ` and `make corners`.
+769bd13 took 30 minutes on 8 cores (1810 s, of which the specification's benches 28 minutes and the
+planted fault 2); the modulator and wake decks run with trap integration and xtrtol=7, adopted after
+whole-run comparisons (docs/failures.md, simulation settings). Longer records are `make typ
+CYCLES=1024` and `make corners`.
 
 ## Pins
 

@@ -47,13 +47,13 @@ not in CI yet: signoff/pending, row resonator1_layout).
 | W1 | m= on our own switch subcircuits: silently dropped, one mismatch draw | tgate and topsw take a width parameter, units (W and nf scale with it, junction areas follow); no m= on an X line of our own cells in spice/ or benches/ | switches bench on units=1; the netlists | fixed: no m= on our own cells (grep of spice/ and benches/ at 769bd13) |
 | W2 | no wire load in the schematic runs | capacitors named CW* on summing nodes, top plates, OTA outputs, phase lines, VICM, VCM, references, inputs, y1, y2, D and CLK, each with its length and 0.1 fF/um; the drawn core's LVS copy drops them | settle, ota_loop and wake figures with the loads | fixed: every whole-macro and resonator bench of the CI run carries them |
 | W3 | ideal sources on INP/INN, CLK and the references | 50 ohm and 1.5 pF on each pin in the settle, wake, powerdown and modulator benches, CLK edges 0.5 ns | the benches | fixed |
-| W4 | RES opened the clearing switches during a transfer | the sequencer is clocked by P1 (RES falls inside p1, after P2 has fallen); each cell then delays its own release 6 to 13 ns into p1 and clears its summing nodes to VICM, their working level (docs: kagres design failures, resonator reset) | settle_step row (1 %) and res_release row (at least 0) | see the CI figures of settle_step and res_release below |
+| W4 | RES opened the clearing switches during a transfer | the sequencer is clocked by P1 (RES falls inside p1, after P2 has fallen); each cell then delays its own release 6 to 13 ns into p1 and clears its summing nodes to VICM, their working level (docs: kagres design failures, resonator reset) | settle_step row (1 %) and res_release row (at least 0) | fixed: steps within 0.28 to 0.61 % of 0.5 V; RES falls 2.7 to 3.5 ns after P2 (tt, ss, ss_hot, ff); settling 13.2, 14.3, 17.5, 12.8 ns |
 | W5 | one NCAS for copies five times apart in density: B2 loses swing | tried: wider cascodes with new NCAS and PCAS levels (met the swing at every corner but cost settling: 22.5 ns at tt), and a replica bias inside each copy (no one ratio serves A1 and B2); kept: the first cut's sizes and shared lines | ota_swing_gain row | open: listed in signoff/pending with the attempts (kagres design failures, OTA and bias) |
 | W6 | CMFB replica about 9 % off the load's half current | an input replica (MRIP, MRIN) under the replica cascode, so the replica sink sees the tail's Vds | ota_offset bench (static CM error), wake_cm row | static error under 1 mV at every corner (ota_offset, run of fa26d2c on the same CMFB); wake_cm met at tt, ss, ss_hot; ff still misses (the switching, not the replica: listed) |
 | W7 | XSPICE makes ngspice cut trtol to 1 | trap with xtrtol=7 in the modulator and wake decks, adopted after whole-run comparisons within a stated tolerance | kagres design failures, simulation settings | fixed: 483 s against 1330 s for the 256-period tt run; tone, power, record and wake figures within tolerance |
 | W8 | make typ defaulted to 1024 periods | default 256 periods (CYCLES=1024 takes bin 259); make typ and make test make their own venv and netlists | README | fixed: about 8 minutes at tt on one core (483 s in the comparison run) |
-| W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: see the CI figures below; the ota_gain target of 62 dB at vod -0.5 V at ss_hot is missed (60.9 dB), settling at ss_hot sits near 20 ns |
+| W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: settling at most 17.5 ns (ss_hot) and phase margin at least 64.2 deg at every corner meet the targets; ota_gain at vod -0.5 V at ss_hot is 60.9 dB, under the 62 dB target (A1 at 1.2 mA and more met the speed but lost the gain: kagres design failures) |
 | X1 | probes into the drawn core would hang on new nodes | resonator1 brings out every net that a bench probes or drives as a port (14 probe ports, labelled as pins in the layout); the wake bench prints each drifted node and fails unless it reached its rail and moved; the modulator exits on a missing or motionless probe | wake (drift_fail 0), modulator | fixed for the resonator's nets; the OTA's CMFB plates are still drifted by inner names (inside the OTA, which is not a drawn cell yet) |
-| X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 5 um a unit | topswitch_ron row (ss and ss_hot) | met at ss (254 ohm); missed at ss_hot (363 ohm) and in the crossing ss_hot_rc_low (388 ohm): listed |
+| X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 5 um a unit | topswitch_ron row (ss and ss_hot) | met at ss (254 ohm); missed at ss_hot (369 ohm) and in the crossing ss_hot_rc_low (388 ohm): listed |
 | X3 | the settle bench released its RES before P2 fell | the settle bench releases RES inside p1, a set delay after its own P2 falls, as the macro | settle_step row | as W4 |
 | X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration waits outside CI until its extracted run fits (one device a finger: some 50 minutes a corner) | CI wall time in the README | CI time in the README; the drawn core's budget is still open |
