@@ -12,27 +12,27 @@ Figures below come from the CI run of commit 4f29645 (`bash .ci/run` on a clean 
 
 | id | finding, in short | the fix in the circuit | shown by | status |
 |---|---|---|---|---|
-| R1 | C3 wired straight doubles the old output: a pole at z = 2 | C3 crossed in spice/delay_a.spice and spice/delay_b.spice (the P side samples OUTN) | settle bench: step_a1_v, step_b1_v within 1 % of +-0.5 V and held a period | held: final values +0.492 to +0.498 V (A1) and -0.491 to -0.497 V (B1) over the four corners, each a period after the other; the steps read 0.469 to 0.499 V because RES leaves 8 to 23 mV on the cells (kagres design failures, 'resonator reset', open) |
+| R1 | C3 wired straight doubles the old output: a pole at z = 2 | C3 crossed in spice/delay_a.spice and spice/delay_b.spice (the P side samples OUTN) | settle bench: step_a1_v, step_b1_v within 1 % of +-0.5 V and held a period | held: each cell steps within 0.61 % of 0.5 V at every corner (settle_step, CI run of 769bd13) and holds a period |
 | R2 | signs as drawn make the loop diverge | polarity table wired in the delay cells; comparator INP on B2's OUTP | modulator bench (modulator_tone) at every corner; the model pytest comes with the model | held: the tone comes out within 0.11 dB of its level at every corner (modulator bench, 256 periods: 0.07, 0.03, 0.11, 0.09 dB at tt, ss, ss_hot, ff); the pytest comes with the model |
 | R3 | model agreement fails for a correct circuit unless the replay starts where the record starts | the modulator bench records x as sampled on A1's Cx at P1E falling, D and y1 from RES release (record.csv) | model_agreement, with the model | pending: kagres:spec:model_agreement |
 | R4 | ota_loop reported the loop gain as the OTA's gain | ota_loop prints gain_db (the OTA's own gain, output over summing-node voltage) and loopgain_db apart | ota_loop bench | held: gain_db 60.7 to 69.7 dB over corners and offsets, loop gain printed apart (52 to 54 dB at vod 0) |
 | R5 | the settle step into x gave A1 only 0.25 V | x steps 0.5 V with D held low from RES release; each cell timed from its own p2 | settle bench prints each cell's step and time | held: the settle bench steps x with D held low from RES release and times each cell from its own p2 |
 | R6 | mid-rail standard transmission gates do not conduct at ss cold | top plates: NMOS topsw with boosted phases from clkgen; bottom plates: LVT tgate | switches bench (switch_ron, topswitch_ron at ss); settle bench at ss | held at ss: tgate and topsw on-resistance from the switches bench (switch_ron, topswitch_ron at ss); settling at ss 15.2 ns |
-| R7 | the wake bench passed with VALID before the common mode settled | wake bench: PD high with CLK stopped, common mode sampled at each p2's end, fails unless settled by VALID, prints cm_err_mv | wake bench (wake, wake_cm) | held: wake bench as described; wake 1.25 us at tt and ss_hot; at ss and ff the common mode stays 23 and 34 mV from VCM (the CMFB offset), so the wake reads its 2.5 us interval and fails there: pending |
+| R7 | the wake bench passed with VALID before the common mode settled | wake bench: PD high with CLK stopped, common mode sampled at each p2's end, fails unless settled by VALID, prints cm_err_mv | wake bench (wake, wake_cm) | held: the wake bench as described, with the common mode sampled once a period by interpolation (kagres design failures, simulation settings); wake 1.25 us at tt, ss, ss_hot; at ff the common mode stays 36 mV off (CI run of 769bd13): pending |
 | R8 | pulling the mirror gate high in PD with the sink still on feeds 10 uA from VDDA | bias: series cut-off at the IREF pin and a clamp to VSS; the benches' sink is a mirror with real compliance | powerdown bench at ff | held: 0.013 uA from VDDA in power-down at ff 85 C with the sink on (powerdown bench) |
-| R9 | y1 peaks at 0.68 V against the stack's swing | ota_loop prints gain_075_db and swing_6db_v; the model's clip comes with the model | ota_loop bench | printed: ota_swing bench (project row ota_swing_gain): gain at +-0.75 V 54.7 dB at tt, 42.9 dB at ss_hot and 53.4 dB at ff (copy B2, which shares NCAS at a fifth of A1's current density): the budget of 54 dB is missed at ss_hot and ff, pending; the model's clip comes with the model |
+| R9 | y1 peaks at 0.68 V against the stack's swing | ota_loop prints gain_075_db and swing_6db_v; the model's clip comes with the model | ota_loop bench | printed: ota_swing bench (project row ota_swing_gain): 55.0, 55.2, 43.2, 53.7 dB at tt, ss, ss_hot, ff (CI run of 769bd13): missed at ss_hot and ff, pending with three attempts; the model's clip comes with the model |
 | R10 | PD clamps the CMFB node, losing the CMFB charge | the OTA's CMFB capacitors are preset during RES (outputs to VCM, CMG to its replica bias); the OTA is cut off by series devices | wake bench with drifted capacitors (C1 below) | held: see C1 |
 | R11 | thermal noise counted A1 only | Cu1 = 1.5 pF, Cu2 = 0.5 pF; four copies of one OTA with per-copy tails | the sndr bench's .noise figures, with the model | pending: kagres:spec:sndr |
 | R12 | quantization budgeted above the ideal loop | budget 64.5 dB; the stretch row stays printed unmet | the model pytest prints the ideal ceiling, with the model | pending: kagres:spec:sndr |
-| R13 | settling sized at typical | A1's gm sized at ss_hot; switches sized at ss cold | settle bench at ss_hot; switches bench at ss | open: settling 14.9 ns at tt and 15.2 ns at ss, 21.5 ns at ss_hot against 20 (pending); switches sized at ss cold |
-| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | 39 minutes for the CI run of 4f29645, written in the README: over the 30-minute aim, the modulator bench is most of it |
+| R13 | settling sized at typical | A1's gm sized at ss_hot; switches sized at ss cold | settle bench at ss_hot; switches bench at ss | held on the schematic: settling 17.5 ns at ss_hot (CI run of 769bd13); switches sized at ss cold (the lvt top-plate switch misses its 300 ohm at ss_hot: pending); the extracted core is not judged yet |
+| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | 30 minutes for the CI run of 769bd13 (README), with trap and xtrtol=7 in the whole-macro decks; the drawn core's configuration is not in CI yet |
 
 ## Second review (cases C1 to C3)
 
 | id | case, in short | what was done | shown by | status |
 |---|---|---|---|---|
-| C1 | the CMFB capacitors' kept charge drains in a long power-down; a short-PD wake bench passes | no kept charge: RES presets each OTA's CMFB capacitors (outputs to VCM, the CMFB node to its replica gate bias) on every wake-up, and RES clears every C2 | wake bench: two macro copies start with every C2 and CMFB node drifted to a rail, one each way (rows wake, wake_cm) | held at tt and ss_hot (common mode 5.8 and 11.8 mV from VCM at VALID after drift to either rail); at ss and ff the CMFB's steady offset (23 and 34 mV) fails the 20 mV window: pending, wake and wake_cm |
-| C2 | settling in p1 is not budgeted, and a settle bench that stretches only p2 cancels it | the settle bench stretches p1 too and compares the charge sampled at P1E falling (project row settling_p1, 0.1 %); the model takes it with the model | settle bench, p1_err_pct | measured: 0.079 % at tt and 0.033 % at ss, 0.26 % at ss_hot and 0.41 % at ff against the project row of 0.1 %: pending, settling_p1; the model takes it with the model |
+| C1 | the CMFB capacitors' kept charge drains in a long power-down; a short-PD wake bench passes | no kept charge: RES presets each OTA's CMFB capacitors (outputs to VCM, the CMFB node to its replica gate bias) on every wake-up, and RES clears every C2 | wake bench: two macro copies start with every C2 and CMFB node drifted to a rail, one each way (rows wake, wake_cm) | held at tt, ss and ss_hot (common mode 7.8, 8.2, 3.6 mV from VCM at VALID after drift to either rail, CI run of 769bd13); at ff 36 mV: pending, wake and wake_cm |
+| C2 | settling in p1 is not budgeted, and a settle bench that stretches only p2 cancels it | the settle bench stretches p1 too and compares the charge sampled at P1E falling (project row settling_p1, 0.1 %); the model takes it with the model | settle bench, p1_err_pct | held: p1 error at most 0.022 % (ss_hot) against the project row of 0.1 % (CI run of 769bd13); the model takes it with the model |
 | C3 | the sequencer has no defined state if the supplies rise with PD low | PD must be held high until VDDA and VDDD are valid: stated in the pin table (README) and in rtl/sequencer.sv; the wake bench ramps the supplies with PD high and checks that VALID stays low (project row powerup_valid) | wake bench, powerup_valid | held: the supplies ramp with PD high and VALID stays low until after the release at every corner (powerup_valid 0) |
 
 ## Review of the first cut on transistors (W1 to W9) and of the revised plan (X1 to X4)
