@@ -5,7 +5,8 @@ design review) and a second reading of the plan and the specification (C1 to C3 
 each finding, which bench or run shows it in this project and what that run gave. Figures name their run;
 "pending" means the part that shows it is not built yet, with the row of signoff/pending that holds it.
 
-Figures below come from the CI run of commit 4f29645 (`bash .ci/run` on a clean clone, which runs
+Figures below come from the CI run of commit 769bd13 where a row names it, else from the CI run of commit
+4f29645 (`bash .ci/run` on a clean clone, which runs
 `signoff run signoff/kagres.toml` whole at tt, ss, ss_hot and ff), unless a row names another run.
 
 ## First review (R1 to R14)
