@@ -27,8 +27,9 @@ progress); the behavioural model and the logic flow are still to come (signoff/p
 Figures from the CI run of commit 769bd13 (`bash .ci/run` on a clean clone with an empty HOME: `signoff run
 signoff/kagres.toml` at tt, ss, ss_hot and ff, every block as transistors on the schematic with estimated
 wire loads and pins driven through 50 ohm and 1.5 pF; the mismatch row over fixed seeds). Its verdict was
-SIGNOFF FAIL only because signoff/pending still held the previous cut's rows; the pending list was then
-rewritten from that run (the commit after it). The datasheet lists every row with its source;
+SIGNOFF FAIL: signoff/pending still held the previous cut's rows and lacked the new misses. The pending
+list was then rewritten from that run, and the CI run of commit 698c68a (the same circuits and benches,
+`bash .ci/run` on a clean clone, 30 minutes) gave SIGNOFF OPEN with every failing item listed. The datasheet lists every row with its source;
 signoff/pending holds each miss with its reason. The drawn core is not in CI yet.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
