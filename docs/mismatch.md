@@ -19,3 +19,8 @@ The comparator's sigma (3.6 mV) is inside the architecture's 10 mV budget; the l
 capacitor figures come from unit instances of cap_mim_m3_1 as the delay cells place them, not from
 the drawn array (the kit's MIM mismatch: 0.47 % um over the square root of the area). The CMFB error
 is static: the switches' charge is in the wake bench's figure, not here.
+
+The bias block changed after this run (B1's tail 0.4 to 0.6 mA, the cascode-bias stacks at higher
+current: kagres design failures, settling speed and bias start-up): the OTA offset and CMFB figures above
+are those of commit c3f65bc and were not run again. The supply rejection of the later circuit is in the
+CI run of 769bd13 (60.0 dB at least over 10 samples at each corner).
