@@ -66,8 +66,12 @@ def env(name, default=None):
 
 def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
     f0 = tone_bin / cycles * FS
+    # a level that signoff's netlist already holds (a drawn cell, extracted) is not included again
+    with open(netlist) as f:
+        given = {l.split()[1].lower() for l in f if l.lower().startswith(".subckt")}
     levels = "\n".join(f".include {ROOT}/spice/{name}.spice"
-                       for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres"))
+                       for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres")
+                       if name not in given)
     marks = [stop * k / 10 for k in range(1, 10)]
     probes = " ".join("v(%s)" % n for n in PROBES)
     stops = "\n".join("stop when time = %.6e" % t for t in marks)

@@ -27,5 +27,34 @@ switches, clock generator, comparator and DAC; these blocks are unchanged since)
 One case fails: the lvt top-plate switch at ss_hot with low passives, 388 ohm against 300 (and 363 ohm
 at the ss_hot corner itself, switches bench at commit b8fbb65). The row topswitch_ron was judged at ss
 only, where the standard-Vt switch of the first cut conducted least; it now holds ss and ss_hot, and
-the miss is listed in signoff/pending. Not run yet at the crossings: the OTA (ota_loop), the bias block
-(bias) and the delay cells (settle), which were still being changed when this run was made.
+the miss is listed in signoff/pending. The OTA, the bias block and the delay cells were run at the crossings later (next section).
+
+## OTA, bias block and delay cells
+
+Run: `signoff sim signoff/crossings/kagres.toml bias ota_loop settle --corner
+ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low -j 2` at commit 371d46a (the third cut: the
+schematic with estimated wire loads, as CI runs it). ota_loop's gain and margins are the lowest over the
+four copies in their cells' networks; at vod = +-0.5 V the lower of the two sides.
+
+| figure (row, limit) | ss_cold_hv | ff_hot_lv | ff_cold | ff_rc_high | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| OTA gain at vod 0, dB (ota_gain, 60) | 70.6 | 65.4 | 69.6 | 68.6 | 63.5 |
+| OTA gain at vod +-0.5 V, dB (ota_gain, 60) | 68.8 | 61.5 | no operating point | **59.4** | 60.6 |
+| loop phase margin, deg (ota_phase_margin, 60) | 64.7 | 64.6 | 64.0 (vod 0) | 64.8 | 64.4 |
+| CM loop margin, deg (cm_pm_deg) | 74.2 | 86.0 | 83.9 (vod 0) | 75.5 | 85.5 |
+| bias start-up, us (bias_startup, 0.5) | 0.412 | 0.358 | 0.343 | **0.443** | 0.356 |
+| bias power, mW | 0.68 | 0.65 | 0.72 | 0.72 | 0.63 |
+| settling, ns (settling, 20; design target 18) | 12.67 | 13.25 | 9.70 | 16.20 | 14.50 |
+| p1 error, % (settling_p1, 0.1) | 0.0014 | 0.0062 | 0.0011 | 0.0175 | 0.0021 |
+| step error, % (settle_step, 1) | 0.29 | 0.69 | 0.29 | 0.70 | 0.55 |
+
+Two cases miss, neither at a corner that CI runs:
+- ff_rc_high (fast devices, high passives, 85 C, 1.89 V): the OTA's gain at +-0.5 V output is 59.4 dB
+  against 60. At vod 0 it is 68.6 dB: the output stage's cascodes leave saturation on the low side, the
+  cause of the ota_swing_gain miss (signoff/pending), where the fix belongs.
+- ff_cold at vod = +-0.5 V: the ota_loop bench finds no operating point (gmin and source stepping and
+  the transient operating point fail; a singular matrix at the gm copy's CMFB plate xgm.xo.csnb), so
+  the gain there is not measured. At vod 0 the same corner converges (69.6 dB, 64.0 deg). Not mended
+  in this cut: the bench's DC servo needs a start that holds the CMFB plates at ff_cold.
+The settle bench's step error is worst at ff_rc_high (0.70 %, row 1 %); bias start-up is worst there
+too (0.443 us against 0.5).
