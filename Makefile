@@ -16,8 +16,8 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch crossings core pex sndr wake test clean
-all: venv netlist rtl
+.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr wake test clean
+all: venv netlist rtl extracted
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
 # for the model), in a venv of the project's own.
@@ -51,16 +51,16 @@ build/sequencer.vvp: rtl/sequencer.sv
 # The whole modulator, every block as transistors, for CYCLES periods after VALID (256; CYCLES=1024
 # takes bin 259) with a -6 dBFS tone on bin BIN (coherent). Prints progress, then the bitstream and
 # the figures.
-typ: venv netlist rtl
+typ: venv netlist rtl extracted
 	@CORNER=tt CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG)
 
-corners: venv netlist rtl
+corners: venv netlist rtl extracted
 	@for c in $(CORNERS); do CORNER=$$c CYCLES=$(CYCLES) BIN=$(BIN) benches/run_modulator.sh $(CONFIG) || exit 1; done
 
 # Block benches over fixed-seed mismatch samples at typical: the figures the model takes (comparator
 # offset, capacitor ratios, OTA input offset and CMFB common-mode error) and the OTA's supply
 # rejection. Each sample's figures are in the run's folder; signoff prints the range and sigma of each.
-mismatch: venv netlist rtl
+mismatch: venv netlist rtl extracted
 	signoff sim $(CONFIG) comparator caps ota_offset --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
 	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.ota
 
@@ -68,7 +68,7 @@ mismatch: venv netlist rtl
 # (architecture section 6; corners in signoff/crossings/kagres.toml), outside CI.
 XCORNERS   := ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low
 XBENCHES   := switches bias comparator clkgen dac ota_loop settle
-crossings: venv netlist rtl
+crossings: venv netlist rtl extracted
 	signoff sim signoff/crossings/kagres.toml $(XBENCHES) --corner $(XCORNERS) -j 4 --out build/signoff/crossings
 
 # The drawn first resonator: layout/resonator1.tcl in batch Magic with the kit's generators, into
@@ -87,21 +87,36 @@ build/lvs/resonator1.spice: $(LVS_LEVELS)
 	@mkdir -p build/lvs
 	cat $^ | grep -v -i '^CW' >$@
 
+# The drawn core as the benches simulate it: signoff's extraction of the layout (Magic, parasitics "c"),
+# its parallel fingers written as one instance with every capacitor kept (layout/merge_fingers.py), the
+# `extracted` netlist of resonator1 in both configurations; `-D merged=` asks signoff for Magic's own.
+EXTRACTED  := build/extracted/resonator1.merged.spice
+extracted: $(EXTRACTED)
+$(EXTRACTED): build/layout/resonator1.gds build/lvs/resonator1.spice layout/merge_fingers.py
+	signoff extract -D merged= signoff/resonator1.toml resonator1
+	python3 layout/merge_fingers.py build/extracted/resonator1.spice $@
+
 # The layout picture of the datasheet.
 docs/resonator1.png: build/layout/resonator1.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-# DRC, LVS, extraction and the extracted settle bench of the drawn core through signoff
-# (layout/resonator1.toml: not in CI yet, see signoff/pending).
-pex: netlist core
-	signoff run layout/resonator1.toml
+# DRC, LVS, extraction and the extracted settle bench of the drawn core through signoff.
+pex: netlist rtl extracted
+	signoff run signoff/resonator1.toml
 
 sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 # The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
-test: venv netlist rtl
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+# The drawn core's configuration (four extracted settle runs) runs on TEST_J cores beside the macro's,
+# whose last quarter holds only the four modulator runs; its log is printed when both have ended.
+TEST_J     ?= 3
+test: venv netlist rtl extracted
+	@rc=0; pids=; side="$(filter-out $(CONFIG),$(CONFIGS))"; \
+	for c in $$side; do signoff run $$c -j $(TEST_J) >build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $$side; do echo "---- signoff run $$c ----"; cat build/$$(basename $$c .toml).signoff.log; done; \
 	echo "---- signoff/pending (unmet figures and parts not built yet) ----"; cat signoff/pending; \
 	exit $$rc
 

@@ -64,11 +64,23 @@ def env(name, default=None):
     return value
 
 
+def subckts(path):
+    """Names of the subcircuits that a netlist defines, through its .include lines."""
+    names = set()
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1].lower())
+            elif len(words) > 1 and words[0].lower() == ".include":
+                names |= subckts(os.path.join(os.path.dirname(path), words[1].strip('"')))
+    return names
+
+
 def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
     f0 = tone_bin / cycles * FS
     # a level that signoff's netlist already holds (a drawn cell, extracted) is not included again
-    with open(netlist) as f:
-        given = {l.split()[1].lower() for l in f if l.lower().startswith(".subckt")}
+    given = subckts(netlist)
     levels = "\n".join(f".include {ROOT}/spice/{name}.spice"
                        for name in ("delay_a", "delay_b", "resonator1", "resonator2", "kagres")
                        if name not in given)

@@ -106,21 +106,24 @@ XU14 x1.xr2.b2sn dra drb vdda driftu
 XU15 x1.y2p dra drb vdda driftu
 XU16 x1.y2n dra drb vdda driftu
 * each OTA's CMFB capacitor plates (nets inside the OTA cell, by its internal names: CMG, the Cs plates
-* CSPT, CSPB, CSNT, CSNB): output sides up, the others down
-XU17 x1.xr1.xa1.xota.cspt dra drb vdda driftu
-XU18 x1.xr1.xa1.xota.csnt dra drb vdda driftu
-XU19 x1.xr1.xb1.xota.cspt dra drb vdda driftu
-XU20 x1.xr1.xb1.xota.csnt dra drb vdda driftu
+* CSPT, CSPB, CSNT, CSNB): output sides up, the others down. resonator1 is drawn and simulated
+* extracted, a flat netlist whose nets are named after the schematic's with / as _ (x1/n is x1_n):
+* x1.xr1.xa1_xota_cmg, not x1.xr1.xa1.xota.cmg (design review X1). A name that does not resolve
+* hangs a new node on its switch alone, which the movement check below fails.
+XU17 x1.xr1.xa1_xota_cspt dra drb vdda driftu
+XU18 x1.xr1.xa1_xota_csnt dra drb vdda driftu
+XU19 x1.xr1.xb1_xota_cspt dra drb vdda driftu
+XU20 x1.xr1.xb1_xota_csnt dra drb vdda driftu
 XU21 x1.xr2.xa2.xota.cspt dra drb vdda driftu
 XU22 x1.xr2.xa2.xota.csnt dra drb vdda driftu
 XU23 x1.xr2.xb2.xota.cspt dra drb vdda driftu
 XU24 x1.xr2.xb2.xota.csnt dra drb vdda driftu
-XD1 x1.xr1.xa1.xota.cmg dra drb vdda driftd
-XD2 x1.xr1.xa1.xota.cspb dra drb vdda driftd
-XD3 x1.xr1.xa1.xota.csnb dra drb vdda driftd
-XD4 x1.xr1.xb1.xota.cmg dra drb vdda driftd
-XD5 x1.xr1.xb1.xota.cspb dra drb vdda driftd
-XD6 x1.xr1.xb1.xota.csnb dra drb vdda driftd
+XD1 x1.xr1.xa1_xota_cmg dra drb vdda driftd
+XD2 x1.xr1.xa1_xota_cspb dra drb vdda driftd
+XD3 x1.xr1.xa1_xota_csnb dra drb vdda driftd
+XD4 x1.xr1.xb1_xota_cmg dra drb vdda driftd
+XD5 x1.xr1.xb1_xota_cspb dra drb vdda driftd
+XD6 x1.xr1.xb1_xota_csnb dra drb vdda driftd
 XD7 x1.xr2.xa2.xota.cmg dra drb vdda driftd
 XD8 x1.xr2.xa2.xota.cspb dra drb vdda driftd
 XD9 x1.xr2.xa2.xota.csnb dra drb vdda driftd

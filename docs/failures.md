@@ -213,8 +213,15 @@ Cause: each device definition was saved to build/layout/ to read its contacts ba
 ### array: the two inner dummies floated; the extracted settle bench found no operating point
 Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touched neither the dummy ring nor any device, so the extracted netlist held two nets of capacitors alone; ngspice's operating point failed on a singular matrix, fell back to a transient one, and the run had not finished after 30 minutes. Fix: a met3 bridge joins each inner dummy to the ring column beside it (VSS).
 
-### extracted settle bench: 49 minutes at tt against 3.5 to 5.5 on the schematic (open)
+### extracted settle bench: 49 minutes at tt against 3.5 to 5.5 on the schematic (closed)
 Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of a generated transistor as a device of its own: 1,826 MOS instances in resonator1 against 190 in the schematic, and the settle bench holds two copies. The bench's 0.1 ns step limit sets the time points (835 in the first 60 ns with either netlist), so the run time follows the device count: the first 60 ns took 147 s with signoff's netlist and 21.7 s with the same netlist, every one of its 1,957 capacitors kept, and the parallel fingers written as one instance with m= (device evaluation is 63 % of even the merged run's time). Not the capacitors or the solver: KLU took 140 s against 147 s (SPARSE). Tried: breakpoints 0.1 ns apart only over the measured phases, 0.5 ns steps elsewhere: half the time points on the schematic, but settle_ns moved from 15.03 to 14.61 ns and settle_b1_ns from 13.25 to 12.43 ns (the coarser preset moves the held and final values by 15 to 30 uV), so it was dropped. Open: signoff's pex offers no merging of fingers; an own netlist with them merged (signoff's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance) ran the whole bench at tt in 9.8 minutes on a loaded machine and gave the same figures as signoff's netlist to 0.02 ns and 0.1 mV (signoff's, under the 0.1 ns grid: settle_ns 22.25, cm_a1 0.8343 V, step_b1_v -0.48375 V, in 45 minutes with half the time points), and is a decision of the lead's.
+Fix: both configurations simulate the project's extracted netlist (signoff's `extracted` key): `make
+extracted` runs signoff's extraction and layout/merge_fingers.py writes it again with the parallel
+fingers of each device as one instance (m and the kit's mult = their count, drain and source areas
+averaged so the junction totals stay, every capacitor kept): 1,882 devices as 215 instances on the
+layout of a6bfd24. The settle bench at tt on it took 6.8 minutes (18:48 to 18:55, four other ngspice runs
+on the machine) and read the same figures as signoff's own netlist (settle_ns 22.236, cm_a1 0.8343 V,
+step_b1_v -0.48375 V).
 
 ### extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt (open)
 Cause: every OTA net runs on a met3 rail the length of its copy's row (some 700 um at 1.6 um pitch), so the CMFB's small nodes carry more wiring than their own capacitors: CSPB 137 fF and CSPT 149 fF against the 7 x 7 um sampling capacitor's 0.1 pF, CMG 282 fF against the 0.2 pF CC, much of it coupling to neighbouring rails (CSPB to CSNB 35 fF, CMG to YP 44 fF). The switched-capacitor CMFB then balances at cm_a1 0.834 V and cm_b1 0.822 V (schematic 0.951, 0.947), and both cells settle in the whole p2 (settle_ns 22.24, step_a1_v 0.4935, step_b1_v -0.4838, p1_err_pct 0.293; settle bench at tt, extracted core of commit a6bfd24 with parallel fingers merged, outside signoff). With the wiring capacitance of the CMFB's nodes alone taken out of that netlist (a test, not a fix) the common mode comes back to 0.934 and 0.940 V (cm_err_mv 16), but B1 still takes the whole p2 (step -0.4868 V, settle_a1_ns 18.68): the rest of the wiring counts too (each A1 summing node 0.17 pF to its output, top plates 0.13 pF to their own Cy and C3 bottom-plate buses, 4 % more on those capacitors). Fix to come: the CMFB network (CS, CC, its switches) and the other inner nodes wired locally beside their devices, with rails kept for the ports only.
