@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {topsw: NMOS top-plate switch, units: width in unit switches of 0.5 pF of top-plate capacitance (an integer, up to 18); gate driven by a VICM-referred boosted phase} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W="'5*units'" nf="'units'" mult=1 ad="'int((units+1)/2) * 5 * 0.29'" pd="'2*int((units+1)/2) * (5 + 0.29)'" as="'int((units+2)/2) * 5 * 0.29'" ps="'2*int((units+2)/2) * (5 + 0.29)'" nrd="'0.29 / (5*units)'" nrs="'0.29 / (5*units)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W="'7*units'" nf="'units'" mult=1 ad="'int((units+1)/2) * 7 * 0.29'" pd="'2*int((units+1)/2) * (7 + 0.29)'" as="'int((units+2)/2) * 7 * 0.29'" ps="'2*int((units+2)/2) * (7 + 0.29)'" nrd="'0.29 / (7*units)'" nrs="'0.29 / (7*units)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=A}
