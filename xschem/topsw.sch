@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=B}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {nlvt 5/0.15 per unit (one 5 um finger): gate at the boosted level clkgen gives (2.34 V at ss with the macro load), channel from VICM to VICM + 0.25 V: R_on <= 254 ohm at ss -40 C (limit 300). Standard Vt at 3.3 um read 492 ohm there. LVT off leakage is harmless: the gate sits at VSS, Vgs = -VICM} 70 -20 0 0 0.2 0.2 {}
+T {nlvt 7/0.15 per unit (one 7 um finger): gate at the boosted level clkgen gives (2.36 V at ss_hot with the macro load), channel from VICM to VICM + 0.25 V: R_on <= 248 ohm at ss_hot, 162 at ss (limit 300). 5 um read 369 ohm at ss_hot; the boost alone is near its ceiling (booster 80 um: 280 ohm at 6 um), and each um adds gate charge on the summing nodes. Standard Vt at 3.3 um read 492 ohm at ss. LVT off leakage is harmless: the gate sits at VSS, Vgs = -VICM} 70 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -400 -440 0 0 {name=p3 lab=G}
