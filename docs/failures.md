@@ -245,3 +245,7 @@ Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was
 Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
 Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
+
+## Top-plate switch drive (topsw, clkgen)
+### topsw: 369 ohm at ss_hot against 300 (crossing ss_hot_rc_low 388)
+Cause: the lvt switch conducts least hot, and the 50 x 50 um booster lifted P1T only to 2.30 V there (VICM 0.82 V): the 5 um unit read 275 to 369 ohm over the channel range (switches bench, ss_hot, commit 371d46a). Either cure alone fell short. A wider unit loads the booster: 7 um with the 50 um booster lowered the gate 52 mV and read 293 ohm. A bigger booster alone saturates: its 2 um precharge device left the 9.8 pF booster 27 mV under VICMB, and 80 um added only 13 mV to 70 um (6 um with an 80 um booster: 279 ohm). Fix: 7 um a unit, boosters 70 x 70 um, precharge devices 4 um: 248 ohm at ss_hot, 162 at ss, 249 at ss_hot_rc_low (gate 2.36, 2.40, 2.31 V; switches bench, commit 4be7684). Costs: VICM pin current 45 to 57 uA at ss, and VICMB's mean 32 mV under VICM at ss (was 22) and 19 mV at ff (was 8); switch Vgs at most 1.73 V (ss_cold_hv crossing). Summing nodes at ff (debug copy of the settle bench, A1, four periods, end of p1 to end of p2): the common-mode step went from -6 to -23 mV (mean -14) to -3 to +15 mV (mean +6); the peak at P2T rising went from 180-199 mV to 234-251 mV; settle cm_err 33.2 to 31.2 mV; wake cm_err at ff 33.7 mV (still open, the CMFB's part).
