@@ -214,7 +214,7 @@ Cause: each device definition was saved to build/layout/ to read its contacts ba
 Cause: the inner dummies (top plate joined to bottom plate, dropped by LVS) touched neither the dummy ring nor any device, so the extracted netlist held two nets of capacitors alone; ngspice's operating point failed on a singular matrix, fell back to a transient one, and the run had not finished after 30 minutes. Fix: a met3 bridge joins each inner dummy to the ring column beside it (VSS).
 
 ### extracted settle bench: 49 minutes at tt against 3.5 to 5.5 on the schematic (closed)
-Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of a generated transistor as a device of its own: 1,826 MOS instances in resonator1 against 190 in the schematic, and the settle bench holds two copies. The bench's 0.1 ns step limit sets the time points (835 in the first 60 ns with either netlist), so the run time follows the device count: the first 60 ns took 147 s with signoff's netlist and 21.7 s with the same netlist, every one of its 1,957 capacitors kept, and the parallel fingers written as one instance with m= (device evaluation is 63 % of even the merged run's time). Not the capacitors or the solver: KLU took 140 s against 147 s (SPARSE). Tried: breakpoints 0.1 ns apart only over the measured phases, 0.5 ns steps elsewhere: half the time points on the schematic, but settle_ns moved from 15.03 to 14.61 ns and settle_b1_ns from 13.25 to 12.43 ns (the coarser preset moves the held and final values by 15 to 30 uV), so it was dropped. Open: signoff's pex offers no merging of fingers; an own netlist with them merged (signoff's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance) ran the whole bench at tt in 9.8 minutes on a loaded machine and gave the same figures as signoff's netlist to 0.02 ns and 0.1 mV (signoff's, under the 0.1 ns grid: settle_ns 22.25, cm_a1 0.8343 V, step_b1_v -0.48375 V, in 45 minutes with half the time points), and is a decision of the lead's.
+Cause: Magic's extraction (signoff's pex, parasitics "c") writes each finger of a generated transistor as a device of its own: 1,826 MOS instances in resonator1 against 190 in the schematic, and the settle bench holds two copies. The bench's 0.1 ns step limit sets the time points (835 in the first 60 ns with either netlist), so the run time follows the device count: the first 60 ns took 147 s with signoff's netlist and 21.7 s with the same netlist, every one of its 1,957 capacitors kept, and the parallel fingers written as one instance with m= (device evaluation is 63 % of even the merged run's time). Not the capacitors or the solver: KLU took 140 s against 147 s (SPARSE). Tried: breakpoints 0.1 ns apart only over the measured phases, 0.5 ns steps elsewhere: half the time points on the schematic, but settle_ns moved from 15.03 to 14.61 ns and settle_b1_ns from 13.25 to 12.43 ns (the coarser preset moves the held and final values by 15 to 30 uV), so it was dropped. Open: signoff's pex offers no merging of fingers; an own netlist with them merged (signoff's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance) ran the whole bench at tt in 9.8 minutes on a loaded machine and gave the same figures as signoff's netlist to 0.02 ns and 0.1 mV (signoff's, under the 0.1 ns grid: settle_ns 22.25, cm_a1 0.8343 V, step_b1_v -0.48375 V, in 45 minutes with half the time points), and was adopted (below).
 Fix: both configurations simulate the project's extracted netlist (signoff's `extracted` key): `make
 extracted` runs signoff's extraction and layout/merge_fingers.py writes it again with the parallel
 fingers of each device as one instance (m and the kit's mult = their count, drain and source areas
