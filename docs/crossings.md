@@ -27,7 +27,8 @@ switches, clock generator, comparator and DAC; these blocks are unchanged since)
 One case fails: the lvt top-plate switch at ss_hot with low passives, 388 ohm against 300 (and 363 ohm
 at the ss_hot corner itself, switches bench at commit b8fbb65). The row topswitch_ron was judged at ss
 only, where the standard-Vt switch of the first cut conducted least; it now holds ss and ss_hot, and
-the miss is listed in signoff/pending. The OTA, the bias block and the delay cells were run at the crossings later (next section).
+the miss was listed in signoff/pending. Mended later: topsw 7 um a unit with 70 x 70 um boosters reads
+249 ohm at ss_hot_rc_low (switches bench at commit 4be7684; 162 at ss, 248 at ss_hot). The OTA, the bias block and the delay cells were run at the crossings later (next section).
 
 ## OTA, bias block and delay cells
 

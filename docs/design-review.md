@@ -55,6 +55,6 @@ not in CI yet: signoff/pending, row resonator1_layout).
 | W8 | make typ defaulted to 1024 periods | default 256 periods (CYCLES=1024 takes bin 259); make typ and make test make their own venv and netlists | README | fixed: about 8 minutes at tt on one core (483 s in the comparison run) |
 | W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: settling at most 17.5 ns (ss_hot) and phase margin at least 64.2 deg at every corner meet the targets; ota_gain at vod -0.5 V at ss_hot is 60.9 dB, under the 62 dB target (A1 at 1.2 mA and more met the speed but lost the gain: kagres design failures) |
 | X1 | probes into the drawn core would hang on new nodes | resonator1 brings out every net that a bench probes or drives as a port (14 probe ports, labelled as pins in the layout); the wake bench prints each drifted node and fails unless it reached its rail and moved; the modulator exits on a missing or motionless probe | wake (drift_fail 0), modulator | fixed for the resonator's nets; the OTA's CMFB plates are still drifted by inner names (inside the OTA, which is not a drawn cell yet) |
-| X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 5 um a unit | topswitch_ron row (ss and ss_hot) | met at ss (254 ohm); missed at ss_hot (369 ohm) and in the crossing ss_hot_rc_low (388 ohm): listed |
+| X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 7 um a unit, and clkgen's boosters are 70 x 70 um MIMs (P1T, P2T 2.36 V at ss_hot) | topswitch_ron row (ss and ss_hot) | met: 162 ohm at ss, 248 at ss_hot, 249 at the crossing ss_hot_rc_low (switches bench, commit 4be7684; the 5 um unit on 50 um boosters read 369 and 388 ohm) |
 | X3 | the settle bench released its RES before P2 fell | the settle bench releases RES inside p1, a set delay after its own P2 falls, as the macro | settle_step row | as W4 |
 | X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration waits outside CI until its extracted run fits (one device a finger: some 50 minutes a corner) | CI wall time in the README | CI time in the README; the drawn core's budget is still open |
