@@ -51,10 +51,10 @@ set TS_N {sky130_fd_pr__nfet_01v8_lvt 5.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
 # in row order, the summing-node switches first (nearest the OTA's input pair).
 set SW(A) {
-    {RSP  tg 6 A1_SP  AP   {RES RESB}}
+    {RSP  tg 6 A1_SP  VICM {A1_RESD A1_RESDB}}
     {TP2  ts 18 A1_TP A1_SP {P2T}}
     {TN2  ts 18 A1_TN A1_SN {P2T}}
-    {RSN  tg 6 A1_SN  AN   {RES RESB}}
+    {RSN  tg 6 A1_SN  VICM {A1_RESD A1_RESDB}}
     {TP1  ts 18 A1_TP VICM {P1T}}
     {TN1  ts 18 A1_TN VICM {P1T}}
     {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
@@ -73,10 +73,10 @@ set SW(A) {
     {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
 }
 set SW(B) {
-    {RSP  tg 3 B1_SP YP    {RES RESB}}
+    {RSP  tg 3 B1_SP VICM  {B1_RESD B1_RESDB}}
     {TP2  ts 6 B1_TP B1_SP {P2T}}
     {TN2  ts 6 B1_TN B1_SN {P2T}}
-    {RSN  tg 3 B1_SN YN    {RES RESB}}
+    {RSN  tg 3 B1_SN VICM  {B1_RESD B1_RESDB}}
     {TP1  ts 6 B1_TP VICM  {P1T}}
     {TN1  ts 6 B1_TN VICM  {P1T}}
     {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
@@ -88,9 +88,24 @@ set SW(B) {
     {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
     {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
 }
-# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first.
-set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
-set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB VDDD VSS}
+# Release delay of each delay cell (delay_a, delay_b: RES up at once, down 6 to 13 ns later), a
+# cluster at the start of its switch row beside the clearing switches RSP, RSN that it drives.
+# Name, kind, W, L, nf, then drain, gate, source, body; a MIM row gives W, L, 1, top, bottom.
+# Nets other than RES and the supplies take the cell's prefix (A1_RDN, B1_RESD, ...).
+set DLY {
+    {MDP1 p 0.42 1    1 RDN   RES  VDDD VDDD}
+    {MDN1 n 1    0.15 1 RDN   RES  VSS  VSS}
+    {CDL  cap 6  6    1 RDN   VSS  -    -}
+    {MDP2 p 8    0.15 2 RESD  RDN  VDDD VDDD}
+    {MDN2 n 4    0.15 1 RESD  RDN  VSS  VSS}
+    {MDP3 p 16   0.15 4 RESDB RESD VDDD VDDD}
+    {MDN3 n 8    0.15 2 RESDB RESD VSS  VSS}
+}
+set DLYGLOBAL {RES VDDD VSS}
+# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first. RESB: the macro's port,
+# unused inside the cells since the release delay (a labelled stub).
+set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB A1_RESD A1_RESDB A1_RDN VDDD VSS}
+set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB B1_RESD B1_RESDB B1_RDN VDDD VSS}
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
 # source, body; a MIM row gives W, L, 1, top plate, bottom plate. Row order, so the input
@@ -174,8 +189,8 @@ array set OTAKIND {
 # Each copy's ports on resonator1's nets (resonator1.spice: A1 on NTAILA, B1 on NTAILB); its inner
 # nets take the copy's prefix.
 set OTAPORTS {VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES}
-set OTANETS(A) {VDDA VSS A1_SN A1_SP AP AN VCM P1 P2 NTAILA NCAS PCAS PD RES}
-set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD RES}
+set OTANETS(A) {VDDA VSS A1_SN A1_SP AP AN VCM P1 P2 NTAILA NCAS PCAS PD A1_RESD}
+set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD B1_RESD}
 
 # Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
 set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
@@ -241,7 +256,7 @@ proc v2 {x y} {
     rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
 }
 # a generated MOS: the definition, and from its saved .mag the contacts (viali, 0.005 um units):
-# source/drain stripes (tall), gate contacts above and below them, the guard ring's bottom side
+# source/drain stripes (tall, or inside the finger's width), gate contacts above and below them, the guard ring's bottom side
 proc gendev {dev w l nf args} {
     global OUT GEO
     set def [eval gendef $dev w $w l $l nf $nf guard 1 viagb 100 $args]
@@ -267,6 +282,7 @@ proc gendev {dev w l nf args} {
         lassign $r x1 y1 x2 y2
         if {$y2 - $y1 > 0.4} { lappend sd $r } \
         elseif {abs($y1 - $ymin) < 0.001} { lappend ring $r } \
+        elseif {abs($y1 + $y2) < $w} { lappend sd $r } \
         elseif {$y1 > 0} { lappend gt $r } else { lappend gb $r }
     }
     set GEO($def) [list [lsort -real -index 0 $sd] $gt $gb $ring]
@@ -293,7 +309,10 @@ proc mosat {def cx cy} {
 # wire one placed device: drains (odd stripes) on a met2 strap at ya, sources (even) at yb;
 # gate contacts joined by met1 bars, out to xg; guard ring's bottom side out to xr.
 # returns the strap ends and the gate bar's lower y
-proc moswire {def cx cy ya yb xg xr {sh 0.2}} {
+# split: stripes too short for two straps (a narrow finger under its gate bar): the vias sit at the
+# stripes' centres, sources reach the strap at yb by met2 stubs, and the caller takes the drains
+# out at their centres (ya unused)
+proc moswire {def cx cy ya yb xg xr {sh 0.2} {split 0}} {
     global GEO
     lassign $GEO($def) sd gt gb ring
     set i 0
@@ -302,6 +321,10 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2}} {
         lassign $r x1 y1 x2 y2
         set xc [expr {$cx + ($x1 + $x2) / 2.0}]
         set y [expr {($i % 2) ? $ya : $yb}]
+        if {$split} {
+            set y [expr {$cy + ($y1 + $y2) / 2.0}]
+            if {$i % 2 == 0} { rect m2 [expr {$xc-0.16}] [expr {min($y,$yb)}] [expr {$xc+0.16}] [expr {max($y,$yb)}] }
+        }
         rect m1 [expr {$xc-0.13}] [expr {$y-$p}] [expr {$xc+0.13}] [expr {$y+$p}]
         rect m2 [expr {$xc-0.16}] [expr {$y-$sh}] [expr {$xc+0.16}] [expr {$y+$sh}]
         rect via1 [expr {$xc-0.13}] [expr {$y-0.13}] [expr {$xc+0.13}] [expr {$y+0.13}]
@@ -309,7 +332,7 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2}} {
     }
     set xs [expr {$cx + [lindex $sd 0 0]}]
     set xe [expr {$cx + [lindex $sd end 2]}]
-    rect m2 $xs [expr {$ya-$sh}] $xe [expr {$ya+$sh}]
+    if {!$split} { rect m2 $xs [expr {$ya-$sh}] $xe [expr {$ya+$sh}] }
     rect m2 $xs [expr {$yb-$sh}] $xe [expr {$yb+$sh}]
     set glow 1e9
     set gtop -1e9
@@ -369,6 +392,19 @@ foreach side {A B} {
             if {![info exists DEV(s$k)]} { set DEV(s$k) [gendev $dev $w $l [expr {$nf*$k}]] }
         }
     }
+}
+# release-delay devices (per finger w = W / nf), keyed as the OTA's
+foreach dv $DLY {
+    lassign $dv name kind w l nf
+    if {$kind eq "cap"} {
+        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
+        continue
+    }
+    set key $kind/$w/$l/$nf
+    if {[info exists ODEV($key)]} continue
+    set fw [expr {$w / double($nf)}]
+    if {$kind eq "p"} { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0] } \
+    else              { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf] }
 }
 # unit geometry from its lower-left corner: met3 plate 29.1 x 27.64, top-plate met4 inside
 set UW 29.1
@@ -454,6 +490,91 @@ foreach side {A B} {
         incr i
     }
     set x0 $ROWX($side)
+    # release-delay cluster: every net on the rails; drains by a met1 line from a met2 stub on the
+    # array's side, sources by a met2 line, gates and ties by met1 lines, as in the switches
+    foreach dv $DLY {
+        lassign $dv name kind w l nf dn gn sn bn
+        set nets {}
+        foreach n [list $dn $gn $sn $bn] {
+            lappend nets [expr {[lsearch -exact $DLYGLOBAL $n] >= 0 || $n eq "-" ? $n : "${side}1_$n"}]
+        }
+        lassign $nets dn gn sn bn
+        if {$kind eq "cap"} {
+            set def $ODEV($w)
+            box ${x0}um ${cy}um ${x0}um ${cy}um
+            getcell $def
+            lassign [box values] bx1 by1 bx2 by2
+            move n [expr {$cy - ($by1 + $by2)/2.0}]um
+            move e [expr {$x0 + 0.5 - $bx1}]um
+            lassign [box values] bx1 by1 bx2 by2
+            # top plate: met4 tab toward the rails, via3 and via2, met2 line to its rail
+            set tx [expr {$bx1 + 1.4}]
+            if {$d < 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+            v3 $tx $ty
+            v2 $tx $ty
+            set ry $RAILY($side,$dn)
+            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
+            v2 $tx $ry
+            lappend RAILX($side,$dn) $tx
+            # bottom plate: met3 out of its right edge, via2, met2 line to its rail
+            set jx [expr {$bx2 + 1.5}]
+            set jy [expr {($by1 + $by2) / 2.0}]
+            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+            v2 $jx $jy
+            set ry $RAILY($side,$gn)
+            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
+            v2 $jx $ry
+            lappend RAILX($side,$gn) $jx
+            set x0 [expr {$jx + 2.0}]
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        set hw $GEO($def,hw)
+        set xr [expr {$x0 + 0.5}]
+        set cx [expr {$x0 + 1.0 + $hw}]
+        set xg [expr {$cx + $hw + 0.4}]
+        set xup [expr {$xg + 0.8}]
+        set xdn [expr {$xup + 0.9}]
+        mosat $def $cx $cy
+        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+        set ya [expr {$sc + $d*$off}]
+        set yb [expr {$sc - $d*$off}]
+        set split [expr {$sy2 - $sy1 < 0.5}]
+        if {$split} { set ya $sc; set yb [expr {$sc - $d*0.5}] }
+        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
+        rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xup)}] [expr {$ya-$sh}] [expr {max($xe, $xup)}] [expr {$ya+$sh}]
+        rect m2 [expr {min($xs, $xdn)}] [expr {$yb-$sh}] [expr {max($xe, $xdn)}] [expr {$yb+$sh}]
+        # drain: met2 stub away from the source strap, via1, met1 line to its rail
+        set ys [expr {$ya + $d*1.0}]
+        rect m2 [expr {$xup-0.2}] [expr {min($ya,$ys)}] [expr {$xup+0.2}] [expr {max($ya,$ys)}]
+        foreach m {m1 m2} { rect $m [expr {$xup-0.3}] [expr {$ys-0.3}] [expr {$xup+0.3}] [expr {$ys+0.3}] }
+        rect via1 [expr {$xup-0.2}] [expr {$ys-0.2}] [expr {$xup+0.2}] [expr {$ys+0.2}]
+        set ry $RAILY($side,$dn)
+        rect m1 [expr {$xup-0.15}] [expr {min($ys,$ry)}] [expr {$xup+0.15}] [expr {max($ys,$ry)}]
+        v12 $xup $ry
+        lappend RAILX($side,$dn) $xup
+        # source: met2 line to its rail
+        set ry $RAILY($side,$sn)
+        rect m2 [expr {$xdn-0.2}] [expr {min($yb,$ry)}] [expr {$xdn+0.2}] [expr {max($yb,$ry)}]
+        v2 $xdn $ry
+        lappend RAILX($side,$sn) $xdn
+        # gate and tie: met1 lines to their rails
+        set gy [expr {$d > 0 ? $gtop : $glow}]
+        set ry $RAILY($side,$gn)
+        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
+        v12 $xg $ry
+        lappend RAILX($side,$gn) $xg
+        set ry $RAILY($side,$bn)
+        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
+        v12 $xr $ry
+        lappend RAILX($side,$bn) $xr
+        set x0 [expr {$xdn + 0.8}]
+    }
+    set x0 [expr {$x0 + 2.0}]
     foreach sw $SW($side) {
         lassign $sw name kind k up dn gates
         set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
