@@ -108,13 +108,20 @@ set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES R
 set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB B1_RESD B1_RESDB B1_RDN VDDD VSS}
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
-# source, body; a MIM row gives W, L, 1, top plate, bottom plate. Row order, so the input
-# pair and its replicas come first. Kinds: nlvt nfet_01v8_lvt,
-# n nfet_01v8, p pfet_01v8, plvt pfet_01v8_lvt, cap cap_mim_m3_1.
+# source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
+# W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
+# plvt pfet_01v8_lvt, cap cap_mim_m3_1. Row order, so that neighbours share the high-impedance nets:
+#   the input pair with its replica inputs (INP, INN short, beside the ports' links at the row's start),
+#   then the cascodes and loads (X1P, X1N, YP, YN between neighbours);
+#   the CMFB cluster beside the loads' gates: CMG on the far rails only (MPU and MSRC drawn with
+#   drain and source swapped), each CS between its switches, then the CMFB's phase inverters;
+#   the replica's other devices, the tail, the power-down and reset logic (bias and logic nets).
 set OTA {
+    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
+    {MRIP   nlvt 7.5 0.5 1 RN INP RS VSS}
     {MIP    nlvt 150 0.5 30 X1N INP SRC VSS}
     {MIN    nlvt 150 0.5 30 X1P INN SRC VSS}
-    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
+    {MRIN   nlvt 7.5 0.5 1 RN INN RS VSS}
     {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
     {MCN    nlvt 200 1 20 OUTN NCAS X1N VSS}
     {MCP    nlvt 200 1 20 OUTP NCAS X1P VSS}
@@ -122,45 +129,29 @@ set OTA {
     {MPCP   p    300 0.5 30 OUTP PCAS YP VDDA}
     {MLN    p    300 0.5 30 YN CMG VDDA VDDA}
     {MLP    p    300 0.5 30 YP CMG VDDA VDDA}
-    {MT     n    300 0.5 30 SRC NTAIL TS VSS}
-    {MTX    n    150 0.5 15 TS PDB VSS VSS}
-    {MD     n    15 0.5 1 NDR NTAIL NDS VSS}
-    {MDX    n    7.5 0.5 1 NDS PDB VSS VSS}
-    {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
-    {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
-    {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
-    {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
-    {MRIP   nlvt 7.5 0.5 1 RN INP RS VSS}
-    {MRIN   nlvt 7.5 0.5 1 RN INN RS VSS}
-    {MRS    n    15 0.5 1 RS NTAIL RSX VSS}
-    {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
-    {MPU    p    1 0.5 1 CMG PDB VDDA VDDA}
+    {MPU    p    1 0.5 1 VDDA PDB CMG VDDA}
+    {MSRCN  nlvt 2 0.15 1 VBP PRE CMG VSS}
+    {MSRCP  plvt 2 0.35 1 VBP PREB CMG VDDA}
     {CCP    cap 10 10 1 OUTP CMG - -}
     {CCN    cap 10 10 1 OUTN CMG - -}
-    {CSP    cap 7 7 1 CSPT CSPB - -}
-    {CSN    cap 7 7 1 CSNT CSNB - -}
-    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
-    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
     {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
     {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
-    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
-    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
     {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
     {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
-    {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
-    {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
+    {CSP    cap 7 7 1 CSPT CSPB - -}
+    {CSN    cap 7 7 1 CSNT CSNB - -}
     {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
     {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
-    {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
-    {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
     {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
     {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
-    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
-    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
-    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
-    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
-    {MSRCN  nlvt 2 0.15 1 CMG PRE VBP VSS}
-    {MSRCP  plvt 2 0.35 1 CMG PREB VBP VDDA}
+    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
+    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
+    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
+    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
+    {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
+    {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
+    {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
+    {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
     {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
     {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
     {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
@@ -169,6 +160,20 @@ set OTA {
     {MIP2N  n    1 0.5 1 P2B P2 VSS VSS}
     {MIP2AP p    2 0.5 1 P2A P2B VDDA VDDA}
     {MIP2AN n    1 0.5 1 P2A P2B VSS VSS}
+    {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
+    {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
+    {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
+    {MRS    n    15 0.5 1 RS NTAIL RSX VSS}
+    {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
+    {MD     n    15 0.5 1 NDR NTAIL NDS VSS}
+    {MDX    n    7.5 0.5 1 NDS PDB VSS VSS}
+    {MT     n    300 0.5 30 SRC NTAIL TS VSS}
+    {MTX    n    150 0.5 15 TS PDB VSS VSS}
+    {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
+    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
+    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
+    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
+    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
     {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
     {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
     {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
@@ -361,6 +366,95 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2} {split 0}} {
     rect m1 $a $ry1 $b $ry2
     return [list $xs $xe $glow $gtop $ry1]
 }
+# release-delay cluster of one cell at x0 in its switch row (centre line cy): every net on the
+# switch rails; drains by a met1 line from a met2 stub on the array's side, sources by a met2
+# line, gates and ties by met1 lines, as in the switches; returns the next free x
+proc dlycluster {side d cy x0} {
+    global DLY DLYGLOBAL ODEV GEO RAILY RAILX
+    foreach dv $DLY {
+        lassign $dv name kind w l nf dn gn sn bn
+        set nets {}
+        foreach n [list $dn $gn $sn $bn] {
+            lappend nets [expr {[lsearch -exact $DLYGLOBAL $n] >= 0 || $n eq "-" ? $n : "${side}1_$n"}]
+        }
+        lassign $nets dn gn sn bn
+        if {$kind eq "cap"} {
+            set def $ODEV($w)
+            box ${x0}um ${cy}um ${x0}um ${cy}um
+            getcell $def
+            lassign [box values] bx1 by1 bx2 by2
+            move n [expr {$cy - ($by1 + $by2)/2.0}]um
+            move e [expr {$x0 + 0.5 - $bx1}]um
+            lassign [box values] bx1 by1 bx2 by2
+            # top plate: met4 tab toward the rails, via3 and via2, met2 line to its rail
+            set tx [expr {$bx1 + 1.4}]
+            if {$d < 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+            v3 $tx $ty
+            v2 $tx $ty
+            set ry $RAILY($side,$dn)
+            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
+            v2 $tx $ry
+            lappend RAILX($side,$dn) $tx
+            # bottom plate: met3 out of its right edge, via2, met2 line to its rail
+            set jx [expr {$bx2 + 1.5}]
+            set jy [expr {($by1 + $by2) / 2.0}]
+            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+            v2 $jx $jy
+            set ry $RAILY($side,$gn)
+            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
+            v2 $jx $ry
+            lappend RAILX($side,$gn) $jx
+            set x0 [expr {$jx + 2.0}]
+            continue
+        }
+        set def $ODEV($kind/$w/$l/$nf)
+        set hw $GEO($def,hw)
+        set xr [expr {$x0 + 0.5}]
+        set cx [expr {$x0 + 1.0 + $hw}]
+        set xg [expr {$cx + $hw + 0.4}]
+        set xup [expr {$xg + 0.8}]
+        set xdn [expr {$xup + 0.9}]
+        mosat $def $cx $cy
+        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+        set ya [expr {$sc + $d*$off}]
+        set yb [expr {$sc - $d*$off}]
+        set split [expr {$sy2 - $sy1 < 0.5}]
+        if {$split} { set ya $sc; set yb [expr {$sc - $d*0.5}] }
+        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
+        rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xup)}] [expr {$ya-$sh}] [expr {max($xe, $xup)}] [expr {$ya+$sh}]
+        rect m2 [expr {min($xs, $xdn)}] [expr {$yb-$sh}] [expr {max($xe, $xdn)}] [expr {$yb+$sh}]
+        # drain: met2 stub away from the source strap, via1, met1 line to its rail
+        set ys [expr {$ya + $d*1.0}]
+        rect m2 [expr {$xup-0.2}] [expr {min($ya,$ys)}] [expr {$xup+0.2}] [expr {max($ya,$ys)}]
+        foreach m {m1 m2} { rect $m [expr {$xup-0.3}] [expr {$ys-0.3}] [expr {$xup+0.3}] [expr {$ys+0.3}] }
+        rect via1 [expr {$xup-0.2}] [expr {$ys-0.2}] [expr {$xup+0.2}] [expr {$ys+0.2}]
+        set ry $RAILY($side,$dn)
+        rect m1 [expr {$xup-0.15}] [expr {min($ys,$ry)}] [expr {$xup+0.15}] [expr {max($ys,$ry)}]
+        v12 $xup $ry
+        lappend RAILX($side,$dn) $xup
+        # source: met2 line to its rail
+        set ry $RAILY($side,$sn)
+        rect m2 [expr {$xdn-0.2}] [expr {min($yb,$ry)}] [expr {$xdn+0.2}] [expr {max($yb,$ry)}]
+        v2 $xdn $ry
+        lappend RAILX($side,$sn) $xdn
+        # gate and tie: met1 lines to their rails
+        set gy [expr {$d > 0 ? $gtop : $glow}]
+        set ry $RAILY($side,$gn)
+        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
+        v12 $xg $ry
+        lappend RAILX($side,$gn) $xg
+        set ry $RAILY($side,$bn)
+        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
+        v12 $xr $ry
+        lappend RAILX($side,$bn) $xr
+        set x0 [expr {$xdn + 0.8}]
+    }
+    return [expr {$x0 + 2.0}]
+}
 # ---------------------------------------------------------------- start
 drc off
 set OUT [file normalize build/layout]
@@ -490,91 +584,6 @@ foreach side {A B} {
         incr i
     }
     set x0 $ROWX($side)
-    # release-delay cluster: every net on the rails; drains by a met1 line from a met2 stub on the
-    # array's side, sources by a met2 line, gates and ties by met1 lines, as in the switches
-    foreach dv $DLY {
-        lassign $dv name kind w l nf dn gn sn bn
-        set nets {}
-        foreach n [list $dn $gn $sn $bn] {
-            lappend nets [expr {[lsearch -exact $DLYGLOBAL $n] >= 0 || $n eq "-" ? $n : "${side}1_$n"}]
-        }
-        lassign $nets dn gn sn bn
-        if {$kind eq "cap"} {
-            set def $ODEV($w)
-            box ${x0}um ${cy}um ${x0}um ${cy}um
-            getcell $def
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$x0 + 0.5 - $bx1}]um
-            lassign [box values] bx1 by1 bx2 by2
-            # top plate: met4 tab toward the rails, via3 and via2, met2 line to its rail
-            set tx [expr {$bx1 + 1.4}]
-            if {$d < 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
-            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
-            v3 $tx $ty
-            v2 $tx $ty
-            set ry $RAILY($side,$dn)
-            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
-            v2 $tx $ry
-            lappend RAILX($side,$dn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to its rail
-            set jx [expr {$bx2 + 1.5}]
-            set jy [expr {($by1 + $by2) / 2.0}]
-            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
-            v2 $jx $jy
-            set ry $RAILY($side,$gn)
-            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
-            v2 $jx $ry
-            lappend RAILX($side,$gn) $jx
-            set x0 [expr {$jx + 2.0}]
-            continue
-        }
-        set def $ODEV($kind/$w/$l/$nf)
-        set hw $GEO($def,hw)
-        set xr [expr {$x0 + 0.5}]
-        set cx [expr {$x0 + 1.0 + $hw}]
-        set xg [expr {$cx + $hw + 0.4}]
-        set xup [expr {$xg + 0.8}]
-        set xdn [expr {$xup + 0.9}]
-        mosat $def $cx $cy
-        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
-        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
-        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
-        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $d*$off}]
-        set yb [expr {$sc - $d*$off}]
-        set split [expr {$sy2 - $sy1 < 0.5}]
-        if {$split} { set ya $sc; set yb [expr {$sc - $d*0.5}] }
-        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
-        rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xup)}] [expr {$ya-$sh}] [expr {max($xe, $xup)}] [expr {$ya+$sh}]
-        rect m2 [expr {min($xs, $xdn)}] [expr {$yb-$sh}] [expr {max($xe, $xdn)}] [expr {$yb+$sh}]
-        # drain: met2 stub away from the source strap, via1, met1 line to its rail
-        set ys [expr {$ya + $d*1.0}]
-        rect m2 [expr {$xup-0.2}] [expr {min($ya,$ys)}] [expr {$xup+0.2}] [expr {max($ya,$ys)}]
-        foreach m {m1 m2} { rect $m [expr {$xup-0.3}] [expr {$ys-0.3}] [expr {$xup+0.3}] [expr {$ys+0.3}] }
-        rect via1 [expr {$xup-0.2}] [expr {$ys-0.2}] [expr {$xup+0.2}] [expr {$ys+0.2}]
-        set ry $RAILY($side,$dn)
-        rect m1 [expr {$xup-0.15}] [expr {min($ys,$ry)}] [expr {$xup+0.15}] [expr {max($ys,$ry)}]
-        v12 $xup $ry
-        lappend RAILX($side,$dn) $xup
-        # source: met2 line to its rail
-        set ry $RAILY($side,$sn)
-        rect m2 [expr {$xdn-0.2}] [expr {min($yb,$ry)}] [expr {$xdn+0.2}] [expr {max($yb,$ry)}]
-        v2 $xdn $ry
-        lappend RAILX($side,$sn) $xdn
-        # gate and tie: met1 lines to their rails
-        set gy [expr {$d > 0 ? $gtop : $glow}]
-        set ry $RAILY($side,$gn)
-        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
-        v12 $xg $ry
-        lappend RAILX($side,$gn) $xg
-        set ry $RAILY($side,$bn)
-        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
-        v12 $xr $ry
-        lappend RAILX($side,$bn) $xr
-        set x0 [expr {$xdn + 0.8}]
-    }
-    set x0 [expr {$x0 + 2.0}]
     foreach sw $SW($side) {
         lassign $sw name kind k up dn gates
         set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
@@ -622,6 +631,7 @@ foreach side {A B} {
         v2 $xdn $RAILY($side,$dn)
         lappend RAILX($side,$dn) $xdn
         set x0 [expr {$x0 + 1.0}]
+        if {$name eq "RSN"} { set x0 [dlycluster $side $d $cy [expr {$x0 + 1.0}]] }
     }
     set ROWE($side) $x0
 }
@@ -652,6 +662,25 @@ proc otanet {side n} {
     if {$i >= 0} { return [lindex $OTANETS($side) $i] }
     return ${side}1o_$n
 }
+# a net on both rail sets of a copy: a met2 link between them in the gap after the first device
+# that reaches it; returns the next free x
+proc otalinks {side nets x0} {
+    global ORY ORX OLINKED
+    foreach n $nets {
+        if {[info exists OLINKED($side,$n)]} continue
+        if {![info exists ORY($side,near,$n)] || ![info exists ORY($side,far,$n)]} continue
+        set xl [expr {$x0 + 0.5}]
+        set y1 $ORY($side,near,$n); set y2 $ORY($side,far,$n)
+        rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
+        v2 $xl $y1; v2 $xl $y2
+        lappend ORX($side,near,$n) $xl; lappend ORX($side,far,$n) $xl
+        set OLINKED($side,$n) 1
+        set x0 [expr {$x0 + 1.5}]
+    }
+    return $x0
+}
+# nets kept next to the row (the OTA's names)
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN P1A P1B P2A P2B}
 set XEND 0.0
 set VSSTIES {}
 foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
@@ -676,6 +705,15 @@ foreach side {A B} {
             if {[lsearch $far $n] < 0} { lappend far $n }
         }
     }
+    # the high-impedance and CMFB nets on the tracks next to the row (short lines and links)
+    set hot {}
+    foreach n $OTAHOT { lappend hot [otanet $side $n] }
+    set nh {}; set nc {}
+    foreach n $near { if {[lsearch -exact $hot $n] >= 0} { lappend nh $n } else { lappend nc $n } }
+    set near [concat $nc [lreverse $nh]]
+    set fh {}; set fc {}
+    foreach n $far { if {[lsearch -exact $hot $n] >= 0} { lappend fh $n } else { lappend fc $n } }
+    set far [concat $fh $fc]
     set y0 [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
     set i 0
     foreach n $near { set ORY($side,near,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
@@ -716,6 +754,7 @@ foreach side {A B} {
             v2 $jx $ry
             lappend ORX($side,far,$bt) $jx
             set x0 [expr {$jx + 2.0}]
+            set x0 [otalinks $side [list $tn $bt] $x0]
             continue
         }
         set def $ODEV($kind/$w/$l/$nf)
@@ -760,6 +799,7 @@ foreach side {A B} {
         lappend ORX($side,far,$bn) $xr
         if {$bn eq "VSS"} { lappend VSSTIES $xr }
         set x0 [expr {$xfar + 0.8}]
+        set x0 [otalinks $side [list $dn $gn $sn $bn] $x0]
     }
     if {$x0 > $XEND} { set XEND $x0 }
     # guard ring round the copy: substrate tap (li), tied to VSS where the nfets' VSS lines cross it
@@ -780,21 +820,8 @@ foreach side {A B} {
     }
     set VSSTIES {}
 }
-# links (met2): a net on both rail sets of a copy, past the row's far end; a copy's port to its
-# switch row's rail, in the band left of the rows
-set xl [expr {$XEND + 20.0}]
+# links (met2): a copy's port to its switch row's rail, in the band left of the rows
 foreach side {A B} {
-    foreach key [array names ORY $side,near,*] {
-        set n [lindex [split $key ,] 2]
-        foreach other [list $side,far,$n] {
-            if {![info exists ORY($other)]} continue
-            set y1 $ORY($key); set y2 $ORY($other)
-            rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
-            v2 $xl $y1; v2 $xl $y2
-            lappend ORX($key) $xl; lappend ORX($other) $xl
-            set xl [expr {$xl + 1.5}]
-        }
-    }
     set xp $XLB($side)
     foreach n $OTANETS($side) {
         if {![info exists RAILY($side,$n)]} continue
