@@ -680,7 +680,7 @@ proc otalinks {side nets x0} {
     return $x0
 }
 # nets kept next to the row (the OTA's names)
-set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN P1A P1B P2A P2B}
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
 set XEND 0.0
 set VSSTIES {}
 foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
