@@ -102,10 +102,12 @@ set DLY {
     {MDN3 n 8    0.15 2 RESDB RESD VSS  VSS}
 }
 set DLYGLOBAL {RES VDDD VSS}
-# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first. RESB: the macro's port,
-# unused inside the cells since the release delay (a labelled stub).
-set RAILS(A) {A1_SP A1_SN AP AN XP XN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB A1_RESD A1_RESDB A1_RDN VDDD VSS}
-set RAILS(B) {B1_SP B1_SN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB B1_RESD B1_RESDB B1_RDN VDDD VSS}
+# Rails beside each switch row (met3, 1.6 pitch), nearest the switches first; a quiet rail (VCM,
+# VICM, a supply) beside each half of an output, never the other half or a phase line (side by
+# side over the row AP and AN coupled 114 fF, YN and P1 57 fF). RESB: the macro's port, unused
+# inside the cells since the release delay (a labelled stub).
+set RAILS(A) {A1_SP A1_SN AP VCM AN XP XN VICM YP VSS YN VDDD P1 P1B P2 P2B P1T P2T RES RESB A1_RESD A1_RESDB A1_RDN}
+set RAILS(B) {B1_SP B1_SN YP VCM YN AP VICM AN VSS VDDD P1 P1B P2 P2B P1T P2T RES RESB B1_RESD B1_RESDB B1_RDN}
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
 # source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
@@ -710,6 +712,13 @@ foreach side {A B} {
     foreach n $OTAHOT { lappend hot [otanet $side $n] }
     set nh {}; set nc {}
     foreach n $near { if {[lsearch -exact $hot $n] >= 0} { lappend nh $n } else { lappend nc $n } }
+    # VCM between the outputs' rails
+    set on [otanet $side OUTN]; set op [otanet $side OUTP]
+    if {[lsearch -exact $nc $on] >= 0 && [lsearch -exact $nc $op] >= 0 && [lsearch -exact $nc VCM] >= 0} {
+        set nc [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $nc VCM] $op]
+        set i [lsearch -exact $nc $on]
+        set nc [linsert $nc [expr {$i + 1}] VCM $op]
+    }
     set near [concat $nc [lreverse $nh]]
     set fh {}; set fc {}
     foreach n $far { if {[lsearch -exact $hot $n] >= 0} { lappend fh $n } else { lappend fc $n } }
