@@ -245,3 +245,27 @@ Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was
 Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
 Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
+
+## Drawn first resonator, third cut (reset change and local OTA wiring)
+### layout: the release delay's 0.42 um pfet, drain pad 0.035 um from its gate bar (met1.2)
+Cause: the release-delay cluster took the OTA rows' straps, one above and one below the contacts' centre; the 0.42/1 pfet's contacts are 0.3 um tall and its gate contacts sit just above them, so the drain's met1 pad came 0.035 um from the gate bar (Magic 12, KLayout 3 met1.2 errors, one device in each cell). Fix: for contacts under 0.5 um tall the vias sit at the contacts' centres, the drain leaves by a met2 stub of its own and the source reaches a strap 0.5 um beside the device.
+
+### extracted core: CMFB and inner nodes on row-long rails (closed at tt: settle 16.2 ns, CM within 18.1 mV)
+Cause: as in the note "extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt": a net with a drain and a gate, source or plate on one OTA copy ran on two rails, near and far, joined past the row's far end, so CMG, the CS plates and X1P/X1N ran most of the copy's 700 um. Fix: the row reordered (the input pair with its replica inputs beside the ports' links; cascodes and loads; the CMFB cluster beside the loads' gates, each CS between its switches, its phase inverters; then the replica, tail and logic), the two rails of a net joined in the gap after the first device that reaches it, MPU and MSRC drawn with drain and source swapped so that CMG has far rails only, and the high-impedance nets on the tracks next to the row. Wiring capacitance, total to every other net, in fF (A1's OTA / B1's; signoff's extraction, commits a39817c with the old wiring, 400d960):
+
+| net | old wiring | local wiring |
+|---|---|---|
+| CMG | 291 / 297 | 135 / 133 |
+| CSPT, CSNT | 158, 150 / 170, 162 | 39, 38 / 39, 38 |
+| CSPB, CSNB | 146, 139 / 157, 158 | 36, 35 / 36, 35 |
+| VBP | 200 / 206 | 132 / 130 |
+| X1P, X1N | 267, 252 / 272, 258 | 68, 69 / 68, 69 |
+| summing nodes SP, SN | 430, 423 / 286, 260 | 381, 375 / 238, 207 |
+
+What stays on the summing nodes is the array's: 67 fF a unit from each C2 unit's top-plate wiring to its own bottom plate (the same 4.4 % on every unit, so the ratios keep) and the top-plate buses. Settle bench at tt, extracted core with the fingers merged (layout/merge_fingers.py), commit 400d960: settle_ns 16.22 (A1; B1 12.01), cm_a1 0.9497 V, cm_b1 0.9641 V against the schematic's 0.9504 and 0.9460 (-0.7 and +18.1 mV; settle bench at tt on the schematic: 13.23 ns, B1 8.53), p1_err_pct 0.051 (schematic 0.00076), step error 0.28 % (0.28), 5.2 minutes a run (old wiring, commit a6bfd24: 22.24 ns, cm_a1 0.834 V).
+
+### extracted core: phase lines beside the CMFB plates moved B1's common mode 23 mV
+Cause: the first local wiring (commit 43992df) counted the CMFB's phase lines (P1A, P1B, P2A, P2B) with the nets kept next to the row, so they ran beside the CS plates: B1's CSPB 4.7 fF to P1B and 3.0 fF to P1A. Settle bench at tt: cm_b1 0.9689 V, 22.9 mV over the schematic's (cm_a1 11.6 mV over), settle_ns 16.63. Fix: the phase lines on farther tracks (CSPB to P1B 0.8 fF): cm_b1 16.5 mV over, cm_a1 2.0 mV under (commit f608c8a).
+
+### extracted core at ss_hot: settling 20.8 ns against the row's 20, sampling error 0.14 % against 0.1 (open)
+Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: settle_ns 21.19 (A1 21.18, B1 21.19), p1_err_pct 0.157, cm_err_mv 13.5, step error 0.23 %; the schematic reads 17.53 ns (B1 11.99), 0.022 % and 2.7 mV. Cause: the wiring left on the outputs and top plates: AP 674 fF and AN 635 fF in all (VSS 199, the C2 units 134, C3 bottom plates 47), A1's top plates 650 fF (each Cy and C3 unit's own 67 fF, A1TP to A1TN 72 fF), and B1TP to A1TN 61 fF (most likely where B1's met5 top-plate tracks run over A1's units; not traced). Tried: the outputs' halves apart (a quiet rail between them, none beside a phase line): AP to AN 114 to 40 fF, YP to YN 100 to 27 fF (commit 400d960): settle_ns 20.79 (A1; B1 18.33), p1_err_pct 0.143, cm_err_mv 15.3, step error 0.26 %, cm_a1 0.9592 and cm_b1 0.9653 V (schematic 0.9508, 0.9473). Still to do: the top-plate buses and met5 tracks of the array (A1TP to A1TN, B1 over A1), which this cut did not redraw.
