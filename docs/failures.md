@@ -256,3 +256,27 @@ Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3
 ## Top-plate switch drive (topsw, clkgen)
 ### topsw: 369 ohm at ss_hot against 300 (crossing ss_hot_rc_low 388)
 Cause: the lvt switch conducts least hot, and the 50 x 50 um booster lifted P1T only to 2.30 V there (VICM 0.82 V): the 5 um unit read 275 to 369 ohm over the channel range (switches bench, ss_hot, commit 371d46a). Either cure alone fell short. A wider unit loads the booster: 7 um with the 50 um booster lowered the gate 52 mV and read 293 ohm. A bigger booster alone saturates: its 2 um precharge device left the 9.8 pF booster 27 mV under VICMB, and 80 um added only 13 mV to 70 um (6 um with an 80 um booster: 279 ohm). Fix: 7 um a unit, boosters 70 x 70 um, precharge devices 4 um: 248 ohm at ss_hot, 162 at ss, 249 at ss_hot_rc_low (gate 2.36, 2.40, 2.31 V; switches bench, commit 4be7684). Costs: VICM pin current 45 to 57 uA at ss, and VICMB's mean 32 mV under VICM at ss (was 22) and 19 mV at ff (was 8); switch Vgs at most 1.73 V (ss_cold_hv crossing). Summing nodes at ff (debug copy of the settle bench, A1, four periods, end of p1 to end of p2): the common-mode step went from -6 to -23 mV (mean -14) to -3 to +15 mV (mean +6); the peak at P2T rising went from 180-199 mV to 234-251 mV; settle cm_err 33.2 to 31.2 mV; wake cm_err at ff 33.7 mV (still open, the CMFB's part).
+
+## Drawn first resonator, third cut (reset change and local OTA wiring)
+### layout: the release delay's 0.42 um pfet, drain pad 0.035 um from its gate bar (met1.2)
+Cause: the release-delay cluster took the OTA rows' straps, one above and one below the contacts' centre; the 0.42/1 pfet's contacts are 0.3 um tall and its gate contacts sit just above them, so the drain's met1 pad came 0.035 um from the gate bar (Magic 12, KLayout 3 met1.2 errors, one device in each cell). Fix: for contacts under 0.5 um tall the vias sit at the contacts' centres, the drain leaves by a met2 stub of its own and the source reaches a strap 0.5 um beside the device.
+
+### extracted core: CMFB and inner nodes on row-long rails (closed at tt: settle 16.2 ns, CM within 18.1 mV)
+Cause: as in the note "extracted core: output common mode 128 mV under VCM, settling 22.2 ns at tt": a net with a drain and a gate, source or plate on one OTA copy ran on two rails, near and far, joined past the row's far end, so CMG, the CS plates and X1P/X1N ran most of the copy's 700 um. Fix: the row reordered (the input pair with its replica inputs beside the ports' links; cascodes and loads; the CMFB cluster beside the loads' gates, each CS between its switches, its phase inverters; then the replica, tail and logic), the two rails of a net joined in the gap after the first device that reaches it, MPU and MSRC drawn with drain and source swapped so that CMG has far rails only, and the high-impedance nets on the tracks next to the row. Wiring capacitance, total to every other net, in fF (A1's OTA / B1's; signoff's extraction, commits a39817c with the old wiring, 400d960):
+
+| net | old wiring | local wiring |
+|---|---|---|
+| CMG | 291 / 297 | 135 / 133 |
+| CSPT, CSNT | 158, 150 / 170, 162 | 39, 38 / 39, 38 |
+| CSPB, CSNB | 146, 139 / 157, 158 | 36, 35 / 36, 35 |
+| VBP | 200 / 206 | 132 / 130 |
+| X1P, X1N | 267, 252 / 272, 258 | 68, 69 / 68, 69 |
+| summing nodes SP, SN | 430, 423 / 286, 260 | 381, 375 / 238, 207 |
+
+What stays on the summing nodes is the array's: 67 fF a unit from each C2 unit's top-plate wiring to its own bottom plate (the same 4.4 % on every unit, so the ratios keep) and the top-plate buses. Settle bench at tt, extracted core with the fingers merged (layout/merge_fingers.py), commit 400d960: settle_ns 16.22 (A1; B1 12.01), cm_a1 0.9497 V, cm_b1 0.9641 V against the schematic's 0.9504 and 0.9460 (-0.7 and +18.1 mV; settle bench at tt on the schematic: 13.23 ns, B1 8.53), p1_err_pct 0.051 (schematic 0.00076), step error 0.28 % (0.28), 5.2 minutes a run (old wiring, commit a6bfd24: 22.24 ns, cm_a1 0.834 V).
+
+### extracted core: phase lines beside the CMFB plates moved B1's common mode 23 mV
+Cause: the first local wiring (commit 43992df) counted the CMFB's phase lines (P1A, P1B, P2A, P2B) with the nets kept next to the row, so they ran beside the CS plates: B1's CSPB 4.7 fF to P1B and 3.0 fF to P1A. Settle bench at tt: cm_b1 0.9689 V, 22.9 mV over the schematic's (cm_a1 11.6 mV over), settle_ns 16.63. Fix: the phase lines on farther tracks (CSPB to P1B 0.8 fF): cm_b1 16.5 mV over, cm_a1 2.0 mV under (commit f608c8a).
+
+### extracted core at ss_hot: settling 20.8 ns against the row's 20, sampling error 0.14 % against 0.1 (open)
+Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: settle_ns 21.19 (A1 21.18, B1 21.19), p1_err_pct 0.157, cm_err_mv 13.5, step error 0.23 %; the schematic reads 17.53 ns (B1 11.99), 0.022 % and 2.7 mV. Cause: the wiring left on the outputs and top plates: AP 674 fF and AN 635 fF in all (VSS 199, the C2 units 134, C3 bottom plates 47), A1's top plates 650 fF (each Cy and C3 unit's own 67 fF, A1TP to A1TN 72 fF), and B1TP to A1TN 61 fF (most likely where B1's met5 top-plate tracks run over A1's units; not traced). Tried: the outputs' halves apart (a quiet rail between them, none beside a phase line): AP to AN 114 to 40 fF, YP to YN 100 to 27 fF (commit 400d960): settle_ns 20.79 (A1; B1 18.33), p1_err_pct 0.143, cm_err_mv 15.3, step error 0.26 %, cm_a1 0.9592 and cm_b1 0.9653 V (schematic 0.9508, 0.9473). Still to do: the top-plate buses and met5 tracks of the array (A1TP to A1TN, B1 over A1), which this cut did not redraw.
