@@ -44,10 +44,10 @@ set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
 #   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
-#   topsw unit:          nfet_01v8_lvt W 5 L 0.15 nf 1
+#   topsw unit:          nfet_01v8_lvt W 7 L 0.15 nf 1
 set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
-set TS_N {sky130_fd_pr__nfet_01v8_lvt 5.0 0.15 1}
+set TS_N {sky130_fd_pr__nfet_01v8_lvt 7.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
 # in row order, the summing-node switches first (nearest the OTA's input pair).
 set SW(A) {
