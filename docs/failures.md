@@ -245,3 +245,7 @@ Cause: with A1 at 1.0 mA and B1 at 0.4 mA the sampling-phase error at ss_hot was
 Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 1.4 mA read 19.77, 18.46 and 17.78 ns at ss_hot (settle bench, commits fdd2d6c, bb75804, 34af2bb; B1 at 0.4, 0.6, 0.6 mA), but its gain at vod = -0.5 V fell from 60.7 to 58.9 and 56.6 dB (ota_loop at ss_hot, limit 60; 63.2 dB at vod = 0 with 1.4 mA): at the larger current the cascodes on the low output leave saturation, and settle_step rose from 0.59 to 0.79 and 0.99 % (limit 1). 2/1 x 13 devices for 65 uA gave 68 to 70 uA (narrow devices off the 4/1 unit's ratio). Fix for this cut: A1 stays at 1.0 mA (NTAIL1 m = 5), inside the locked 20 ns but not the 18 ns design target; meeting both needs gm without current or capacitance on A1 (the cascode headroom at +-0.5 V, then the input pair's density), not done here.
 ### bias: start-up 2.8 us with NCAS and PCAS carrying the OTAs' cascode gates
 Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
+
+## OTA common-mode loop (wake common mode at ff)
+### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed by the note below)
+Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: a poly resistor (res_high_po_0p35, L 45, about 50 k) in series with each of the four p1 CMFB switches on the Cs side, so that Cs senses the outputs and CMG through a 5 to 8 ns low-pass and a 1 to 2 ns kick reaches it attenuated; Cs still shares 95 % with Cc in p1, and the switches' charge goes to the low-impedance side. Debug copy at ff: every OTA within 6.4 mV of VCM at the end of p2 from the first period after the release (two-phase pairs with the same resistors: 5 mV; not kept, it adds 0.2 pF on the outputs in p2).
