@@ -248,4 +248,7 @@ Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3
 
 ## OTA common-mode loop (wake common mode at ff)
 ### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed by the note below)
-Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: a poly resistor (res_high_po_0p35, L 45, about 50 k) in series with each of the four p1 CMFB switches on the Cs side, so that Cs senses the outputs and CMG through a 5 to 8 ns low-pass and a 1 to 2 ns kick reaches it attenuated; Cs still shares 95 % with Cc in p1, and the switches' charge goes to the low-impedance side. Debug copy at ff: every OTA within 6.4 mV of VCM at the end of p2 from the first period after the release (two-phase pairs with the same resistors: 5 mV; not kept, it adds 0.2 pF on the outputs in p2).
+Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: Cs senses the output CM through a low-pass: poly resistors (res_high_po_0p35) in series with the p1 CMFB switches on the Cs side, L 8 (about 10 k) on the output side and L 80 (about 90 k) on the CMG side, and a p1 switch (MS1EN/MS1EP) joining the two Cs bottom plates, so the CM path has 100 k against Cs (a 10 ns low-pass, which a 1 to 2 ns kick reaches attenuated) while the differential charge that Cs takes from the outputs at the start of p1 passes only the 10 k resistors and settles in about 1 ns. Wake bench at ff: cm_err 2.41 mV, cm_settle 0.20 us, wake 1.254 us (commit f2857e9); settle bench at ss_hot: 17.48 ns, p1 0.027 %, step 0.486 % (commit f2857e9; 17.53 ns, 0.022 %, 0.492 % at 371d46a).
+
+### ota: the CMFB's sense resistors on both sides doubled the p1 sampling error (closed)
+Cause: the first cut of the fix above put L 45 (about 50 k) on all four sides (commit c828672): wake cm_err 2.64 mV at ff, 4.35 tt, 5.30 ss, 6.41 ss_hot, but the settle bench at ss_hot read p1_err 0.145 % (row 0.1; 0.022 % at 371d46a), and 0.095 % with L 20. At the start of p1 each Cs, refreshed to the same VCM - VBP, takes the outputs' differential voltage, and that charge flowed through all four resistors (2R Cs, 10 ns), so A1 was still being pulled when B1 sampled it. Fix: the split above, with the bottom plates joined in p1, which takes the differential charge out of the large resistors.
