@@ -247,7 +247,7 @@ Cause: A1's error decays with its loop's gm over about 5 pF; A1 at 1.0, 1.2 and 
 Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3 us, charged by 8.4 uA; PCAS (6 pF) was pulled down from VDDA by a 6 uA sink and then settled through RP (60 k); bias bench 2.81 us at tt (NCAS 2.23, PCAS 2.81), commit fdd2d6c. Fix: both stacks scaled in current at the same levels: NCAS stack x 6 (MPN m = 12, 50 uA; D1N m = 6; RN L 4.59, RTN L 1.78, node R about 10 k, tau 80 ns), PCAS stack x 12 (MNS m = 12, 72 uA; MPR 36/0.5; RP L 3.24, tau about 50 ns). A first x 4 / x 8 step read 0.62 us at tt; its resistors scaled by L alone missed the levels by 50 mV (the contact resistance does not scale: R is about 1.1 k/um plus 1.2 k). No new VDDA path in power-down: the added devices sit in branches that are already cut (VDDS, NB) or clamped. Cost: 108 uA more (0.19 mW); bias block 0.70 mW at tt with the NTAIL currents, over the architecture's 0.2 mW line for the bias (which was already 0.44 mW).
 
 ## OTA common-mode loop (wake common mode at ff)
-### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed by the note below)
+### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed)
 Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: Cs senses the output CM through a low-pass: poly resistors (res_high_po_0p35) in series with the p1 CMFB switches on the Cs side, L 8 (about 10 k) on the output side and L 80 (about 90 k) on the CMG side, and a p1 switch (MS1EN/MS1EP) joining the two Cs bottom plates, so the CM path has 100 k against Cs (a 10 ns low-pass, which a 1 to 2 ns kick reaches attenuated) while the differential charge that Cs takes from the outputs at the start of p1 passes only the 10 k resistors and settles in about 1 ns. Wake bench at ff: cm_err 2.41 mV, cm_settle 0.20 us, wake 1.254 us (commit f2857e9); settle bench at ss_hot: 17.48 ns, p1 0.027 %, step 0.486 % (commit f2857e9; 17.53 ns, 0.022 %, 0.492 % at 371d46a).
 
 ### ota: the CMFB's sense resistors on both sides doubled the p1 sampling error (closed)
