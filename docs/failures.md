@@ -252,3 +252,6 @@ Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured fou
 
 ### ota: the CMFB's sense resistors on both sides doubled the p1 sampling error (closed)
 Cause: the first cut of the fix above put L 45 (about 50 k) on all four sides (commit c828672): wake cm_err 2.64 mV at ff, 4.35 tt, 5.30 ss, 6.41 ss_hot, but the settle bench at ss_hot read p1_err 0.145 % (row 0.1; 0.022 % at 371d46a), and 0.095 % with L 20. At the start of p1 each Cs, refreshed to the same VCM - VBP, takes the outputs' differential voltage, and that charge flowed through all four resistors (2R Cs, 10 ns), so A1 was still being pulled when B1 sampled it. Fix: the split above, with the bottom plates joined in p1, which takes the differential charge out of the large resistors.
+
+### ota_loop: no operating point at ff, vod = +0.5 V, with the bottom-plate switch MS1E (open)
+Cause not found: with MS1EN/MS1EP (the p1 switch joining the Cs bottom plates) the ota_loop bench at ff, vod = +0.5 V, falls back to a transient operating point and had not finished after 12 minutes (commit f2857e9); the same deck with the 371d46a OTA, or with f2857e9's OTA without MS1E, converges in under 3 minutes (gain 64.2 dB, pm 64.68 deg at 371d46a, 64.09 deg without MS1E; cm_pm 86.4 deg in all three). vod = -0.5 and 0 converge with MS1E (ff: A1 gain 66.6 dB, pm 64.6 deg at vod 0). Without MS1E the differential charge passes the 90 k resistors and p1 sampling reads 0.145 % at ss_hot (note above). Being tried: all four resistors at L 8 (about 10 k) without MS1E.
