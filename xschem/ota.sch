@@ -431,31 +431,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 3600 0 0 {name=RSPT L=8 model=res_high_p
 C {devices/lab_pin.sym} 0 3570 0 1 {name=l269 lab=CSPTR}
 C {devices/lab_pin.sym} 0 3630 0 1 {name=l270 lab=CSPT}
 C {devices/lab_pin.sym} -20 3600 0 0 {name=l271 lab=VSS}
-T {RSPT: L 8, about 10 k, and RSPB L 80, about 90 k: Cs senses the output CM through 100 k, a 10 ns low-pass: the p1 switches open while the cell's own switches kick the outputs by 30 to 130 mV, and an unfiltered Cs took that kick as the CM (36 mV off at ff); the output side kept small so the differential charge (through RSPT, RSNT and MS1E only) settles in about 1 ns, as p1 sampling needs} 120 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 3600 0 0 {name=RSPB L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RSPT: L 8, about 10 k: with RSPB, Cs senses the outputs through 20 k, a 2 ns low-pass: the p1 switches open while the cell's own switches kick the outputs by 30 to 130 mV, and an unfiltered Cs took that kick as the CM (36 mV off at ff); larger R also slows the differential charge Cs takes at the start of p1 (L 45: p1 sampling 0.145 % at ss_hot)} 120 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 3600 0 0 {name=RSPB L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 3570 0 1 {name=l272 lab=CSPBR}
 C {devices/lab_pin.sym} 700 3630 0 1 {name=l273 lab=CSPB}
 C {devices/lab_pin.sym} 680 3600 0 0 {name=l274 lab=VSS}
-T {RSPB: the bulk of the CM low-pass, outside the differential path (MS1E joins the bottom plates)} 820 3580 0 0 0.2 0.2 {}
+T {RSPB: as RSPT on the CMG side, which follows the kick through Cc} 820 3580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 3600 0 0 {name=RSNT L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 3570 0 1 {name=l275 lab=CSNTR}
 C {devices/lab_pin.sym} 1400 3630 0 1 {name=l276 lab=CSNT}
 C {devices/lab_pin.sym} 1380 3600 0 0 {name=l277 lab=VSS}
 T {RSNT: as RSPT} 1520 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 3600 0 0 {name=RSNB L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 3600 0 0 {name=RSNB L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 3570 0 1 {name=l278 lab=CSNBR}
 C {devices/lab_pin.sym} 2100 3630 0 1 {name=l279 lab=CSNB}
 C {devices/lab_pin.sym} 2080 3600 0 0 {name=l280 lab=VSS}
 T {RSNB: as RSPB} 2220 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 3600 0 0 {name=MS1EN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3570 0 1 {name=l281 lab=CSPB}
-C {devices/lab_pin.sym} 2820 3630 0 1 {name=l282 lab=CSNB}
-C {devices/lab_pin.sym} 2780 3600 0 0 {name=l283 lab=P1A}
-C {devices/lab_pin.sym} 2820 3600 0 1 {name=l284 lab=VSS}
-T {MS1EN: p1: joins the two Cs bottom plates, so the differential charge does not pass RSPB and RSNB} 2920 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 3600 0 0 {name=MS1EP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3520 3570 0 1 {name=l285 lab=CSNB}
-C {devices/lab_pin.sym} 3520 3630 0 1 {name=l286 lab=CSPB}
-C {devices/lab_pin.sym} 3480 3600 0 0 {name=l287 lab=P1B}
-C {devices/lab_pin.sym} 3520 3600 0 1 {name=l288 lab=VDDA}
-T {MS1EP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 3620 3580 0 0 0.2 0.2 {}
