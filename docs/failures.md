@@ -280,3 +280,14 @@ Cause: the first local wiring (commit 43992df) counted the CMFB's phase lines (P
 
 ### extracted core at ss_hot: settling 20.8 ns against the row's 20, sampling error 0.14 % against 0.1 (open)
 Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: settle_ns 21.19 (A1 21.18, B1 21.19), p1_err_pct 0.157, cm_err_mv 13.5, step error 0.23 %; the schematic reads 17.53 ns (B1 11.99), 0.022 % and 2.7 mV. Cause: the wiring left on the outputs and top plates: AP 674 fF and AN 635 fF in all (VSS 199, the C2 units 134, C3 bottom plates 47), A1's top plates 650 fF (each Cy and C3 unit's own 67 fF, A1TP to A1TN 72 fF), and B1TP to A1TN 61 fF (most likely where B1's met5 top-plate tracks run over A1's units; not traced). Tried: the outputs' halves apart (a quiet rail between them, none beside a phase line): AP to AN 114 to 40 fF, YP to YN 100 to 27 fF (commit 400d960): settle_ns 20.79 (A1; B1 18.33), p1_err_pct 0.143, cm_err_mv 15.3, step error 0.26 %, cm_a1 0.9592 and cm_b1 0.9653 V (schematic 0.9508, 0.9473). Still to do: the top-plate buses and met5 tracks of the array (A1TP to A1TN, B1 over A1), which this cut did not redraw.
+
+## OTA common-mode loop (wake common mode at ff)
+### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed)
+Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: Cs senses the output CM through a low-pass: poly resistors (res_high_po_0p35) in series with the p1 CMFB switches on the Cs side, L 8 (about 10 k) on the output side and L 80 (about 90 k) on the CMG side, and a p1 switch (MS1EN/MS1EP) joining the two Cs bottom plates, so the CM path has 100 k against Cs (a 10 ns low-pass, which a 1 to 2 ns kick reaches attenuated) while the differential charge that Cs takes from the outputs at the start of p1 passes only the 10 k resistors and settles in about 1 ns. Wake bench at ff: cm_err 2.41 mV, cm_settle 0.20 us, wake 1.254 us (commit f2857e9); settle bench at ss_hot: 17.48 ns, p1 0.027 %, step 0.486 % (commit f2857e9; 17.53 ns, 0.022 %, 0.492 % at 371d46a).
+
+### ota: the CMFB's sense resistors on both sides doubled the p1 sampling error (closed)
+Cause: the first cut of the fix above put L 45 (about 50 k) on all four sides (commit c828672): wake cm_err 2.64 mV at ff, 4.35 tt, 5.30 ss, 6.41 ss_hot, but the settle bench at ss_hot read p1_err 0.145 % (row 0.1; 0.022 % at 371d46a), and 0.095 % with L 20. At the start of p1 each Cs, refreshed to the same VCM - VBP, takes the outputs' differential voltage, and that charge flowed through all four resistors (2R Cs, 10 ns), so A1 was still being pulled when B1 sampled it. Fix: the split above, with the bottom plates joined in p1, which takes the differential charge out of the large resistors.
+
+### ota_loop: no operating point at ff, vod = +0.5 V, with the bottom-plate switch MS1E (open)
+Cause not found: with MS1EN/MS1EP (the p1 switch joining the Cs bottom plates) the ota_loop bench at ff, vod = +0.5 V, falls back to a transient operating point and had not finished after 12 minutes (commit f2857e9); the same deck with the 371d46a OTA, or with f2857e9's OTA without MS1E, converges in under 3 minutes (gain 64.2 dB, pm 64.68 deg at 371d46a, 64.09 deg without MS1E; cm_pm 86.4 deg in all three). vod = -0.5 and 0 converge with MS1E (ff: A1 gain 66.6 dB, pm 64.6 deg at vod 0). Without MS1E the differential charge passes the 90 k resistors and p1 sampling reads 0.145 % at ss_hot (note above). Being tried: all four resistors at L 8 (about 10 k) without MS1E.
+Fix for this cut: MS1E removed and all four sense resistors at L 8 (about 10 k; a 2 ns CM low-pass): wake cm_err 8.85 mV at ff, settle bench at ss_hot 17.48 ns, p1 0.041 %, step 0.487 %, ota_loop at ff vod +0.5 converges (gain 64.2 dB, pm 64.62 deg, cm_pm 86.4 deg) (commit after 975ffef). The MS1E split (2.4 mV at ff, p1 0.027 %) waits on the operating point.
