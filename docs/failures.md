@@ -291,3 +291,14 @@ Cause: the first cut of the fix above put L 45 (about 50 k) on all four sides (c
 ### ota_loop: no operating point at ff, vod = +0.5 V, with the bottom-plate switch MS1E (open)
 Cause not found: with MS1EN/MS1EP (the p1 switch joining the Cs bottom plates) the ota_loop bench at ff, vod = +0.5 V, falls back to a transient operating point and had not finished after 12 minutes (commit f2857e9); the same deck with the 371d46a OTA, or with f2857e9's OTA without MS1E, converges in under 3 minutes (gain 64.2 dB, pm 64.68 deg at 371d46a, 64.09 deg without MS1E; cm_pm 86.4 deg in all three). vod = -0.5 and 0 converge with MS1E (ff: A1 gain 66.6 dB, pm 64.6 deg at vod 0). Without MS1E the differential charge passes the 90 k resistors and p1 sampling reads 0.145 % at ss_hot (note above). Being tried: all four resistors at L 8 (about 10 k) without MS1E.
 Fix for this cut: MS1E removed and all four sense resistors at L 8 (about 10 k; a 2 ns CM low-pass): wake cm_err 8.85 mV at ff, settle bench at ss_hot 17.48 ns, p1 0.041 %, step 0.487 %, ota_loop at ff vod +0.5 converges (gain 64.2 dB, pm 64.62 deg, cm_pm 86.4 deg) (commit after 975ffef). The MS1E split (2.4 mV at ff, p1 0.027 %) waits on the operating point.
+
+### wake bench: common mode 20 to 25 mV off at ff after VALID, with the 7 um top-plate switch (open)
+Cause: the two fixes were made apart: the CMFB's sense resistors against the 5 um top-plate switch (wake
+at ff 1.254 us, cm_err 8.85 mV), the 7 um switch with 70 um boosters against the old CMFB. Together
+(commit 3649fc0, schematic, wake bench at ff): cm_err_mv 8.84 (the last p2 before VALID, two periods
+after the release) but the free-running common mode then drifts to 20 to 25 mV from VCM in the periods
+after VALID (samples 27 to 48 of 49), so cm_settle_us reads 2.40 and wake_us the interval's length
+(2.5 us). The larger switch's gate charge kicks the outputs harder at the phase edges than the 2 ns
+sense low-pass removes. Settle bench at ss_hot on the same netlist: 17.37 ns, p1 0.032 %, step 0.56 %.
+Fix not made in this cut: the sense resistors' split with the bottom plates joined in p1 (2.4 mV at ff
+with the 5 um switch) waits on its ota_loop operating point (note above).
