@@ -6,9 +6,6 @@
 *   gm_a1_ms     A1's transconductance at 1 MHz
 * The network (see its own header): the OTA copies in their cells' networks, the real bias block.
 .include $ROOT/benches/ota_network.spice
-* operating point: straight to source stepping. From the bare start, Newton and gmin stepping fail
-* here at vod = +-0.5 V (even from the solution's own node voltages) and cost 60 % of each point.
-.option noopiter gminsteps=0
 
 .control
 set num_threads=1

@@ -13,8 +13,6 @@ ota_swing: OTA gain against output offset, in each cell's network (architecture 
 * leaves no plot: each reading starts from an empty set of plots and a sentinel, and a copy whose
 * analysis failed is named, its figure is not printed, and the deck prints no row figure.
 .include $ROOT/benches/ota_network.spice
-* operating point: straight to source stepping (Newton and gmin stepping fail here off vod = 0)
-.option noopiter gminsteps=0
 
 .control
 set num_threads=1

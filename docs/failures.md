@@ -256,3 +256,9 @@ Cause: NCAS (8 pF) settled through RN (36 k) plus the diode stack, tau about 0.3
 ## Top-plate switch drive (topsw, clkgen)
 ### topsw: 369 ohm at ss_hot against 300 (crossing ss_hot_rc_low 388)
 Cause: the lvt switch conducts least hot, and the 50 x 50 um booster lifted P1T only to 2.30 V there (VICM 0.82 V): the 5 um unit read 275 to 369 ohm over the channel range (switches bench, ss_hot, commit 371d46a). Either cure alone fell short. A wider unit loads the booster: 7 um with the 50 um booster lowered the gate 52 mV and read 293 ohm. A bigger booster alone saturates: its 2 um precharge device left the 9.8 pF booster 27 mV under VICMB, and 80 um added only 13 mV to 70 um (6 um with an 80 um booster: 279 ohm). Fix: 7 um a unit, boosters 70 x 70 um, precharge devices 4 um: 248 ohm at ss_hot, 162 at ss, 249 at ss_hot_rc_low (gate 2.36, 2.40, 2.31 V; switches bench, commit 4be7684). Costs: VICM pin current 45 to 57 uA at ss, and VICMB's mean 32 mV under VICM at ss (was 22) and 19 mV at ff (was 8); switch Vgs at most 1.73 V (ss_cold_hv crossing). Summing nodes at ff (debug copy of the settle bench, A1, four periods, end of p1 to end of p2): the common-mode step went from -6 to -23 mV (mean -14) to -3 to +15 mV (mean +6); the peak at P2T rising went from 180-199 mV to 234-251 mV; settle cm_err 33.2 to 31.2 mV; wake cm_err at ff 33.7 mV (still open, the CMFB's part).
+
+## OTA network benches (ota_loop, ota_swing): run time and the ff_cold operating point
+### ota_loop and ota_swing: most of their time went on operating points that failed first
+Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. Both decks go straight to source stepping (noopiter, gminsteps=0), and the servos use tanh in place of min/max (same slope and limits). Times and figures in the lead's report of this branch.
+### ota_loop: a silent vod in hand runs
+Cause: the network sets .param vod=0 and signoff's own vod comes once in the header and again after the deck; a hand run of signoff's deck without that trailer runs at vod = 0 while its header reads 0.5. Fix: none needed in signoff's runs (the trailer wins); hand runs must keep the trailer.
