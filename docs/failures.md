@@ -259,6 +259,6 @@ Cause: the lvt switch conducts least hot, and the 50 x 50 um booster lifted P1T 
 
 ## OTA network benches (ota_loop, ota_swing): run time and the ff_cold operating point
 ### ota_loop and ota_swing: most of their time went on operating points that failed first
-Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. Both decks go straight to source stepping (noopiter, gminsteps=0), and the servos use tanh in place of min/max (same slope and limits). Times and figures in the lead's report of this branch.
+Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. The servos use tanh in place of min/max (same slope and limits). Going straight to source stepping (noopiter, gminsteps=0) cut a point at vod = +0.5 V from 23 to 9 s, but at tt, vod = -0.5 V source stepping alone failed (singular matrix at xbxa1p2.n4, transient op): the decks keep ngspice's whole chain, so each point still pays for the failed Newton and gmin stepping.
 ### ota_loop: a silent vod in hand runs
 Cause: the network sets .param vod=0 and signoff's own vod comes once in the header and again after the deck; a hand run of signoff's deck without that trailer runs at vod = 0 while its header reads 0.5. Fix: none needed in signoff's runs (the trailer wins); hand runs must keep the trailer.
