@@ -259,7 +259,7 @@ Cause: the lvt switch conducts least hot, and the 50 x 50 um booster lifted P1T 
 
 ## OTA network benches (ota_loop, ota_swing): run time and the ff_cold operating point
 ### ota_loop and ota_swing: most of their time went on operating points that failed first
-Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. The servos use tanh in place of min/max (same slope and limits). Going straight to source stepping (noopiter, gminsteps=0) cut a point at vod = +0.5 V from 23 to 9 s, but at tt, vod = -0.5 V source stepping alone failed (singular matrix at xbxa1p2.n4, transient op): the decks keep ngspice's whole chain, so each point still pays for the failed Newton and gmin stepping. Source stepping alone also moved ota_swing's readings: at tt three copies read their 6 dB swing 37.5 mV short on the negative side (the full chain and each copy alone agree on the old figure).
+Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. The servos use tanh in place of min/max (same slope and limits). Going straight to source stepping (noopiter, gminsteps=0) cut a point at vod = +0.5 V from 23 to 9 s, but at tt, vod = -0.5 V source stepping alone failed (singular matrix at xbxa1p2.n4, transient op): the decks keep ngspice's whole chain, so each point still pays for the failed Newton and gmin stepping. Result (benches at commit 8324968, CPU seconds, one run at a time): ota_loop over tt and ss_hot at vod -0.5, 0, +0.5, 449 s before and 350 s after; ota_swing 225 to 143 s at tt and 242 to 126 s at ss_hot; figures as before within 0.11 dB and 0.1 degree (the row figures gain_db and pm_deg within 0.005 dB and 0.0002 degree). Source stepping alone also moved ota_swing's readings: at tt three copies read their 6 dB swing 37.5 mV short on the negative side (the full chain and each copy alone agree on the old figure).
 ### ota_loop at ff_cold, vod = +-0.5 V: still no operating point (open)
 Cause, as far as seen: at ff, -40 C the CMFB capacitor plates (CSPT, CSPB, CSNT, CSNB) reach DC only through their switches, whose off-state conductance at -40 C is nearly nothing; while the supplies are stepped or ramped those switches are off and the plates float. Newton, both gmin steppings and source stepping fail, and the transient op reports a singular matrix at xgm.xo.csnt and xgm.xo.cspb, then at xb1p1.xo.p1a and xb1p1.xo.cspb (crossing configuration, ff_cold, vod = +0.5 V, commit 8324968, with the tanh servo; run stopped during the transient op). Not fixed in this cut; the bench's own start (nodesets on these plates at the levels their switches give, VCM, VBP, CMG or the outputs, or a transient op with the plates held) is the next thing to try.
 ### ota_loop: a silent vod in hand runs
