@@ -9,48 +9,36 @@
 
 .control
 set num_threads=1
-* the four AC runs share one operating point: the injections are AC sources of magnitude 0 or 1
-* (alter, no re-parse), and keepopinfo keeps each run's operating point (op1 with ac1, ...)
-option keepopinfo
-* run 1: differential current into the outputs -> beta; run 2: into the summing nodes -> A
-* run 3: common-mode current into the outputs -> CM beta; run 4: into the CMFB node -> CM forward gain
-foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.ido[acmag] = 1
-end
-ac dec 20 100 10g
-foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.ido[acmag] = 0
-  alter @i.{$c}.ids[acmag] = 1
-end
-alter @v.xgm.vip[acmag] = 0.5
-alter @v.xgm.vin[acmag] = -0.5
-ac dec 20 100 10g
-foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.ids[acmag] = 0
-  alter @i.{$c}.icp[acmag] = 0.5
-  alter @i.{$c}.icn[acmag] = 0.5
-end
-alter @v.xgm.vip[acmag] = 0
-alter @v.xgm.vin[acmag] = 0
-ac dec 20 100 10g
-foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.icp[acmag] = 0
-  alter @i.{$c}.icn[acmag] = 0
-  alter @i.{$c}.icg[acmag] = 1
-end
-ac dec 20 100 10g
-* operating point of the biases (diagnostic lines, from run 1's operating point): VICM, NCAS,
-* VDDA - PCAS, the IREF pin, and the A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
+* operating point of the biases (diagnostic lines): VICM, NCAS, VDDA - PCAS, the IREF pin, and the
+* A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
+op
 foreach c xa1p2 xb1p2 xa2p2 xb2p2
-  let bvicm = op1.v(vicm{$c})
-  let bncas = op1.v(ncas{$c})
-  let bpcas = op1.v(vdda) - op1.v(pcas{$c})
-  let biref = op1.v(xb{$c}.iref)
-  let bnt = op1.v(nt{$c})
-  let bsrc = op1.v({$c}.xo.src)
-  let bndr = op1.v({$c}.xo.ndr)
+  let bvicm = v(vicm{$c})
+  let bncas = v(ncas{$c})
+  let bpcas = v(vdda) - v(pcas{$c})
+  let biref = v(xb{$c}.iref)
+  let bnt = v(nt{$c})
+  let bsrc = v({$c}.xo.src)
+  let bndr = v({$c}.xo.ndr)
   echo "bias $c vicm" $&bvicm "ncas" $&bncas "vdda_pcas" $&bpcas "iref_pin" $&biref "nt" $&bnt "src" $&bsrc "ndr" $&bndr
 end
+* run 1: differential current into the outputs -> beta; run 2: into the summing nodes -> A
+* run 3: common-mode current into the outputs -> CM beta; run 4: into the CMFB node -> CM forward gain
+alterparam ido=1
+reset
+ac dec 20 100 10g
+alterparam ido=0
+alterparam ids=1
+reset
+ac dec 20 100 10g
+alterparam ids=0
+alterparam ico=1
+reset
+ac dec 20 100 10g
+alterparam ico=0
+alterparam icg=1
+reset
+ac dec 20 100 10g
 let gmin_db = 1000
 let lgmin_db = 1000
 let pmmin = 1000

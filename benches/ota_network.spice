@@ -50,12 +50,11 @@ CSWN sn 0 20f
 CLP op vicm {cl}
 CLN on vicm {cl}
 * slow servos, DC only
-* servo: slope 50 V/V, limit +-0.3 V; tanh rather than min/max so that Newton sees a slope everywhere
-BSP spd 0 V = V(vicm) + 0.3*tanh(50/0.3*(V(vodn) - V(op) + V(on)))
-BSN snd 0 V = V(vicm) - 0.3*tanh(50/0.3*(V(vodn) - V(op) + V(on)))
+BSP spd 0 V = V(vicm) + max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+BSN snd 0 V = V(vicm) - max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
 LSP spd sp 1e9
 LSN snd sn 1e9
-BCM cmd 0 V = V(vdda) - 1.2 + 0.6*tanh(20/0.6*(0.5*(V(op) + V(on)) - V(vcm)))
+BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm))))
 LCM cmd xo.cmg 1e9
 * injections for the loop gains (one at a time)
 IDO on op dc 0 ac {ido}
@@ -75,11 +74,11 @@ CSN on osn 1
 * 1 Ohm sense resistors: the output sees a short against its 100 kOhm
 RMP osp vcm 1
 RMN osn vcm 1
-BSP ipd 0 V = V(vicm) + 0.3*tanh(50/0.3*(V(vodn) - V(op) + V(on)))
-BSN ind 0 V = V(vicm) - 0.3*tanh(50/0.3*(V(vodn) - V(op) + V(on)))
+BSP ipd 0 V = V(vicm) + max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
+BSN ind 0 V = V(vicm) - max(-0.3, min(0.3, 50*(V(vodn) - V(op) + V(on))))
 VIP ip ipd dc 0 ac {0.5*ids}
 VIN in ind dc 0 ac {-0.5*ids}
-BCM cmd 0 V = V(vdda) - 1.2 + 0.6*tanh(20/0.6*(0.5*(V(op) + V(on)) - V(vcm)))
+BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm))))
 LCM cmd xo.cmg 1e9
 .ends
 

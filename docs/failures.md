@@ -310,3 +310,8 @@ Cause: each AC run solved the whole network's operating point from scratch (ngsp
 Cause, as far as seen: at ff, -40 C the CMFB capacitor plates (CSPT, CSPB, CSNT, CSNB) reach DC only through their switches, whose off-state conductance at -40 C is nearly nothing; while the supplies are stepped or ramped those switches are off and the plates float. Newton, both gmin steppings and source stepping fail, and the transient op reports a singular matrix at xgm.xo.csnt and xgm.xo.cspb, then at xb1p1.xo.p1a and xb1p1.xo.cspb (crossing configuration, ff_cold, vod = +0.5 V, commit 8324968, with the tanh servo; run stopped during the transient op). Not fixed in this cut; the bench's own start (nodesets on these plates at the levels their switches give, VCM, VBP, CMG or the outputs, or a transient op with the plates held) is the next thing to try.
 ### ota_loop: a silent vod in hand runs
 Cause: the network sets .param vod=0 and signoff's own vod comes once in the header and again after the deck; a hand run of signoff's deck without that trailer runs at vod = 0 while its header reads 0.5. Fix: none needed in signoff's runs (the trailer wins); hand runs must keep the trailer.
+Taken back at the merge with the CMFB's sense resistors (commit a3123be): with them, the faster ota_loop
+found no operating point at ss_hot, vod -0.5 V (transient operating point failed), and ota_swing none at
+ss_hot, while the former bench on the same OTA converged at every vod (gain_db 60.8816 at +-0.5 V,
+66.6859 at 0). The benches are the former ones again; the time saving waits on an operating point that
+holds with the resistors.
