@@ -57,20 +57,20 @@ set SW(A) {
     {RSN  tg 6 A1_SN  VICM {A1_RESD A1_RESDB}}
     {TP1  ts 18 A1_TP VICM {P1T}}
     {TN1  ts 18 A1_TN VICM {P1T}}
-    {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
-    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
-    {SDP2 tg 3 DP     VCM  {P2 P2B}}
-    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
-    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
     {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
+    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
+    {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
+    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
     {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
     {S3N2 tg 6 A1_B3N VCM  {P2 P2B}}
-    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
     {SYN2 tg 6 A1_BYN VCM  {P2 P2B}}
-    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
-    {SDN2 tg 3 DN     VCM  {P2 P2B}}
+    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
     {SXN2 tg 3 A1_BXN VCM  {P2 P2B}}
-    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
+    {SDP2 tg 3 DP     VCM  {P2 P2B}}
+    {SDN2 tg 3 DN     VCM  {P2 P2B}}
 }
 set SW(B) {
     {RSP  tg 3 B1_SP VICM  {B1_RESD B1_RESDB}}
@@ -80,13 +80,13 @@ set SW(B) {
     {TP1  ts 6 B1_TP VICM  {P1T}}
     {TN1  ts 6 B1_TN VICM  {P1T}}
     {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
-    {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
+    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
     {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
+    {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
+    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
     {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
     {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
-    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
-    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
-    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
 }
 # Release delay of each delay cell (delay_a, delay_b: RES up at once, down 6 to 13 ns later), a
 # cluster at the start of its switch row beside the clearing switches RSP, RSN that it drives.
@@ -136,16 +136,10 @@ set OTA {
     {MSRCP  plvt 2 0.35 1 VBP PREB CMG VDDA}
     {CCP    cap 10 10 1 OUTP CMG - -}
     {CCN    cap 10 10 1 OUTN CMG - -}
-    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
-    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
-    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
-    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
-    {CSP    cap 7 7 1 CSPT CSPB - -}
-    {CSN    cap 7 7 1 CSNT CSNB - -}
-    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
-    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
-    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
-    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
+    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
+    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
+    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
+    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
     {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
     {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
     {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
@@ -154,6 +148,16 @@ set OTA {
     {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
     {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
     {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
+    {CSP    cap 7 7 1 CSPT CSPB - -}
+    {CSN    cap 7 7 1 CSNT CSNB - -}
+    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
+    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
+    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
+    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
+    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
     {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
     {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
     {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
@@ -172,10 +176,6 @@ set OTA {
     {MT     n    300 0.5 30 SRC NTAIL TS VSS}
     {MTX    n    150 0.5 15 TS PDB VSS VSS}
     {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
-    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
-    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
-    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
-    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
     {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
     {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
     {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
