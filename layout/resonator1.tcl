@@ -8,9 +8,12 @@
 # Unit capacitor Cu1 (cap_mim_m3_1): 2 fF/um^2 (27.24 + 0.15)^2 = 1.5 pF.
 set CU 27.24
 # Array grid: 6 x 4 active places inside a ring of dummies (8 x 6 in all).
-#   PX: unit 29.1 wide + 8.0 channel for four met4 bottom-plate lines (0.8 wide, 1.6 pitch)
+#   PX: unit 29.1 wide + 21.0 channel: four met4 bottom-plate lines of the unit on its left (0.8 wide,
+#       1.6 pitch), then four met5 top-plate tracks of the unit on its right (1.6 wide, 3.2 pitch), so
+#       that no top-plate track runs over another unit's plates (over the units, A1's tracks coupled
+#       A1_TP to A1_TN 72 fF and B1's tracks A1_TN to B1_TP 61 fF)
 #   PY: unit 27.64 tall + 3.0 gap (met3 plates, room for dummy bridges)
-set PX 37.1
+set PX 50.1
 set PY 30.64
 set NCOL 6
 set NROW 4
@@ -36,11 +39,13 @@ array set UNIT {
     B3P {B1_TP  B1_B3P B}   B3N {B1_TN  B1_B3N B}
     B2P {B1_SP  YP     B}   B2N {B1_SN  YN     B}
 }
-# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4.
+# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4. The top
+# plates' P half (top plate, summing node: one node in p2) 8 um from the N half, so that no P bus
+# runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF).
 set BOTBUS(A) {A1_BXP A1_BXN DP DN A1_BYP A1_BYN A1_B3P A1_B3N AP AN}
-set TOPBUS(A) {A1_TP A1_TN A1_SP A1_SN}
+set TOPBUS(A) {A1_TP A1_SP A1_SN A1_TN}
 set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
-set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
+set TOPBUS(B) {B1_TP B1_SP B1_SN B1_TN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
 #   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
@@ -521,10 +526,11 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
             # dummy: top plate joined to bottom plate, plates joined to the ring (VSS); an inner one
             # by a met3 bridge to the ring column beside it
             rect m4 [expr {$x+26.5}] [expr {$y+0.4}] [expr {$x+28.9}] [expr {$y+27.2}]
+            # (4 um tall: the top-plate tracks cross it short)
             if {$ac == 0} {
-                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+2}] [expr {$x+1}] [expr {$y+$UH-2}]
+                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+$UH/2-2}] [expr {$x+1}] [expr {$y+$UH/2+2}]
             } elseif {$ac == $NCOL-1} {
-                rect m3 [expr {$x+$UW-1}] [expr {$y+2}] [expr {$x+$PX+1}] [expr {$y+$UH-2}]
+                rect m3 [expr {$x+$UW-1}] [expr {$y+$UH/2-2}] [expr {$x+$PX+1}] [expr {$y+$UH/2+2}]
             }
             continue
         }
@@ -535,21 +541,22 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
         set lx [expr {$x + $UW + 1.0 + $k*1.6 + 0.4}]
         rect m3 [expr {$x+$UW-0.01}] [expr {$yc-0.5}] [expr {$lx+0.5}] [expr {$yc+0.5}]
         v3 $lx $yc
-        # top plate: via4 onto its met5 track over the column
-        set tx [expr {$x + 2.4 + $k*6.0}]
-        set ty [expr {$y + $UH + 1.0}]
-        rect m4 [expr {$tx-0.8}] [expr {$y+$UH-0.45}] [expr {$tx+0.8}] $ty
-        v4 $tx $ty
+        # top plate: met4 tab left into the channel, via4 onto its met5 track there (row 0 nearest the
+        # unit, so that A1's tracks, which run down, pass no other row's tab)
+        set tx [expr {$x - 3.0 - $k*3.2}]
+        rect m4 [expr {$tx-0.8}] [expr {$yc-0.8}] [expr {$x+1.5}] [expr {$yc+0.8}]
+        v4 $tx $yc
         lappend LINES [list $cell $bot $lx $yc m4]
-        lappend LINES [list $cell $top $tx $ty m5]
+        lappend LINES [list $cell $top $tx $yc m5]
     }
 }
-# dummy ring: met3 bridges between neighbouring dummies
+# dummy ring: met3 bridges between neighbouring dummies (across a channel 4 um tall, where the
+# top-plate tracks cross them)
 set XR [expr {($NCOL+1)*$PX}]
 set YT [expr {($NROW+1)*$PY}]
 for {set c 0} {$c <= $NCOL} {incr c} {
     foreach y [list 0 $YT] {
-        rect m3 [expr {$c*$PX + $UW - 1}] [expr {$y+2}] [expr {($c+1)*$PX + 1}] [expr {$y+$UH-2}]
+        rect m3 [expr {$c*$PX + $UW - 1}] [expr {$y+$UH/2-2}] [expr {($c+1)*$PX + 1}] [expr {$y+$UH/2+2}]
     }
 }
 for {set r 0} {$r <= $NROW} {incr r} {
@@ -877,7 +884,8 @@ foreach side {A B} {
     set base [expr {4.0 + 2.0*[llength $BOTBUS($side)] + 2.0}]
     set i 0
     foreach n $TOPBUS($side) {
-        if {$side eq "A"} { set by [expr {-$base - 3.0*$i}] } else { set by [expr {$ARRH + $base + 3.0*$i}] }
+        set off [expr {3.0*$i + ($i >= 2 ? 5.0 : 0.0)}]
+        if {$side eq "A"} { set by [expr {-$base - $off}] } else { set by [expr {$ARRH + $base + $off}] }
         set BUSY($n) $by
         set BUSL($n) m4
         incr i
