@@ -54,7 +54,8 @@ set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
 set TS_N {sky130_fd_pr__nfet_01v8_lvt 7.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
-# in row order, the summing-node switches first (nearest the OTA's input pair).
+# in row order, the summing-node switches first (nearest the OTA's input pair), then the switches
+# on the outputs (P and N side by side, so that the outputs' rails end early), then those to VCM.
 set SW(A) {
     {RSP  tg 6 A1_SP  VICM {A1_RESD A1_RESDB}}
     {TP2  ts 18 A1_TP A1_SP {P2T}}
@@ -121,7 +122,9 @@ set RAILS(B) {B1_SP B1_SN YP VCM YN AP VICM AN VSS VDDD P1 P1B P2 P2B P1T P2T RE
 #   the input pair with its replica inputs (INP, INN short, beside the ports' links at the row's start),
 #   then the cascodes and loads (X1P, X1N, YP, YN between neighbours);
 #   the CMFB cluster beside the loads' gates: CMG on the far rails only (MPU and MSRC drawn with
-#   drain and source swapped), each CS between its switches, then the CMFB's phase inverters;
+#   drain and source swapped); Cc and the output reset first, so that the outputs' rails end at the
+#   CS plates' sense switches; each CS between its switches (its sense switches last: first, they
+#   put the phase lines beside CSPT and moved the common mode 7 mV), then the CMFB's phase inverters;
 #   the replica's other devices, the tail, the power-down and reset logic (bias and logic nets).
 set OTA {
     {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
@@ -145,6 +148,16 @@ set OTA {
     {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
     {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
     {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
+    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
+    {CSP    cap 7 7 1 CSPT CSPB - -}
+    {CSN    cap 7 7 1 CSNT CSNB - -}
+    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
+    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
+    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
+    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
     {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
     {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
     {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
@@ -153,16 +166,6 @@ set OTA {
     {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
     {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
     {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
-    {CSP    cap 7 7 1 CSPT CSPB - -}
-    {CSN    cap 7 7 1 CSNT CSNB - -}
-    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
-    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
-    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
-    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
-    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
-    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
-    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
-    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
     {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
     {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
     {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
