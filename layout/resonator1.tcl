@@ -39,10 +39,11 @@ array set UNIT {
     B3P {B1_TP  B1_B3P B}   B3N {B1_TN  B1_B3N B}
     B2P {B1_SP  YP     B}   B2N {B1_SN  YN     B}
 }
-# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4. The top
+# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4; AP and AN
+# apart, each beside the bottom plates it drives in p1 (side by side they coupled 37 fF). The top
 # plates' P half (top plate, summing node: one node in p2) 8 um from the N half, so that no P bus
 # runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF).
-set BOTBUS(A) {A1_BXP A1_BXN DP DN A1_BYP A1_BYN A1_B3P A1_B3N AP AN}
+set BOTBUS(A) {A1_BXP A1_BXN DP DN AP A1_B3N A1_BYN A1_BYP A1_B3P AN}
 set TOPBUS(A) {A1_TP A1_SP A1_SN A1_TN}
 set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
 set TOPBUS(B) {B1_TP B1_SP B1_SN B1_TN}
@@ -54,19 +55,20 @@ set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
 set TS_N {sky130_fd_pr__nfet_01v8_lvt 7.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
-# in row order, the summing-node switches first (nearest the OTA's input pair), then the switches
-# on the outputs (P and N side by side, so that the outputs' rails end early), then those to VCM.
+# in row order, the switches on the outputs first (P and N side by side, beside the lines up the
+# left side, so that the outputs' rails end early: the outputs' wiring sets A1's settling at ss_hot),
+# then the summing-node switches, then those to VCM.
 set SW(A) {
+    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
+    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
     {RSP  tg 6 A1_SP  VICM {A1_RESD A1_RESDB}}
     {TP2  ts 18 A1_TP A1_SP {P2T}}
     {TN2  ts 18 A1_TN A1_SN {P2T}}
     {RSN  tg 6 A1_SN  VICM {A1_RESD A1_RESDB}}
     {TP1  ts 18 A1_TP VICM {P1T}}
     {TN1  ts 18 A1_TN VICM {P1T}}
-    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
-    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
-    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
-    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
     {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
     {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
     {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
@@ -79,16 +81,16 @@ set SW(A) {
     {SDN2 tg 3 DN     VCM  {P2 P2B}}
 }
 set SW(B) {
+    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
+    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
+    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
     {RSP  tg 3 B1_SP VICM  {B1_RESD B1_RESDB}}
     {TP2  ts 6 B1_TP B1_SP {P2T}}
     {TN2  ts 6 B1_TN B1_SN {P2T}}
     {RSN  tg 3 B1_SN VICM  {B1_RESD B1_RESDB}}
     {TP1  ts 6 B1_TP VICM  {P1T}}
     {TN1  ts 6 B1_TN VICM  {P1T}}
-    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
-    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
-    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
-    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
     {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
     {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
     {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
