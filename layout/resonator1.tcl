@@ -39,13 +39,15 @@ array set UNIT {
     B3P {B1_TP  B1_B3P B}   B3N {B1_TN  B1_B3N B}
     B2P {B1_SP  YP     B}   B2N {B1_SN  YN     B}
 }
-# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4; AP and AN
-# apart, each beside the bottom plates it drives in p1 (side by side they coupled 37 fF). The top
+# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4. Each bottom
+# bus in a P group or an N group (by the net it takes in p1), the groups meeting only at the DAC's
+# DP, DN (A) or at B1's input plates (B): side by side AP and AN coupled 37 fF, A1_BYP and A1_BYN
+# 23 fF, YP and YN 20 fF. The top
 # plates' P half (top plate, summing node: one node in p2) 8 um from the N half, so that no P bus
 # runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF).
-set BOTBUS(A) {A1_BXP A1_BXN DP DN AP A1_B3N A1_BYN A1_BYP A1_B3P AN}
+set BOTBUS(A) {A1_BYP A1_BXP AP A1_B3N DP DN A1_B3P AN A1_BXN A1_BYN}
 set TOPBUS(A) {A1_TP A1_SP A1_SN A1_TN}
-set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
+set BOTBUS(B) {YP B1_B3N B1_BIN B1_BIP B1_B3P YN}
 set TOPBUS(B) {B1_TP B1_SP B1_SN B1_TN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.

@@ -280,3 +280,10 @@ Cause: the first local wiring (commit 43992df) counted the CMFB's phase lines (P
 
 ### extracted core at ss_hot: settling 20.8 ns against the row's 20, sampling error 0.14 % against 0.1 (open)
 Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: settle_ns 21.19 (A1 21.18, B1 21.19), p1_err_pct 0.157, cm_err_mv 13.5, step error 0.23 %; the schematic reads 17.53 ns (B1 11.99), 0.022 % and 2.7 mV. Cause: the wiring left on the outputs and top plates: AP 674 fF and AN 635 fF in all (VSS 199, the C2 units 134, C3 bottom plates 47), A1's top plates 650 fF (each Cy and C3 unit's own 67 fF, A1TP to A1TN 72 fF), and B1TP to A1TN 61 fF (most likely where B1's met5 top-plate tracks run over A1's units; not traced). Tried: the outputs' halves apart (a quiet rail between them, none beside a phase line): AP to AN 114 to 40 fF, YP to YN 100 to 27 fF (commit 400d960): settle_ns 20.79 (A1; B1 18.33), p1_err_pct 0.143, cm_err_mv 15.3, step error 0.26 %, cm_a1 0.9592 and cm_b1 0.9653 V (schematic 0.9508, 0.9473). Still to do: the top-plate buses and met5 tracks of the array (A1TP to A1TN, B1 over A1), which this cut did not redraw.
+
+## Drawn first resonator, second pass (array tracks, output rails)
+### array: top-plate tracks over other units coupled A1_TP to A1_TN 72 fF and A1_TN to B1_TP 61 fF (closed)
+Cause: each unit's top plate reached its bus by a met5 track over its own column, so a track from an upper row ran over the met4 top plates of the units below it (A1's tracks run down, B1's up): eight crossings of A1_TP over A1_TN, eight of B1_TP over A1_TN, four of B1_TN over A1_TP, about 8 fF each. Fix: the channel between columns 21 um wide (was 8), the unit's met4 tab left into it and its met5 track there, beside the met4 bottom-plate lines and over no unit (row 0 nearest the unit, so that A1's tracks pass no other row's tab); the dummy bridges across the channels 4 um tall; the top-plate buses in the order TP, SP, then 8 um, SN, TN (side by side TP and TN coupled 28 fF). Extracted (signoff's extraction, commit 98966a6 against f6bb5cd), fF: A1_TP to A1_TN 72.1 to 19.3, A1_TN to B1_TP 60.5 to 10.2, A1_TP to B1_TN 33.3 to 8.2, A1_TP to VSS 97.6 to 67.6, A1_TP in all 660 to 561, A1_SP to A1_SN 38.9 to 16.3. Settle bench at ss_hot (extracted, fingers merged): settle_ns 20.35 to 20.15 (B1 17.25 to 15.85), p1_err_pct 0.133 to 0.106. The top plates were not what held A1 back (next note).
+
+### extracted core at ss_hot: the outputs' wiring sets A1's settling (open: 19.9 ns against the 19 aimed at)
+Settle bench at ss_hot with the extracted core of commit 3db1991 and every wiring capacitor on AP and AN removed except the C2 units' own (a diagnostic netlist, not a design): settle_ns 17.85 against 20.15 with them, p1_err_pct 0.078 against 0.106; the schematic reads 17.53. Cause: AP and AN run about 1.6 mm each (the OTA row's output rails to the last CMFB sense switch, the switch rows' rails, the line up the array's left side to B1's row, the bus under the array), 0.09 fF/um to the substrate alone: 600 fF a side, 156 to VSS. Tried, each DRC clean and LVS matched: (1) the switches on the outputs moved up the rows and the OTA's output reset beside Cc: AP 674 to 611 fF; (2) the CMFB's sense switches ahead of the CS plates as well (commit 98966a6): outputs' rails 70 um shorter still, but the phase lines came beside CSPT (CSPT to P1A 0.4 to 3.2 fF) and the common mode rose 7 mV (cm_err_mv 15.3 to 22.3); back in the old order (commit 3db1991: cm_err_mv 16.9); (3) the output switches at the head of both rows and the AP and AN buses apart (AP to AN 37 to 18 fF; commit a7da205): AP 560 fF. What would close it: a floorplan with each OTA copy beside the array's edge and the output switches between them, so the outputs do not go round the switch rows' rails (not tried here).
