@@ -286,4 +286,4 @@ Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: 
 Cause: each unit's top plate reached its bus by a met5 track over its own column, so a track from an upper row ran over the met4 top plates of the units below it (A1's tracks run down, B1's up): eight crossings of A1_TP over A1_TN, eight of B1_TP over A1_TN, four of B1_TN over A1_TP, about 8 fF each. Fix: the channel between columns 21 um wide (was 8), the unit's met4 tab left into it and its met5 track there, beside the met4 bottom-plate lines and over no unit (row 0 nearest the unit, so that A1's tracks pass no other row's tab); the dummy bridges across the channels 4 um tall; the top-plate buses in the order TP, SP, then 8 um, SN, TN (side by side TP and TN coupled 28 fF). Extracted (signoff's extraction, commit 98966a6 against f6bb5cd), fF: A1_TP to A1_TN 72.1 to 19.3, A1_TN to B1_TP 60.5 to 10.2, A1_TP to B1_TN 33.3 to 8.2, A1_TP to VSS 97.6 to 67.6, A1_TP in all 660 to 561, A1_SP to A1_SN 38.9 to 16.3. Settle bench at ss_hot (extracted, fingers merged): settle_ns 20.35 to 20.15 (B1 17.25 to 15.85), p1_err_pct 0.133 to 0.106. The top plates were not what held A1 back (next note).
 
 ### extracted core at ss_hot: the outputs' wiring sets A1's settling (open: 19.86 ns against the 19 aimed at, p1 0.106 % against 0.1)
-Settle bench at ss_hot with the extracted core of commit 3db1991 and every wiring capacitor on AP and AN removed except the C2 units' own (a diagnostic netlist, not a design): settle_ns 17.85 against 20.15 with them, p1_err_pct 0.078 against 0.106; the schematic reads 17.53. Cause: AP and AN run about 1.6 mm each (the OTA row's output rails to the last CMFB sense switch, the switch rows' rails, the line up the array's left side to B1's row, the bus under the array), 0.09 fF/um to the substrate alone: 600 fF a side, 156 to VSS. Tried, each DRC clean and LVS matched: (1) the switches on the outputs moved up the rows and the OTA's output reset beside Cc: AP 674 to 611 fF; (2) the CMFB's sense switches ahead of the CS plates as well (commit 98966a6): outputs' rails 70 um shorter still, but the phase lines came beside CSPT (CSPT to P1A 0.4 to 3.2 fF) and the common mode rose 7 mV (cm_err_mv 15.3 to 22.3); back in the old order (commit 3db1991: cm_err_mv 16.9); (3) the output switches at the head of both rows and the AP and AN buses apart (AP to AN 37 to 18 fF; commit a7da205): AP 560 fF, settle_ns 19.86 (B1 15.35), p1_err_pct 0.108; (4) the bottom-plate buses in P and N groups by their p1 nets (A1_BYP to A1_BYN 23 to 4 fF, YP to YN 20 to 15; commit fc9750b): settle_ns 19.86 (B1 15.25), p1_err_pct 0.106 (A1's Cy sampling B1's output), cm_err_mv 16.8, step error 0.26 %; at tt 15.45 ns (B1 10.92), p1_err_pct 0.031, cm_a1 0.9500 and cm_b1 0.9665 V (schematic 0.9504 and 0.9460: B1 20.5 mV over, was 18.1 at commit 400d960), step error 0.17 %. What would close it: a floorplan with each OTA copy beside the array's edge and the output switches between them, so the outputs do not go round the switch rows' rails (not tried here).
+Settle bench at ss_hot with the extracted core of commit 3db1991 and every wiring capacitor on AP and AN removed except the C2 units' own (a diagnostic netlist, not a design): settle_ns 17.85 against 20.15 with them, p1_err_pct 0.078 against 0.106; the schematic reads 17.53. Cause: AP and AN run about 1.6 mm each (the OTA row's output rails to the last CMFB sense switch, the switch rows' rails, the line up the array's left side to B1's row, the bus under the array), about 0.09 fF/um to the substrate alone: 600 fF a side in all, 156 of it to VSS. Tried, each DRC clean and LVS matched: (1) the switches on the outputs moved up the rows, the OTA's output reset beside Cc and the CMFB's sense switches ahead of the CS plates (commit 98966a6): AP 674 to 603 fF, settle_ns 20.79 to 20.35, p1_err_pct 0.143 to 0.133, but the phase lines came beside CSPT (CSPT to P1A 0.4 to 3.2 fF) and the common mode rose 7 mV (cm_err_mv 15.3 to 22.3); (2) the CMFB cluster back in its old order, the reset kept beside Cc (commit 3db1991, with the array's channels of the note above): AP 611 fF, settle_ns 20.15, cm_err_mv 16.9; (3) the output switches at the head of both rows and the AP and AN buses apart (AP to AN 37 to 18 fF; commit a7da205): AP 560 fF, settle_ns 19.86 (B1 15.35), p1_err_pct 0.108; (4) the bottom-plate buses in P and N groups by their p1 nets (A1_BYP to A1_BYN 23 to 4 fF, YP to YN 20 to 15; commit fc9750b): settle_ns 19.86 (B1 15.25), p1_err_pct 0.106 (A1's Cy sampling B1's output), cm_err_mv 16.8, step error 0.26 %; at tt 15.45 ns (B1 10.92), p1_err_pct 0.031, cm_a1 0.9500 and cm_b1 0.9665 V (schematic 0.9504 and 0.9460: B1 20.5 mV over, was 18.1 at commit 400d960), step error 0.17 %. What would close it: a floorplan with each OTA copy beside the array's edge and the output switches between them, so the outputs do not go round the switch rows' rails (not tried here).
