@@ -44,6 +44,8 @@ def merge(lines):
             key = (model, g, b, tuple(sorted((d, s))), par.get("w"), par.get("l"))
         elif len(pos) == 3:                              # two-terminal: MIM (top, bottom)
             key = (model, pos[0], pos[1], par.get("w"), par.get("l"))
+        elif len(pos) == 4 and "res_" in model:          # poly resistor: two ends, body
+            key = (model, pos[0], pos[1], pos[2], par.get("w"), par.get("l"))
         else:
             raise SystemExit(f"{name}: unknown device line: {line.strip()}")
         if key not in groups:

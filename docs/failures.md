@@ -281,6 +281,36 @@ Cause: the first local wiring (commit 43992df) counted the CMFB's phase lines (P
 ### extracted core at ss_hot: settling 20.8 ns against the row's 20, sampling error 0.14 % against 0.1 (open)
 Settle bench at ss_hot, extracted core with the fingers merged, commit f608c8a: settle_ns 21.19 (A1 21.18, B1 21.19), p1_err_pct 0.157, cm_err_mv 13.5, step error 0.23 %; the schematic reads 17.53 ns (B1 11.99), 0.022 % and 2.7 mV. Cause: the wiring left on the outputs and top plates: AP 674 fF and AN 635 fF in all (VSS 199, the C2 units 134, C3 bottom plates 47), A1's top plates 650 fF (each Cy and C3 unit's own 67 fF, A1TP to A1TN 72 fF), and B1TP to A1TN 61 fF (most likely where B1's met5 top-plate tracks run over A1's units; not traced). Tried: the outputs' halves apart (a quiet rail between them, none beside a phase line): AP to AN 114 to 40 fF, YP to YN 100 to 27 fF (commit 400d960): settle_ns 20.79 (A1; B1 18.33), p1_err_pct 0.143, cm_err_mv 15.3, step error 0.26 %, cm_a1 0.9592 and cm_b1 0.9653 V (schematic 0.9508, 0.9473). Still to do: the top-plate buses and met5 tracks of the array (A1TP to A1TN, B1 over A1), which this cut did not redraw.
 
+## OTA common-mode loop (wake common mode at ff)
+### wake bench: the CMFB sampled the outputs' kick at the phase edges (closed)
+Cause: the open note "wake bench: common mode 36 mV from VCM at ff" measured four periods after the release, with RES still high in the wake bench until 2 periods before VALID: the good figures before that were the preset's. After RES falls (wake bench at ff, commit 371d46a, debug copy with the CMFB nodes saved) the output CM settles in about 6 periods to 20 to 45 mV under VCM in every OTA (A1 -42.6, B1 -46.5, A2 -27.9, B2 -29.8 mV at the end of p2 at 3.8 us) and stays there; CMG sits on VBP within 0.6 mV. No leak: the currents into CMG through the power-down pull-up and the RES preset integrate to under 1e-18 C a period, and the MIM model is a bare capacitor. At 1 ns resolution the cause shows at the phase edges: the delay cell's switches kick the OTA's output CM by -60 mV at the end of p2 and by +30 to +130 mV at the end of p1, within 1 to 2 ns of the early phases, and the OTA's CMFB switches, two slow inverters behind P1 and P2, open inside that kick. The charge that Cs carries out of the CMG node is then set by the kicked output CM, not the settled one, so the loop holds the settled CM off by the kick it samples. A correction on CMG in p2 (a second Cs pair on opposite phases, 100 fF) only halved it (-23 mV worst at ff), two 200 fF pairs gave -18 mV, and a 20 k / 1 pF low-pass on the VCM the Cs sample, with a 1 pF decoupling on VBP, made the single pair worse (-56 mV): the reference was not the part that moved. Fix: Cs senses the output CM through a low-pass: poly resistors (res_high_po_0p35) in series with the p1 CMFB switches on the Cs side, L 8 (about 10 k) on the output side and L 80 (about 90 k) on the CMG side, and a p1 switch (MS1EN/MS1EP) joining the two Cs bottom plates, so the CM path has 100 k against Cs (a 10 ns low-pass, which a 1 to 2 ns kick reaches attenuated) while the differential charge that Cs takes from the outputs at the start of p1 passes only the 10 k resistors and settles in about 1 ns. Wake bench at ff: cm_err 2.41 mV, cm_settle 0.20 us, wake 1.254 us (commit f2857e9); settle bench at ss_hot: 17.48 ns, p1 0.027 %, step 0.486 % (commit f2857e9; 17.53 ns, 0.022 %, 0.492 % at 371d46a).
+
+### ota: the CMFB's sense resistors on both sides doubled the p1 sampling error (closed)
+Cause: the first cut of the fix above put L 45 (about 50 k) on all four sides (commit c828672): wake cm_err 2.64 mV at ff, 4.35 tt, 5.30 ss, 6.41 ss_hot, but the settle bench at ss_hot read p1_err 0.145 % (row 0.1; 0.022 % at 371d46a), and 0.095 % with L 20. At the start of p1 each Cs, refreshed to the same VCM - VBP, takes the outputs' differential voltage, and that charge flowed through all four resistors (2R Cs, 10 ns), so A1 was still being pulled when B1 sampled it. Fix: the split above, with the bottom plates joined in p1, which takes the differential charge out of the large resistors.
+
+### ota_loop: no operating point at ff, vod = +0.5 V, with the bottom-plate switch MS1E (open)
+Cause not found: with MS1EN/MS1EP (the p1 switch joining the Cs bottom plates) the ota_loop bench at ff, vod = +0.5 V, falls back to a transient operating point and had not finished after 12 minutes (commit f2857e9); the same deck with the 371d46a OTA, or with f2857e9's OTA without MS1E, converges in under 3 minutes (gain 64.2 dB, pm 64.68 deg at 371d46a, 64.09 deg without MS1E; cm_pm 86.4 deg in all three). vod = -0.5 and 0 converge with MS1E (ff: A1 gain 66.6 dB, pm 64.6 deg at vod 0). Without MS1E the differential charge passes the 90 k resistors and p1 sampling reads 0.145 % at ss_hot (note above). Being tried: all four resistors at L 8 (about 10 k) without MS1E.
+Fix for this cut: MS1E removed and all four sense resistors at L 8 (about 10 k; a 2 ns CM low-pass): wake cm_err 8.85 mV at ff, settle bench at ss_hot 17.48 ns, p1 0.041 %, step 0.487 %, ota_loop at ff vod +0.5 converges (gain 64.2 dB, pm 64.62 deg, cm_pm 86.4 deg) (commit after 975ffef). The MS1E split (2.4 mV at ff, p1 0.027 %) waits on the operating point.
+
+### wake bench: common mode 20 to 25 mV off at ff after VALID, with the 7 um top-plate switch (open)
+Cause: the two fixes were made apart: the CMFB's sense resistors against the 5 um top-plate switch (wake
+at ff 1.254 us, cm_err 8.85 mV), the 7 um switch with 70 um boosters against the old CMFB. Together
+(commit 3649fc0, schematic, wake bench at ff): cm_err_mv 8.84 (the last p2 before VALID, two periods
+after the release) but the free-running common mode then drifts to 20 to 25 mV from VCM in the periods
+after VALID (samples 27 to 48 of 49), so cm_settle_us reads 2.40 and wake_us the interval's length
+(2.5 us). The larger switch's gate charge kicks the outputs harder at the phase edges than the 2 ns
+sense low-pass removes. Settle bench at ss_hot on the same netlist: 17.37 ns, p1 0.032 %, step 0.56 %.
+Fix not made in this cut: the sense resistors' split with the bottom plates joined in p1 (2.4 mV at ff
+with the 5 um switch) waits on its ota_loop operating point (note above).
+
+## OTA network benches (ota_loop, ota_swing): run time and the ff_cold operating point
+### ota_loop and ota_swing: most of their time went on operating points that failed first
+Cause: each AC run solved the whole network's operating point from scratch (ngspice always does), and at vod = +-0.5 V Newton, dynamic and true gmin stepping all failed before source stepping found it: 23 s of a 25 s point at tt, against 9 s for source stepping alone. Newton failed even from the solution's own node voltages given as .nodeset (written by wrnodev), so a better start did not help. ota_loop re-parsed the deck for each of its four runs (alterparam, reset) and solved a fifth point for the bias lines; ota_swing solved 44 points, one copy moved at a time. Fix: ota_loop alters the injections' AC magnitudes (no re-parse) and reads the bias lines from run 1's operating point (keepopinfo): four points. ota_swing reads the four transfer-phase copies in one point, each at its own target (their operating points are independent; a failed joint point falls back to one copy at a time): 11 points. The servos use tanh in place of min/max (same slope and limits). Going straight to source stepping (noopiter, gminsteps=0) cut a point at vod = +0.5 V from 23 to 9 s, but at tt, vod = -0.5 V source stepping alone failed (singular matrix at xbxa1p2.n4, transient op): the decks keep ngspice's whole chain, so each point still pays for the failed Newton and gmin stepping. Result (benches at commit 8324968, CPU seconds, one run at a time): ota_loop over tt and ss_hot at vod -0.5, 0, +0.5, 449 s before and 350 s after; ota_swing 225 to 143 s at tt and 242 to 126 s at ss_hot; figures as before within 0.11 dB and 0.1 degree (the row figures gain_db and pm_deg within 0.005 dB and 0.0002 degree). Source stepping alone also moved ota_swing's readings: at tt three copies read their 6 dB swing 37.5 mV short on the negative side (the full chain and each copy alone agree on the old figure).
+### ota_loop at ff_cold, vod = +-0.5 V: still no operating point (open)
+Cause, as far as seen: at ff, -40 C the CMFB capacitor plates (CSPT, CSPB, CSNT, CSNB) reach DC only through their switches, whose off-state conductance at -40 C is nearly nothing; while the supplies are stepped or ramped those switches are off and the plates float. Newton, both gmin steppings and source stepping fail, and the transient op reports a singular matrix at xgm.xo.csnt and xgm.xo.cspb, then at xb1p1.xo.p1a and xb1p1.xo.cspb (crossing configuration, ff_cold, vod = +0.5 V, commit 8324968, with the tanh servo; run stopped during the transient op). Not fixed in this cut; the bench's own start (nodesets on these plates at the levels their switches give, VCM, VBP, CMG or the outputs, or a transient op with the plates held) is the next thing to try.
+### ota_loop: a silent vod in hand runs
+Cause: the network sets .param vod=0 and signoff's own vod comes once in the header and again after the deck; a hand run of signoff's deck without that trailer runs at vod = 0 while its header reads 0.5. Fix: none needed in signoff's runs (the trailer wins); hand runs must keep the trailer.
+
 ## Drawn first resonator, second pass (array tracks, output rails)
 ### array: top-plate tracks over other units coupled A1_TP to A1_TN 72 fF and A1_TN to B1_TP 61 fF (closed)
 Cause: each unit's top plate reached its bus by a met5 track over its own column, so a track from an upper row ran over the met4 top plates of the units below it (A1's tracks run down, B1's up): eight crossings of A1_TP over A1_TN, eight of B1_TP over A1_TN, four of B1_TN over A1_TP, about 8 fF each. Fix: the channel between columns 21 um wide (was 8), the unit's met4 tab left into it and its met5 track there, beside the met4 bottom-plate lines and over no unit (row 0 nearest the unit, so that A1's tracks pass no other row's tab); the dummy bridges across the channels 4 um tall; the top-plate buses in the order TP, SP, then 8 um, SN, TN (side by side TP and TN coupled 28 fF). Extracted (signoff's extraction, commit 98966a6 against f6bb5cd), fF: A1_TP to A1_TN 72.1 to 19.3, A1_TN to B1_TP 60.5 to 10.2, A1_TP to B1_TN 33.3 to 8.2, A1_TP to VSS 97.6 to 67.6, A1_TP in all 660 to 561, A1_SP to A1_SN 38.9 to 16.3. Settle bench at ss_hot (extracted, fingers merged): settle_ns 20.35 to 20.15 (B1 17.25 to 15.85), p1_err_pct 0.133 to 0.106. The top plates were not what held A1 back (next note).
