@@ -317,3 +317,6 @@ Cause: each unit's top plate reached its bus by a met5 track over its own column
 
 ### extracted core at ss_hot: the outputs' wiring sets A1's settling (open: 19.86 ns against the 19 aimed at, p1 0.106 % against 0.1)
 Settle bench at ss_hot with the extracted core of commit 3db1991 and every wiring capacitor on AP and AN removed except the C2 units' own (a diagnostic netlist, not a design): settle_ns 17.85 against 20.15 with them, p1_err_pct 0.078 against 0.106; the schematic reads 17.53. Cause: AP and AN run about 1.6 mm each (the OTA row's output rails to the last CMFB sense switch, the switch rows' rails, the line up the array's left side to B1's row, the bus under the array), about 0.09 fF/um to the substrate alone: 600 fF a side in all, 156 of it to VSS. Tried, each DRC clean and LVS matched: (1) the switches on the outputs moved up the rows, the OTA's output reset beside Cc and the CMFB's sense switches ahead of the CS plates (commit 98966a6): AP 674 to 603 fF, settle_ns 20.79 to 20.35, p1_err_pct 0.143 to 0.133, but the phase lines came beside CSPT (CSPT to P1A 0.4 to 3.2 fF) and the common mode rose 7 mV (cm_err_mv 15.3 to 22.3); (2) the CMFB cluster back in its old order, the reset kept beside Cc (commit 3db1991, with the array's channels of the note above): AP 611 fF, settle_ns 20.15, cm_err_mv 16.9; (3) the output switches at the head of both rows and the AP and AN buses apart (AP to AN 37 to 18 fF; commit a7da205): AP 560 fF, settle_ns 19.86 (B1 15.35), p1_err_pct 0.108; (4) the bottom-plate buses in P and N groups by their p1 nets (A1_BYP to A1_BYN 23 to 4 fF, YP to YN 20 to 15; commit fc9750b): settle_ns 19.86 (B1 15.25), p1_err_pct 0.106 (A1's Cy sampling B1's output), cm_err_mv 16.8, step error 0.26 %; at tt 15.45 ns (B1 10.92), p1_err_pct 0.031, cm_a1 0.9500 and cm_b1 0.9665 V (schematic 0.9504 and 0.9460: B1 20.5 mV over, was 18.1 at commit 400d960), step error 0.17 %. What would close it: a floorplan with each OTA copy beside the array's edge and the output switches between them, so the outputs do not go round the switch rows' rails (not tried here).
+
+### extracted core with the CMFB's sense resistors: p1 error 0.185 % at ss_hot, common mode 27 to 29 mV over VCM (open)
+The four res_high_po_0p35 (L 8) drawn in the CMFB cluster (commit 3b20aca; DRC clean, LVS matched). Settle bench, extracted core with the fingers merged: at tt settle_ns 15.45 (B1 11.01), p1_err_pct 0.052, cm_a1 0.9717 and cm_b1 0.9794 V (cm_err_mv 29.4), step error 0.16 %; at ss_hot settle_ns 19.86 (B1 16.35), p1_err_pct 0.185, cm_err_mv 26.9, step error 0.25 % (without them, commit fc9750b: 0.031 and 0.106 %, cm_err_mv 16.5 and 16.8). Cause not found in the time: the resistors' own wiring is small (CSPTR 11.6 fF, CSPBR 10.2 fF in all), CSPT to CSNT rose 5.5 to 10.0 fF; the schematic's figures with the resistors are needed to tell the layout's share from the OTA change's.
