@@ -8,9 +8,12 @@
 # Unit capacitor Cu1 (cap_mim_m3_1): 2 fF/um^2 (27.24 + 0.15)^2 = 1.5 pF.
 set CU 27.24
 # Array grid: 6 x 4 active places inside a ring of dummies (8 x 6 in all).
-#   PX: unit 29.1 wide + 8.0 channel for four met4 bottom-plate lines (0.8 wide, 1.6 pitch)
+#   PX: unit 29.1 wide + 21.0 channel: four met4 bottom-plate lines of the unit on its left (0.8 wide,
+#       1.6 pitch), then four met5 top-plate tracks of the unit on its right (1.6 wide, 3.2 pitch), so
+#       that no top-plate track runs over another unit's plates (over the units, A1's tracks coupled
+#       A1_TP to A1_TN 72 fF and B1's tracks A1_TN to B1_TP 61 fF)
 #   PY: unit 27.64 tall + 3.0 gap (met3 plates, room for dummy bridges)
-set PX 37.1
+set PX 50.1
 set PY 30.64
 set NCOL 6
 set NROW 4
@@ -36,11 +39,16 @@ array set UNIT {
     B3P {B1_TP  B1_B3P B}   B3N {B1_TN  B1_B3N B}
     B2P {B1_SP  YP     B}   B2N {B1_SN  YN     B}
 }
-# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4.
-set BOTBUS(A) {A1_BXP A1_BXN DP DN A1_BYP A1_BYN A1_B3P A1_B3N AP AN}
-set TOPBUS(A) {A1_TP A1_TN A1_SP A1_SN}
-set BOTBUS(B) {B1_BIP B1_BIN B1_B3P B1_B3N YP YN}
-set TOPBUS(B) {B1_TP B1_TN B1_SP B1_SN}
+# Bus order under (A) and over (B) the array: bottom plates on met3, top plates on met4. Each bottom
+# bus in a P group or an N group (by the net it takes in p1), the groups meeting only at the DAC's
+# DP, DN (A) or at B1's input plates (B): side by side AP and AN coupled 37 fF, A1_BYP and A1_BYN
+# 23 fF, YP and YN 20 fF. The top
+# plates' P half (top plate, summing node: one node in p2) 8 um from the N half, so that no P bus
+# runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF).
+set BOTBUS(A) {A1_BYP A1_BXP AP A1_B3N DP DN A1_B3P AN A1_BXN A1_BYN}
+set TOPBUS(A) {A1_TP A1_SP A1_SN A1_TN}
+set BOTBUS(B) {YP B1_B3N B1_BIN B1_BIP B1_B3P YN}
+set TOPBUS(B) {B1_TP B1_SP B1_SN B1_TN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
 #   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
@@ -49,8 +57,14 @@ set TG_N {sky130_fd_pr__nfet_01v8_lvt 4.0 0.15 4}
 set TG_P {sky130_fd_pr__pfet_01v8_lvt 5.0 0.35 6}
 set TS_N {sky130_fd_pr__nfet_01v8_lvt 7.0 0.15 1}
 # Switches: name, kind, units (3 per Cu), net to the array (up), net to the rails (down), gates;
-# in row order, the summing-node switches first (nearest the OTA's input pair).
+# in row order, the switches on the outputs first (P and N side by side, beside the lines up the
+# left side, so that the outputs' rails end early: the outputs' wiring sets A1's settling at ss_hot),
+# then the summing-node switches, then those to VCM.
 set SW(A) {
+    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
+    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
     {RSP  tg 6 A1_SP  VICM {A1_RESD A1_RESDB}}
     {TP2  ts 18 A1_TP A1_SP {P2T}}
     {TN2  ts 18 A1_TN A1_SN {P2T}}
@@ -58,35 +72,31 @@ set SW(A) {
     {TP1  ts 18 A1_TP VICM {P1T}}
     {TN1  ts 18 A1_TN VICM {P1T}}
     {SXP1 tg 3 A1_BXP XP   {P1 P1B}}
-    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
-    {SDP2 tg 3 DP     VCM  {P2 P2B}}
-    {SYP1 tg 6 A1_BYP YP   {P1 P1B}}
-    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
-    {S3P1 tg 6 A1_B3P AN   {P1 P1B}}
+    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
     {S3P2 tg 6 A1_B3P VCM  {P2 P2B}}
     {S3N2 tg 6 A1_B3N VCM  {P2 P2B}}
-    {S3N1 tg 6 A1_B3N AP   {P1 P1B}}
+    {SYP2 tg 6 A1_BYP VCM  {P2 P2B}}
     {SYN2 tg 6 A1_BYN VCM  {P2 P2B}}
-    {SYN1 tg 6 A1_BYN YN   {P1 P1B}}
-    {SDN2 tg 3 DN     VCM  {P2 P2B}}
+    {SXP2 tg 3 A1_BXP VCM  {P2 P2B}}
     {SXN2 tg 3 A1_BXN VCM  {P2 P2B}}
-    {SXN1 tg 3 A1_BXN XN   {P1 P1B}}
+    {SDP2 tg 3 DP     VCM  {P2 P2B}}
+    {SDN2 tg 3 DN     VCM  {P2 P2B}}
 }
 set SW(B) {
+    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
+    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
+    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
     {RSP  tg 3 B1_SP VICM  {B1_RESD B1_RESDB}}
     {TP2  ts 6 B1_TP B1_SP {P2T}}
     {TN2  ts 6 B1_TN B1_SN {P2T}}
     {RSN  tg 3 B1_SN VICM  {B1_RESD B1_RESDB}}
     {TP1  ts 6 B1_TP VICM  {P1T}}
     {TN1  ts 6 B1_TN VICM  {P1T}}
-    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
     {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
-    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
+    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
     {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
     {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
-    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
-    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
-    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
 }
 # Release delay of each delay cell (delay_a, delay_b: RES up at once, down 6 to 13 ns later), a
 # cluster at the start of its switch row beside the clearing switches RSP, RSN that it drives.
@@ -111,12 +121,16 @@ set RAILS(B) {B1_SP B1_SN YP VCM YN AP VICM AN VSS VDDD P1 P1B P2 P2B P1T P2T RE
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
 # source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
-# W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
-# plvt pfet_01v8_lvt, cap cap_mim_m3_1. Row order, so that neighbours share the high-impedance nets:
+# W, L, 1, top plate, bottom plate; a res row gives W, L, 1, the end on a near rail, the end on a far
+# rail (body: the substrate, VSS). Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
+# plvt pfet_01v8_lvt, cap cap_mim_m3_1, res res_high_po_0p35 (the CMFB's p1 sense resistors, each
+# beside the switches it feeds). Row order, so that neighbours share the high-impedance nets:
 #   the input pair with its replica inputs (INP, INN short, beside the ports' links at the row's start),
 #   then the cascodes and loads (X1P, X1N, YP, YN between neighbours);
 #   the CMFB cluster beside the loads' gates: CMG on the far rails only (MPU and MSRC drawn with
-#   drain and source swapped), each CS between its switches, then the CMFB's phase inverters;
+#   drain and source swapped); Cc and the output reset first, so that the outputs' rails end at the
+#   CS plates' sense switches; each CS between its switches (its sense switches last: first, they
+#   put the phase lines beside CSPT and moved the common mode 7 mV), then the CMFB's phase inverters;
 #   the replica's other devices, the tail, the power-down and reset logic (bias and logic nets).
 set OTA {
     {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
@@ -136,20 +150,28 @@ set OTA {
     {MSRCP  plvt 2 0.35 1 VBP PREB CMG VDDA}
     {CCP    cap 10 10 1 OUTP CMG - -}
     {CCN    cap 10 10 1 OUTN CMG - -}
-    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
-    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
-    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
-    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
+    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
+    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
+    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
+    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
+    {MS1BN  nlvt 1 0.15 1 CSPBR P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPBR P1B CMG VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNBR P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNBR P1B CMG VDDA}
+    {RSPB   res 0.35 8 1 CSPBR CSPB - -}
+    {RSNB   res 0.35 8 1 CSNBR CSNB - -}
     {CSP    cap 7 7 1 CSPT CSPB - -}
     {CSN    cap 7 7 1 CSNT CSNB - -}
     {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
     {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
     {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
     {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
-    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
-    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
-    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
-    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
+    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPTR VSS}
+    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPTR VDDA}
+    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNTR VSS}
+    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNTR VDDA}
+    {RSPT   res 0.35 8 1 CSPT CSPTR - -}
+    {RSNT   res 0.35 8 1 CSNT CSNTR - -}
     {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
     {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
     {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
@@ -172,10 +194,6 @@ set OTA {
     {MT     n    300 0.5 30 SRC NTAIL TS VSS}
     {MTX    n    150 0.5 15 TS PDB VSS VSS}
     {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
-    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
-    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
-    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
-    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
     {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
     {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
     {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
@@ -521,10 +539,11 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
             # dummy: top plate joined to bottom plate, plates joined to the ring (VSS); an inner one
             # by a met3 bridge to the ring column beside it
             rect m4 [expr {$x+26.5}] [expr {$y+0.4}] [expr {$x+28.9}] [expr {$y+27.2}]
+            # (4 um tall: the top-plate tracks cross it short)
             if {$ac == 0} {
-                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+2}] [expr {$x+1}] [expr {$y+$UH-2}]
+                rect m3 [expr {$x-$PX+$UW-1}] [expr {$y+$UH/2-2}] [expr {$x+1}] [expr {$y+$UH/2+2}]
             } elseif {$ac == $NCOL-1} {
-                rect m3 [expr {$x+$UW-1}] [expr {$y+2}] [expr {$x+$PX+1}] [expr {$y+$UH-2}]
+                rect m3 [expr {$x+$UW-1}] [expr {$y+$UH/2-2}] [expr {$x+$PX+1}] [expr {$y+$UH/2+2}]
             }
             continue
         }
@@ -535,21 +554,22 @@ for {set c 0} {$c < $NCOL + 2} {incr c} {
         set lx [expr {$x + $UW + 1.0 + $k*1.6 + 0.4}]
         rect m3 [expr {$x+$UW-0.01}] [expr {$yc-0.5}] [expr {$lx+0.5}] [expr {$yc+0.5}]
         v3 $lx $yc
-        # top plate: via4 onto its met5 track over the column
-        set tx [expr {$x + 2.4 + $k*6.0}]
-        set ty [expr {$y + $UH + 1.0}]
-        rect m4 [expr {$tx-0.8}] [expr {$y+$UH-0.45}] [expr {$tx+0.8}] $ty
-        v4 $tx $ty
+        # top plate: met4 tab left into the channel, via4 onto its met5 track there (row 0 nearest the
+        # unit, so that A1's tracks, which run down, pass no other row's tab)
+        set tx [expr {$x - 3.0 - $k*3.2}]
+        rect m4 [expr {$tx-0.8}] [expr {$yc-0.8}] [expr {$x+1.5}] [expr {$yc+0.8}]
+        v4 $tx $yc
         lappend LINES [list $cell $bot $lx $yc m4]
-        lappend LINES [list $cell $top $tx $ty m5]
+        lappend LINES [list $cell $top $tx $yc m5]
     }
 }
-# dummy ring: met3 bridges between neighbouring dummies
+# dummy ring: met3 bridges between neighbouring dummies (across a channel 4 um tall, where the
+# top-plate tracks cross them)
 set XR [expr {($NCOL+1)*$PX}]
 set YT [expr {($NROW+1)*$PY}]
 for {set c 0} {$c <= $NCOL} {incr c} {
     foreach y [list 0 $YT] {
-        rect m3 [expr {$c*$PX + $UW - 1}] [expr {$y+2}] [expr {($c+1)*$PX + 1}] [expr {$y+$UH-2}]
+        rect m3 [expr {$c*$PX + $UW - 1}] [expr {$y+$UH/2-2}] [expr {($c+1)*$PX + 1}] [expr {$y+$UH/2+2}]
     }
 }
 for {set r 0} {$r <= $NROW} {incr r} {
@@ -648,6 +668,10 @@ foreach o $OTA {
         if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
         continue
     }
+    if {$kind eq "res"} {
+        if {![info exists ODEV(res)]} { set ODEV(res) [gendef sky130_fd_pr__res_high_po_0p35 w $w l $l nx 1 guard 0] }
+        continue
+    }
     set key $kind/$w/$l/$nf
     if {![info exists ODEV($key)]} {
         set fw [expr {$w / double($nf)}]
@@ -682,7 +706,7 @@ proc otalinks {side nets x0} {
     return $x0
 }
 # nets kept next to the row (the OTA's names)
-set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB CSPTR CSPBR CSNTR CSNBR SRC YP YN}
 set XEND 0.0
 set VSSTIES {}
 foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
@@ -693,10 +717,11 @@ foreach side {A B} {
     set hmax 0.0
     foreach o $OTA {
         lassign $o name kind w l nf dn gn sn bn
-        if {$kind eq "cap"} {
+        if {$kind eq "cap" || $kind eq "res"} {
             set tn [otanet $side $dn]; set bt [otanet $side $gn]
             if {[lsearch $near $tn] < 0} { lappend near $tn }
             if {[lsearch $far $bt] < 0} { lappend far $bt }
+            if {$kind eq "res" && 6.1 > $hmax} { set hmax 6.1 }
             continue
         }
         set def $ODEV($kind/$w/$l/$nf)
@@ -763,6 +788,30 @@ foreach side {A B} {
             v2 $jx $ry
             lappend ORX($side,far,$bt) $jx
             set x0 [expr {$jx + 2.0}]
+            set x0 [otalinks $side [list $tn $bt] $x0]
+            continue
+        }
+        if {$kind eq "res"} {
+            # poly resistor (vertical, contacts 5 um above and below its centre): the end toward the
+            # array to a near rail, the other to a far rail, each by via1 and a met2 line
+            set rx [expr {$x0 + 1.5}]
+            box ${rx}um ${cy}um ${rx}um ${cy}um
+            getcell $ODEV(res)
+            lassign [box values] bx1 by1 bx2 by2
+            move n [expr {$cy - ($by1 + $by2)/2.0}]um
+            move e [expr {$rx - ($bx1 + $bx2)/2.0}]um
+            set tn [otanet $side $dn]; set bt [otanet $side $gn]
+            foreach {net ty ry} [list $tn [expr {$cy + $d*5.0}] $ORY($side,near,$tn) \
+                                      $bt [expr {$cy - $d*5.0}] $ORY($side,far,$bt)] {
+                rect m1 [expr {$rx-0.3}] [expr {$ty-0.6}] [expr {$rx+0.3}] [expr {$ty+0.6}]
+                rect m2 [expr {$rx-0.3}] [expr {$ty-0.3}] [expr {$rx+0.3}] [expr {$ty+0.3}]
+                rect via1 [expr {$rx-0.2}] [expr {$ty-0.2}] [expr {$rx+0.2}] [expr {$ty+0.2}]
+                rect m2 [expr {$rx-0.2}] [expr {min($ty,$ry)}] [expr {$rx+0.2}] [expr {max($ty,$ry)}]
+                v2 $rx $ry
+            }
+            lappend ORX($side,near,$tn) $rx
+            lappend ORX($side,far,$bt) $rx
+            set x0 [expr {$rx + 1.5}]
             set x0 [otalinks $side [list $tn $bt] $x0]
             continue
         }
@@ -877,7 +926,8 @@ foreach side {A B} {
     set base [expr {4.0 + 2.0*[llength $BOTBUS($side)] + 2.0}]
     set i 0
     foreach n $TOPBUS($side) {
-        if {$side eq "A"} { set by [expr {-$base - 3.0*$i}] } else { set by [expr {$ARRH + $base + 3.0*$i}] }
+        set off [expr {3.0*$i + ($i >= 2 ? 5.0 : 0.0)}]
+        if {$side eq "A"} { set by [expr {-$base - $off}] } else { set by [expr {$ARRH + $base + $off}] }
         set BUSY($n) $by
         set BUSL($n) m4
         incr i
