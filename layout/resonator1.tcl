@@ -121,10 +121,8 @@ set RAILS(B) {B1_SP B1_SN YP VCM YN AP VICM AN VSS VDDD P1 P1B P2 P2B P1T P2T RE
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
 # source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
-# W, L, 1, top plate, bottom plate; a res row gives W, L, 1, the end on a near rail, the end on a far
-# rail (body: the substrate, VSS). Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
-# plvt pfet_01v8_lvt, cap cap_mim_m3_1, res res_high_po_0p35 (the CMFB's p1 sense resistors, each
-# beside the switches it feeds). Row order, so that neighbours share the high-impedance nets:
+# W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
+# plvt pfet_01v8_lvt, cap cap_mim_m3_1. Row order, so that neighbours share the high-impedance nets:
 #   the input pair with its replica inputs (INP, INN short, beside the ports' links at the row's start),
 #   then the cascodes and loads (X1P, X1N, YP, YN between neighbours);
 #   the CMFB cluster beside the loads' gates: CMG on the far rails only (MPU and MSRC drawn with
@@ -154,24 +152,20 @@ set OTA {
     {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
     {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
     {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
-    {MS1BN  nlvt 1 0.15 1 CSPBR P1A CMG VSS}
-    {MS1BP  plvt 1 0.35 1 CSPBR P1B CMG VDDA}
-    {MS1DN  nlvt 1 0.15 1 CSNBR P1A CMG VSS}
-    {MS1DP  plvt 1 0.35 1 CSNBR P1B CMG VDDA}
-    {RSPB   res 0.35 8 1 CSPBR CSPB - -}
-    {RSNB   res 0.35 8 1 CSNBR CSNB - -}
+    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
+    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
+    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
+    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
     {CSP    cap 7 7 1 CSPT CSPB - -}
     {CSN    cap 7 7 1 CSNT CSNB - -}
     {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
     {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
     {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
     {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
-    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPTR VSS}
-    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPTR VDDA}
-    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNTR VSS}
-    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNTR VDDA}
-    {RSPT   res 0.35 8 1 CSPT CSPTR - -}
-    {RSNT   res 0.35 8 1 CSNT CSNTR - -}
+    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
+    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
+    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
+    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
     {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
     {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
     {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
@@ -668,10 +662,6 @@ foreach o $OTA {
         if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
         continue
     }
-    if {$kind eq "res"} {
-        if {![info exists ODEV(res)]} { set ODEV(res) [gendef sky130_fd_pr__res_high_po_0p35 w $w l $l nx 1 guard 0] }
-        continue
-    }
     set key $kind/$w/$l/$nf
     if {![info exists ODEV($key)]} {
         set fw [expr {$w / double($nf)}]
@@ -706,7 +696,7 @@ proc otalinks {side nets x0} {
     return $x0
 }
 # nets kept next to the row (the OTA's names)
-set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB CSPTR CSPBR CSNTR CSNBR SRC YP YN}
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
 set XEND 0.0
 set VSSTIES {}
 foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
@@ -717,11 +707,10 @@ foreach side {A B} {
     set hmax 0.0
     foreach o $OTA {
         lassign $o name kind w l nf dn gn sn bn
-        if {$kind eq "cap" || $kind eq "res"} {
+        if {$kind eq "cap"} {
             set tn [otanet $side $dn]; set bt [otanet $side $gn]
             if {[lsearch $near $tn] < 0} { lappend near $tn }
             if {[lsearch $far $bt] < 0} { lappend far $bt }
-            if {$kind eq "res" && 6.1 > $hmax} { set hmax 6.1 }
             continue
         }
         set def $ODEV($kind/$w/$l/$nf)
@@ -788,30 +777,6 @@ foreach side {A B} {
             v2 $jx $ry
             lappend ORX($side,far,$bt) $jx
             set x0 [expr {$jx + 2.0}]
-            set x0 [otalinks $side [list $tn $bt] $x0]
-            continue
-        }
-        if {$kind eq "res"} {
-            # poly resistor (vertical, contacts 5 um above and below its centre): the end toward the
-            # array to a near rail, the other to a far rail, each by via1 and a met2 line
-            set rx [expr {$x0 + 1.5}]
-            box ${rx}um ${cy}um ${rx}um ${cy}um
-            getcell $ODEV(res)
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$rx - ($bx1 + $bx2)/2.0}]um
-            set tn [otanet $side $dn]; set bt [otanet $side $gn]
-            foreach {net ty ry} [list $tn [expr {$cy + $d*5.0}] $ORY($side,near,$tn) \
-                                      $bt [expr {$cy - $d*5.0}] $ORY($side,far,$bt)] {
-                rect m1 [expr {$rx-0.3}] [expr {$ty-0.6}] [expr {$rx+0.3}] [expr {$ty+0.6}]
-                rect m2 [expr {$rx-0.3}] [expr {$ty-0.3}] [expr {$rx+0.3}] [expr {$ty+0.3}]
-                rect via1 [expr {$rx-0.2}] [expr {$ty-0.2}] [expr {$rx+0.2}] [expr {$ty+0.2}]
-                rect m2 [expr {$rx-0.2}] [expr {min($ty,$ry)}] [expr {$rx+0.2}] [expr {max($ty,$ry)}]
-                v2 $rx $ry
-            }
-            lappend ORX($side,near,$tn) $rx
-            lappend ORX($side,far,$bt) $rx
-            set x0 [expr {$rx + 1.5}]
             set x0 [otalinks $side [list $tn $bt] $x0]
             continue
         }

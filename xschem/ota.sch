@@ -20,7 +20,7 @@ C {devices/ipin.sym} -600 -440 0 0 {name=p13 lab=PD}
 C {devices/ipin.sym} -600 -410 0 0 {name=p14 lab=RES}
 T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up drives OUTP up.} -600 -900 0 0 0.3 0.3 {}
 T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
-T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1 through series poly R (a low-pass, so that the kick at the phase edges is not sampled); RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
+T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=SRC}
@@ -153,49 +153,49 @@ C {devices/lab_pin.sym} 2800 930 0 1 {name=l84 lab=CSNB}
 T {CSN: 100 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 870 0 1 {name=l85 lab=OUTP}
-C {devices/lab_pin.sym} 3520 930 0 1 {name=l86 lab=CSPTR}
+C {devices/lab_pin.sym} 3520 930 0 1 {name=l86 lab=CSPT}
 C {devices/lab_pin.sym} 3480 900 0 0 {name=l87 lab=P1A}
 C {devices/lab_pin.sym} 3520 900 0 1 {name=l88 lab=VSS}
 T {MS1AN: p1: Cs across Cc; small, Cs is 100 fF} 3620 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MS1AP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l89 lab=CSPTR}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l89 lab=CSPT}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l90 lab=OUTP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=P1B}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l92 lab=VDDA}
 T {MS1AP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MS1BN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l93 lab=CSPBR}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l93 lab=CSPB}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l94 lab=CMG}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l95 lab=P1A}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l96 lab=VSS}
 T {MS1BN: p1} 820 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MS1BP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l97 lab=CMG}
-C {devices/lab_pin.sym} 1420 1230 0 1 {name=l98 lab=CSPBR}
+C {devices/lab_pin.sym} 1420 1230 0 1 {name=l98 lab=CSPB}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l99 lab=P1B}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l100 lab=VDDA}
 T {MS1BP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MS1CN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l101 lab=OUTN}
-C {devices/lab_pin.sym} 2120 1230 0 1 {name=l102 lab=CSNTR}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l102 lab=CSNT}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l103 lab=P1A}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l104 lab=VSS}
 T {MS1CN: p1} 2220 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MS1CP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1170 0 1 {name=l105 lab=CSNTR}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l105 lab=CSNT}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=OUTN}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l107 lab=P1B}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l108 lab=VDDA}
 T {MS1CP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 2920 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=MS1DN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3520 1170 0 1 {name=l109 lab=CSNBR}
+C {devices/lab_pin.sym} 3520 1170 0 1 {name=l109 lab=CSNB}
 C {devices/lab_pin.sym} 3520 1230 0 1 {name=l110 lab=CMG}
 C {devices/lab_pin.sym} 3480 1200 0 0 {name=l111 lab=P1A}
 C {devices/lab_pin.sym} 3520 1200 0 1 {name=l112 lab=VSS}
 T {MS1DN: p1} 3620 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MS1DP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l113 lab=CMG}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l114 lab=CSNBR}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l114 lab=CSNB}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=P1B}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l116 lab=VDDA}
 T {MS1DP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1480 0 0 0.2 0.2 {}
@@ -427,23 +427,3 @@ C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}
 C {devices/lab_pin.sym} 1380 3300 0 0 {name=l267 lab=INN}
 C {devices/lab_pin.sym} 1420 3300 0 1 {name=l268 lab=VSS}
 T {MRIN: as MRIP on INN} 1520 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 3600 0 0 {name=RSPT L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 3570 0 1 {name=l269 lab=CSPTR}
-C {devices/lab_pin.sym} 0 3630 0 1 {name=l270 lab=CSPT}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l271 lab=VSS}
-T {RSPT: L 8, about 10 k: with RSPB, Cs senses the outputs through 20 k, a 2 ns low-pass: the p1 switches open while the cell's own switches kick the outputs by 30 to 130 mV, and an unfiltered Cs took that kick as the CM (36 mV off at ff); larger R also slows the differential charge Cs takes at the start of p1 (L 45: p1 sampling 0.145 % at ss_hot)} 120 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 3600 0 0 {name=RSPB L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 3570 0 1 {name=l272 lab=CSPBR}
-C {devices/lab_pin.sym} 700 3630 0 1 {name=l273 lab=CSPB}
-C {devices/lab_pin.sym} 680 3600 0 0 {name=l274 lab=VSS}
-T {RSPB: as RSPT on the CMG side, which follows the kick through Cc} 820 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 3600 0 0 {name=RSNT L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 3570 0 1 {name=l275 lab=CSNTR}
-C {devices/lab_pin.sym} 1400 3630 0 1 {name=l276 lab=CSNT}
-C {devices/lab_pin.sym} 1380 3600 0 0 {name=l277 lab=VSS}
-T {RSNT: as RSPT} 1520 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 3600 0 0 {name=RSNB L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 3570 0 1 {name=l278 lab=CSNBR}
-C {devices/lab_pin.sym} 2100 3630 0 1 {name=l279 lab=CSNB}
-C {devices/lab_pin.sym} 2080 3600 0 0 {name=l280 lab=VSS}
-T {RSNB: as RSPB} 2220 3580 0 0 0.2 0.2 {}

@@ -326,3 +326,13 @@ Settle bench at ss_hot with the extracted core of commit 3db1991 and every wirin
 
 ### extracted core with the CMFB's sense resistors: p1 error 0.185 % at ss_hot, common mode 27 to 29 mV over VCM (open)
 The four res_high_po_0p35 (L 8) drawn in the CMFB cluster (commit 3b20aca; DRC clean, LVS matched). Settle bench, extracted core with the fingers merged: at tt settle_ns 15.45 (B1 11.01), p1_err_pct 0.052, cm_a1 0.9717 and cm_b1 0.9794 V (cm_err_mv 29.4), step error 0.16 %; at ss_hot settle_ns 19.86 (B1 16.35), p1_err_pct 0.185, cm_err_mv 26.9, step error 0.25 % (without them, commit fc9750b: 0.031 and 0.106 %, cm_err_mv 16.5 and 16.8). Cause not found in the time: the resistors' own wiring is small (CSPTR 11.6 fF, CSPBR 10.2 fF in all), CSPT to CSNT rose 5.5 to 10.0 fF; the schematic's figures with the resistors are needed to tell the layout's share from the OTA change's.
+
+## The CMFB's sense resistors on the drawn core (taken back)
+### wake bench: the sense resistors made the extracted core's common mode worse
+Cause not separated: on the schematic the four 10 k sense resistors took the wake common mode at ff from
+36.1 to 8.8 mV, but on the drawn core (extracted, fingers merged) they made it worse. Wake bench, same
+benches and layout but for the resistors: with them (commit 8555d15) tt cm_err 28.3 mV, ff 24.2 mV,
+both wakes 2.5 us; without them (layout commit fc9750b, OTA of 9e81deb) tt 16.4 mV and wake 1.2548 us,
+ff 23.7 mV and 2.5 us. The settle bench at ss_hot read p1_err 0.185 % with them against 0.106 %
+without. Fix for this cut: the OTA without the sense resistors (xschem/ota.sch as at 9e81deb) and the
+layout without them (layout/resonator1.tcl as at fc9750b); wake at ff stays open (signoff/pending).
