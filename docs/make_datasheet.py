@@ -3,7 +3,8 @@
 spec/values.csv): each row of the specification and of the project, its limit, its worst figure at each
 corner and its status, with the run that made them. The datasheet is generated: edit this script, not it.
 
-    python3 docs/make_datasheet.py [SPEC_DIR] [COMMIT]      (default build/signoff/kagres/spec, HEAD)
+    python3 docs/make_datasheet.py [SPEC_DIR] [COMMIT] [CORE_SPEC_DIR]
+        (defaults build/signoff/kagres/spec, HEAD, build/signoff/resonator1/spec: the drawn core's run)
 """
 import csv
 import os
@@ -73,6 +74,10 @@ def main():
         "a blank is a corner where the row is not judged or no value was measured. The status is signoff's; "
         "what is unmet or not built yet is listed with its reason in signoff/pending." % commit,
         "",
+        "Netlists: the first resonator (resonator1) is simulated from its drawn layout, extracted (Magic, "
+        "parasitics c, parallel fingers as one instance), in every bench that holds it: settle, wake, "
+        "powerdown and modulator. Every other block is its schematic with estimated wire loads.",
+        "",
         "| row | limit | unit | tt | ss | ss_hot | ff | status | source |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
@@ -89,6 +94,15 @@ def main():
     out += ["", "## Block figures", "",
             "Every bench prints more than its row; each run's figures are in that run's folder "
             "(build/signoff/kagres/spec/BENCH/CORNER/run.log, command.log for the modulator).", ""]
+    core = sys.argv[3] if len(sys.argv) > 3 else os.path.join(ROOT, "build/signoff/resonator1/spec")
+    if os.path.exists(os.path.join(core, "table.md")):
+        with open(os.path.join(core, "table.md")) as f:
+            table = [line.rstrip("\n") for line in f if line.startswith("|")]
+        out += ["## Drawn core", "",
+                "`signoff run signoff/resonator1.toml` on commit %s: the first resonator's layout "
+                "(layout/resonator1.tcl) is DRC clean (KLayout and Magic) and matches its schematic in "
+                "LVS in that run; its settling row on the extracted core:" % commit, ""] + table + [
+                "", "![the drawn first resonator](resonator1.png)", ""]
     if os.path.exists(os.path.join(ROOT, "docs/spectrum_tt.png")):
         out += ["## Spectrum", "",
                 "![bitstream spectrum at tt](spectrum_tt.png)", "",
