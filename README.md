@@ -8,10 +8,11 @@ coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two unity-gain SC de
 feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass sigma-delta modulator designed on a
 digital CMOS process".
 
-This is the second cut: every block is transistors on the kit, the loop is closed, and the first cut's
-review (findings W1 to W9, X1 to X4) is worked into it; the blocks are judged at four corners and over
-mismatch samples on the schematic with estimated wire loads. The first resonator is drawn (work in
-progress); the behavioural model and the logic flow are still to come (signoff/pending lists all of it).
+This is the third cut: every block is transistors on the kit, the loop is closed, the first cut's review
+(findings W1 to W9, X1 to X4) is worked into it, and the first resonator is drawn (layout/resonator1.tcl):
+DRC clean, LVS matched, and simulated extracted in every bench that holds it. The blocks are judged at
+four corners and over mismatch samples; the behavioural model and the logic flow are still to come
+(signoff/pending lists all of it).
 
 ```
  INP/N --Cu1--> [A1] --x--> [B1] --y1--+--Cu2--> [A2] --x--> [B2] --y2--> StrongARM + SR --> D = DOUT
@@ -24,35 +25,37 @@ progress); the behavioural model and the logic flow are still to come (signoff/p
 
 ## Results
 
-Figures from the CI run of commit 769bd13 (`bash .ci/run` on a clean clone with an empty HOME: `signoff run
-signoff/kagres.toml` at tt, ss, ss_hot and ff, every block as transistors on the schematic with estimated
-wire loads and pins driven through 50 ohm and 1.5 pF; the mismatch row over fixed seeds). Its verdict was
-SIGNOFF FAIL: signoff/pending still held the previous cut's rows and lacked the new misses. The pending
-list was then rewritten from that run, and the CI run of commit 698c68a (the same circuits and benches,
-`bash .ci/run` on a clean clone, 30 minutes) gave SIGNOFF OPEN with every failing item listed. The datasheet lists every row with its source;
-signoff/pending holds each miss with its reason. The drawn core is not in CI yet.
+Figures from the CI run of commit 40f34c4 (`bash .ci/run` on a clean clone with an empty HOME: `signoff run`
+on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff). resonator1 is its drawn
+layout, extracted (Magic, parasitics c, parallel fingers as one instance); the other blocks are schematics
+with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Its verdict was SIGNOFF FAIL only because
+signoff/pending held provisional rows that the run met (signoff fails a pending row under which nothing
+fails); the list was rewritten from it and the CI run of commit ad17d70 (the same circuits and benches)
+gave SIGNOFF OPEN for the macro (every failing item listed) and SIGNOFF PASS for the drawn core, exit 0. The datasheet lists every row with its source; signoff/pending holds each miss with its
+reason.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
 |---|---|---|---|---|---|---|
-| modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.09 | 0.02 | 0.10 | 0.11 | met |
-| active_power (VDDA + VDDD) | <= 8 mW at tt | 5.42 | | | | met |
+| modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.11 | 0.00 | 0.09 | 0.11 | met |
+| active_power (VDDA + VDDD) | <= 8 mW at tt | 5.65 | | | | met |
 | powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.015 | met |
-| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | 1.26 | 1.26 | not settled (2.5) | missed at ff (CM 36 mV) |
-| settling: 0.1 % of 0.5 V, from p2 start (schematic; the extracted core is not judged yet) | <= 20 ns | 13.2 | 14.3 | 17.5 | 12.8 | met on the schematic |
+| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | 1.26 | 1.26 | not settled (2.5) | missed at ff |
+| settling: 0.1 % of 0.5 V, from p2 start, extracted core (both configurations) | <= 20 ns | 15.45 | 16.31 | 19.86 | 15.29 | met |
 | ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 66.1 | 67.7 | 60.9 | 64.2 | met |
 | ota_phase_margin (lowest cell and phase) | >= 60 deg | 64.6 | 64.2 | 64.7 | 64.5 | met |
 | ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 60.7 | 60.1 | 60.3 | 60.0 | met |
 | sndr, model_agreement (the model), sequencer and flow rows | | not built yet | | | | pending |
 
-Project rows: settling_p1 0.0008 to 0.022 % (0.1 %), settle_step 0.28 to 0.61 % (1 %), res_release 2.7 to
-3.5 ns (at least 0), bias_startup 0.36 to 0.43 us (0.5 us), powerup_valid 0, switch_ron 575 ohm at ss
-(600), comparator, clock and DAC rows met at every corner. Missed: wake_cm 36.1 mV at ff (20),
-ota_swing_gain 43.2 dB at ss_hot and 53.7 dB at ff (54), topswitch_ron 369 ohm at ss_hot (300; 254 at
-ss). The design target of 62 dB for ota_gain is missed at ss_hot (60.9 dB at vod -0.5 V). Stretch rows:
-wake_stretch (1 us) is missed, 1.25 us at best (the sequencer's count is kept at 20 periods of reset;
-signoff/pending and rtl/sequencer.sv say why); sndr_stretch waits for the model. The short bitstream's
-own in-band SNDR (256 points hold only a few bins of the band; not the sndr row) read 57.2, 54.0, 54.6 and
-57.6 dB at tt, ss, ss_hot and ff.
+Project rows: settling_p1 0.026 to 0.043 % at tt, ss, ff and 0.106 % at ss_hot (0.1 %: missed there, on
+the extracted core), settle_step 0.17 to 0.26 % (1 %), res_release 2.9 to 3.6 ns (at least 0),
+bias_startup 0.36 to 0.43 us (0.5 us), powerup_valid 0, switch_ron 575 ohm at ss (600), topswitch_ron
+162 ohm at ss and 248 at ss_hot (300), comparator, clock and DAC rows met at every corner. Missed:
+wake_cm 24.3 mV at ss and 23.7 at ff (20; tt 16.4, ss_hot 15.4), ota_swing_gain 43.2 dB at ss_hot and
+53.7 dB at ff (54). The design target of 62 dB for ota_gain is missed at ss_hot (60.9 dB at vod -0.5
+V). Stretch rows: wake_stretch (1 us) is missed, 1.25 us at best (the sequencer's count is kept at 20
+periods of reset; signoff/pending and rtl/sequencer.sv say why); sndr_stretch waits for the model. The
+short bitstream's own in-band SNDR (256 points hold only a few bins of the band; not the sndr row) read
+68.0, 57.5, 67.6 and 60.2 dB at tt, ss, ss_hot and ff.
 
 Mismatch sigmas of the model's block figures: docs/mismatch.md (`make mismatch`). Crossing corners:
 docs/crossings.md (`make crossings`).
@@ -76,15 +79,16 @@ netlists, the compiled sequencer):
 Also: `make corners` (the same run at tt, ss, ss_hot and ff), `make mismatch` (block benches over
 fixed-seed mismatch samples; docs/mismatch.md), `make crossings` (each block's shortest bench at the
 crossing corners; docs/crossings.md), `make core` (the first resonator drawn by layout/resonator1.tcl in
-batch Magic) and `make pex` (its DRC, LVS, extraction and extracted settling through signoff; work in
-progress, not in CI yet), and `signoff sim signoff/kagres.toml BENCH --corner tt` for one bench at one
-corner. `make sndr` and `make wake` are not built yet (signoff/pending).
+batch Magic), `make extracted` (signoff's extraction of it, with parallel fingers written as one instance
+by layout/merge_fingers.py: the netlist every bench simulates for resonator1) and `make pex` (its DRC,
+LVS, extraction and extracted settling through signoff/resonator1.toml), and `signoff sim
+signoff/kagres.toml BENCH --corner tt` for one bench at one corner. `make sndr` and `make wake` are not
+built yet (signoff/pending). The layout needs Magic, Netgen and KLayout on PATH.
 
-CI (`.ci/run`) installs what it uses, netlists from source and runs `make test`. The CI run of commit
-769bd13 took 30 minutes on 8 cores (1810 s, of which the specification's benches 28 minutes and the
-planted fault 2); the modulator and wake decks run with trap integration and xtrtol=7, adopted after
-whole-run comparisons (docs/failures.md, simulation settings). Longer records are `make typ
-CYCLES=1024` and `make corners`.
+CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `make test`, which runs
+signoff/resonator1.toml beside signoff/kagres.toml. The CI run of commit ad17d70 took 26 minutes on 8 cores (the macro's specification benches 24.5 minutes, the drawn core's 15.4 beside them). The modulator and wake decks run with trap
+integration and xtrtol=7, adopted after whole-run comparisons (docs/failures.md, simulation settings).
+Longer records are `make typ CYCLES=1024` and `make corners`.
 
 ## Pins
 

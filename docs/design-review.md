@@ -5,7 +5,7 @@ design review) and a second reading of the plan and the specification (C1 to C3 
 each finding, which bench or run shows it in this project and what that run gave. Figures name their run;
 "pending" means the part that shows it is not built yet, with the row of signoff/pending that holds it.
 
-Figures below come from the CI run of commit 769bd13 where a row names it, else from the CI run of commit
+Figures below come from the CI run of commit 40f34c4 or 769bd13 where a row names it, else from the CI run of commit
 4f29645 (`bash .ci/run` on a clean clone, which runs
 `signoff run signoff/kagres.toml` whole at tt, ss, ss_hot and ff), unless a row names another run.
 
@@ -46,15 +46,15 @@ not in CI yet: signoff/pending, row resonator1_layout).
 | id | finding, in short | the fix in the circuit | shown by | status |
 |---|---|---|---|---|
 | W1 | m= on our own switch subcircuits: silently dropped, one mismatch draw | tgate and topsw take a width parameter, units (W and nf scale with it, junction areas follow); no m= on an X line of our own cells in spice/ or benches/ | switches bench on units=1; the netlists | fixed: no m= on our own cells (grep of spice/ and benches/ at 769bd13) |
-| W2 | no wire load in the schematic runs | capacitors named CW* on summing nodes, top plates, OTA outputs, phase lines, VICM, VCM, references, inputs, y1, y2, D and CLK, each with its length and 0.1 fF/um; the drawn core's LVS copy drops them | settle, ota_loop and wake figures with the loads | fixed: every whole-macro and resonator bench of the CI run carries them |
+| W2 | no wire load in the schematic runs | capacitors named CW* on summing nodes, top plates, OTA outputs, phase lines, VICM, VCM, references, inputs, y1, y2, D and CLK, each with its length and 0.1 fF/um; the drawn core drops them (its LVS copy strips them, and every bench that holds resonator1 simulates it extracted) | settle, ota_loop and wake figures with the loads | fixed: resonator2 and the blocks carry them; resonator1 is extracted (CI run of 40f34c4) |
 | W3 | ideal sources on INP/INN, CLK and the references | 50 ohm and 1.5 pF on each pin in the settle, wake, powerdown and modulator benches, CLK edges 0.5 ns | the benches | fixed |
 | W4 | RES opened the clearing switches during a transfer | the sequencer is clocked by P1 (RES falls inside p1, after P2 has fallen); each cell then delays its own release 6 to 13 ns into p1 and clears its summing nodes to VICM, their working level (docs: kagres design failures, resonator reset) | settle_step row (1 %) and res_release row (at least 0) | fixed: steps within 0.28 to 0.61 % of 0.5 V; RES falls 2.7 to 3.5 ns after P2 (tt, ss, ss_hot, ff); settling 13.2, 14.3, 17.5, 12.8 ns |
 | W5 | one NCAS for copies five times apart in density: B2 loses swing | tried: wider cascodes with new NCAS and PCAS levels (met the swing at every corner but cost settling: 22.5 ns at tt), and a replica bias inside each copy (no one ratio serves A1 and B2); kept: the first cut's sizes and shared lines | ota_swing_gain row | open: listed in signoff/pending with the attempts (kagres design failures, OTA and bias) |
-| W6 | CMFB replica about 9 % off the load's half current | an input replica (MRIP, MRIN) under the replica cascode, so the replica sink sees the tail's Vds | ota_offset bench (static CM error), wake_cm row | static error under 1 mV at every corner (ota_offset, run of fa26d2c on the same CMFB); wake_cm met at tt, ss, ss_hot; ff still misses (the switching, not the replica: listed) |
+| W6 | CMFB replica about 9 % off the load's half current | an input replica (MRIP, MRIN) under the replica cascode, so the replica sink sees the tail's Vds | ota_offset bench (static CM error), wake_cm row | static error under 1 mV at every corner (ota_offset, run of fa26d2c on the same CMFB); wake_cm with resonator1 extracted: 16.4, 24.3, 15.4, 23.7 mV at tt, ss, ss_hot, ff (CI run of 40f34c4): missed at ss and ff, from the switching (the CMFB samples the edges' kick), not the replica: listed |
 | W7 | XSPICE makes ngspice cut trtol to 1 | trap with xtrtol=7 in the modulator and wake decks, adopted after whole-run comparisons within a stated tolerance | kagres design failures, simulation settings | fixed: 483 s against 1330 s for the 256-period tt run; tone, power, record and wake figures within tolerance |
 | W8 | make typ defaulted to 1024 periods | default 256 periods (CYCLES=1024 takes bin 259); make typ and make test make their own venv and netlists | README | fixed: about 8 minutes at tt on one core (483 s in the comparison run) |
-| W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: settling at most 17.5 ns (ss_hot) and phase margin at least 64.2 deg at every corner meet the targets; ota_gain at vod -0.5 V at ss_hot is 60.9 dB, under the 62 dB target (A1 at 1.2 mA and more met the speed but lost the gain: kagres design failures) |
-| X1 | probes into the drawn core would hang on new nodes | resonator1 brings out every net that a bench probes or drives as a port (14 probe ports, labelled as pins in the layout); the wake bench prints each drifted node and fails unless it reached its rail and moved; the modulator exits on a missing or motionless probe | wake (drift_fail 0), modulator | fixed for the resonator's nets; the OTA's CMFB plates are still drifted by inner names (inside the OTA, which is not a drawn cell yet) |
+| W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: on the schematic settling at most 17.4 ns (ss_hot) and phase margin at least 64.2 deg; ota_gain at vod -0.5 V at ss_hot is 60.9 dB, under the 62 dB target. Extracted (CI run of 40f34c4): settling 15.45, 16.31, 19.86, 15.29 ns at tt, ss, ss_hot, ff (row 20: met, margin 0.14 ns at ss_hot) and settling_p1 0.106 % at ss_hot (row 0.1: missed, listed) |
+| X1 | probes into the drawn core would hang on new nodes | resonator1 brings out every net that a bench probes or drives as a port (14 probe ports, labelled as pins in the layout); the OTA copies' CMFB plates inside the drawn core are drifted by their flat extracted names (x1.xr1.xa1_xota_cmg), resolved from the netlist; the wake bench prints each drifted node and fails unless it reached its rail and moved; the modulator exits on a missing or motionless probe | wake (drift_fail 0), modulator | fixed: drift_fail 0 at every corner with resonator1 extracted (CI run of 40f34c4) |
 | X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 7 um a unit, and clkgen's boosters are 70 x 70 um MIMs (P1T, P2T 2.36 V at ss_hot) | topswitch_ron row (ss and ss_hot) | met: 162 ohm at ss, 248 at ss_hot, 249 at the crossing ss_hot_rc_low (switches bench, commit 4be7684; the 5 um unit on 50 um boosters read 369 and 388 ohm) |
 | X3 | the settle bench released its RES before P2 fell | the settle bench releases RES inside p1, a set delay after its own P2 falls, as the macro | settle_step row | as W4 |
-| X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration waits outside CI until its extracted run fits (one device a finger: some 50 minutes a corner) | CI wall time in the README | CI time in the README; the drawn core's budget is still open |
+| X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration runs beside the macro's in make test (its four extracted settle runs fill the cores the modulator's last quarter leaves); the extracted core's parallel fingers are one instance each (1,906 devices as 229), so an extracted settle run takes about 5 minutes | CI wall time in the README | the CI run of ad17d70 took 26 minutes on 8 cores with the drawn core's configuration (SIGNOFF PASS) beside the macro's (SIGNOFF OPEN) |

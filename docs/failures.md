@@ -336,3 +336,10 @@ both wakes 2.5 us; without them (layout commit fc9750b, OTA of 9e81deb) tt 16.4 
 ff 23.7 mV and 2.5 us. The settle bench at ss_hot read p1_err 0.185 % with them against 0.106 %
 without. Fix for this cut: the OTA without the sense resistors (xschem/ota.sch as at 9e81deb) and the
 layout without them (layout/resonator1.tcl as at fc9750b); wake at ff stays open (signoff/pending).
+
+### extracted settle bench at ss: operating point only by the transient fallback (open)
+In the CI run of commit 40f34c4 the settle bench at ss (both configurations, resonator1 extracted) found
+its operating point only through ngspice's transient fallback (two 'Transient op' lines in each run.log;
+none at tt, ss_hot or ff); signoff notes it. Its figures (settling 16.31 ns, p1 0.026 %, step 0.24 %) sit
+between tt's and ss_hot's. Not traced in this cut: which extracted node floats at -40 C (the CMFB plates
+reach DC only through their switches, as in the ota_loop note at ff_cold).
