@@ -60,7 +60,7 @@ corners: venv netlist rtl extracted
 # Block benches over fixed-seed mismatch samples at typical: the figures the model takes (comparator
 # offset, capacitor ratios, OTA input offset and CMFB common-mode error) and the OTA's supply
 # rejection. Each sample's figures are in the run's folder; signoff prints the range and sigma of each.
-mismatch: venv netlist rtl extracted
+mismatch: venv netlist rtl
 	signoff sim $(CONFIG) comparator caps ota_offset --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.blocks
 	signoff sim $(CONFIG) ota_psrr --corner tt --samples $(SAMPLES) -j 2 --out build/signoff/mismatch.ota
 
