@@ -1,20 +1,9 @@
 bias: output levels, NTAIL currents, VICMB under the booster load, start-up from power-down, supply current
-* Measures: VICM, VICMB (mean under the booster load, and its error to VICM), NCAS, PCAS and VDDA - PCAS
-* averaged over the last 0.5 us; the four NTAIL currents; start-up (last time any output is outside 1 % of
-* its final value after the release of PD); VDDA current in PD and active, active power.
-* The IREF sink has real compliance: 10 uA in series with a diode-connected nfet to VSS; in PD the
-* pin clamp supplies it from VSS, so it draws nothing from VDDA. PD is high for 2 us (the circuit starts from
-* the power-down state), then falls; the outputs are judged over 4 us after the release.
-* Loads: a diode-connected nfet at each NTAIL pin (the OTA's input of the line), 8 pF on NCAS and 6 pF
-* on PCAS (the four OTAs' cascode and replica gates: about 0.96 pF per NMOS cascode 200/1 and 0.72 pF per
-* PMOS cascode 300/0.5 at tt, eight of each), 20 pF on VICM. VICMB: 5 pF of MIM (50 x 50 um, the top cell's decoupling) and the two boosters'
-* precharge: a triangular pulse at the start of every 25 ns phase, 0.43 mA peak, 0.3 ns rise, 6.2 ns fall
-* (1.35 pC, 54 uA average, the shape the clock generator draws), on from the release of PD.
-* VICMB is judged on its mean and, for start-up, on its recovered level sampled just before each pulse.
 VDDA vdda 0 {vdd}
 VSS  vss 0 0
+* PD high for 2 us (start from power-down), outputs judged over 4 us after the release
 VPD  pd 0 PWL(0 {vddd} 2u {vddd} 2.002u 0)
-* IREF sink
+* IREF sink with real compliance (finding R8): in PD the pin clamp feeds it from VSS
 ISK  iref nsk 10u
 XK1  nsk nsk vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 X1 vdda vss iref pd nt1 nt2 nt3 nt4 ncas pcas vicm vicmb bias
@@ -27,10 +16,13 @@ VM3 nt3 d3 0
 XL3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VM4 nt4 d4 0
 XL4 d4 d4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the four OTAs' cascode and replica gates: about 0.96 pF per NMOS cascode 200/1, 0.72 pF per PMOS
+* cascode 300/0.5 at tt, eight of each
 CN ncas 0 8p
 CP pcas 0 6p
 CV vicm 0 20p
-* VICMB: decoupling and the booster precharge pulses (in mA as volts on ldw), gated off while PD is high
+* VICMB: the top cell's 5 pF and the boosters' precharge, 0.43 mA peak each 25 ns phase (1.35 pC, 54 uA
+* mean, the clock generator's shape; in mA as volts on ldw), off while PD is high
 XCB vicmb vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 VLD ldw 0 PWL(0 0 2.5n 0 2.8n 0.43 9n 0 25n 0) r=0
 BLD vicmb 0 I = 1m*v(ldw)*u(0.5*{vddd} - v(pd))
@@ -122,6 +114,7 @@ echo "itail1_ua = $&i1"
 echo "itail2_ua = $&i2"
 echo "itail3_ua = $&i3"
 echo "itail4_ua = $&i4"
+* startup_us: the last time any output is outside 1 % of its final value after the release
 echo "startup_us = $&startup"
 echo "startup_vicm_us = $&sv"
 echo "startup_vicmb_us = $&sb"

@@ -1,14 +1,7 @@
 * caps: capacitor ratios of the first resonator's cells under mismatch (figures for the model)
-*
-* Each term of A1 and B1 (P side) is built from unit instances of cap_mim_m3_1, 27.24 um square, as in
-* the delay cells, one instance a unit. An AC source of 1 V at 1 MHz drives each term; its current
-* gives the capacitance. Printed, each in % of its ideal ratio (architecture section 2):
-*   a1_cx_pct, a1_cd_pct   Cx/C2 and Cd/C2 of A1 against 0.5
-*   a1_cy_pct, a1_c3_pct   Cy/C2 and C3/C2 of A1 against 1
-*   b1_cin_pct, b1_c3_pct  Cin/C2 and C3/C2 of B1 against 1
-*   ratio_err_pct          the largest magnitude of the six
-*   cu1_pf                 A1's Cx unit, pF (the corner's capacitance)
 .param wu=27.24
+* each term of A1 and B1 (P side) from unit instances, 27.24 um square, one a unit, as in the delay cells;
+* 1 V at 1 MHz on each: its current gives the capacitance
 VDR dr 0 dc 0 ac 1
 * A1: Cx, Cd one unit each; Cy, C3, C2 two units each
 VAX dr ax 0
@@ -66,6 +59,7 @@ if abs(eb3) > emax
   let emax = abs(eb3)
 end
 let cu = cax*1e12
+* each in % of its ideal ratio (architecture section 2): Cx/C2, Cd/C2 against 0.5, the others against 1
 echo "a1_cx_pct = $&ex"
 echo "a1_cd_pct = $&ed"
 echo "a1_cy_pct = $&ey"

@@ -1,14 +1,7 @@
-* clkgen bench: edges, widths, non-overlap and early phases of the clock generator, the boosted levels of
-* P1T and P2T, booster stress, edge times, VDDD current, and the level and current of the booster supply.
-* CLK 20 MHz (ideal pulse, high 0..25 ns of each period); the loads of the macro. The VICM pin is fed as in
-* the macro: from the bias block's VICMB (bias on VDDA = {vdd}, IREF sunk 10 uA by a bench mirror), with the
-* top cell's 5 pF MIM decoupling; the bias block's VICM carries the top cell's 10 pF, its NTAIL lines a diode.
-* Edges are taken at VDDD/2 in the third period (100..150 ns) and its neighbours, once the boosters are pumped.
-* nonoverlap_ns: smallest gap between a p1-family edge (P1, P1E, P1T) and a p2-family edge (P2, P2E, P2T).
-* vicmb_v, vicm_v: means of the booster supply and of the bias block's VICM over 100..200 ns, vicmb_err_mv their
-* difference; ivicm_ua: mean current into the clkgen VICM pin.
+* clkgen bench: edges, widths, non-overlap, boosted P1T and P2T levels, booster stress, VDDD and booster supply current
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
+* edges at VDDD/2 in the third period (100 to 150 ns) and its neighbours, once the boosters have pumped
 VCLK clk 0 PULSE(0 {vddd} 0 0.1n 0.1n 24.9n 50n)
 * IREF: 10 uA from a bench supply into a diode nfet, mirrored by an nfet whose drain is the IREF pin
 VBS vbs 0 1.8
@@ -77,6 +70,7 @@ let lateest = 1e9*max(b1f - b1ef, c2f - c2ef)
 let s2 = 1e9*(sr - a2f)
 let sfp2 = 1e9*(b2r - sf)
 let skew = 1e9*max(max(abs(p1br - b1f), abs(p1bf - a1r)), max(abs(p2br - c2f), abs(p2bf - b2r)))
+* nonoverlap_ns: smallest gap between a p1-family edge (P1, P1E, P1T) and a p2-family edge (P2, P2E, P2T)
 echo "nonoverlap_ns = $&gap"
 echo "p1_ns = $&w1"
 echo "p2_ns = $&w2"

@@ -1,15 +1,12 @@
-* comparator bench: offset from a slow ramp, then decision time at 1 mV beyond that offset, and supply
-* current at 20 MHz strobing. STROBE rises at 20 ns + k*50 ns (20 MHz).
-* run 1: the input ramps -40 mV -> +40 mV, 0.5 mV per strobe (strobes k = 0..160); the first D = 1 gives the
-*        offset (the input at which D turns to 1), -0.25 mV for the half step.
-* run 2: the input steps to offset -1, +1, -1, ... mV at strobes k = 0..8 (D toggles every strobe): decision
-*        time of the slower sign, and supply current over strobes 1..8.
+* comparator bench: offset from a slow ramp, decision time at 1 mV beyond it, supply current at 20 MHz strobing
 .param vcm = 0.95
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VSTR strobe 0 PULSE(0 {vddd} 20n 0.2n 0.2n 24.6n 50n)
 * ramp (run 1), alternating +-1 mV (run 2), selected by VSEL; VOFF adds the offset found in run 1
+* run 1: -40 to +40 mV, 0.5 mV per strobe; the first D = 1 gives the offset (less half a step)
 VR vr 0 PWL(0 -40m 20n -40m 8020n 40m)
+* run 2: offset -1, +1, -1 ... mV at strobes 0 to 8: decision time of the slower sign
 VA va 0 PWL(0 -1m 45n -1m 45.2n 1m 95n 1m 95.2n -1m 145n -1m 145.2n 1m 195n 1m 195.2n -1m 245n -1m
 + 245.2n 1m 295n 1m 295.2n -1m 345n -1m 345.2n 1m 395n 1m 395.2n -1m)
 VSEL sel 0 0

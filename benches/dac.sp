@@ -1,15 +1,4 @@
-* dac bench: on-resistance of the four switches, and settling of OUTP-OUTN into 1.5 pF per side with D and the
-* phases as in the macro.
-* The phases come from the real clock generator (CLK 20 MHz, VICM 0.80 V from the bench); D comes from the real
-* comparator (VDDA = {vdd}), strobed by the clock generator's STROBE in the gap after p2. The comparator's input
-* (common mode 0.95 V) changes sign every period (+-20 mV, in mid p1), so D toggles at every strobe and each p1
-* is a full-scale step of the DAC output (1 V differential), with D arriving as late after P1 rises as in the
-* macro. P2 closes the delay cell's switches that return the bottom plates to VCM (ideal here).
-* D = 1 settles to -0.5 V (VREFN on the P side), D = 0 to +0.5 V. Periods 1 to 5 are judged.
-* settle_p1_ns: slowest time from P1 rising (VDDD/2) to within 0.25 mV (0.05 % of 0.5 V) of the level;
-* settle_d_ns: the same from the D edge; settle_ns: settle_p1_ns, the figure of the row.
-* ron_*: static copies with P1 high, each output held 1 mV off the reference it is switched to, R = 1 mV / I.
-* idd_vddd_ua: VDDD current of the DAC under test alone, over periods 1 to 5.
+* dac bench: switch on-resistance and settling of OUTP-OUTN into 1.5 pF a side, D and phases as in the macro
 .param vcm = 0.95 vrp = 1.20 vrn = 0.70 cl = 1.5p
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -18,6 +7,8 @@ VRP vrefp 0 {vrp}
 VRN vrefn 0 {vrn}
 VCM vcm 0 {vcm}
 VICM vicm 0 0.80
+* phases from the real clock generator; D from the real comparator, strobed in the gap after p2, toggling
+* every period: each p1 is a full-scale step (1 V differential) with D as late as in the macro
 VCLK clk 0 PULSE(0 {vddd} 0 0.1n 0.1n 24.9n 50n)
 XCK vddd 0 clk vicm p1 p1b p1e p2 p2b p2e p1t p2t strobe clkgen
 * the macro's loads on the clock lines
@@ -109,6 +100,8 @@ let tp1 = 1e9*tp1max
 let td = 1e9*tdmax
 let tall = tp1
 if nfail = 0
+  * settle_p1_ns: slowest from P1 rising to within 0.25 mV (0.05 % of 0.5 V), periods 1 to 5 (the row);
+  * settle_d_ns: the same from the D edge
   echo "settle_p1_ns = $&tp1"
   echo "settle_d_ns = $&td"
   echo "settle_ns = $&tall"

@@ -12,6 +12,10 @@ $SIGNOFF_HEADER), runs it, and prints what that one simulation measured:
                   switches open inside p1, so at least zero)
     sndr_db       in-band SNDR of the short record (a figure for the record only: 256 points hold
                   two or three bins of the 200 kHz band; the sndr row is the model's 65536 points)
+    dout_after_clk_min_ns, dout_after_clk_max_ns   DOUT's edges after VALID, from CLK's rising edge at
+                  the source (the datasheet's DOUT timing)
+    inp_rms_ua    INP's rms current over the record; vrefp_avg_ua, vrefn_avg_ua  each reference's mean
+                  current (positive out of the user's source): the loads of the datasheet
 
 Stimulus: PD high for 100 ns, then released; CLK runs throughout. The tone sits on bin BIN of CYCLES
 (coherent), at 0.25 V differential peak (-6 dBFS of the 0.5 V DAC reference), common mode VCM.
@@ -129,7 +133,7 @@ CDOUT dout 0 20f
 CVALID valid 0 20f
 
 .save v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes}
-+ v(x1.y1p) v(x1.y1n) v(x1.p2)
++ v(x1.y1p) v(x1.y1n) v(x1.p2) i(vip) i(vrp) i(vrn)
 
 .control
 set num_threads=1
@@ -140,6 +144,7 @@ option method=trap xtrtol=7
 tran 0.1n {stop} 0 0.5n
 {resumes}
 wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes} v(x1.y1p) v(x1.y1n) v(x1.p2)
++ i(vip) i(vrp) i(vrn)
 quit
 .endc
 .end
@@ -225,6 +230,7 @@ def main():
     dout, valid, p1e, res = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
     idda, iddd = -d[:, 9], -d[:, 11]
     bxp, tp, bxn, tn, y1p, y1n, p2 = (d[:, k] for k in (13, 15, 17, 19, 21, 23, 25))
+    i_inp, i_vrefp, i_vrefn = -d[:, 27], -d[:, 29], -d[:, 31]
     half = vddd / 2
     # a probe on a node that is not in the circuit floats still: fail rather than record it
     for name, v in zip(PROBES, (bxp, tp, bxn, tn)):
@@ -252,6 +258,18 @@ def main():
     ta, tb = k0 * T, (k0 + cycles) * T
     sel = (t >= ta) & (t <= tb)
     p_w = (np.trapezoid(idda[sel], t[sel]) * vdd + np.trapezoid(iddd[sel], t[sel]) * vddd) / (tb - ta)
+
+    # loads a user's drivers see, over the same periods: INP's rms current and each reference's mean
+    i_inp_rms = np.sqrt(np.trapezoid(i_inp[sel] ** 2, t[sel]) / (tb - ta))
+    i_vrefp_avg = np.trapezoid(i_vrefp[sel], t[sel]) / (tb - ta)
+    i_vrefn_avg = np.trapezoid(i_vrefn[sel], t[sel]) / (tb - ta)
+    # DOUT against CLK: each DOUT edge after VALID, from the CLK source's rising edge before it (k T,
+    # 50 % at TCLK/2); the window a user's register must avoid
+    edges = np.concatenate([crossings(t, dout, half, True), crossings(t, dout, half, False)])
+    edges = edges[(edges > ta) & (edges < tb)]
+    if len(edges) == 0:
+        sys.exit("modulator: DOUT never changed after VALID")
+    lag = edges - (np.floor(edges / T) * T + TCLK / 2)
 
     # record from RES release: x as sampled on A1's Cx at P1E falling, D, y1 held in p1
     t_rel = crossings(t, res, half, False)
@@ -291,6 +309,11 @@ def main():
     print("power_mw = %.4f" % (p_w * 1e3))
     print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
     print("res_after_p2_ns = %.4f" % (res_gap * 1e9))
+    print("dout_after_clk_min_ns = %.4f" % (lag.min() * 1e9))
+    print("dout_after_clk_max_ns = %.4f" % (lag.max() * 1e9))
+    print("inp_rms_ua = %.3f" % (i_inp_rms * 1e6))
+    print("vrefp_avg_ua = %.3f" % (i_vrefp_avg * 1e6))
+    print("vrefn_avg_ua = %.3f" % (i_vrefn_avg * 1e6))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,4 @@
-* ota_loop: OTA gain and loop phase margin in its delay cell's network, DC output held at vod
-* (rows ota_gain and ota_phase_margin; signoff sets vod to -0.5, 0 and +0.5 V). Prints, each the lowest
-* over the four copies and, for margins, over p1 and p2:
-*   gain_db      the OTA's own gain, output over summing-node differential voltage at 100 Hz (finding R4)
-*   loopgain_db  A*beta, apart from gain_db;  pm_deg: loop phase margin;  cm_pm_deg: the CM loop's margin
-*   gm_a1_ms     A1's transconductance at 1 MHz
-* The network (see its own header): the OTA copies in their cells' networks, the real bias block.
+* ota_loop: OTA gain and loop phase margin in its delay cell's network, DC output held at vod (signoff sets it)
 .include $ROOT/benches/ota_network.spice
 
 .control
@@ -57,6 +51,8 @@ foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
   let cph = 180 / pi * cph(tcm)
   let cph = cph - 360 * floor((cph[0] + 180) / 360)
   let amag = mag(a)
+* loop gain and phase for the datasheet's plot (docs/plot_ota_loop.py), in the run's folder
+  wrdata loop_{$c}.dat tmag tph
   meas ac g_{$c} find amag at=100
   meas ac lg_{$c} find tmag at=100
   meas ac fu_{$c} when tmag=1 fall=last
@@ -92,6 +88,8 @@ let igm = mag(igd)
 meas ac gma1 find igm at=1e6
 let gm_a1 = gma1 * 1e3
 * the 1000 starting values stand only where an analysis failed: then nothing is printed
+* gain_db: the OTA's own gain, output over summing node at 100 Hz (R4); loopgain_db A beta; pm_deg and
+* cm_pm_deg: the differential and CM loops' margins; each the lowest over copies (and phases)
 if gmin_db < 999
   echo "gain_db = $&gmin_db"
   echo "loopgain_db = $&lgmin_db"

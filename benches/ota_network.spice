@@ -1,14 +1,7 @@
-* ota_network: the OTA copies in their delay cells' networks with the real bias block, shared by the
-* ota_loop and ota_swing benches (included by each deck; not a deck of its own).
-* Copies A1 (50 uA NTAIL, Cu 1.5 pF), B1 (20 uA, 1.5 pF), A2 (20 uA, 0.5 pF), B2 (10 uA, 0.5 pF),
-* each with the network frozen as in p2 (transfer) and as in p1 (hold). OUTP follows INP; C2 runs
-* from OUTP to INN. A slow servo holds the output at vod differential (through 1e9 H to the summing
-* nodes) and the output common mode at VCM (through 1e9 H to the CMFB node): DC only, open in AC.
-* Loop gains come from two current injections: beta = vS/vout (injected at the output),
-* A = vout/vS (injected at the summing node), T = -A*beta; the same for the CM loop at the CMFB node.
-* The biases are the real bias block's: each copy has its own bias instance and NTAIL line, and takes
-* VICM, NCAS and PCAS from it, as in the macro.
-
+* ota_network: the OTA copies in their delay cells' networks with the real bias block (ota_loop, ota_swing)
+* A1 50 uA NTAIL, Cu 1.5 pF; B1 30 uA, 1.5 pF; A2 20 uA, 0.5 pF; B2 10 uA, 0.5 pF; frozen as in p2 and p1.
+* slow servos (1e9 H) hold vod and the output CM: DC only. beta and A from current injections at the
+* output and summing node, T = -A beta; the same for the CM loop at the CMFB node
 .param vod=0
 .param vcm=0.95
 .param ido=0 ids=0 ico=0 icg=0

@@ -1,15 +1,4 @@
 * ota_offset: input-referred offset and CMFB output common-mode error of each OTA copy, for the model
-* The four copies A1, B1, A2, B2 on one bias block (NTAIL1..4, shared NCAS, PCAS and VICM, as in the
-* macro), each in its cell's transfer-phase network (p2: C2 crossed from OUTP to INN, the input side
-* on VCM). An operating point only, run with --samples for the mismatch sigmas. Per copy:
-*   vos_<copy>_mv     the differential input (INP - INN) at which the differential output is zero: a
-*                     slow servo (through 1e9 H to the summing nodes) holds the output at zero
-*   cm_err_<copy>_mv  output common mode minus VCM that the switched-capacitor CMFB settles to: in
-*                     steady state it holds CMG - Vocm = VBP - VCM, and the load needs the CMG that the
-*                     CM servo finds (through 1e9 H), so the error is that CMG minus VBP. Static: the
-*                     CMFB switches' charge is not in it (the wake bench has it)
-* Also the largest magnitude of each over the copies.
-
 .param vcm=0.95
 
 VDDA vdda 0 {vdd}
@@ -57,6 +46,8 @@ foreach c a1 b1 a2 b2
   let vos = 1000 * (v(x{$c}.sp) - v(x{$c}.sn))
   let cme = 1000 * (v(x{$c}.xo.cmg) - v(x{$c}.xo.vbp))
   let vod = 1000 * (v(x{$c}.op) - v(x{$c}.on))
+  * vos: the input at which the output is zero (slow servo); cm_err: output CM minus VCM that the SC CMFB
+  * settles to, static (CMG found by the CM servo, less VBP; the switches' charge is the wake bench's)
   echo "vos_{$c}_mv = $&vos"
   echo "cm_err_{$c}_mv = $&cme"
   echo "copy {$c} residual output differential (mV)" $&vod

@@ -1,11 +1,4 @@
-* ota_psrr: OTA supply rejection at 5 MHz in its delay cell's transfer-phase network
-* Copies A1, B1, A2, B2 with the network frozen as in p2 and the DC output held at VCM by the
-* slow servos of ota_loop. psrr_db = |vout_d / vin_d| over |vout_d / vdda| at 5 MHz, where vin_d is
-* the differential signal on the bottom plates of one unit input capacitor Cu. The biases are the
-* real bias block's, on the rippled VDDA: each copy has its own bias instance and NTAIL line, and
-* takes VICM, NCAS and PCAS from it, as in the macro; only the IREF sinks hang on a quiet supply.
-* Differential output from VDDA comes only from mismatch: run with --samples.
-
+* ota_psrr: OTA supply rejection at 5 MHz in its delay cell's transfer-phase network (mismatch: --samples)
 .param vcm=0.95
 .param ain=0 asup=0
 
@@ -116,6 +109,7 @@ foreach c xa1 xb1 xa2 xb2
     let pmin = p
   end
 end
+* |vout/vin| over |vout/vdda| at 5 MHz, vin on one unit Cu's bottom plates; the lowest copy
 echo "psrr_db = $&pmin"
 .endc
 .end

@@ -1,17 +1,6 @@
 ota_swing: OTA gain against output offset, in each cell's network (architecture section 5, finding R9)
-* The netlist is ota_loop's (the OTA copies in their cells' networks with the real bias block); this
-* deck reads only the gain against output offset, apart from ota_loop so that an operating point that
-* fails at a large offset voids only these figures. Prints, for each transfer-phase copy (A1, B1, A2,
-* B2) and as the lowest over them:
-*   gain_075_db   the lower of the gains at -0.75 and +0.75 V differential output
-*   swing_6db_v   the smallest |vod| at which the gain is 6 dB under its gain at vod = 0
-* The gain d vout / d vS is read from a 100 Hz AC point (the DC servo is open there) with the servo's
-* target vod moved with alter, one copy at a time: the other copies' servos stay at vod = 0, because
-* with all nine moved to +-0.75 V the operating point did not converge at ss (gmin and source stepping
-* and the transient operating point all failed, while each copy alone converged). A failed analysis
-* leaves no plot: each reading starts from an empty set of plots and a sentinel, and a copy whose
-* analysis failed is named, its figure is not printed, and the deck prints no row figure.
 .include $ROOT/benches/ota_network.spice
+* one copy's servo moved at a time: with all nine at +-0.75 V the operating point did not converge at ss
 
 .control
 set num_threads=1
@@ -78,6 +67,8 @@ foreach c xa1p2 xb1p2 xa2p2 xb2p2
   alter @vod{$c}[dc] = 0
 end
 if $failed = 0
+  * gain_075_db: the lower of the gains at -0.75 and +0.75 V, lowest copy; swing_6db_v: the smallest |vod|
+  * where the gain is 6 dB under its vod = 0 gain
   echo "gain_075_db = $g75min"
   if $swmin < 0.89
     echo "swing_6db_v = $swmin"

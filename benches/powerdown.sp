@@ -1,11 +1,4 @@
-* powerdown: the whole macro in power-down (row powerdown_current, at ff 85 C)
-*
-* Architecture section 6 and design-review finding R8: PD high from the start, CLK stopped (low), the
-* bench's IREF sink still on. VDDA current averaged over the second microsecond of a transient (an idle
-* current from a transient, not an operating point, which could leave a latch metastable).
-*   idda_ua   VDDA current (row)
-*   iddd_ua   VDDD current, for the record
-*
+* powerdown: the whole macro in power-down, PD high, CLK stopped, IREF sink on (row powerdown_current; R8)
 .include $ROOT/spice/delay_a.spice
 .include $ROOT/spice/delay_b.spice
 .include $ROOT/spice/resonator1.spice
@@ -53,6 +46,7 @@ meas tran ia avg i(vdda) from=1u to=2u
 meas tran id avg i(vddd) from=1u to=2u
 let idda = -ia*1e6
 let iddd = -id*1e6
+* averaged over the second microsecond of a transient: an operating point could leave a latch metastable
 echo "idda_ua = $&idda"
 echo "iddd_ua = $&iddd"
 .endc

@@ -1,23 +1,4 @@
-* settle: delay-cell settling in resonator 1 with real clocks, bias and switches (row settling)
-*
-* Architecture section 6 and design-review findings R1, R5: x steps from 0 to +0.5 V differential with
-* D held low, so A1's output steps +0.5 V in p2 of cycle 25 and B1's -0.5 V in p2 of cycle 26.
-* Two copies of the same circuit run side by side. Copy 1 (X1, clock CLK1) runs at 20 MHz. Copy 2
-* (X2, clock CLK2) is the same until p2 of cycle 25; from there p2 of 25, p1 of 26, p2 of 26 and p1 of
-* 27 each last 200 ns. Copy 2's values at the end of those long phases are the final values.
-*   settle_ns     the larger of A1's and B1's time from their own p2 start (P2 at half VDDD) into
-*                 +-0.5 mV (0.1 % of 0.5 V) of the final value, staying there to the end of p2 (row)
-*   settle_a1_ns, settle_b1_ns, step_a1_v, step_b1_v   each cell's time and its step (R1: one period,
-*                 within 1 % of 0.5 V)
-*   p1_err_pct    the sampling phase (review case: p1 settling): the charge sampled at P1E falling on
-*                 B1's input capacitors (A1 after its step) and on A1's Cy (y1 after B1's step), against
-*                 copy 2 whose p1 lasted 200 ns, in % of the 0.5 V step; the larger of the two
-*   cm_err_mv     A1's and B1's output common mode against VCM at the end of p2 of cycle 26
-*   step_err_pct  the larger of the two steps' errors against 0.5 V, in % (row settle_step: 1 %)
-*   res_after_p2_ns  RES falling minus P2 falling at the release (at least zero: inside p1)
-* The x, VCM, reference and CLK pins are driven through a real source impedance (W3), and resonator1
-* carries its estimated wire loads (W2).
-*
+* settle: delay-cell settling in resonator 1 with real clocks, bias and switches (rows settling, settling_p1, settle_step)
 .include $ROOT/spice/delay_a.spice
 .include $ROOT/spice/delay_b.spice
 .include $ROOT/spice/resonator1.spice
@@ -74,7 +55,8 @@ TRES resr 0 resd 0 Z0=50 TD={tresd}
 RRES resd 0 50
 BRES res 0 V = v(resd)
 BRESB resb 0 V = v(vddd) - v(resd)
-* x: 0 until the end of p2 of cycle 24, then +0.5 V differential around VCM; p1 of cycle 25 samples it
+* x: 0 until the end of p2 of cycle 24, then +0.5 V differential around VCM; p1 of cycle 25 samples it.
+* D held low: A1 steps +0.5 V in p2 of cycle 25, B1 -0.5 V in p2 of 26 (findings R1, R5)
 VXP xps 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
 VXN xns 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
 RXP1 xps xp1 {rsrc}
@@ -97,7 +79,7 @@ X1 xp1 xn1 d1p d1n y1p y1n a1p a1n vcm1 vicm p1a p1ba p2a p2ba p1ta p2ta res res
 + c1a1sp c1a1sn c1a1tp c1a1tn c1a1bxp c1a1bxn c1a1byp c1a1byn
 + c1b1sp c1b1sn c1b1tp c1b1tn c1b1bip c1b1bin resonator1
 
-* copy 2: p2 of 25, p1 of 26, p2 of 26, p1 of 27 stretched to L = 200 ns each
+* copy 2: p2 of 25, p1 of 26, p2 of 26, p1 of 27 stretched to L = 200 ns each: the final values
 .param L=200n
 VCLK2 clk2 0 pwl(0 0 {tclk} {vddd}
 + {ts+T/2-tclk} {vddd} {ts+T/2} 0
@@ -211,6 +193,9 @@ let cmerr = cm_a
 if cm_b gt cm_a
   let cmerr = cm_b
 end
+* settle_ns: the slower cell into +-0.5 mV (0.1 % of 0.5 V) of its final value, from its own p2 start
+* p1_err_pct: charge sampled at P1E falling against copy 2's 200 ns p1, in % of the 0.5 V step
+* cm_err_mv: A1's and B1's output CM against VCM, end of p2 of cycle 26
 echo "settle_ns = $&settle"
 echo "settle_a1_ns = $&sa"
 echo "settle_b1_ns = $&sb"

@@ -1,17 +1,4 @@
-switches: on-resistance of the bottom-plate transmission gate and of the top-plate switch at its real drive
-* Architecture section 3, findings R6 and X2.
-* tgate (units=1, the 0.5 pF unit): EN at VDDD, ENB at VSS, A on a source at the signal level, B 1 mV below it;
-*   R_on = 1 mV / I at each level from 0.5 to 1.4 V in 10 mV steps.
-* topsw (units=1): its gate at the boosted level that the clock generator really gives at this corner, its
-*   channel swept from VICM to VICM + 0.25 V in 10 mV steps (the summing node's excursion in p2).
-*   The clock generator runs from the bias block's VICMB (bias on VDDA = {vdd}, IREF sunk 10 uA by a bench
-*   mirror) with the macro's loads: on P1T and P2T the gates of every top-plate switch of the macro
-*   (2 x (18 + 6 + 6 + 2) = 64 units, channels on VICM) and the phase line's wire load. The boosted level
-*   is the lowest P1T or P2T level during its phase (from 1 ns after P?E rises to 0.5 ns before it falls)
-*   in the third period, after the boosters have pumped; VICM is the bias block's mean over that period.
-*   topsw_ron_ohm   largest topsw on-resistance over the channel sweep (row topswitch_ron)
-*   topsw_gate_v, topsw_vicm_v, topsw_ron_vicm_ohm   the gate level, VICM, and R_on with the channel at VICM
-*   ron_max_ohm     largest tgate on-resistance from 0.5 to 1.4 V (row switch_ron)
+switches: on-resistance of the bottom-plate transmission gate and of the top-plate switch at its real drive (R6, X2)
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VSS  vss 0 0
@@ -70,6 +57,8 @@ meas tran g2 min v(p2t) from=$&w2a to=$&w2b
 meas tran vic avg v(vicm) from=100n to=150n
 let gate = min(g1, g2)
 let vtop = vic + 0.25
+* topsw (units=1): gate at the lowest boosted P1T or P2T level in the third period, channel swept from VICM
+* to VICM + 0.25 V in 10 mV steps (the summing node in p2); topsw_ron_ohm is the largest (row topswitch_ron)
 echo "topsw_gate_v = $&gate"
 echo "topsw_vicm_v = $&vic"
 * values carried into the next analyses as shell variables (a vector stays in its own plot)
@@ -92,6 +81,7 @@ let r05 = r[0]
 let r095 = r[45]
 let r14 = r[90]
 let vmax = vecmax((r ge rmax) * v(a))
+* tgate (units=1): R = 1 mV / I from 0.5 to 1.4 V in 10 mV steps; ron_max_ohm is the largest (row switch_ron)
 echo "ron_max_ohm = $&rmax"
 echo "ron_max_at_v = $&vmax"
 echo "ron_05_ohm = $&r05"

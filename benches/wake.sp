@@ -1,30 +1,4 @@
 * wake: power-down release to VALID, whole macro (rows wake, wake_stretch; wake_cm, powerup_valid)
-*
-* Architecture section 6, design-review findings R7 and R10, and the second review's cases on kept
-* charge (C1) and power-up (C3):
-* - Power-up: VDDA and VDDD ramp from 0 in 200 ns with PD already high (the pin rule of the datasheet),
-*   CLK stopped low. powerup_valid = 1 if VALID is high at any time before the first release, else 0.
-* - Kept charge is not relied on. The macro wakes twice. During each power-down, bench switches (10 ohm,
-*   open otherwise; strong enough to set a node through whatever holds it in power-down) pull every C2
-*   plate and every OTA's CMFB capacitor plate to a rail, as leakage does over a long power-down: before
-*   wake A each C2 (both plates; in power-down RES ties the summing-node plate to VICM, which the bias
-*   block clamps low, and the switch overrides that clamp through the clearing switch) and each CMFB
-*   capacitor's output side to VDDA and the other CMFB plates to VSS; before wake B the other way round. They open 50 ns before the
-*   release. Each drifted node is printed at the end of its drift window; a node that did not reach its
-*   rail (within 0.1 V), or that stays still through wake A's active interval (less than 0.1 mV of
-*   movement: a probe on a node that is not in the circuit, design review X1), fails the bench: wake_us
-*   is then the interval's length, with a line saying why.
-* - Wake A: PD falls at 1.5 us, CLK starts 50 ns later. PD rises again and CLK stops at 4.0 us.
-*   Wake B: PD falls at 5.5 us, CLK starts 50 ns later; the run ends at 8.0 us. Each active interval
-*   (2.5 us) is longer than the 2 us row, so a wake that never settles fails it.
-* - Each OTA's output common mode is sampled at the end of every p2 (P2E falling, before the top-plate
-*   switches open). A wake is
-*   settled after the last sample of its active interval, in any OTA, more than 20 mV from VCM.
-*   wake_us = VALID minus the release of PD, the larger of the two wakes, if both settled by their VALID;
-*   else the length of the active interval, with a line saying why. cm_err_mv = the largest common-mode
-*   error sampled in the last p2 before each VALID.
-* (One macro wakes twice because the sequencer's d_cosim instance cannot be loaded twice in one run.)
-*
 .include $ROOT/spice/delay_a.spice
 .include $ROOT/spice/delay_b.spice
 .include $ROOT/spice/resonator1.spice
@@ -32,6 +6,8 @@
 .include $ROOT/spice/kagres.spice
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 
+* wake A: PD falls at tra, CLK 50 ns later, PD high again at tpd; wake B at trb (one macro wakes twice:
+* the sequencer's d_cosim instance loads once a run). Each active interval is 2.5 us, longer than the row
 .param T=50n tra=1.5u tpd=4.0u trb=5.5u tstop=8.0u vcm=0.95
 
 * Pins driven as in use (design review W3): a driver of 50 ohm (the reference buffer's or the IF driver's
@@ -39,6 +15,7 @@
 * source edges 0.5 ns.
 .param rsrc=50 cpin=1.5p tclk=0.5n
 X1 vdda vddd 0 inp inn vrefp vrefn vcm iref clk pd dout valid kagres
+* power-up: supplies ramp in 200 ns with PD high and CLK low (powerup_valid, second review C3)
 VDDA vdda 0 pwl(0 0 200n {vdd})
 VDDD vddd 0 pwl(0 0 200n {vddd})
 VCMS vcms 0 pwl(0 0 200n {vcm})
@@ -71,7 +48,8 @@ CPCLK clk 0 {cpin}
 CD dout 0 20f
 CV valid 0 20f
 
-* drift switches: A before the first release, B before the second
+* drift switches (10 ohm, as leakage over a long power-down; findings R10, X1): every C2 plate and CMFB
+* plate to a rail, A before the first release, B the other way before the second; open 50 ns before it
 VDRA dra 0 pwl(0 0 {200n} 0 {200.1n} 1 {tra-50n} 1 {tra-49.9n} 0)
 VDRB drb 0 pwl(0 0 {tpd+50n} 0 {tpd+50.1n} 1 {trb-50n} 1 {trb-49.9n} 0)
 .model sdrift sw(vt=0.5 vh=0 ron=10 roff=1e15)
@@ -191,6 +169,8 @@ let e = e1
 let e = e2 * (e2 gt e) + e * (e2 le e)
 let e = e3 * (e3 gt e) + e * (e3 le e)
 let e = e4 * (e4 gt e) + e * (e4 le e)
+* wake A's waveforms for the datasheet's plot (docs/plot_wake.py), in the run's folder
+wrdata wake_a.dat v(pd) v(valid) e1 e2 e3 e4 v(x1.p2e)
 * samples: one a period, where P2E falls through 75 % of VDDD (the end of the transfer, the top-plate
 * switch still on). The first after each release is measured; the others follow the bench's clock,
 * k T later. Each is interpolated at its time, so no figure depends on where the solver put its time
@@ -255,6 +235,8 @@ let cmv = cma
 if cmb gt cma
   let cmv = cmb
 end
+* wake_us: the later wake's VALID minus its release, if both wakes' CM settled by VALID, else the
+* interval's length (finding R7); cm_err_mv: worst CM error in the last p2 before VALID
 echo "cm_settle_us = $&cms"
 echo "wake_us = $&wake"
 echo "wake_a_us = $&wa"

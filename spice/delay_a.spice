@@ -1,46 +1,24 @@
-* delay_a: delay cell A of a resonator (A1 or A2): one OTA, a true z^-1.
-*
-*   vA(n) = 0.5 u(n-1) + vB(n-1) = (Cu/2Cu) (x - d)(n-1) + (2Cu/2Cu) y(n-1) - (2Cu/2Cu) vA(n-1) + vA(n-1)
-*
-* Every input capacitor of a side shares one top-plate node (TP, TN). In p1 (P1, P1T) each bottom plate
-* samples its signal and the top plate sits on VICM; in p2 (P2, P2T) each bottom plate goes to VCM and
-* the top plate joins the summing node (SP, SN). C2 is never switched in operation, so by charge balance
-*   OUTP(n) = OUTP(n-1) + sum_i (C_i/C2) (v_i,P(n-1) - VCM)        (a capacitor wired straight)
-* and a capacitor whose bottom plate samples the other side's signal (crossed) enters with a minus sign.
-* The P-side summing node SP feeds the OTA's inverting input INN (OUTP back through C2: negative feedback).
-*
-* Terms (architecture section 1, polarity table):
-*   Cx  = Cu,  straight, x (resonator input)            +0.5 x
-*   Cd  = Cu,  DAC bottom plate, driven by the dac cell  -0.5 d  (D = 1 puts VREFN on the P side)
-*   Cy  = 2Cu, straight, y (cell B's output)            +y
-*   C3  = 2Cu, crossed, own output                       -vA(n-1), which cancels the +vA(n-1) of C2's memory
-*   C2  = 2Cu, feedback                                  gain of one half for Cu inputs
-* Every 2Cu is two unit instances (a unit array: ratios set by count, matched by common centroid).
-*
-* Parameters: wu = unit MIM side in um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw = unit switches per Cu
-* (the tgate and topsw cells take their width as units of 0.5 pF: units={sw} for Cu, never m=).
-* Probe ports (last line): the summing nodes, top plates and the Cx and Cy bottom plates, which benches
-* probe or drive; a drawn cell labels them as pins (design review X1).
-* Wire loads (CW*, estimated, one per line): MIM pitch wu + 2 um; 0.1 fF/um to substrate for M2/M3 runs.
-*
+* delay_a: delay cell A of a resonator (A1 or A2), one OTA, a true z^-1: vA(n) = 0.5 u(n-1) + vB(n-1)
+* wu: unit MIM side, um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw: switch units per Cu (units=, never m=)
+* SP..BYN: probe ports that benches probe or drive; a drawn cell labels them as pins (design review X1)
 .subckt delay_a XP XN DP DN YP YN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAIL NCAS PCAS PD VDDA VDDD VSS
 + SP SN TP TN BXP BXN BYP BYN wu=27.24 sw=3
 
 * ---- P side ----
-* Cx: input sampled on the bottom plate in p1, to VCM in p2
+* Cx = Cu, straight: +0.5 x; input sampled on the bottom plate in p1, to VCM in p2
 XCXP TP BXP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XSXP1 BXP XP  P1 P1B VDDD VSS tgate units={sw}
 XSXP2 BXP VCM P2 P2B VDDD VSS tgate units={sw}
-* Cd: the dac cell drives DP in p1; this cell takes it to VCM in p2
+* Cd = Cu: -0.5 d (D = 1 puts VREFN on the P side); the dac cell drives DP in p1, VCM in p2
 XCDP TP DP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XSDP2 DP VCM P2 P2B VDDD VSS tgate units={sw}
-* Cy = 2Cu: the resonator's output y fed back straight
+* Cy = 2Cu, straight: +y, the resonator's output fed back
 XCYP1 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XCYP2 TP BYP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XSYP1 BYP YP  P1 P1B VDDD VSS tgate units={2*sw}
 XSYP2 BYP VCM P2 P2B VDDD VSS tgate units={2*sw}
-* C3 = 2Cu, crossed: the P side samples OUTN
+* C3 = 2Cu, crossed: the P side samples OUTN, cancelling C2's memory of vA(n-1)
 XC3P1 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XC3P2 TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XS3P1 B3P OUTN P1 P1B VDDD VSS tgate units={2*sw}

@@ -1,26 +1,16 @@
-* delay_b: delay cell B of a resonator (B1 or B2): one OTA, a true z^-1.
-*
-*   vB(n) = -(Cu/Cu) vA(n-1)
-*
-* Same structure as delay_a (see there: shared top plate, bottom-plate sampling, C2 never switched):
-*   Cin = Cu, crossed, cell A's output                   -vA
-*   C3  = Cu, crossed, own output                        -vB(n-1), which cancels C2's memory
-*   C2  = Cu, feedback                                   unity gain
-* Cu into Cu: the paper's capacitor-non-linearity cancellation holds in this cell.
-*
-* Switch widths as units={sw} (never m=); probe ports on the last line (design review X1): summing
-* nodes, top plates and Cin's bottom plates. Wire loads CW* as in delay_a.
-*
+* delay_b: delay cell B of a resonator (B1 or B2), one OTA, a true z^-1: vB(n) = -(Cu/Cu) vA(n-1)
+* as delay_a (shared top plate, bottom-plate sampling, C2 never switched); Cu into Cu, so the paper's
+* capacitor non-linearity cancellation holds here. Probe ports on the last line (design review X1)
 .subckt delay_b AP AN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAIL NCAS PCAS PD VDDA VDDD VSS
 + SP SN TP TN BIP BIN wu=27.24 sw=3
 
 * ---- P side ----
-* Cin, crossed: the P side samples AN
+* Cin = Cu, crossed: -vA; the P side samples AN
 XCIP TP BIP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XSIP1 BIP AN  P1 P1B VDDD VSS tgate units={sw}
 XSIP2 BIP VCM P2 P2B VDDD VSS tgate units={sw}
-* C3, crossed: the P side samples OUTN
+* C3 = Cu, crossed: the P side samples OUTN, cancelling C2's memory of vB(n-1)
 XC3P TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XS3P1 B3P OUTN P1 P1B VDDD VSS tgate units={sw}
 XS3P2 B3P VCM  P2 P2B VDDD VSS tgate units={sw}

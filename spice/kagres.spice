@@ -1,19 +1,5 @@
-* kagres: fourth-order SC bandpass delta-sigma modulator, top cell (architecture sections 1 and 4).
-*
-*  INP/N -> resonator1 (A1, B1) -> y1 -> resonator2 (A2, B2) -> y2 -> comparator -> D = DOUT
-*  D -> dac1 (resonator 1's Cd pair), dac2 (resonator 2's Cd pair), sampled in p1
-*  CLK -> clkgen -> P1, P1B, P1E, P2, P2B, P2E, boosted P1T / P2T, STROBE
-*  IREF -> bias -> NTAIL1..4 (A1, B1, A2, B2), NCAS, PCAS, VICM;  PD -> sequencer -> RES, VALID
-*
-* The sequencer is clocked by P1, not CLK (design review W4): RES then falls just after P1 rises, a
-* non-overlap gap after P2 has fallen, so the clearing switches open inside p1 with no transfer
-* connected, and every cell starts from zero. Clocking from a clkgen phase keeps the sequencer plain
-* synchronous logic; no new timing path is drawn in transistors.
-*
-* The sequencer is rtl/sequencer.sv; in transistor runs it is an XSPICE d_cosim instance of Icarus,
-* whose model card `seq_cosim` the bench defines (it names the compiled .vvp by the project's path).
-* Power-up: hold PD high until VDDA and VDDD are valid (the sequencer has no other reset).
-*
+* kagres: fourth-order SC bandpass delta-sigma modulator, top cell (architecture sections 1 and 4)
+* power-up: hold PD high until VDDA and VDDD are valid (the sequencer has no other reset)
 .subckt kagres VDDA VDDD VSS INP INN VREFP VREFN VCM IREF CLK PD DOUT VALID
 
 XBIAS VDDA VSS IREF PD NT1 NT2 NT3 NT4 NCAS PCAS VICM VICMB bias
@@ -64,8 +50,8 @@ CWY2N Y2N VSS 10f
 CWD DOUT VSS 40f
 CWCLK CLK VSS 10f
 
-* wake-up sequencer (rtl/sequencer.sv) through d_cosim, clocked by P1 (see the header): P1 and PD in at
-* half VDDD, RES, RESB, VALID out
+* wake-up sequencer (rtl/sequencer.sv) through d_cosim (model card seq_cosim from the bench), clocked by
+* P1, not CLK: RES falls just after P1 rises, inside p1, so every cell starts from zero (design review W4)
 .model seq_in  adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 ASEQIN [P1 PD] [SEQ_CLK SEQ_PD] seq_in

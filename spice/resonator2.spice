@@ -1,18 +1,16 @@
-* resonator2: second resonator, cell A2 then cell B2, as resonator1 with y1 in place of x.
-* Unit Cu2 = 0.5 pF (cap_mim_m3_1, 15.66 um square): its noise is divided by resonator 1's in-band gain
-* (at least 18 dB), so it can be a third of Cu1 (finding R11). Switch widths: 1 unit per Cu2.
-* OTA copies: A2 on NTAILA (20 uA, 0.4 mA tail), B2 on NTAILB (10 uA, 0.2 mA).
-* The cells' probe ports end on local nets here (A2SP ..., B2SP ...): benches reach them as x1.xr2.a2sp.
-* Wire loads (CW*, estimated, one per line): the array is 22 units of 15.66 um at a 17.66 um pitch, 11 a
-* row plus dummies, about 230 um long; 0.1 fF/um to substrate (M2/M3).
+* resonator2: second resonator, A2 then B2, as resonator1 with y1 in place of x
+* probe ports end on local nets here (A2SP ..., B2SP ...): benches reach them as x1.xr2.a2sp
 .subckt resonator2 XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS
 XA2 XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILA NCAS PCAS PD VDDA VDDD VSS
 + A2SP A2SN A2TP A2TN A2BXP A2BXN A2BYP A2BYN delay_a wu=15.66 sw=1
+* Cu2 = 0.5 pF (15.66 um): its noise is divided by resonator 1's in-band gain, 18 dB at least (R11).
+* A2 on NTAILA: 20 uA, 0.4 mA tail
 XB2 AP AN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILB NCAS PCAS PD VDDA VDDD VSS
 + B2SP B2SN B2TP B2TN B2BIP B2BIN delay_b wu=15.66 sw=1
+* B2 on NTAILB: 10 uA, 0.2 mA tail
 * cell A2's output to B2's input switches, about 6 pitches (106 um)
 CWAP AP VSS 10.6f
 CWAN AN VSS 10.6f
