@@ -16,7 +16,7 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr wake test clean
+.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr wake model-test test clean
 all: venv netlist rtl extracted
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
@@ -107,7 +107,13 @@ pex: netlist rtl extracted
 sndr wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
-# The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
+# The behavioural model's pytest (model/tests): the ideal loop with the polarity table, the SNDR
+# measurement, parameter files and records, replay and agreement.
+model-test: venv
+	python -m pytest -q model/tests
+
+# The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list,
+# then the model's pytest (a failure there fails the target too).
 # The drawn core's configuration (four extracted settle runs) runs on TEST_J cores beside the macro's,
 # whose last quarter holds only the four modulator runs; its log is printed when both have ended.
 TEST_J     ?= 3
@@ -118,6 +124,7 @@ test: venv netlist rtl extracted
 	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in $$side; do echo "---- signoff run $$c ----"; cat build/$$(basename $$c .toml).signoff.log; done; \
 	echo "---- signoff/pending (unmet figures and parts not built yet) ----"; cat signoff/pending; \
+	echo "---- model pytest ----"; python -m pytest -q model/tests || rc=1; \
 	exit $$rc
 
 clean:
