@@ -115,6 +115,9 @@ def main(argv=None):
     print("model: " + summary["text"])
     if args.sweep and over is None:
         print(f"model: the sweep reached {levels[-1]} dBFS without overload")
+    print("model: thermal noise is each cell's rms per sample from .noise over both phases, drawn white "
+          "(ngspice has no periodic noise analysis); supply: each cell's supply_gain times a VDDA ripple of "
+          "1 mV peak at 4.98 MHz")
     for key, text in params["sources"].items():
         print(f"model: source of {key}: {text}")
     return rc

@@ -45,8 +45,11 @@ def delay_cell(inputs, v_prev, cell, extra=0.0):
         v(n) = [ sum_i (C_i/C2) v_i(n-1) + (1 - C3/C2) v(n-1) + v(n-1)/(A beta_p1) ] / (1 + 1/(A beta_p2))
         v(n) <- v(n) - e_p2 (v(n) - v(n-1)),   clipped at +-swing
 
-    inputs: {capacitor: v_i(n-1)}, each sampled with (1 - e_p1); v_prev: v(n-1); cell: a Cell;
-    extra: thermal noise and supply coupling at the output in this period."""
+    inputs: {capacitor: v_i(n-1)}, each sampled with (1 - e_p1); v_prev: v(n-1); cell: a Cell, or
+    a cell of the params (its ratios tell cell A from cell B); extra: thermal noise and supply
+    coupling at the output in this period."""
+    if isinstance(cell, dict):
+        cell = Cell(cell, POLARITY["a1" if "x" in cell["ratios"] else "b1"])
     sampled = (1.0 - cell.e_p1) * sum(cell.k[name] * v for name, v in inputs.items())
     v = (sampled + (1.0 - cell.c3) * v_prev + v_prev * cell.leak_p1) / (1.0 + cell.leak_p2)
     v -= cell.e_p2 * (v - v_prev)

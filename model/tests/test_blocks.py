@@ -54,3 +54,9 @@ def test_comparator_and_dac():
     assert comparator(1e-3, -2e-3) == 0 and comparator(-1e-3, 2e-3) == 1
     assert comparator(0.0, 0.0) == 0
     assert dac(1, 0.5) == 0.5 and dac(0, 0.5) == -0.5 and dac(1, 0.48) == 0.48
+
+
+def test_delay_cell_takes_a_params_cell():
+    p = model.ideal_params()["cells"]
+    assert delay_cell({"x": 0.2, "dac": 0.5, "y": 0.1}, 0.3, p["a2"]) == pytest.approx(-0.05)
+    assert delay_cell({"a": 0.37}, -0.2, p["b2"]) == pytest.approx(-0.37)
