@@ -38,7 +38,7 @@ def sndr(d, fs, tone_bin, band=BAND, full_scale=0.5):
     if not (1 <= tone_bin - 1 and tone_bin + 1 < len(p)):
         raise ValueError(f"sndr: tone bin {tone_bin} outside the spectrum")
     is_tone = np.abs(k - tone_bin) <= 1
-    if not np.all(in_band[is_tone]):
+    if not in_band[tone_bin]:
         raise ValueError(f"sndr: tone bin {tone_bin} ({tone_bin * fs / n / 1e6:.4f} MHz) is not inside the band")
     p_tone = p[is_tone].sum()
     nd = in_band & ~is_tone

@@ -83,3 +83,15 @@ def test_tone_outside_the_band_is_an_error():
 @pytest.mark.parametrize("v", [[0.3, -0.7, 0.1], [0.7, -0.3, 0.1], [-0.2, -0.5], [0.5, 0.2]])
 def test_peak_either_sign(v):
     assert model.peak(np.array(v)) == max(abs(e) for e in v)
+
+
+def test_short_record_with_the_tone_at_the_band_edge():
+    # 256 points, bin 65 (5.078 MHz) as the modulator bench's record: bin 66 lies outside the band but
+    # is still the tone's
+    n, k = 256, 65
+    x = 0.25 * np.sin(2 * math.pi * k / n * np.arange(n)) + 2.5e-3 * np.sin(2 * math.pi * 63 / n * np.arange(n))
+    value, s = model.sndr(x, FS, k)
+    assert s["band_bins"] == (63, 65) and s["noise_bins"] == 1
+    # the spur's centre bin alone is noise: 40 dB plus Hann's 1.76 dB (its side bins are out of band
+    # and in the tone)
+    assert value == pytest.approx(40.0 + 10 * math.log10(1.5), abs=0.1)
