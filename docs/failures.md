@@ -343,3 +343,17 @@ its operating point only through ngspice's transient fallback (two 'Transient op
 none at tt, ss_hot or ff); signoff notes it. Its figures (settling 16.31 ns, p1 0.026 %, step 0.24 %) sit
 between tt's and ss_hot's. Not traced in this cut: which extracted node floats at -40 C (the CMFB plates
 reach DC only through their switches, as in the ota_loop note at ff_cold).
+
+## Behavioural model (model/)
+### model_agreement with ideal parameters: 7.6 % of full scale at tt against 5 (open until the corners' parameters)
+The modulator records of the CI run of commit ad17d70 (256 periods after VALID, tone on bin 65), replayed
+from zero state at RES release with ideal_params(): y1_rms_pct 7.63 at tt, 3.45 at ss, 6.77 at ss_hot,
+7.17 at ff. The error is a tone that beats between the input's 5.078 MHz and the resonator's 5 MHz:
+zero at RES release, largest near period 130, small again at 256 (the lossless resonator rings for
+every input-path error, finding R3). Cause, as fitted (least squares over the record, not a design
+figure): at tt, ss_hot and ff a loss of about 0.35 % of each sampled input in A1 and in B1 (e_p1 0.0038,
+0.0034, 0.0035) leaves 0.26, 0.64 and 0.69 %; the settle bench reads 0.03 to 0.1 % at p1 on the
+extracted core, so the bench misses part of it. At ss the error is in quadrature with the tone (a
+phase, not a loss): no single e_p1, e_p2 or gain fits it (2.95 % at best); A1's and B1's C3 ratios 4 %
+apart fit it to 0.19 %. Fix: the row is judged with each corner's characterised parameters (sndr
+command bench); if it stays above 5 %, the p1 sampling of the macro is what to measure next.
