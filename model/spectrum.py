@@ -42,21 +42,26 @@ def sndr(d, fs, tone_bin, band=BAND, full_scale=0.5):
         raise ValueError(f"sndr: tone bin {tone_bin} ({tone_bin * fs / n / 1e6:.4f} MHz) is not inside the band")
     p_tone = p[is_tone].sum()
     nd = in_band & ~is_tone
+    if not nd.any():
+        raise ValueError("sndr: the band holds no bin beside the tone's")
     p_nd = p[nd].sum()
-    value = 10.0 * math.log10(p_tone / p_nd) if p_nd > 0 and p_tone > 0 else (math.inf if p_tone > 0 else -math.inf)
-    # tone peak from its three bins: sum |X|^2 = (A/2)^2 (N^2/4 + 2 N^2/16) for a coherent sine of peak A
+    if p_tone == 0.0:
+        value = -math.inf
+    else:
+        value = 10.0 * math.log10(p_tone / p_nd) if p_nd > 0.0 else math.inf
+    # the tone's peak from its three bins: sum |X|^2 = (A/2)^2 (N^2/4 + 2 N^2/16) for a coherent sine of peak A
     amp = 2.0 * math.sqrt(p_tone / (3.0 * n * n / 8.0))
+    tone_dbfs = 20.0 * math.log10(amp / full_scale + 1e-300)
     others = np.nonzero(nd)[0]
     worst = int(others[np.argmax(p[others])])
-    level = lambda pk: 20.0 * math.log10(2.0 * math.sqrt(pk) / w.sum() / full_scale + 1e-300)
     summary = {
         "sndr_db": value,
-        "tone_bin": int(tone_bin), "tone_hz": tone_bin * fs / n,
-        "tone_dbfs": 20.0 * math.log10(amp / full_scale) if amp > 0 else -math.inf,
+        "tone_bin": int(tone_bin), "tone_hz": tone_bin * fs / n, "tone_dbfs": tone_dbfs,
         "band_bins": (int(np.nonzero(in_band)[0][0]), int(np.nonzero(in_band)[0][-1])),
         "noise_bins": int(nd.sum()),
-        "noise_dbfs": 10.0 * math.log10(p_nd / p_tone) + 20.0 * math.log10(amp / full_scale) if p_tone > 0 and p_nd > 0 else -math.inf,
-        "worst_bin": worst, "worst_hz": worst * fs / n, "worst_dbfs": level(p[worst]),
+        "noise_dbfs": tone_dbfs - value,                     # all of it, as a sine of that power
+        "worst_bin": worst, "worst_hz": worst * fs / n,
+        "worst_dbfs": 20.0 * math.log10(2.0 * math.sqrt(p[worst]) / w.sum() / full_scale + 1e-300),
     }
     summary["text"] = ("spectrum: Hann, %d points; band %.3f to %.3f MHz, bins %d to %d; tone bins %d to %d "
                        "(%.5f MHz) at %.2f dBFS; noise and distortion over the other %d bins, %.2f dBFS in all; "

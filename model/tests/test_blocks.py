@@ -60,3 +60,20 @@ def test_delay_cell_takes_a_params_cell():
     p = model.ideal_params()["cells"]
     assert delay_cell({"x": 0.2, "dac": 0.5, "y": 0.1}, 0.3, p["a2"]) == pytest.approx(-0.05)
     assert delay_cell({"a": 0.37}, -0.2, p["b2"]) == pytest.approx(-0.37)
+
+
+def test_each_cell_draws_its_own_noise_at_its_rms():
+    import numpy as np
+    from model.blocks import cell_extras
+    p = model.ideal_params()["cells"]
+    rms = {"a1": 1e-4, "b1": 2e-4, "a2": 3e-4, "b2": 4e-4}
+    cells = []
+    for name, v in rms.items():
+        p[name]["noise_v"] = v
+        cells.append(Cell(p[name], POLARITY[name]))
+    e = cell_extras(cells, 65536, seed=7, supply=np.zeros(65536))
+    for row, v in zip(e, rms.values()):
+        assert np.std(row) == pytest.approx(v, rel=0.02) and abs(np.mean(row)) < 4 * v / 256
+    c = np.corrcoef(np.array(e))
+    assert np.max(np.abs(c - np.eye(4))) < 0.02         # independent draws
+    assert np.array_equal(e[0], cell_extras(cells, 65536, seed=7, supply=np.zeros(65536))[0])

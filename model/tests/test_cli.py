@@ -78,3 +78,18 @@ def test_cli_missing_params_and_record_exit_nonzero(tmp_path):
 ])
 def test_sweep_peak_and_overload_either_order(levels, sndrs, want):
     assert sweep_summary(levels, sndrs) == want
+
+
+def test_cli_seed_is_the_sample(tmp_path):
+    out = {}
+    for sample in (1, 2):
+        p = model.ideal_params()
+        for c in p["cells"].values():
+            c.update(gain_db=66.0, swing_v=0.8, noise_v=2e-3)
+        p.update(corner="tt", sample=sample)
+        f = tmp_path / f"p{sample}.json"
+        f.write_text(json.dumps(p))
+        runs = [figures(run("--params", str(f), "--points", "4096").stdout) for _ in range(2)]
+        assert runs[0]["sndr_db"] == runs[1]["sndr_db"] and runs[0]["seed"] == sample
+        out[sample] = runs[0]["sndr_db"]
+    assert out[1] != out[2]

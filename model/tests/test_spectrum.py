@@ -31,6 +31,7 @@ def test_tone_and_one_spur(ratio_db, phase):
     assert value == pytest.approx(ratio_db, abs=0.01)     # amplitude, not power, and all three bins
     assert s["tone_dbfs"] == pytest.approx(20 * math.log10(0.5), abs=0.001)
     assert s["worst_bin"] in (16200, 16201, 16202)
+    assert s["noise_dbfs"] == pytest.approx(20 * math.log10(spur / 0.5), abs=0.01)
 
 
 def test_tone_level_is_its_amplitude():
