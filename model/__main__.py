@@ -12,7 +12,7 @@ import sys
 import time
 
 from . import loop
-from .params import ParamsError, ideal_params, load_params
+from .params import TOP_KEYS, ParamsError, ideal_params, load_params
 from .record import RecordError, agreement
 from .spectrum import sndr
 
@@ -118,6 +118,9 @@ def main(argv=None):
     print("model: thermal noise is each cell's rms per sample from .noise over both phases, drawn white "
           "(ngspice has no periodic noise analysis); supply: each cell's supply_gain times a VDDA ripple of "
           "1 mV peak at 4.98 MHz")
+    extra = [k for k in params if k not in TOP_KEYS]
+    if extra:
+        print(f"model: keys beside the interface's, not read: {', '.join(extra)}")
     for key, text in params["sources"].items():
         print(f"model: source of {key}: {text}")
     return rc

@@ -1,9 +1,10 @@
 """Block parameters of one corner and one mismatch sample: the ideal set, and params.json as the
-benches write it (the model's interface, fixed by the lead). Every key is required; a missing key, a
-non-number, a NaN or infinity, a value outside its physical range or an unknown key is an error."""
+benches write it (the model's interface). Every key is required; a missing key, a non-number, a NaN
+or infinity, a value outside its physical range, or an unknown key inside a block is an error."""
 import json
 import math
 
+TOP_KEYS = ("corner", "sample", "cells", "comparator", "dac", "sources")
 CELLS = ("a1", "b1", "a2", "b2")
 # C_i/C2 magnitudes each cell takes; the signs are the polarity table's (model.blocks.POLARITY)
 RATIO_KEYS = {"a1": ("x", "dac", "y", "c3"), "b1": ("a", "c3"),
@@ -58,11 +59,11 @@ def load_params(path):
     return validate_params(params, where=str(path))
 
 
-def _keys(obj, want, where):
+def _keys(obj, want, where, extra_ok=False):
     if not isinstance(obj, dict):
         raise ParamsError(f"{where}: not an object")
     missing = [k for k in want if k not in obj]
-    unknown = [k for k in obj if k not in want]
+    unknown = [] if extra_ok else [k for k in obj if k not in want]
     if missing:
         raise ParamsError(f"{where}: missing {', '.join(missing)}")
     if unknown:
@@ -84,8 +85,10 @@ def _number(value, rng, where, ideal=False):
 
 
 def validate_params(params, where="params", ideal=False):
-    """Checks every key and range; returns the same dict with its numbers as floats."""
-    _keys(params, ("corner", "sample", "cells", "comparator", "dac", "sources"), where)
+    """Checks every key and range; returns the same dict with its numbers as floats. Keys beside the
+    interface's are errors inside cells, comparator and dac (a misspelt figure); at the top level the
+    benches may keep their own (run times), which the model does not read."""
+    _keys(params, TOP_KEYS, where, extra_ok=True)
     if not isinstance(params["corner"], str) or not params["corner"]:
         raise ParamsError(f"{where}.corner: not a name")
     s = params["sample"]

@@ -102,13 +102,19 @@ def test_other_value_out_of_range_fails(tmp_path, where, value):
         model.load_params(write(tmp_path, p))
 
 
-@pytest.mark.parametrize("where", [(), ("cells",), ("cells", "a1"), ("cells", "b1", "ratios"),
+@pytest.mark.parametrize("where", [("cells",), ("cells", "a1"), ("cells", "b1", "ratios"),
                                    ("comparator",), ("dac",)])
-def test_unknown_key_fails(tmp_path, where):
+def test_unknown_key_in_a_block_fails(tmp_path, where):
     p = good()
-    at(p, where + ("x",))["gain_dB" if where else "cell"] = 1.0
+    at(p, where + ("x",))["gain_dB"] = 1.0
     with pytest.raises(ParamsError):
         model.load_params(write(tmp_path, p))
+
+
+def test_benches_own_top_level_keys_are_kept_unread(tmp_path):
+    p = good()
+    p["seconds"] = {"sndr_caps": 12.0}
+    assert model.load_params(write(tmp_path, p))["seconds"] == {"sndr_caps": 12.0}
 
 
 def test_crossed_ratio_sets_fail(tmp_path):
