@@ -52,6 +52,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.points < 256 or args.points & (args.points - 1):
         ap.error("--points: a power of two, at least 256")
+    if args.sweep_png and not args.sweep:
+        ap.error("--sweep-png needs --sweep")
 
     try:
         params = ideal_params() if args.ideal else load_params(args.params)
