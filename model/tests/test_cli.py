@@ -12,7 +12,7 @@ from model.__main__ import sweep_summary
 from conftest import ROOT
 
 LINE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e-?[0-9]+)?$")
-TT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "record_tt.csv")
+TT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests", "cases", "record_tt.csv")
 
 
 def run(*args):

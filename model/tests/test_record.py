@@ -8,7 +8,7 @@ import pytest
 import model
 from model.record import RecordError
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests", "cases")
 TT = os.path.join(CASES, "record_tt.csv")
 
 
