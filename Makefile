@@ -104,8 +104,14 @@ docs/resonator1.png: build/layout/resonator1.gds layout/plot_layout.py
 pex: netlist rtl extracted
 	signoff run signoff/resonator1.toml
 
-sndr wake:
+sndr:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+# The wake-up sequencer's logic: its Icarus bench against the reference model and reset test
+# (tests/sequencer/), then the kit's stock OpenROAD flow on it (flow/; build/flow), both through
+# signoff, which judges their figures (sequencer_bench, sequencer_reset, flow_*).
+wake: rtl
+	signoff sim $(CONFIG) sequencer flow --corner tt --out build/signoff/wake
 
 # The test command that .ci/run calls: every configuration in signoff/, whole, then the pending list.
 # The drawn core's configuration (four extracted settle runs) runs on TEST_J cores beside the macro's,

@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+# kagres: the wake-up sequencer through the kit's stock OpenROAD flow (ORFS, sky130hd, slow and fast
+# Liberty, 5 % derate in flow/constraint.sdc), from the project's root; outputs under build/flow.
+# Prints, from the flow's own reports:
+#   violations    DRC violations after detailed route + antenna violations + unrouted nets
+#   slack_slow_ns worst of setup and hold slack at the slow corner
+#   slack_fast_ns the same at the fast corner
+# Exits non-zero if the flow fails or any report or number is missing.
+set -uo pipefail
+root=$(pwd)
+[ -f rtl/sequencer.sv ] && [ -f flow/config.mk ] || { echo "flow/run.sh: run from the project's root"; exit 2; }
+: "${FLOW_HOME:?FLOW_HOME not set}" "${PDK_ROOT:?PDK_ROOT not set}"
+work=$root/build/flow
+rm -rf "$work"; mkdir -p "$work"
+reports=$work/reports/sky130hd/kagres_sequencer/base
+results=$work/results/sky130hd/kagres_sequencer/base
+logs=$work/logs/sky130hd/kagres_sequencer/base
+
+t0=$(date +%s)
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" KAGRES_ROOT="$root" \
+    >"$work/flow.log" 2>&1
+rc=$?
+echo "flow_seconds = $(( $(date +%s) - t0 ))"
+if [ $rc -ne 0 ]; then tail -30 "$work/flow.log"; echo "flow/run.sh: the flow failed (build/flow/flow.log)"; exit 1; fi
+
+fail() { echo "flow/run.sh: $*"; exit 1; }
+for f in "$results/6_final.gds" "$results/6_final.sdc" "$reports/5_route_drc.rpt" \
+         "$reports/6_kagres_antenna.rpt" "$reports/6_kagres_unrouted.rpt" \
+         "$reports/6_kagres_slack_slow.rpt" "$reports/6_kagres_slack_fast.rpt"; do
+    [ -f "$f" ] || fail "missing ${f#$root/}"
+done
+# the derate must reach the final constraints that the reports were made with
+grep -q 'set_timing_derate.*-early.*0\.95' "$results/6_final.sdc" &&
+grep -q 'set_timing_derate.*-late.*1\.05' "$results/6_final.sdc" || fail "derate not in 6_final.sdc"
+
+# detailed route's DRC report: one "violation type" entry per violation (empty file when clean)
+drc=$(grep -c -i 'violation type' "$reports/5_route_drc.rpt")
+# ... and the router's own last count in its log, which must agree
+drl=$(sed -n 's/.*Number of violations = \([0-9]\+\).*/\1/p' "$logs/5_2_route.log" | tail -1)
+[ -n "$drl" ] || fail "no violation count in 5_2_route.log"
+[ "$drc" -eq "$drl" ] || fail "5_route_drc.rpt holds $drc violations, 5_2_route.log says $drl"
+# check_antennas on the routed design: nets in violation
+ant=$(sed -n 's/^antenna_net_violations = \([0-9]\+\)$/\1/p' "$reports/6_kagres_antenna.rpt")
+# nets of two pins or more that hold no wire (flow/corner_slack.tcl)
+unr=$(sed -n 's/^unrouted_nets = \([0-9]\+\)$/\1/p' "$reports/6_kagres_unrouted.rpt")
+chk=$(sed -n 's/^signal_nets_checked = \([0-9]\+\)$/\1/p' "$reports/6_kagres_unrouted.rpt")
+[ "${chk:-0}" -gt 0 ] || fail "no signal nets checked for routing in 6_kagres_unrouted.rpt"
+[ -n "$ant" ] || fail "no antenna count in 6_kagres_antenna.rpt"
+[ -n "$unr" ] || fail "no unrouted count in 6_kagres_unrouted.rpt"
+echo "drc_violations = $drc"
+echo "antenna_violations = $ant"
+echo "unrouted_nets = $unr"
+echo "violations = $(( drc + ant + unr ))"
+
+# worst slack at each corner: report_checks prints the worst path of each path group (p1, and
+# asynchronous for the recovery and removal of PD), setup (max) first, then hold (min)
+re='^ *-?[0-9.]+ +slack \((MET|VIOLATED)\)'
+worst() { grep -E "$re" | awk '{print $1}' | sort -g | head -1; }
+for c in slow fast; do
+    r=$reports/6_kagres_slack_$c.rpt
+    su=$(sed -n '/^==== setup/,/^==== hold/p' "$r" | worst)
+    ho=$(sed -n '/^==== hold/,$p' "$r" | worst)
+    [ -n "$su" ] && [ -n "$ho" ] || fail "$c: no setup or no hold slack in ${r#$root/}"
+    echo "setup_${c}_ns = $su"
+    echo "hold_${c}_ns = $ho"
+    echo "slack_${c}_ns = $(printf '%s\n%s\n' "$su" "$ho" | sort -g | head -1)"
+done
