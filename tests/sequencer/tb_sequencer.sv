@@ -126,18 +126,17 @@ module tb_sequencer;
 
     // ---- stimulus ----
     int seed, n_random;
-    int span = T_PS - 2 * GUARD;
 
     function automatic int rnd(int lo, int hi);  // uniform in lo .. hi
         return lo + int'($urandom % (hi - lo + 1));
     endfunction
 
-    // PD released inside the current period and asserted again after n_edges rising edges, at a
+    // PD released inside the current period and asserted again after n rising edges, at a
     // random offset; held for width_ps
-    task automatic pulse_after(int n_edges, int width_ps);
+    task automatic pulse_after(int n, int width_ps);
         go_to(rnd(GUARD, T_PS - GUARD));
         set_pd(0);
-        periods(n_edges);
+        periods(n);
         go_to(rnd(GUARD, T_PS - GUARD - 600));
         set_pd(1);
         hold_pd(width_ps);
@@ -156,12 +155,12 @@ module tb_sequencer;
         set_pd(0);
     endtask
 
-    int k, w, toggles, at;
+    int k, w, toggles, at, n_pd, n_short;
     int k_offsets [3] = '{GUARD, T_PS / 2, T_PS - GUARD};
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 20261222;
         if (!$value$plusargs("periods=%d", n_random)) n_random = 20000;
-        $display("seed = %0d", seed);
+        $display("seed %0d", seed);
         void'($urandom(seed));
         checks = 0; failures = 0; unknown_outputs = 0; reported = 0; wakes = 0;
         e = 0; reset_seen = 0; t_in = 0; n_edges = 0; rise_edge = -1; rise_e = 0;
@@ -234,13 +233,11 @@ module tb_sequencer;
                 $display("COVERAGE: no PD assertion (or no short pulse) at count value %0d", k);
                 failures++;
             end
-        begin
-            int n_pd = 0, n_short = 0;
-            foreach (pd_at_count[i]) begin n_pd += pd_at_count[i]; n_short += short_at_count[i]; end
-            $display("pd_assertions = %0d", n_pd);
-            $display("short_pd_pulses = %0d", n_short);
-            $display("wakes_to_valid = %0d", wakes);
-        end
+        n_pd = 0; n_short = 0;
+        foreach (pd_at_count[i]) begin n_pd += pd_at_count[i]; n_short += short_at_count[i]; end
+        $display("pd_assertions = %0d", n_pd);       // at count values 0 .. E_MAX
+        $display("short_pd_pulses = %0d", n_short);  // of those, released before the next edge
+        $display("wakes_to_valid = %0d", wakes);
         if (checks == 0) begin
             $display("no checks made");
             failures++;

@@ -343,3 +343,11 @@ its operating point only through ngspice's transient fallback (two 'Transient op
 none at tt, ss_hot or ff); signoff notes it. Its figures (settling 16.31 ns, p1 0.026 %, step 0.24 %) sit
 between tt's and ss_hot's. Not traced in this cut: which extracted node floats at -40 C (the CMFB plates
 reach DC only through their switches, as in the ota_loop note at ff_cold).
+
+## Wake-up sequencer logic (Icarus bench, stock flow)
+### bench: first cut read 16 mismatches at count values 23 and 25 (closed; the sequencer was right)
+Cause: the bench's driver made P1's falling edge only in its period-end and go-to steps, so when the
+0.1 ns check after a PD edge crossed the half period, P1 stayed high and the next rising edge was no
+edge; the reference model counted it, the sequencer did not. Fix: the falling edge is made inside the
+one wait step that every part of the driver goes through. No fault of the sequencer has been found:
+its RTL is unchanged.
