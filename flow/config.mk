@@ -7,6 +7,8 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES   = $(KAGRES_ROOT)/rtl/sequencer.sv
 export SDC_FILE        = $(KAGRES_ROOT)/flow/constraint.sdc
 export SYNTH_HIERARCHICAL = 0
+# two threads: the machine's cores are shared, and a 40-cell block gains nothing from more
+export NUM_CORES       = 2
 
 # About 40 cells (7 registers of count, 2 of sync, 3 outputs and their logic): a 50 um core holds
 # them with room for the power straps of pdn.tcl; the 5 um ring carries the pins.

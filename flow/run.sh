@@ -11,6 +11,10 @@ root=$(pwd)
 [ -f rtl/sequencer.sv ] && [ -f flow/config.mk ] || { echo "flow/run.sh: run from the project's root"; exit 2; }
 : "${FLOW_HOME:?FLOW_HOME not set}" "${PDK_ROOT:?PDK_ROOT not set}"
 work=$root/build/flow
+# one run at a time in build/flow (a spec run and a fault's clean run may start together)
+mkdir -p build
+exec 9>build/flow.lock
+flock 9
 rm -rf "$work"; mkdir -p "$work"
 reports=$work/reports/sky130hd/kagres_sequencer/base
 results=$work/results/sky130hd/kagres_sequencer/base
@@ -64,4 +68,18 @@ for c in slow fast; do
     echo "setup_${c}_ns = $su"
     echo "hold_${c}_ns = $ho"
     echo "slack_${c}_ns = $(printf '%s\n%s\n' "$su" "$ho" | sort -g | head -1)"
+    eval "su_$c=$su ho_$c=$ho"
 done
+
+# the flow's own final report (6_finish.rpt, both corners at once) must agree to its 2 decimals:
+# report_worst_slack for setup, report_checks -path_delay min for hold
+fin=$reports/6_finish.rpt
+[ -f "$fin" ] || fail "missing ${fin#$root/}"
+ws=$(sed -n 's/^worst slack max \(-\?[0-9.]\+\)$/\1/p' "$fin" | head -1)
+wh=$(awk '/^finish report_checks -path_delay min$/{f=1;next} /^finish report_checks/{f=0} f' "$fin" | worst)
+[ -n "$ws" ] && [ -n "$wh" ] || fail "no worst setup or hold slack in 6_finish.rpt"
+awk -v a="$ws" -v b="$su_slow" -v c="$su_fast" -v d="$wh" -v e="$ho_slow" -v f="$ho_fast" 'BEGIN {
+    s = (b < c) ? b : c; h = (e < f) ? e : f
+    ok = (a - s < 0.006 && s - a < 0.006 && d - h < 0.006 && h - d < 0.006)
+    if (!ok) printf "flow/run.sh: 6_finish.rpt reads setup %s, hold %s; the corners %s, %s\n", a, d, s, h
+    exit !ok }' || exit 1
