@@ -4,8 +4,12 @@ current_design sequencer
 # clk is the clock generator's P1 phase: 20 MHz, one register stage per 50 ns period.
 set period 50.0
 create_clock -name p1 -period $period [get_ports clk]
-# the clock generator's edge is slow next to a library clock buffer (design review, P1 drive)
-set_clock_uncertainty 0.5 [get_clocks p1]
+# setup: P1's edge jitter from the clock generator (its phases come from CLK through inverters
+# on VDDD) and margin; hold: the same edge launches and captures, so only the tree's own skew
+# error, beside the 5 % derate below
+set_clock_uncertainty -setup 0.5 [get_clocks p1]
+set_clock_uncertainty -hold  0.2 [get_clocks p1]
+# P1 reaches the sequencer through the clock generator's output inverter, slower than a clock buffer
 set_clock_transition  0.5 [get_clocks p1]
 
 # PD comes from the receiver's DSP logic, asynchronous to P1. Its release is taken through the
