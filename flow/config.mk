@@ -10,8 +10,8 @@ export SYNTH_HIERARCHICAL = 0
 # two threads: the machine's cores are shared, and a 40-cell block gains nothing from more
 export NUM_CORES       = 2
 
-# About 40 cells (7 registers of count, 2 of sync, 3 outputs and their logic): a 50 um core holds
-# them with room for the power straps of pdn.tcl; the 5 um ring carries the pins.
+# 10 registers (2 of sync, 5 of count, 3 outputs), 33 cells and 439 um2 after synthesis: a 50 um
+# core holds them at a quarter full with room for pdn.tcl's straps; the 5 um ring carries the pins.
 export DIE_AREA        = 0 0 60 60
 export CORE_AREA       = 5 5 55 55
 export PLACE_DENSITY   = 0.30

@@ -4,12 +4,12 @@ current_design sequencer
 # clk is the clock generator's P1 phase: 20 MHz, one register stage per 50 ns period.
 set period 50.0
 create_clock -name p1 -period $period [get_ports clk]
-# setup: P1's edge jitter from the clock generator (its phases come from CLK through inverters
-# on VDDD) and margin; hold: the same edge launches and captures, so only the tree's own skew
-# error, beside the 5 % derate below
+# setup: jitter of P1's edge from the clock generator, and margin; hold: the same edge launches
+# and captures, so only an error in the tree's skew, beside the 5 % derate below
 set_clock_uncertainty -setup 0.5 [get_clocks p1]
 set_clock_uncertainty -hold  0.2 [get_clocks p1]
-# P1 reaches the sequencer through the clock generator's output inverter, slower than a clock buffer
+# P1 comes from the clock generator's own driver, slower than a library clock buffer (before the
+# tree is built; propagated after it)
 set_clock_transition  0.5 [get_clocks p1]
 
 # PD comes from the receiver's DSP logic, asynchronous to P1. Its release is taken through the
