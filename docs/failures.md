@@ -357,3 +357,11 @@ extracted core, so the bench misses part of it. At ss the error is in quadrature
 phase, not a loss): no single e_p1, e_p2 or gain fits it (2.95 % at best); A1's and B1's C3 ratios 4 %
 apart fit it to 0.19 %. Fix: the row is judged with each corner's characterised parameters (sndr
 command bench); if it stays above 5 %, the p1 sampling of the macro is what to measure next.
+
+## Wake-up sequencer logic (Icarus bench, stock flow)
+### bench: first cut read 16 mismatches at count values 23 and 25 (closed; the sequencer was right)
+Cause: the bench's driver made P1's falling edge only in its period-end and go-to steps, so when the
+0.1 ns check after a PD edge crossed the half period, P1 stayed high and the next rising edge was no
+edge; the reference model counted it, the sequencer did not. Fix: the falling edge is made inside the
+one wait step that every part of the driver goes through. No fault of the sequencer has been found:
+its RTL is unchanged.
