@@ -1,7 +1,4 @@
-# kagres: fourth-order SC bandpass delta-sigma modulator, SKY130.
-# Leaf cells are xschem schematics (xschem/), netlisted here to build/; the levels above are
-# hand-written SPICE (spice/); benches are plain ngspice decks (benches/) run through signoff,
-# the project's sign-off command.
+# kagres: leaf cells from xschem/ to build/, SPICE levels in spice/, benches run through signoff
 
 SHELL      := /bin/bash
 XSCHEMRC   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -1,11 +1,6 @@
 #!/usr/bin/env bash
-# kagres: the wake-up sequencer through the kit's stock OpenROAD flow (ORFS, sky130hd, slow and fast
-# Liberty, 5 % derate in flow/constraint.sdc), from the project's root; outputs under build/flow.
-# Prints, from the flow's own reports:
-#   violations    DRC violations after detailed route + antenna violations + unrouted nets
-#   slack_slow_ns worst of setup and hold slack at the slow corner
-#   slack_fast_ns the same at the fast corner
-# Exits non-zero if the flow fails or any report or number is missing.
+# the sequencer through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate): violations,
+# slack_slow_ns, slack_fast_ns from its reports; non-zero exit on any missing report or number
 set -uo pipefail
 root=$(pwd)
 [ -f rtl/sequencer.sv ] && [ -f flow/config.mk ] || { echo "flow/run.sh: run from the project's root"; exit 2; }

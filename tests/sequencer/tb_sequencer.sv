@@ -1,21 +1,4 @@
-// kagres wake-up sequencer: self-checking bench against a reference model, and reset test.
-//
-// Reference model (cycle level, from the specification of the sequencer, not from its code):
-//   PD high                       -> e = 0; RES = 1, RES_N = 0, VALID = 0 at once (asynchronous)
-//   rising P1 edge with PD low    -> e = e + 1 (saturating)
-//   RES   = e <  N_RES + 3         two edges for the release synchroniser, one for the output register
-//   RES_N = not RES
-//   VALID = e >= N_RES + N_RUN + 3 (25 edges, 1.25 us at 20 MHz)
-// The driver makes every P1 edge and every PD edge itself, so the model steps with it.
-// PD moves only between clock edges (at least 2 ns from a rising edge): a release nearer the edge
-// is the synchroniser's business, worth one edge either way, and not a logic question.
-//
-// Checks: the three outputs against the model 1 ns after every rising edge, 0.1 ns after every PD
-// edge and before every rising edge. failures counts mismatches (an X or Z is one);
-// unknown_outputs counts samples with an X or Z output once PD has first been high (reset test).
-// Phases: power-up with the clock stopped; full wake-ups; PD asserted at every count value,
-// for pulses shorter than a period and for longer ones; a seeded random PD pattern.
-// Plusargs: +seed=N (fixed default), +periods=N (random phase length).
+// kagres wake-up sequencer: self-checking bench against a reference model, and reset test (+seed=N, +periods=N)
 `timescale 1ns / 1ps
 module tb_sequencer;
     localparam int    N_RES   = 20;
@@ -33,7 +16,10 @@ module tb_sequencer;
         .clk(clk), .pd(pd), .res(res), .res_n(res_n), .valid(valid)
     );
 
-    // ---- reference model ----
+    // ---- reference model, from the sequencer's specification, not its code: PD high sets e = 0 and the
+    // outputs at once; each rising P1 edge with PD low adds one; RES while e < N_RES + 3 (two edges of
+    // synchroniser, one of output register), VALID from e = N_RES + N_RUN + 3 (1.25 us at 20 MHz).
+    // PD moves at least GUARD from a rising edge: nearer, it is the synchroniser's one edge either way ----
     int e;                 // rising edges since PD's release
     bit reset_seen;        // PD has been high at least once
     int pd_at_count [0:E_MAX];   // PD assertions seen at each count value (coverage)
@@ -46,7 +32,9 @@ module tb_sequencer;
         return {r, !r, v};
     endfunction
 
-    // ---- checker ----
+    // ---- checker: outputs against the model 1 ns after every rising edge, before every rising edge and
+    // 0.1 ns after every PD edge; an X or Z is a failure, and an unknown output once PD has been high is
+    // counted in unknown_outputs (the reset test) ----
     int checks, failures, unknown_outputs, reported;
     int wakes;      // wake-ups that reached VALID
     string phase;
