@@ -16,7 +16,7 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr wake model-test test clean
+.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr sndr-sweep wake model-test test clean
 all: venv netlist rtl extracted
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
@@ -104,7 +104,26 @@ docs/resonator1.png: build/layout/resonator1.gds layout/plot_layout.py
 pex: netlist rtl extracted
 	signoff run signoff/resonator1.toml
 
-sndr wake:
+# The modulator's SNDR at one corner (CORNER=tt by default), without mismatch (sample 0): the sndr
+# bench characterises the corner's blocks through signoff (params.json in its run folder), then the
+# model runs on them and prints the spectrum summary and SNDR, with the spectrum as a PNG in build/.
+# sndr-sweep: the same parameters, SNDR against level from -80 dBFS to overload, with its PNG.
+CORNER     ?= tt
+SNDR_DIR    = build/signoff/sndr.$(CORNER)
+SNDR_JSON   = $(SNDR_DIR)/spec/sndr/$(CORNER)/params.json
+sndr: venv netlist extracted
+	signoff sim $(CONFIG) sndr --corner $(CORNER) --samples 0 --out $(SNDR_DIR)
+	@test -s $(SNDR_JSON) || { echo "make sndr: no parameters; see $(SNDR_DIR)/spec/sndr/$(CORNER)/command.log"; exit 1; }
+	python -m model --params $(SNDR_JSON) --png build/sndr_$(CORNER).png
+	@echo "spectrum: build/sndr_$(CORNER).png"
+
+sndr-sweep: venv netlist extracted
+	signoff sim $(CONFIG) sndr --corner $(CORNER) --samples 0 --out $(SNDR_DIR)
+	@test -s $(SNDR_JSON) || { echo "make sndr-sweep: no parameters; see $(SNDR_DIR)/spec/sndr/$(CORNER)/command.log"; exit 1; }
+	python -m model --params $(SNDR_JSON) --sweep --sweep-png build/sndr_sweep_$(CORNER).png
+	@echo "SNDR against level: build/sndr_sweep_$(CORNER).png"
+
+wake:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 # The behavioural model's pytest (model/tests): the ideal loop with the polarity table, the SNDR

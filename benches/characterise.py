@@ -145,3 +145,155 @@ def settle_params(text):
             "e_p1_b": ((r1["va_p1"] - r1["qb"]) - (r2["va_p1"] - r2["qb"])) / step_a,
             "e_p1_a": ((r1["vb_p1"] - r1["qa"]) - (r2["vb_p1"] - r2["qa"])) / step_b,
             "step_a": step_a, "step_b": step_b, "vref": abs(r1["vref"])}
+
+
+# ---- deck: OTA copies (sndr_ota.sp) ----
+def swing(path_pos, path_neg, k):
+    """6 dB swing of copy k (0 a1, 1 b1, 2 a2, 3 b2) from the two DC sweeps: the gain between points,
+    d vout / d vS, against the median of the first three intervals; the smaller |vout| of the two sides
+    where it first falls 6 dB (linear between intervals). A side that never falls gives its last output."""
+    import numpy as np
+    out = []
+    for path in (path_pos, path_neg):
+        d = np.loadtxt(path)
+        vo, vs = d[:, 1 + 4 * k], d[:, 3 + 4 * k]
+        g = np.abs(np.diff(vo) / np.diff(vs))
+        vm = np.abs(vo[1:] + vo[:-1]) / 2
+        g0 = float(np.median(g[:3]))
+        low = np.nonzero(g < g0 / 2)[0]
+        if len(low) == 0:
+            out.append(float(vm[-1]))
+            continue
+        i = low[0]
+        if i == 0:
+            out.append(float(vm[0]))
+            continue
+        # linear in dB between the intervals on either side of the 6 dB crossing
+        a, b = 20 * np.log10(g[i - 1] / g0), 20 * np.log10(g[i] / g0)
+        out.append(float(vm[i - 1] + (vm[i] - vm[i - 1]) * (-6.0206 - a) / (b - a)))
+    return min(out)
+
+
+# ---- the whole characterisation ----
+CELL_NAMES = ("a1", "b1", "a2", "b2")
+
+
+def characterise(header, netlist, workdir, vdd, vddd, seed, log=print):
+    """Every parameter of the model's interface for this corner and sample (dict as params.json, less
+    corner and sample), plus 'seconds' per deck and 'measured' (figures before they enter the
+    interface). Raises CharError when a simulation or a measure fails."""
+    os.makedirs(workdir, exist_ok=True)
+    sub = {"HEADER": header, "NETLIST": netlist, "LEVELS": levels(netlist), "VDDD": vddd,
+           "VBOOST": VICM + vddd}
+    seconds, measured = {}, {}
+
+    def deck(name, extra=None, tag=None):
+        s = dict(sub)
+        s.update(extra or {})
+        path = write_deck(name, workdir, s)
+        if tag:
+            new = path.replace(".cir", f"_{tag}.cir")
+            os.replace(path, new)
+            path = new
+        text, sec = run_deck(path)
+        seconds[os.path.basename(path)[:-4]] = sec
+        log(f"characterise: {os.path.basename(path)} {sec:.1f} s")
+        return text
+
+    # capacitor ratios and feedback factors
+    caps = lines(deck("sndr_caps.sp"), "cap")
+    need(caps, [f"{c}_{k}" for c in ("a1", "a2") for k in ("cx", "cd", "cy", "c3", "c2", "sp1", "sp2")] +
+         [f"{c}_{k}" for c in ("b1", "b2") for k in ("cin", "c3", "c2", "sp1", "sp2")], "sndr_caps")
+    measured.update({f"cap_{k}_pf": v for k, v in caps.items()})
+    # settling, resonator 1 (the netlist's: extracted where drawn) and resonator 2
+    st = {}
+    for res in (1, 2):
+        r = settle_params(deck("sndr_settle.sp", settle_subst(res), tag=f"r{res}"))
+        a, b = f"a{res}", f"b{res}"
+        st[a] = {"e_p1": r["e_p1_a"], "e_p2": r["e_p2_a"]}
+        st[b] = {"e_p1": r["e_p1_b"], "e_p2": r["e_p2_b"]}
+        measured[f"step_{a}_v"] = r["step_a"]
+        measured[f"step_{b}_v"] = r["step_b"]
+        measured[f"vref_r{res}_v"] = r["vref"]
+    # OTA copies: gain, supply, noise, swing
+    out = os.path.join(workdir, "sndr_ota_swing")
+    ota = lines(deck("sndr_ota.sp", {"OUT": out}), "ota")
+    need(ota, [f"{q}_{c}" for c in CELL_NAMES for q in ("gain", "supply", "noise_p1", "noise_p2")], "sndr_ota")
+    # comparator offset
+    text = deck("sndr_comparator.sp")
+    c1, c2 = lines(text, "comparator1"), lines(text, "comparator2")
+    need(c1, ("k", "vin"), "sndr_comparator run 1")
+    need(c2, ("k", "v0"), "sndr_comparator run 2")
+    if c2["k"] < 1:
+        raise CharError("sndr_comparator: D turned at the fine ramp's first strobe: the offset is not inside it")
+    offset = c2["v0"] + 0.25e-3 * (0.4 + c2["k"]) - 0.125e-3
+
+    cells = {}
+    for k, c in enumerate(CELL_NAMES):
+        c2 = caps[f"{c}_c2"]
+        if c[0] == "a":
+            ratios = {"x": caps[f"{c}_cx"] / c2, "dac": caps[f"{c}_cd"] / c2,
+                      "y": caps[f"{c}_cy"] / c2, "c3": caps[f"{c}_c3"] / c2}
+        else:
+            ratios = {"a": caps[f"{c}_cin"] / c2, "c3": caps[f"{c}_c3"] / c2}
+        n1, n2 = ota[f"noise_p1_{c}"], ota[f"noise_p2_{c}"]
+        measured[f"{c}_noise_p1_uv"] = n1 * 1e6
+        measured[f"{c}_noise_p2_uv"] = n2 * 1e6
+        measured[f"{c}_e_p1_measured"] = st[c]["e_p1"]
+        measured[f"{c}_e_p2_measured"] = st[c]["e_p2"]
+        cells[c] = {
+            "gain_db": 20 * math.log10(ota[f"gain_{c}"]),
+            "beta_p1": c2 / caps[f"{c}_sp1"],
+            "beta_p2": c2 / caps[f"{c}_sp2"],
+            # an overshoot at the simulation's resolution (a few 1e-5) reads as a small negative
+            # fraction; the model's range starts at zero, so it enters as zero (printed as measured)
+            "e_p1": max(0.0, st[c]["e_p1"]),
+            "e_p2": max(0.0, st[c]["e_p2"]),
+            "swing_v": swing(out + ".pos", out + ".neg", k),
+            "noise_v": math.hypot(n1, n2),
+            "supply_gain": ota[f"supply_{c}"],
+            "ratios": ratios,
+        }
+    vref = measured["vref_r1_v"]
+    r1 = "resonator1 as the netlist holds it (extracted where drawn)"
+    sources = {
+        "ratios": f"sndr_caps.sp: AC currents into held plates, clocks frozen; {r1}, resonator2 schematic",
+        "beta_p1, beta_p2": "sndr_caps.sp: C2 over all that the summing node sees in p1 (top plates open) and p2",
+        "e_p1, e_p2": f"sndr_settle.sp: 0.5 V steps, 20 MHz against stretched phases in the same run; {r1}",
+        "gain_db, swing_v, supply_gain": "sndr_ota.sp: each OTA copy in its p2 network, real bias block; "
+                                         "gain at 100 Hz, 6 dB swing from DC sweeps, VDDA at 5 MHz",
+        "noise_v": "sndr_ota.sp: .noise of the p1 sampling network and the p2 feedback network, "
+                   "integrated 10 kHz to 20 GHz, summed in power",
+        "offset_v": "sndr_comparator.sp: two ramps, 4 mV then 0.25 mV a strobe",
+        "vref_v": "sndr_settle.sp: resonator 1's DAC drive at P1E falling, D low",
+    }
+    return {"cells": cells, "comparator": {"offset_v": offset}, "dac": {"vref_v": vref},
+            "sources": sources, "seconds": seconds, "measured": measured}
+
+
+def main(argv=None):
+    """python3 benches/characterise.py OUT.json: the parameters of $SIGNOFF_CORNER and $SIGNOFF_SEED
+    (empty: no mismatch, sample 0) into OUT.json, the decks in OUT.json's folder; exits non-zero on any
+    failure. The modulator bench starts it beside its long transient (model_agreement)."""
+    import json
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        sys.exit("usage: characterise.py OUT.json")
+    out = os.path.abspath(argv[0])
+    e = os.environ
+    try:
+        vdd = float(e["SIGNOFF_VDD"])
+        p = characterise(e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"], os.path.dirname(out), vdd,
+                         float(e.get("SIGNOFF_VDDD") or vdd), int(e.get("SIGNOFF_SEED") or 0))
+    except KeyError as k:
+        sys.exit(f"characterise: {k} is not set")
+    except CharError as err:
+        sys.exit(f"characterise: {err}")
+    p = {"corner": e.get("SIGNOFF_CORNER", "tt"), "sample": int(e.get("SIGNOFF_SEED") or 0), **p}
+    with open(out, "w") as f:
+        json.dump(p, f, indent=1)
+    print(f"characterise: {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -12,6 +12,8 @@ $SIGNOFF_HEADER), runs it, and prints what that one simulation measured:
                   switches open inside p1, so at least zero)
     sndr_db       in-band SNDR of the short record (a figure for the record only: 256 points hold
                   two or three bins of the 200 kHz band; the sndr row is the model's 65536 points)
+    y1_rms_pct    model_agreement (finding R3): the record below replayed through the model with this
+                  corner's and sample's block parameters, rms of transistor y1 minus model y1, % of 0.5 V
 
 Stimulus: PD high for 100 ns, then released; CLK runs throughout. The tone sits on bin BIN of CYCLES
 (coherent), at 0.25 V differential peak (-6 dBFS of the 0.5 V DAC reference), common mode VCM.
@@ -19,7 +21,10 @@ After VALID, CYCLES periods are kept. D is read in the middle of p1 of each peri
 
 It also writes record.csv in the run folder: from RES release, each period's x as sampled (bottom minus
 top plate of A1's Cx, P minus N, at P1E falling), D, and y1 held in p1 (at P1E falling). The model
-replays x and D from zero state at RES release (design-review finding R3). A1's plates are read through
+replays x and D from zero state at RES release (design-review finding R3). The block parameters come
+from benches/characterise.py (the sndr bench's decks), started as a process of its own before the long
+transient and run beside it, in the run folder's char/; its failure, or the model's refusal, ends the
+bench with a non-zero exit. A1's plates are read through
 resonator1's probe ports (the top cell's nets A1BXP, A1TP, A1BXN, A1TN), which stay nets of the deck once
 the core is extracted (design review X1); a probe that is missing, or that never moves, ends the bench
 with a non-zero exit.
@@ -32,6 +37,7 @@ or by the Makefile for `make typ` and `make corners`); CYCLES (default 256), BIN
 259 for 1024). The bitstream and a spectrum summary go to summary.txt in the run folder. Exits
 non-zero when the simulation fails.
 """
+import atexit
 import os
 import re
 import subprocess
@@ -213,6 +219,14 @@ def main():
     if tone_bin <= 0 or tone_bin >= cycles // 2:
         sys.exit(f"modulator: give BIN for CYCLES={cycles}")
     os.makedirs(work, exist_ok=True)
+    # the model's parameters for model_agreement, characterised beside the long transient
+    char_dir = os.path.join(work, "char")
+    os.makedirs(char_dir, exist_ok=True)
+    char_json = os.path.join(char_dir, "params.json")
+    char_log = open(os.path.join(char_dir, "characterise.log"), "w")
+    char = subprocess.Popen([sys.executable, os.path.join(ROOT, "benches", "characterise.py"), char_json],
+                            stdin=subprocess.DEVNULL, stdout=char_log, stderr=subprocess.STDOUT, cwd=ROOT)
+    atexit.register(lambda: char.poll() is None and char.kill())     # the bench ended early
     stop = T_PD + (SEQ_CYCLES + 2 + cycles + 1) * T
     out = os.path.join(work, "modulator.dat")
     path = os.path.join(work, "modulator.cir")
@@ -291,6 +305,20 @@ def main():
     print("power_mw = %.4f" % (p_w * 1e3))
     print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
     print("res_after_p2_ns = %.4f" % (res_gap * 1e9))
+
+    # model_agreement: the record replayed through the model with this corner's parameters
+    rc = char.wait()
+    char_log.close()
+    if rc != 0:
+        with open(char_log.name) as f:
+            sys.exit("modulator: the characterisation failed (exit %d): %s" % (rc, f.read()[-600:]))
+    sys.path.insert(0, ROOT)
+    import model
+    try:
+        y1_rms = model.agreement(os.path.join(work, "record.csv"), model.load_params(char_json))
+    except (model.ParamsError, model.RecordError, OSError, ValueError) as e:
+        sys.exit("modulator: model_agreement: %s" % e)
+    print("y1_rms_pct = %.3f" % y1_rms)
 
 
 if __name__ == "__main__":

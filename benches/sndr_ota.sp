@@ -134,6 +134,9 @@ IDB2 b2sn b2sp dc 0 ac 0
 
 .control
 set num_threads=1
+* each AC and noise analysis solves the operating point again; without mismatch (sample 0) Newton
+* needs more than the default 100 iterations there and each point fell to gmin and source stepping
+option itl1=500
 * gain at 100 Hz
 alter @ida1[acmag] = 1
 alter @idb1[acmag] = 1
@@ -165,7 +168,10 @@ foreach c a1 b1 a2 b2
   let n = onoise_total
   echo "ota noise_p1_{$c} $&n"
 end
-* swing: VOD swept from 0 outward, each side
+* swing: VOD swept from 0 outward, each side. Each point starts from the last; with the high-gain servo
+* Newton needs more than the default 50 iterations at some points (without mismatch at tt every point
+* fell to source stepping, 5 minutes a side); 300 converge directly
+option itl2=300
 dc vod 0 0.9 0.02
 wrdata @OUT@.pos v(a1op)-v(a1on) v(a1sp)-v(a1sn) v(b1op)-v(b1on) v(b1sp)-v(b1sn) v(a2op)-v(a2on) v(a2sp)-v(a2sn) v(b2op)-v(b2on) v(b2sp)-v(b2sn)
 dc vod 0 -0.9 -0.02

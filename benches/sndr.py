@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""sndr: the modulator's SNDR from the behavioural model with this corner's and this sample's blocks.
+
+A command bench (architecture sections 6, 7; rows sndr and sndr_stretch). It characterises every
+block through $SIGNOFF_HEADER (the corner's models and the sample's mismatch) and $SIGNOFF_NETLIST
+(the cells, resonator1 extracted where drawn) with the short decks of benches/characterise.py, writes
+params.json in $SIGNOFF_DIR, runs the model (model/) for 65536 points with a coherent tone on the odd
+bin nearest 5.05 MHz at -6 dBFS, and prints every parameter and sndr_db as `name = number`:
+
+    a1_gain_db ...      each cell's OTA gain, beta_p1, beta_p2, e_p1, e_p2 (fractions), swing_v,
+                        noise_uv (rms per sample), supply_gain, and its ratios (ratio_x ...)
+    comparator_offset_mv, dac_vref_v
+    sndr_db             the model's in-band SNDR (rows sndr, sndr_stretch)
+    seconds_*           each deck's and the model's time, and the whole run's
+
+Nothing is cached and nothing is shared with other benches. Exits non-zero when a simulation or a
+measure fails, or the model refuses the parameters.
+Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VDDD,
+SIGNOFF_SEED (set by signoff).
+"""
+import json
+import os
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import characterise as ch  # noqa: E402
+
+N_POINTS = 65536
+
+
+def env(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        sys.exit(f"sndr: {name} is not set")
+    return value
+
+
+def print_params(p):
+    """Every parameter as `name = number`."""
+    for c, cell in p["cells"].items():
+        for k in ("gain_db", "beta_p1", "beta_p2", "e_p1", "e_p2", "swing_v", "supply_gain"):
+            print(f"{c}_{k} = {cell[k]:.6g}")
+        print(f"{c}_noise_uv = {cell['noise_v'] * 1e6:.4g}")
+        for k, v in cell["ratios"].items():
+            print(f"{c}_ratio_{k} = {v:.6f}")
+    print(f"comparator_offset_mv = {p['comparator']['offset_v'] * 1e3:.4f}")
+    print(f"dac_vref_v = {p['dac']['vref_v']:.6f}")
+
+
+def main():
+    t_all = time.time()
+    header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
+    corner = env("SIGNOFF_CORNER", "tt")
+    vdd = float(env("SIGNOFF_VDD"))
+    vddd = float(env("SIGNOFF_VDDD", str(vdd)))
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)     # empty: no mismatch (--samples 0), sample 0
+    try:
+        p = ch.characterise(header, netlist, work, vdd, vddd, sample,
+                            log=lambda s: print(s, file=sys.stderr, flush=True))
+    except ch.CharError as e:
+        sys.exit(f"sndr: {e}")
+    seconds, measured = p.pop("seconds"), p.pop("measured")
+    params = {"corner": corner, "sample": sample, **p,
+              "seconds": seconds, "measured": measured}
+    path = os.path.join(work, "params.json")
+    with open(path, "w") as f:
+        json.dump(params, f, indent=1)
+
+    import model
+    try:
+        params = model.load_params(path)
+    except model.ParamsError as e:
+        sys.exit(f"sndr: the model refuses the parameters: {e}")
+    t0 = time.time()
+    k = model.tone_bin(N_POINTS)
+    d = model.modulator(model.tone(model.AMP, N_POINTS, k), params, params["sample"])[0]
+    value, summary = model.sndr(d, model.FS, k, full_scale=model.FULL_SCALE)
+    t_model = time.time() - t0
+
+    print_params(params)
+    for k_, v in measured.items():
+        if k_.endswith("_measured"):
+            print(f"{k_} = {v:.4g}")
+    for name, sec in seconds.items():
+        print(f"seconds_{name} = {sec:.1f}")
+    print(f"seconds_model = {t_model:.1f}")
+    print(f"seconds_run = {time.time() - t_all:.1f}")
+    print(f"sndr_db = {value:.2f}")
+    print(f"sndr: {corner} sample {sample}: {summary['text']}")
+    print(f"sndr: parameters in {path}")
+
+
+if __name__ == "__main__":
+    main()
