@@ -148,29 +148,28 @@ def settle_params(text):
 
 
 # ---- deck: OTA copies (sndr_ota.sp) ----
-def swing(path_pos, path_neg, k):
-    """6 dB swing of copy k (0 a1, 1 b1, 2 a2, 3 b2) from the two DC sweeps: the gain between points,
-    d vout / d vS, against the median of the first three intervals; the smaller |vout| of the two sides
-    where it first falls 6 dB (linear between intervals). A side that never falls gives its last output."""
-    import numpy as np
+SWING_VOD = (0.5, 0.6, 0.7, 0.8)
+
+
+def swing(g0, points, cell):
+    """6 dB swing of one copy: its gain at VOD = +-0.5 ... +-0.8 V against g0 (its gain at 0), in dB;
+    on each side the |VOD| where the drop first reaches 6.02 dB, linear in dB between points (from 0 dB
+    at VOD = 0 below the first point); the smaller side. A side that never falls 6 dB gives 0.8 V."""
     out = []
-    for path in (path_pos, path_neg):
-        d = np.loadtxt(path)
-        vo, vs = d[:, 1 + 4 * k], d[:, 3 + 4 * k]
-        g = np.abs(np.diff(vo) / np.diff(vs))
-        vm = np.abs(vo[1:] + vo[:-1]) / 2
-        g0 = float(np.median(g[:3]))
-        low = np.nonzero(g < g0 / 2)[0]
-        if len(low) == 0:
-            out.append(float(vm[-1]))
-            continue
-        i = low[0]
-        if i == 0:
-            out.append(float(vm[0]))
-            continue
-        # linear in dB between the intervals on either side of the 6 dB crossing
-        a, b = 20 * np.log10(g[i - 1] / g0), 20 * np.log10(g[i] / g0)
-        out.append(float(vm[i - 1] + (vm[i] - vm[i - 1]) * (-6.0206 - a) / (b - a)))
+    for sign in (1, -1):
+        vs, drops = [0.0], [0.0]
+        for v in SWING_VOD:
+            key = f"{cell}_{sign * v:g}"
+            if key not in points:
+                raise CharError(f"sndr_ota: no gain at vod {sign * v:g} V for {cell}")
+            vs.append(v)
+            drops.append(20 * math.log10(g0 / points[key]))
+        side = SWING_VOD[-1]
+        for i in range(1, len(vs)):
+            if drops[i] >= 6.0206:
+                side = vs[i - 1] + (vs[i] - vs[i - 1]) * (6.0206 - drops[i - 1]) / (drops[i] - drops[i - 1])
+                break
+        out.append(side)
     return min(out)
 
 
@@ -216,8 +215,8 @@ def characterise(header, netlist, workdir, vdd, vddd, seed, log=print):
         measured[f"step_{b}_v"] = r["step_b"]
         measured[f"vref_r{res}_v"] = r["vref"]
     # OTA copies: gain, supply, noise, swing
-    out = os.path.join(workdir, "sndr_ota_swing")
-    ota = lines(deck("sndr_ota.sp", {"OUT": out}), "ota")
+    text = deck("sndr_ota.sp")
+    ota, swing_pts = lines(text, "ota"), lines(text, "swing")
     need(ota, [f"{q}_{c}" for c in CELL_NAMES for q in ("gain", "supply", "noise_p1", "noise_p2")], "sndr_ota")
     # comparator offset
     text = deck("sndr_comparator.sp")
@@ -249,7 +248,7 @@ def characterise(header, netlist, workdir, vdd, vddd, seed, log=print):
             # fraction; the model's range starts at zero, so it enters as zero (printed as measured)
             "e_p1": max(0.0, st[c]["e_p1"]),
             "e_p2": max(0.0, st[c]["e_p2"]),
-            "swing_v": swing(out + ".pos", out + ".neg", k),
+            "swing_v": swing(ota[f"gain_{c}"], swing_pts, c),
             "noise_v": math.hypot(n1, n2),
             "supply_gain": ota[f"supply_{c}"],
             "ratios": ratios,
@@ -261,7 +260,7 @@ def characterise(header, netlist, workdir, vdd, vddd, seed, log=print):
         "beta_p1, beta_p2": "sndr_caps.sp: C2 over all that the summing node sees in p1 (top plates open) and p2",
         "e_p1, e_p2": f"sndr_settle.sp: 0.5 V steps, 20 MHz against stretched phases in the same run; {r1}",
         "gain_db, swing_v, supply_gain": "sndr_ota.sp: each OTA copy in its p2 network, real bias block; "
-                                         "gain at 100 Hz, 6 dB swing from DC sweeps, VDDA at 5 MHz",
+                                         "gain at 100 Hz, 6 dB swing from the gain at +-0.5 to 0.8 V, VDDA at 5 MHz",
         "noise_v": "sndr_ota.sp: .noise of the p1 sampling network and the p2 feedback network, "
                    "integrated 10 kHz to 20 GHz, summed in power",
         "offset_v": "sndr_comparator.sp: two ramps, 4 mV then 0.25 mV a strobe",

@@ -9,8 +9,8 @@
 * VOD and a second the output common mode at VCM (the CMFB node), as in ota_loop.
 *   gain       A = (vop - von) / (vsp - vsn) at 100 Hz, current injected into the summing nodes (R4)
 *   supply     |vop - von| per volt of VDDA at 5 MHz (only mismatch makes it; the sample's draw)
-*   swing      a DC sweep of VOD from 0 to +-0.9 V; characterise.py reads the gain d vout / d vS between
-*              points and finds where it falls 6 dB under its value at 0 (R9: the model clips there)
+*   swing      the same gain with the servos' target VOD at +-0.5 to +-0.8 V; characterise.py finds where
+*              it falls 6 dB under its value at 0 (R9: the model clips there)
 *   noise p2   .noise at the differential output, integrated 10 kHz to 20 GHz: the OTA's and the p2
 *              switches' noise in the feedback network, as the end of p2 samples it
 *   noise p1   .noise of the sampling network alone (all of the cell's input capacitors in one, the p1
@@ -168,14 +168,22 @@ foreach c a1 b1 a2 b2
   let n = onoise_total
   echo "ota noise_p1_{$c} $&n"
 end
-* swing: VOD swept from 0 outward, each side. Each point starts from the last; with the high-gain servo
-* Newton needs more than the default 50 iterations at some points (without mismatch at tt every point
-* fell to source stepping, 5 minutes a side); 300 converge directly
-option itl2=300
-dc vod 0 0.9 0.02
-wrdata @OUT@.pos v(a1op)-v(a1on) v(a1sp)-v(a1sn) v(b1op)-v(b1on) v(b1sp)-v(b1sn) v(a2op)-v(a2on) v(a2sp)-v(a2sn) v(b2op)-v(b2on) v(b2sp)-v(b2sn)
-dc vod 0 -0.9 -0.02
-wrdata @OUT@.neg v(a1op)-v(a1on) v(a1sp)-v(a1sn) v(b1op)-v(b1on) v(b1sp)-v(b1sn) v(a2op)-v(a2on) v(a2sp)-v(a2sn) v(b2op)-v(b2on) v(b2sp)-v(b2sn)
+* swing: the gain at 100 Hz with the servos' target VOD at +-0.5 to +-0.8 V (all four copies at once,
+* each point its own operating point); characterise.py interpolates, in dB, where it falls 6 dB under
+* its value at 0 (a DC sweep would be cheaper, but under signoff's settings its points each fell to
+* gmin stepping: minutes a side)
+alter @ida1[acmag] = 1
+alter @idb1[acmag] = 1
+alter @ida2[acmag] = 1
+alter @idb2[acmag] = 1
+foreach vt 0.5 0.6 0.7 0.8 -0.5 -0.6 -0.7 -0.8
+  alter @vod[dc] = $vt
+  ac lin 1 100 100
+  foreach c a1 b1 a2 b2
+    let g = mag((v({$c}op) - v({$c}on)) / (v({$c}sp) - v({$c}sn)))
+    echo "swing {$c}_$vt $&g"
+  end
+end
 echo "sndr_ota: done"
 .endc
 .end
