@@ -357,3 +357,26 @@ extracted core, so the bench misses part of it. At ss the error is in quadrature
 phase, not a loss): no single e_p1, e_p2 or gain fits it (2.95 % at best); A1's and B1's C3 ratios 4 %
 apart fit it to 0.19 %. Fix: the row is judged with each corner's characterised parameters (sndr
 command bench); if it stays above 5 %, the p1 sampling of the macro is what to measure next.
+
+## Block characterisation for the model (sndr bench, benches/characterise.py)
+### settling errors: a second copy of the resonator is another mismatch sample (closed)
+Cause: the settle bench's method (a 20 MHz copy beside a copy with stretched phases) read A1's held
+output 5 to 10 mV apart between the copies in sample 1 at tt, before any step: each copy draws its own
+mismatch, so the pair compares two circuits (e_p2 read -0.4 %). Fix: one copy, two transients in one
+run (the clock chosen by a source that `alter` sets between them), which keep the same draw.
+### p2 error read at P2E falling overstates what the next cell samples (closed)
+Cause: after the top-plate switch opens the OTA goes on settling as a hold (beta_p1 about 0.85), so A1's
+output at the end of the next p1 is nearer the final value than at P2E falling; subtracting the p2 error
+from the p1 figure then gave e_p1 of -9e-5. Fix: e_p2 stays the interface's (at P2E falling); e_p1 is the
+driver's output less the sampled charge at P1E falling, the fast run against the stretched one, so it
+holds no p2 error. Fractions at the simulation's resolution (a few 1e-5) can read negative; the model's
+range starts at zero, so they enter as zero and are printed as measured (a1_e_p1_measured ...).
+### OTA networks under signoff's settings: operating points and DC sweeps (closed)
+Cause: run by hand the OTA deck took 15 s; under signoff's start-up file (ngbehavior=hsa) its operating
+points without mismatch (sample 0) each fell to gmin stepping, and a DC sweep of the servos' target from 0
+to +-0.9 V (20 mV steps, for the 6 dB swing) fell to gmin or source stepping at every point: over 5
+minutes a side, where by hand 300 Newton iterations a point (itl2) made it 11 s. An open-loop input sweep
+and a slow transient ramp (servos frozen) did no better (the ramp's summing nodes sat 0.1 V apart). Fix:
+itl1 = 500 for the operating points, and the swing from the 100 Hz gain with the target at +-0.5, 0.6,
+0.7 and 0.8 V (each an operating point, all four copies together), linear in dB between points: 8 points.
+The same network reads A1's gain 68.3 dB under signoff's settings against 66.4 dB by hand (tt, sample 0).
