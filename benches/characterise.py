@@ -160,10 +160,12 @@ def swing(g0, points, cell):
         vs, drops = [0.0], [0.0]
         for v in SWING_VOD:
             key = f"{cell}_{sign * v:g}"
-            if key not in points:
-                raise CharError(f"sndr_ota: no gain at vod {sign * v:g} V for {cell}")
+            if key not in points:       # the deck stops a side once every copy has fallen 6 dB
+                break
             vs.append(v)
             drops.append(20 * math.log10(g0 / points[key]))
+        if len(vs) == 1:
+            raise CharError(f"sndr_ota: no gain at vod {sign * SWING_VOD[0]:g} V for {cell}")
         side = SWING_VOD[-1]
         for i in range(1, len(vs)):
             if drops[i] >= 6.0206:

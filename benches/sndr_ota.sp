@@ -168,20 +168,34 @@ foreach c a1 b1 a2 b2
   let n = onoise_total
   echo "ota noise_p1_{$c} $&n"
 end
-* swing: the gain at 100 Hz with the servos' target VOD at +-0.5 to +-0.8 V (all four copies at once,
-* each point its own operating point); characterise.py interpolates, in dB, where it falls 6 dB under
-* its value at 0 (a DC sweep would be cheaper, but under signoff's settings its points each fell to
-* gmin stepping: minutes a side)
+* swing: the gain at 100 Hz with the servos' target VOD at +-0.5, 0.6, 0.7 and 0.8 V (all four copies at
+* once, each point its own operating point); characterise.py interpolates, in dB, where it falls 6 dB
+* under its value at 0 (ac1, the first run). Each side stops at the first point where every copy has
+* fallen 6 dB: at ss, -40 C, no operating point was found at +-0.8 V, which the crossing at 0.6 to 0.7 V
+* does not need. (A DC sweep would be cheaper, but under signoff's settings each of its points fell
+* to gmin stepping: minutes a side.)
 alter @ida1[acmag] = 1
 alter @idb1[acmag] = 1
 alter @ida2[acmag] = 1
 alter @idb2[acmag] = 1
-foreach vt 0.5 0.6 0.7 0.8 -0.5 -0.6 -0.7 -0.8
-  alter @vod[dc] = $vt
-  ac lin 1 100 100
-  foreach c a1 b1 a2 b2
-    let g = mag((v({$c}op) - v({$c}on)) / (v({$c}sp) - v({$c}sn)))
-    echo "swing {$c}_$vt $&g"
+foreach sg 1 -1
+  set more = 1
+  foreach vm 0.5 0.6 0.7 0.8
+    if $more = 1
+      let vt = $sg * $vm
+      set vt = "$&vt"
+      alter @vod[dc] = $vt
+      ac lin 1 100 100
+      set more = 0
+      foreach c a1 b1 a2 b2
+        let g = mag((v({$c}op) - v({$c}on)) / (v({$c}sp) - v({$c}sn)))
+        let g0 = mag((ac1.v({$c}op) - ac1.v({$c}on)) / (ac1.v({$c}sp) - ac1.v({$c}sn)))
+        echo "swing {$c}_$vt $&g"
+        if g0 < 2*g
+          set more = 1
+        end
+      end
+    end
   end
 end
 echo "sndr_ota: done"

@@ -380,3 +380,9 @@ and a slow transient ramp (servos frozen) did no better (the ramp's summing node
 itl1 = 500 for the operating points, and the swing from the 100 Hz gain with the target at +-0.5, 0.6,
 0.7 and 0.8 V (each an operating point, all four copies together), linear in dB between points: 8 points.
 The same network reads A1's gain 68.3 dB under signoff's settings against 66.4 dB by hand (tt, sample 0).
+### OTA networks at ss, -40 C: no operating point at VOD = +-0.8 V (closed)
+Cause: with all four copies' servos at +-0.8 V, Newton, gmin and source stepping and the transient
+operating point all failed (singular matrix on the sampling networks' switch nodes), ngspice exited 1,
+and the failed point's gain repeated the last one's. Fix: each side of the swing search stops at the
+first point where every copy has fallen 6 dB (at ss the crossing lies between 0.6 and 0.7 V), and any
+failed analysis still ends the bench (an error line or a non-zero exit fails the deck).
