@@ -6,7 +6,9 @@
 * top-plate switch (topsw, gate at VICM + VDDD as clkgen boosts it) to the summing node, its bottom plate
 * on VCM through the p2 bottom-plate switch (tgate), 20 fF of switch and wire on each summing node and
 * 0.2 pF of load on each output. A slow servo (through 1e9 H, DC only) holds the differential output at
-* VOD and a second the output common mode at VCM (the CMFB node), as in ota_loop.
+* VOD and a second the output common mode at VCM (the CMFB node), as in ota_loop; the differential one
+* with a gain of 5, not ota_loop's 50 (loop gain still over 1e4; at ss, -40 C, the operating points at
+* VOD = +-0.7 V converged only so).
 *   gain       A = (vop - von) / (vsp - vsn) at 100 Hz, current injected into the summing nodes (R4)
 *   supply     |vop - von| per volt of VDDA at 5 MHz (only mismatch makes it; the sample's draw)
 *   swing      the same gain with the servos' target VOD at +-0.5 to +-0.8 V; characterise.py finds where
@@ -53,8 +55,8 @@ CSWP sp 0 20f
 CSWN sn 0 20f
 CLP op vicm 0.2p
 CLN on vicm 0.2p
-BSP spd 0 V = V(vicm) + 0.3*tanh(50/0.3*(V(vod) - V(op) + V(on)))
-BSN snd 0 V = V(vicm) - 0.3*tanh(50/0.3*(V(vod) - V(op) + V(on)))
+BSP spd 0 V = V(vicm) + 0.3*tanh(5/0.3*(V(vod) - V(op) + V(on)))
+BSN snd 0 V = V(vicm) - 0.3*tanh(5/0.3*(V(vod) - V(op) + V(on)))
 LSP spd sp 1e9
 LSN snd sn 1e9
 BCM cmd 0 V = V(vdda) - 1.2 + 0.6*tanh(20/0.6*(0.5*(V(op) + V(on)) - V(vcm)))

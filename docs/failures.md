@@ -385,4 +385,7 @@ Cause: with all four copies' servos at +-0.8 V, Newton, gmin and source stepping
 operating point all failed (singular matrix on the sampling networks' switch nodes), ngspice exited 1,
 and the failed point's gain repeated the last one's. Fix: each side of the swing search stops at the
 first point where every copy has fallen 6 dB (at ss the crossing lies between 0.6 and 0.7 V), and any
-failed analysis still ends the bench (an error line or a non-zero exit fails the deck).
+failed analysis still ends the bench (an error line or a non-zero exit fails the deck). Then -0.7 V
+failed the same way at ss; with the differential servo's gain 5 in place of ota_loop's 50 (loop gain
+still over 1e4) +-0.7 and +-0.8 V converged with no stepping failure, A1's gain at 0.7 V 1047.18 against
+1046.95.
