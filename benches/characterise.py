@@ -138,8 +138,12 @@ def settle_params(text):
     need(r2, ("va_old", "vb_old", "va_fin", "vb_fin", "qb", "qa", "va_p1", "vb_p1"), "sndr_settle run 2")
     step_a = r2["va_fin"] - r2["va_old"]
     step_b = r2["vb_fin"] - r2["vb_old"]
-    if abs(abs(step_a) - 0.5) > 0.025 or abs(abs(step_b) - 0.5) > 0.025:
-        raise CharError(f"sndr_settle: steps {step_a:.4f} and {step_b:.4f} V, not +0.5 and -0.5 V")
+    # finding R1: each cell lands on +0.5 and -0.5 V within 5 %. The step itself is new less old, and
+    # C3 cancels the old value, so a held offset that mismatch leaves after reset (15 mV at ss,
+    # sample 1) moves the step, not the landing
+    fa, fb = r2["va_fin"], r2["vb_fin"]
+    if abs(fa - 0.5) > 0.025 or abs(fb + 0.5) > 0.025:
+        raise CharError(f"sndr_settle: cells landed on {fa:.4f} and {fb:.4f} V, not +0.5 and -0.5 V")
     return {"e_p2_a": 1 - (r1["va_end"] - r1["va_old"]) / step_a,
             "e_p2_b": 1 - (r1["vb_end"] - r1["vb_old"]) / step_b,
             "e_p1_b": ((r1["va_p1"] - r1["qb"]) - (r2["va_p1"] - r2["qb"])) / step_a,

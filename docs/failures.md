@@ -389,3 +389,8 @@ failed analysis still ends the bench (an error line or a non-zero exit fails the
 failed the same way at ss; with the differential servo's gain 5 in place of ota_loop's 50 (loop gain
 still over 1e4) +-0.7 and +-0.8 V converged with no stepping failure, A1's gain at 0.7 V 1047.18 against
 1046.95.
+### settling check: a held offset moved the step (closed)
+Cause: at ss, sample 1, A1 held 15 mV after reset, so its step read 0.4722 V and the bench stopped on
+its check that each step is 0.5 V within 5 %; C3 cancels the old value, so the cell lands on 0.4875 V
+and the step is new less old. Fix: the check is on the landing (+0.5 and -0.5 V within 5 %); e_p2 stays
+the missing part of the step, as the model applies it.
