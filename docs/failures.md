@@ -394,3 +394,11 @@ Cause: at ss, sample 1, A1 held 15 mV after reset, so its step read 0.4722 V and
 its check that each step is 0.5 V within 5 %; C3 cancels the old value, so the cell lands on 0.4875 V
 and the step is new less old. Fix: the check is on the landing (+0.5 and -0.5 V within 5 %); e_p2 stays
 the missing part of the step, as the model applies it.
+### sndr row: 56.4 to 59.7 dB at tt and ss against 60 (open)
+Cause: the model clips each cell at its OTA's 6 dB swing (architecture section 7, finding R9): 0.61 to
+0.65 V for A1 and B1 at tt and ss, 0.56 V for B2 at ss sample 2, against A1's and B1's peaks of about
+0.64 V at -6 dBFS (the ideal loop's 0.68 V). At ss sample 0 the parameters give 59.72 dB with the clip
+and 62.75 dB without it; at tt sample 0 noise takes 2.7 dB (64.6 dB without noise or clip). Samples
+(sndr bench, commits 9b90160 to d128d30): tt 60.61, 62.14, 58.87 dB; ss 59.72, 61.44, 56.42 dB. Near the
+clip the figure moves 1 to 2 dB with small parameter changes. Not mended here: the swing is the OTA's
+(row ota_swing_gain, three attempts recorded under OTA and bias).
