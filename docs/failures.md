@@ -402,3 +402,10 @@ and 62.75 dB without it; at tt sample 0 noise takes 2.7 dB (64.6 dB without nois
 (sndr bench, commits 9b90160 to d128d30): tt 60.61, 62.14, 58.87 dB; ss 59.72, 61.44, 56.42 dB. Near the
 clip the figure moves 1 to 2 dB with small parameter changes. Not mended here: the swing is the OTA's
 (row ota_swing_gain, three attempts recorded under OTA and bias).
+### e_p1 at ss_hot: B1's reads -6.0e-4, more than the resolution (open)
+Cause not found: at ss_hot, sample 0, the charge sampled on B1's input capacitor at P1E falling leads
+A1's output by 6.0e-4 of the step more in the 20 MHz run than in the stretched one (B2 -1.5e-4), while A1
+is still settling from a p2 error of 5.0e-4 (at P2E falling). The model's range starts at zero, so it
+enters as zero; A1's own p2 error (5.0e-4) and the settle bench's p1 figure (0.106 %, which holds A1's
+p2 error) say the sampled value is short, not long. Next: read the sampled charge against the stretched
+run's final value only (e_p1 + e_p2 of the driver together) and compare with the settle bench at ss_hot.
