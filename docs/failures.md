@@ -399,8 +399,9 @@ Cause: the model clips each cell at its OTA's 6 dB swing (architecture section 7
 0.65 V for A1 and B1 at tt and ss, 0.56 V for B2 at ss sample 2, against A1's and B1's peaks of about
 0.64 V at -6 dBFS (the ideal loop's 0.68 V). At ss sample 0 the parameters give 59.72 dB with the clip
 and 62.75 dB without it; at tt sample 0 noise takes 2.7 dB (64.6 dB without noise or clip). Samples
-(sndr bench, commits 9b90160 to d128d30): tt 60.61, 62.14, 58.87 dB; ss 59.72, 61.44, 56.42 dB. Near the
-clip the figure moves 1 to 2 dB with small parameter changes. Not mended here: the swing is the OTA's
+(sndr bench, commit d128d30): tt 59.85, 62.14, 58.87 dB; ss 59.72, 61.44, 56.42 dB; sample 0 at ss_hot
+40.44 dB (swings 0.36 to 0.50 V) and ff 57.76 dB. Near the clip the figure is chaotic: tt sample 0 read
+60.61 dB at commit 9b90160 with parameters equal to 1e-6. Not mended here: the swing is the OTA's
 (row ota_swing_gain, three attempts recorded under OTA and bias).
 ### e_p1 at ss_hot: B1's reads -6.0e-4, more than the resolution (open)
 Cause not found: at ss_hot, sample 0, the charge sampled on B1's input capacitor at P1E falling leads
