@@ -365,3 +365,56 @@ Cause: the bench's driver made P1's falling edge only in its period-end and go-t
 edge; the reference model counted it, the sequencer did not. Fix: the falling edge is made inside the
 one wait step that every part of the driver goes through. No fault of the sequencer has been found:
 its RTL is unchanged.
+
+## Block characterisation for the model (sndr bench, benches/characterise.py)
+### settling errors: a second copy of the resonator is another mismatch sample (closed)
+Cause: the settle bench's method (a 20 MHz copy beside a copy with stretched phases) read A1's held
+output 5 to 10 mV apart between the copies in sample 1 at tt, before any step: each copy draws its own
+mismatch, so the pair compares two circuits (e_p2 read -0.4 %). Fix: one copy, two transients in one
+run (the clock chosen by a source that `alter` sets between them), which keep the same draw.
+### p2 error read at P2E falling overstates what the next cell samples (closed)
+Cause: after the top-plate switch opens the OTA goes on settling as a hold (beta_p1 about 0.85), so A1's
+output at the end of the next p1 is nearer the final value than at P2E falling; subtracting the p2 error
+from the p1 figure then gave e_p1 of -9e-5. Fix: e_p2 stays the interface's (at P2E falling); e_p1 is the
+driver's output less the sampled charge at P1E falling, the fast run against the stretched one, so it
+holds no p2 error. Fractions at the simulation's resolution (a few 1e-5) can read negative; the model's
+range starts at zero, so they enter as zero and are printed as measured (a1_e_p1_measured ...).
+### OTA networks under signoff's settings: operating points and DC sweeps (closed)
+Cause: run by hand the OTA deck took 15 s; under signoff's start-up file (ngbehavior=hsa) its operating
+points without mismatch (sample 0) each fell to gmin stepping, and a DC sweep of the servos' target from 0
+to +-0.9 V (20 mV steps, for the 6 dB swing) fell to gmin or source stepping at every point: over 5
+minutes a side, where by hand 300 Newton iterations a point (itl2) made it 11 s. An open-loop input sweep
+and a slow transient ramp (servos frozen) did no better (the ramp's summing nodes sat 0.1 V apart). Fix:
+itl1 = 500 for the operating points, and the swing from the 100 Hz gain with the target at +-0.5, 0.6,
+0.7 and 0.8 V (each an operating point, all four copies together), linear in dB between points: 8 points.
+The same network reads A1's gain 68.3 dB under signoff's settings against 66.4 dB by hand (tt, sample 0).
+### OTA networks at ss, -40 C: no operating point at VOD = +-0.8 V (closed)
+Cause: with all four copies' servos at +-0.8 V, Newton, gmin and source stepping and the transient
+operating point all failed (singular matrix on the sampling networks' switch nodes), ngspice exited 1,
+and the failed point's gain repeated the last one's. Fix: each side of the swing search stops at the
+first point where every copy has fallen 6 dB (at ss the crossing lies between 0.6 and 0.7 V), and any
+failed analysis still ends the bench (an error line or a non-zero exit fails the deck). Then -0.7 V
+failed the same way at ss; with the differential servo's gain 5 in place of ota_loop's 50 (loop gain
+still over 1e4) +-0.7 and +-0.8 V converged with no stepping failure, A1's gain at 0.7 V 1047.18 against
+1046.95.
+### settling check: a held offset moved the step (closed)
+Cause: at ss, sample 1, A1 held 15 mV after reset, so its step read 0.4722 V and the bench stopped on
+its check that each step is 0.5 V within 5 %; C3 cancels the old value, so the cell lands on 0.4875 V
+and the step is new less old. Fix: the check is on the landing (+0.5 and -0.5 V within 5 %); e_p2 stays
+the missing part of the step, as the model applies it.
+### sndr row: 56.4 to 59.7 dB at tt and ss against 60 (open)
+Cause: the model clips each cell at its OTA's 6 dB swing (architecture section 7, finding R9): 0.61 to
+0.65 V for A1 and B1 at tt and ss, 0.56 V for B2 at ss sample 2, against A1's and B1's peaks of about
+0.64 V at -6 dBFS (the ideal loop's 0.68 V). At ss sample 0 the parameters give 59.72 dB with the clip
+and 62.75 dB without it; at tt sample 0 noise takes 2.7 dB (64.6 dB without noise or clip). Samples
+(sndr bench, commit d128d30): tt 59.85, 62.14, 58.87 dB; ss 59.72, 61.44, 56.42 dB; sample 0 at ss_hot
+40.44 dB (swings 0.36 to 0.50 V) and ff 57.76 dB. Near the clip the figure is chaotic: tt sample 0 read
+60.61 dB at commit 9b90160 with parameters equal to 1e-6. Not mended here: the swing is the OTA's
+(row ota_swing_gain, three attempts recorded under OTA and bias).
+### e_p1 at ss_hot: B1's reads -6.0e-4, more than the resolution (open)
+Cause not found: at ss_hot, sample 0, the charge sampled on B1's input capacitor at P1E falling leads
+A1's output by 6.0e-4 of the step more in the 20 MHz run than in the stretched one (B2 -1.5e-4), while A1
+is still settling from a p2 error of 5.0e-4 (at P2E falling). The model's range starts at zero, so it
+enters as zero; A1's own p2 error (5.0e-4) and the settle bench's p1 figure (0.106 %, which holds A1's
+p2 error) say the sampled value is short, not long. Next: read the sampled charge against the stretched
+run's final value only (e_p1 + e_p2 of the driver together) and compare with the settle bench at ss_hot.
