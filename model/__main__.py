@@ -48,6 +48,7 @@ def main(argv=None):
     ap.add_argument("--sweep", action="store_true", help="SNDR from -80 dBFS to overload")
     ap.add_argument("--png", help="spectrum plot (PNG)")
     ap.add_argument("--sweep-png", help="SNDR against level (PNG), with --sweep")
+    ap.add_argument("--run", default="", help="the run that made the parameters, for the plots' titles")
     ap.add_argument("--record", action="append", default=[], help="a modulator record to replay")
     args = ap.parse_args(argv)
     if args.points < 256 or args.points & (args.points - 1):
@@ -107,10 +108,10 @@ def main(argv=None):
         print(f"sweep_s = {time.perf_counter() - t0:.2f}")
         if args.sweep_png:
             from .plots import sweep_png
-            sweep_png(args.sweep_png, levels, values, params)
+            sweep_png(args.sweep_png, levels, values, params, args.run)
     if args.png:
         from .plots import spectrum_png
-        spectrum_png(args.png, d, summary, params, args.points)
+        spectrum_png(args.png, d, summary, params, args.points, args.run)
 
     print(f"model: corner {params['corner']}, sample {seed}, {args.points} points at {loop.FS / 1e6:g} MHz, "
           f"tone {level:.2f} dBFS on bin {summary['tone_bin']}")

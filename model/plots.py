@@ -9,7 +9,7 @@ from .loop import FS, FULL_SCALE  # noqa: E402
 from .spectrum import BAND, bin_dbfs  # noqa: E402
 
 
-def spectrum_png(path, d, summary, params, n_points):
+def spectrum_png(path, d, summary, params, n_points, run=""):
     """Whole Nyquist range and the band, each bin in dBFS (Hann)."""
     p = bin_dbfs(d, FULL_SCALE)
     f = np.arange(len(p)) * FS / n_points / 1e6
@@ -24,7 +24,7 @@ def spectrum_png(path, d, summary, params, n_points):
     ax2.set(ylim=(-160, 0), xlabel="MHz", title="band 4.9 to 5.1 MHz")
     fig.suptitle("model, %s sample %d: %d points, tone %.2f dBFS at %.4f MHz, SNDR %.1f dB" % (
         params["corner"], params["sample"], n_points, summary["tone_dbfs"], summary["tone_hz"] / 1e6,
-        summary["sndr_db"]), fontsize=9)
+        summary["sndr_db"]) + ("\n" + run if run else ""), fontsize=9)
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.3)
     fig.tight_layout()
@@ -32,11 +32,11 @@ def spectrum_png(path, d, summary, params, n_points):
     plt.close(fig)
 
 
-def sweep_png(path, levels, sndrs, params):
+def sweep_png(path, levels, sndrs, params, run=""):
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
     ax.plot(levels, sndrs, "o-", ms=3)
     ax.set(xlabel="input level, dBFS", ylabel="SNDR, dB (4.9 to 5.1 MHz)",
-           title="model, %s sample %d" % (params["corner"], params["sample"]))
+           title="model, %s sample %d" % (params["corner"], params["sample"]) + ("\n" + run if run else ""))
     ax.set_ylim(bottom=min(0.0, max(-20.0, min(sndrs))))
     ax.grid(True, lw=0.3)
     fig.tight_layout()
