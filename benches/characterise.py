@@ -1,22 +1,6 @@
 #!/usr/bin/env python3
-"""characterise: this corner's and this sample's block parameters for the behavioural model.
-
-characterise(header, netlist, workdir, vdd, vddd, seed) runs the short ngspice decks benches/sndr_*.sp
-through the corner's models and mismatch ($SIGNOFF_HEADER) and the cells' netlists ($SIGNOFF_NETLIST:
-resonator1 extracted where drawn), one after the other on one thread, and returns the parameter dict of
-the model's interface (model.load_params reads it from params.json):
-
-    sndr_caps.sp        capacitor ratios C_i/C2 and feedback factors beta_p1, beta_p2 of each cell
-    sndr_settle.sp      p1 and p2 settling errors e_p1, e_p2 of each cell, and the DAC's reference,
-                        from resonator1 (extracted) and resonator2 with real clocks, a few periods
-    sndr_ota.sp         the OTA's own DC gain, its supply coupling at 5 MHz and its 6 dB swing in each
-                        cell's transfer-phase network; thermal noise per sample of each cell (.noise)
-    sndr_comparator.sp  the comparator's input offset from a slow ramp
-
-Each deck prints what it measured on lines of its own ("cap ...", "settle ...", ...); a deck that
-fails, a line that is missing, or a number that is not finite raises CharError. Nothing is cached:
-each call simulates everything again. Seconds per deck are kept in the result's "seconds".
-"""
+"""characterise: this corner's and sample's block parameters for the model (model_api: params.json),
+from the short decks benches/sndr_*.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing cached."""
 import math
 import os
 import re

@@ -1,46 +1,6 @@
 #!/usr/bin/env python3
-"""modulator: the whole kagres macro on transistors digitises a -6 dBFS tone.
-
-A command bench (architecture section 6). It writes one ngspice deck around the top cell kagres
-(spice/kagres.spice over the leaf cells' netlist in $SIGNOFF_NETLIST and the corner's models in
-$SIGNOFF_HEADER), runs it, and prints what that one simulation measured:
-
-    tone_err_db   |tone level in the bitstream - input level|, dB   (row modulator_tone)
-    power_mw      VDDA plus VDDD power over whole periods after VALID (row active_power)
-    valid_us      PD release to VALID
-    res_after_p2_ns  RES falling minus the nearest P2 falling edge (design review W4, X3: the clearing
-                  switches open inside p1, so at least zero)
-    sndr_db       in-band SNDR of the short record (a figure for the record only: 256 points hold
-                  two or three bins of the 200 kHz band; the sndr row is the model's 65536 points)
-    dout_after_clk_min_ns, dout_after_clk_max_ns   DOUT's edges after VALID, from CLK's rising edge at
-                  the source (the datasheet's DOUT timing)
-    inp_rms_ua    INP's rms current over the record; vrefp_avg_ua, vrefn_avg_ua  each reference's mean
-                  current (positive out of the user's source): the loads of the datasheet
-    y1_rms_pct    model_agreement (finding R3): the record below replayed through the model with this
-                  corner's and sample's block parameters, rms of transistor y1 minus model y1, % of 0.5 V
-
-Stimulus: PD high for 100 ns, then released; CLK runs throughout. The tone sits on bin BIN of CYCLES
-(coherent), at 0.25 V differential peak (-6 dBFS of the 0.5 V DAC reference), common mode VCM.
-After VALID, CYCLES periods are kept. D is read in the middle of p1 of each period.
-
-It also writes record.csv in the run folder: from RES release, each period's x as sampled (bottom minus
-top plate of A1's Cx, P minus N, at P1E falling), D, and y1 held in p1 (at P1E falling). The model
-replays x and D from zero state at RES release (design-review finding R3). The block parameters come
-from benches/characterise.py (the sndr bench's decks), started as a process of its own before the long
-transient and run beside it, in the run folder's char/; its failure, or the model's refusal, ends the
-bench with a non-zero exit. A1's plates are read through
-resonator1's probe ports (the top cell's nets A1BXP, A1TP, A1BXN, A1TN), which stay nets of the deck once
-the core is extracted (design review X1); a probe that is missing, or that never moves, ends the bench
-with a non-zero exit.
-
-The pins are driven as in use (design review W3): a driver of 50 ohm and 1.5 pF of pad, ESD and bond
-capacitance on INP, INN, VCM, VREFP, VREFN and CLK; CLK's source edges are 0.5 ns.
-
-Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDD (set by signoff,
-or by the Makefile for `make typ` and `make corners`); CYCLES (default 256), BIN (default 65 for 256,
-259 for 1024). The bitstream and a spectrum summary go to summary.txt in the run folder. Exits
-non-zero when the simulation fails.
-"""
+"""modulator: command bench, the whole macro on transistors digitising a -6 dBFS tone (rows
+modulator_tone, active_power, model_agreement, res_release); record.csv and summary.txt in its run folder."""
 import atexit
 import os
 import re
@@ -219,6 +179,7 @@ def main():
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     vddd = float(env("SIGNOFF_VDDD", str(vdd)))
+    # CYCLES periods after VALID (256 in CI), tone on bin BIN (65; 259 for 1024), coherent
     cycles = int(env("CYCLES", "256"))
     tone_bin = int(env("BIN", "65" if cycles == 256 else "259" if cycles == 1024 else "0"))
     if tone_bin <= 0 or tone_bin >= cycles // 2:
@@ -316,6 +277,9 @@ def main():
         f.write("spectrum (Hann, dBFS): tone bin %d (%.3f MHz) %.2f; largest bins: %s\n" % (
             tone_bin, tone_bin * FS / cycles / 1e6, p[tone_bin],
             ", ".join("%d: %.1f" % (k, p[k]) for k in sorted(top))))
+    # tone_err_db: |tone level - input level|; sndr_db: the 256-point record's own (not the sndr row);
+    # res_after_p2_ns: RES falling less the nearest P2 falling (W4, X3); dout_*: DOUT edges after CLK
+    # rising at the source; inp_rms_ua, vref*_avg_ua: the pin loads (positive out of the user's source)
     print("tone_err_db = %.4f" % tone_err)
     print("tone_dbfs = %.4f" % level)
     if np.isfinite(sndr):

@@ -1,23 +1,6 @@
 #!/usr/bin/env python3
-"""sndr: the modulator's SNDR from the behavioural model with this corner's and this sample's blocks.
-
-A command bench (architecture sections 6, 7; rows sndr and sndr_stretch). It characterises every
-block through $SIGNOFF_HEADER (the corner's models and the sample's mismatch) and $SIGNOFF_NETLIST
-(the cells, resonator1 extracted where drawn) with the short decks of benches/characterise.py, writes
-params.json in $SIGNOFF_DIR, runs the model (model/) for 65536 points with a coherent tone on the odd
-bin nearest 5.05 MHz at -6 dBFS, and prints every parameter and sndr_db as `name = number`:
-
-    a1_gain_db ...      each cell's OTA gain, beta_p1, beta_p2, e_p1, e_p2 (fractions), swing_v,
-                        noise_uv (rms per sample), supply_gain, and its ratios (ratio_x ...)
-    comparator_offset_mv, dac_vref_v
-    sndr_db             the model's in-band SNDR (rows sndr, sndr_stretch)
-    seconds_*           each deck's and the model's time, and the whole run's
-
-Nothing is cached and nothing is shared with other benches. Exits non-zero when a simulation or a
-measure fails, or the model refuses the parameters.
-Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VDDD,
-SIGNOFF_SEED (set by signoff).
-"""
+"""sndr: command bench of rows sndr, sndr_stretch: characterise this corner's and sample's blocks,
+run the model 65536 points (odd bin nearest 5.05 MHz, -6 dBFS), print each parameter and sndr_db."""
 import json
 import os
 import sys

@@ -1,20 +1,6 @@
 * sndr_caps: capacitor ratios and feedback factors of the four delay cells, from the netlist simulated
-* (resonator1 as the corner's netlist holds it: extracted where drawn; resonator2 from its schematic).
-*
-* Both resonators sit with their clocks frozen and their OTAs biased (PD low, the real bias block). Every
-* node that a capacitor joins is held by a source: the signal ports at VCM, the top plates and summing
-* nodes at VICM. One source at a time (a pair, P and N) carries 1 V AC at 1 MHz; the current it drives
-* into a held plate is j w C. Frozen as in p1 with the top-plate switches open (P1 high, P1T low), each
-* bottom plate reaches its signal port:
-*   run x: XP, XN      Cx of A (current into A's top plates)
-*   run d: DP, DN      Cd of A
-*   run y: YP, YN      Cy of A; C3 of B (crossed, into B's other top plate); C2 of B (into B's summing nodes)
-*   run a: AP, AN      C3 of A (crossed); Cin of B (crossed); C2 of A (into A's summing nodes)
-*   run s1: the summing nodes   everything on a summing node in p1 (C2, wiring, OTA input): beta_p1 = C2 / that
-* Frozen as in p2 (P2 high, P2T boosted to VICM + VDDD), the top plates let go:
-*   run s2: the summing nodes   C2 plus the input side through the top-plate switch: beta_p2 = C2 / that
-* Ratios are the P plus N capacitances over C2's P plus N. The deck prints each capacitance in pF as
-* "cap NAME value" lines (not figures); characterise.py forms the ratios.
+* clocks frozen, every plate held by a source (ports at VCM, top plates and summing nodes at VICM); 1 V AC
+* at 1 MHz on one pair at a time: the current into a held plate is j w C
 .include @HEADER@
 .include @NETLIST@
 @LEVELS@
@@ -93,7 +79,7 @@ X2 x2p x2n d2p d2n y2p y2n a2p a2n vcmn vicm p1 p1b p2 p2b p1t p2t res resb
 
 .control
 set num_threads=1
-* run x
+* run x: XP, XN (frozen as in p1, top-plate switches open): Cx of A
 alter @vx1p[acmag] = 1
 alter @vx1n[acmag] = 1
 alter @vx2p[acmag] = 1
@@ -107,7 +93,7 @@ alter @vx1p[acmag] = 0
 alter @vx1n[acmag] = 0
 alter @vx2p[acmag] = 0
 alter @vx2n[acmag] = 0
-* run d
+* run d: DP, DN: Cd of A
 alter @vd1p[acmag] = 1
 alter @vd1n[acmag] = 1
 alter @vd2p[acmag] = 1
@@ -121,7 +107,7 @@ alter @vd1p[acmag] = 0
 alter @vd1n[acmag] = 0
 alter @vd2p[acmag] = 0
 alter @vd2n[acmag] = 0
-* run y
+* run y: YP, YN: Cy of A; C3 of B (crossed); C2 of B (into its summing nodes)
 alter @vy1p[acmag] = 1
 alter @vy1n[acmag] = 1
 alter @vy2p[acmag] = 1
@@ -143,7 +129,7 @@ alter @vy1p[acmag] = 0
 alter @vy1n[acmag] = 0
 alter @vy2p[acmag] = 0
 alter @vy2n[acmag] = 0
-* run a
+* run a: AP, AN: C3 of A (crossed); Cin of B (crossed); C2 of A
 alter @va1p[acmag] = 1
 alter @va1n[acmag] = 1
 alter @va2p[acmag] = 1
@@ -165,7 +151,7 @@ alter @va1p[acmag] = 0
 alter @va1n[acmag] = 0
 alter @va2p[acmag] = 0
 alter @va2n[acmag] = 0
-* run s1: the summing nodes in p1
+* run s1: the summing nodes in p1: all on them (C2, wiring, OTA input): beta_p1 = C2 / that
 alter @vsa1p[acmag] = 1
 alter @vsa1n[acmag] = 1
 alter @vsb1p[acmag] = 1
@@ -183,7 +169,7 @@ let c = 1e12*(mag(i(vsa2p)) + mag(i(vsa2n)))/6.283185307e6
 echo "cap a2_sp1 $&c"
 let c = 1e12*(mag(i(vsb2p)) + mag(i(vsb2n)))/6.283185307e6
 echo "cap b2_sp1 $&c"
-* run s2: frozen as in p2, top plates let go
+* run s2: frozen as in p2, top plates let go: C2 plus the input side: beta_p2 = C2 / that
 alter @vp1[dc] = 0
 alter @vp1b[dc] = @VDDD@
 alter @vp2[dc] = @VDDD@

@@ -1,10 +1,5 @@
-* sndr_comparator: the comparator's input offset, from two short ramps (the comparator bench's method)
-* STROBE rises at 20 ns + k*50 ns (20 MHz). The differential input ramps as v0 + dv (t / 50 ns), so at
-* strobe k it is v0 + dv (0.4 + k). Run 1: 4 mV a strobe from -44 mV, 23 strobes; its first D = 1, at
-* strobe k, puts the offset between the inputs of strobes k-1 and k. Run 2: 0.25 mV a strobe over that
-* interval, 18 strobes; its first D = 1 gives the offset (the input at which D turns to 1) less half a
-* step. A ramp that never turns D (an offset beyond +-44 mV) leaves a measure failed, and
-* characterise.py stops. Each run prints "comparatorN name value" lines.
+* sndr_comparator: the comparator's input offset from two short ramps (4 mV, then 0.25 mV a strobe)
+* STROBE at 20 ns + k 50 ns; input v0 + dv (0.4 + k) at strobe k; the first D = 1 less half a step
 .include @HEADER@
 .include @NETLIST@
 .param vcm = 0.95

@@ -1,28 +1,6 @@
-* sndr_ota: the OTA copies A1, B1, A2, B2 in their cells' transfer-phase networks (gain, supply coupling,
-* swing, p2 noise) and each cell's sampling network (p1 noise)
-*
-* Each copy as in the ota_psrr bench: its own bias block instance on its own NTAIL line, C2 crossed from
-* OUTP to INN, the input side (all of the cell's input capacitors in one) from the top plate through the
-* top-plate switch (topsw, gate at VICM + VDDD as clkgen boosts it) to the summing node, its bottom plate
-* on VCM through the p2 bottom-plate switch (tgate), 20 fF of switch and wire on each summing node and
-* 0.2 pF of load on each output. A slow servo (through 1e9 H, DC only) holds the differential output at
-* VOD and a second the output common mode at VCM (the CMFB node), as in ota_loop; the differential one
-* with a gain of 5, not ota_loop's 50 (loop gain still over 1e4; at ss, -40 C, the operating points at
-* VOD = +-0.7 V converged only so).
-*   gain       A = (vop - von) / (vsp - vsn) at 100 Hz, current injected into the summing nodes (R4)
-*   supply     |vop - von| per volt of VDDA at 5 MHz (only mismatch makes it; the sample's draw)
-*   swing      the same gain with the servos' target VOD at +-0.5 to +-0.8 V; characterise.py finds where
-*              it falls 6 dB under its value at 0 (R9: the model clips there)
-*   noise p2   .noise at the differential output, integrated 10 kHz to 20 GHz: the OTA's and the p2
-*              switches' noise in the feedback network, as the end of p2 samples it
-*   noise p1   .noise of the sampling network alone (all of the cell's input capacitors in one, the p1
-*              bottom-plate switch to the signal (an ideal source) and the top-plate switch to VICM),
-*              output (C_in/C2)(vP - vN) across the capacitor, integrated the same way: the kT/C charge
-*              that the end of p1 samples and p2 moves onto C2
-* ngspice has no periodic noise analysis (no PSS or PNOISE): each phase is frozen as the static network it
-* is while it lasts, and its total output noise, integrated far past its bandwidth, is the variance that
-* the phase's end samples. Both bandwidths are far above fs/2, so the samples are white from one period
-* to the next, and the two phases' samples add in power: rms per sample = sqrt(p1^2 + p2^2).
+* sndr_ota: OTA copies A1, B1, A2, B2 in their transfer-phase networks (gain, supply, swing, p2 noise)
+* and each cell's sampling network (p1 noise); slow servos hold VOD and the output CM (DC only), the
+* differential one with gain 5 (operating points at ss, -40 C, VOD +-0.7 V converged only so)
 .include @HEADER@
 .include @NETLIST@
 
@@ -161,7 +139,10 @@ foreach c a1 b1 a2 b2
   echo "ota supply_{$c} $&g"
 end
 alter @vdda[acmag] = 0
-* noise, p2 then p1, each cell
+* noise: ngspice has no periodic noise analysis, so each phase is the static network it is while it lasts,
+* its output noise integrated far past its bandwidth is the variance its end samples, white from period
+* to period; p2: the OTA and switches in the feedback network; p1: the sampling network's kT/C on
+* (C_in/C2)(vP - vN). rms per sample = sqrt(p1^2 + p2^2) (characterise.py)
 foreach c a1 b1 a2 b2
   noise v({$c}op, {$c}on) vcm dec 10 10k 20g
   let n = onoise_total

@@ -1,20 +1,6 @@
 * sndr_settle: p1 and p2 settling errors of one resonator's two cells (@RES@), and the DAC's reference
-*
-* The settle bench's method (architecture section 6, findings R1, R5), cut to the few periods that give
-* the model's fractions: RES for 4 periods instead of 25 (the transient starts from an operating point,
-* where the bias is already settled; RES presets the CMFB), then x steps 0 to +0.5 V with D held low, so
-* cell A steps +0.5 V in p2 of period 4 and cell B -0.5 V in p2 of period 5. One copy of the resonator,
-* two transients in one run, so that both hold the same mismatch draw (a second copy would be another
-* sample): run 1 on a 20 MHz clock; run 2 the same until p2 of period 4, whose p2, next p1, next p2 and
-* next p1 last 60 ns each (more than 20 time constants of the slowest cell at ss_hot): the final values.
-*   e_p2 (A, B)   (final - held at P2E falling) / (final - held before the step): the step's missing part
-*   e_p1 (B, A)   at P1E falling, the driving cell's output less the charge sampled on B's input capacitor
-*                 (A after its step) and on A's Cy (y after B's step), run 1 less run 2, over the driving
-*                 cell's step: the sampled input's missing part, apart from the driving cell's own p2
-*                 error (which the driver goes on settling in p1, as a hold with beta_p1)
-*   vref          the DAC's bottom-plate drive (P minus N) at P1E falling of period 4, run 1
-* Pins driven through 50 ohm and 1.5 pF (W3); RES released inside p1, 2 ns after P2 falls (W4, X3).
-* Each run prints "settleN name value" lines; characterise.py forms the fractions.
+* the settle bench's method cut to a few periods: RES 4 periods, x steps 0 to +0.5 V with D low (A steps
+* in p2 of period 4, B in 5); one copy, two transients (same mismatch draw), run 2 with 60 ns phases
 .include @HEADER@
 .include @NETLIST@
 @LEVELS@
@@ -79,7 +65,8 @@ set num_threads=1
 option method=gear
 save v(p1a) v(p1ea) v(p2a) v(p2ea) v(a1p) v(a1n) v(y1p) v(y1n) v(d1p) v(d1n)
 + v(@C1_BIP@) v(@C1_BTP@) v(@C1_BIN@) v(@C1_BTN@) v(@C1_AYP@) v(@C1_ATP@) v(@C1_AYN@) v(@C1_ATN@)
-* ---- run 1: 20 MHz ----
+* ---- run 1: 20 MHz; e_p2 = (final - held at P2E falling) / step; e_p1: charge sampled at P1E
+* falling, run 1 less run 2, over the driving cell's step ----
 tran 0.05n 340n 150n 0.1n
 let half = 0.5*@VDDD@
 let p2x = 0.8*@VDDD@
