@@ -230,14 +230,14 @@ Fix not made in this cut: for the p2 part, a correction on CMG in p2 as well (a 
 
 ## Reset level and wake common mode
 ### resonator reset: the summing nodes leave reset at VCM (closed at tt, ff, ss_hot)
-Cause: as in the open note "resonator reset: the summing nodes leave reset at VCM": RES shorted each C2 (SP to OUTP) while the OTA's preset held the outputs at VCM, so the summing nodes left reset 0.17 V above their working level. Fix: the clearing switch ties the summing node to VICM (C2 left at its working charge, VICM - VCM, no difference). Alone, with the release where RES falls (about 1 ns into p1), this left the p1 edges' kick on C2: settle bench at ff (commit fdd2d6c with the switch moved) settling 12.7 ns and p1 0.0105 %, but A1 held -9.0 mV and B1 +8.4 mV before the steps, settle_step 2.85 %. A debug run showed the kick: when P1 rises the top plates (x and the DAC on Cx, Cd) kick the outputs through C3 by a few mV against the preset, and the summing nodes by 5 mV, while VICM jumps 60 mV; the clearing switch then stores whatever the outputs hold at its release. Clearing SP to OUTP had been immune to this (C2's charge is zero whatever the outputs hold), which is why the old clearing showed 1 to 2 mV. So each delay cell now delays its own release: RESD and RESDB follow RES up at once and down 5.8 ns (ff) to 13.2 ns (ss_hot) later (weak 0.42/1 pfet on 72 fF, then two inverters; tt 8.4 ns, delay bench by hand), and drive both the clearing switches and the OTA's RES input, so the preset and the clearing open together inside p1, after the kick. The sequencer is unchanged (clocked by P1, RES falls inside p1). Figures, settle bench, commit db892fd:
+Cause: as in the open note "resonator reset: the summing nodes leave reset at VCM": RES shorted each C2 (SP to OUTP) while the OTA's preset held the outputs at VCM, so the summing nodes left reset 0.17 V above their working level. Fix: the clearing switch ties the summing node to VICM (C2 left at its working charge, VICM - VCM, no difference). Alone, with the release where RES falls (about 1 ns into p1), this left the p1 edges' kick on C2: settle bench at ff (commit fdd2d6c with the switch moved) settling 12.7 ns and p1 0.0105 %, but A1 held -9.0 mV and B1 +8.4 mV before the steps, settle_step 2.85 %. A debug run showed the kick: when P1 rises the top plates (x and the DAC on Cx, Cd) kick the outputs through C3 by a few mV against the preset, and the summing nodes by 5 mV, while VICM jumps 60 mV; the clearing switch then stores whatever the outputs hold at its release. Clearing SP to OUTP had been immune to this (C2's charge is zero whatever the outputs hold), which is why the old clearing showed 1 to 2 mV. So each delay cell now delays its own release: RESD and RESDB follow RES up at once and down 5.8 ns (ff) to 13.2 ns (ss_hot) later (weak 0.42/1 pfet on 72 fF, then two inverters; tt 8.4 ns, delay bench outside signoff), and drive both the clearing switches and the OTA's RES input, so the preset and the clearing open together inside p1, after the kick. The sequencer is unchanged (clocked by P1, RES falls inside p1). Figures, settle bench, commit db892fd:
 | corner | settle_ns | p1_err_pct | settle_step | held A1, B1 before the steps |
 |---|---|---|---|---|
 | tt | 13.12 | 0.0049 | 0.26 % | -2.7, +1.6 mV |
 | ff | 12.65 (was 22.8) | 0.0057 (was 0.43) | 0.45 % (was 3.5) | -2.1, +1.5 mV |
 | ss | 14.41 | 0.0090 | 0.60 % | +0.1, -1.2 mV |
 | ss_hot | 17.48 | 0.134 (row 0.1: missed) | 0.47 % | -1.6, +0.5 mV |
-Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss 1.2552 us, 9.57 mV, 0.95 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the other helper's block (the OTA note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
+Wake bench (commit db892fd): tt wake 1.2546 us, cm_err 7.55 mV, cm_settle 0.80 us; ss 1.2552 us, 9.57 mV, 0.95 us; ss_hot 1.2554 us, 4.32 mV, 0.85 us; drift checks pass (the bench's 10 ohm switches still set the summing-node plates: through the clearing switch they override the bias block's VICM clamp). The p1 miss at ss_hot is the OTA's speed there (A1's Cy sampling B1's step: 0.496 against 0.497 V), the OTA's own (its note "a 300 um input pair doubled the sampling-phase error" gives 0.53 % with the old clearing).
 
 ### wake bench: common mode 36 mV from VCM at ff (open, half the cause found)
 The clearing above does not change it: wake bench at ff, commit db892fd: cm_err 35.8 mV (33.0 mV with the clearing to VICM released at RES, 31.3 mV at 4899fbb), cm_settle_us 2.45, so the wake row reads the interval's length (2.5 us). A debug copy of the settle bench at ff (db892fd, the CMFB capacitors' voltages probed) shows two parts, each near 15 mV, in A1 four periods after the release:
@@ -345,7 +345,7 @@ between tt's and ss_hot's. Not traced in this cut: which extracted node floats a
 reach DC only through their switches, as in the ota_loop note at ff_cold).
 
 ## Behavioural model (model/)
-### model_agreement with ideal parameters: 7.6 % of full scale at tt against 5 (open until the corners' parameters)
+### model_agreement, attempt 1: ideal parameters, 7.6 % of full scale at tt against 5 (taken on by attempt 2)
 The modulator records of the CI run of commit ad17d70 (256 periods after VALID, tone on bin 65), replayed
 from zero state at RES release with ideal_params(): y1_rms_pct 7.63 at tt, 3.45 at ss, 6.77 at ss_hot,
 7.17 at ff. The error is a tone that beats between the input's 5.078 MHz and the resonator's 5 MHz:
@@ -380,14 +380,14 @@ driver's output less the sampled charge at P1E falling, the fast run against the
 holds no p2 error. Fractions at the simulation's resolution (a few 1e-5) can read negative; the model's
 range starts at zero, so they enter as zero and are printed as measured (a1_e_p1_measured ...).
 ### OTA networks under signoff's settings: operating points and DC sweeps (closed)
-Cause: run by hand the OTA deck took 15 s; under signoff's start-up file (ngbehavior=hsa) its operating
+Cause: run as a plain ngspice deck the OTA deck took 15 s; under signoff's start-up file (ngbehavior=hsa) its operating
 points without mismatch (sample 0) each fell to gmin stepping, and a DC sweep of the servos' target from 0
 to +-0.9 V (20 mV steps, for the 6 dB swing) fell to gmin or source stepping at every point: over 5
-minutes a side, where by hand 300 Newton iterations a point (itl2) made it 11 s. An open-loop input sweep
+minutes a side, where as a plain deck 300 Newton iterations a point (itl2) made it 11 s. An open-loop input sweep
 and a slow transient ramp (servos frozen) did no better (the ramp's summing nodes sat 0.1 V apart). Fix:
 itl1 = 500 for the operating points, and the swing from the 100 Hz gain with the target at +-0.5, 0.6,
 0.7 and 0.8 V (each an operating point, all four copies together), linear in dB between points: 8 points.
-The same network reads A1's gain 68.3 dB under signoff's settings against 66.4 dB by hand (tt, sample 0).
+The same network reads A1's gain 68.3 dB under signoff's settings against 66.4 dB as a plain deck (tt, sample 0).
 ### OTA networks at ss, -40 C: no operating point at VOD = +-0.8 V (closed)
 Cause: with all four copies' servos at +-0.8 V, Newton, gmin and source stepping and the transient
 operating point all failed (singular matrix on the sampling networks' switch nodes), ngspice exited 1,
@@ -402,6 +402,32 @@ Cause: at ss, sample 1, A1 held 15 mV after reset, so its step read 0.4722 V and
 its check that each step is 0.5 V within 5 %; C3 cancels the old value, so the cell lands on 0.4875 V
 and the step is new less old. Fix: the check is on the landing (+0.5 and -0.5 V within 5 %); e_p2 stays
 the missing part of the step, as the model applies it.
+### model_agreement, attempt 2: each corner's characterised parameters, met at tt and ff only (open)
+The modulator bench's own records (one run at each corner: tt on the char branch at commit 9b90160, ss,
+ss_hot and ff at commit 9ca328b; `signoff sim signoff/kagres.toml modulator --corner C`), each replayed
+with the parameters that the same run characterised (benches/characterise.py beside the transient):
+y1_rms_pct 3.235 at tt, 7.953 at ss, 8.776 at ss_hot, 4.781 at ff against 5. Taking one kind of
+parameter back to ideal at a time (the same records; replays outside the bench with model.record.agreement):
+- ss_hot: without the clip at the 6 dB swing 3.34 % (swings 0.36 to 0.50 V there, and the transistors'
+  y1 runs past them: the OTA's gain falls, it does not clip); with only the measured ratios 2.47 %.
+- ss: the measured ratios make it worse (ideal ratios 5.13 %, measured 7.95 %; at tt the same ratios take
+  7.63 to 3.20 %), though B1's ratios differ by 0.05 % between tt and ss: at ss the transistors' resonator
+  is detuned by something the capacitor ratios do not hold (the fit of attempt 1: a phase, as if C3 of A1 and B1
+  were 4 % apart).
+- The record's sampling instant: x read 0.3 ns after P1E falling moves the figures by 1 to 3 points
+  either way (tt 3.23 -> 5.95, ss 7.95 -> 8.31, ss_hot 8.78 -> 11.47, ff 4.78 -> 4.70); the top plate's
+  charge-injection kick (30 mV common mode, 1 to 2 mV differential on x) lies in that window. Finding
+  R3's sensitivity (0.5 ns of skew, 10.8 %) is what the row measures.
+Fix not found yet: the record's x as the charge that the top plate freezes (at the top-plate switch's
+turn-off, not P1E's half-swing) and the cause of the detuning at ss are the next steps.
+
+### model_agreement, attempt 3: the measured gain against output in place of the clip (not adopted)
+The sndr bench's OTA deck reads each copy's gain at 0, +-0.5, 0.6, 0.7 and 0.8 V (until it has fallen 6
+dB). Evaluated outside the bench on the same four records: each cell's finite-gain term taken from that curve at
+its output level (linear in dB between points, extrapolated past the last), no clip: 3.34 % at tt, 7.11
+at ss, 4.35 at ss_hot, 5.07 at ff. It mends ss_hot but not ss, and ff moves past 5; the model keeps the
+plan's clip at the 6 dB swing (finding R9), and the row stays open at ss and ss_hot.
+
 ### sndr row: 56.4 to 59.7 dB at tt and ss against 60 (open)
 Cause: the model clips each cell at its OTA's 6 dB swing (architecture section 7, finding R9): 0.61 to
 0.65 V for A1 and B1 at tt and ss, 0.56 V for B2 at ss sample 2, against A1's and B1's peaks of about
