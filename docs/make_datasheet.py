@@ -230,7 +230,12 @@ def main():
         out += ["", "## The model's parameters at the worst SNDR run (%s)" % where, "",
                 "Printed by the sndr bench for that corner and mismatch sample (%s):" % os.path.relpath(
                     worst, os.path.dirname(spec)), ""]
-        out += _table([[k, "%.6g" % worst_v[k]] for k in sorted(worst_v)], ["parameter", "value"])
+        cells = ("a1", "b1", "a2", "b2")
+        names = sorted({k[3:] for k in worst_v if k[:3] in ("a1_", "b1_", "a2_", "b2_")})
+        out += _table([[n] + [("%.4g" % worst_v[c + "_" + n]) if c + "_" + n in worst_v else ""
+                              for c in cells] for n in names], ["parameter", "A1", "B1", "A2", "B2"])
+        rest = [k for k in sorted(worst_v) if k[:3] not in ("a1_", "b1_", "a2_", "b2_")]
+        out += [""] + _table([[k, "%.6g" % worst_v[k]] for k in rest], ["figure", "value"])
 
     plots = [
         ("sndr_spectrum.png", "The model's output spectrum at the worst corner (`make sndr CORNER=...`)."),
