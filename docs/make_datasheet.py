@@ -219,6 +219,22 @@ def main():
     if extra:
         out += _table(extra, ["figure", "corner", "value", "unit", "bench and note"])
 
+    # the model's SNDR in each sndr run (signoff's table has no figure for a row where a run gave none)
+    runs = sorted(glob.glob(os.path.join(spec, "sndr", "*", "command.log")))
+    if runs:
+        grid = {}
+        for log in runs:
+            where = os.path.basename(os.path.dirname(log))
+            corner, _, sample = where.partition("_sample_")
+            v = _printed(log).get("sndr_db")
+            grid.setdefault(corner, {})[sample or "0"] = "no value" if v is None else "%.2f" % v
+        samples = sorted({k for c in grid for k in grid[c]})
+        out += ["", "## SNDR of the model in each run", "",
+                "sndr_db printed by the sndr bench in each corner's mismatch samples of the same run (row sndr: "
+                "at least 60 dB; 'no value': the run printed none, its command.log says why).", ""]
+        out += _table([[c] + [grid[c].get(k, "") for k in samples] for c in CORNERS if c in grid],
+                      ["corner"] + ["sample %s" % k for k in samples])
+
     # the model's parameters at the worst sndr run
     worst, worst_v = None, None
     for log in glob.glob(os.path.join(spec, "sndr", "*", "command.log")):
@@ -238,9 +254,11 @@ def main():
         out += [""] + _table([[k, "%.6g" % worst_v[k]] for k in rest], ["figure", "value"])
 
     plots = [
-        ("sndr_spectrum.png", "The model's output spectrum at the worst corner (`make sndr CORNER=...`)."),
-        ("sndr_sweep.png", "SNDR against input level, -80 dBFS to overload, the model at the worst corner "
-                           "(`make sndr-sweep`): the dynamic range."),
+        ("sndr_spectrum.png", "The model's output spectrum with the worst run's parameters (`python3 -m model "
+                              "--params .../params.json --png`, as `make sndr` runs it)."),
+        ("sndr_sweep.png", "SNDR against input level, -80 dBFS to overload, the model with the worst run's "
+                           "parameters (`--sweep`, as `make sndr-sweep` runs it)."),
+        ("sndr_sweep_tt.png", "The same sweep with tt's worst sample: the dynamic range at typical."),
         ("spectrum_tt.png", "The transistor bitstream at tt, 256 periods after VALID, bin 65 (docs/plot_spectrum.py)."),
         ("wake.png", "Wake-up at tt from capacitors drifted to the rails: PD, VALID and each OTA's output "
                      "common-mode error (docs/plot_wake.py)."),

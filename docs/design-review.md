@@ -5,7 +5,7 @@ design review) and a second reading of the plan and the specification (C1 to C3 
 each finding, which bench or run shows it in this project and what that run gave. Figures name their run;
 "pending" means the part that shows it is not built yet, with the row of signoff/pending that holds it.
 
-Figures below come from the CI run of commit 40f34c4 or 769bd13 where a row names it, else from the CI run of commit
+Figures below come from the CI run of commit a0b88c4, 40f34c4 or 769bd13 where a row names it, else from the CI run of commit
 4f29645 (`bash .ci/run` on a clean clone, which runs
 `signoff run signoff/kagres.toml` whole at tt, ss, ss_hot and ff), unless a row names another run.
 
@@ -14,26 +14,26 @@ Figures below come from the CI run of commit 40f34c4 or 769bd13 where a row name
 | id | finding, in short | the fix in the circuit | shown by | status |
 |---|---|---|---|---|
 | R1 | C3 wired straight doubles the old output: a pole at z = 2 | C3 crossed in spice/delay_a.spice and spice/delay_b.spice (the P side samples OUTN) | settle bench: step_a1_v, step_b1_v within 1 % of +-0.5 V and held a period | held: each cell steps within 0.61 % of 0.5 V at every corner (settle_step, CI run of 769bd13) and holds a period |
-| R2 | signs as drawn make the loop diverge | polarity table wired in the delay cells; comparator INP on B2's OUTP | modulator bench (modulator_tone) at every corner; the model pytest comes with the model | held: the tone comes out within 0.11 dB of its level at every corner (modulator bench, 256 periods: 0.07, 0.03, 0.11, 0.09 dB at tt, ss, ss_hot, ff); the pytest comes with the model |
-| R3 | model agreement fails for a correct circuit unless the replay starts where the record starts | the modulator bench records x as sampled on A1's Cx at P1E falling, D and y1 from RES release (record.csv) | model_agreement, with the model | pending: kagres:spec:model_agreement |
+| R2 | signs as drawn make the loop diverge | polarity table wired in the delay cells and in the model (model/blocks.py, POLARITY); comparator INP on B2's OUTP | modulator bench (modulator_tone) at every corner; model pytest (model/tests/test_loop.py) | held: the tone within 0.11 dB of its level at every corner (CI run of a0b88c4); the ideal loop with the table gives 64.48 dB, peaks 0.683 V on y1 and 0.521 V on y2, and each of nine wrong signs, R2's among them, stays under 40 dB (pytest, CI run of a0b88c4) |
+| R3 | model agreement fails for a correct circuit unless the replay starts where the record starts | the modulator bench records x as sampled on A1's Cx at P1E falling, D and y1 from RES release (record.csv); the model replays from zero state with the corner's parameters, characterised beside the run | model_agreement at every corner | missed at ss and ss_hot: 3.24, 7.95, 8.78, 4.78 % at tt, ss, ss_hot, ff (CI run of a0b88c4); at ss_hot the model's clip (3.34 % without it), at ss a detuning the capacitor ratios do not hold, and x read 0.3 ns later moves the figure by points, as R3 foresaw. Pending (kagres:spec:model_agreement), three attempts in kagres design failures |
 | R4 | ota_loop reported the loop gain as the OTA's gain | ota_loop prints gain_db (the OTA's own gain, output over summing-node voltage) and loopgain_db apart | ota_loop bench | held: gain_db 60.7 to 69.7 dB over corners and offsets, loop gain printed apart (52 to 54 dB at vod 0) |
 | R5 | the settle step into x gave A1 only 0.25 V | x steps 0.5 V with D held low from RES release; each cell timed from its own p2 | settle bench prints each cell's step and time | held: the settle bench steps x with D held low from RES release and times each cell from its own p2 |
 | R6 | mid-rail standard transmission gates do not conduct at ss cold | top plates: NMOS topsw with boosted phases from clkgen; bottom plates: LVT tgate | switches bench (switch_ron, topswitch_ron at ss); settle bench at ss | held at ss: tgate and topsw on-resistance from the switches bench (switch_ron, topswitch_ron at ss); settling at ss 15.2 ns |
 | R7 | the wake bench passed with VALID before the common mode settled | wake bench: PD high with CLK stopped, common mode sampled at each p2's end, fails unless settled by VALID, prints cm_err_mv | wake bench (wake, wake_cm) | held: the wake bench as described, with the common mode sampled once a period by interpolation (kagres design failures, simulation settings); wake 1.25 us at tt, ss, ss_hot; at ff the common mode stays 36 mV off (CI run of 769bd13): pending |
 | R8 | pulling the mirror gate high in PD with the sink still on feeds 10 uA from VDDA | bias: series cut-off at the IREF pin and a clamp to VSS; the benches' sink is a mirror with real compliance | powerdown bench at ff | held: 0.013 uA from VDDA in power-down at ff 85 C with the sink on (powerdown bench) |
-| R9 | y1 peaks at 0.68 V against the stack's swing | ota_loop prints gain_075_db and swing_6db_v; the model's clip comes with the model | ota_loop bench | printed: ota_swing bench (project row ota_swing_gain): 55.0, 55.2, 43.2, 53.7 dB at tt, ss, ss_hot, ff (CI run of 769bd13): missed at ss_hot and ff, pending with three attempts; the model's clip comes with the model |
+| R9 | y1 peaks at 0.68 V against the stack's swing | ota_swing prints gain_075_db and swing_6db_v; the model clips each cell at its OTA's 6 dB swing, measured by the sndr bench | ota_swing bench; sndr row at every corner | the clip is in the model, and the swing is short: 6 dB swing 0.56 to 0.65 V at tt, ss, ff and 0.36 to 0.50 V at ss_hot against peaks of about 0.64 V, so the sndr row misses (worst 56.1, 56.0, 37.2, 54.4 dB at tt, ss, ss_hot, ff; CI run of a0b88c4); ota_swing_gain 55.0, 55.2, 43.2, 53.7 dB. Pending with attempts: three on the OTA, two for the sndr row (bias levels on branch swing: tt, ss, ff over 60 dB at sample 0, ss_hot not) |
 | R10 | PD clamps the CMFB node, losing the CMFB charge | the OTA's CMFB capacitors are preset during RES (outputs to VCM, CMG to its replica bias); the OTA is cut off by series devices | wake bench with drifted capacitors (C1 below) | held: see C1 |
-| R11 | thermal noise counted A1 only | Cu1 = 1.5 pF, Cu2 = 0.5 pF; four copies of one OTA with per-copy tails | the sndr bench's .noise figures, with the model | pending: kagres:spec:sndr |
-| R12 | quantization budgeted above the ideal loop | budget 64.5 dB; the stretch row stays printed unmet | the model pytest prints the ideal ceiling, with the model | pending: kagres:spec:sndr |
+| R11 | thermal noise counted A1 only | Cu1 = 1.5 pF, Cu2 = 0.5 pF; four copies of one OTA with per-copy tails | the sndr bench's .noise figures (each cell, p1 and p2 summed in power), in the model | counted: A1 208, B1 257, A2 318, B2 358 uV rms per sample at tt (sndr bench, run of d128d30); noise takes about 2.7 dB of SNDR at tt, less than the swing's clip; the row itself is pending (kagres:spec:sndr) |
+| R12 | quantization budgeted above the ideal loop | budget 64.5 dB; the stretch row stays printed unmet | the model pytest prints the ideal ceiling | held: ideal_sndr_db 64.48 at -6 dBFS on bin 16547 (pytest, CI run of a0b88c4); sndr_stretch (66 dB) printed and missed, as the finding expects |
 | R13 | settling sized at typical | A1's gm sized at ss_hot; switches sized at ss cold | settle bench at ss_hot; switches bench at ss | held on the schematic: settling 17.5 ns at ss_hot (CI run of 769bd13); switches sized at ss cold (the lvt top-plate switch misses its 300 ohm at ss_hot: pending); the extracted core is not judged yet |
-| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | 30 minutes for the CI run of 769bd13 (README), with trap and xtrtol=7 in the whole-macro decks; the drawn core's configuration is not in CI yet |
+| R14 | a 1024-cycle run at four corners does not fit CI | CI runs 256 cycles after VALID (bin 65); `make typ` and `make corners` run 1024 | CI wall time in the README | 59 minutes for the CI run of a0b88c4 against 30 (README): the 256-period modulator runs fit, but the sndr bench's 16 runs and the circuit fault's rerun of them do not yet (kagres design failures, CI: open); 26 minutes for the CI run of ad17d70 before the model |
 
 ## Second review (cases C1 to C3)
 
 | id | case, in short | what was done | shown by | status |
 |---|---|---|---|---|
 | C1 | the CMFB capacitors' kept charge drains in a long power-down; a short-PD wake bench passes | no kept charge: RES presets each OTA's CMFB capacitors (outputs to VCM, the CMFB node to its replica gate bias) on every wake-up, and RES clears every C2 | wake bench: two macro copies start with every C2 and CMFB node drifted to a rail, one each way (rows wake, wake_cm) | held at tt, ss and ss_hot (common mode 7.8, 8.2, 3.6 mV from VCM at VALID after drift to either rail, CI run of 769bd13); at ff 36 mV: pending, wake and wake_cm |
-| C2 | settling in p1 is not budgeted, and a settle bench that stretches only p2 cancels it | the settle bench stretches p1 too and compares the charge sampled at P1E falling (project row settling_p1, 0.1 %); the model takes it with the model | settle bench, p1_err_pct | held: p1 error at most 0.022 % (ss_hot) against the project row of 0.1 % (CI run of 769bd13); the model takes it with the model |
+| C2 | settling in p1 is not budgeted, and a settle bench that stretches only p2 cancels it | the settle bench stretches p1 too and compares the charge sampled at P1E falling (project row settling_p1, 0.1 %); the model takes e_p1 from the sndr bench's own short settle deck | settle bench, p1_err_pct; sndr bench, e_p1 | settling_p1 0.106 % at ss_hot on the extracted core (missed, pending), at most 0.043 % elsewhere (CI run of a0b88c4); the sndr bench reads e_p1 under 1e-4 at tt and ss, and a negative B1 figure at ss_hot that is not explained (kagres design failures, open) |
 | C3 | the sequencer has no defined state if the supplies rise with PD low | PD must be held high until VDDA and VDDD are valid: stated in the pin table (README) and in rtl/sequencer.sv; the wake bench ramps the supplies with PD high and checks that VALID stays low (project row powerup_valid) | wake bench, powerup_valid | held: the supplies ramp with PD high and VALID stays low until after the release at every corner (powerup_valid 0) |
 
 ## Review of the first cut on transistors (W1 to W9) and of the revised plan (X1 to X4)
@@ -52,9 +52,9 @@ not in CI yet: signoff/pending, row resonator1_layout).
 | W5 | one NCAS for copies five times apart in density: B2 loses swing | tried: wider cascodes with new NCAS and PCAS levels (met the swing at every corner but cost settling: 22.5 ns at tt), and a replica bias inside each copy (no one ratio serves A1 and B2); kept: the first cut's sizes and shared lines | ota_swing_gain row | open: listed in signoff/pending with the attempts (kagres design failures, OTA and bias) |
 | W6 | CMFB replica about 9 % off the load's half current | an input replica (MRIP, MRIN) under the replica cascode, so the replica sink sees the tail's Vds | ota_offset bench (static CM error), wake_cm row | static error under 1 mV at every corner (ota_offset, run of fa26d2c on the same CMFB); wake_cm with resonator1 extracted: 16.4, 24.3, 15.4, 23.7 mV at tt, ss, ss_hot, ff (CI run of 40f34c4): missed at ss and ff, from the switching (the CMFB samples the edges' kick), not the replica: listed |
 | W7 | XSPICE makes ngspice cut trtol to 1 | trap with xtrtol=7 in the modulator and wake decks, adopted after whole-run comparisons within a stated tolerance | kagres design failures, simulation settings | fixed: 483 s against 1330 s for the 256-period tt run; tone, power, record and wake figures within tolerance |
-| W8 | make typ defaulted to 1024 periods | default 256 periods (CYCLES=1024 takes bin 259); make typ and make test make their own venv and netlists | README | fixed: about 8 minutes at tt on one core (483 s in the comparison run) |
+| W8 | make typ defaulted to 1024 periods | default 256 periods (CYCLES=1024 takes bin 259); make typ and make test make their own venv and netlists | README | fixed: about 8 minutes at tt on one core (483 s in the comparison run); about 12 minutes since the model's characterisation runs beside the transient (12.1 min at tt, run of 9b90160) |
 | W9 | thin margins before extraction | design targets: gain and margin at least 62, settling at most 18 ns on the schematic | ota_loop and settle at every corner | partly: on the schematic settling at most 17.4 ns (ss_hot) and phase margin at least 64.2 deg; ota_gain at vod -0.5 V at ss_hot is 60.9 dB, under the 62 dB target. Extracted (CI run of 40f34c4): settling 15.45, 16.31, 19.86, 15.29 ns at tt, ss, ss_hot, ff (row 20: met, margin 0.14 ns at ss_hot) and settling_p1 0.106 % at ss_hot (row 0.1: missed, listed) |
 | X1 | probes into the drawn core would hang on new nodes | resonator1 brings out every net that a bench probes or drives as a port (14 probe ports, labelled as pins in the layout); the OTA copies' CMFB plates inside the drawn core are drifted by their flat extracted names (x1.xr1.xa1_xota_cmg), resolved from the netlist; the wake bench prints each drifted node and fails unless it reached its rail and moved; the modulator exits on a missing or motionless probe | wake (drift_fail 0), modulator | fixed: drift_fail 0 at every corner with resonator1 extracted (CI run of 40f34c4) |
 | X2 | topsw judged at a drive it never gets | the switches bench takes the gate from clkgen with the bias block and the macro's load at each corner and sweeps the channel from VICM to VICM + 0.25 V; topsw is lvt, 7 um a unit, and clkgen's boosters are 70 x 70 um MIMs (P1T, P2T 2.36 V at ss_hot) | topswitch_ron row (ss and ss_hot) | met: 162 ohm at ss, 248 at ss_hot, 249 at the crossing ss_hot_rc_low (switches bench, commit 4be7684; the 5 um unit on 50 um boosters read 369 and 388 ohm) |
 | X3 | the settle bench released its RES before P2 fell | the settle bench releases RES inside p1, a set delay after its own P2 falls, as the macro | settle_step row | as W4 |
-| X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration runs beside the macro's in make test (its four extracted settle runs fill the cores the modulator's last quarter leaves); the extracted core's parallel fingers are one instance each (1,906 devices as 229), so an extracted settle run takes about 5 minutes | CI wall time in the README | the CI run of ad17d70 took 26 minutes on 8 cores with the drawn core's configuration (SIGNOFF PASS) beside the macro's (SIGNOFF OPEN) |
+| X4 | speed figures from a start-up window; configurations run one after the other | whole 256-period runs compared (W7); the drawn core's configuration runs beside the macro's in make test (its four extracted settle runs fill the cores the modulator's last quarter leaves); the extracted core's parallel fingers are one instance each (1,906 devices as 229), so an extracted settle run takes about 5 minutes | CI wall time in the README | the CI run of ad17d70 took 26 minutes on 8 cores with the drawn core's configuration (SIGNOFF PASS) beside the macro's (SIGNOFF OPEN); with the sndr bench the CI run of a0b88c4 took 59 (see R14) |

@@ -437,6 +437,18 @@ and 62.75 dB without it; at tt sample 0 noise takes 2.7 dB (64.6 dB without nois
 40.44 dB (swings 0.36 to 0.50 V) and ff 57.76 dB. Near the clip the figure is chaotic: tt sample 0 read
 60.61 dB at commit 9b90160 with parameters equal to 1e-6. Not mended here: the swing is the OTA's
 (row ota_swing_gain, three attempts recorded under OTA and bias).
+### CI: 59 minutes against the 30 aimed at, and one sndr run out of time (open)
+Cause: the CI run of commit a0b88c4 (`bash .ci/run` on a clean clone, 8 cores) spent 2307 s in the
+macro's specification benches and 1190 s in its faults. The sndr bench took 290 to 472 s a run there
+(about 140 to 210 s alone on one core): its 16 runs shared the cores with the four modulator runs, their
+characterisations and the drawn core's configuration (TEST_J 3). tt sample 3 ran out of its 10 minutes
+with its OTA deck still in source stepping for an operating point, so that run gave no figure (the row
+is open anyway). The circuit fault reruns the sndr row at every corner and sample, and the faults check
+ran it although the row fails without the fault. Next: the OTA deck's operating points (each one pays
+for the failed Newton and gmin stepping first, as the ota_loop note above found), a longer limit for the
+sndr bench once its time under load is measured, and the drawn core's configuration started after the
+macro's modulator runs rather than beside them.
+
 ### e_p1 at ss_hot: B1's reads -6.0e-4, more than the resolution (open)
 Cause not found: at ss_hot, sample 0, the charge sampled on B1's input capacitor at P1E falling leads
 A1's output by 6.0e-4 of the step more in the 20 MHz run than in the stretched one (B2 -1.5e-4), while A1
@@ -444,3 +456,39 @@ is still settling from a p2 error of 5.0e-4 (at P2E falling). The model's range 
 enters as zero; A1's own p2 error (5.0e-4) and the settle bench's p1 figure (0.106 %, which holds A1's
 p2 error) say the sampled value is short, not long. Next: read the sampled charge against the stretched
 run's final value only (e_p1 + e_p2 of the driver together) and compare with the settle bench at ss_hot.
+
+## OTA output swing for the sndr row (finding R9)
+### sndr: OTA swing attempt 1 (bias levels: NCAS 30 mV lower, PCAS 30 mV higher; on branch swing, not merged)
+Cause: at ss_hot, with the sndr bench's own OTA networks (sndr_ota deck), A1 at vod = +-0.7 V had its
+PMOS cascode 44 mV under Vdsat (Vsd 0.142 V against 0.186 V) and its NMOS cascode at Vdsat (0.161 against
+0.168 V), while the input device kept 0.275 V against 0.134 V and the load 0.26 against 0.17 V; the
+smaller copies, whose cascodes have less Vgs than A1's, had their cascodes deeper in triode (B2's PMOS
+cascode 48 mV across). A sweep of ideal offsets on NCAS and PCAS at ss_hot put the best shared levels
+near NCAS - 30 mV and PCAS + 30 mV; more of either takes A1's gain at +-0.5 V under the ota_gain row.
+Change (commit 7adb0a5): RN L 4.59 to 4.09 (NCAS 0.276 V over VICM at tt), RP L 3.24 to 2.89 (PCAS
+1.417 V under VDDA at tt). Figures, sample 0 (sndr bench, swings a1/b1/a2/b2 in V; first cut 9ca328b):
+ss_hot 0.533/0.531/0.524/0.506 (was 0.503/0.500/0.463/0.362), sndr_db 36.32 (was 40.44); tt
+0.684/0.679/0.674/0.660, 62.08 dB (was 59.85); ss 0.670/0.677/0.676/0.665, 62.59 dB (was 59.72); ff
+0.669/0.663/0.660/0.648, 61.64 dB (was 57.76). settle bench at ss_hot (extracted core): settle_ns
+19.86 (9ca328b 19.86), p1_err_pct 0.108 (0.106), step_err_pct 0.277 (0.265). ota_loop at ss_hot, vod =
+0.5: gain_db 61.19, pm_deg 65.12, cm_pm_deg 83.78. bias bench at tt: startup_us 0.375. The case for it: every copy's
+swing grew at every corner, tt, ss and ff now pass the sndr row at sample 0 and no row changed from
+met to missed; not better in every figure: ss_hot still fails with A1 clipping at 0.53 V under peaks
+of 0.64 V, where the model is in overload and its figure moves by chance (36 against 40 dB, both far
+under 60), and settling_p1, already open, moved 0.002 %. Not merged in this cut: it came after the final CI
+run (commit a0b88c4), and wake, wake_cm, ota_swing_gain, ota_psrr and powerdown, which follow the bias
+levels, were not run with it; it is the first candidate for the next round (branch swing, commit 7adb0a5).
+### sndr: OTA swing attempt 2 (VICM 60 mV lower, NCAS and PCAS further; taken back)
+Cause: after attempt 1, A1 at ss_hot still clipped at 0.53 V; ideal offsets in the sndr_ota networks
+at ss_hot gave A1 0.59 V with VICM 60 mV lower (NCAS following), NCAS a further 30 mV lower and PCAS
+20 mV higher (the tail's 0.16 V drop given to the low output). Change (commit 6188a8b): RTR, RT, RTRB L 16
+to 9.5, RTN 1.78 to 0.69, RTB 4 to 2.07 (VICM about 0.74 V at tt), RN L 3.55, RP L 2.64. Figures,
+sample 0 (sndr bench, swings a1/b1/a2/b2 in V): ss_hot 0.589/0.590/0.577/0.544, sndr_db 50.38 (attempt 1
+36.32); tt 0.789/0.798/0.796/0.776, 62.02 dB; A1's p2 settling error in the sndr bench at ss_hot rose
+from 5.0e-4 to 6.7e-4. settle bench at ss_hot (extracted core): settle_ns 20.33 against 20 (missed;
+attempt 1 19.86), p1_err_pct 0.118, step_err_pct 0.259. ota_loop at ss_hot, vod = 0.5: gain_db 61.75,
+pm_deg 65.01, cm_pm_deg 83.44. Not run: bias at tt, sndr at ss and ff. Taken back (commit 6a00eb9: bias.sch
+as at attempt 1), since the locked settling row is lost: with the tail at 0.10 V the tail device nears
+triode and A1's slewing and settling at ss_hot slow. Next: the same swing needs the PMOS side's Vdsat
+lower (wider loads, a layout change in resonator1) or A1's tail kept and the low output's headroom
+found elsewhere; A1 at ss_hot has no settling margin (19.86 against 20 ns) for any bias move that slows it.
