@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""characterise: this corner's and sample's block parameters for the model (model_api: params.json),
-from the short decks benches/sndr_*.sp through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing cached."""
+"""characterise: this corner's and sample's block parameters for the model (params.json, as
+model/params.py reads it), from the short decks benches/sndr_*.sp through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; nothing cached."""
 import math
 import os
 import re
@@ -167,7 +168,7 @@ def swing(g0, points, cell):
 CELL_NAMES = ("a1", "b1", "a2", "b2")
 
 
-def characterise(header, netlist, workdir, vdd, vddd, seed, log=print):
+def characterise(header, netlist, workdir, vddd, log=print):
     """Every parameter of the model's interface for this corner and sample (dict as params.json, less
     corner and sample), plus 'seconds' per deck and 'measured' (figures before they enter the
     interface). Raises CharError when a simulation or a measure fails."""
@@ -271,9 +272,8 @@ def main(argv=None):
     out = os.path.abspath(argv[0])
     e = os.environ
     try:
-        vdd = float(e["SIGNOFF_VDD"])
-        p = characterise(e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"], os.path.dirname(out), vdd,
-                         float(e.get("SIGNOFF_VDDD") or vdd), int(e.get("SIGNOFF_SEED") or 0))
+        p = characterise(e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"], os.path.dirname(out),
+                         float(e.get("SIGNOFF_VDDD") or e["SIGNOFF_VDD"]))
     except KeyError as k:
         sys.exit(f"characterise: {k} is not set")
     except CharError as err:

@@ -25,6 +25,8 @@ TCLK = 0.5e-9                       # CLK source edges
 # A1's Cx plates, through resonator1's probe ports as the top cell names them (design review X1)
 PROBES = ("x1.a1bxp", "x1.a1tp", "x1.a1bxn", "x1.a1tn")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from characterise import subckts  # noqa: E402  (the netlist's subcircuits, through its .include lines)
 
 
 def env(name, default=None):
@@ -32,19 +34,6 @@ def env(name, default=None):
     if value is None:
         sys.exit(f"modulator: {name} is not set")
     return value
-
-
-def subckts(path):
-    """Names of the subcircuits that a netlist defines, through its .include lines."""
-    names = set()
-    with open(path) as f:
-        for line in f:
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt":
-                names.add(words[1].lower())
-            elif len(words) > 1 and words[0].lower() == ".include":
-                names |= subckts(os.path.join(os.path.dirname(path), words[1].strip('"')))
-    return names
 
 
 def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):

@@ -42,8 +42,7 @@ def main():
     vddd = float(env("SIGNOFF_VDDD", str(vdd)))
     sample = int(os.environ.get("SIGNOFF_SEED") or 0)     # empty: no mismatch (--samples 0), sample 0
     try:
-        p = ch.characterise(header, netlist, work, vdd, vddd, sample,
-                            log=lambda s: print(s, file=sys.stderr, flush=True))
+        p = ch.characterise(header, netlist, work, vddd, log=lambda s: print(s, file=sys.stderr, flush=True))
     except ch.CharError as e:
         sys.exit(f"sndr: {e}")
     seconds, measured = p.pop("seconds"), p.pop("measured")
