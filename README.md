@@ -31,7 +31,8 @@ on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff, the
 resonator1 is its drawn layout, extracted (Magic, parasitics c, parallel fingers as one instance); the other
 blocks are schematics with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: SIGNOFF
 OPEN for the macro (every failing item is listed in signoff/pending), SIGNOFF PASS for the drawn core,
-pytest 502 passed, exit 0. The datasheet (docs/datasheet.md) lists every row with min/typ/max and its
+pytest 502 passed, exit 0. The CI run of commit da091b3 (two benches share one helper function since;
+the circuits are the same) gave the same figures and verdicts, exit 0. The datasheet (docs/datasheet.md) lists every row with min/typ/max and its
 source; signoff/pending holds each miss with its reason and attempts.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
@@ -105,7 +106,8 @@ CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `m
 signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit a0b88c4
 took 59 minutes on 8 cores, against the 30 aimed at: the macro's specification benches 38.5 minutes (the
 sndr bench's 16 runs took 5 to 8 minutes each under that load), its faults 20 minutes (the circuit fault
-reruns the sndr row), the drawn core's 25 minutes beside them (docs/failures.md, CI). The modulator and wake decks run with trap
+reruns the sndr row), the drawn core's 25 minutes beside them (docs/failures.md, CI); the CI run of
+commit da091b3 took 52. The modulator and wake decks run with trap
 integration and xtrtol=7, adopted after whole-run comparisons (docs/failures.md, simulation settings).
 Longer records are `make typ CYCLES=1024` and `make corners`.
 

@@ -443,7 +443,9 @@ macro's specification benches and 1190 s in its faults. The sndr bench took 290 
 (about 140 to 210 s alone on one core): its 16 runs shared the cores with the four modulator runs, their
 characterisations and the drawn core's configuration (TEST_J 3). tt sample 3 ran out of its 10 minutes
 with its OTA deck still in source stepping for an operating point, so that run gave no figure (the row
-is open anyway). The circuit fault reruns the sndr row at every corner and sample, and the faults check
+is open anyway); in the CI run of da091b3 the same sample's deck ended on gmin and source stepping
+failed and a transient operating point stopped on 'timestep too small': that sample's OTA networks have
+no operating point under signoff's settings, whatever the load. The circuit fault reruns the sndr row at every corner and sample, and the faults check
 ran it although the row fails without the fault. Next: the OTA deck's operating points (each one pays
 for the failed Newton and gmin stepping first, as the ota_loop note above found), a longer limit for the
 sndr bench once its time under load is measured, and the drawn core's configuration started after the
