@@ -1,36 +1,39 @@
 * delay_b: delay cell B of a resonator (B1 or B2), one OTA, a true z^-1: vB(n) = -(Cu/Cu) vA(n-1)
 * as delay_a (shared top plate, bottom-plate sampling, C2 never switched); Cu into Cu, so the paper's
 * capacitor non-linearity cancellation holds here. Probe ports on the last line (design review X1)
+* nu: units of wu per capacitor (Cin, C3, C2 alike, so the gains stay one). B1 takes 2 (2Cu1: its kT/C is
+* the largest noise term at ss_hot, design review Y2); mult={nu} gives the kit's mismatch of nu units.
+* sw: switch units per capacitor (3 per 1.5 pF)
 .subckt delay_b AP AN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAIL NCAS PCAS PD VDDA VDDD VSS
-+ SP SN TP TN BIP BIN wu=27.24 sw=3
++ SP SN TP TN BIP BIN wu=27.24 sw=3 nu=1
 
 * ---- P side ----
-* Cin = Cu, crossed: -vA; the P side samples AN
-XCIP TP BIP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+* Cin = nu Cu, crossed: -vA; the P side samples AN
+XCIP TP BIP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XSIP1 BIP AN  P1 P1B VDDD VSS tgate units={sw}
 XSIP2 BIP VCM P2 P2B VDDD VSS tgate units={sw}
-* C3 = Cu, crossed: the P side samples OUTN, cancelling C2's memory of vB(n-1)
-XC3P TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+* C3 = nu Cu, crossed: the P side samples OUTN, cancelling C2's memory of vB(n-1)
+XC3P TP B3P sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XS3P1 B3P OUTN P1 P1B VDDD VSS tgate units={sw}
 XS3P2 B3P VCM  P2 P2B VDDD VSS tgate units={sw}
-* top plate: 2Cu on TP
+* top plate: 2 nu Cu on TP
 XTP1 TP VICM P1T VSS topsw units={2*sw}
 XTP2 TP SP   P2T VSS topsw units={2*sw}
-* C2 = Cu, set in reset to its working charge: SP to VICM, OUTP held at VCM by the OTA's preset
-XC2P SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+* C2 = nu Cu, set in reset to its working charge: SP to VICM, OUTP held at VCM by the OTA's preset
+XC2P SP OUTP sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XRSP SP VICM RESD RESDB VDDD VSS tgate units={sw}
 
 * ---- N side ----
-XCIN TN BIN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XCIN TN BIN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XSIN1 BIN AP  P1 P1B VDDD VSS tgate units={sw}
 XSIN2 BIN VCM P2 P2B VDDD VSS tgate units={sw}
-XC3N TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC3N TN B3N sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XS3N1 B3N OUTP P1 P1B VDDD VSS tgate units={sw}
 XS3N2 B3N VCM  P2 P2B VDDD VSS tgate units={sw}
 XTN1 TN VICM P1T VSS topsw units={2*sw}
 XTN2 TN SN   P2T VSS topsw units={2*sw}
-XC2N SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XC2N SN OUTN sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} mult={nu} m={nu}
 XRSN SN VICM RESD RESDB VDDD VSS tgate units={sw}
 
 * ---- release delay: RES falls just after P1 rises (the sequencer is clocked by P1), while the p1 edges
@@ -54,9 +57,9 @@ XMDN3 RESDB RESD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32
 * summing node: OTA input to the top-plate switch and C2, about 4 pitches (117 um at Cu1)
 CWSP SP VSS {0.1f*4*(wu+2)}
 CWSN SN VSS {0.1f*4*(wu+2)}
-* top plate: 2 units of the common-centroid array, about 6 pitches (175 um at Cu1)
-CWTP TP VSS {0.1f*6*(wu+2)}
-CWTN TN VSS {0.1f*6*(wu+2)}
+* top plate: 2 nu units of the common-centroid array, about 6 nu pitches (175 um at Cu1, nu = 1)
+CWTP TP VSS {0.1f*6*nu*(wu+2)}
+CWTN TN VSS {0.1f*6*nu*(wu+2)}
 * OTA output: to its C2 and to the crossed C3 switch, about 8 pitches (234 um at Cu1)
 CWOP OUTP VSS {0.1f*8*(wu+2)}
 CWON OUTN VSS {0.1f*8*(wu+2)}
