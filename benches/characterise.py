@@ -136,32 +136,63 @@ def settle_params(text):
             "step_a": step_a, "step_b": step_b, "vref": abs(r1["vref"])}
 
 
-# ---- deck: OTA copies (sndr_ota.sp) ----
-SWING_VOD = (0.5, 0.6, 0.7, 0.8)
+# ---- deck: OTA copies (sndr_ota.sp), one deck a copy ----
+CURVE_VT = (0.3, 0.5, 0.6, 0.7, 0.8, 0.9)        # the servo's targets on each side, V (and 0)
 
 
-def swing(g0, points, cell):
-    """6 dB swing of one copy: its gain at VOD = +-0.5 ... +-0.8 V against g0 (its gain at 0), in dB;
-    on each side the |VOD| where the drop first reaches 6.02 dB, linear in dB between points (from 0 dB
-    at VOD = 0 below the first point); the smaller side. A side that never falls 6 dB gives 0.8 V."""
-    out = []
+def curve_points(text):
+    """'curve VT PLOT VO VS' lines as {VT: (VO, VS)}; 'curve VT none' (no operating point) as {VT: None}."""
+    pts = {}
+    for m in re.finditer(r"^curve\s+(\S+)\s+(\S+)(?:\s+(\S+)\s+(\S+))?\s*$", text, re.M):
+        vt = round(float(m.group(1)), 3)
+        if m.group(2) == "none":
+            pts[vt] = None
+            continue
+        if m.group(3) is None:
+            raise CharError(f"sndr_ota: curve point {vt:g} V printed no values")
+        try:
+            vo, vs = float(m.group(3)), float(m.group(4))
+        except ValueError:
+            raise CharError(f"sndr_ota: curve point {vt:g} V: '{m.group(3)} {m.group(4)}' are not numbers")
+        if not (math.isfinite(vo) and math.isfinite(vs)):
+            raise CharError(f"sndr_ota: curve point {vt:g} V: {vo} {vs}")
+        pts[vt] = (vo, vs)
+    return pts
+
+
+def gain_curve(a0, beta_p2, pts, cell):
+    """A(v) of one copy (architecture section 7): the secant (VO - VO(0)) / (VS - VS(0)) at each target,
+    A(0) the incremental gain a0, from 0 out to v_max on each side: the last point that has an operating
+    point and a gain above 1/beta_p2. Returns ({"v": [...], "gain_db": [...]}, notes)."""
+    if pts.get(0.0) is None:
+        raise CharError(f"sndr_ota {cell}: no operating point at zero offset")
+    vo0, vs0 = pts[0.0]
+    v, g, notes = [0.0], [20 * math.log10(a0)], []
     for sign in (1, -1):
-        vs, drops = [0.0], [0.0]
-        for v in SWING_VOD:
-            key = f"{cell}_{sign * v:g}"
-            if key not in points:       # the deck stops a side once every copy has fallen 6 dB
+        side_v, side_g = [], []
+        for t in CURVE_VT:
+            p = pts.get(round(sign * t, 3), "absent")
+            if p == "absent":
+                notes.append(f"{sign * t:+g} V not run (the side had ended)")
                 break
-            vs.append(v)
-            drops.append(20 * math.log10(g0 / points[key]))
-        if len(vs) == 1:
-            raise CharError(f"sndr_ota: no gain at vod {sign * SWING_VOD[0]:g} V for {cell}")
-        side = SWING_VOD[-1]
-        for i in range(1, len(vs)):
-            if drops[i] >= 6.0206:
-                side = vs[i - 1] + (vs[i] - vs[i - 1]) * (6.0206 - drops[i - 1]) / (drops[i] - drops[i - 1])
+            if p is None:
+                notes.append(f"{sign * t:+g} V: no operating point")
                 break
-        out.append(side)
-    return min(out)
+            dv, dvs = p[0] - vo0, p[1] - vs0
+            a = dv / dvs if dvs != 0.0 else math.inf
+            if not (dv * sign > 0 and 1.0 / beta_p2 < a < math.inf):
+                notes.append(f"{sign * t:+g} V: gain {a:.4g}, not above 1/beta_p2 = {1 / beta_p2:.4g}")
+                break
+            side_v.append(dv)
+            side_g.append(20 * math.log10(a))
+        if not side_v:
+            raise CharError(f"sndr_ota {cell}: no point on the {'+' if sign > 0 else '-'} side "
+                            f"({'; '.join(notes)})")
+        if sign > 0:
+            v, g = v + side_v, g + side_g
+        else:
+            v, g = side_v[::-1] + v, side_g[::-1] + g
+    return {"v": v, "gain_db": g}, notes
 
 
 # ---- the whole characterisation ----
@@ -190,11 +221,17 @@ def characterise(header, netlist, workdir, vddd, log=print):
         log(f"characterise: {os.path.basename(path)} {sec:.1f} s")
         return text
 
-    # capacitor ratios and feedback factors
+    # capacitor ratios and feedback factors (P and N in antiphase: finding Y3)
     caps = lines(deck("sndr_caps.sp"), "cap")
-    need(caps, [f"{c}_{k}" for c in ("a1", "a2") for k in ("cx", "cd", "cy", "c3", "c2", "sp1", "sp2")] +
-         [f"{c}_{k}" for c in ("b1", "b2") for k in ("cin", "c3", "c2", "sp1", "sp2")], "sndr_caps")
-    measured.update({f"cap_{k}_pf": v for k, v in caps.items()})
+    cap_keys = ([f"{c}_{k}" for c in ("a1", "a2") for k in ("cx", "cd", "cy", "c3", "c2", "sp1", "sp2")] +
+                [f"{c}_{k}" for c in ("b1", "b2") for k in ("cin", "c3", "c2", "sp1", "sp2")])
+    need(caps, cap_keys + ["vicm_v"], "sndr_caps")
+    wrong = [k for k in cap_keys if not caps[k] > 0.0]
+    if wrong:
+        raise CharError("sndr_caps: negative or zero (a capacitor of the wrong polarity, or none): " +
+                        ", ".join(f"{k} {caps[k]:.4g} pF" for k in wrong))
+    measured.update({f"cap_{k}_pf": caps[k] for k in cap_keys})
+    measured["vicm_v"] = caps["vicm_v"]
     # settling, resonator 1 (the netlist's: extracted where drawn) and resonator 2
     st = {}
     for res in (1, 2):
@@ -205,59 +242,76 @@ def characterise(header, netlist, workdir, vddd, log=print):
         measured[f"step_{a}_v"] = r["step_a"]
         measured[f"step_{b}_v"] = r["step_b"]
         measured[f"vref_r{res}_v"] = r["vref"]
-    # OTA copies: gain, supply, noise, swing
-    text = deck("sndr_ota.sp")
-    ota, swing_pts = lines(text, "ota"), lines(text, "swing")
-    need(ota, [f"{q}_{c}" for c in CELL_NAMES for q in ("gain", "supply", "noise_p1", "noise_p2")], "sndr_ota")
-    # comparator offset
+    # OTA copies, one deck each: A(0), the gain curve, supply, noise; each copy's network holds its cell's
+    # capacitors as measured above (C2; the input side, every capacitor on the top plate) and switch
+    # units in proportion to them (2 per pF, as the delay cells size them)
+    ota, curves = {}, {}
+    for k, c in enumerate(CELL_NAMES):
+        c2 = caps[f"{c}_c2"]
+        cin = (caps[f"{c}_cx"] + caps[f"{c}_cd"] + caps[f"{c}_cy"] + caps[f"{c}_c3"] if c[0] == "a"
+               else caps[f"{c}_cin"] + caps[f"{c}_c3"])
+        beta_p2 = c2 / caps[f"{c}_sp2"]
+        text = deck("sndr_ota.sp", {"CELL": c.upper(), "BIAS": f"biasl{k + 1}", "C2": f"{c2:.6g}p",
+                                    "CIN": f"{cin:.6g}p", "U": max(1, round(2 * cin)),
+                                    "VICM": f"{caps['vicm_v']:.6g}", "VMORE": f"{1 / beta_p2:.6g}"}, tag=c)
+        o = lines(text, "ota")
+        need(o, ("gain", "supply", "noise_p1", "noise_p2"), f"sndr_ota {c}")
+        ota[c] = o
+        curves[c], notes = gain_curve(o["gain"], beta_p2, curve_points(text), c)
+        for n in notes:
+            log(f"characterise: {c} gain curve: {n}")
+    # comparator trip point: the input at which D turns to 1 (finding Y5)
     text = deck("sndr_comparator.sp")
     c1, c2 = lines(text, "comparator1"), lines(text, "comparator2")
     need(c1, ("k", "vin"), "sndr_comparator run 1")
     need(c2, ("k", "v0"), "sndr_comparator run 2")
     if c2["k"] < 1:
-        raise CharError("sndr_comparator: D turned at the fine ramp's first strobe: the offset is not inside it")
-    offset = c2["v0"] + 0.25e-3 * (0.4 + c2["k"]) - 0.125e-3
+        raise CharError("sndr_comparator: D turned at the fine ramp's first strobe: the trip point is not inside it")
+    trip = c2["v0"] + 0.25e-3 * (0.4 + c2["k"]) - 0.125e-3
 
     cells = {}
-    for k, c in enumerate(CELL_NAMES):
+    for c in CELL_NAMES:
         c2 = caps[f"{c}_c2"]
         if c[0] == "a":
             ratios = {"x": caps[f"{c}_cx"] / c2, "dac": caps[f"{c}_cd"] / c2,
                       "y": caps[f"{c}_cy"] / c2, "c3": caps[f"{c}_c3"] / c2}
         else:
             ratios = {"a": caps[f"{c}_cin"] / c2, "c3": caps[f"{c}_c3"] / c2}
-        n1, n2 = ota[f"noise_p1_{c}"], ota[f"noise_p2_{c}"]
+        n1, n2 = ota[c]["noise_p1"], ota[c]["noise_p2"]
         measured[f"{c}_noise_p1_uv"] = n1 * 1e6
         measured[f"{c}_noise_p2_uv"] = n2 * 1e6
         measured[f"{c}_e_p1_measured"] = st[c]["e_p1"]
         measured[f"{c}_e_p2_measured"] = st[c]["e_p2"]
         cells[c] = {
-            "gain_db": 20 * math.log10(ota[f"gain_{c}"]),
+            "gain_curve": curves[c],
             "beta_p1": c2 / caps[f"{c}_sp1"],
             "beta_p2": c2 / caps[f"{c}_sp2"],
             # an overshoot at the simulation's resolution (a few 1e-5) reads as a small negative
             # fraction; the model's range starts at zero, so it enters as zero (printed as measured)
             "e_p1": max(0.0, st[c]["e_p1"]),
             "e_p2": max(0.0, st[c]["e_p2"]),
-            "swing_v": swing(ota[f"gain_{c}"], swing_pts, c),
             "noise_v": math.hypot(n1, n2),
-            "supply_gain": ota[f"supply_{c}"],
+            "supply_gain": ota[c]["supply"],
             "ratios": ratios,
         }
     vref = measured["vref_r1_v"]
     r1 = "resonator1 as the netlist holds it (extracted where drawn)"
     sources = {
-        "ratios": f"sndr_caps.sp: AC currents into held plates, clocks frozen; {r1}, resonator2 schematic",
-        "beta_p1, beta_p2": "sndr_caps.sp: C2 over all that the summing node sees in p1 (top plates open) and p2",
+        "ratios": f"sndr_caps.sp: AC currents into held plates, P and N in antiphase, clocks frozen; {r1}, "
+                  "resonator2 schematic",
+        "beta_p1, beta_p2": "sndr_caps.sp: C2 over all that the summing node sees differentially in p1 (top "
+                            "plates open) and p2",
         "e_p1, e_p2": f"sndr_settle.sp: 0.5 V steps, 20 MHz against stretched phases in the same run; {r1}",
-        "gain_db, swing_v, supply_gain": "sndr_ota.sp: each OTA copy in its p2 network, real bias block; "
-                                         "gain at 100 Hz, 6 dB swing from the gain at +-0.5 to 0.8 V, VDDA at 5 MHz",
+        "gain_curve": "sndr_ota.sp: each OTA copy in its p2 network (the cell's capacitors as sndr_caps.sp "
+                      "read them), real bias block; A(0) at 100 Hz, A(v) the secant at offsets +-0.3 to "
+                      "+-0.9 V (DC operating points) out to the last with a gain above 1/beta_p2",
+        "supply_gain": "sndr_ota.sp: differential output per volt of VDDA at 5 MHz",
         "noise_v": "sndr_ota.sp: .noise of the p1 sampling network and the p2 feedback network, "
                    "integrated 10 kHz to 20 GHz, summed in power",
-        "offset_v": "sndr_comparator.sp: two ramps, 4 mV then 0.25 mV a strobe",
+        "trip_v": "sndr_comparator.sp: two ramps, 4 mV then 0.25 mV a strobe; the input at which D turns to 1",
         "vref_v": "sndr_settle.sp: resonator 1's DAC drive at P1E falling, D low",
     }
-    return {"cells": cells, "comparator": {"offset_v": offset}, "dac": {"vref_v": vref},
+    return {"cells": cells, "comparator": {"trip_v": trip}, "dac": {"vref_v": vref},
             "sources": sources, "seconds": seconds, "measured": measured}
 
 

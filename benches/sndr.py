@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sndr: command bench of rows sndr, sndr_stretch: characterise this corner's and sample's blocks,
-run the model 65536 points (odd bin nearest 5.05 MHz, -6 dBFS), print each parameter and sndr_db."""
+run the model 65536 points (odd bin nearest 5.05 MHz, -6 dBFS), print each parameter, sndr_db and
+thermal_snr_db (the in-band SNR of the cells' noise alone at the same level)."""
 import json
 import os
 import sys
@@ -11,6 +12,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import characterise as ch  # noqa: E402
+import model  # noqa: E402
 
 N_POINTS = 65536
 
@@ -23,15 +25,24 @@ def env(name, default=None):
 
 
 def print_params(p):
-    """Every parameter as `name = number`."""
+    """Every parameter as `name = number`: per cell A(0) and the ends of its gain curve (v_max on each
+    side, where the output is held, and the gain there), then the curve itself as a line of text."""
     for c, cell in p["cells"].items():
-        for k in ("gain_db", "beta_p1", "beta_p2", "e_p1", "e_p2", "swing_v", "supply_gain"):
+        curve = cell["gain_curve"]
+        print(f"{c}_gain_db = {model.gain_at_zero(cell):.6g}")
+        print(f"{c}_vmax_pos_v = {curve['v'][-1]:.6g}")
+        print(f"{c}_vmax_neg_v = {-curve['v'][0]:.6g}")
+        print(f"{c}_gain_at_vmax_db = {min(curve['gain_db'][0], curve['gain_db'][-1]):.6g}")
+        for k in ("beta_p1", "beta_p2", "e_p1", "e_p2", "supply_gain"):
             print(f"{c}_{k} = {cell[k]:.6g}")
         print(f"{c}_noise_uv = {cell['noise_v'] * 1e6:.4g}")
         for k, v in cell["ratios"].items():
             print(f"{c}_ratio_{k} = {v:.6f}")
-    print(f"comparator_offset_mv = {p['comparator']['offset_v'] * 1e3:.4f}")
+    print(f"comparator_trip_mv = {p['comparator']['trip_v'] * 1e3:.4f}")
     print(f"dac_vref_v = {p['dac']['vref_v']:.6f}")
+    for c, cell in p["cells"].items():
+        pts = ", ".join(f"{v:+.3f} V {g:.2f} dB" for v, g in zip(cell["gain_curve"]["v"], cell["gain_curve"]["gain_db"]))
+        print(f"sndr: {c} A(v): {pts}")
 
 
 def main():
@@ -52,7 +63,6 @@ def main():
     with open(path, "w") as f:
         json.dump(params, f, indent=1)
 
-    import model
     try:
         params = model.load_params(path)
     except model.ParamsError as e:
@@ -72,6 +82,8 @@ def main():
     print(f"seconds_model = {t_model:.1f}")
     print(f"seconds_run = {time.time() - t_all:.1f}")
     print(f"sndr_db = {value:.2f}")
+    # the cells' thermal noise alone, in band, at the same -6 dBFS (architecture section 5)
+    print(f"thermal_snr_db = {model.thermal_snr_db(params):.2f}")
     print(f"sndr: {corner} sample {sample}: {summary['text']}")
     print(f"sndr: parameters in {path}")
 

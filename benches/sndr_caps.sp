@@ -1,6 +1,9 @@
 * sndr_caps: capacitor ratios and feedback factors of the four delay cells, from the netlist simulated
 * clocks frozen, every plate held by a source (ports at VCM, top plates and summing nodes at VICM); 1 V AC
-* at 1 MHz on one pair at a time: the current into a held plate is j w C
+* at 1 MHz on one pair at a time, P and N in antiphase (finding Y3): the differential current into a held
+* pair, (i_P - i_N)/2 = j w C, counts every P-to-N coupling with its true sign. A capacitor wired
+* straight reads positive and a crossed one negative (the polarity table of architecture section 1);
+* each is printed as its magnitude with that sign checked (characterise.py)
 .include @HEADER@
 .include @NETLIST@
 @LEVELS@
@@ -79,96 +82,119 @@ X2 x2p x2n d2p d2n y2p y2n a2p a2n vcmn vicm p1 p1b p2 p2b p1t p2t res resb
 
 .control
 set num_threads=1
-* run x: XP, XN (frozen as in p1, top-plate switches open): Cx of A
+* each figure: sign * (i_P - i_N) / (2 j w), pF; sign -1 where the capacitor is crossed, so that a
+* wrongly wired one reads negative, and for the summing nodes' own sources (their current flows out)
+* run x: XP, XN (frozen as in p1, top-plate switches open): Cx of A, straight
 alter @vx1p[acmag] = 1
 alter @vx1n[acmag] = 1
+alter @vx1n[acphase] = 180
 alter @vx2p[acmag] = 1
 alter @vx2n[acmag] = 1
+alter @vx2n[acphase] = 180
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vta1p)) + mag(i(vta1n)))/6.283185307e6
+let c = 1e12*imag(i(vta1p) - i(vta1n))/(4*pi*1e6)
 echo "cap a1_cx $&c"
-let c = 1e12*(mag(i(vta2p)) + mag(i(vta2n)))/6.283185307e6
+let c = 1e12*imag(i(vta2p) - i(vta2n))/(4*pi*1e6)
 echo "cap a2_cx $&c"
 alter @vx1p[acmag] = 0
 alter @vx1n[acmag] = 0
+alter @vx1n[acphase] = 0
 alter @vx2p[acmag] = 0
 alter @vx2n[acmag] = 0
-* run d: DP, DN: Cd of A
+alter @vx2n[acphase] = 0
+* run d: DP, DN: Cd of A, straight
 alter @vd1p[acmag] = 1
 alter @vd1n[acmag] = 1
+alter @vd1n[acphase] = 180
 alter @vd2p[acmag] = 1
 alter @vd2n[acmag] = 1
+alter @vd2n[acphase] = 180
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vta1p)) + mag(i(vta1n)))/6.283185307e6
+let c = 1e12*imag(i(vta1p) - i(vta1n))/(4*pi*1e6)
 echo "cap a1_cd $&c"
-let c = 1e12*(mag(i(vta2p)) + mag(i(vta2n)))/6.283185307e6
+let c = 1e12*imag(i(vta2p) - i(vta2n))/(4*pi*1e6)
 echo "cap a2_cd $&c"
 alter @vd1p[acmag] = 0
 alter @vd1n[acmag] = 0
+alter @vd1n[acphase] = 0
 alter @vd2p[acmag] = 0
 alter @vd2n[acmag] = 0
-* run y: YP, YN: Cy of A; C3 of B (crossed); C2 of B (into its summing nodes)
+alter @vd2n[acphase] = 0
+* run y: YP, YN: Cy of A, straight; C3 of B, crossed; C2 of B, straight (into its summing nodes)
 alter @vy1p[acmag] = 1
 alter @vy1n[acmag] = 1
+alter @vy1n[acphase] = 180
 alter @vy2p[acmag] = 1
 alter @vy2n[acmag] = 1
+alter @vy2n[acphase] = 180
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vta1p)) + mag(i(vta1n)))/6.283185307e6
+let c = 1e12*imag(i(vta1p) - i(vta1n))/(4*pi*1e6)
 echo "cap a1_cy $&c"
-let c = 1e12*(mag(i(vta2p)) + mag(i(vta2n)))/6.283185307e6
+let c = 1e12*imag(i(vta2p) - i(vta2n))/(4*pi*1e6)
 echo "cap a2_cy $&c"
-let c = 1e12*(mag(i(vtb1p)) + mag(i(vtb1n)))/6.283185307e6
+let c = -1e12*imag(i(vtb1p) - i(vtb1n))/(4*pi*1e6)
 echo "cap b1_c3 $&c"
-let c = 1e12*(mag(i(vtb2p)) + mag(i(vtb2n)))/6.283185307e6
+let c = -1e12*imag(i(vtb2p) - i(vtb2n))/(4*pi*1e6)
 echo "cap b2_c3 $&c"
-let c = 1e12*(mag(i(vsb1p)) + mag(i(vsb1n)))/6.283185307e6
+let c = 1e12*imag(i(vsb1p) - i(vsb1n))/(4*pi*1e6)
 echo "cap b1_c2 $&c"
-let c = 1e12*(mag(i(vsb2p)) + mag(i(vsb2n)))/6.283185307e6
+let c = 1e12*imag(i(vsb2p) - i(vsb2n))/(4*pi*1e6)
 echo "cap b2_c2 $&c"
 alter @vy1p[acmag] = 0
 alter @vy1n[acmag] = 0
+alter @vy1n[acphase] = 0
 alter @vy2p[acmag] = 0
 alter @vy2n[acmag] = 0
-* run a: AP, AN: C3 of A (crossed); Cin of B (crossed); C2 of A
+alter @vy2n[acphase] = 0
+* run a: AP, AN: C3 of A, crossed; Cin of B, crossed; C2 of A, straight
 alter @va1p[acmag] = 1
 alter @va1n[acmag] = 1
+alter @va1n[acphase] = 180
 alter @va2p[acmag] = 1
 alter @va2n[acmag] = 1
+alter @va2n[acphase] = 180
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vta1p)) + mag(i(vta1n)))/6.283185307e6
+let c = -1e12*imag(i(vta1p) - i(vta1n))/(4*pi*1e6)
 echo "cap a1_c3 $&c"
-let c = 1e12*(mag(i(vta2p)) + mag(i(vta2n)))/6.283185307e6
+let c = -1e12*imag(i(vta2p) - i(vta2n))/(4*pi*1e6)
 echo "cap a2_c3 $&c"
-let c = 1e12*(mag(i(vtb1p)) + mag(i(vtb1n)))/6.283185307e6
+let c = -1e12*imag(i(vtb1p) - i(vtb1n))/(4*pi*1e6)
 echo "cap b1_cin $&c"
-let c = 1e12*(mag(i(vtb2p)) + mag(i(vtb2n)))/6.283185307e6
+let c = -1e12*imag(i(vtb2p) - i(vtb2n))/(4*pi*1e6)
 echo "cap b2_cin $&c"
-let c = 1e12*(mag(i(vsa1p)) + mag(i(vsa1n)))/6.283185307e6
+let c = 1e12*imag(i(vsa1p) - i(vsa1n))/(4*pi*1e6)
 echo "cap a1_c2 $&c"
-let c = 1e12*(mag(i(vsa2p)) + mag(i(vsa2n)))/6.283185307e6
+let c = 1e12*imag(i(vsa2p) - i(vsa2n))/(4*pi*1e6)
 echo "cap a2_c2 $&c"
 alter @va1p[acmag] = 0
 alter @va1n[acmag] = 0
+alter @va1n[acphase] = 0
 alter @va2p[acmag] = 0
 alter @va2n[acmag] = 0
+alter @va2n[acphase] = 0
 * run s1: the summing nodes in p1: all on them (C2, wiring, OTA input): beta_p1 = C2 / that
 alter @vsa1p[acmag] = 1
 alter @vsa1n[acmag] = 1
+alter @vsa1n[acphase] = 180
 alter @vsb1p[acmag] = 1
 alter @vsb1n[acmag] = 1
+alter @vsb1n[acphase] = 180
 alter @vsa2p[acmag] = 1
 alter @vsa2n[acmag] = 1
+alter @vsa2n[acphase] = 180
 alter @vsb2p[acmag] = 1
 alter @vsb2n[acmag] = 1
+alter @vsb2n[acphase] = 180
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vsa1p)) + mag(i(vsa1n)))/6.283185307e6
+let c = -1e12*imag(i(vsa1p) - i(vsa1n))/(4*pi*1e6)
 echo "cap a1_sp1 $&c"
-let c = 1e12*(mag(i(vsb1p)) + mag(i(vsb1n)))/6.283185307e6
+let c = -1e12*imag(i(vsb1p) - i(vsb1n))/(4*pi*1e6)
 echo "cap b1_sp1 $&c"
-let c = 1e12*(mag(i(vsa2p)) + mag(i(vsa2n)))/6.283185307e6
+let c = -1e12*imag(i(vsa2p) - i(vsa2n))/(4*pi*1e6)
 echo "cap a2_sp1 $&c"
-let c = 1e12*(mag(i(vsb2p)) + mag(i(vsb2n)))/6.283185307e6
+let c = -1e12*imag(i(vsb2p) - i(vsb2n))/(4*pi*1e6)
 echo "cap b2_sp1 $&c"
+
 * run s2: frozen as in p2, top plates let go: C2 plus the input side: beta_p2 = C2 / that
 alter @vp1[dc] = 0
 alter @vp1b[dc] = @VDDD@
@@ -184,14 +210,18 @@ alter @rta2n[resistance] = 1e15
 alter @rtb2p[resistance] = 1e15
 alter @rtb2n[resistance] = 1e15
 ac lin 1 1e6 1e6
-let c = 1e12*(mag(i(vsa1p)) + mag(i(vsa1n)))/6.283185307e6
+let c = -1e12*imag(i(vsa1p) - i(vsa1n))/(4*pi*1e6)
 echo "cap a1_sp2 $&c"
-let c = 1e12*(mag(i(vsb1p)) + mag(i(vsb1n)))/6.283185307e6
+let c = -1e12*imag(i(vsb1p) - i(vsb1n))/(4*pi*1e6)
 echo "cap b1_sp2 $&c"
-let c = 1e12*(mag(i(vsa2p)) + mag(i(vsa2n)))/6.283185307e6
+let c = -1e12*imag(i(vsa2p) - i(vsa2n))/(4*pi*1e6)
 echo "cap a2_sp2 $&c"
-let c = 1e12*(mag(i(vsb2p)) + mag(i(vsb2n)))/6.283185307e6
+let c = -1e12*imag(i(vsb2p) - i(vsb2n))/(4*pi*1e6)
 echo "cap b2_sp2 $&c"
+* the bias levels the OTA deck starts from (sndr_ota.sp)
+op
+let v = v(vicm)
+echo "cap vicm_v $&v"
 echo "sndr_caps: done"
 .endc
 .end

@@ -1,5 +1,7 @@
-* sndr_comparator: the comparator's input offset from two short ramps (4 mV, then 0.25 mV a strobe)
-* STROBE at 20 ns + k 50 ns; input v0 + dv (0.4 + k) at strobe k; the first D = 1 less half a step
+* sndr_comparator: the comparator's trip point (the input at which D turns to 1, finding Y5) from two
+* short ramps (4 mV, then 0.25 mV a strobe). STROBE at 20 ns + k 50 ns; input v0 + dv (0.4 + k) at
+* strobe k; the first D = 1 less half a step. Steps of at most 100 ps: at tt the same strobes decided
+* as with 20 ps, in a fifth of the time (kagres design failures, sndr bench cost)
 .include @HEADER@
 .include @NETLIST@
 .param vcm = 0.95
@@ -19,7 +21,7 @@ CDB db 0 30f
 set num_threads=1
 option klu
 save v(d) v(strobe) v(vd)
-tran 20p 1180n
+tran 100p 1180n
 let half = 0.5*@VDDD@
 meas tran tflip when v(d)=half rise=1 td=30n
 let k = floor((tflip - 20n)/50n)
@@ -31,7 +33,7 @@ let vstart = vk - 4m - 0.25m*0.4
 set vstart = "$&vstart"
 alter @vv0[dc] = $vstart
 alter @vdv[dc] = 0.25m
-tran 20p 950n
+tran 100p 950n
 let half = 0.5*@VDDD@
 meas tran tflip2 when v(d)=half rise=1 td=30n
 let k2 = floor((tflip2 - 20n)/50n)

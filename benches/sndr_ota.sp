@@ -1,6 +1,13 @@
-* sndr_ota: OTA copies A1, B1, A2, B2 in their transfer-phase networks (gain, supply, swing, p2 noise)
-* and each cell's sampling network (p1 noise); slow servos hold VOD and the output CM (DC only), the
-* differential one with gain 5 (operating points at ss, -40 C, VOD +-0.7 V converged only so)
+* sndr_ota: one OTA copy (@CELL@) in its transfer-phase network: A(v), the gain curve (architecture
+* section 7), supply coupling and p2 noise; its cell's sampling network: p1 noise. Capacitors and switch
+* units are the netlist's own, as sndr_caps.sp measured them (characterise.py fills them in). One deck a
+* copy: in one circuit of all four, one copy's hard point sent every copy's operating point to gmin
+* and source stepping (kagres design failures, sndr bench cost).
+* Slow servos (1e9 H: DC only) hold each copy's output offset at its own target VOD_<copy>, and its
+* CMFB node where the switched-capacitor CMFB holds it in operation: Cs is charged to VCM - VBP in p2 and
+* shares that with Cc in p1, so at equilibrium CMG = VBP + (output CM - VCM). Servos and level shifts
+* are linear controlled sources: behavioural (B) sources made every operating point fail Newton and
+* fall to gmin stepping (kagres design failures, sndr bench cost).
 .include @HEADER@
 .include @NETLIST@
 
@@ -11,16 +18,18 @@ VBS vbs 0 {vdd}
 VCM vcm 0 dc {vcm} ac 0
 VPD pd 0 0
 VRES res 0 0
-VOD vod 0 0
 VON von 0 {vddd}
 VOFF voff 0 0
+* the servo's target output offset
+.param vt=0
+VOD vod 0 {vt}
 
 * one copy in its transfer-phase network: c2, cin per side; ut, ub switch units (topsw, tgate)
 .subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on c2=3p cin=9p ut=18 ub=18
 XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
 VP1 p1 0 0
 VP2 p2 0 {vddd}
-BGT gt 0 V = v(vicm) + v(vddd)
+EGT gt vicm vddd 0 1
 C2P op sn {c2}
 C2N on sp {c2}
 XTSP tp sp gt 0 topsw units={ut}
@@ -33,24 +42,30 @@ CSWP sp 0 20f
 CSWN sn 0 20f
 CLP op vicm 0.2p
 CLN on vicm 0.2p
-BSP spd 0 V = V(vicm) + 0.3*tanh(5/0.3*(V(vod) - V(op) + V(on)))
-BSN snd 0 V = V(vicm) - 0.3*tanh(5/0.3*(V(vod) - V(op) + V(on)))
+* differential servo, gain 5: summing nodes at VICM -+ 2.5 (VOD - (op - on))
+EX x 0 op on 1
+ESP spd vicm vod x 2.5
+ESN snd vicm x vod 2.5
 LSP spd sp 1e9
 LSN snd sn 1e9
-BCM cmd 0 V = V(vdda) - 1.2 + 0.6*tanh(20/0.6*(0.5*(V(op) + V(on)) - V(vcm)))
+* CMFB node at the switched-capacitor CMFB's equilibrium
+EC1 cmh 0 op 0 0.5
+EC2 cmo cmh on 0 0.5
+ECM cmd xo.vbp cmo vcm 1
 LCM cmd xo.cmg 1e9
 .ends
 
 * one cell's sampling network in p1: cin per side, its switches; output (cin/c2)(vP - vN) on node q
 .subckt cellp1 vddd vcm vicm von voff q c2=3p cin=9p ut=18 ub=18
-BGT gt 0 V = v(vicm) + v(vddd)
+EGT gt vicm vddd 0 1
 XTP tp vicm gt 0 topsw units={ut}
 XTN tn vicm gt 0 topsw units={ut}
 CINP tp bp {cin}
 CINN tn bn {cin}
 XBP bp vcm von voff vddd 0 tgate units={ub}
 XBN bn vcm von voff vddd 0 tgate units={ub}
-BQ q 0 V = {cin/c2}*((v(bp) - v(tp)) - (v(bn) - v(tn)))
+EQP qp 0 bp tp {cin/c2}
+EQ q qp tn bn {cin/c2}
 .ends
 
 * Biases from the real bias block, one instance per copy, each with its own 10 uA sink (ota_psrr)
@@ -91,95 +106,87 @@ XL2 n2 ntload
 XL3 n3 ntload
 .ends
 
-* cell A: C2 = 2Cu, input side 6Cu, switches 6 units per Cu of 0.5 pF... as the delay cells: 6*sw units
-* cell B: C2 = Cu, input side 2Cu, 2*sw units; resonator 1: Cu1 = 1.5 pF, sw = 3; resonator 2: 0.5 pF, 1
-XBA1 vdda vbs pd nta1 ncasa1 pcasa1 vicma1 biasl1
-XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 vod von voff a1sp a1sn a1op a1on cellp2 c2=3p cin=9p ut=18 ub=18
-XBB1 vdda vbs pd ntb1 ncasb1 pcasb1 vicmb1 biasl2
-XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 vod von voff b1sp b1sn b1op b1on cellp2 c2=1.5p cin=3p ut=6 ub=6
-XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3
-XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 vod von voff a2sp a2sn a2op a2on cellp2 c2=1p cin=3p ut=6 ub=6
-XBB2 vdda vbs pd ntb2 ncasb2 pcasb2 vicmb2 biasl4
-XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 vod von voff b2sp b2sn b2op b2on cellp2 c2=0.5p cin=1p ut=2 ub=2
-* sampling networks (p1), on copy A1's VICM
-XQA1 vddd vcm vicma1 von voff qa1 cellp1 c2=3p cin=9p ut=18 ub=18
-XQB1 vddd vcm vicma1 von voff qb1 cellp1 c2=1.5p cin=3p ut=6 ub=6
-XQA2 vddd vcm vicma1 von voff qa2 cellp1 c2=1p cin=3p ut=6 ub=6
-XQB2 vddd vcm vicma1 von voff qb2 cellp1 c2=0.5p cin=1p ut=2 ub=2
-* gain: current into the summing nodes
-IDA1 a1sn a1sp dc 0 ac 0
-IDB1 b1sn b1sp dc 0 ac 0
-IDA2 a2sn a2sp dc 0 ac 0
-IDB2 b2sn b2sp dc 0 ac 0
+* the copy, with its cell's capacitors as the netlist holds them (C2; the input side: every capacitor on
+* the top plate) and switch units in proportion, 2 per pF as the delay cells size them; its own bias
+* block with the other three tail lines loaded as the OTAs load them
+XB vdda vbs pd nt ncas pcas vicm @BIAS@
+XC vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on cellp2 c2=@C2@ cin=@CIN@ ut=@U@ ub=@U@
+* its sampling network (p1)
+XQ vddd vcm vicm von voff q cellp1 c2=@C2@ cin=@CIN@ ut=@U@ ub=@U@
+* gain at 0: current into the summing nodes
+ID sn sp dc 0 ac 0
+* a start Newton reaches: the servos' own targets (outputs at VCM -+ VOD/2, summing nodes at VICM's design
+* level), re-evaluated at each point of the gain curve (alterparam, reset); a DC sweep's points, each from
+* the last, failed Newton and fell to gmin stepping, some to source stepping
+.nodeset v(op)={vcm + vt/2} v(on)={vcm - vt/2} v(sp)=@VICM@ v(sn)=@VICM@
 
 .control
 set num_threads=1
-* each AC and noise analysis solves the operating point again; without mismatch (sample 0) Newton
-* needs more than the default 100 iterations there and each point fell to gmin and source stepping
-option itl1=500
-* gain at 100 Hz
-alter @ida1[acmag] = 1
-alter @idb1[acmag] = 1
-alter @ida2[acmag] = 1
-alter @idb2[acmag] = 1
+* gain at 100 Hz, VOD = 0: A(0), the incremental gain that the secant tends to at zero offset
+alter @id[acmag] = 1
 ac lin 1 100 100
-foreach c a1 b1 a2 b2
-  let g = mag((v({$c}op) - v({$c}on)) / (v({$c}sp) - v({$c}sn)))
-  echo "ota gain_{$c} $&g"
-end
-alter @ida1[acmag] = 0
-alter @idb1[acmag] = 0
-alter @ida2[acmag] = 0
-alter @idb2[acmag] = 0
+let g = mag((v(op) - v(on)) / (v(sp) - v(sn)))
+echo "ota gain $&g"
+alter @id[acmag] = 0
 * supply coupling at 5 MHz
 alter @vdda[acmag] = 1
 ac lin 1 5e6 5e6
-foreach c a1 b1 a2 b2
-  let g = mag(v({$c}op) - v({$c}on))
-  echo "ota supply_{$c} $&g"
-end
+let g = mag(v(op) - v(on))
+echo "ota supply $&g"
 alter @vdda[acmag] = 0
 * noise: ngspice has no periodic noise analysis, so each phase is the static network it is while it lasts,
 * its output noise integrated far past its bandwidth is the variance its end samples, white from period
 * to period; p2: the OTA and switches in the feedback network; p1: the sampling network's kT/C on
 * (C_in/C2)(vP - vN). rms per sample = sqrt(p1^2 + p2^2) (characterise.py)
-foreach c a1 b1 a2 b2
-  noise v({$c}op, {$c}on) vcm dec 10 10k 20g
-  let n = onoise_total
-  echo "ota noise_p2_{$c} $&n"
-  noise v(q{$c}) vcm dec 10 10k 20g
-  let n = onoise_total
-  echo "ota noise_p1_{$c} $&n"
-end
-* swing: the gain at 100 Hz with the servos' target VOD at +-0.5, 0.6, 0.7 and 0.8 V (all four copies at
-* once, each point its own operating point); characterise.py interpolates, in dB, where it falls 6 dB
-* under its value at 0 (ac1, the first run). Each side stops at the first point where every copy has
-* fallen 6 dB: at ss, -40 C, no operating point was found at +-0.8 V, which the crossing at 0.6 to 0.7 V
-* does not need. (A DC sweep would be cheaper, but under signoff's settings each of its points fell
-* to gmin stepping: minutes a side.)
-alter @ida1[acmag] = 1
-alter @idb1[acmag] = 1
-alter @ida2[acmag] = 1
-alter @idb2[acmag] = 1
-foreach sg 1 -1
-  set more = 1
-  foreach vm 0.5 0.6 0.7 0.8
-    if $more = 1
-      let vt = $sg * $vm
-      set vt = "$&vt"
-      alter @vod[dc] = $vt
-      ac lin 1 100 100
-      set more = 0
-      foreach c a1 b1 a2 b2
-        let g = mag((v({$c}op) - v({$c}on)) / (v({$c}sp) - v({$c}sn)))
-        let g0 = mag((ac1.v({$c}op) - ac1.v({$c}on)) / (ac1.v({$c}sp) - ac1.v({$c}sn)))
-        echo "swing {$c}_$vt $&g"
-        if g0 < 2*g
-          set more = 1
+noise v(op, on) vcm dec 10 10k 20g
+let n = onoise_total
+echo "ota noise_p2 $&n"
+noise v(q) vcm dec 10 10k 20g
+let n = onoise_total
+echo "ota noise_p1 $&n"
+* A(v): the servo's target at 0, then +0.3, +0.5 ... +0.9 V and -0.3 ... -0.9 V, each point its own
+* operating point from its own start; every point prints the output offset and the summing-node
+* differential voltage that holds it, with the point's plot name (a failed analysis makes no new plot, so
+* a point is never read from an older one). characterise.py takes the secant against the point at 0 and
+* ends each side where the copy has no operating point or its gain is not above 1/beta_p2; the deck
+* stops a side at the first such point.
+set before = $curplot
+op
+strcmp same $curplot $before
+if $same ne 0
+  let vo0 = v(op) - v(on)
+  let vs0 = v(sp) - v(sn)
+  echo "curve 0 $curplot $&vo0 $&vs0"
+  * kept as variables: vectors stay in their own plot
+  set svo0 = "$&vo0"
+  set svs0 = "$&vs0"
+  foreach sg 1 -1
+    set more = 1
+    foreach vm 0.3 0.5 0.6 0.7 0.8 0.9
+      if $more = 1
+        let vv = $sg * $vm
+        set vv = "$&vv"
+        alterparam vt = $vv
+        reset
+        set more = 0
+        set before = $curplot
+        op
+        strcmp same $curplot $before
+        if $same ne 0
+          let vo = v(op) - v(on)
+          let vs = v(sp) - v(sn)
+          echo "curve $vv $curplot $&vo $&vs"
+          if abs(vo - $svo0) > @VMORE@*abs(vs - $svs0)
+            set more = 1
+          end
+        else
+          echo "curve $vv none"
         end
       end
     end
   end
+else
+  echo "curve 0 none"
 end
 echo "sndr_ota: done"
 .endc

@@ -1,6 +1,8 @@
 * sndr_settle: p1 and p2 settling errors of one resonator's two cells (@RES@), and the DAC's reference
 * the settle bench's method cut to a few periods: RES 4 periods, x steps 0 to +0.5 V with D low (A steps
-* in p2 of period 4, B in 5); one copy, two transients (same mismatch draw), run 2 with 60 ns phases
+* in p2 of period 4, B in 5); one copy, two transients (same mismatch draw), run 2 with 60 ns phases.
+* Steps of at most 0.25 ns (0.1 ns before): the errors moved by less than 1e-4 of the step at tt, below
+* what moves the model's figure (kagres design failures, sndr bench cost)
 .include @HEADER@
 .include @NETLIST@
 @LEVELS@
@@ -67,7 +69,7 @@ save v(p1a) v(p1ea) v(p2a) v(p2ea) v(a1p) v(a1n) v(y1p) v(y1n) v(d1p) v(d1n)
 + v(@C1_BIP@) v(@C1_BTP@) v(@C1_BIN@) v(@C1_BTN@) v(@C1_AYP@) v(@C1_ATP@) v(@C1_AYN@) v(@C1_ATN@)
 * ---- run 1: 20 MHz; e_p2 = (final - held at P2E falling) / step; e_p1: charge sampled at P1E
 * falling, run 1 less run 2, over the driving cell's step ----
-tran 0.05n 340n 150n 0.1n
+tran 0.05n 340n 150n 0.25n
 let half = 0.5*@VDDD@
 let p2x = 0.8*@VDDD@
 let va = v(a1p) - v(a1n)
@@ -106,7 +108,7 @@ echo "settle1 vb_p1 $&sb_1"
 echo "settle1 vref $&vref"
 * ---- run 2: stretched phases from p2 of period ks ----
 alter @vsel[dc] = 1
-tran 0.05n 475n 150n 0.1n
+tran 0.05n 475n 150n 0.25n
 let half = 0.5*@VDDD@
 let p2x = 0.8*@VDDD@
 let va = v(a1p) - v(a1n)

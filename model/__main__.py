@@ -67,7 +67,9 @@ def main(argv=None):
     t0 = time.perf_counter()
     value, summary, (d, y1, y2, st) = run_level(params, args.points, level, seed, states=True)
     run_s = time.perf_counter() - t0
-    clipped = sum(int((abs(st[c]) >= params["cells"][c]["swing_v"]).sum()) for c in ("a1", "b1", "a2", "b2"))
+    # samples held at an end of the cell's gain curve (v_max, architecture section 7)
+    clipped = sum(int(((st[c] <= params["cells"][c]["gain_curve"]["v"][0]) |
+                       (st[c] >= params["cells"][c]["gain_curve"]["v"][-1])).sum()) for c in ("a1", "b1", "a2", "b2"))
     print(f"sndr_db = {value:.2f}")
     print(f"tone_dbfs = {summary['tone_dbfs']:.3f}")
     print(f"level_dbfs = {level:.3f}")

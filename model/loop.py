@@ -1,7 +1,7 @@
 """The loop of architecture section 1 from the blocks: two resonators of cell A then cell B,
 
     vA(n) = 0.5 u(n-1) + vB(n-1),   vB(n) = -vA(n-1)   =>   vB = 0.5 R u,   R = -z^-2 / (1 + z^-2)
-    y1 = 0.5 R (x - d),   y2 = 0.5 R (y1 - d),   d = +-vref by D = [y2 + offset > 0]
+    y1 = 0.5 R (x - d),   y2 = 0.5 R (y1 - d),   d = +-vref by D = [y2 > v_trip]
 
 In period n every cell samples in p1 what is held then (x(n), d(n), y1(n), y2(n), its own v(n)) and
 all four transfer together in p2: their v(n+1) is held in p1 of period n+1. The comparator decides on
@@ -38,7 +38,7 @@ def _loop(x, params, extras, d_bits=None, polarity=POLARITY):
     """Runs the four cells from zero state. d_bits None: the comparator decides D; else the given D
     (replay). Returns d (V), D, y1, y2, vA1, vA2 per period, as lists."""
     a1, b1, a2, b2 = (Cell(params["cells"][c], polarity[c]) for c in CELLS)
-    offset = params["comparator"]["offset_v"]
+    trip = params["comparator"]["trip_v"]
     vref = params["dac"]["vref_v"]
     e1, e2, e3, e4 = (e.tolist() for e in extras)
     xs = np.asarray(x, dtype=float).tolist()
@@ -49,7 +49,7 @@ def _loop(x, params, extras, d_bits=None, polarity=POLARITY):
     for k in range(n):
         y1[k], y2[k], va1[k], va2[k] = vB1, vB2, vA1, vA2
         if d_bits is None:
-            bits[k] = comparator(vB2, offset)
+            bits[k] = comparator(vB2, trip)
         dk = d[k] = dac(bits[k], vref)
         vA1, vB1, vA2, vB2 = (delay_cell({"x": xs[k], "dac": dk, "y": vB1}, vA1, a1, e1[k]),
                               delay_cell({"a": vA1}, vB1, b1, e2[k]),

@@ -10,20 +10,23 @@ CELLS = ("a1", "b1", "a2", "b2")
 RATIO_KEYS = {"a1": ("x", "dac", "y", "c3"), "b1": ("a", "c3"),
               "a2": ("x", "dac", "y", "c3"), "b2": ("a", "c3")}
 
-# Physical range of each number: (low, high, low included, high included). A gain and a swing may
-# be infinite only in ideal_params() (no finite gain, no clip); a file cannot say infinity.
+# Physical range of each number: (low, high, low included, high included). A gain and an output
+# limit may be infinite only in ideal_params() (no finite gain, no limit); a file cannot say infinity.
 CELL_RANGES = {
-    "gain_db": (0.0, 200.0, False, True),        # OTA's own DC gain (finding R4)
     "beta_p1": (0.0, 1.0, False, True),          # feedback factors: C2 over all the summing node sees
     "beta_p2": (0.0, 1.0, False, True),
     "e_p1": (0.0, 1.0, True, False),             # fractions missing: zero is ideal, one is no transfer
     "e_p2": (0.0, 1.0, True, False),
-    "swing_v": (0.0, 3.78, False, True),         # differential, at most twice the 1.89 V supply
     "noise_v": (0.0, 0.5, True, False),          # rms per sample at the cell output
     "supply_gain": (0.0, 10.0, True, True),      # output volts per volt of VDDA at 5 MHz
 }
+# gain_curve: A(v), the OTA's own gain (finding R4) at output offsets v (architecture section 7):
+# {"v": [...], "gain_db": [...]}, v ascending, 0 among them, at least one point on each side; the
+# ends are the last levels the copy reaches (v_max on each side), where the model holds the output
+CURVE_V_RANGE = (-3.78, 3.78, True, True)        # differential, at most twice the 1.89 V supply
+CURVE_DB_RANGE = (0.0, 200.0, False, True)
 RATIO_RANGE = (0.0, 10.0, False, True)
-OFFSET_RANGE = (-0.5, 0.5, False, False)         # comparator, input-referred, V
+TRIP_RANGE = (-0.5, 0.5, False, False)           # comparator's trip point: y2 at which D turns to 1, V
 VREF_RANGE = (0.0, 1.89, False, True)            # DAC, VREFP - VREFN as delivered, V
 
 
@@ -33,18 +36,30 @@ class ParamsError(ValueError):
 
 def ideal_params():
     """The loop of architecture section 1 and nothing else: ratios as drawn, infinite gain, no
-    settling error, no clip, no noise, no supply coupling, no comparator offset, 0.5 V reference."""
+    settling error, no output limit, no noise, no supply coupling, trip point at zero, 0.5 V reference."""
     def cell(beta_p2, ratios):
-        return {"gain_db": math.inf, "beta_p1": 0.9, "beta_p2": beta_p2, "e_p1": 0.0, "e_p2": 0.0,
-                "swing_v": math.inf, "noise_v": 0.0, "supply_gain": 0.0, "ratios": ratios}
+        return {"gain_curve": {"v": [-math.inf, 0.0, math.inf], "gain_db": [math.inf] * 3},
+                "beta_p1": 0.9, "beta_p2": beta_p2, "e_p1": 0.0, "e_p2": 0.0,
+                "noise_v": 0.0, "supply_gain": 0.0, "ratios": ratios}
     a = {"x": 0.5, "dac": 0.5, "y": 1.0, "c3": 1.0}      # Cu, Cu, 2Cu, C3 = 2Cu over C2 = 2Cu
     b = {"a": 1.0, "c3": 1.0}                            # Cu, C3 = Cu over C2 = Cu
     params = {"corner": "ideal", "sample": 0,
               "cells": {"a1": cell(0.24, dict(a)), "b1": cell(0.31, dict(b)),
                         "a2": cell(0.24, dict(a)), "b2": cell(0.31, dict(b))},
-              "comparator": {"offset_v": 0.0}, "dac": {"vref_v": 0.5},
+              "comparator": {"trip_v": 0.0}, "dac": {"vref_v": 0.5},
               "sources": {"all": "ideal loop of architecture section 1 (no block figures)"}}
     return validate_params(params, ideal=True)
+
+
+def flat_curve(gain_db, v_max):
+    """A gain curve of one gain at every offset, held at +-v_max: the constant-gain model."""
+    return {"v": [-v_max, 0.0, v_max], "gain_db": [gain_db] * 3}
+
+
+def gain_at_zero(cell):
+    """A(0) of a cell's gain curve, dB."""
+    curve = cell["gain_curve"]
+    return curve["gain_db"][curve["v"].index(0.0)]
 
 
 def load_params(path):
@@ -84,6 +99,24 @@ def _number(value, rng, where, ideal=False):
     return float(value)
 
 
+def _curve(curve, where, ideal=False):
+    """gain_curve: v ascending with 0 among them and a point on each side; every gain finite and
+    positive in dB (infinite only in the ideal set, with infinite ends)."""
+    _keys(curve, ("v", "gain_db"), where)
+    v, g = curve["v"], curve["gain_db"]
+    if not isinstance(v, list) or not isinstance(g, list) or len(v) != len(g) or len(v) < 3:
+        raise ParamsError(f"{where}: v and gain_db must be lists of one length, at least 3 points")
+    v = [x if ideal and isinstance(x, float) and math.isinf(x)
+         else _number(x, CURVE_V_RANGE, f"{where}.v[{i}]") for i, x in enumerate(v)]
+    g = [_number(x, CURVE_DB_RANGE, f"{where}.gain_db[{i}]", ideal) for i, x in enumerate(g)]
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise ParamsError(f"{where}.v: not strictly ascending")
+    if 0.0 not in v or not v[0] < 0.0 < v[-1]:
+        raise ParamsError(f"{where}.v: 0 and a point on each side of it are needed")
+    curve["v"], curve["gain_db"] = v, g
+    return curve
+
+
 def validate_params(params, where="params", ideal=False):
     """Checks every key and range; returns the same dict with its numbers as floats. Keys beside the
     interface's are errors inside cells, comparator and dac (a misspelt figure); at the top level the
@@ -97,15 +130,16 @@ def validate_params(params, where="params", ideal=False):
     _keys(params["cells"], CELLS, f"{where}.cells")
     for name in CELLS:
         cell, w = params["cells"][name], f"{where}.cells.{name}"
-        _keys(cell, tuple(CELL_RANGES) + ("ratios",), w)
+        _keys(cell, tuple(CELL_RANGES) + ("gain_curve", "ratios"), w)
         for key, rng in CELL_RANGES.items():
-            cell[key] = _number(cell[key], rng, f"{w}.{key}", ideal and key in ("gain_db", "swing_v"))
+            cell[key] = _number(cell[key], rng, f"{w}.{key}")
+        _curve(cell["gain_curve"], f"{w}.gain_curve", ideal)
         _keys(cell["ratios"], RATIO_KEYS[name], f"{w}.ratios")
         for key in RATIO_KEYS[name]:
             cell["ratios"][key] = _number(cell["ratios"][key], RATIO_RANGE, f"{w}.ratios.{key}")
-    _keys(params["comparator"], ("offset_v",), f"{where}.comparator")
-    params["comparator"]["offset_v"] = _number(params["comparator"]["offset_v"], OFFSET_RANGE,
-                                               f"{where}.comparator.offset_v")
+    _keys(params["comparator"], ("trip_v",), f"{where}.comparator")
+    params["comparator"]["trip_v"] = _number(params["comparator"]["trip_v"], TRIP_RANGE,
+                                             f"{where}.comparator.trip_v")
     _keys(params["dac"], ("vref_v",), f"{where}.dac")
     params["dac"]["vref_v"] = _number(params["dac"]["vref_v"], VREF_RANGE, f"{where}.dac.vref_v")
     src = params["sources"]

@@ -1,12 +1,17 @@
 """Each block against its equation (architecture sections 1, 2, 7)."""
+import math
+
 import pytest
 
 import model
 from model.blocks import POLARITY, Cell, comparator, dac, delay_cell
 
 
-def cell(kind, **kw):
+def cell(kind, gain_db=None, v_max=None, **kw):
     p = model.ideal_params()["cells"]["a1" if kind == "a" else "b1"]
+    if gain_db is not None or v_max is not None:
+        p["gain_curve"] = model.flat_curve(math.inf if gain_db is None else gain_db,
+                                           math.inf if v_max is None else v_max)
     for k, v in kw.items():
         if k in p["ratios"]:
             p["ratios"][k] = v
@@ -42,7 +47,7 @@ def test_sampling_and_transfer_errors():
 
 
 def test_clip_both_signs():
-    c = cell("b", swing_v=0.7)
+    c = cell("b", v_max=0.7)
     assert delay_cell({"a": -0.9}, 0.0, c) == 0.7
     assert delay_cell({"a": 0.9}, 0.0, c) == -0.7
     assert delay_cell({"a": 0.65}, 0.0, c) == pytest.approx(-0.65)
@@ -51,7 +56,9 @@ def test_clip_both_signs():
 
 def test_comparator_and_dac():
     assert comparator(1e-3, 0.0) == 1 and comparator(-1e-3, 0.0) == 0
-    assert comparator(1e-3, -2e-3) == 0 and comparator(-1e-3, 2e-3) == 1
+    # the trip point with its own sign (finding Y5): D = 1 only above it
+    assert comparator(1e-3, 2e-3) == 0 and comparator(3e-3, 2e-3) == 1
+    assert comparator(-1e-3, -2e-3) == 1 and comparator(-3e-3, -2e-3) == 0
     assert comparator(0.0, 0.0) == 0
     assert dac(1, 0.5) == 0.5 and dac(0, 0.5) == -0.5 and dac(1, 0.48) == 0.48
 

@@ -43,7 +43,7 @@ def test_cli_ideal_prints_figures(tmp_path):
 def test_cli_params_file_and_sweep(tmp_path):
     p = model.ideal_params()
     for c in p["cells"].values():
-        c.update(gain_db=66.0, swing_v=0.8)
+        c.update(gain_curve=model.flat_curve(66.0, 0.8))
     p["corner"] = "tt"
     f = tmp_path / "params.json"
     f.write_text(json.dumps(p))
@@ -85,7 +85,7 @@ def test_cli_seed_is_the_sample(tmp_path):
     for sample in (1, 2):
         p = model.ideal_params()
         for c in p["cells"].values():
-            c.update(gain_db=66.0, swing_v=0.8, noise_v=2e-3)
+            c.update(gain_curve=model.flat_curve(66.0, 0.8), noise_v=2e-3)
         p.update(corner="tt", sample=sample)
         f = tmp_path / f"p{sample}.json"
         f.write_text(json.dumps(p))

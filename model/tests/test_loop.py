@@ -95,7 +95,7 @@ def test_inverted_input_is_no_fault():
 
 def test_replay_gives_the_loops_own_y1():
     params = model.ideal_params()
-    params["cells"]["a1"]["gain_db"] = 55.0
+    params["cells"]["a1"]["gain_curve"] = model.flat_curve(55.0, 0.9)
     params["cells"]["b1"]["e_p2"] = 2e-3
     params["cells"]["a1"]["e_p1"] = 1e-3
     n = 4096
@@ -131,7 +131,7 @@ def test_supply_ripple_enters_each_cell_by_its_gain():
 def test_clip_holds_the_swing():
     params = model.ideal_params()
     for c in params["cells"].values():
-        c["swing_v"] = 0.6
+        c["gain_curve"] = {"v": [-0.6, 0.0, 0.6], "gain_db": [math.inf] * 3}
     x = model.tone(model.AMP, 8192)
     d, y1, y2, st = model.modulator(x, params, 0, states=True)
     assert model.peak(y1) == pytest.approx(0.6) and model.peak(st["a1"]) <= 0.6
