@@ -291,10 +291,16 @@ def main():
     sys.path.insert(0, ROOT)
     import model
     try:
-        y1_rms = model.agreement(os.path.join(work, "record.csv"), model.load_params(char_json))
+        params = model.load_params(char_json)
+        rec = model.load_record(os.path.join(work, "record.csv"))
+        y1_rms = model.agreement(rec, params)
+        # the same record replayed by the first cut's model: A(0) everywhere, clipped where A(v) has
+        # fallen 6 dB (finding R9); printed beside the row's figure, not judged (finding Y1)
+        y1_rms_clip = model.agreement(rec, model.clip_params(params))
     except (model.ParamsError, model.RecordError, OSError, ValueError) as e:
         sys.exit("modulator: model_agreement: %s" % e)
     print("y1_rms_pct = %.3f" % y1_rms)
+    print("y1_rms_clip_pct = %.3f" % y1_rms_clip)
 
 
 if __name__ == "__main__":

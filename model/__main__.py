@@ -3,7 +3,8 @@
 Runs the modulator on a coherent tone on the odd bin nearest 5.05 MHz (default 0.25 V peak, -6.02
 dBFS) with one corner's parameters and prints `name = number` lines, then a summary. --sweep adds SNDR
 from -80 dBFS to overload. --ideal runs ideal_params() instead of a file. --record R (repeatable)
-replays a modulator bench's record and prints y1_rms_pct. Exits non-zero on a bad parameter file
+replays a modulator bench's record and prints y1_rms_pct (and y1_rms_clip_pct: the same replay with
+A(0) everywhere and a clip where A(v) has fallen 6 dB, the first cut's model). Exits non-zero on a bad parameter file
 or record."""
 import argparse
 import math
@@ -12,7 +13,7 @@ import sys
 import time
 
 from . import loop
-from .params import TOP_KEYS, ParamsError, ideal_params, load_params
+from .params import TOP_KEYS, ParamsError, clip_params, ideal_params, load_params
 from .record import RecordError, agreement
 from .spectrum import sndr
 
@@ -87,6 +88,7 @@ def main(argv=None):
         name = os.path.basename(os.path.dirname(os.path.abspath(path))) or "record"
         try:
             print(f"y1_rms_pct = {agreement(path, params):.3f}")
+            print(f"y1_rms_clip_pct = {agreement(path, clip_params(params)):.3f}")
             print(f"model: record {path} ({name}) replayed from RES release, zero state")
         except (RecordError, OSError, ValueError) as e:
             print(f"model: {e}", file=sys.stderr)

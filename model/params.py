@@ -56,6 +56,37 @@ def flat_curve(gain_db, v_max):
     return {"v": [-v_max, 0.0, v_max], "gain_db": [gain_db] * 3}
 
 
+def clip_level(curve, drop_db=6.02):
+    """Where the gain curve has fallen drop_db under A(0), on each side (linear in dB between points), as
+    (negative, positive) offsets; a side that never falls so far gives its end. The first cut's model
+    clipped each cell there at a constant gain (finding R9), which finding Y1 replaced by A(v)."""
+    v, g = curve["v"], curve["gain_db"]
+    i0 = v.index(0.0)
+    ends = []
+    for idx in (range(i0, -1, -1), range(i0, len(v))):
+        idx = list(idx)
+        end = v[idx[-1]]
+        for a, b in zip(idx, idx[1:]):
+            if g[i0] - g[b] >= drop_db:
+                t = (g[i0] - drop_db - g[a]) / (g[b] - g[a])
+                end = v[a] + t * (v[b] - v[a])
+                break
+        ends.append(end)
+    return ends[0], ends[1]
+
+
+def clip_params(params, drop_db=6.02):
+    """The same parameters with each cell's gain held at A(0) and its output clipped where its curve has
+    fallen drop_db: the first cut's constant-gain model with its clip, for comparisons on one record."""
+    import copy
+    out = copy.deepcopy(params)
+    for cell in out["cells"].values():
+        lo, hi = clip_level(cell["gain_curve"], drop_db)
+        a0 = gain_at_zero(cell)
+        cell["gain_curve"] = {"v": [lo, 0.0, hi], "gain_db": [a0, a0, a0]}
+    return out
+
+
 def gain_at_zero(cell):
     """A(0) of a cell's gain curve, dB."""
     curve = cell["gain_curve"]

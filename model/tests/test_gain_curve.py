@@ -93,3 +93,15 @@ def test_known_trip_point_gives_the_expected_d(trip):
     assert between.any()
     assert np.all(st["D"][between] == (0 if trip > 0 else 1))
     assert comparator(0.01, 0.02) == 0 and comparator(-0.01, -0.02) == 1
+
+
+def test_clip_level_is_where_the_curve_falls_6_db():
+    curve = {"v": [-0.8, -0.5, 0.0, 0.5, 0.7, 0.9], "gain_db": [60.0, 66.0, 68.0, 66.0, 62.0, 50.0]}
+    lo, hi = model.clip_level(curve)
+    assert hi == pytest.approx(0.7 + 0.2 * (68.0 - 6.02 - 62.0) / (50.0 - 62.0))
+    assert lo == pytest.approx(-0.5 - 0.3 * (68.0 - 6.02 - 66.0) / (60.0 - 66.0))
+    assert model.clip_level({"v": [-0.3, 0.0, 0.3], "gain_db": [67.0, 68.0, 67.5]}) == (-0.3, 0.3)
+    p = model.load_params(os.path.join(CASES, "params_falling_gain.json"))
+    c = model.clip_params(p)["cells"]["a1"]["gain_curve"]
+    assert c["gain_db"] == [66.0] * 3 and c["v"][-1] == pytest.approx(0.3 + 0.2 * 4.02 / 6) == -c["v"][0]
+    assert p["cells"]["a1"]["gain_curve"]["v"][-1] == 0.72              # the original is kept
