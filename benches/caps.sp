@@ -17,13 +17,16 @@ XA32 a3 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 VA2 dr a2 0
 XA21 a2 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 XA22 a2 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
-* B1: Cin, C3, C2 one unit each
+* B1: Cin, C3, C2 two units each (2Cu1, design review Y2), as delay_b with nu = 2
 VBI dr bi 0
-XBI bi 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XBI1 bi 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XBI2 bi 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 VB3 dr b3 0
-XB3 b3 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XB31 b3 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XB32 b3 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 VB2 dr b2 0
-XB2 b2 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XB21 b2 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
+XB22 b2 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu} MF=1 m=1
 .control
 set num_threads=1
 ac lin 1 1e6 1e6

@@ -72,6 +72,9 @@ def main():
     d = model.modulator(model.tone(model.AMP, N_POINTS, k), params, params["sample"])[0]
     value, summary = model.sndr(d, model.FS, k, full_scale=model.FULL_SCALE)
     t_model = time.time() - t0
+    snr_th = model.thermal_snr_db(params)
+    if snr_th == float("inf"):
+        sys.exit("sndr: every cell's noise reads zero: .noise measured nothing")
 
     print_params(params)
     for k_, v in measured.items():
@@ -83,7 +86,7 @@ def main():
     print(f"seconds_run = {time.time() - t_all:.1f}")
     print(f"sndr_db = {value:.2f}")
     # the cells' thermal noise alone, in band, at the same -6 dBFS (architecture section 5)
-    print(f"thermal_snr_db = {model.thermal_snr_db(params):.2f}")
+    print(f"thermal_snr_db = {snr_th:.2f}")
     print(f"sndr: {corner} sample {sample}: {summary['text']}")
     print(f"sndr: parameters in {path}")
 

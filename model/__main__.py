@@ -15,6 +15,7 @@ import time
 from . import loop
 from .params import TOP_KEYS, ParamsError, clip_params, ideal_params, load_params
 from .record import RecordError, agreement
+from .noise import thermal_snr_db
 from .spectrum import sndr
 
 # sweep levels, dBFS: 5 dB steps up to -10, then 1 dB steps to overload
@@ -67,6 +68,7 @@ def main(argv=None):
 
     t0 = time.perf_counter()
     value, summary, (d, y1, y2, st) = run_level(params, args.points, level, seed, states=True)
+    amp = loop.FULL_SCALE * 10.0 ** (level / 20.0)
     run_s = time.perf_counter() - t0
     # samples held at an end of the cell's gain curve (v_max, architecture section 7)
     clipped = sum(int(((st[c] <= params["cells"][c]["gain_curve"]["v"][0]) |
@@ -81,6 +83,9 @@ def main(argv=None):
     for c in ("a1", "b1", "a2", "b2"):
         print(f"peak_{c}_v = {loop.peak(st[c]):.4f}")
     print(f"clipped_samples = {clipped}")
+    snr_th = thermal_snr_db(params, amp)
+    if math.isfinite(snr_th):
+        print(f"thermal_snr_db = {snr_th:.2f}")
     print(f"run_s = {run_s:.2f}")
 
     rc = 0
