@@ -494,3 +494,67 @@ as at attempt 1), since the locked settling row is lost: with the tail at 0.10 V
 triode and A1's slewing and settling at ss_hot slow. Next: the same swing needs the PMOS side's Vdsat
 lower (wider loads, a layout change in resonator1) or A1's tail kept and the low output's headroom
 found elsewhere; A1 at ss_hot has no settling margin (19.86 against 20 ns) for any bias move that slows it.
+
+## The model's gain curve, trip point and the sndr bench's cost (findings Y1, Y3, Y5, Y6)
+Runs named here: "head" is commit 17c23e1's circuit (B1's capacitors 2Cu1) with this round's benches and
+model, its resonator1 simulated as the schematic (spice/resonator1.spice with its wire loads): at 17c23e1
+the drawn core's layout does not match its schematic yet (signoff's LVS: XB1/XCIP area 1484 against
+742), so no extracted netlist exists there. "846" is commit 846cde5's circuit with the drawn core
+extracted and this round's benches and model. Each run: `signoff sim signoff/kagres.toml sndr --corner C
+--samples N -j 1` on one core, CPU from /usr/bin/time (user plus system).
+### sndr bench cost: 162 CPU-s a run at tt (head, sample 0) with the first cut's decks
+Cause: the OTA deck solved 16 operating points of one circuit holding all four copies; every one failed
+Newton, went to dynamic gmin stepping, and five (the swing points) on to true gmin and source stepping
+(63 s of the run). The settle decks took 40 s each (0.1 ns steps), the comparator deck 14 s (20 ps steps).
+Figures (head, tt, sample 0, code of 17c23e1): 159.96 s user, 1.79 s system, sndr_db 59.83 (the clip).
+### OTA deck attempt 1: a DC sweep of each copy's servo target (taken back)
+Each point of a DC sweep starts from the last; here every point still failed Newton and fell to gmin
+stepping, some to source stepping: 58 s for one side of the four copies at tt, even with 1 mV steps
+(71 of 100 points to gmin stepping) and itl2 = 400. Cause, found by taking parts out of a one-copy deck:
+the behavioural (B) sources of the servos (tanh) and the CMFB node's servo; with linear controlled (E)
+sources and the CMFB node held, every point converged directly (100 points in 1.4 s).
+### OTA deck attempt 2: one circuit, each point its own operating point from the servos' targets (taken back)
+Nodesets at the servos' targets (outputs at VCM -+ VOD/2, summing nodes at VICM), re-evaluated at each
+point (alterparam, reset), E sources for the servos and the CMFB node at the switched-capacitor CMFB's
+equilibrium (CMG = VBP + output CM - VCM). One copy alone converged directly at every point; four copies
+in one circuit still fell to gmin stepping at every point, and at +-0.7 V no operating point was found
+at all (gmin, source stepping and the transient one failed; singular matrix at the CMFB capacitors'
+bottom plates), which took every copy's later points with it. Adding each bias block's outputs as
+nodesets from a first operating point made it worse: after the reset the next operating point failed
+outright and A1's gain read 0.24. Taken back.
+### OTA deck attempt 3: one deck a copy (adopted)
+Each copy in its own deck, with its own bias block, its cell's capacitors as the caps deck measured them
+(so B1's 2Cu1 enters on its own) and the nodesets of attempt 2: at tt each deck takes 1.3 to 5.2 s for
+A(0), supply, two noise analyses and 13 operating points of the gain curve; each operating point still
+passes through dynamic gmin stepping once (about 0.1 s; no true gmin or source stepping at tt or ss_hot,
+sample 0). The gain at 0 is unchanged (A1 2590.29 against 2590.38 at tt).
+### settle and comparator decks: coarser steps (adopted)
+sndr_settle.sp with at most 0.25 ns a step in place of 0.1 ns (head, resonator 1, tt, sample 0): 24.7 s
+against 31.4 s CPU; e_p2 of A1 2.4e-6 to 8.2e-5, of B1 2.43e-4 to 2.01e-4, e_p1 of B1 5.6e-5 to 2.8e-5,
+of A1 -8e-6 to -1e-5: each moved by less than 1e-4 of the step, under A1's leak 1/(A beta) of 1.7e-3;
+0.5 ns steps gave 22.1 s and moved them as much (not taken: little more gained). sndr_comparator.sp with
+100 ps steps in place of 20 ps: the same strobes decided in both ramps (k 11 and 10 at tt), 2.6 s
+against 12.9 s. Result (head, tt, sample 0, commit 91c9cc4): 74.32 s user and 1.84 s system (76 CPU-s,
+162 before); ss_hot: 84.66 and 1.45 (86 CPU-s).
+### sndr with A(v) (finding Y1)
+The OTA deck measures each copy's secant gain at output offsets 0, +-0.3, +-0.5 ... +-0.9 V; the model
+takes A(v) in dB between them in both leak terms and holds the output at the curve's ends (architecture
+section 7). Figures (head, sample 0, commit 91c9cc4): tt 62.62 dB (A1's A(v) 68.27 dB at 0, 66.13 at
+0.7 V, 59.37 at 0.9 V; thermal_snr_db 66.81), ss_hot 62.62 dB (A1 66.70 at 0, 60.04 at 0.7, 50.20 at
+0.9 V; thermal_snr_db 66.31); every copy keeps a gain far above 1/beta_p2 out to 0.9 V at both corners,
+so v_max is 0.9 V (the last point measured). tt sample 1: 62.58 dB (trip point -5.28 mV). 846 at tt and
+ss_hot, sample 0 (commit dff2fac): 62.37 and 62.16 dB (thermal_snr_db 65.63 and 65.16 with B1 at one
+Cu1).
+### model_agreement at tt worse with the caps deck in antiphase (open)
+The caps deck now drives P and N in antiphase (finding Y3): on 846's extracted core B1's Cin/C2 reads
+1.0020 and C3/C2 1.0021 at tt (0.9956 and 0.9959 in phase), as a hand sum of the extracted couplings
+gives (docs: the model checked against the whole macro). Replaying the 1024-period tt record (846, no
+noise) gives 8.47 % with the new parameters against 4.31 % with the first cut's; B1's ratios alone make
+the difference (old ratios in the new set: 4.41 %). A search over B1's two ratios on the record's first
+400 periods fits Cin/C2 = 0.995 and C3/C2 = 1.001 (0.52 %): C3 is as the antiphase deck reads it, and
+B1's input transfer is some 0.7 % short of its capacitors in operation, the loss of the sampled input
+already seen under "Behavioural model" (about 0.35 % in A1 and in B1) and not held by the settle
+deck's e_p1. At ss_hot the same replay improved from 13.50 % (the first cut's model and parameters) to
+4.52 % (4.75 % with the clip at A(v)'s 6 dB point). Next: measure the charge that B1's Cin carries in
+operation (the sampled input at P1E falling against the charge delivered in p2) rather than the
+frozen-clock capacitance.
