@@ -222,17 +222,24 @@ def main():
     # the model's SNDR in each sndr run (signoff's table has no figure for a row where a run gave none)
     runs = sorted(glob.glob(os.path.join(spec, "sndr", "*", "command.log")))
     if runs:
-        grid = {}
+        grid, thermal = {}, {}
         for log in runs:
             where = os.path.basename(os.path.dirname(log))
             corner, _, sample = where.partition("_sample_")
-            v = _printed(log).get("sndr_db")
+            printed = _printed(log)
+            v = printed.get("sndr_db")
             grid.setdefault(corner, {})[sample or "0"] = "no value" if v is None else "%.2f" % v
+            v = printed.get("thermal_snr_db")
+            thermal.setdefault(corner, {})[sample or "0"] = "no value" if v is None else "%.2f" % v
         samples = sorted({k for c in grid for k in grid[c]})
         out += ["", "## SNDR of the model in each run", "",
                 "sndr_db printed by the sndr bench in each corner's mismatch samples of the same run (row sndr: "
                 "at least 60 dB; 'no value': the run printed none, its command.log says why).", ""]
         out += _table([[c] + [grid[c].get(k, "") for k in samples] for c in CORNERS if c in grid],
+                      ["corner"] + ["sample %s" % k for k in samples])
+        out += ["", "thermal_snr_db printed by the same runs: the in-band SNR of the cells' thermal noise alone "
+                "at -6 dBFS (architecture section 5 budgets at least 68 dB at 85 C).", ""]
+        out += _table([[c] + [thermal[c].get(k, "") for k in samples] for c in CORNERS if c in thermal],
                       ["corner"] + ["sample %s" % k for k in samples])
 
     # the model's parameters at the worst sndr run
