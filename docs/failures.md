@@ -558,3 +558,11 @@ deck's e_p1. At ss_hot the same replay improved from 13.50 % (the first cut's mo
 4.52 % (4.75 % with the clip at A(v)'s 6 dB point). Next: measure the charge that B1's Cin carries in
 operation (the sampled input at P1E falling against the charge delivered in p2) rather than the
 frozen-clock capacitance.
+### every sndr run finds its operating points (Y6): tt over four samples, the planted circuit fault
+head, tt, samples 1 to 4 (`--samples 4 -j 1`, code of 91c9cc4): 62.58, 62.77, 63.69, 62.76 dB
+(thermal_snr_db 66.80 to 66.82; trip points -5.28, 3.23, -1.53 mV and a fourth); sample 3, which found
+no operating point in the CI runs of a0b88c4 and da091b3, found all of them (its OTA decks: 13 to 17
+passes through dynamic gmin stepping, 0 to 5 through true gmin stepping, no source stepping, 4.1 to
+5.6 s each); 327 s user and 5 s system for the four runs. The planted circuit fault
+(tests/faults/delay_a_c3_unit.patch, applied with patch -p1 to a copy of head): A2's C3/C2 reads 0.7497
+and sndr_db at tt sample 0 falls from 62.62 to 30.87 dB (80.6 s user), so it still moves the model's figure.
