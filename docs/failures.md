@@ -560,7 +560,7 @@ operation (the sampled input at P1E falling against the charge delivered in p2) 
 frozen-clock capacitance.
 ### every sndr run finds its operating points (Y6): tt over four samples, the planted circuit fault
 head, tt, samples 1 to 4 (`--samples 4 -j 1`, code of 91c9cc4): 62.58, 62.77, 63.69, 62.76 dB
-(thermal_snr_db 66.80 to 66.82; trip points -5.28, 3.23, -1.53 mV and a fourth); sample 3, which found
+(thermal_snr_db 66.80 to 66.82; trip points -5.28, 3.23, -1.53 and 7.23 mV); sample 3, which found
 no operating point in the CI runs of a0b88c4 and da091b3, found all of them (its OTA decks: 13 to 17
 passes through dynamic gmin stepping, 0 to 5 through true gmin stepping, no source stepping, 4.1 to
 5.6 s each); 327 s user and 5 s system for the four runs. The planted circuit fault
