@@ -542,9 +542,13 @@ takes A(v) in dB between them in both leak terms and holds the output at the cur
 section 7). Figures (head, sample 0, commit 91c9cc4): tt 62.62 dB (A1's A(v) 68.27 dB at 0, 66.13 at
 0.7 V, 59.37 at 0.9 V; thermal_snr_db 66.81), ss_hot 62.62 dB (A1 66.70 at 0, 60.04 at 0.7, 50.20 at
 0.9 V; thermal_snr_db 66.31); every copy keeps a gain far above 1/beta_p2 out to 0.9 V at both corners,
-so v_max is 0.9 V (the last point measured). tt sample 1: 62.58 dB (trip point -5.28 mV). 846 at tt and
+so v_max is 0.9 V (the last point measured). The same parameters through the first cut's clip (A(0)
+everywhere, clipped where A(v) has fallen 6 dB: 0.77 to 0.83 V at tt, 0.62 to 0.68 V at ss_hot;
+model.clip_params): 62.58 and 62.14 dB; the first cut's 40 dB at ss_hot came from its clip at the
+incremental gain's 6 dB point (0.36 to 0.50 V), under the cells' peaks. tt sample 1: 62.58 dB (trip point
+-5.28 mV). 846 at tt and
 ss_hot, sample 0 (commit dff2fac): 62.37 and 62.16 dB (thermal_snr_db 65.63 and 65.16 with B1 at one
-Cu1).
+Cu1); with the clip 62.21 and 62.07 dB.
 ### model_agreement at tt worse with the caps deck in antiphase (open)
 The caps deck now drives P and N in antiphase (finding Y3): on 846's extracted core B1's Cin/C2 reads
 1.0020 and C3/C2 1.0021 at tt (0.9956 and 0.9959 in phase), as a hand sum of the extracted couplings
