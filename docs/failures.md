@@ -570,3 +570,8 @@ passes through dynamic gmin stepping, 0 to 5 through true gmin stepping, no sour
 5.6 s each); 327 s user and 5 s system for the four runs. The planted circuit fault
 (tests/faults/delay_a_c3_unit.patch, applied with patch -p1 to a copy of head): A2's C3/C2 reads 0.7497
 and sndr_db at tt sample 0 falls from 62.62 to 30.87 dB (80.6 s user), so it still moves the model's figure.
+### model_agreement on 256 periods at every corner (846, commit dff2fac)
+`signoff sim signoff/kagres.toml modulator --corner C`, sample 0: y1_rms_pct (A(v)) / with the clip: tt
+6.534 / 6.689 (missed, 3.235 in the CI run of a0b88c4), ss 2.164 / 2.161 (7.953), ss_hot 3.816 / 4.142
+(8.776), ff 4.950 / 5.181 (4.781). Cause of the tt miss as above (B1's ratios in antiphase against the
+loop's transfer in operation); ff is met by 0.05 %. Open: the row fails at tt.

@@ -78,3 +78,21 @@ The P-to-N couplings that change the sign are on B1's summing nodes: YP to B1SN 
 ss and ff for 1024 periods; mismatch samples; a record longer than 1024 periods. The circuit of this
 round (B1 2Cu1, and the OTA, bias and layout changes made beside it) was not run for 1024 periods: its
 layout had no extraction when these runs started.
+
+## model_agreement on the CI-length record (256 periods after VALID, tone on bin 65)
+
+`signoff sim signoff/kagres.toml modulator --corner C` on the same export of 846cde5 with this round's
+benches and model (commit dff2fac), sample 0, one run a corner; the bench characterises the corner beside
+its transient and replays its own record (row model_agreement: at most 5 % of full scale).
+
+| corner | y1_rms_pct (A(v)) | y1_rms_clip_pct (the clip at A(v)'s 6 dB point) | the CI run of a0b88c4 (first cut's model) |
+|---|---|---|---|
+| tt | 6.534 (missed) | 6.689 | 3.235 |
+| ss | 2.164 | 2.161 | 7.953 |
+| ss_hot | 3.816 | 4.142 | 8.776 |
+| ff | 4.950 | 5.181 | 4.781 |
+
+ss, whose detuning the first cut's caps deck (P and N in phase) could not place, is met with the deck in
+antiphase; ss_hot is met with A(v). tt is lost for the cause found on the 1024-period record above: in
+operation resonator 1's loop transfers some 0.6 % less than the frozen-clock capacitances read in
+antiphase (kagres design failures, model and sndr bench).
