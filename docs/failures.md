@@ -575,3 +575,7 @@ and sndr_db at tt sample 0 falls from 62.62 to 30.87 dB (80.6 s user), so it sti
 6.534 / 6.689 (missed, 3.235 in the CI run of a0b88c4), ss 2.164 / 2.161 (7.953), ss_hot 3.816 / 4.142
 (8.776), ff 4.950 / 5.181 (4.781). Cause of the tt miss as above (B1's ratios in antiphase against the
 loop's transfer in operation); ff is met by 0.05 %. Open: the row fails at tt.
+### sndr at ss and ff, sample 0 (head, commit 2cfbc9c)
+ss 63.21 dB (thermal_snr_db 68.49), 84.7 CPU-s; ff 62.11 dB (65.43), 72.1 CPU-s. Every operating point
+found; at ss B2's OTA deck still went to source stepping 7 times (8.2 s of the run; the other decks and
+corners none): its start is not yet one that Newton always reaches directly.
