@@ -579,3 +579,8 @@ loop's transfer in operation); ff is met by 0.05 %. Open: the row fails at tt.
 ss 63.21 dB (thermal_snr_db 68.49), 84.7 CPU-s; ff 62.11 dB (65.43), 72.1 CPU-s. Every operating point
 found; at ss B2's OTA deck still went to source stepping 7 times (8.2 s of the run; the other decks and
 corners none): its start is not yet one that Newton always reaches directly.
+### sndr at ss_hot over four samples (head, commit 2cfbc9c)
+`--samples 4 -j 1`: 63.14, 62.53, 63.27, 62.62 dB (thermal_snr_db 66.29 to 66.32); 304 s user and 5 s
+system for the four; every operating point found (B2's deck through source stepping once in sample 1,
+twice in sample 2). Not run this round: ss and ff over samples 1 to 4, and the sndr row's 16 runs under
+CI's load.
