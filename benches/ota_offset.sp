@@ -16,8 +16,8 @@ XM2 iref nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB vdda 0 iref pd nt1 nt2 nt3 nt4 ncas pcas vicm vicmb bias
 
 * one copy in its cell's p2 network; DC servos for the differential output (to zero) and the CM
-.subckt cellos vdda vddd vcm vicm ncas pcas pd res nt c2=3p cin=9p
-XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
+.subckt cellos vdda vddd vcm vicm ncas pcas pd res nt c2=3p cin=9p k=1
+XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota k={k}
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 C2P op sn {c2}
@@ -33,9 +33,9 @@ LCM cmd xo.cmg 1e9
 .ends
 
 XA1 vdda vddd vcm vicm ncas pcas pd res nt1 cellos c2=3p   cin=9p
-XB1 vdda vddd vcm vicm ncas pcas pd res nt2 cellos c2=1.5p cin=3p
-XA2 vdda vddd vcm vicm ncas pcas pd res nt3 cellos c2=1p   cin=3p
-XB2 vdda vddd vcm vicm ncas pcas pd res nt4 cellos c2=0.5p cin=1p
+XB1 vdda vddd vcm vicm ncas pcas pd res nt2 cellos c2=3p   cin=6p
+XA2 vdda vddd vcm vicm ncas pcas pd res nt3 cellos c2=1p   cin=3p k=0.4
+XB2 vdda vddd vcm vicm ncas pcas pd res nt4 cellos c2=0.5p cin=1p k=0.2
 
 .control
 set num_threads=1

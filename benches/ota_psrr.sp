@@ -10,8 +10,8 @@ VCM vcm 0 {vcm}
 VPD pd 0 0
 VRES res 0 0
 
-.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt c2=3p cu=1.5p crest=7.5p
-XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
+.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt c2=3p cu=1.5p crest=7.5p k=1
+XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota k={k}
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 C2P op sn {c2}
@@ -81,11 +81,11 @@ XL3 n3 ntload
 XBA1 vdda vbs pd nta1 ncasa1 pcasa1 vicma1 biasl1
 XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 cellp2 c2=3p   cu=1.5p crest=7.5p
 XBB1 vdda vbs pd ntb1 ncasb1 pcasb1 vicmb1 biasl2
-XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 cellp2 c2=1.5p cu=1.5p crest=1.5p
+XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 cellp2 c2=3p   cu=3p   crest=3p
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3
-XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 cellp2 c2=1p   cu=0.5p crest=2.5p
+XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 cellp2 c2=1p   cu=0.5p crest=2.5p k=0.4
 XBB2 vdda vbs pd ntb2 ncasb2 pcasb2 vicmb2 biasl4
-XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 cellp2 c2=0.5p cu=0.5p crest=0.5p
+XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 cellp2 c2=0.5p cu=0.5p crest=0.5p k=0.2
 
 .control
 set num_threads=1

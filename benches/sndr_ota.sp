@@ -16,8 +16,8 @@ VON von 0 {vddd}
 VOFF voff 0 0
 
 * one copy in its transfer-phase network: c2, cin per side; ut, ub switch units (topsw, tgate)
-.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on c2=3p cin=9p ut=18 ub=18
-XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
+.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on c2=3p cin=9p ut=18 ub=18 k=1
+XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota k={k}
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 BGT gt 0 V = v(vicm) + v(vddd)
@@ -96,14 +96,14 @@ XL3 n3 ntload
 XBA1 vdda vbs pd nta1 ncasa1 pcasa1 vicma1 biasl1
 XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 vod von voff a1sp a1sn a1op a1on cellp2 c2=3p cin=9p ut=18 ub=18
 XBB1 vdda vbs pd ntb1 ncasb1 pcasb1 vicmb1 biasl2
-XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 vod von voff b1sp b1sn b1op b1on cellp2 c2=1.5p cin=3p ut=6 ub=6
+XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 vod von voff b1sp b1sn b1op b1on cellp2 c2=3p cin=6p ut=12 ub=12
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3
-XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 vod von voff a2sp a2sn a2op a2on cellp2 c2=1p cin=3p ut=6 ub=6
+XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 vod von voff a2sp a2sn a2op a2on cellp2 c2=1p cin=3p ut=6 ub=6 k=0.4
 XBB2 vdda vbs pd ntb2 ncasb2 pcasb2 vicmb2 biasl4
-XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 vod von voff b2sp b2sn b2op b2on cellp2 c2=0.5p cin=1p ut=2 ub=2
+XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 vod von voff b2sp b2sn b2op b2on cellp2 c2=0.5p cin=1p ut=2 ub=2 k=0.2
 * sampling networks (p1), on copy A1's VICM
 XQA1 vddd vcm vicma1 von voff qa1 cellp1 c2=3p cin=9p ut=18 ub=18
-XQB1 vddd vcm vicma1 von voff qb1 cellp1 c2=1.5p cin=3p ut=6 ub=6
+XQB1 vddd vcm vicma1 von voff qb1 cellp1 c2=3p cin=6p ut=12 ub=12
 XQA2 vddd vcm vicma1 von voff qa2 cellp1 c2=1p cin=3p ut=6 ub=6
 XQB2 vddd vcm vicma1 von voff qb2 cellp1 c2=0.5p cin=1p ut=2 ub=2
 * gain: current into the summing nodes

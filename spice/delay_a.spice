@@ -1,9 +1,10 @@
 * delay_a: delay cell A of a resonator (A1 or A2), one OTA, a true z^-1: vA(n) = 0.5 u(n-1) + vB(n-1)
-* wu: unit MIM side, um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw: switch units per Cu (units=, never m=)
+* wu: unit MIM side, um (Cu = 2 fF/um^2 (wu + 0.15)^2); sw: switch units per Cu (units=, never m=);
+* k: the OTA's width scale (its tail current over 1.0 mA, so every copy runs at one current density)
 * SP..BYN: probe ports that benches probe or drive; a drawn cell labels them as pins (design review X1)
 .subckt delay_a XP XN DP DN YP YN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAIL NCAS PCAS PD VDDA VDDD VSS
-+ SP SN TP TN BXP BXN BYP BYN wu=27.24 sw=3
++ SP SN TP TN BXP BXN BYP BYN wu=27.24 sw=3 k=1
 
 * ---- P side ----
 * Cx = Cu, straight: +0.5 x; input sampled on the bottom plate in p1, to VCM in p2
@@ -82,5 +83,5 @@ CWOP OUTP VSS {0.1f*8*(wu+2)}
 CWON OUTN VSS {0.1f*8*(wu+2)}
 
 * ---- the OTA: SN on INP and SP on INN, so OUTP answers SP with the opposite sign ----
-XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RESD ota
+XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RESD ota k={k}
 .ends delay_a

@@ -3,10 +3,10 @@
 * capacitor non-linearity cancellation holds here. Probe ports on the last line (design review X1)
 * nu: units of wu per capacitor (Cin, C3, C2 alike, so the gains stay one). B1 takes 2 (2Cu1: its kT/C is
 * the largest noise term at ss_hot, design review Y2); mult={nu} gives the kit's mismatch of nu units.
-* sw: switch units per capacitor (3 per 1.5 pF)
+* sw: switch units per capacitor (3 per 1.5 pF); k: the OTA's width scale (its tail current over 1.0 mA)
 .subckt delay_b AP AN OUTP OUTN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAIL NCAS PCAS PD VDDA VDDD VSS
-+ SP SN TP TN BIP BIN wu=27.24 sw=3 nu=1
++ SP SN TP TN BIP BIN wu=27.24 sw=3 nu=1 k=1
 
 * ---- P side ----
 * Cin = nu Cu, crossed: -vA; the P side samples AN
@@ -64,5 +64,5 @@ CWTN TN VSS {0.1f*6*nu*(wu+2)}
 CWOP OUTP VSS {0.1f*8*(wu+2)}
 CWON OUTN VSS {0.1f*8*(wu+2)}
 
-XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RESD ota
+XOTA VDDA VSS SN SP OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RESD ota k={k}
 .ends delay_b

@@ -4,13 +4,13 @@
 + NTAILA NTAILB NCAS PCAS PD VDDA VDDD VSS
 XA2 XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILA NCAS PCAS PD VDDA VDDD VSS
-+ A2SP A2SN A2TP A2TN A2BXP A2BXN A2BYP A2BYN delay_a wu=15.66 sw=1
++ A2SP A2SN A2TP A2TN A2BXP A2BXN A2BYP A2BYN delay_a wu=15.66 sw=1 k=0.4
 * Cu2 = 0.5 pF (15.66 um): its noise is divided by resonator 1's in-band gain, 18 dB at least (R11).
-* A2 on NTAILA: 20 uA, 0.4 mA tail
+* A2 on NTAILA: 20 uA, 0.4 mA tail; its OTA at k = 0.4, the density of A1's
 XB2 AP AN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILB NCAS PCAS PD VDDA VDDD VSS
-+ B2SP B2SN B2TP B2TN B2BIP B2BIN delay_b wu=15.66 sw=1
-* B2 on NTAILB: 10 uA, 0.2 mA tail
++ B2SP B2SN B2TP B2TN B2BIP B2BIN delay_b wu=15.66 sw=1 k=0.2
+* B2 on NTAILB: 10 uA, 0.2 mA tail; its OTA at k = 0.2
 * cell A2's output to B2's input switches, about 6 pitches (106 um)
 CWAP AP VSS 10.6f
 CWAN AN VSS 10.6f

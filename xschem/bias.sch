@@ -83,13 +83,13 @@ C {devices/lab_pin.sym} 720 320 0 1 {name=l51 lab=X1}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l52 lab=PCB}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l53 lab=NTAIL1}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l54 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 200 0 0 {name=MP2 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 200 0 0 {name=MP2 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 170 0 1 {name=l55 lab=VDDS}
 C {devices/lab_pin.sym} 1030 200 0 0 {name=l56 lab=PG}
 C {devices/lab_pin.sym} 1070 230 0 1 {name=l57 lab=X2}
 C {devices/lab_pin.sym} 1070 200 0 1 {name=l58 lab=VDDA}
-T {m=3: 30 uA (B1 0.6 mA: its p1 drive of A1 Cy; 0.8 mA read slower, 21.8 ns)} 1120 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 350 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=5: 50 uA (B1 1.0 mA, as A1: its capacitors are 2Cu1, twice the load of the 0.6 mA cut)} 1120 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 350 0 0 {name=MPC2 L=0.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1070 320 0 1 {name=l59 lab=X2}
 C {devices/lab_pin.sym} 1030 350 0 0 {name=l60 lab=PCB}
 C {devices/lab_pin.sym} 1070 380 0 1 {name=l61 lab=NTAIL2}
@@ -202,11 +202,11 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=l214 lab=PG}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l215 lab=NCAS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l216 lab=VDDA}
 T {as MPG x 6 (m=12): 50 uA into the NCAS stack; it charges the 8 pF of OTA cascode gates at wake, and the node's R (RN + D1N + RTN, about 10 k) sets tau 80 ns: start-up 0.39 us} 3670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=4.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 400 0 0 {name=RN L=2.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 370 0 1 {name=l217 lab=NCAS}
 C {devices/lab_pin.sym} 3600 430 0 1 {name=l218 lab=VN}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l219 lab=VSS}
-T {L = 4.59 (about 6.3 k with its contacts): NCAS = VICM + 50 uA * RN, about 0.30 V (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
+T {L = 2.9 (about 4.4 k with its contacts): NCAS = VICM + 50 uA * RN, about 0.22 V: the best gain at +-0.75 V for the OTA at 0.63 uA/um in its loads, every corner (the OTA cascode sits a drain margin above the input device, so the shift is a constant, not a Vgs)} 3670 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 600 0 0 {name=D1N L=0.5 W=2.55 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l220 lab=VN}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l221 lab=VN}
@@ -286,17 +286,17 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=115 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 36/0.5 at about 72 uA (2 uA/um), replica of the OTA load (300/0.5 at 0.5 mA in A1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=3.24 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pfet_01v8 115/0.5 at about 72 uA (0.63 uA/um), replica of the OTA load (800/0.5 at 0.5 mA at k = 1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 3.24 (about 4.8 k with its contacts): PCAS = PR - 72 uA * RP, the load's Vsd of about 0.33 V; 72 uA so that RP and the 6 pF of PMOS cascode gates settle with tau about 50 ns (start-up 0.4 us)} 5670 380 0 0 0.2 0.2 {}
+T {L = 2.2 (about 3.6 k with its contacts): PCAS = PR - 72 uA * RP, the load's Vsd of about 0.26 V (VDDA - PCAS 1.2 V at ss_hot, 1.4 V at ss: the window of the gain at +-0.75 V follows the load's Vsg); 72 uA so that RP and the 6 pF of PMOS cascode gates settle with tau about 50 ns (start-up 0.4 us)} 5670 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
-K {}
+K {type=subcircuit template="k=1"}
 V {}
 S {}
 E {}
@@ -19,75 +19,76 @@ C {devices/ipin.sym} -600 -470 0 0 {name=p12 lab=PCAS}
 C {devices/ipin.sym} -600 -440 0 0 {name=p13 lab=PD}
 C {devices/ipin.sym} -600 -410 0 0 {name=p14 lab=RES}
 T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up drives OUTP up.} -600 -900 0 0 0.3 0.3 {}
+T {k: width scale of the signal path and its replicas (W and nf times k, finger widths kept; k = 1 is a 1.0 mA tail): each copy runs at the same current density, so the shared NCAS and PCAS fit every copy (W5). A1, B1 k = 1; A2 0.4; B2 0.2.} -600 -930 0 0 0.3 0.3 {}
 T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'150*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 5 * 0.29'" pd="'2*int((30*k+1)/2) * (5 + 0.29)'" as="'int((30*k+2)/2) * 5 * 0.29'" ps="'2*int((30*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (150*k)'" nrs="'0.29 / (150*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=SRC}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MIP: input, 3.3 uA/um at A1: gm/Id 13 for 6 mS at ss_hot; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MIP: input, 3.3 uA/um (150 um at k = 1, 1.0 mA): gm/Id 13 for 6 mS at ss_hot; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W="'150*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 5 * 0.29'" pd="'2*int((30*k+1)/2) * (5 + 0.29)'" as="'int((30*k+2)/2) * 5 * 0.29'" ps="'2*int((30*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (150*k)'" nrs="'0.29 / (150*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=X1P}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=SRC}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=INN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 T {MIN: input, matched to MIP} 820 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=0.75 W="'300*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 10 * 0.29'" pd="'2*int((30*k+1)/2) * (10 + 0.29)'" as="'int((30*k+2)/2) * 10 * 0.29'" ps="'2*int((30*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (300*k)'" nrs="'0.29 / (300*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l10 lab=X1N}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=NCAS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=VSS}
-T {MCN: NMOS cascode, L 1 for gm/gds 75; LVT keeps NCAS low so the output swings down to 0.6 V} 1520 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MCN: NMOS cascode, LVT 300/0.75: W/L of 400/1 (Vdsat 0.12 V at 1.7 uA/um, low output to VCM - 0.375 V at ss_hot) at 56 % of its gate area (its noise through the X node's capacitance); LVT keeps NCAS low} 1520 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=0.75 W="'300*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 10 * 0.29'" pd="'2*int((30*k+1)/2) * (10 + 0.29)'" as="'int((30*k+2)/2) * 10 * 0.29'" ps="'2*int((30*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (300*k)'" nrs="'0.29 / (300*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l14 lab=X1P}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=NCAS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l16 lab=VSS}
 T {MCP: NMOS cascode, matched to MCN} 2220 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPCN L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPCN L=0.5 W="'800*k'" nf="'80*k'" mult=1 ad="'int((80*k+1)/2) * 10 * 0.29'" pd="'2*int((80*k+1)/2) * (10 + 0.29)'" as="'int((80*k+2)/2) * 10 * 0.29'" ps="'2*int((80*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (800*k)'" nrs="'0.29 / (800*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l17 lab=YN}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l18 lab=OUTN}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l19 lab=PCAS}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l20 lab=VDDA}
-T {MPCN: PMOS cascode, standard Vt: gm/gds 55 against 15 for LVT; 1.7 uA/um for Vdsat 0.16 V} 2920 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPCP L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MPCN: PMOS cascode, standard Vt: gm/gds 55 against 15 for LVT; 0.63 uA/um for Vdsat 0.11 V (300 um left 0.1 V at +-0.75 V, ss_hot)} 2920 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPCP L=0.5 W="'800*k'" nf="'80*k'" mult=1 ad="'int((80*k+1)/2) * 10 * 0.29'" pd="'2*int((80*k+1)/2) * (10 + 0.29)'" as="'int((80*k+2)/2) * 10 * 0.29'" ps="'2*int((80*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (800*k)'" nrs="'0.29 / (800*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l21 lab=YP}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l22 lab=OUTP}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l23 lab=PCAS}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l24 lab=VDDA}
 T {MPCP: PMOS cascode, matched to MPCN} 3620 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLN L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MLN L=0.5 W="'800*k'" nf="'80*k'" mult=1 ad="'int((80*k+1)/2) * 10 * 0.29'" pd="'2*int((80*k+1)/2) * (10 + 0.29)'" as="'int((80*k+2)/2) * 10 * 0.29'" ps="'2*int((80*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (800*k)'" nrs="'0.29 / (800*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=YN}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=CMG}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=VDDA}
-T {MLN: load, standard Vt (LVT ro too low for 66 dB), 1.7 uA/um: Vdsat 0.16 V; gate is the CMFB node} 120 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MLP L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MLN: load, standard Vt (LVT ro too low for 66 dB), 0.63 uA/um: Vdsat 0.11 V, so load and cascode fit the 0.385 V over VCM + 0.375 V at ss_hot; gate is the CMFB node} 120 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MLP L=0.5 W="'800*k'" nf="'80*k'" mult=1 ad="'int((80*k+1)/2) * 10 * 0.29'" pd="'2*int((80*k+1)/2) * (10 + 0.29)'" as="'int((80*k+2)/2) * 10 * 0.29'" ps="'2*int((80*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (800*k)'" nrs="'0.29 / (800*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l30 lab=YP}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l31 lab=CMG}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l32 lab=VDDA}
 T {MLP: load, matched to MLN} 820 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MT L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MT L=0.5 W="'300*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 10 * 0.29'" pd="'2*int((30*k+1)/2) * (10 + 0.29)'" as="'int((30*k+2)/2) * 10 * 0.29'" ps="'2*int((30*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (300*k)'" nrs="'0.29 / (300*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l33 lab=SRC}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l34 lab=TS}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l35 lab=NTAIL}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l36 lab=VSS}
 T {MT: tail, 20 x MD, 3.3 uA/um: Vdsat 0.1 V under a 0.2 V Vds} 1520 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MTX L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MTX L=0.5 W="'150*k'" nf="'15*k'" mult=1 ad="'int((15*k+1)/2) * 10 * 0.29'" pd="'2*int((15*k+1)/2) * (10 + 0.29)'" as="'int((15*k+2)/2) * 10 * 0.29'" ps="'2*int((15*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (150*k)'" nrs="'0.29 / (150*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l37 lab=TS}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l39 lab=PDB}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l40 lab=VSS}
 T {MTX: PD series cut-off, standard Vt: 15 mV drop, copied in MDX and MRX} 2220 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MD L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MD L=0.5 W="'15*k'" nf="1" mult=1 ad="'15*k * 0.29'" pd="'2*(15*k + 0.29)'" as="'15*k * 0.29'" ps="'2*(15*k + 0.29)'" nrd="'0.29 / (15*k)'" nrs="'0.29 / (15*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l41 lab=NDR}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l42 lab=NDS}
 C {devices/lab_pin.sym} 2780 300 0 0 {name=l43 lab=NTAIL}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l44 lab=VSS}
 T {MD: NTAIL diode, 1/20 of MT; drain on NDR, the replica pair's source, so it sees the tail's 0.2 V Vds, not its own Vgs} 2920 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MDX L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MDX L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 270 0 1 {name=l45 lab=NDS}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l47 lab=PDB}
@@ -99,31 +100,31 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l51 lab=PDA}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
 T {MNPD: PD: NTAIL to VSS, every mirror off} 120 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MRL L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=MRL L=0.5 W="'80*k'" nf="'10*k'" mult=1 ad="'int((10*k+1)/2) * 8 * 0.29'" pd="'2*int((10*k+1)/2) * (8 + 0.29)'" as="'int((10*k+2)/2) * 8 * 0.29'" ps="'2*int((10*k+2)/2) * (8 + 0.29)'" nrd="'0.29 / (80*k)'" nrs="'0.29 / (80*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 1 {name=l53 lab=VDDA}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l54 lab=RB}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l55 lab=VBP}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l56 lab=VDDA}
 T {MRL: replica load, 1/10 of MLN} 820 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MRC L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MRC L=0.5 W="'80*k'" nf="'10*k'" mult=1 ad="'int((10*k+1)/2) * 8 * 0.29'" pd="'2*int((10*k+1)/2) * (8 + 0.29)'" as="'int((10*k+2)/2) * 8 * 0.29'" ps="'2*int((10*k+2)/2) * (8 + 0.29)'" nrd="'0.29 / (80*k)'" nrs="'0.29 / (80*k)'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l57 lab=RB}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l59 lab=PCAS}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l60 lab=VDDA}
 T {MRC: replica cascode, 1/10 of MPCN: MRL sees the load Vds} 1520 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=0.75 W="'30*k'" nf="'5*k'" mult=1 ad="'int((5*k+1)/2) * 6 * 0.29'" pd="'2*int((5*k+1)/2) * (6 + 0.29)'" as="'int((5*k+2)/2) * 6 * 0.29'" ps="'2*int((5*k+2)/2) * (6 + 0.29)'" nrd="'0.29 / (30*k)'" nrs="'0.29 / (30*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l61 lab=VBP}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=RN}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l63 lab=NCAS}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l64 lab=VSS}
-T {MRN: replica NMOS cascode, 1/10 of MCN} 2220 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MRS L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRN: replica NMOS cascode, 1/10 of MCN (5 fingers, so that k = 0.2 keeps one)} 2220 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MRS L=0.5 W="'15*k'" nf="1" mult=1 ad="'15*k * 0.29'" pd="'2*(15*k + 0.29)'" as="'15*k * 0.29'" ps="'2*(15*k + 0.29)'" nrd="'0.29 / (15*k)'" nrs="'0.29 / (15*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l65 lab=RS}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l66 lab=RSX}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l67 lab=NTAIL}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l68 lab=VSS}
 T {MRS: replica sink, = MD: 1/20 of the tail, 1/10 of a side; its drain RS sits under the input replica MRIP/MRIN, so it sees the tail Vds of MT} 2920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MRX L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MRX L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 570 0 1 {name=l69 lab=RSX}
 C {devices/lab_pin.sym} 3520 630 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 3480 600 0 0 {name=l71 lab=PDB}
@@ -403,25 +404,25 @@ C {devices/lab_pin.sym} 2820 3030 0 1 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l251 lab=PRE}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l252 lab=VSS}
 T {MIPREN: inverter pull-down, L 0.5 for PD leakage} 2920 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 2970 0 1 {name=l253 lab=NTAIL}
 C {devices/lab_pin.sym} 3520 3030 0 1 {name=l254 lab=NDR}
 C {devices/lab_pin.sym} 3480 3000 0 0 {name=l255 lab=INP}
 C {devices/lab_pin.sym} 3520 3000 0 1 {name=l256 lab=VSS}
 T {MDRP: input replica, 1/20 of MIP at its 3.3 uA/um: NDR follows SRC, the tail's drain} 3620 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l257 lab=NTAIL}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l258 lab=NDR}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l259 lab=INN}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l260 lab=VSS}
 T {MDRN: as MDRP on INN; the pair's sum does not move with the differential input} 120 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 3270 0 1 {name=l261 lab=RN}
 C {devices/lab_pin.sym} 720 3330 0 1 {name=l262 lab=RS}
 C {devices/lab_pin.sym} 680 3300 0 0 {name=l263 lab=INP}
 C {devices/lab_pin.sym} 720 3300 0 1 {name=l264 lab=VSS}
 T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3270 0 1 {name=l265 lab=RN}
 C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}
 C {devices/lab_pin.sym} 1380 3300 0 0 {name=l267 lab=INN}
