@@ -1,5 +1,5 @@
 * ota_network: the OTA copies in their delay cells' networks with the real bias block (ota_loop, ota_swing)
-* A1 50 uA NTAIL, Cu 1.5 pF; B1 50 uA, 3 pF (2Cu1); A2 20 uA, 0.5 pF; B2 10 uA, 0.5 pF; frozen as in p2 and p1.
+* A1 60 uA NTAIL, Cu 1.5 pF; B1 50 uA, 3 pF (2Cu1); A2 20 uA, 0.5 pF; B2 10 uA, 0.5 pF; frozen as in p2 and p1.
 * slow servos (1e9 H) hold vod and the output CM: DC only. beta and A from current injections at the
 * output and summing node, T = -A beta; the same for the CM loop at the CMFB node
 .param vod=0
@@ -59,7 +59,7 @@ ICG 0 xo.cmg dc 0 ac {icg}
 
 * A1 copy with its outputs shorted to AC ground: gm = short-circuit output current over input
 .subckt gmcell vdda vddd vcm vicm ncas pcas pd res vodn nt
-XO vdda 0 ip in op on vcm p1 p2 nt ncas pcas pd res ota
+XO vdda 0 ip in op on vcm p1 p2 nt ncas pcas pd res ota k=1.2
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 CSP op osp 1
@@ -87,7 +87,7 @@ XM2 iref nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .subckt ntload nt
 XM nt nt 0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends
-* line 1 (A1, 50 uA), 2 (B1, 50 uA), 3 (A2, 20 uA), 4 (B2, 10 uA); OTA width scale k: 1, 1, 0.4, 0.2
+* line 1 (A1, 60 uA), 2 (B1, 50 uA), 3 (A2, 20 uA), 4 (B2, 10 uA); OTA width scale k: 1.2, 1, 0.4, 0.2
 .subckt biasl1 vdda vbs pd nt ncas pcas vicm
 XI vbs iref irefsink
 XB vdda 0 iref pd nt n2 n3 n4 ncas pcas vicm vicmb bias
@@ -121,9 +121,9 @@ XL3 n3 ntload
 XBGM vdda vbs pd ntgm ncasgm pcasgm vicmgm biasl1
 XGM vdda vddd vcm vicmgm ncasgm pcasgm pd res vodgm ntgm gmcell
 XBXA1P2 vdda vbs pd ntxa1p2 ncasxa1p2 pcasxa1p2 vicmxa1p2 biasl1
-XA1P2 vdda vddd vcm vicmxa1p2 ncasxa1p2 pcasxa1p2 pd res vodxa1p2 ntxa1p2 cell c2=3p   cin=9p  cl=0.2p ph2=1
+XA1P2 vdda vddd vcm vicmxa1p2 ncasxa1p2 pcasxa1p2 pd res vodxa1p2 ntxa1p2 cell c2=3p   cin=9p  cl=0.2p ph2=1 k=1.2
 XBXA1P1 vdda vbs pd ntxa1p1 ncasxa1p1 pcasxa1p1 vicmxa1p1 biasl1
-XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodxa1p1 ntxa1p1 cell c2=3p   cin=0   cl=6.2p ph2=0
+XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodxa1p1 ntxa1p1 cell c2=3p   cin=0   cl=6.2p ph2=0 k=1.2
 XBXB1P2 vdda vbs pd ntxb1p2 ncasxb1p2 pcasxb1p2 vicmxb1p2 biasl2
 XB1P2 vdda vddd vcm vicmxb1p2 ncasxb1p2 pcasxb1p2 pd res vodxb1p2 ntxb1p2 cell c2=3p   cin=6p  cl=0.2p ph2=1
 XBXB1P1 vdda vbs pd ntxb1p1 ncasxb1p1 pcasxb1p1 vicmxb1p1 biasl2

@@ -32,7 +32,7 @@ BCM cmd 0 V = V(vdda) - 1.2 + max(-0.6, min(0.6, 20*(0.5*(V(op) + V(on)) - V(vcm
 LCM cmd xo.cmg 1e9
 .ends
 
-XA1 vdda vddd vcm vicm ncas pcas pd res nt1 cellos c2=3p   cin=9p
+XA1 vdda vddd vcm vicm ncas pcas pd res nt1 cellos c2=3p   cin=9p k=1.2
 XB1 vdda vddd vcm vicm ncas pcas pd res nt2 cellos c2=3p   cin=6p
 XA2 vdda vddd vcm vicm ncas pcas pd res nt3 cellos c2=1p   cin=3p k=0.4
 XB2 vdda vddd vcm vicm ncas pcas pd res nt4 cellos c2=0.5p cin=1p k=0.2

@@ -79,7 +79,7 @@ XL3 n3 ntload
 .ends
 
 XBA1 vdda vbs pd nta1 ncasa1 pcasa1 vicma1 biasl1
-XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 cellp2 c2=3p   cu=1.5p crest=7.5p
+XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 cellp2 c2=3p   cu=1.5p crest=7.5p k=1.2
 XBB1 vdda vbs pd ntb1 ncasb1 pcasb1 vicmb1 biasl2
 XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 cellp2 c2=3p   cu=3p   crest=3p
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3

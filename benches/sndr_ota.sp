@@ -94,7 +94,7 @@ XL3 n3 ntload
 * cell A: C2 = 2Cu, input side 6Cu, switches 6 units per Cu of 0.5 pF... as the delay cells: 6*sw units
 * cell B: C2 = Cu, input side 2Cu, 2*sw units; resonator 1: Cu1 = 1.5 pF, sw = 3; resonator 2: 0.5 pF, 1
 XBA1 vdda vbs pd nta1 ncasa1 pcasa1 vicma1 biasl1
-XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 vod von voff a1sp a1sn a1op a1on cellp2 c2=3p cin=9p ut=18 ub=18
+XA1 vdda vddd vcm vicma1 ncasa1 pcasa1 pd res nta1 vod von voff a1sp a1sn a1op a1on cellp2 c2=3p cin=9p ut=18 ub=18 k=1.2
 XBB1 vdda vbs pd ntb1 ncasb1 pcasb1 vicmb1 biasl2
 XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 vod von voff b1sp b1sn b1op b1on cellp2 c2=3p cin=6p ut=12 ub=12
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3

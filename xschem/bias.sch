@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l44 lab=PDB}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l45 lab=PG}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l46 lab=VDDA}
 T {PD: PG (and PX, PCB through R1) to VDDA} 370 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MP1 L=1 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l47 lab=VDDS}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l48 lab=PG}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l50 lab=VDDA}
-T {m=5: 50 uA (A1 1.0 mA: more costs the gain at +-0.5 V, 58.9 dB at 1.2 mA at ss_hot)} 770 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {m=6: 60 uA (A1 1.2 mA, its OTA at k = 1.2: settling at ss_hot with room for the drawn core)} 770 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 350 0 0 {name=MPC1 L=0.5 W=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l51 lab=X1}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l52 lab=PCB}
 C {devices/lab_pin.sym} 720 380 0 1 {name=l53 lab=NTAIL1}

@@ -22,25 +22,25 @@ T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up dr
 T {k: width scale of the signal path and its replicas (W and nf times k, finger widths kept; k = 1 is a 1.0 mA tail): each copy runs at the same current density, so the shared NCAS and PCAS fit every copy (W5). A1, B1 k = 1; A2 0.4; B2 0.2.} -600 -930 0 0 0.3 0.3 {}
 T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'150*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 5 * 0.29'" pd="'2*int((30*k+1)/2) * (5 + 0.29)'" as="'int((30*k+2)/2) * 5 * 0.29'" ps="'2*int((30*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (150*k)'" nrs="'0.29 / (150*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'250*k'" nf="'50*k'" mult=1 ad="'int((50*k+1)/2) * 5 * 0.29'" pd="'2*int((50*k+1)/2) * (5 + 0.29)'" as="'int((50*k+2)/2) * 5 * 0.29'" ps="'2*int((50*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=SRC}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MIP: input, 3.3 uA/um (150 um at k = 1, 1.0 mA): gm/Id 13 for 6 mS at ss_hot; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W="'150*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 5 * 0.29'" pd="'2*int((30*k+1)/2) * (5 + 0.29)'" as="'int((30*k+2)/2) * 5 * 0.29'" ps="'2*int((30*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (150*k)'" nrs="'0.29 / (150*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MIP: input, 2 uA/um (250 um at k = 1, 1.0 mA): gm/Id 15; 150 um left A1's p2 noise 3 % higher and its settling slower; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W="'250*k'" nf="'50*k'" mult=1 ad="'int((50*k+1)/2) * 5 * 0.29'" pd="'2*int((50*k+1)/2) * (5 + 0.29)'" as="'int((50*k+2)/2) * 5 * 0.29'" ps="'2*int((50*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=X1P}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=SRC}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=INN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
 T {MIN: input, matched to MIP} 820 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=0.75 W="'300*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 10 * 0.29'" pd="'2*int((30*k+1)/2) * (10 + 0.29)'" as="'int((30*k+2)/2) * 10 * 0.29'" ps="'2*int((30*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (300*k)'" nrs="'0.29 / (300*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MCN L=0.6 W="'250*k'" nf="'25*k'" mult=1 ad="'int((25*k+1)/2) * 10 * 0.29'" pd="'2*int((25*k+1)/2) * (10 + 0.29)'" as="'int((25*k+2)/2) * 10 * 0.29'" ps="'2*int((25*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l10 lab=X1N}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l11 lab=NCAS}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 lab=VSS}
-T {MCN: NMOS cascode, LVT 300/0.75: W/L of 400/1 (Vdsat 0.12 V at 1.7 uA/um, low output to VCM - 0.375 V at ss_hot) at 56 % of its gate area (its noise through the X node's capacitance); LVT keeps NCAS low} 1520 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=0.75 W="'300*k'" nf="'30*k'" mult=1 ad="'int((30*k+1)/2) * 10 * 0.29'" pd="'2*int((30*k+1)/2) * (10 + 0.29)'" as="'int((30*k+2)/2) * 10 * 0.29'" ps="'2*int((30*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (300*k)'" nrs="'0.29 / (300*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MCN: NMOS cascode, LVT 250/0.6: Vdsat 0.12 V at 2 uA/um (low output to VCM - 0.375 V at ss_hot); a small gate area keeps the X node's pole high and the cascode's noise through it low (300/0.75: A1 settled 2 ns slower); LVT keeps NCAS low} 1520 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MCP L=0.6 W="'250*k'" nf="'25*k'" mult=1 ad="'int((25*k+1)/2) * 10 * 0.29'" pd="'2*int((25*k+1)/2) * (10 + 0.29)'" as="'int((25*k+2)/2) * 10 * 0.29'" ps="'2*int((25*k+2)/2) * (10 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l14 lab=X1P}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l15 lab=NCAS}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1420 630 0 1 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l59 lab=PCAS}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l60 lab=VDDA}
 T {MRC: replica cascode, 1/10 of MPCN: MRL sees the load Vds} 1520 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=0.75 W="'30*k'" nf="'5*k'" mult=1 ad="'int((5*k+1)/2) * 6 * 0.29'" pd="'2*int((5*k+1)/2) * (6 + 0.29)'" as="'int((5*k+2)/2) * 6 * 0.29'" ps="'2*int((5*k+2)/2) * (6 + 0.29)'" nrd="'0.29 / (30*k)'" nrs="'0.29 / (30*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MRN L=0.6 W="'25*k'" nf="'5*k'" mult=1 ad="'int((5*k+1)/2) * 5 * 0.29'" pd="'2*int((5*k+1)/2) * (5 + 0.29)'" as="'int((5*k+2)/2) * 5 * 0.29'" ps="'2*int((5*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (25*k)'" nrs="'0.29 / (25*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l61 lab=VBP}
 C {devices/lab_pin.sym} 2120 630 0 1 {name=l62 lab=RN}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l63 lab=NCAS}
@@ -404,25 +404,25 @@ C {devices/lab_pin.sym} 2820 3030 0 1 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l251 lab=PRE}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l252 lab=VSS}
 T {MIPREN: inverter pull-down, L 0.5 for PD leakage} 2920 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 2970 0 1 {name=l253 lab=NTAIL}
 C {devices/lab_pin.sym} 3520 3030 0 1 {name=l254 lab=NDR}
 C {devices/lab_pin.sym} 3480 3000 0 0 {name=l255 lab=INP}
 C {devices/lab_pin.sym} 3520 3000 0 1 {name=l256 lab=VSS}
-T {MDRP: input replica, 1/20 of MIP at its 3.3 uA/um: NDR follows SRC, the tail's drain} 3620 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MDRP: input replica, 1/20 of MIP at its density: NDR follows SRC, the tail's drain} 3620 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l257 lab=NTAIL}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l258 lab=NDR}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l259 lab=INN}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l260 lab=VSS}
 T {MDRN: as MDRP on INN; the pair's sum does not move with the differential input} 120 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 3270 0 1 {name=l261 lab=RN}
 C {devices/lab_pin.sym} 720 3330 0 1 {name=l262 lab=RS}
 C {devices/lab_pin.sym} 680 3300 0 0 {name=l263 lab=INP}
 C {devices/lab_pin.sym} 720 3300 0 1 {name=l264 lab=VSS}
 T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W="'7.5*k'" nf="1" mult=1 ad="'7.5*k * 0.29'" pd="'2*(7.5*k + 0.29)'" as="'7.5*k * 0.29'" ps="'2*(7.5*k + 0.29)'" nrd="'0.29 / (7.5*k)'" nrs="'0.29 / (7.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3270 0 1 {name=l265 lab=RN}
 C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}
 C {devices/lab_pin.sym} 1380 3300 0 0 {name=l267 lab=INN}
