@@ -16,10 +16,11 @@ VM3 nt3 d3 0
 XL3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VM4 nt4 d4 0
 XL4 d4 d4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the four OTAs' cascode and replica gates: about 0.96 pF per NMOS cascode 200/1, 0.72 pF per PMOS
-* cascode 300/0.5 at tt, eight of each
-CN ncas 0 8p
-CP pcas 0 6p
+* the four OTAs' cascode and replica gates, about 4.8 fF/um^2 of gate at tt: per unit of k two NMOS
+* cascodes 250/0.6 and the replica 25/0.6 (315 um^2), two PMOS cascodes 800/0.5 and the replica 80/0.5
+* (840 um^2); k = 1.2 + 1 + 0.4 + 0.2 = 2.8 in all
+CN ncas 0 4.3p
+CP pcas 0 11.3p
 CV vicm 0 20p
 * VICMB: the top cell's 5 pF and the boosters' precharge, 0.43 mA peak each 25 ns phase (1.35 pC, 54 uA
 * mean, the clock generator's shape; in mA as volts on ldw), off while PD is high

@@ -286,23 +286,23 @@ C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
 C {devices/lab_pin.sym} 5020 630 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 5020 600 0 1 {name=l270 lab=VSS}
 T {NB to VSS in PD: the PCAS sink off} 5070 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=115 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 200 0 0 {name=MPR L=0.5 W=172 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 170 0 1 {name=l271 lab=VDDA}
 C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
-T {pfet_01v8 115/0.5 at about 72 uA (0.63 uA/um), replica of the OTA load (800/0.5 at 0.5 mA at k = 1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {pfet_01v8 172/0.5 at about 108 uA (0.63 uA/um), replica of the OTA load (800/0.5 at 0.5 mA at k = 1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=1.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 2.2 (about 3.6 k with its contacts): PCAS = PR - 72 uA * RP, the load's Vsd of about 0.26 V (VDDA - PCAS 1.2 V at ss_hot, 1.4 V at ss: the window of the gain at +-0.75 V follows the load's Vsg); 72 uA so that RP and the 6 pF of PMOS cascode gates settle with tau about 50 ns (start-up 0.4 us)} 5670 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 1.1 (about 2.4 k with its contacts): PCAS = PR - 108 uA * RP, the load's Vsd of about 0.26 V (VDDA - PCAS 1.2 V at ss_hot, 1.4 V at ss: the window of the gain at +-0.75 V follows the load's Vsg); 108 uA so that RP and the 11 pF of PMOS cascode gates settle with tau about 35 ns} 5670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l280 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l281 lab=VSS}
-T {MNB x 12 (m=12): 72 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V); it pulls PCAS down from VDDA at wake} 5670 580 0 0 0.2 0.2 {}
+T {MNB x 18 (m=18): 108 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V); it pulls PCAS (11 pF of cascode gates) down from VDDA at wake: 72 uA took 0.46 us at tt} 5670 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6100 200 0 0 {name=MPU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 170 0 1 {name=l282 lab=VDDA}
 C {devices/lab_pin.sym} 6080 200 0 0 {name=l283 lab=PDB}
