@@ -22,13 +22,13 @@ T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up dr
 T {k: width scale of the signal path and its replicas (W and nf times k, finger widths kept; k = 1 is a 1.0 mA tail): each copy runs at the same current density, so the shared NCAS and PCAS fit every copy (W5). A1, B1 k = 1; A2 0.4; B2 0.2.} -600 -930 0 0 0.3 0.3 {}
 T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'250*k'" nf="'50*k'" mult=1 ad="'int((50*k+1)/2) * 5 * 0.29'" pd="'2*int((50*k+1)/2) * (5 + 0.29)'" as="'int((50*k+2)/2) * 5 * 0.29'" ps="'2*int((50*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'350*k'" nf="'70*k'" mult=1 ad="'int((70*k+1)/2) * 5 * 0.29'" pd="'2*int((70*k+1)/2) * (5 + 0.29)'" as="'int((70*k+2)/2) * 5 * 0.29'" ps="'2*int((70*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (350*k)'" nrs="'0.29 / (350*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X1N}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=SRC}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {MIP: input, 2 uA/um (250 um at k = 1, 1.0 mA): gm/Id 15; 150 um left A1's p2 noise 3 % higher and its settling slower; L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W="'250*k'" nf="'50*k'" mult=1 ad="'int((50*k+1)/2) * 5 * 0.29'" pd="'2*int((50*k+1)/2) * (5 + 0.29)'" as="'int((50*k+2)/2) * 5 * 0.29'" ps="'2*int((50*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (250*k)'" nrs="'0.29 / (250*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MIP: input, 1.4 uA/um (350 um at k = 1, 1.0 mA), near weak inversion: the loads' and cascodes' noise against its gm (p2 noise at ss_hot: 150 um 209 uV, 250 um 199, 350 um 195 in A1); L 0.5 for offset and ro; own instance per side} 120 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MIN L=0.5 W="'350*k'" nf="'70*k'" mult=1 ad="'int((70*k+1)/2) * 5 * 0.29'" pd="'2*int((70*k+1)/2) * (5 + 0.29)'" as="'int((70*k+2)/2) * 5 * 0.29'" ps="'2*int((70*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (350*k)'" nrs="'0.29 / (350*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 lab=X1P}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l6 lab=SRC}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 lab=INN}
@@ -404,25 +404,25 @@ C {devices/lab_pin.sym} 2820 3030 0 1 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l251 lab=PRE}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l252 lab=VSS}
 T {MIPREN: inverter pull-down, L 0.5 for PD leakage} 2920 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3000 0 0 {name=MDRP L=0.5 W="'17.5*k'" nf="1" mult=1 ad="'17.5*k * 0.29'" pd="'2*(17.5*k + 0.29)'" as="'17.5*k * 0.29'" ps="'2*(17.5*k + 0.29)'" nrd="'0.29 / (17.5*k)'" nrs="'0.29 / (17.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 2970 0 1 {name=l253 lab=NTAIL}
 C {devices/lab_pin.sym} 3520 3030 0 1 {name=l254 lab=NDR}
 C {devices/lab_pin.sym} 3480 3000 0 0 {name=l255 lab=INP}
 C {devices/lab_pin.sym} 3520 3000 0 1 {name=l256 lab=VSS}
 T {MDRP: input replica, 1/20 of MIP at its density: NDR follows SRC, the tail's drain} 3620 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3300 0 0 {name=MDRN L=0.5 W="'17.5*k'" nf="1" mult=1 ad="'17.5*k * 0.29'" pd="'2*(17.5*k + 0.29)'" as="'17.5*k * 0.29'" ps="'2*(17.5*k + 0.29)'" nrd="'0.29 / (17.5*k)'" nrs="'0.29 / (17.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l257 lab=NTAIL}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l258 lab=NDR}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l259 lab=INN}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l260 lab=VSS}
 T {MDRN: as MDRP on INN; the pair's sum does not move with the differential input} 120 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 3300 0 0 {name=MRIP L=0.5 W="'17.5*k'" nf="1" mult=1 ad="'17.5*k * 0.29'" pd="'2*(17.5*k + 0.29)'" as="'17.5*k * 0.29'" ps="'2*(17.5*k + 0.29)'" nrd="'0.29 / (17.5*k)'" nrs="'0.29 / (17.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 3270 0 1 {name=l261 lab=RN}
 C {devices/lab_pin.sym} 720 3330 0 1 {name=l262 lab=RS}
 C {devices/lab_pin.sym} 680 3300 0 0 {name=l263 lab=INP}
 C {devices/lab_pin.sym} 720 3300 0 1 {name=l264 lab=VSS}
 T {MRIP: CMFB replica input, as MDRP (half of the replica side at the input density): without it MRS ran at the cascode source level, about 0.25 V above MT, and the replica carried more than a side (output CM 23 to 34 mV off VCM)} 820 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W="'12.5*k'" nf="1" mult=1 ad="'12.5*k * 0.29'" pd="'2*(12.5*k + 0.29)'" as="'12.5*k * 0.29'" ps="'2*(12.5*k + 0.29)'" nrd="'0.29 / (12.5*k)'" nrs="'0.29 / (12.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 3300 0 0 {name=MRIN L=0.5 W="'17.5*k'" nf="1" mult=1 ad="'17.5*k * 0.29'" pd="'2*(17.5*k + 0.29)'" as="'17.5*k * 0.29'" ps="'2*(17.5*k + 0.29)'" nrd="'0.29 / (17.5*k)'" nrs="'0.29 / (17.5*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3270 0 1 {name=l265 lab=RN}
 C {devices/lab_pin.sym} 1420 3330 0 1 {name=l266 lab=RS}
 C {devices/lab_pin.sym} 1380 3300 0 0 {name=l267 lab=INN}

@@ -494,3 +494,50 @@ as at attempt 1), since the locked settling row is lost: with the tail at 0.10 V
 triode and A1's slewing and settling at ss_hot slow. Next: the same swing needs the PMOS side's Vdsat
 lower (wider loads, a layout change in resonator1) or A1's tail kept and the low output's headroom
 found elsewhere; A1 at ss_hot has no settling margin (19.86 against 20 ns) for any bias move that slows it.
+
+## First resonator re-budgeted at ss_hot (findings Y2, W5)
+Figures here are schematic-level runs (`signoff sim signoff/kagres.toml BENCH --corner C`, with `--schematic`
+for the benches that hold resonator1, whose drawn core still has B1 at 1Cu1), sample 0 unless named. The
+noise figures marked "harness" come from a copy of the sndr bench's OTA networks (benches/sndr_ota.sp with
+the netlists of the named commit, ss_hot, no mismatch) run by hand with ngspice's per-device noise
+listing; they are design aids, not bench figures.
+
+### noise: B1 at 2Cu1 alone gives 65.9 dB of thermal SNR at ss_hot (open, taken on below)
+Commit 17c23e1 (B1's capacitors 2Cu1, OTA and bias of the third cut), sndr bench at ss_hot, samples 1 to
+4, schematic: A1 231.4 to 231.9 uV a sample, B1 213.3 to 214.2 (third cut 232 and 282). Estimate of the
+thermal SNR at -6 dBFS: A1's and B1's noise reach the input with a factor 2 each, white over fs/2, so the
+in-band noise is 2 sqrt(nA1^2 + nB1^2) / sqrt(OSR) with OSR 50, against the tone's 0.1768 V rms (resonator
+2's terms are divided by resonator 1's gain and left out: the third cut's 232 and 282 uV give 64.7 dB this
+way, the review's figure). 231.7 and 213.7 uV give 65.9 dB against 66.5. The harness split A1's 232 uV into
+215 uV in p2 (the OTA in its feedback network) and 87 uV in p1 (sampling); in p2 the input pair gave 53 %
+of the power, the loads 21 %, the NMOS cascodes 12 % (through the X node's capacitance: 200/1 LVT), the PMOS
+cascodes 5 %, the switches 9 %. So the rest had to come from the OTA's noise factor (next notes).
+The sndr row at ss_hot in that run: 36.93 to 42.52 dB (the old swing, Y1).
+
+### ota: swing by one current density in every copy (W5), attempt 1 (commit 7a5919c): settling lost
+Cause of the old misses: the copies ran at densities five times apart on shared NCAS and PCAS (W5), and
+A1's stack left about 0.1 V to each cascode at +-0.75 V at ss_hot (43.2 dB). Change: a width scale k on
+the OTA (W and nf of the signal path and its replicas times k; k = 1 is a 1.0 mA tail), A1 and B1 k = 1
+(B1 at 1.0 mA: its load doubled with 2Cu1), A2 0.4, B2 0.2: every copy at one density, so the shared
+lines fit every copy. Loads and PMOS cascodes 800/0.5 (0.63 uA/um), NMOS cascodes LVT 300/0.75 (the W/L
+of 400/1 at 56 % of its gate area); bias NCAS = VICM + 0.22 V (RN L 2.9), PCAS from a pfet replica at
+the load's density (MPR 115/0.5, RP L 2.2): VDDA - PCAS 1.21 V at ss_hot, 1.39 ss, 1.28 tt, 1.16 ff, in
+the middle of the windows that an ideal-bias sweep of the telescopic core found at each corner (ss_hot
+1.15 to 1.25 V, ss 1.35 to 1.45, tt 1.25 to 1.4, ff 1.15 to 1.4). Figures: ota_swing at ss_hot A1 57.40,
+B1 57.40, A2 57.04, B2 56.31 dB; at ff 59.12 (B2) to 59.80; at ss 64.89 to 65.27, but B2 at vod -0.75 V
+found no operating point ("the analysis failed", so the row has no figure there). ota_loop at ss_hot:
+ota_gain 62.96 dB, phase margin 68.76 deg, cm 83.40 deg. Harness noise: A1 p2 209.0 uV, B1 199.7 (the
+smaller NMOS cascode gate took its share from 12 to 10 %). settle at ss_hot: 18.49 ns (A1; B1 14.09), p1
+0.021 %, step 0.21 % (the third cut 17.4 ns on the schematic): the wider devices' capacitance on the
+outputs and the X nodes slowed A1 at the same current. Kept, and mended by attempt 2.
+
+### ota: attempt 2 (commits 999e7c9, dd89768): input pair 250/0.5, NMOS cascodes 250/0.6, A1 at 1.2 mA
+Change: input pair 150 to 250 um (gm/Id 13 to 15), NMOS cascodes LVT 250/0.6 (a third less gate area on
+X again), input and CMFB replicas at the new density (MDRP, MDRN, MRIP, MRIN 12.5 um; MRN 25/0.6), A1's
+OTA at k = 1.2 on 60 uA of NTAIL1 (1.2 mA). Settle bench copies at ss_hot (the deck of the attempt-1 run
+with only these netlist changes, replicas still 7.5 um): A1 at k = 1 16.41 ns, at k = 1.2 14.43 ns, but
+cm_err 22.9 and 24.3 mV (the replicas off the input's density); with the replicas at 12.5 um (settle
+bench, commit 999e7c9): 14.64 ns (A1; B1 12.50), p1 0.0063 %, cm_err 10.7 mV, step 0.227 %. Harness
+noise: A1 p2 198.6 uV, B1 188.2 (p1 87.5 and 71.4). bias bench at tt with the gate area of the new
+cascodes on NCAS and PCAS (4.3 and 11.3 pF, were 8 and 6): startup 0.456 us, PCAS last, its 72 uA sink
+slewing 11 pF; the PCAS stack went to 108 uA (MNS m = 18, MPR 172/0.5, RP L 1.1), commit dd89768.
