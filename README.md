@@ -121,14 +121,14 @@ reset.
 
 | cell | file | ports |
 |---|---|---|
-| ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES |
+| ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES; parameter k (width scale of the signal path and its replicas, its tail current over 1.0 mA: A1 1.2, B1 1, A2 0.4, B2 0.2) |
 | tgate | xschem/tgate.sch | A B EN ENB VDDD VSS; parameter units (width in 0.5 pF unit switches) |
 | topsw | xschem/topsw.sch | A B G VSS; parameter units (width in 0.5 pF units of top plate) |
 | comparator | xschem/comparator.sch | VDDA VDDD VSS INP INN STROBE D DB |
 | dac | xschem/dac.sch | VDDD VSS D P1 VREFP VREFN OUTP OUTN |
 | bias | xschem/bias.sch | VDDA VSS IREF PD NTAIL1 NTAIL2 NTAIL3 NTAIL4 NCAS PCAS VICM VICMB |
 | clkgen | xschem/clkgen.sch | VDDD VSS CLK VICM P1 P1B P1E P2 P2B P2E P1T P2T STROBE |
-| delay_a, delay_b | spice/delay_a.spice, spice/delay_b.spice | signals, DAC plates, clocks, RES, biases, supplies; probe ports SP SN TP TN and the sampled bottom plates (BXP BXN BYP BYN; BIP BIN) |
+| delay_a, delay_b | spice/delay_a.spice, spice/delay_b.spice | signals, DAC plates, clocks, RES, biases, supplies; probe ports SP SN TP TN and the sampled bottom plates (BXP BXN BYP BYN; BIP BIN); parameters wu, sw, k (the OTA's), and nu in delay_b |
 | resonator1, resonator2 | spice/resonator1.spice, spice/resonator2.spice | two cells each; resonator1 also brings out A1SP A1SN A1TP A1TN A1BXP A1BXN A1BYP A1BYN B1SP B1SN B1TP B1TN B1BIP B1BIN, the nets benches probe or drive |
 | kagres | spice/kagres.spice | VDDA VDDD VSS INP INN VREFP VREFN VCM IREF CLK PD DOUT VALID |
 | sequencer | rtl/sequencer.sv | clk (clkgen's P1 in the macro), pd, res, res_n, valid (d_cosim with Icarus in the transistor runs); its bench tests/sequencer/, its flow flow/ |
