@@ -87,7 +87,7 @@ XM2 iref nd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .subckt ntload nt
 XM nt nt 0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends
-* line 1 (A1, 60 uA), 2 (B1, 50 uA), 3 (A2, 20 uA), 4 (B2, 10 uA); OTA width scale k: 1.2, 1, 0.4, 0.2
+* line 1 (A1, 60 uA), 2 (B1, 50 uA), 3 (A2, 20 uA), 4 (B2, 10 uA); OTA width scale k: 1.2, 1, 0.4, 0.4
 .subckt biasl1 vdda vbs pd nt ncas pcas vicm
 XI vbs iref irefsink
 XB vdda 0 iref pd nt n2 n3 n4 ncas pcas vicm vicmb bias
@@ -133,7 +133,7 @@ XA2P2 vdda vddd vcm vicmxa2p2 ncasxa2p2 pcasxa2p2 pd res vodxa2p2 ntxa2p2 cell c
 XBXA2P1 vdda vbs pd ntxa2p1 ncasxa2p1 pcasxa2p1 vicmxa2p1 biasl3
 XA2P1 vdda vddd vcm vicmxa2p1 ncasxa2p1 pcasxa2p1 pd res vodxa2p1 ntxa2p1 cell c2=1p   cin=0   cl=1.6p ph2=0 k=0.4
 XBXB2P2 vdda vbs pd ntxb2p2 ncasxb2p2 pcasxb2p2 vicmxb2p2 biasl4
-XB2P2 vdda vddd vcm vicmxb2p2 ncasxb2p2 pcasxb2p2 pd res vodxb2p2 ntxb2p2 cell c2=0.5p cin=1p  cl=0.1p ph2=1 k=0.2
+XB2P2 vdda vddd vcm vicmxb2p2 ncasxb2p2 pcasxb2p2 pd res vodxb2p2 ntxb2p2 cell c2=0.5p cin=1p  cl=0.1p ph2=1 k=0.4
 XBXB2P1 vdda vbs pd ntxb2p1 ncasxb2p1 pcasxb2p1 vicmxb2p1 biasl4
-XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodxb2p1 ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0 k=0.2
+XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodxb2p1 ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0 k=0.4
 

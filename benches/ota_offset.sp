@@ -35,7 +35,7 @@ LCM cmd xo.cmg 1e9
 XA1 vdda vddd vcm vicm ncas pcas pd res nt1 cellos c2=3p   cin=9p k=1.2
 XB1 vdda vddd vcm vicm ncas pcas pd res nt2 cellos c2=3p   cin=6p
 XA2 vdda vddd vcm vicm ncas pcas pd res nt3 cellos c2=1p   cin=3p k=0.4
-XB2 vdda vddd vcm vicm ncas pcas pd res nt4 cellos c2=0.5p cin=1p k=0.2
+XB2 vdda vddd vcm vicm ncas pcas pd res nt4 cellos c2=0.5p cin=1p k=0.4
 
 .control
 set num_threads=1

@@ -85,7 +85,7 @@ XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 cellp2 c2=3p   cu=3p   crest=
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3
 XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 cellp2 c2=1p   cu=0.5p crest=2.5p k=0.4
 XBB2 vdda vbs pd ntb2 ncasb2 pcasb2 vicmb2 biasl4
-XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 cellp2 c2=0.5p cu=0.5p crest=0.5p k=0.2
+XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 cellp2 c2=0.5p cu=0.5p crest=0.5p k=0.4
 
 .control
 set num_threads=1

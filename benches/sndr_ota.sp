@@ -100,7 +100,7 @@ XB1 vdda vddd vcm vicmb1 ncasb1 pcasb1 pd res ntb1 vod von voff b1sp b1sn b1op b
 XBA2 vdda vbs pd nta2 ncasa2 pcasa2 vicma2 biasl3
 XA2 vdda vddd vcm vicma2 ncasa2 pcasa2 pd res nta2 vod von voff a2sp a2sn a2op a2on cellp2 c2=1p cin=3p ut=6 ub=6 k=0.4
 XBB2 vdda vbs pd ntb2 ncasb2 pcasb2 vicmb2 biasl4
-XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 vod von voff b2sp b2sn b2op b2on cellp2 c2=0.5p cin=1p ut=2 ub=2 k=0.2
+XB2 vdda vddd vcm vicmb2 ncasb2 pcasb2 pd res ntb2 vod von voff b2sp b2sn b2op b2on cellp2 c2=0.5p cin=1p ut=2 ub=2 k=0.4
 * sampling networks (p1), on copy A1's VICM
 XQA1 vddd vcm vicma1 von voff qa1 cellp1 c2=3p cin=9p ut=18 ub=18
 XQB1 vddd vcm vicma1 von voff qb1 cellp1 c2=3p cin=6p ut=12 ub=12

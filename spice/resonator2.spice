@@ -9,8 +9,9 @@ XA2 XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 * A2 on NTAILA: 20 uA, 0.4 mA tail; its OTA at k = 0.4, the density of A1's
 XB2 AP AN YP YN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
 + NTAILB NCAS PCAS PD VDDA VDDD VSS
-+ B2SP B2SN B2TP B2TN B2BIP B2BIN delay_b wu=15.66 sw=1 k=0.2
-* B2 on NTAILB: 10 uA, 0.2 mA tail; its OTA at k = 0.2
++ B2SP B2SN B2TP B2TN B2BIP B2BIN delay_b wu=15.66 sw=1 k=0.4
+* B2 on NTAILB: 10 uA, 0.2 mA tail; its OTA at k = 0.4, as A2's (at k = 0.2 its narrow replicas put the
+* load gate 15 mV off at ss, and its common mode 47 mV off in reset)
 * cell A2's output to B2's input switches, about 6 pitches (106 um)
 CWAP AP VSS 10.6f
 CWAN AN VSS 10.6f

@@ -19,7 +19,7 @@ C {devices/ipin.sym} -600 -470 0 0 {name=p12 lab=PCAS}
 C {devices/ipin.sym} -600 -440 0 0 {name=p13 lab=PD}
 C {devices/ipin.sym} -600 -410 0 0 {name=p14 lab=RES}
 T {Fully differential telescopic cascode OTA, switched-capacitor CMFB. INP up drives OUTP up.} -600 -900 0 0 0.3 0.3 {}
-T {k: width scale of the signal path and its replicas (W and nf times k, finger widths kept; k = 1 is a 1.0 mA tail): each copy runs at the same current density, so the shared NCAS and PCAS fit every copy (W5). A1, B1 k = 1; A2 0.4; B2 0.2.} -600 -930 0 0 0.3 0.3 {}
+T {k: width scale of the signal path and its replicas (W and nf times k, finger widths kept; k = 1 is a 1.0 mA tail): each copy runs at the same current density, so the shared NCAS and PCAS fit every copy (W5). A1 k = 1.2, B1 1, A2 and B2 0.4.} -600 -930 0 0 0.3 0.3 {}
 T {Tail = 20 x the current sourced into NTAIL (A1: 50 uA -> 1.0 mA): the NTAIL diode MD runs at the tail's Vds through the input replica MDRP/MDRN. PD high: series cut-offs, NTAIL to VSS, CMG to VDDA.} -600 -870 0 0 0.3 0.3 {}
 T {CMFB: Cc from each output to CMG; Cs charged to VCM-VBP in p2, shared with Cc in p1; RES (not PD) presets Cc: outputs to VCM, CMG to VBP.} -600 -840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MIP L=0.5 W="'350*k'" nf="'70*k'" mult=1 ad="'int((70*k+1)/2) * 5 * 0.29'" pd="'2*int((70*k+1)/2) * (5 + 0.29)'" as="'int((70*k+2)/2) * 5 * 0.29'" ps="'2*int((70*k+2)/2) * (5 + 0.29)'" nrd="'0.29 / (350*k)'" nrs="'0.29 / (350*k)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -248,25 +248,25 @@ C {devices/lab_pin.sym} 1420 1830 0 1 {name=l146 lab=VBP}
 C {devices/lab_pin.sym} 1380 1800 0 0 {name=l147 lab=P2B}
 C {devices/lab_pin.sym} 1420 1800 0 1 {name=l148 lab=VDDA}
 T {MS2DP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1800 0 0 {name=MSRAN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1800 0 0 {name=MSRAN L=0.15 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1770 0 1 {name=l149 lab=OUTP}
 C {devices/lab_pin.sym} 2120 1830 0 1 {name=l150 lab=VCM}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l151 lab=PRE}
 C {devices/lab_pin.sym} 2120 1800 0 1 {name=l152 lab=VSS}
-T {MSRAN: RES preset: output to VCM, carries the load-tail difference} 2220 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSRAP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MSRAN: RES preset: output to VCM, carries the load-tail difference; 24 um: with the wide loads (6.7 mS in A1) a mV of replica error is several uA, and 8 um at mid-rail at -40 C left the outputs 22 to 47 mV off VCM in RES} 2220 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1800 0 0 {name=MSRAP L=0.35 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1770 0 1 {name=l153 lab=VCM}
 C {devices/lab_pin.sym} 2820 1830 0 1 {name=l154 lab=OUTP}
 C {devices/lab_pin.sym} 2780 1800 0 0 {name=l155 lab=PREB}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=l156 lab=VDDA}
 T {MSRAP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 2920 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1800 0 0 {name=MSRBN L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1800 0 0 {name=MSRBN L=0.15 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 1770 0 1 {name=l157 lab=OUTN}
 C {devices/lab_pin.sym} 3520 1830 0 1 {name=l158 lab=VCM}
 C {devices/lab_pin.sym} 3480 1800 0 0 {name=l159 lab=PRE}
 C {devices/lab_pin.sym} 3520 1800 0 1 {name=l160 lab=VSS}
 T {MSRBN: RES preset} 3620 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MSRBP L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MSRBP L=0.35 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l161 lab=VCM}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l162 lab=OUTN}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l163 lab=PREB}

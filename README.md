@@ -121,7 +121,7 @@ reset.
 
 | cell | file | ports |
 |---|---|---|
-| ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES; parameter k (width scale of the signal path and its replicas, its tail current over 1.0 mA: A1 1.2, B1 1, A2 0.4, B2 0.2) |
+| ota | xschem/ota.sch | VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES; parameter k (width scale of the signal path and its replicas, its tail current over 1.0 mA: A1 1.2, B1 1, A2 0.4, B2 0.4) |
 | tgate | xschem/tgate.sch | A B EN ENB VDDD VSS; parameter units (width in 0.5 pF unit switches) |
 | topsw | xschem/topsw.sch | A B G VSS; parameter units (width in 0.5 pF units of top plate) |
 | comparator | xschem/comparator.sch | VDDA VDDD VSS INP INN STROBE D DB |

@@ -541,3 +541,41 @@ bench, commit 999e7c9): 14.64 ns (A1; B1 12.50), p1 0.0063 %, cm_err 10.7 mV, st
 noise: A1 p2 198.6 uV, B1 188.2 (p1 87.5 and 71.4). bias bench at tt with the gate area of the new
 cascodes on NCAS and PCAS (4.3 and 11.3 pF, were 8 and 6): startup 0.456 us, PCAS last, its 72 uA sink
 slewing 11 pF; the PCAS stack went to 108 uA (MNS m = 18, MPR 172/0.5, RP L 1.1), commit dd89768.
+Figures of this design (input pair 250 um, commit dd89768, schematic): ota_swing 56.77 dB at ss_hot (B2;
+A1 57.87), 58.39 at ff, 61.38 at tt (ss 63.87 with the 72 uA PCAS stack of commit 999e7c9); ota_loop at
+ss_hot 62.60 dB, 71.15 deg, cm 77.79 deg; at ff 61.47 dB (vod -0.5 V), 70.69 deg, cm 78.15 deg; settle at
+tt 11.17 ns (B1 9.48), p1 0.0035 %; sndr at sample 0: ss_hot 62.38 dB, tt 62.46, ss 63.74; noise at
+ss_hot (sndr bench) A1 217.0 uV, B1 201.3: 66.49 dB by the estimate above, against the 66.5 aimed at.
+
+### ota: attempt 3 (commit after dd89768): input pair 350/0.5 for the last tenth of a dB of noise
+Harness at ss_hot on the netlists of commit dd89768 with one change each: input pair 350 um, A1 p2 195.2
+uV, B1 184.3 (66.63 dB with the p1 terms); PMOS cascodes 600 um, 200.0 and 189.4 (worse: the load's noise
+through the lower cascode gm); loads 700 um, 198.2 and 187.9. Taken: input pair 350/0.5 nf 70 (1.4 uA/um
+at k = 1), its replicas 17.5 um.
+Figures (commit 2cc6f1c, schematic, sample 0): ota_swing 56.97 dB at ss_hot (B2; A1 57.99, B1 57.98, A2
+57.74), 64.05 at ss, 61.51 at tt, 58.20 at ff; ota_loop at ss_hot 62.79 dB (vod -0.5 V), 71.14 deg, cm
+72.62 deg; at tt 64.27 dB, 70.80 deg, cm 70.89 deg; at ff 61.37 dB (vod -0.5 V), 70.70 deg, cm 73.35 deg;
+at ss no operating point at vod -0.5 V (next note); settle: ss_hot 13.93 ns (A1; B1 12.07), p1 0.0066 %,
+step 0.266 %; tt 10.67 ns, 0.0054 %, 0.297 %; ss 11.71 ns, 0.0040 %, 0.782 %; ff 11.05 ns, 0.0269 %, 0.623
+%; ota_psrr at ss_hot, 10 samples: 55.13 to 65.92 dB; bias: startup 0.400 us at tt, 0.425 us at ss_hot
+(PCAS last), bias block 0.79 mW at tt; powerdown at ff 0.0157 uA; sndr at sample 0: ss_hot 62.66 dB
+(noise A1 214.0, B1 197.7 uV: 66.63 dB by the estimate above), tt 63.15, ss 62.75. Not run on this
+commit: sndr at ff and samples 1 to 4, the modulator (active power), ota_offset.
+
+### ota_loop at ss: no operating point at vod -0.5 V with the new OTA (bench option added)
+Cause: the nine networks' operating point at ss (-40 C) and vod = -0.5 V failed in gmin stepping, source
+stepping and the transient op (singular matrix at the CMFB's p1 plates, as in the ff_cold note above);
+option itl1=500 did not help (3.7 minutes, same failure). With option rshunt=1e12 (1e12 ohm from every
+node to ground) the same deck's operating point converged in 25 s. Fix: ota_loop sets rshunt=1e12; the
+figures it gives are below.
+
+### wake: output common mode 41 mV at ff and 45 mV at ss at VALID (open)
+wake bench, commit 2cc6f1c, schematic: ff 41.0 mV and 2.5 us (the third cut's schematic 36.1 mV), ss 45.3
+mV and 2.5 us (was 8.2 mV: met). In wake A at ss the four cells' common mode sat 22, 23, 32 and 47 mV (A1,
+B1, A2, B2) from VCM all through RES, then fell to 4 to 15 mV within a few periods of its release; VALID
+came one period after the release, so the sample before it held the preset's error. Cause: during RES the
+OTA's preset ties CMG to the replica's VBP and each output to VCM through an 8 um transmission gate; the
+replica's error on the load gate (an operating-point run at ss: VBP minus the gate the loads need is 1.2,
+1.3, 4.6 and 15 mV in A1, B1, A2, B2: the replicas of the scaled-down copies are narrow single-finger
+devices, 3 um at k = 0.2) times the wide loads' gm (6.7 mS in A1) flows through the gates' on-resistance,
+which is high at mid-rail at -40 C.
