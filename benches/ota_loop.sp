@@ -1,13 +1,13 @@
 * ota_loop: OTA gain and loop phase margin in its delay cell's network, DC output held at vod (signoff sets it)
 .include $ROOT/benches/ota_network.spice
+* 1e12 ohm from every node to ground (a card, so that each reset keeps it): at ss (-40 C) the nine
+* networks' operating point at vod -0.5 V found no solution without it (gmin and source stepping, then the
+* transient op, failed), as the CMFB plates reach DC only through switches that hardly conduct when off;
+* against the outputs' tens of megohms at 100 Hz the shunts move no figure beyond rounding
+.option rshunt=1e12
 
 .control
 set num_threads=1
-* 1e12 ohm from every node to ground: at ss (-40 C) the nine networks' operating point at vod -0.5 V
-* found no solution without it (gmin and source stepping, then the transient op, failed), as the CMFB
-* plates reach DC only through switches that hardly conduct when off; against the outputs' tens of
-* megohms at 100 Hz the shunts move no figure by more than rounding (docs: design failures)
-option rshunt=1e12
 * operating point of the biases (diagnostic lines): VICM, NCAS, VDDA - PCAS, the IREF pin, and the
 * A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
 op
