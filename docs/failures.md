@@ -579,3 +579,23 @@ replica's error on the load gate (an operating-point run at ss: VBP minus the ga
 1.3, 4.6 and 15 mV in A1, B1, A2, B2: the replicas of the scaled-down copies are narrow single-finger
 devices, 3 um at k = 0.2) times the wide loads' gm (6.7 mS in A1) flows through the gates' on-resistance,
 which is high at mid-rail at -40 C.
+Fix (commits 14ec270 and d193d0e; figures below): the preset's transmission gates
+24 um (nf 3, were 8 um), and B2's OTA at k = 0.4 on its 0.2 mA (as A2's; its replicas then as wide as
+A2's, at half A2's density, where an ideal-bias sweep had kept every density from 0.2 to 1 mA above 57 dB
+at +-0.75 V). A copy of the ss wake deck with these two changes: cm_err 14.3 mV, both wakes 1.255 us;
+the wake bench itself (schematic, ss): wake_cm 15.10 mV, wake A and B 1.2553 us. The wake row on the
+schematic still reads 2.5 us at every corner: its drift switches on resonator1's CMFB plates name the
+drawn core's flat nets (x1.xr1.xa1_xota_cmg and the like, design review X1), which the schematic does not
+have, so ten drift checks fail ("not a node of the circuit") and the bench prints the interval's length;
+this holds for the unchanged design as well (commit 2cc6f1c), and the extracted core is the one that runs
+those checks. The copy of the ff deck with the two changes stopped in the comparator's model check (u0
+not positive in x1.xcmp.xm0 at ff, which the bench's own run did not meet; not followed up, the wake bench
+was rerun at ff instead).
+Figures of the design as handed on (commit d193d0e, schematic, sample 0): ota_swing 57.74 dB at ss_hot
+(A2; A1 57.99, B1 57.97, B2 59.98), 65.10 at ss, 58.76 at ff (A2); ota_loop at ss 67.67 dB, 70.97 deg,
+cm 71.53 deg (every vod converged with rshunt); at ss_hot 63.63 dB, 71.20 deg, cm 73.77 deg (A1's gains
+at each vod within 0.02 % of the run without rshunt, commit 2cc6f1c); at ff 61.95 dB (vod -0.5 V), 70.76
+deg, cm 81.24 deg; settle at ss_hot 14.04 ns (A1; B1 12.07), p1 0.0077 %, step 0.221 %; wake_cm 13.71 mV
+at tt, 15.10 at ss, 15.08 at ss_hot (third cut's schematic 3.6), 30.90 at ff (was 41.0 at commit 2cc6f1c,
+36.1 for the third cut's schematic: finding Y7, still open), each wake 1.255 us where the common mode
+settled; sndr at ss_hot 62.40 dB, noise A1 213.5 and B1 197.2 uV: 66.65 dB by the estimate above.
