@@ -599,3 +599,13 @@ deg, cm 81.24 deg; settle at ss_hot 14.04 ns (A1; B1 12.07), p1 0.0077 %, step 0
 at tt, 15.10 at ss, 15.08 at ss_hot (third cut's schematic 3.6), 30.90 at ff (was 41.0 at commit 2cc6f1c,
 36.1 for the third cut's schematic: finding Y7, still open), each wake 1.255 us where the common mode
 settled; sndr at ss_hot 62.40 dB, noise A1 213.5 and B1 197.2 uV: 66.65 dB by the estimate above.
+Also on commit d193d0e: ota_swing 62.31 dB at tt; ota_loop at tt 65.08 dB, 70.87 deg, cm 75.49 deg; sndr at
+ff, sample 0, 62.07 dB (A1 215.2, B1 197.9 uV); the modulator bench at tt (schematic, 256 periods):
+active_power 6.80 mW (5.65 in the third cut; the 7.5 mW of the budget met), modulator_tone 0.21 dB,
+res_release 2.98 ns, but model_agreement 6.80 % against 5 (the third cut's CI run 3.24 % at tt, on the
+drawn core): not followed up in the time; the model's own changes in this round and the schematic core
+(no wire loads) are among the differences. Not run on this commit: sndr samples 1 to 4 at any corner,
+ota_psrr (10 samples 55.13 to 65.92 dB at ss_hot on commit 2cc6f1c, before B2's k and the preset switches
+changed), powerdown (0.0157 uA at ff on 2cc6f1c), bias at ss and ff, settle at tt, ss and ff (10.67,
+11.71, 11.05 ns on 2cc6f1c), the crossing corners, the extracted core (the layout still has the third
+cut's OTA and B1 at 1Cu1).
