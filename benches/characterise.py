@@ -195,6 +195,26 @@ def gain_curve(a0, beta_p2, pts, cell):
     return {"v": v, "gain_db": g}, notes
 
 
+# ---- the OTA copy's width scale k, as the SPICE levels give it ----
+def ota_scale(cell):
+    """k of copy `cell` (a1, b1, a2, b2): the delay cell's instance in spice/resonatorN.spice passes it to
+    its OTA (every copy at one current density); without it on the instance, the delay cell's default.
+    The extracted resonator1 holds the same copies (LVS), so the SPICE levels are read in either case."""
+    res, kind = cell[1], "delay_a" if cell[0] == "a" else "delay_b"
+    with open(os.path.join(ROOT, "spice", f"resonator{res}.spice")) as f:
+        text = f.read()
+    inst = re.search(r"^X%s\b.*?(?=^[^+])" % cell.upper(), text + "\n.", re.M | re.S | re.I)
+    with open(os.path.join(ROOT, "spice", f"{kind}.spice")) as f:
+        head = re.search(r"^\.subckt %s\b.*?(?=^[^+])" % kind, f.read(), re.M | re.S | re.I)
+    if not inst or not head:
+        raise CharError(f"ota_scale: no instance X{cell.upper()} in resonator{res}.spice or no .subckt {kind}")
+    for block in (inst.group(0), head.group(0)):
+        m = re.search(r"\bk\s*=\s*([0-9.eE+-]+)", block)
+        if m:
+            return float(m.group(1))
+    raise CharError(f"ota_scale: no k for {cell} on its instance or in {kind}'s defaults")
+
+
 # ---- the whole characterisation ----
 CELL_NAMES = ("a1", "b1", "a2", "b2")
 
@@ -252,7 +272,7 @@ def characterise(header, netlist, workdir, vddd, log=print):
                else caps[f"{c}_cin"] + caps[f"{c}_c3"])
         beta_p2 = c2 / caps[f"{c}_sp2"]
         text = deck("sndr_ota.sp", {"CELL": c.upper(), "BIAS": f"biasl{k + 1}", "C2": f"{c2:.6g}p",
-                                    "CIN": f"{cin:.6g}p", "U": max(1, round(2 * cin)),
+                                    "CIN": f"{cin:.6g}p", "U": max(1, round(2 * cin)), "K": ota_scale(c),
                                     "VICM": f"{caps['vicm_v']:.6g}", "VMORE": f"{1 / beta_p2:.6g}"}, tag=c)
         o = lines(text, "ota")
         need(o, ("gain", "supply", "noise_p1", "noise_p2"), f"sndr_ota {c}")

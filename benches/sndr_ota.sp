@@ -25,8 +25,8 @@ VOFF voff 0 0
 VOD vod 0 {vt}
 
 * one copy in its transfer-phase network: c2, cin per side; ut, ub switch units (topsw, tgate)
-.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on c2=3p cin=9p ut=18 ub=18
-XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota
+.subckt cellp2 vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on c2=3p cin=9p ut=18 ub=18 k=1
+XO vdda 0 sp sn op on vcm p1 p2 nt ncas pcas pd res ota k={k}
 VP1 p1 0 0
 VP2 p2 0 {vddd}
 EGT gt vicm vddd 0 1
@@ -110,7 +110,7 @@ XL3 n3 ntload
 * the top plate) and switch units in proportion, 2 per pF as the delay cells size them; its own bias
 * block with the other three tail lines loaded as the OTAs load them
 XB vdda vbs pd nt ncas pcas vicm @BIAS@
-XC vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on cellp2 c2=@C2@ cin=@CIN@ ut=@U@ ub=@U@
+XC vdda vddd vcm vicm ncas pcas pd res nt vod von voff sp sn op on cellp2 c2=@C2@ cin=@CIN@ ut=@U@ ub=@U@ k=@K@
 * its sampling network (p1)
 XQ vddd vcm vicm von voff q cellp1 c2=@C2@ cin=@CIN@ ut=@U@ ub=@U@
 * gain at 0: current into the summing nodes

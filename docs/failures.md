@@ -584,3 +584,118 @@ corners none): its start is not yet one that Newton always reaches directly.
 system for the four; every operating point found (B2's deck through source stepping once in sample 1,
 twice in sample 2). Not run this round: ss and ff over samples 1 to 4, and the sndr row's 16 runs under
 CI's load.
+
+## First resonator re-budgeted at ss_hot (findings Y2, W5)
+Figures here are schematic-level runs (`signoff sim signoff/kagres.toml BENCH --corner C`, with `--schematic`
+for the benches that hold resonator1, whose drawn core still has B1 at 1Cu1), sample 0 unless named. The
+noise figures marked "harness" come from a copy of the sndr bench's OTA networks (benches/sndr_ota.sp with
+the netlists of the named commit, ss_hot, no mismatch) run by hand with ngspice's per-device noise
+listing; they are design aids, not bench figures.
+
+### noise: B1 at 2Cu1 alone gives 65.9 dB of thermal SNR at ss_hot (open, taken on below)
+Commit 17c23e1 (B1's capacitors 2Cu1, OTA and bias of the third cut), sndr bench at ss_hot, samples 1 to
+4, schematic: A1 231.4 to 231.9 uV a sample, B1 213.3 to 214.2 (third cut 232 and 282). Estimate of the
+thermal SNR at -6 dBFS: A1's and B1's noise reach the input with a factor 2 each, white over fs/2, so the
+in-band noise is 2 sqrt(nA1^2 + nB1^2) / sqrt(OSR) with OSR 50, against the tone's 0.1768 V rms (resonator
+2's terms are divided by resonator 1's gain and left out: the third cut's 232 and 282 uV give 64.7 dB this
+way, the review's figure). 231.7 and 213.7 uV give 65.9 dB against 66.5. The harness split A1's 232 uV into
+215 uV in p2 (the OTA in its feedback network) and 87 uV in p1 (sampling); in p2 the input pair gave 53 %
+of the power, the loads 21 %, the NMOS cascodes 12 % (through the X node's capacitance: 200/1 LVT), the PMOS
+cascodes 5 %, the switches 9 %. So the rest had to come from the OTA's noise factor (next notes).
+The sndr row at ss_hot in that run: 36.93 to 42.52 dB (the old swing, Y1).
+
+### ota: swing by one current density in every copy (W5), attempt 1 (commit 7a5919c): settling lost
+Cause of the old misses: the copies ran at densities five times apart on shared NCAS and PCAS (W5), and
+A1's stack left about 0.1 V to each cascode at +-0.75 V at ss_hot (43.2 dB). Change: a width scale k on
+the OTA (W and nf of the signal path and its replicas times k; k = 1 is a 1.0 mA tail), A1 and B1 k = 1
+(B1 at 1.0 mA: its load doubled with 2Cu1), A2 0.4, B2 0.2: every copy at one density, so the shared
+lines fit every copy. Loads and PMOS cascodes 800/0.5 (0.63 uA/um), NMOS cascodes LVT 300/0.75 (the W/L
+of 400/1 at 56 % of its gate area); bias NCAS = VICM + 0.22 V (RN L 2.9), PCAS from a pfet replica at
+the load's density (MPR 115/0.5, RP L 2.2): VDDA - PCAS 1.21 V at ss_hot, 1.39 ss, 1.28 tt, 1.16 ff, in
+the middle of the windows that an ideal-bias sweep of the telescopic core found at each corner (ss_hot
+1.15 to 1.25 V, ss 1.35 to 1.45, tt 1.25 to 1.4, ff 1.15 to 1.4). Figures: ota_swing at ss_hot A1 57.40,
+B1 57.40, A2 57.04, B2 56.31 dB; at ff 59.12 (B2) to 59.80; at ss 64.89 to 65.27, but B2 at vod -0.75 V
+found no operating point ("the analysis failed", so the row has no figure there). ota_loop at ss_hot:
+ota_gain 62.96 dB, phase margin 68.76 deg, cm 83.40 deg. Harness noise: A1 p2 209.0 uV, B1 199.7 (the
+smaller NMOS cascode gate took its share from 12 to 10 %). settle at ss_hot: 18.49 ns (A1; B1 14.09), p1
+0.021 %, step 0.21 % (the third cut 17.4 ns on the schematic): the wider devices' capacitance on the
+outputs and the X nodes slowed A1 at the same current. Kept, and mended by attempt 2.
+
+### ota: attempt 2 (commits 999e7c9, dd89768): input pair 250/0.5, NMOS cascodes 250/0.6, A1 at 1.2 mA
+Change: input pair 150 to 250 um (gm/Id 13 to 15), NMOS cascodes LVT 250/0.6 (a third less gate area on
+X again), input and CMFB replicas at the new density (MDRP, MDRN, MRIP, MRIN 12.5 um; MRN 25/0.6), A1's
+OTA at k = 1.2 on 60 uA of NTAIL1 (1.2 mA). Settle bench copies at ss_hot (the deck of the attempt-1 run
+with only these netlist changes, replicas still 7.5 um): A1 at k = 1 16.41 ns, at k = 1.2 14.43 ns, but
+cm_err 22.9 and 24.3 mV (the replicas off the input's density); with the replicas at 12.5 um (settle
+bench, commit 999e7c9): 14.64 ns (A1; B1 12.50), p1 0.0063 %, cm_err 10.7 mV, step 0.227 %. Harness
+noise: A1 p2 198.6 uV, B1 188.2 (p1 87.5 and 71.4). bias bench at tt with the gate area of the new
+cascodes on NCAS and PCAS (4.3 and 11.3 pF, were 8 and 6): startup 0.456 us, PCAS last, its 72 uA sink
+slewing 11 pF; the PCAS stack went to 108 uA (MNS m = 18, MPR 172/0.5, RP L 1.1), commit dd89768.
+Figures of this design (input pair 250 um, commit dd89768, schematic): ota_swing 56.77 dB at ss_hot (B2;
+A1 57.87), 58.39 at ff, 61.38 at tt (ss 63.87 with the 72 uA PCAS stack of commit 999e7c9); ota_loop at
+ss_hot 62.60 dB, 71.15 deg, cm 77.79 deg; at ff 61.47 dB (vod -0.5 V), 70.69 deg, cm 78.15 deg; settle at
+tt 11.17 ns (B1 9.48), p1 0.0035 %; sndr at sample 0: ss_hot 62.38 dB, tt 62.46, ss 63.74; noise at
+ss_hot (sndr bench) A1 217.0 uV, B1 201.3: 66.49 dB by the estimate above, against the 66.5 aimed at.
+
+### ota: attempt 3 (commit after dd89768): input pair 350/0.5 for the last tenth of a dB of noise
+Harness at ss_hot on the netlists of commit dd89768 with one change each: input pair 350 um, A1 p2 195.2
+uV, B1 184.3 (66.63 dB with the p1 terms); PMOS cascodes 600 um, 200.0 and 189.4 (worse: the load's noise
+through the lower cascode gm); loads 700 um, 198.2 and 187.9. Taken: input pair 350/0.5 nf 70 (1.4 uA/um
+at k = 1), its replicas 17.5 um.
+Figures (commit 2cc6f1c, schematic, sample 0): ota_swing 56.97 dB at ss_hot (B2; A1 57.99, B1 57.98, A2
+57.74), 64.05 at ss, 61.51 at tt, 58.20 at ff; ota_loop at ss_hot 62.79 dB (vod -0.5 V), 71.14 deg, cm
+72.62 deg; at tt 64.27 dB, 70.80 deg, cm 70.89 deg; at ff 61.37 dB (vod -0.5 V), 70.70 deg, cm 73.35 deg;
+at ss no operating point at vod -0.5 V (next note); settle: ss_hot 13.93 ns (A1; B1 12.07), p1 0.0066 %,
+step 0.266 %; tt 10.67 ns, 0.0054 %, 0.297 %; ss 11.71 ns, 0.0040 %, 0.782 %; ff 11.05 ns, 0.0269 %, 0.623
+%; ota_psrr at ss_hot, 10 samples: 55.13 to 65.92 dB; bias: startup 0.400 us at tt, 0.425 us at ss_hot
+(PCAS last), bias block 0.79 mW at tt; powerdown at ff 0.0157 uA; sndr at sample 0: ss_hot 62.66 dB
+(noise A1 214.0, B1 197.7 uV: 66.63 dB by the estimate above), tt 63.15, ss 62.75. Not run on this
+commit: sndr at ff and samples 1 to 4, the modulator (active power), ota_offset.
+
+### ota_loop at ss: no operating point at vod -0.5 V with the new OTA (bench option added)
+Cause: the nine networks' operating point at ss (-40 C) and vod = -0.5 V failed in gmin stepping, source
+stepping and the transient op (singular matrix at the CMFB's p1 plates, as in the ff_cold note above);
+option itl1=500 did not help (3.7 minutes, same failure). With option rshunt=1e12 (1e12 ohm from every
+node to ground) the same deck's operating point converged in 25 s. Fix: ota_loop sets rshunt=1e12; the
+figures it gives are below.
+
+### wake: output common mode 41 mV at ff and 45 mV at ss at VALID (open)
+wake bench, commit 2cc6f1c, schematic: ff 41.0 mV and 2.5 us (the third cut's schematic 36.1 mV), ss 45.3
+mV and 2.5 us (was 8.2 mV: met). In wake A at ss the four cells' common mode sat 22, 23, 32 and 47 mV (A1,
+B1, A2, B2) from VCM all through RES, then fell to 4 to 15 mV within a few periods of its release; VALID
+came one period after the release, so the sample before it held the preset's error. Cause: during RES the
+OTA's preset ties CMG to the replica's VBP and each output to VCM through an 8 um transmission gate; the
+replica's error on the load gate (an operating-point run at ss: VBP minus the gate the loads need is 1.2,
+1.3, 4.6 and 15 mV in A1, B1, A2, B2: the replicas of the scaled-down copies are narrow single-finger
+devices, 3 um at k = 0.2) times the wide loads' gm (6.7 mS in A1) flows through the gates' on-resistance,
+which is high at mid-rail at -40 C.
+Fix (commits 14ec270 and d193d0e; figures below): the preset's transmission gates
+24 um (nf 3, were 8 um), and B2's OTA at k = 0.4 on its 0.2 mA (as A2's; its replicas then as wide as
+A2's, at half A2's density, where an ideal-bias sweep had kept every density from 0.2 to 1 mA above 57 dB
+at +-0.75 V). A copy of the ss wake deck with these two changes: cm_err 14.3 mV, both wakes 1.255 us;
+the wake bench itself (schematic, ss): wake_cm 15.10 mV, wake A and B 1.2553 us. The wake row on the
+schematic still reads 2.5 us at every corner: its drift switches on resonator1's CMFB plates name the
+drawn core's flat nets (x1.xr1.xa1_xota_cmg and the like, design review X1), which the schematic does not
+have, so ten drift checks fail ("not a node of the circuit") and the bench prints the interval's length;
+this holds for the unchanged design as well (commit 2cc6f1c), and the extracted core is the one that runs
+those checks. The copy of the ff deck with the two changes stopped in the comparator's model check (u0
+not positive in x1.xcmp.xm0 at ff, which the bench's own run did not meet; not followed up, the wake bench
+was rerun at ff instead).
+Figures of the design as handed on (commit d193d0e, schematic, sample 0): ota_swing 57.74 dB at ss_hot
+(A2; A1 57.99, B1 57.97, B2 59.98), 65.10 at ss, 58.76 at ff (A2); ota_loop at ss 67.67 dB, 70.97 deg,
+cm 71.53 deg (every vod converged with rshunt); at ss_hot 63.63 dB, 71.20 deg, cm 73.77 deg (A1's gains
+at each vod within 0.02 % of the run without rshunt, commit 2cc6f1c); at ff 61.95 dB (vod -0.5 V), 70.76
+deg, cm 81.24 deg; settle at ss_hot 14.04 ns (A1; B1 12.07), p1 0.0077 %, step 0.221 %; wake_cm 13.71 mV
+at tt, 15.10 at ss, 15.08 at ss_hot (third cut's schematic 3.6), 30.90 at ff (was 41.0 at commit 2cc6f1c,
+36.1 for the third cut's schematic: finding Y7, still open), each wake 1.255 us where the common mode
+settled; sndr at ss_hot 62.40 dB, noise A1 213.5 and B1 197.2 uV: 66.65 dB by the estimate above.
+Also on commit d193d0e: ota_swing 62.31 dB at tt; ota_loop at tt 65.08 dB, 70.87 deg, cm 75.49 deg; sndr at
+ff, sample 0, 62.07 dB (A1 215.2, B1 197.9 uV); the modulator bench at tt (schematic, 256 periods):
+active_power 6.80 mW (5.65 in the third cut; the 7.5 mW of the budget met), modulator_tone 0.21 dB,
+res_release 2.98 ns, but model_agreement 6.80 % against 5 (the third cut's CI run 3.24 % at tt, on the
+drawn core): not followed up in the time; the model's own changes in this round and the schematic core
+(no wire loads) are among the differences. Not run on this commit: sndr samples 1 to 4 at any corner,
+ota_psrr (10 samples 55.13 to 65.92 dB at ss_hot on commit 2cc6f1c, before B2's k and the preset switches
+changed), powerdown (0.0157 uA at ff on 2cc6f1c), bias at ss and ff, settle at tt, ss and ff (10.67,
+11.71, 11.05 ns on 2cc6f1c), the crossing corners, the extracted core (the layout still has the third
+cut's OTA and B1 at 1Cu1).
