@@ -1,5 +1,5 @@
 # resonator1: the first resonator drawn (cells A1 and B1 of the SPICE level, their OTA copies,
-# switches and the common-centroid array of 22 Cu1 units), with the kit's device generators.
+# switches and the common-centroid array of 28 Cu1 units), with the kit's device generators.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/resonator1.tcl
 # writes build/layout/resonator1.mag and .gds. Every size and net sits in the tables below, so that
 # following a new netlist is an edit of the tables. Coordinates in um; A1 below the array, B1 above.
@@ -7,7 +7,8 @@
 # ---------------------------------------------------------------- tables
 # Unit capacitor Cu1 (cap_mim_m3_1): 2 fF/um^2 (27.24 + 0.15)^2 = 1.5 pF.
 set CU 27.24
-# Array grid: 6 x 4 active places inside a ring of dummies (8 x 6 in all).
+# Array grid: 7 x 4 active places inside a ring of dummies (9 x 6 in all), 28 units of Cu1: A1 16, B1 12
+# (B1's Cin, C3 and C2 are 2Cu1 each, design review Y2).
 #   PX: unit 29.1 wide + 21.0 channel: four met4 bottom-plate lines of the unit on its left (0.8 wide,
 #       1.6 pitch), then four met5 top-plate tracks of the unit on its right (1.6 wide, 3.2 pitch), so
 #       that no top-plate track runs over another unit's plates (over the units, A1's tracks coupled
@@ -15,17 +16,25 @@ set CU 27.24
 #   PY: unit 27.64 tall + 3.0 gap (met3 plates, room for dummy bridges)
 set PX 50.1
 set PY 30.64
-set NCOL 6
+set NCOL 7
 set NROW 4
 
 # Active places, bottom row first, left to right. Common centroid: a place and its point
-# reflection (ac, ar) -> (5-ac, 3-ar) hold the two units of a 2Cu group, or the P and N units
-# of a Cu term, so every group and every P/N pair has its centroid at the array's centre.
+# reflection (ac, ar) -> (6-ac, 3-ar) hold the two units of a 2Cu group, or the P and N units
+# of a Cu term (A1's Cx, Cd), so every group and every P/N pair has its centroid at the array's centre.
+# A1's 2Cu groups and Cd in the outer rows, B1 and A1's Cx in the inner rows.
+# Inner rows: each P group has its N group at its place mirrored left to right, so that a column's
+# lines and those of its mirror column couple the same nets with P and N exchanged.
+# Outer rows: the only long lines side by side are row 3's (they run down the whole array): in each
+# channel the bottom-plate line of the unit on its left, 1 um beside the top-plate track of the unit
+# on its right. Row 3 is ordered so that these six couplings come in P/N pairs (AN-TN, AP-TP,
+# B3N-TN, B3P-TP, BYN-SP, BYP-SN); in the first order (A2N, AYP, A3N, ...) AN ran beside A1_TP
+# (4.8 fF) with no mirror (AP to A1_TN 0.8 fF).
 set PLACES {
-    {A2P AYN A3P A3N AYP A2N}
-    {DUM AXP BIP ADP B3P B2P}
-    {B2N B3N ADN BIN AXN DUM}
-    {A2N AYP A3N A3P AYN A2P}
+    {ADP A3N A2N AYP A3P A2P AYN}
+    {B2P B3P BIP AXP BIN B3N B2N}
+    {B2N B3N BIN AXN BIP B3P B2P}
+    {AYN A2P A3P AYP A2N A3N ADN}
 }
 # Unit -> {top plate, bottom plate, cell}. The top plate comes first (sky130 MIM in LVS).
 # A1 (delay_a): Cx, Cd, Cy = 2Cu, C3 = 2Cu crossed, C2 = 2Cu; B1 (delay_b): Cin, C3, C2.
@@ -44,11 +53,19 @@ array set UNIT {
 # DP, DN (A) or at B1's input plates (B): side by side AP and AN coupled 37 fF, A1_BYP and A1_BYN
 # 23 fF, YP and YN 20 fF. The top
 # plates' P half (top plate, summing node: one node in p2) 8 um from the N half, so that no P bus
-# runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF).
+# runs beside an N bus at the 3.0 pitch (side by side, A1_TP and A1_TN coupled 28 fF). The top-plate
+# buses start 8 um past the last bottom-plate bus (at 2 um, YN coupled 1.8 fF to B1_TP and A1_BYN
+# 2.2 fF to A1_TP, neither mirrored).
+# BUSRAIL: the nets on a bus and a rail, each a met2 line in the band left of the rows, in this order
+# from the rows outward: the P output beside its own summing node, the N output beside its own, so
+# that neither output runs beside the other half's summing node (in bus order, YN ran beside B1_SP and
+# AN beside A1_SP, 1.2 and 0.8 fF with no mirror).
 set BOTBUS(A) {A1_BYP A1_BXP AP A1_B3N DP DN A1_B3P AN A1_BXN A1_BYN}
 set TOPBUS(A) {A1_TP A1_SP A1_SN A1_TN}
 set BOTBUS(B) {YP B1_B3N B1_BIN B1_BIP B1_B3P YN}
 set TOPBUS(B) {B1_TP B1_SP B1_SN B1_TN}
+set BUSRAIL(A) {AP A1_SP A1_SN AN}
+set BUSRAIL(B) {YP B1_SP B1_SN YN}
 
 # Switch units (W1: sized by width, never by m=). Per finger w = schematic W / nf.
 #   tgate unit (0.5 pF): nfet_01v8_lvt W 16 L 0.15 nf 4, pfet_01v8_lvt W 30 L 0.35 nf 6
@@ -83,20 +100,20 @@ set SW(A) {
     {SDN2 tg 3 DN     VCM  {P2 P2B}}
 }
 set SW(B) {
-    {SIP1 tg 3 B1_BIP AN   {P1 P1B}}
-    {SIN1 tg 3 B1_BIN AP   {P1 P1B}}
-    {S3P1 tg 3 B1_B3P YN   {P1 P1B}}
-    {S3N1 tg 3 B1_B3N YP   {P1 P1B}}
-    {RSP  tg 3 B1_SP VICM  {B1_RESD B1_RESDB}}
-    {TP2  ts 6 B1_TP B1_SP {P2T}}
-    {TN2  ts 6 B1_TN B1_SN {P2T}}
-    {RSN  tg 3 B1_SN VICM  {B1_RESD B1_RESDB}}
-    {TP1  ts 6 B1_TP VICM  {P1T}}
-    {TN1  ts 6 B1_TN VICM  {P1T}}
-    {SIP2 tg 3 B1_BIP VCM  {P2 P2B}}
-    {SIN2 tg 3 B1_BIN VCM  {P2 P2B}}
-    {S3P2 tg 3 B1_B3P VCM  {P2 P2B}}
-    {S3N2 tg 3 B1_B3N VCM  {P2 P2B}}
+    {SIP1 tg 6 B1_BIP AN   {P1 P1B}}
+    {SIN1 tg 6 B1_BIN AP   {P1 P1B}}
+    {S3P1 tg 6 B1_B3P YN   {P1 P1B}}
+    {S3N1 tg 6 B1_B3N YP   {P1 P1B}}
+    {RSP  tg 6 B1_SP VICM  {B1_RESD B1_RESDB}}
+    {TP2  ts 12 B1_TP B1_SP {P2T}}
+    {TN2  ts 12 B1_TN B1_SN {P2T}}
+    {RSN  tg 6 B1_SN VICM  {B1_RESD B1_RESDB}}
+    {TP1  ts 12 B1_TP VICM  {P1T}}
+    {TN1  ts 12 B1_TN VICM  {P1T}}
+    {SIP2 tg 6 B1_BIP VCM  {P2 P2B}}
+    {SIN2 tg 6 B1_BIN VCM  {P2 P2B}}
+    {S3P2 tg 6 B1_B3P VCM  {P2 P2B}}
+    {S3N2 tg 6 B1_B3N VCM  {P2 P2B}}
 }
 # Release delay of each delay cell (delay_a, delay_b: RES up at once, down 6 to 13 ns later), a
 # cluster at the start of its switch row beside the clearing switches RSP, RSN that it drives.
@@ -113,11 +130,13 @@ set DLY {
 }
 set DLYGLOBAL {RES VDDD VSS}
 # Rails beside each switch row (met3, 1.6 pitch), nearest the switches first; a quiet rail (VCM,
-# VICM, a supply) beside each half of an output, never the other half or a phase line (side by
-# side over the row AP and AN coupled 114 fF, YN and P1 57 fF). RESB: the macro's port, unused
-# inside the cells since the release delay (a labelled stub).
-set RAILS(A) {A1_SP A1_SN AP VCM AN XP XN VICM YP VSS YN VDDD P1 P1B P2 P2B P1T P2T RES RESB A1_RESD A1_RESDB A1_RDN}
-set RAILS(B) {B1_SP B1_SN YP VCM YN AP VICM AN VSS VDDD P1 P1B P2 P2B P1T P2T RES RESB B1_RESD B1_RESDB B1_RDN}
+# VICM, a supply, or RES, RESB, static once awake) on both sides of each half of an output, never the
+# other half, a phase line or a summing node (side by side over the row AP and AN coupled 114 fF,
+# YN and P1 57 fF; with B1 at 2Cu1, B1_SN beside YP 11.6 fF against 2.8 fF for YN to B1_SP, AP beside
+# YN 9.3 fF against 2.7 fF for AN to YP, A1_SN beside AP 6.0 fF against 2.1 fF for AN to A1_SP).
+# RESB: the macro's port, unused inside the cells since the release delay (a labelled stub).
+set RAILS(A) {A1_SP A1_SN VICM AP VCM AN VSS XP XN VDDD YP RES YN A1_RESD A1_RESDB A1_RDN RESB P1 P1B P2 P2B P1T P2T}
+set RAILS(B) {B1_SP B1_SN VSS YP VCM YN VICM AP VDDD AN RES RESB P1 P1B P2 P2B P1T P2T B1_RESD B1_RESDB B1_RDN}
 
 # OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
 # source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
@@ -877,7 +896,7 @@ foreach key [array names ORY] {
 
 # ---------------------------------------------------------------- buses over and under the array
 # A1's lines run down to buses under the array, B1's up to buses over it: bottom plates first
-# (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) past the ends of the met4 lines.
+# (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) 8 um past the last bottom-plate bus.
 set ARRW [expr {$XR + $UW}]
 set ARRH [expr {$YT + $UH}]
 foreach side {A B} {
@@ -888,7 +907,7 @@ foreach side {A B} {
         set BUSL($n) m3
         incr i
     }
-    set base [expr {4.0 + 2.0*[llength $BOTBUS($side)] + 2.0}]
+    set base [expr {4.0 + 2.0*[llength $BOTBUS($side)] + 8.0}]
     set i 0
     foreach n $TOPBUS($side) {
         set off [expr {3.0*$i + ($i >= 2 ? 5.0 : 0.0)}]
@@ -934,7 +953,11 @@ foreach net [array names TAPS] {
 foreach side {A B} {
     set xl $XLB($side)
     foreach net [concat $BOTBUS($side) $TOPBUS($side)] {
-        if {![info exists RAILY($side,$net)]} continue
+        if {[info exists RAILY($side,$net)] && [lsearch -exact $BUSRAIL($side) $net] < 0} {
+            error "resonator1: $net is on a bus and a rail of row $side but not in BUSRAIL($side)"
+        }
+    }
+    foreach net $BUSRAIL($side) {
         bustap $net $xl $RAILY($side,$net)
         v2 $xl $RAILY($side,$net)
         lappend RAILX($side,$net) $xl
