@@ -494,3 +494,9 @@ as at attempt 1), since the locked settling row is lost: with the tail at 0.10 V
 triode and A1's slewing and settling at ss_hot slow. Next: the same swing needs the PMOS side's Vdsat
 lower (wider loads, a layout change in resonator1) or A1's tail kept and the low output's headroom
 found elsewhere; A1 at ss_hot has no settling margin (19.86 against 20 ns) for any bias move that slows it.
+
+## Drawn first resonator with B1 at 2Cu1 (design review Y2, Y3)
+### array: 28 Cu1 units in a 7 x 4 common centroid; the outputs' P-to-N couplings matched by their mirrors
+B1's Cin, C3 and C2 became two Cu1 units a side (commit 17c23e1), so the drawn core's array holds 28 active units (A1 16, B1 12) in 7 x 4 places inside its ring of dummies (the two inner dummies of the 6 x 4 array are gone), every 2Cu group's two units and every P/N pair point-symmetric about the centre; B1's tgates 6 units and top-plate switches 12. First cut of the tables with the old rail and bus order (extracted, `make extracted`): YP to B1_SN 11.6 fF against YN to B1_SP 2.8, AP to YN 9.3 against AN to YP 2.7, A1_SN to AP 6.0 against A1_SP to AN 2.1, AN to A1_TP 4.8 against AP to A1_TN 0.8, YN to P1 11.2 against YP to P1 5.7 fF. Causes and fixes, one at a time, each extracted again: (1) in the switch rows' rails an output beside the other half's summing node (B1_SN beside YP, A1_SN beside AP) or beside A1's other output (YN beside AP): a quiet rail (VSS, VICM, VDDD, or RES, static once awake) now sits on both sides of each output half; in A1's row YN first came beside RESB, a short stub with P1 beyond it (YN to P1 11.2 fF), so A1_RESD, A1_RESDB, A1_RDN, which run as far as YN, sit there instead (6.1 against 5.7 fF); (2) in each channel of the array the bottom-plate line of the unit on its left runs 1 um beside the top-plate track of the unit on its right, the whole array's height for row 3: row 3 ordered so that these six couplings come in P/N pairs (AN-A1_TN, AP-A1_TP, B3N-A1_TN, B3P-A1_TP, BYN-A1_SP, BYP-A1_SN), found by trying every order of the row; (3) the top-plate buses 8 um past the last bottom-plate bus (was 2: YN to B1_TP 1.8 against 0.6 fF, A1_BYN to A1_TP 2.2 against 0.8); (4) the met2 lines from a bus to its rail in the order P output, P summing node, N summing node, N output (in bus order YN ran beside B1_SP and AN beside A1_SP). Result (signoff's extraction of commit 85a8483's tables, fF, P-to-N pair against its mirror): YP-B1_SN 1.02 / YN-B1_SP 0.98; AP-A1_SN 0.90 / AN-A1_SP 0.72; AP-YN 0.52 / AN-YP 0.47; AP-A1_TN 0.77 / AN-A1_TP 0.89; YP-B1_TN 0.59 / YN-B1_TP 0.58; A1_BYP-A1_TN 0.99 / A1_BYN-A1_TP 0.88; P1 to YP 5.67, YN 6.10, AP 5.50, AN 5.42. Same-side couplings, each with its mirror: YP-B1_SP 134.7 / YN-B1_SN 132.8, AP-A1_SP 134.6 / AN-A1_SN 132.6, AP-A1_TP 4.37 / AN-A1_TN 4.27, A1_BYP-A1_SN 3.96 / A1_BYN-A1_SP 4.32. `signoff run signoff/resonator1.toml -j 2` on these tables: DRC (KLayout and Magic) and LVS pass, the planted missing via3 is caught.
+### extracted settle with B1 at 2Cu1: 21.47 ns at ss_hot against 20 (open)
+Same run (resonator1.toml, commit 85a8483, the OTA copies as at 17c23e1): settle_ns tt 16.26 (B1 16.20), ss_hot 21.47 (B1 21.47), ff 16.39; p1_err_pct tt 0.029, ss_hot 0.305, ff 0.030; step_err_pct 0.19 to 0.31; ss gave no value: its operating point only by ngspice's transient fallback, and the run had not finished after 30 minutes (note below, CI time). Cause: B1's OTA copy (0.6 mA tail) now drives twice the capacitance (Cin, C3 and C2 at 3 pF) in p2 and A1's Cy in p1; the first cut read B1 15.25 ns at ss_hot. Fix: the OTA re-budget of the first resonator (not this part's; the layout tables follow it).
