@@ -1,38 +1,68 @@
 * ota_loop: OTA gain and loop phase margin in its delay cell's network, DC output held at vod (signoff sets it)
 .include $ROOT/benches/ota_network.spice
+* the hold-phase copies (p1) and the A1 gm copy beside the network's transfer-phase copies, each on its
+* own bias instance and at the same vod
+VODGM vodgm 0 {vod}
+VODXA1P1 vodxa1p1 0 {vod}
+VODXB1P1 vodxb1p1 0 {vod}
+VODXA2P1 vodxa2p1 0 {vod}
+VODXB2P1 vodxb2p1 0 {vod}
+XBGM vdda vbs pd ntgm ncasgm pcasgm vicmgm biasl1
+XGM vdda vddd vcm vicmgm ncasgm pcasgm pd res vodgm ntgm gmcell
+XBXA1P1 vdda vbs pd ntxa1p1 ncasxa1p1 pcasxa1p1 vicmxa1p1 biasl1
+XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodxa1p1 ntxa1p1 cell c2=3p   cin=0   cl=4.7p ph2=0
+XBXB1P1 vdda vbs pd ntxb1p1 ncasxb1p1 pcasxb1p1 vicmxb1p1 biasl2
+XB1P1 vdda vddd vcm vicmxb1p1 ncasxb1p1 pcasxb1p1 pd res vodxb1p1 ntxb1p1 cell c2=1.5p cin=0   cl=5.2p ph2=0
+XBXA2P1 vdda vbs pd ntxa2p1 ncasxa2p1 pcasxa2p1 vicmxa2p1 biasl3
+XA2P1 vdda vddd vcm vicmxa2p1 ncasxa2p1 pcasxa2p1 pd res vodxa2p1 ntxa2p1 cell c2=1p   cin=0   cl=1.6p ph2=0
+XBXB2P1 vdda vbs pd ntxb2p1 ncasxb2p1 pcasxb2p1 vicmxb2p1 biasl4
+XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodxb2p1 ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0
 
 .control
 set num_threads=1
-* operating point of the biases (diagnostic lines): VICM, NCAS, VDDA - PCAS, the IREF pin, and the
-* A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
-op
-foreach c xa1p2 xb1p2 xa2p2 xb2p2
-  let bvicm = v(vicm{$c})
-  let bncas = v(ncas{$c})
-  let bpcas = v(vdda) - v(pcas{$c})
-  let biref = v(xb{$c}.iref)
-  let bnt = v(nt{$c})
-  let bsrc = v({$c}.xo.src)
-  let bndr = v({$c}.xo.ndr)
-  echo "bias $c vicm" $&bvicm "ncas" $&bncas "vdda_pcas" $&bpcas "iref_pin" $&biref "nt" $&bnt "src" $&bsrc "ndr" $&bndr
-end
+* The four AC runs, each solving its own operating point (ngspice always does): the injections are AC
+* sources switched between magnitudes 0 and 1 by alter, with no re-parse (alterparam and reset re-read
+* the circuit and cost a fifth operating point); keepopinfo keeps each run's operating point (op1 with ac1)
+option keepopinfo
 * run 1: differential current into the outputs -> beta; run 2: into the summing nodes -> A
 * run 3: common-mode current into the outputs -> CM beta; run 4: into the CMFB node -> CM forward gain
-alterparam ido=1
-reset
+foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
+  alter @i.{$c}.ido[acmag] = 1
+end
 ac dec 20 100 10g
-alterparam ido=0
-alterparam ids=1
-reset
+foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
+  alter @i.{$c}.ido[acmag] = 0
+  alter @i.{$c}.ids[acmag] = 1
+end
+alter @v.xgm.vip[acmag] = 0.5
+alter @v.xgm.vin[acmag] = -0.5
 ac dec 20 100 10g
-alterparam ids=0
-alterparam ico=1
-reset
+foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
+  alter @i.{$c}.ids[acmag] = 0
+  alter @i.{$c}.icp[acmag] = 0.5
+  alter @i.{$c}.icn[acmag] = 0.5
+end
+alter @v.xgm.vip[acmag] = 0
+alter @v.xgm.vin[acmag] = 0
 ac dec 20 100 10g
-alterparam ico=0
-alterparam icg=1
-reset
+foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
+  alter @i.{$c}.icp[acmag] = 0
+  alter @i.{$c}.icn[acmag] = 0
+  alter @i.{$c}.icg[acmag] = 1
+end
 ac dec 20 100 10g
+* operating point of the biases (diagnostic lines, from run 1's operating point): VICM, NCAS,
+* VDDA - PCAS, the IREF pin, and the A1 tail's drain (SRC) against its NTAIL diode's drain (NDR)
+foreach c xa1p2 xb1p2 xa2p2 xb2p2
+  let bvicm = op1.v(vicm{$c})
+  let bncas = op1.v(ncas{$c})
+  let bpcas = op1.v(vdda) - op1.v(pcas{$c})
+  let biref = op1.v(xb{$c}.iref)
+  let bnt = op1.v(nt{$c})
+  let bsrc = op1.v({$c}.xo.src)
+  let bndr = op1.v({$c}.xo.ndr)
+  echo "bias $c vicm" $&bvicm "ncas" $&bncas "vdda_pcas" $&bpcas "iref_pin" $&biref "nt" $&bnt "src" $&bsrc "ndr" $&bndr
+end
 let gmin_db = 1000
 let lgmin_db = 1000
 let pmmin = 1000

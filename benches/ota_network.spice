@@ -1,4 +1,5 @@
-* ota_network: the OTA copies in their delay cells' networks with the real bias block (ota_loop, ota_swing)
+* ota_network: the OTA copies in their delay cells' networks with the real bias block (ota_loop, ota_swing);
+* the copies share no node but ideal sources, so each one's operating point is its own
 * A1 50 uA NTAIL, Cu 1.5 pF; B1 30 uA, 1.5 pF; A2 20 uA, 0.5 pF; B2 10 uA, 0.5 pF; frozen as in p2 and p1.
 * slow servos (1e9 H) hold vod and the output CM: DC only. beta and A from current injections at the
 * output and summing node, T = -A beta; the same for the CM loop at the CMFB node
@@ -13,16 +14,11 @@ VBS vbs 0 {vdd}
 VCM vcm 0 {vcm}
 VPD pd 0 0
 VRES res 0 0
-* the servo target of each copy: all at {vod}; ota_swing moves one copy's at a time
-VODGM vodgm 0 {vod}
+* the servo target of each transfer-phase copy: all at {vod}; ota_swing moves them to its own targets
 VODXA1P2 vodxa1p2 0 {vod}
-VODXA1P1 vodxa1p1 0 {vod}
 VODXB1P2 vodxb1p2 0 {vod}
-VODXB1P1 vodxb1p1 0 {vod}
 VODXA2P2 vodxa2p2 0 {vod}
-VODXA2P1 vodxa2p1 0 {vod}
 VODXB2P2 vodxb2p2 0 {vod}
-VODXB2P1 vodxb2p1 0 {vod}
 
 * delay cell network around one OTA copy; phase 2 when ph2 = 1
 .subckt cell vdda vddd vcm vicm ncas pcas pd res vodn nt c2=3p cin=9p cl=0.2p ph2=1
@@ -117,23 +113,14 @@ XL2 n2 ntload
 XL3 n3 ntload
 .ends
 
-* A1 gm copy and the eight loop copies, each on its own bias instance
-XBGM vdda vbs pd ntgm ncasgm pcasgm vicmgm biasl1
-XGM vdda vddd vcm vicmgm ncasgm pcasgm pd res vodgm ntgm gmcell
+* the four transfer-phase copies (p2), each on its own bias instance; ota_loop adds the four hold-phase
+* copies (p1) and the A1 gm copy in its own deck, so that ota_swing solves only the copies it reads
 XBXA1P2 vdda vbs pd ntxa1p2 ncasxa1p2 pcasxa1p2 vicmxa1p2 biasl1
 XA1P2 vdda vddd vcm vicmxa1p2 ncasxa1p2 pcasxa1p2 pd res vodxa1p2 ntxa1p2 cell c2=3p   cin=9p  cl=0.2p ph2=1
-XBXA1P1 vdda vbs pd ntxa1p1 ncasxa1p1 pcasxa1p1 vicmxa1p1 biasl1
-XA1P1 vdda vddd vcm vicmxa1p1 ncasxa1p1 pcasxa1p1 pd res vodxa1p1 ntxa1p1 cell c2=3p   cin=0   cl=4.7p ph2=0
 XBXB1P2 vdda vbs pd ntxb1p2 ncasxb1p2 pcasxb1p2 vicmxb1p2 biasl2
 XB1P2 vdda vddd vcm vicmxb1p2 ncasxb1p2 pcasxb1p2 pd res vodxb1p2 ntxb1p2 cell c2=1.5p cin=3p  cl=0.2p ph2=1
-XBXB1P1 vdda vbs pd ntxb1p1 ncasxb1p1 pcasxb1p1 vicmxb1p1 biasl2
-XB1P1 vdda vddd vcm vicmxb1p1 ncasxb1p1 pcasxb1p1 pd res vodxb1p1 ntxb1p1 cell c2=1.5p cin=0   cl=5.2p ph2=0
 XBXA2P2 vdda vbs pd ntxa2p2 ncasxa2p2 pcasxa2p2 vicmxa2p2 biasl3
 XA2P2 vdda vddd vcm vicmxa2p2 ncasxa2p2 pcasxa2p2 pd res vodxa2p2 ntxa2p2 cell c2=1p   cin=3p  cl=0.1p ph2=1
-XBXA2P1 vdda vbs pd ntxa2p1 ncasxa2p1 pcasxa2p1 vicmxa2p1 biasl3
-XA2P1 vdda vddd vcm vicmxa2p1 ncasxa2p1 pcasxa2p1 pd res vodxa2p1 ntxa2p1 cell c2=1p   cin=0   cl=1.6p ph2=0
 XBXB2P2 vdda vbs pd ntxb2p2 ncasxb2p2 pcasxb2p2 vicmxb2p2 biasl4
 XB2P2 vdda vddd vcm vicmxb2p2 ncasxb2p2 pcasxb2p2 pd res vodxb2p2 ntxb2p2 cell c2=0.5p cin=1p  cl=0.1p ph2=1
-XBXB2P1 vdda vbs pd ntxb2p1 ncasxb2p1 pcasxb2p1 vicmxb2p1 biasl4
-XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodxb2p1 ntxb2p1 cell c2=0.5p cin=0   cl=1.6p ph2=0
 

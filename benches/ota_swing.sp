@@ -1,6 +1,9 @@
 ota_swing: OTA gain against output offset, in each cell's network (architecture section 5, finding R9)
 .include $ROOT/benches/ota_network.spice
-* one copy's servo moved at a time: with all nine at +-0.75 V the operating point did not converge at ss
+* the network's four transfer-phase copies only (the hold-phase and gm copies are ota_loop's): each point
+* solves four copies, not nine. One copy's servo moved at a time: with all nine at +-0.75 V the operating
+* point did not converge at ss, and with the four moved together not at ss_hot, vod -0.75 V (kagres design
+* failures, CI time)
 
 .control
 set num_threads=1

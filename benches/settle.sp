@@ -6,19 +6,24 @@
 .param T=50n tr=0.2n ks=25 ts={ks*T}
 .param vcm=0.95 vicm=0.70
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* Power-up: every source (supplies, references, the IREF sink's current, x) ramps from 0 in the first
+* 100 ns, so the operating point at t = 0 is the all-zero one; the 25 reset periods then start the bias
+* and preset the cells. At ss, -40 C ngspice found no DC operating point of the running circuit (Newton,
+* gmin and source stepping failed) and fell to its transient operating point (kagres design failures,
+* CI time)
+VDDA vdda 0 pwl(0 0 100n {vdd})
+VDDD vddd 0 pwl(0 0 100n {vddd})
 * Sources as the macro's pins see them (design review W3), one set per copy so that the copies do not
 * disturb each other: a driver of 50 ohm (a reference buffer's or the IF driver's output) and 1.5 pF of
 * pad, ESD and bond capacitance on each pin. CLK: 0.5 ns source edges through the same 50 ohm and 1.5 pF.
 .param rsrc=50 cpin=1.5p tclk=0.5n
-VCMS vcms 0 {vcm}
+VCMS vcms 0 pwl(0 0 100n {vcm})
 RCM1 vcms vcm1 {rsrc}
 CPCM1 vcm1 0 {cpin}
 RCM2 vcms vcm2 {rsrc}
 CPCM2 vcm2 0 {cpin}
-VRPS vrps 0 1.2
-VRNS vrns 0 0.7
+VRPS vrps 0 pwl(0 0 100n 1.2)
+VRNS vrns 0 pwl(0 0 100n 0.7)
 RRP1 vrps vrefp1 {rsrc}
 CPRP1 vrefp1 0 {cpin}
 RRN1 vrns vrefn1 {rsrc}
@@ -28,7 +33,7 @@ CPRP2 vrefp2 0 {cpin}
 RRN2 vrns vrefn2 {rsrc}
 CPRN2 vrefn2 0 {cpin}
 * IREF: a bench mirror sinks 10 uA (real compliance)
-IB vdda nbr 20u
+IB vdda nbr pwl(0 0 100n 20u)
 MB0 nbr nbr 0 0 nbench W=10u L=2u
 MB1 nbr nbr 0 0 nbench W=10u L=2u
 MB2 iref nbr 0 0 nbench W=10u L=2u
@@ -57,8 +62,8 @@ BRES res 0 V = v(resd)
 BRESB resb 0 V = v(vddd) - v(resd)
 * x: 0 until the end of p2 of cycle 24, then +0.5 V differential around VCM; p1 of cycle 25 samples it.
 * D held low: A1 steps +0.5 V in p2 of cycle 25, B1 -0.5 V in p2 of 26 (findings R1, R5)
-VXP xps 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
-VXN xns 0 pwl(0 {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
+VXP xps 0 pwl(0 0 100n {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
+VXN xns 0 pwl(0 0 100n {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
 RXP1 xps xp1 {rsrc}
 CPXP1 xp1 0 {cpin}
 RXN1 xns xn1 {rsrc}

@@ -500,3 +500,16 @@ found elsewhere; A1 at ss_hot has no settling margin (19.86 against 20 ns) for a
 B1's Cin, C3 and C2 became two Cu1 units a side (commit 17c23e1), so the drawn core's array holds 28 active units (A1 16, B1 12) in 7 x 4 places inside its ring of dummies (the two inner dummies of the 6 x 4 array are gone), every 2Cu group's two units and every P/N pair point-symmetric about the centre; B1's tgates 6 units and top-plate switches 12. First cut of the tables with the old rail and bus order (extracted, `make extracted`): YP to B1_SN 11.6 fF against YN to B1_SP 2.8, AP to YN 9.3 against AN to YP 2.7, A1_SN to AP 6.0 against A1_SP to AN 2.1, AN to A1_TP 4.8 against AP to A1_TN 0.8, YN to P1 11.2 against YP to P1 5.7 fF. Causes and fixes, one at a time, each extracted again: (1) in the switch rows' rails an output beside the other half's summing node (B1_SN beside YP, A1_SN beside AP) or beside A1's other output (YN beside AP): a quiet rail (VSS, VICM, VDDD, or RES, static once awake) now sits on both sides of each output half; in A1's row YN first came beside RESB, a short stub with P1 beyond it (YN to P1 11.2 fF), so A1_RESD, A1_RESDB, A1_RDN, which run as far as YN, sit there instead (6.1 against 5.7 fF); (2) in each channel of the array the bottom-plate line of the unit on its left runs 1 um beside the top-plate track of the unit on its right, the whole array's height for row 3: row 3 ordered so that these six couplings come in P/N pairs (AN-A1_TN, AP-A1_TP, B3N-A1_TN, B3P-A1_TP, BYN-A1_SP, BYP-A1_SN), found by trying every order of the row; (3) the top-plate buses 8 um past the last bottom-plate bus (was 2: YN to B1_TP 1.8 against 0.6 fF, A1_BYN to A1_TP 2.2 against 0.8); (4) the met2 lines from a bus to its rail in the order P output, P summing node, N summing node, N output (in bus order YN ran beside B1_SP and AN beside A1_SP). Result (signoff's extraction of commit 85a8483's tables, fF, P-to-N pair against its mirror): YP-B1_SN 1.02 / YN-B1_SP 0.98; AP-A1_SN 0.90 / AN-A1_SP 0.72; AP-YN 0.52 / AN-YP 0.47; AP-A1_TN 0.77 / AN-A1_TP 0.89; YP-B1_TN 0.59 / YN-B1_TP 0.58; A1_BYP-A1_TN 0.99 / A1_BYN-A1_TP 0.88; P1 to YP 5.67, YN 6.10, AP 5.50, AN 5.42. Same-side couplings, each with its mirror: YP-B1_SP 134.7 / YN-B1_SN 132.8, AP-A1_SP 134.6 / AN-A1_SN 132.6, AP-A1_TP 4.37 / AN-A1_TN 4.27, A1_BYP-A1_SN 3.96 / A1_BYN-A1_SP 4.32. `signoff run signoff/resonator1.toml -j 2` on these tables: DRC (KLayout and Magic) and LVS pass, the planted missing via3 is caught.
 ### extracted settle with B1 at 2Cu1: 21.47 ns at ss_hot against 20 (open)
 Same run (resonator1.toml, commit 85a8483, the OTA copies as at 17c23e1): settle_ns tt 16.26 (B1 16.20), ss_hot 21.47 (B1 21.47), ff 16.39; p1_err_pct tt 0.029, ss_hot 0.305, ff 0.030; step_err_pct 0.19 to 0.31; ss gave no value: its operating point only by ngspice's transient fallback, and the run had not finished after 30 minutes (note below, CI time). Cause: B1's OTA copy (0.6 mA tail) now drives twice the capacitance (Cin, C3 and C2 at 3 pF) in p2 and A1's Cy in p1; the first cut read B1 15.25 ns at ss_hot. Fix: the OTA re-budget of the first resonator (not this part's; the layout tables follow it).
+
+## CI time (design review Y6)
+Each figure below is user plus system CPU seconds of one `signoff sim signoff/kagres.toml BENCH --corner C --out build/signoff/<run>` under /usr/bin/time, on the worktree's commit 7c6c0f9 with the deck named (the former decks run as temporary copies of themselves beside the new ones, not committed), with other helpers' runs on the machine (load 6 to 9 on 8 cores). Tolerances, set before comparing: times in the settle bench within its 0.1 ns time grid, p1_err_pct within 0.001 %, step and common-mode figures within 0.5 mV or 0.01 %; wake_us within 0.01 us, cm_err_mv within 0.5 mV, cm_settle_us within one period (design review W7); OTA gains within 0.05 dB, margins within 0.1 degree, swing readings on the same bisection point.
+### extracted settle bench at ss: no operating point but ngspice's transient fallback, and no figure in 30 minutes (closed)
+At ss (-40 C) ngspice's Newton, dynamic and true gmin stepping and source stepping all failed on the settle bench's DC operating point, and its transient operating point took the rest: in `signoff run signoff/resonator1.toml -j 2` (commit 85a8483) the ss run had no figure after its 30 minutes, while tt, ss_hot and ff took 6 to 8 minutes. Tried on the operating point alone (the bench's own deck at ss, `op` only; each still fell to the transient operating point unless said): itl1 = 500 and 1000; gminsteps and srcsteps = 100 (and srcsteps 50, 200); .nodeset and .ic of the eight top-plate nets at 0.8 V and of P2T at 2.5 V (the boosted phase's DC level comes out near 0.3 V in an operating point, leaving the top-plate switches off); one copy alone, and the schematic resonator1 in place of the extracted one (the same); clkgen and bias alone converge by Newton, the DAC alone and one OTA copy alone each need true gmin stepping. gmin = 1e-10 or rshunt = 1e12 reach it by source stepping, but they change every junction or node in the transient too: not adopted. Fix: the bench powers up: every source (supplies, references, the IREF sink's current, x) ramps from 0 in 100 ns, so its operating point is the all-zero one (dynamic gmin stepping at ss, no transient fallback), and the 25 reset periods start the bias and preset the cells as before. Figures, settle bench on the extracted core (fingers merged): tt, former deck 346 s: settle_ns 16.2614 (A1 16.2614, B1 16.2007), p1_err_pct 0.02906, cm_err_mv 14.635, step_err_pct 0.2644; powered up as committed 391 s: 16.3018 (A1 16.2271, B1 16.3018), 0.0294, cm_err_mv 14.617, step_err_pct 0.2638 (a first try with IREF's current not ramped read the same to 0.001 ns, 351 s): within the tolerances, B1's settling one step of the 0.1 ns grid later (0.10 ns), the row's figure 0.04 ns. ss, powered up: 377 s, settle_ns 17.558 (B1; A1 17.217), p1_err_pct 0.0469, cm_err_mv 26.1, step_err_pct 0.40, the operating point by dynamic gmin stepping. Not run with the new deck: ss_hot and ff (their operating points converged with the former deck; resonator1.toml's run above has their figures) and the resonator1.toml configuration as a whole.
+### wake bench: power-down intervals of 0.6 us in place of 1.5 us (not adopted)
+The two power-down intervals (1.5 us each) hold the supplies' ramp and the drift switches, whose nodes reach their rails in nanoseconds. Tried at 0.6 us each (the active intervals kept at 2.5 us, the checks' times from the deck's parameters by .csparam): wake at tt 385 s to 349 s (the powered-down time costs little: 3 of 8 us simulated, 9 % of the CPU), wake_us 1.2549 both, cm_err_mv 14.868 to 14.740, cm_settle_us 0.25069 both; at ff 320 s to 256 s, cm_err_mv 23.556 to 22.745, 0.81 mV against the 0.5 mV tolerance (wake_us 2.5 both). What a node holds after the power-down (at 85 C its leakage has time to act) moves the common mode at VALID at ff, so the former intervals stay.
+### wake bench: maximum step 1 ns in place of 0.5 ns (not adopted)
+The deck with 0.6 us power-down intervals (above) and `tran 0.1n tstop 0 1n`: tt 349 to 269 s with wake_us 1.2549, cm_err_mv 14.74 to 14.96, cm_settle_us 0.25069 to 0.25068; ff 256 to 225 s but cm_err_mv 22.745 to 23.379, 0.63 mV against the 0.5 mV tolerance (wake_us 2.5 both: the common mode is more than 20 mV off at ff). Kept at 0.5 ns; the modulator keeps its 0.5 ns too (not compared on whole runs here).
+### ota_swing: each point solved nine copies to read one (closed)
+The shared network held the four transfer-phase copies, the four hold-phase copies and the gm copy, each on its own bias block, and ota_swing's 44 operating points each solved all nine to read one transfer-phase copy. Now the network file holds the four transfer-phase copies; ota_loop adds the hold-phase and gm copies in its own deck. The copies share only ideal sources, so each copy's operating point is its own: tt 246 to 80 s, ss_hot 175 to 77 s, every printed gain and swing reading the same but two lines 0.0003 and 0.0001 dB apart (gain_075_db 54.9788 tt, 43.2022 ss_hot). Tried first and rejected: the four copies moved together, one point for all four (11 points, as commit 3807b6e had it): tt 50 s with gains within 0.007 dB, but at ss_hot, vod -0.75 V the joint point found no operating point (transient operating point: timestep too small), and the deck read the previous point's gains for it, a failure printed as a figure (under signoff the run gave no value, since ngspice's error lines void it). One copy at a time stays.
+### ota_loop: four AC runs, five operating points and four re-parses
+alterparam and reset re-read the circuit before each of the four AC runs, and a separate `op` read the bias lines. Now the injections' AC magnitudes are switched by alter with no re-parse and the bias lines come from run 1's operating point (keepopinfo), as commit 3807b6e had it: tt (vod -0.5, 0, +0.5) 199 to 171 s, every printed line identical (gain_db 66.0678 and 68.2673, pm_deg 64.7084 and 64.6047, cm_pm_deg 83.9565 and 81.1994, gm_a1_ms 7.184). Each operating point at vod +-0.5 V still reaches source stepping only after Newton and both gmin steppings fail (8 to 10 failures a run); going straight to source stepping failed at tt, vod -0.5 V before (OTA network benches: run time, above), so that was not tried again here.
