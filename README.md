@@ -107,7 +107,14 @@ signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The
 took 59 minutes on 8 cores, against the 30 aimed at: the macro's specification benches 38.5 minutes (the
 sndr bench's 16 runs took 5 to 8 minutes each under that load), its faults 20 minutes (the circuit fault
 reruns the sndr row), the drawn core's 25 minutes beside them (docs/failures.md, CI); the CI run of
-commit da091b3 took 52. The modulator and wake decks run with trap
+commit da091b3 took 52; a clean clone of commit 846cde5 under extra load took 78 minutes and 367
+CPU-minutes (user plus system time of `bash .ci/run` under /usr/bin/time). The aim is 30 minutes on 8 cores
+and 180 CPU-minutes in all. Since then the settle bench powers up from an all-zero operating point (at
+ss its DC operating point had fallen to ngspice's transient one, which had not finished in 30 minutes:
+377 CPU-seconds now), ota_swing solves only the copies it reads (246 to 80 CPU-seconds at tt) and ota_loop
+re-reads no circuit (199 to 171); the CPU-seconds of one run of each bench at one corner, and the whole
+run's estimate from them, are in kagres design failures (CI time). That is an estimate, not a CI run: no CI run
+has been timed since these changes. The modulator and wake decks run with trap
 integration and xtrtol=7, adopted after whole-run comparisons (docs/failures.md, simulation settings).
 Longer records are `make typ CYCLES=1024` and `make corners`.
 
