@@ -504,7 +504,7 @@ Same run (resonator1.toml, commit 85a8483, the OTA copies as at 17c23e1): settle
 ## CI time (design review Y6)
 Each figure below is user plus system CPU seconds of one `signoff sim signoff/kagres.toml BENCH --corner C --out build/signoff/<run>` under /usr/bin/time: the circuit of commit 7c6c0f9, the new decks as committed in a112202, the former decks (those of 7c6c0f9) run as temporary copies beside them, with other helpers' runs on the machine (load 6 to 9 on 8 cores). Tolerances, set before comparing: times in the settle bench within its 0.1 ns time grid, p1_err_pct within 0.001 %, step and common-mode figures within 0.5 mV or 0.01 %; wake_us within 0.01 us, cm_err_mv within 0.5 mV, cm_settle_us within one period (design review W7); OTA gains within 0.05 dB, margins within 0.1 degree, swing readings on the same bisection point.
 ### extracted settle bench at ss: no operating point but ngspice's transient fallback, and no figure in 30 minutes (closed)
-At ss (-40 C) ngspice's Newton, dynamic and true gmin stepping and source stepping all failed on the settle bench's DC operating point, and its transient operating point took the rest: in `signoff run signoff/resonator1.toml -j 2` (commit 85a8483) the ss run had no figure after its 30 minutes, while tt, ss_hot and ff took 6 to 8 minutes. Tried on the operating point alone (the bench's own deck at ss, `op` only; each still fell to the transient operating point unless said): itl1 = 500 and 1000; gminsteps and srcsteps = 100 (and srcsteps 50, 200); .nodeset and .ic of the eight top-plate nets at 0.8 V and of P2T at 2.5 V (the boosted phase's DC level comes out near 0.3 V in an operating point, leaving the top-plate switches off); one copy alone, and the schematic resonator1 in place of the extracted one (the same); clkgen and bias alone converge by Newton, the DAC alone and one OTA copy alone each need true gmin stepping. gmin = 1e-10 or rshunt = 1e12 reach it by source stepping, but they change every junction or node in the transient too: not adopted. Fix: the bench powers up: every source (supplies, references, the IREF sink's current, x) ramps from 0 in 100 ns, so its operating point is the all-zero one (dynamic gmin stepping at ss, no transient fallback), and the 25 reset periods start the bias and preset the cells as before. Figures, settle bench on the extracted core (fingers merged): tt, former deck 346 s: settle_ns 16.2614 (A1 16.2614, B1 16.2007), p1_err_pct 0.02906, cm_err_mv 14.635, step_err_pct 0.2644; powered up as committed 391 s: 16.3018 (A1 16.2271, B1 16.3018), 0.0294, cm_err_mv 14.617, step_err_pct 0.2638 (a first try with IREF's current not ramped read the same to 0.001 ns, 351 s): within the tolerances, B1's settling one step of the 0.1 ns grid later (0.10 ns), the row's figure 0.04 ns. ss, powered up: 377 s, settle_ns 17.558 (B1; A1 17.217), p1_err_pct 0.0469, cm_err_mv 26.1, step_err_pct 0.40, the operating point by dynamic gmin stepping. Not run with the new deck: ss_hot and ff (their operating points converged with the former deck; resonator1.toml's run above has their figures) and the resonator1.toml configuration as a whole.
+At ss (-40 C) ngspice's Newton, dynamic and true gmin stepping and source stepping all failed on the settle bench's DC operating point, and its transient operating point took the rest: in `signoff run signoff/resonator1.toml -j 2` (commit 85a8483) the ss run had no figure after its 30 minutes, while tt, ss_hot and ff took 6 to 8 minutes. Tried on the operating point alone (the bench's own deck at ss, `op` only; each still fell to the transient operating point unless said): itl1 = 500 and 1000; gminsteps and srcsteps = 100 (and srcsteps 50, 200); .nodeset and .ic of the eight top-plate nets at 0.8 V and of P2T at 2.5 V (the boosted phase's DC level comes out near 0.3 V in an operating point, leaving the top-plate switches off); one copy alone, and the schematic resonator1 in place of the extracted one (the same); clkgen and bias alone converge by Newton, the DAC alone and one OTA copy alone each need true gmin stepping. gmin = 1e-10 or rshunt = 1e12 reach it by source stepping, but they change every junction or node in the transient too: not adopted. Fix: the bench powers up: every source (supplies, references, the IREF sink's current, x) ramps from 0 in 100 ns, so its operating point is the all-zero one (dynamic gmin stepping at ss, no transient fallback), and the 25 reset periods start the bias and preset the cells as before. Figures, settle bench on the extracted core (fingers merged): tt, former deck 346 s: settle_ns 16.2614 (A1 16.2614, B1 16.2007), p1_err_pct 0.02906, cm_err_mv 14.635, step_err_pct 0.2644; powered up as committed 391 s: 16.3018 (A1 16.2271, B1 16.3018), 0.0294, cm_err_mv 14.617, step_err_pct 0.2638 (a first try with IREF's current not ramped read the same to 0.001 ns, 351 s): within the tolerances, B1's settling one step of the 0.1 ns grid later (0.10 ns), the row's figure 0.04 ns. ss, powered up: 377 s, settle_ns 17.558 (B1; A1 17.217), p1_err_pct 0.0469, cm_err_mv 26.1, step_err_pct 0.40, the operating point by dynamic gmin stepping. ss_hot, powered up: 305 s, settle_ns 21.4735 (the former deck in resonator1.toml's run above: 21.4735), p1_err_pct 0.30484 (0.30464), step_err_pct 0.1884 (0.1854). Not run with the new deck: ff, and the resonator1.toml configuration as a whole.
 ### wake bench: power-down intervals of 0.6 us in place of 1.5 us (not adopted)
 The two power-down intervals (1.5 us each) hold the supplies' ramp and the drift switches, whose nodes reach their rails in nanoseconds. Tried at 0.6 us each (the active intervals kept at 2.5 us, the checks' times from the deck's parameters by .csparam): wake at tt 385 s to 349 s (the powered-down time costs little: 3 of 8 us simulated, 9 % of the CPU), wake_us 1.2549 both, cm_err_mv 14.868 to 14.740, cm_settle_us 0.25069 both; at ff 320 s to 256 s, cm_err_mv 23.556 to 22.745, 0.81 mV against the 0.5 mV tolerance (wake_us 2.5 both). What a node holds after the power-down (at 85 C its leakage has time to act) moves the common mode at VALID at ff, so the former intervals stay.
 ### wake bench: maximum step 1 ns in place of 0.5 ns (not adopted)
@@ -512,6 +512,6 @@ The deck with 0.6 us power-down intervals (above) and `tran 0.1n tstop 0 1n`: tt
 ### ota_swing: each point solved nine copies to read one (closed)
 The shared network held the four transfer-phase copies, the four hold-phase copies and the gm copy, each on its own bias block, and ota_swing's 44 operating points each solved all nine to read one transfer-phase copy. Now the network file holds the four transfer-phase copies; ota_loop adds the hold-phase and gm copies in its own deck. The copies share only ideal sources, so each copy's operating point is its own: tt 246 to 80 s, ss_hot 175 to 77 s, every printed gain and swing reading the same but two lines 0.0003 and 0.0001 dB apart (gain_075_db 54.9788 tt, 43.2022 ss_hot). Tried first and rejected: the four copies moved together, one point for all four (11 points, as commit 3807b6e had it): tt 50 s with gains within 0.007 dB, but at ss_hot, vod -0.75 V the joint point found no operating point (transient operating point: timestep too small), and the deck read the previous point's gains for it, a failure printed as a figure (under signoff the run gave no value, since ngspice's error lines void it). One copy at a time stays.
 ### ota_loop: four AC runs, five operating points and four re-parses
-alterparam and reset re-read the circuit before each of the four AC runs, and a separate `op` read the bias lines. Now the injections' AC magnitudes are switched by alter with no re-parse and the bias lines come from run 1's operating point (keepopinfo), as commit 3807b6e had it: tt (vod -0.5, 0, +0.5) 199 to 171 s, every printed line identical (gain_db 66.0678 and 68.2673, pm_deg 64.7084 and 64.6047, cm_pm_deg 83.9565 and 81.1994, gm_a1_ms 7.184). Each operating point at vod +-0.5 V still reaches source stepping only after Newton and both gmin steppings fail (8 to 10 failures a run); going straight to source stepping failed at tt, vod -0.5 V before (OTA network benches: run time, above), so that was not tried again here.
+alterparam and reset re-read the circuit before each of the four AC runs, and a separate `op` read the bias lines. Now the injections' AC magnitudes are switched by alter with no re-parse and the bias lines come from run 1's operating point (keepopinfo), as commit 3807b6e had it: tt (vod -0.5, 0, +0.5) 199 to 171 s, every printed line identical (gain_db 66.0678 and 68.2673, pm_deg 64.7084 and 64.6047, cm_pm_deg 83.9565 and 81.1994, gm_a1_ms 7.184); at ss_hot, where this form had found no operating point with the CMFB's sense resistors, 147 s and every vod converged (gain_db 60.8816 at +-0.5 V and 66.6859 at 0, as the former deck read there; pm_deg 64.73). Each operating point at vod +-0.5 V still reaches source stepping only after Newton and both gmin steppings fail (8 to 10 failures a run); going straight to source stepping failed at tt, vod -0.5 V before (OTA network benches: run time, above), so that was not tried again here.
 ### the whole CI run, estimated from one run of each bench (open: about 260 CPU-minutes against 180)
-Not a CI run: the sum of the runs above and of these, each user plus system CPU seconds of one run (commit a112202's decks, circuit of 7c6c0f9): modulator at tt 799 s with its characterisation beside it (11.1 minutes of wall time; tone_err_db 0.203, power_mw 5.757, y1_rms_pct 7.44), powerdown at ff 31 s, at tt switches 18, bias 14, comparator 49, clkgen 25, dac 30, ota_psrr 3.6 a sample. A corner not run is taken as tt's. CPU-minutes: kagres.toml wake 4 runs 25, settle 4 runs 26, modulator 4 runs 53, ota_loop 4 x 3 vod 11, ota_swing 4 runs 5, ota_psrr 40 samples 2.4, the five block benches 9, powerdown 0.5, sequencer and flow about 2.5 (not timed here), the clkgen and sequencer faults about 1.3; resonator1.toml DRC, LVS, extraction and its fault about 2, settle 4 runs 26; build and pytest about 2.5 (not timed here): 167 CPU-minutes without the sndr bench. The sndr bench is not this part's (its runs are being made cheaper beside it): at the former 140 to 210 s a run alone, its 16 runs and the circuit fault's 16 add about 93, some 260 in all. On 8 cores that is at least 33 minutes of wall time, 32 if the sndr runs halve. What is left in this part's decks: the modulator's and the settle bench's time steps (both need whole-run comparisons: the wake bench's 1 ns step moved cm_err_mv at ff 0.63 mV, above), and the settle bench's 25 reset periods at a 0.1 ns step (a coarser preset moved settle_ns 0.4 ns before: extracted settle bench, 49 minutes, above).
+Not a CI run: the sum of the runs above and of these, each user plus system CPU seconds of one run (commit a112202's decks, circuit of 7c6c0f9): modulator at tt 799 s with its characterisation beside it (11.1 minutes of wall time; tone_err_db 0.203, power_mw 5.757, y1_rms_pct 7.44), powerdown at ff 31 s, at tt switches 18, bias 14, comparator 49, clkgen 25, dac 30, ota_psrr 3.6 a sample. A corner not run is taken as tt's. CPU-minutes: kagres.toml wake 4 runs 25, settle 4 runs 26, modulator 4 runs 53, ota_loop 4 x 3 vod 11, ota_swing 4 runs 5, ota_psrr 40 samples 2.4, the five block benches 9, powerdown 0.5, sequencer and flow about 2.5 (not timed here), the clkgen and sequencer faults about 1.3; resonator1.toml DRC, LVS, extraction and its fault about 2, settle 4 runs 26; build and pytest about 2.5 (not timed here): 167 CPU-minutes without the sndr bench. The sndr bench is not this part's (its runs are being made cheaper beside it): at the former 140 to 210 s a run alone, its 16 runs and the circuit fault's 16 add about 93, some 260 in all. On 8 cores that is at least 33 minutes of wall time (27 if the sndr runs halve). What is left in this part's decks: the modulator's and the settle bench's time steps (both need whole-run comparisons: the wake bench's 1 ns step moved cm_err_mv at ff 0.63 mV, above), and the settle bench's 25 reset periods at a 0.1 ns step (a coarser preset moved settle_ns 0.4 ns before: extracted settle bench, 49 minutes, above).
