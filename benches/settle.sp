@@ -3,11 +3,15 @@
 .include $ROOT/spice/delay_b.spice
 .include $ROOT/spice/resonator1.spice
 
-.param T=50n tr=0.2n ks=25 ts={ks*T}
+* ks reset periods: the bias starts within 0.43 us (bias_startup) and the CMFB presets under RES; 14 read
+* the figures of 25 within 0.02 ns, 0.006 % and 0.02 % at ss and ss_hot for a fifth less CPU (kagres
+* design failures, CI time). The control section's times follow ts (tsc)
+.param T=50n tr=0.2n ks=14 ts={ks*T}
+.csparam tsc={ts}
 .param vcm=0.95 vicm=0.70
 
 * Power-up: every source (supplies, references, the IREF sink's current, x) ramps from 0 in the first
-* 100 ns, so the operating point at t = 0 is the all-zero one; the 25 reset periods then start the bias
+* 100 ns, so the operating point at t = 0 is the all-zero one; the ks reset periods then start the bias
 * and preset the cells. At ss, -40 C ngspice found no DC operating point of the running circuit (Newton,
 * gmin and source stepping failed) and fell to its transient operating point (kagres design failures,
 * CI time)
@@ -47,8 +51,8 @@ XBIAS2 vdda 0 iref2 0 mt1 mt2 mt3 mt4 ncas2 pcas2 vicm2 vicmb2 bias
 XCV2 vicm2 0 sky130_fd_pr__cap_mim_m3_1 W=70.5 L=70.5 MF=1 m=1
 XCVB2 vicmb2 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 
-* RES: high for the first 25 cycles (bias settles, CMFB preset); released by the macro's rule (design
-* review W4, X3): inside p1, a set delay (2 ns) after copy 1's P2 falls at the end of p2 of cycle 24, so that
+* RES: high for the first ks cycles (bias settles, CMFB preset); released by the macro's rule (design
+* review W4, X3): inside p1, a set delay (2 ns) after copy 1's P2 falls at the end of p2 of cycle ks-1, so that
 * no transfer is connected when the clearing switches open and both cells start from zero as x steps
 * (D is held low, and the DAC would move them otherwise). The release follows P2's own falling edge
 * (between 40 and 60 % of VDDD), delayed by an ideal line (2 ns, matched). Each delay cell opens its
@@ -60,8 +64,8 @@ TRES resr 0 resd 0 Z0=50 TD={tresd}
 RRES resd 0 50
 BRES res 0 V = v(resd)
 BRESB resb 0 V = v(vddd) - v(resd)
-* x: 0 until the end of p2 of cycle 24, then +0.5 V differential around VCM; p1 of cycle 25 samples it.
-* D held low: A1 steps +0.5 V in p2 of cycle 25, B1 -0.5 V in p2 of 26 (findings R1, R5)
+* x: 0 until the end of p2 of cycle ks-1, then +0.5 V differential around VCM; p1 of cycle ks samples it.
+* D held low: A1 steps +0.5 V in p2 of cycle ks, B1 -0.5 V in p2 of ks+1 (findings R1, R5)
 VXP xps 0 pwl(0 0 100n {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm+0.25})
 VXN xns 0 pwl(0 0 100n {vcm} {ts-5n} {vcm} {ts-5n+tr} {vcm-0.25})
 RXP1 xps xp1 {rsrc}
@@ -84,7 +88,7 @@ X1 xp1 xn1 d1p d1n y1p y1n a1p a1n vcm1 vicm p1a p1ba p2a p2ba p1ta p2ta res res
 + c1a1sp c1a1sn c1a1tp c1a1tn c1a1bxp c1a1bxn c1a1byp c1a1byn
 + c1b1sp c1b1sn c1b1tp c1b1tn c1b1bip c1b1bin resonator1
 
-* copy 2: p2 of 25, p1 of 26, p2 of 26, p1 of 27 stretched to L = 200 ns each: the final values
+* copy 2: p2 of ks, p1 of ks+1, p2 of ks+1, p1 of ks+2 stretched to L = 200 ns each: the final values
 .param L=200n
 VCLK2 clk2 0 pwl(0 0 {tclk} {vddd}
 + {ts+T/2-tclk} {vddd} {ts+T/2} 0
@@ -92,7 +96,7 @@ VCLK2 clk2 0 pwl(0 0 {tclk} {vddd}
 + {ts+T/2+2*L-tclk} {vddd} {ts+T/2+2*L} 0
 + {ts+T/2+3*L-tclk} 0 {ts+T/2+3*L} {vddd}
 + {ts+T/2+4*L-tclk} {vddd} {ts+T/2+4*L} 0)
-* up to the end of p1 of cycle 25 copy 2 takes the 20 MHz pulse below (26 periods), then the pwl above
+* up to the end of p1 of cycle ks copy 2 takes the 20 MHz pulse below (ks+1 periods), then the pwl above
 VCLK2A clk2a 0 pulse(0 {vddd} 0 {tclk} {tclk} {T/2-tclk} {T} {ks+1})
 BCLK2 clk2b 0 V = time < {ts+T/2-tclk} ? v(clk2a) : v(clk2)
 RCK2 clk2b clk2c {rsrc}
@@ -107,19 +111,24 @@ X2 xp2 xn2 d2p d2n z1p z1n b1p b1n vcm2 vicm2 p1b p1bb p2b p2bb p1tb p2tb res re
 .control
 set num_threads=1
 option method=gear
-tran 0.05n 2.2u 1.0u 0.1n
+let tstop = tsc + 0.95u
+let tstart = tsc - 0.25u
+let t_a = tsc + 10n
+let t_b = tsc + 50n
+let t_c = tsc - 10n
+tran 0.05n $&tstop $&tstart 0.1n
 let half = vddd/2
 let p2x = 0.8*vddd
-* copy 1 phase edges: p2 of 25 and 26 (from P2 rising to P2E falling through 80 % of VDDD, before the
-* top-plate switch opens and ends the transfer), P1E falling in 26 and 27
-meas tran tp2a_1 when v(p2a)=half rise=1 from=1.26u
+* copy 1 phase edges: p2 of ks and ks+1 (from P2 rising to P2E falling through 80 % of VDDD, before the
+* top-plate switch opens and ends the transfer), P1E falling in ks+1 and ks+2
+meas tran tp2a_1 when v(p2a)=half rise=1 from=$&t_a
 meas tran tp2a_0 when v(p2ea)=p2x fall=1 from=tp2a_1
 meas tran tp2b_1 when v(p2a)=half rise=1 from=tp2a_0
 meas tran tp2b_0 when v(p2ea)=p2x fall=1 from=tp2b_1
 meas tran tp1a_e when v(p1ea)=half fall=1 from=tp2a_0
 meas tran tp1b_e when v(p1ea)=half fall=1 from=tp2b_0
 * copy 2: the ends of its long phases
-meas tran up2a_0 when v(p2eb)=p2x fall=1 from=1.3u
+meas tran up2a_0 when v(p2eb)=p2x fall=1 from=$&t_b
 meas tran up1a_e when v(p1eb)=half fall=1 from=up2a_0
 meas tran up2b_0 when v(p2eb)=p2x fall=1 from=up1a_e
 meas tran up1b_e when v(p1eb)=half fall=1 from=up2b_0
@@ -142,7 +151,7 @@ meas tran va_fin find wa1 at=t_fa
 meas tran vb_fin find wb1 at=t_fb
 * each cell's held output before its transfer: at P1 falling, the end of the p1 before it (at P2's
 * half-way rise the transfer has already begun: P2E and P2T lead P2)
-meas tran tp1a_f when v(p1a)=half fall=1 from=1.26u
+meas tran tp1a_f when v(p1a)=half fall=1 from=$&t_a
 meas tran tp1b_f when v(p1a)=half fall=1 from=tp2a_0
 meas tran va_old find va1 at=tp1a_f
 meas tran vb_old find vb1 at=tp1b_f
@@ -161,14 +170,14 @@ meas tran qa_1 find qa1 at=tp1b_e
 meas tran qa_2 find qa2 at=up1b_e
 let p1e_b = abs(qb_1 - qb_2) / 0.5 * 100
 let p1e_a = abs(qa_1 - qa_2) / 0.5 * 100
-* common mode at the end of p2 of cycle 26
+* common mode at the end of p2 of cycle ks+1
 meas tran cm_a1 find cma at=tp2b_0
 meas tran cm_b1 find cmb at=tp2b_0
 let cm_a = abs(cm_a1 - 0.95)*1000
 let cm_b = abs(cm_b1 - 0.95)*1000
-* RES release against P2 falling (copy 1, end of p2 of cycle 24), and each step's error in % of 0.5 V
-meas tran tp2f when v(p2a)=half fall=1 from=1.24u
-meas tran tresf when v(res)=half fall=1 from=1.24u
+* RES release against P2 falling (copy 1, end of p2 of cycle ks-1), and each step's error in % of 0.5 V
+meas tran tp2f when v(p2a)=half fall=1 from=$&t_c
+meas tran tresf when v(res)=half fall=1 from=$&t_c
 let resgap = (tresf - tp2f)*1e9
 let erra = abs(abs(step_a) - 0.5)/0.5*100
 let errb = abs(abs(step_b) - 0.5)/0.5*100
@@ -200,7 +209,7 @@ if cm_b gt cm_a
 end
 * settle_ns: the slower cell into +-0.5 mV (0.1 % of 0.5 V) of its final value, from its own p2 start
 * p1_err_pct: charge sampled at P1E falling against copy 2's 200 ns p1, in % of the 0.5 V step
-* cm_err_mv: A1's and B1's output CM against VCM, end of p2 of cycle 26
+* cm_err_mv: A1's and B1's output CM against VCM, end of p2 of cycle ks+1
 echo "settle_ns = $&settle"
 echo "settle_a1_ns = $&sa"
 echo "settle_b1_ns = $&sb"

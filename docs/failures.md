@@ -720,3 +720,20 @@ The shared network held the four transfer-phase copies, the four hold-phase copi
 alterparam and reset re-read the circuit before each of the four AC runs, and a separate `op` read the bias lines. Now the injections' AC magnitudes are switched by alter with no re-parse and the bias lines come from run 1's operating point (keepopinfo), as commit 3807b6e had it: tt (vod -0.5, 0, +0.5) 199 to 171 s, every printed line identical (gain_db 66.0678 and 68.2673, pm_deg 64.7084 and 64.6047, cm_pm_deg 83.9565 and 81.1994, gm_a1_ms 7.184); at ss_hot, where this form had found no operating point with the CMFB's sense resistors, 147 s and every vod converged (gain_db 60.8816 at +-0.5 V and 66.6859 at 0, as the former deck read there; pm_deg 64.73). Each operating point at vod +-0.5 V still reaches source stepping only after Newton and both gmin steppings fail (8 to 10 failures a run); going straight to source stepping failed at tt, vod -0.5 V before (OTA network benches: run time, above), so that was not tried again here.
 ### the whole CI run, estimated from one run of each bench (open: about 260 CPU-minutes against 180)
 Not a CI run: the sum of the runs above and of these, each user plus system CPU seconds of one run (commit a112202's decks, circuit of 7c6c0f9): modulator at tt 799 s with its characterisation beside it (11.1 minutes of wall time; tone_err_db 0.203, power_mw 5.757, y1_rms_pct 7.44), powerdown at ff 31 s, at tt switches 18, bias 14, comparator 49, clkgen 25, dac 30, ota_psrr 3.6 a sample. A corner not run is taken as tt's. CPU-minutes: kagres.toml wake 4 runs 25, settle 4 runs 26, modulator 4 runs 53, ota_loop 4 x 3 vod 11, ota_swing 4 runs 5, ota_psrr 40 samples 2.4, the five block benches 9, powerdown 0.5, sequencer and flow about 2.5 (not timed here), the clkgen and sequencer faults about 1.3; resonator1.toml DRC, LVS, extraction and its fault about 2, settle 4 runs 26; build and pytest about 2.5 (not timed here): 167 CPU-minutes without the sndr bench. The sndr bench is not this part's (its runs are being made cheaper beside it): at the former 140 to 210 s a run alone, its 16 runs and the circuit fault's 16 add about 93, some 260 in all. On 8 cores that is at least 33 minutes of wall time (27 if the sndr runs halve). What is left in this part's decks: the modulator's and the settle bench's time steps (both need whole-run comparisons: the wake bench's 1 ns step moved cm_err_mv at ff 0.63 mV, above), and the settle bench's 25 reset periods at a 0.1 ns step (a coarser preset moved settle_ns 0.4 ns before: extracted settle bench, 49 minutes, above).
+
+## CI time, second pass (design review Y6)
+Runs: `signoff sim signoff/kagres.toml BENCH --corner C --schematic` on the merged re-budget (commit
+7392c5f and the deck named), one core each, CPU as user plus system from /usr/bin/time; the drawn core
+was not yet redrawn for the new OTA, so these comparisons use the schematic level of resonator1.
+### settle: 14 reset periods in place of 25 (adopted)
+The settle deck's window is set by ts = ks periods of RES before the step; the bias starts within about
+0.43 us and the CMFB presets under RES. ks 25 against 14 (and 16): ss_hot settle_ns 14.037 / 14.040,
+p1_err_pct 0.0083 / 0.0122, step_err_pct 0.226 / 0.238, 264.8 / 200.7 CPU-s; ss settle_ns 11.734 /
+11.715 (ks 16: 11.739), p1_err_pct 0.0047 / 0.0098 (0.0077), step_err_pct 0.146 / 0.162 (0.156), 229.9 /
+179.9 (204.1) CPU-s. Tolerance stated for the comparison: 0.1 ns (the deck's time grid), 0.01 % on the
+p1 error (a few tens of microvolts of sampled charge, which ks 16 and 14 move alike) and 0.05 % on the
+step. Adopted: ks = 14, a fifth less CPU in each of the eight settle runs (both configurations).
+### modulator: 1 ns largest time step in place of 0.5 ns (not adopted)
+tt, 256 periods: 579 against 614 CPU-s (6 % less), tone_err_db 0.176 against 0.209, power_mw 6.8012
+against 6.8014, y1_rms_pct 6.557 against 6.660, but the bitstream moved (in-band sndr_db of the 256
+periods 55.8 against 61.0 dB): not within a tolerance worth 6 %.
