@@ -138,10 +138,12 @@ set DLYGLOBAL {RES VDDD VSS}
 set RAILS(A) {A1_SP A1_SN VICM AP VCM AN VSS XP XN VDDD YP RES YN A1_RESD A1_RESDB A1_RDN RESB P1 P1B P2 P2B P1T P2T}
 set RAILS(B) {B1_SP B1_SN VSS YP VCM YN VICM AP VDDD AN RES RESB P1 P1B P2 P2B P1T P2T B1_RESD B1_RESDB B1_RDN}
 
-# OTA (the ota cell's netlist): name, kind, W, L, nf (per finger w = W / nf), then drain, gate,
-# source, body (drain and source as drawn: the drain goes to the near rails); a MIM row gives
-# W, L, 1, top plate, bottom plate. Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8,
-# plvt pfet_01v8_lvt, cap cap_mim_m3_1. Row order, so that neighbours share the high-impedance nets:
+# OTA (the ota cell's netlist): name, kind, W, L, nf at k = 1 (per finger w = W / nf), s, then drain,
+# gate, source, body (drain and source as drawn: the drain goes to the near rails), then the size's
+# reason (the schematic's); a MIM row gives W, L, 1, -, top plate, bottom plate. s = k: the copy's
+# width scale multiplies W and nf (W only when nf is 1; per finger w kept), as the schematic's W and nf
+# in k; s = -: fixed. Kinds: nlvt nfet_01v8_lvt, n nfet_01v8, p pfet_01v8, plvt pfet_01v8_lvt,
+# cap cap_mim_m3_1. Row order, so that neighbours share the high-impedance nets:
 #   the input pair with its replica inputs (INP, INN short, beside the ports' links at the row's start),
 #   then the cascodes and loads (X1P, X1N, YP, YN between neighbours);
 #   the CMFB cluster beside the loads' gates: CMG on the far rails only (MPU and MSRC drawn with
@@ -150,75 +152,75 @@ set RAILS(B) {B1_SP B1_SN VSS YP VCM YN VICM AP VDDD AN RES RESB P1 P1B P2 P2B P
 #   put the phase lines beside CSPT and moved the common mode 7 mV), then the CMFB's phase inverters;
 #   the replica's other devices, the tail, the power-down and reset logic (bias and logic nets).
 set OTA {
-    {MDRP   nlvt 7.5 0.5 1 NTAIL INP NDR VSS}
-    {MRIP   nlvt 7.5 0.5 1 RN INP RS VSS}
-    {MIP    nlvt 150 0.5 30 X1N INP SRC VSS}
-    {MIN    nlvt 150 0.5 30 X1P INN SRC VSS}
-    {MRIN   nlvt 7.5 0.5 1 RN INN RS VSS}
-    {MDRN   nlvt 7.5 0.5 1 NTAIL INN NDR VSS}
-    {MCN    nlvt 200 1 20 OUTN NCAS X1N VSS}
-    {MCP    nlvt 200 1 20 OUTP NCAS X1P VSS}
-    {MPCN   p    300 0.5 30 OUTN PCAS YN VDDA}
-    {MPCP   p    300 0.5 30 OUTP PCAS YP VDDA}
-    {MLN    p    300 0.5 30 YN CMG VDDA VDDA}
-    {MLP    p    300 0.5 30 YP CMG VDDA VDDA}
-    {MPU    p    1 0.5 1 VDDA PDB CMG VDDA}
-    {MSRCN  nlvt 2 0.15 1 VBP PRE CMG VSS}
-    {MSRCP  plvt 2 0.35 1 VBP PREB CMG VDDA}
-    {CCP    cap 10 10 1 OUTP CMG - -}
-    {CCN    cap 10 10 1 OUTN CMG - -}
-    {MSRAN  nlvt 8 0.15 1 OUTP PRE VCM VSS}
-    {MSRAP  plvt 8 0.35 1 OUTP PREB VCM VDDA}
-    {MSRBN  nlvt 8 0.15 1 OUTN PRE VCM VSS}
-    {MSRBP  plvt 8 0.35 1 OUTN PREB VCM VDDA}
-    {MS1BN  nlvt 1 0.15 1 CSPB P1A CMG VSS}
-    {MS1BP  plvt 1 0.35 1 CSPB P1B CMG VDDA}
-    {MS1DN  nlvt 1 0.15 1 CSNB P1A CMG VSS}
-    {MS1DP  plvt 1 0.35 1 CSNB P1B CMG VDDA}
-    {CSP    cap 7 7 1 CSPT CSPB - -}
-    {CSN    cap 7 7 1 CSNT CSNB - -}
-    {MS2BN  nlvt 1 0.15 1 VBP P2A CSPB VSS}
-    {MS2BP  plvt 1 0.35 1 VBP P2B CSPB VDDA}
-    {MS2DN  nlvt 1 0.15 1 VBP P2A CSNB VSS}
-    {MS2DP  plvt 1 0.35 1 VBP P2B CSNB VDDA}
-    {MS1AN  nlvt 1 0.15 1 OUTP P1A CSPT VSS}
-    {MS1AP  plvt 1 0.35 1 OUTP P1B CSPT VDDA}
-    {MS1CN  nlvt 1 0.15 1 OUTN P1A CSNT VSS}
-    {MS1CP  plvt 1 0.35 1 OUTN P1B CSNT VDDA}
-    {MS2AN  nlvt 1 0.15 1 VCM P2A CSPT VSS}
-    {MS2AP  plvt 1 0.35 1 VCM P2B CSPT VDDA}
-    {MS2CN  nlvt 1 0.15 1 VCM P2A CSNT VSS}
-    {MS2CP  plvt 1 0.35 1 VCM P2B CSNT VDDA}
-    {MIP1P  p    2 0.5 1 P1B P1 VDDA VDDA}
-    {MIP1N  n    1 0.5 1 P1B P1 VSS VSS}
-    {MIP1AP p    2 0.5 1 P1A P1B VDDA VDDA}
-    {MIP1AN n    1 0.5 1 P1A P1B VSS VSS}
-    {MIP2P  p    2 0.5 1 P2B P2 VDDA VDDA}
-    {MIP2N  n    1 0.5 1 P2B P2 VSS VSS}
-    {MIP2AP p    2 0.5 1 P2A P2B VDDA VDDA}
-    {MIP2AN n    1 0.5 1 P2A P2B VSS VSS}
-    {MRN    nlvt 20 1 2 VBP NCAS RN VSS}
-    {MRC    p    30 0.5 3 VBP PCAS RB VDDA}
-    {MRL    p    30 0.5 3 RB VBP VDDA VDDA}
-    {MRS    n    15 0.5 1 RS NTAIL RSX VSS}
-    {MRX    n    7.5 0.5 1 RSX PDB VSS VSS}
-    {MD     n    15 0.5 1 NDR NTAIL NDS VSS}
-    {MDX    n    7.5 0.5 1 NDS PDB VSS VSS}
-    {MT     n    300 0.5 30 SRC NTAIL TS VSS}
-    {MTX    n    150 0.5 15 TS PDB VSS VSS}
-    {MNPD   n    1 0.5 1 NTAIL PDA VSS VSS}
-    {MIPDP  p    2 0.5 1 PDB PD VDDA VDDA}
-    {MIPDN  n    1 0.5 1 PDB PD VSS VSS}
-    {MIPDAP p    2 0.5 1 PDA PDB VDDA VDDA}
-    {MIPDAN n    1 0.5 1 PDA PDB VSS VSS}
-    {MIRSP  p    2 0.5 1 RESB RES VDDA VDDA}
-    {MIRSN  n    1 0.5 1 RESB RES VSS VSS}
-    {MNR1P  p    2 0.5 1 NRM RESB VDDA VDDA}
-    {MNR2P  p    2 0.5 1 PRE PDA NRM VDDA}
-    {MNR1N  n    1 0.5 1 PRE RESB VSS VSS}
-    {MNR2N  n    1 0.5 1 PRE PDA VSS VSS}
-    {MIPREP p    2 0.5 1 PREB PRE VDDA VDDA}
-    {MIPREN n    1 0.5 1 PREB PRE VSS VSS}
+    {MDRP   nlvt 17.5 0.5 1 k NTAIL INP NDR VSS {input replica: NDR at the tail's Vds, 1/20 of a side}}
+    {MRIP   nlvt 17.5 0.5 1 k RN INP RS VSS {replica input, as MDRP}}
+    {MIP    nlvt 350 0.5 70 k X1N INP SRC VSS {input, 1.4 uA/um near weak inversion: gm against the loads' noise; L 0.5 offset, ro}}
+    {MIN    nlvt 350 0.5 70 k X1P INN SRC VSS {input, matched to MIP}}
+    {MRIN   nlvt 17.5 0.5 1 k RN INN RS VSS {replica input, as MDRP}}
+    {MDRN   nlvt 17.5 0.5 1 k NTAIL INN NDR VSS {input replica, as MDRP}}
+    {MCN    nlvt 250 0.6 25 k OUTN NCAS X1N VSS {NMOS cascode: Vdsat 0.12 V at 2 uA/um, small gate area for the X pole}}
+    {MCP    nlvt 250 0.6 25 k OUTP NCAS X1P VSS {NMOS cascode, matched to MCN}}
+    {MPCN   p    800 0.5 80 k OUTN PCAS YN VDDA {PMOS cascode, standard Vt for gm/gds: 0.63 uA/um, Vdsat 0.11 V}}
+    {MPCP   p    800 0.5 80 k OUTP PCAS YP VDDA {PMOS cascode, matched to MPCN}}
+    {MLN    p    800 0.5 80 k YN CMG VDDA VDDA {load, standard Vt for ro: 0.63 uA/um, Vdsat 0.11 V}}
+    {MLP    p    800 0.5 80 k YP CMG VDDA VDDA {load, matched to MLN}}
+    {MPU    p    1 0.5 1 - VDDA PDB CMG VDDA {PD: CMG to VDDA, a logic-sized pull-up}}
+    {MSRCN  nlvt 2 0.15 1 - VBP PRE CMG VSS {RES preset: CMG to VBP, small: Cc is 200 fF}}
+    {MSRCP  plvt 2 0.35 1 - VBP PREB CMG VDDA {PMOS half, as MSRCN}}
+    {CCP    cap 10 10 1 - OUTP CMG - - {Cc 200 fF, CM sense: 1/10 of A1's load}}
+    {CCN    cap 10 10 1 - OUTN CMG - - {Cc, matched to CCP}}
+    {MSRAN  nlvt 24 0.15 3 - OUTP PRE VCM VSS {RES preset: output to VCM against the load-tail difference (8 um left 22 to 47 mV)}}
+    {MSRAP  plvt 24 0.35 3 - OUTP PREB VCM VDDA {PMOS half, as MSRAN}}
+    {MSRBN  nlvt 24 0.15 3 - OUTN PRE VCM VSS {RES preset, as MSRAN}}
+    {MSRBP  plvt 24 0.35 3 - OUTN PREB VCM VDDA {PMOS half, as MSRAN}}
+    {MS1BN  nlvt 1 0.15 1 - CSPB P1A CMG VSS {p1 switch, small: Cs is 100 fF}}
+    {MS1BP  plvt 1 0.35 1 - CSPB P1B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
+    {MS1DN  nlvt 1 0.15 1 - CSNB P1A CMG VSS {p1 switch, as MS1BN}}
+    {MS1DP  plvt 1 0.35 1 - CSNB P1B CMG VDDA {PMOS half, as MS1BP}}
+    {CSP    cap 7 7 1 - CSPT CSPB - - {Cs 100 fF: refreshes Cc by a third a period}}
+    {CSN    cap 7 7 1 - CSNT CSNB - - {Cs, matched to CSP}}
+    {MS2BN  nlvt 1 0.15 1 - VBP P2A CSPB VSS {p2 switch, as MS1BN}}
+    {MS2BP  plvt 1 0.35 1 - VBP P2B CSPB VDDA {PMOS half, as MS1BP}}
+    {MS2DN  nlvt 1 0.15 1 - VBP P2A CSNB VSS {p2 switch, as MS1BN}}
+    {MS2DP  plvt 1 0.35 1 - VBP P2B CSNB VDDA {PMOS half, as MS1BP}}
+    {MS1AN  nlvt 1 0.15 1 - OUTP P1A CSPT VSS {p1 switch, as MS1BN}}
+    {MS1AP  plvt 1 0.35 1 - OUTP P1B CSPT VDDA {PMOS half, as MS1BP}}
+    {MS1CN  nlvt 1 0.15 1 - OUTN P1A CSNT VSS {p1 switch, as MS1BN}}
+    {MS1CP  plvt 1 0.35 1 - OUTN P1B CSNT VDDA {PMOS half, as MS1BP}}
+    {MS2AN  nlvt 1 0.15 1 - VCM P2A CSPT VSS {p2 switch, as MS1BN}}
+    {MS2AP  plvt 1 0.35 1 - VCM P2B CSPT VDDA {PMOS half, as MS1BP}}
+    {MS2CN  nlvt 1 0.15 1 - VCM P2A CSNT VSS {p2 switch, as MS1BN}}
+    {MS2CP  plvt 1 0.35 1 - VCM P2B CSNT VDDA {PMOS half, as MS1BP}}
+    {MIP1P  p    2 0.5 1 - P1B P1 VDDA VDDA {phase inverter, L 0.5 for PD leakage}}
+    {MIP1N  n    1 0.5 1 - P1B P1 VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MIP1AP p    2 0.5 1 - P1A P1B VDDA VDDA {phase buffer, L 0.5 for PD leakage}}
+    {MIP1AN n    1 0.5 1 - P1A P1B VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MIP2P  p    2 0.5 1 - P2B P2 VDDA VDDA {phase inverter, L 0.5 for PD leakage}}
+    {MIP2N  n    1 0.5 1 - P2B P2 VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MIP2AP p    2 0.5 1 - P2A P2B VDDA VDDA {phase buffer, L 0.5 for PD leakage}}
+    {MIP2AN n    1 0.5 1 - P2A P2B VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MRN    nlvt 25 0.6 5 k VBP NCAS RN VSS {replica NMOS cascode, 1/10 of MCN (5 fingers: k = 0.2 keeps one)}}
+    {MRC    p    80 0.5 10 k VBP PCAS RB VDDA {replica cascode, 1/10 of MPCN: MRL sees the load's Vds}}
+    {MRL    p    80 0.5 10 k RB VBP VDDA VDDA {replica load, 1/10 of MLN}}
+    {MRS    n    15 0.5 1 k RS NTAIL RSX VSS {replica sink, = MD: 1/10 of a side, drain at the tail's Vds}}
+    {MRX    n    7.5 0.5 1 k RSX PDB VSS VSS {cut-off, as MDX}}
+    {MD     n    15 0.5 1 k NDR NTAIL NDS VSS {NTAIL diode, 1/20 of MT}}
+    {MDX    n    7.5 0.5 1 k NDS PDB VSS VSS {cut-off at MTX's current density}}
+    {MT     n    300 0.5 30 k SRC NTAIL TS VSS {tail, 20 x MD, 3.3 uA/um: Vdsat 0.1 V under 0.2 V}}
+    {MTX    n    150 0.5 15 k TS PDB VSS VSS {PD series cut-off, standard Vt: 15 mV drop}}
+    {MNPD   n    1 0.5 1 - NTAIL PDA VSS VSS {PD: NTAIL to VSS, every mirror off}}
+    {MIPDP  p    2 0.5 1 - PDB PD VDDA VDDA {PD inverter, L 0.5 for PD leakage}}
+    {MIPDN  n    1 0.5 1 - PDB PD VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MIPDAP p    2 0.5 1 - PDA PDB VDDA VDDA {PD buffer, L 0.5 for PD leakage}}
+    {MIPDAN n    1 0.5 1 - PDA PDB VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MIRSP  p    2 0.5 1 - RESB RES VDDA VDDA {RES inverter, L 0.5 for PD leakage}}
+    {MIRSN  n    1 0.5 1 - RESB RES VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
+    {MNR1P  p    2 0.5 1 - NRM RESB VDDA VDDA {NOR (PRE), L 0.5 for PD leakage}}
+    {MNR2P  p    2 0.5 1 - PRE PDA NRM VDDA {NOR (PRE), L 0.5 for PD leakage}}
+    {MNR1N  n    1 0.5 1 - PRE RESB VSS VSS {NOR pull-down, L 0.5 for PD leakage}}
+    {MNR2N  n    1 0.5 1 - PRE PDA VSS VSS {NOR pull-down, L 0.5 for PD leakage}}
+    {MIPREP p    2 0.5 1 - PREB PRE VDDA VDDA {PRE inverter, L 0.5 for PD leakage}}
+    {MIPREN n    1 0.5 1 - PREB PRE VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
 }
 array set OTAKIND {
     nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
@@ -229,6 +231,9 @@ array set OTAKIND {
 set OTAPORTS {VDDA VSS INP INN OUTP OUTN VCM P1 P2 NTAIL NCAS PCAS PD RES}
 set OTANETS(A) {VDDA VSS A1_SN A1_SP AP AN VCM P1 P2 NTAILA NCAS PCAS PD A1_RESD}
 set OTANETS(B) {VDDA VSS B1_SN B1_SP YP YN VCM P1 P2 NTAILB NCAS PCAS PD B1_RESD}
+# Each copy's width scale k (resonator1.spice: A1 k = 1.2 for its 1.2 mA tail, B1 k = 1).
+set OTAK(A) 1.2
+set OTAK(B) 1.0
 
 # Ports of resonator1 in the SPICE level's order; each is labelled on its rail (A1's side) or bus.
 set PORTS {XP XN DP DN YP YN AP AN VCM VICM P1 P1B P2 P2B P1T P2T RES RESB
@@ -243,6 +248,21 @@ array set PORTNET {
 }
 
 # ---------------------------------------------------------------- helpers
+# an OTA row's W and nf in a copy of width scale k (W and nf times k where its s is k, nf 1 kept);
+# its device key
+proc otasize {o k} {
+    lassign $o name kind w l nf s
+    if {$s eq "k"} {
+        set w [expr {$w * $k}]
+        if {$nf > 1} {
+            set n [expr {round($nf * $k)}]
+            if {abs($n - $nf * $k) > 1e-6} { error "resonator1: $name nf $nf x k $k is not whole" }
+            set nf $n
+        }
+    }
+    set w [format %.4g $w]
+    return [list $w $nf $kind/$w/$l/$nf]
+}
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -674,15 +694,17 @@ foreach side {A B} {
 # ---------------------------------------------------------------- OTA copies
 # Each copy is one row beyond its switch rails: drains face the array and land on the near rails,
 # sources, gates and guard rings on the far rails (met3, 1.6 pitch), as in the switch rows.
-# A MIM's top plate goes to a near rail, its bottom plate to a far one.
-foreach o $OTA {
-    lassign $o name kind w l nf
-    if {$kind eq "cap"} {
-        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
-        continue
-    }
-    set key $kind/$w/$l/$nf
-    if {![info exists ODEV($key)]} {
+# A MIM's top plate goes to a near rail, its bottom plate to a far one. One definition per size
+# and copy scale.
+foreach side {A B} {
+    foreach o $OTA {
+        lassign $o name kind w l nf
+        if {$kind eq "cap"} {
+            if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
+            continue
+        }
+        lassign [otasize $o $OTAK($side)] w nf key
+        if {[info exists ODEV($key)]} continue
         set fw [expr {$w / double($nf)}]
         if {[string index $kind 0] eq "p"} {
             set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
@@ -725,14 +747,14 @@ foreach side {A B} {
     set near {}; set far {}
     set hmax 0.0
     foreach o $OTA {
-        lassign $o name kind w l nf dn gn sn bn
+        lassign $o name kind w l nf s dn gn sn bn
         if {$kind eq "cap"} {
             set tn [otanet $side $dn]; set bt [otanet $side $gn]
             if {[lsearch $near $tn] < 0} { lappend near $tn }
             if {[lsearch $far $bt] < 0} { lappend far $bt }
             continue
         }
-        set def $ODEV($kind/$w/$l/$nf)
+        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
         if {$GEO($def,hh) > $hmax} { set hmax $GEO($def,hh) }
         set dn [otanet $side $dn]
         if {[lsearch $near $dn] < 0} { lappend near $dn }
@@ -766,7 +788,7 @@ foreach side {A B} {
     set OEND($side) [expr {$y0 - $d*1.6*$i}]
     set x0 $ROWX($side)
     foreach o $OTA {
-        lassign $o name kind w l nf dn gn sn bn
+        lassign $o name kind w l nf s dn gn sn bn
         if {$kind eq "cap"} {
             set def $ODEV($w)
             box ${x0}um ${cy}um ${x0}um ${cy}um
@@ -799,7 +821,7 @@ foreach side {A B} {
             set x0 [otalinks $side [list $tn $bt] $x0]
             continue
         }
-        set def $ODEV($kind/$w/$l/$nf)
+        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
         set hw $GEO($def,hw)
         set xr [expr {$x0 + 0.5}]
         set cx [expr {$x0 + 1.0 + $hw}]
