@@ -720,3 +720,11 @@ The shared network held the four transfer-phase copies, the four hold-phase copi
 alterparam and reset re-read the circuit before each of the four AC runs, and a separate `op` read the bias lines. Now the injections' AC magnitudes are switched by alter with no re-parse and the bias lines come from run 1's operating point (keepopinfo), as commit 3807b6e had it: tt (vod -0.5, 0, +0.5) 199 to 171 s, every printed line identical (gain_db 66.0678 and 68.2673, pm_deg 64.7084 and 64.6047, cm_pm_deg 83.9565 and 81.1994, gm_a1_ms 7.184); at ss_hot, where this form had found no operating point with the CMFB's sense resistors, 147 s and every vod converged (gain_db 60.8816 at +-0.5 V and 66.6859 at 0, as the former deck read there; pm_deg 64.73). Each operating point at vod +-0.5 V still reaches source stepping only after Newton and both gmin steppings fail (8 to 10 failures a run); going straight to source stepping failed at tt, vod -0.5 V before (OTA network benches: run time, above), so that was not tried again here.
 ### the whole CI run, estimated from one run of each bench (open: about 260 CPU-minutes against 180)
 Not a CI run: the sum of the runs above and of these, each user plus system CPU seconds of one run (commit a112202's decks, circuit of 7c6c0f9): modulator at tt 799 s with its characterisation beside it (11.1 minutes of wall time; tone_err_db 0.203, power_mw 5.757, y1_rms_pct 7.44), powerdown at ff 31 s, at tt switches 18, bias 14, comparator 49, clkgen 25, dac 30, ota_psrr 3.6 a sample. A corner not run is taken as tt's. CPU-minutes: kagres.toml wake 4 runs 25, settle 4 runs 26, modulator 4 runs 53, ota_loop 4 x 3 vod 11, ota_swing 4 runs 5, ota_psrr 40 samples 2.4, the five block benches 9, powerdown 0.5, sequencer and flow about 2.5 (not timed here), the clkgen and sequencer faults about 1.3; resonator1.toml DRC, LVS, extraction and its fault about 2, settle 4 runs 26; build and pytest about 2.5 (not timed here): 167 CPU-minutes without the sndr bench. The sndr bench is not this part's (its runs are being made cheaper beside it): at the former 140 to 210 s a run alone, its 16 runs and the circuit fault's 16 add about 93, some 260 in all. On 8 cores that is at least 33 minutes of wall time (27 if the sndr runs halve). What is left in this part's decks: the modulator's and the settle bench's time steps (both need whole-run comparisons: the wake bench's 1 ns step moved cm_err_mv at ff 0.63 mV, above), and the settle bench's 25 reset periods at a 0.1 ns step (a coarser preset moved settle_ns 0.4 ns before: extracted settle bench, 49 minutes, above).
+
+## Drawn first resonator follows the re-budgeted OTA (design review Y1, Y2)
+### the drawn OTA copies still had the third cut's sizes (closed)
+After the OTA re-budget (width scale k, A1's copy at k = 1.2, B1's at 1) the drawn core's OTA table still held the third cut's sizes (MIP 150/0.5 nf 30, MCN 200/1, loads 300 um, ...), the same for both copies: `make extracted` on commit 7392c5f stopped in LVS (XA1/XOTA/XMIP nfet_01v8_lvt W=420 L=0.5 in the schematic, W=150 in the layout; MCN 300/0.6 against 200/1; MPCN 960 against 300). Fix (commit 60b55a8): the table takes the schematic's sizes at k = 1 with a scale column (k: W and nf times the copy's k, W only where nf is 1, finger width kept; -: fixed, as the preset switches at 24 um nf 3 and the logic) and each size's reason, and each copy has its k beside its nets (A1 1.2: MIP 420 um nf 84, loads and PMOS cascodes 960 um nf 96, MCN 300 um nf 30, MT 360 um nf 36; B1 1.0). The floorplan is as before; the OTA rows grow to about 1.06 mm (A1) and the core's bounding box to 764,962 um^2 (signoff's area figure). The planted missing via3 moved to line 968 of the script: its patch was written again at that line (commit ef22c2d).
+### LVS and the OTA's k: each instance's expressions are evaluated (no change needed)
+build/lvs/resonator1.spice concatenates the SPICE levels, so the ota subcircuit carries W='350*k', nf='70*k' with k from the delay cells. signoff's LVS (Magic and Netgen) resolves them per instance: on the tables above it matched uniquely with A1 drawn at 1.2 and B1 at 1, and in two throw-away copies of the tables (not committed) it failed as it should, both copies at k = 1 (XA1/XOTA/XMIP W=420 in the schematic, 350 in the layout) and both at 1.2 (XB1/XOTA/XMIP W=350 in the schematic, 420 in the layout). The LVS netlist is therefore left as the Makefile writes it (rebuilt after `make netlist` with make -B build/lvs/resonator1.spice).
+### result: settling 17.18 ns and p1 error 0.044 % at ss_hot on the extracted core (met)
+`signoff run signoff/resonator1.toml -j 4 --out build/signoff/otalayout.r1` (tables of commit 60b55a8): verdict PASS; DRC (KLayout and Magic), LVS, extraction pass, planted fault caught. Extracted settle bench (fingers merged; operating point by dynamic gmin stepping at every corner): settle_ns tt 13.33 (A1; B1 11.25), ss 14.32 (B1 12.25), ss_hot 17.18 (B1 14.97), ff 14.84 (B1 12.72) against 20 and the 18 ns design target at ss_hot; p1_err_pct tt 0.0091, ss 0.0144, ss_hot 0.0438, ff 0.0412 against 0.1 (the third cut's core read 0.106 % at ss_hot, and 21.47 ns with B1 at 2Cu1); step_err_pct 0.30, 0.24, 0.27, 0.66 against 1; cm_err_mv 17.7, 8.3, 7.3, 31.3. The same four runs through the macro's configuration (`signoff sim signoff/kagres.toml settle --corner tt,ss,ss_hot,ff -j 4 --out build/signoff/otalayout.settle`) print the same figures (settling, settling_p1, settle_step met): the settling_p1 row leaves signoff/pending. P-to-N couplings of the outputs in the extraction (fF, each against its mirror): YP-B1_SN 1.02 / YN-B1_SP 0.98; AP-A1_SN 0.90 / AN-A1_SP 0.72; AP-YN 0.52 / AN-YP 0.47; AP-A1_TN 0.77 / AN-A1_TP 0.89; YP-B1_TN 0.59 / YN-B1_TP 0.58; A1_BYP-A1_TN 0.99 / A1_BYN-A1_TP 0.88; P1 to YP 5.67, YN 6.10, AP 5.50, AN 5.42 (the OTA rows lie beyond the rails, so these are the figures of the tables before); each output's total capacitance AP 747, AN 732, YP 734, YN 736 fF. Not run here: the modulator, wake and sndr benches with the new drawn core, and the crossing corners.
