@@ -721,7 +721,7 @@ alterparam and reset re-read the circuit before each of the four AC runs, and a 
 ### the whole CI run, estimated from one run of each bench (open: about 260 CPU-minutes against 180)
 Not a CI run: the sum of the runs above and of these, each user plus system CPU seconds of one run (commit a112202's decks, circuit of 7c6c0f9): modulator at tt 799 s with its characterisation beside it (11.1 minutes of wall time; tone_err_db 0.203, power_mw 5.757, y1_rms_pct 7.44), powerdown at ff 31 s, at tt switches 18, bias 14, comparator 49, clkgen 25, dac 30, ota_psrr 3.6 a sample. A corner not run is taken as tt's. CPU-minutes: kagres.toml wake 4 runs 25, settle 4 runs 26, modulator 4 runs 53, ota_loop 4 x 3 vod 11, ota_swing 4 runs 5, ota_psrr 40 samples 2.4, the five block benches 9, powerdown 0.5, sequencer and flow about 2.5 (not timed here), the clkgen and sequencer faults about 1.3; resonator1.toml DRC, LVS, extraction and its fault about 2, settle 4 runs 26; build and pytest about 2.5 (not timed here): 167 CPU-minutes without the sndr bench. The sndr bench is not this part's (its runs are being made cheaper beside it): at the former 140 to 210 s a run alone, its 16 runs and the circuit fault's 16 add about 93, some 260 in all. On 8 cores that is at least 33 minutes of wall time (27 if the sndr runs halve). What is left in this part's decks: the modulator's and the settle bench's time steps (both need whole-run comparisons: the wake bench's 1 ns step moved cm_err_mv at ff 0.63 mV, above), and the settle bench's 25 reset periods at a 0.1 ns step (a coarser preset moved settle_ns 0.4 ns before: extracted settle bench, 49 minutes, above).
 
-## Drawn first resonator follows the re-budgeted OTA (design review Y1, Y2)
+## Drawn first resonator follows the re-budgeted OTA (design review Y2)
 ### the drawn OTA copies still had the third cut's sizes (closed)
 After the OTA re-budget (width scale k, A1's copy at k = 1.2, B1's at 1) the drawn core's OTA table still held the third cut's sizes (MIP 150/0.5 nf 30, MCN 200/1, loads 300 um, ...), the same for both copies: `make extracted` on commit 7392c5f stopped in LVS (XA1/XOTA/XMIP nfet_01v8_lvt W=420 L=0.5 in the schematic, W=150 in the layout; MCN 300/0.6 against 200/1; MPCN 960 against 300). Fix (commit 60b55a8): the table takes the schematic's sizes at k = 1 with a scale column (k: W and nf times the copy's k, W only where nf is 1, finger width kept; -: fixed, as the preset switches at 24 um nf 3 and the logic) and each size's reason, and each copy has its k beside its nets (A1 1.2: MIP 420 um nf 84, loads and PMOS cascodes 960 um nf 96, MCN 300 um nf 30, MT 360 um nf 36; B1 1.0). The floorplan is as before; the OTA rows grow to about 1.06 mm (A1) and the core's bounding box to 764,962 um^2 (signoff's area figure). The planted missing via3 moved to line 968 of the script: its patch was written again at that line (commit ef22c2d).
 ### LVS and the OTA's k: each instance's expressions are evaluated (no change needed)
