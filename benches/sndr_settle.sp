@@ -107,6 +107,11 @@ echo "settle1 va_p1 $&sa_1"
 echo "settle1 vb_p1 $&sb_1"
 echo "settle1 vref $&vref"
 * ---- run 2: stretched phases from p2 of period ks ----
+* reset first, so that run 2's operating point starts as run 1's did: started from run 1's last time
+* point it found no solution at ss, sample 4 (gmin and source stepping failed; the transient operating
+* point followed). reset drops the control section's options, so they are set again
+reset
+option method=gear
 alter @vsel[dc] = 1
 tran 0.05n 475n 150n 0.25n
 let half = 0.5*@VDDD@

@@ -745,3 +745,13 @@ After the OTA re-budget (width scale k, A1's copy at k = 1.2, B1's at 1) the dra
 build/lvs/resonator1.spice concatenates the SPICE levels, so the ota subcircuit carries W='350*k', nf='70*k' with k from the delay cells. signoff's LVS (Magic and Netgen) resolves them per instance: on the tables above it matched uniquely with A1 drawn at 1.2 and B1 at 1, and in two throw-away copies of the tables (not committed) it failed as it should, both copies at k = 1 (XA1/XOTA/XMIP W=420 in the schematic, 350 in the layout) and both at 1.2 (XB1/XOTA/XMIP W=350 in the schematic, 420 in the layout). The LVS netlist is therefore left as the Makefile writes it (rebuilt after `make netlist` with make -B build/lvs/resonator1.spice).
 ### result: settling 17.18 ns and p1 error 0.044 % at ss_hot on the extracted core (met)
 `signoff run signoff/resonator1.toml -j 4 --out build/signoff/otalayout.r1` (tables of commit 60b55a8): verdict PASS; DRC (KLayout and Magic), LVS, extraction pass, planted fault caught. Extracted settle bench (fingers merged; operating point by dynamic gmin stepping at every corner): settle_ns tt 13.33 (A1; B1 11.25), ss 14.32 (B1 12.25), ss_hot 17.18 (B1 14.97), ff 14.84 (B1 12.72) against 20 and the 18 ns design target at ss_hot; p1_err_pct tt 0.0091, ss 0.0144, ss_hot 0.0438, ff 0.0412 against 0.1 (the third cut's core read 0.106 % at ss_hot, and 21.47 ns with B1 at 2Cu1); step_err_pct 0.30, 0.24, 0.27, 0.66 against 1; cm_err_mv 17.7, 8.3, 7.3, 31.3. The same four runs through the macro's configuration (`signoff sim signoff/kagres.toml settle --corner tt,ss,ss_hot,ff -j 4 --out build/signoff/otalayout.settle`) print the same figures (settling, settling_p1, settle_step met): the settling_p1 row leaves signoff/pending. P-to-N couplings of the outputs in the extraction (fF, each against its mirror): YP-B1_SN 1.02 / YN-B1_SP 0.98; AP-A1_SN 0.90 / AN-A1_SP 0.72; AP-YN 0.52 / AN-YP 0.47; AP-A1_TN 0.77 / AN-A1_TP 0.89; YP-B1_TN 0.59 / YN-B1_TP 0.58; A1_BYP-A1_TN 0.99 / A1_BYN-A1_TP 0.88; P1 to YP 5.67, YN 6.10, AP 5.50, AN 5.42 (the OTA rows lie beyond the rails, so these are the figures of the tables before); each output's total capacitance AP 747, AN 732, YP 734, YN 736 fF. Again on commit c3100a8, with the regenerated patch (`signoff run signoff/resonator1.toml -j 4 --out build/signoff/otalayout.final`): PASS with the same four settle figures, LVS 234 devices and 40 ports matched, the missing via3 caught by LVS (A1SP, A1SN, B1SP, ... lose their top plates and switches). Not run here: the modulator, wake and sndr benches with the new drawn core, and the crossing corners.
+### sndr bench: ss, sample 4, resonator 2's second settle run found no operating point (closed)
+Cause: the full sndr row on the merged circuit (`signoff sim signoff/kagres.toml sndr -j 4`, commit
+f0e4d3e) gave fifteen of sixteen figures (62.05 to 64.20 dB) and none at ss sample 4: in sndr_settle.sp
+for resonator 2 the second transient's operating point (the one with the stretched phases) failed gmin
+and source stepping and ngspice fell to its transient operating point, which the bench refuses. The
+second run started Newton from the first run's last time point. Tried first: 1e12 ohm shunts on every
+node (as ota_loop has): samples 1, 3 and 4 at ss then failed in their first runs (taken back). Fix: the
+deck resets the circuit before the second run and sets its options again, so that both operating points
+start alike: ss samples 1 to 4 read 62.94, 63.61, 64.20, 63.61 dB, and tt sample 0 reads the same
+parameters and 62.92 dB as before the change.
