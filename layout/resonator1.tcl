@@ -167,8 +167,8 @@ set OTA {
     {MPU    p    1 0.5 1 - VDDA PDB CMG VDDA {PD: CMG to VDDA, a logic-sized pull-up}}
     {MSRCN  nlvt 2 0.15 1 - VBP PRE CMG VSS {RES preset: CMG to VBP, small: Cc is 200 fF}}
     {MSRCP  plvt 2 0.35 1 - VBP PREB CMG VDDA {PMOS half, as MSRCN}}
-    {CCP    cap 10 10 1 - OUTP CMG - - {Cc 200 fF, CM sense: 1/10 of A1's load}}
-    {CCN    cap 10 10 1 - OUTN CMG - - {Cc, matched to CCP}}
+    {CCP    cap 14.1 14.1 1 - OUTP CMG - - {Cc 400 fF, CM sense, doubled against the couplings onto the CMFB plates}}
+    {CCN    cap 14.1 14.1 1 - OUTN CMG - - {Cc, matched to CCP}}
     {MSRAN  nlvt 24 0.15 3 - OUTP PRE VCM VSS {RES preset: output to VCM against the load-tail difference (8 um left 22 to 47 mV)}}
     {MSRAP  plvt 24 0.35 3 - OUTP PREB VCM VDDA {PMOS half, as MSRAN}}
     {MSRBN  nlvt 24 0.15 3 - OUTN PRE VCM VSS {RES preset, as MSRAN}}
@@ -177,8 +177,8 @@ set OTA {
     {MS1BP  plvt 1 0.35 1 - CSPB P1B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
     {MS1DN  nlvt 1 0.15 1 - CSNB P1A CMG VSS {p1 switch, as MS1BN}}
     {MS1DP  plvt 1 0.35 1 - CSNB P1B CMG VDDA {PMOS half, as MS1BP}}
-    {CSP    cap 7 7 1 - CSPT CSPB - - {Cs 100 fF: refreshes Cc by a third a period}}
-    {CSN    cap 7 7 1 - CSNT CSNB - - {Cs, matched to CSP}}
+    {CSP    cap 9.9 9.9 1 - CSPT CSPB - - {Cs 200 fF: refreshes Cc by a third a period}}
+    {CSN    cap 9.9 9.9 1 - CSNT CSNB - - {Cs, matched to CSP}}
     {MS2BN  nlvt 1 0.15 1 - VBP P2A CSPB VSS {p2 switch, as MS1BN}}
     {MS2BP  plvt 1 0.35 1 - VBP P2B CSPB VDDA {PMOS half, as MS1BP}}
     {MS2DN  nlvt 1 0.15 1 - VBP P2A CSNB VSS {p2 switch, as MS1BN}}

@@ -136,22 +136,22 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l74 lab=CMG}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=VDDA}
 T {MPU: PD: CMG to VDDA, loads off} 120 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CCP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CCP model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l77 lab=OUTP}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l78 lab=CMG}
-T {CCP: 200 fF, CM sense; 1/10 of the A1 load} 820 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=CCN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {CCP: 400 fF, CM sense: twice the third cut's, so that the drawn core's couplings onto the CMFB plates (rows 1 mm long with the wide loads) move the output CM half as far} 820 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=CCN model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 870 0 1 {name=l79 lab=OUTN}
 C {devices/lab_pin.sym} 1400 930 0 1 {name=l80 lab=CMG}
-T {CCN: 200 fF, matched to CCP} 1520 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {CCN: 400 fF, matched to CCP} 1520 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CSP model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 870 0 1 {name=l81 lab=CSPT}
 C {devices/lab_pin.sym} 2100 930 0 1 {name=l82 lab=CSPB}
-T {CSP: 100 fF: refreshes Cc by one third a period} 2220 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CSN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {CSP: 200 fF: refreshes Cc by one third a period; doubled with Cc} 2220 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CSN model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 870 0 1 {name=l83 lab=CSNT}
 C {devices/lab_pin.sym} 2800 930 0 1 {name=l84 lab=CSNB}
-T {CSN: 100 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
+T {CSN: 200 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 870 0 1 {name=l85 lab=OUTP}
 C {devices/lab_pin.sym} 3520 930 0 1 {name=l86 lab=CSPT}
