@@ -755,3 +755,17 @@ node (as ota_loop has): samples 1, 3 and 4 at ss then failed in their first runs
 deck resets the circuit before the second run and sets its options again, so that both operating points
 start alike: ss samples 1 to 4 read 62.94, 63.61, 64.20, 63.61 dB, and tt sample 0 reads the same
 parameters and 62.92 dB as before the change.
+
+## Wake common mode with the re-budgeted OTA (design review Y7)
+### wake at tt: the output common mode 27 mV from VCM after RES release, drawn core extracted (closed at tt, ss, ss_hot)
+Cause: with the re-budget's loads (800 um a copy at k = 1, rows about 1 mm long in the drawn core) the
+extracted core's wake at tt (`signoff sim signoff/kagres.toml wake --corner tt`, commit f0e4d3e) held the
+output common mode within 15 mV of VCM at VALID, then walked to 27 to 29 mV within a few periods and
+stayed there (wake_us 2.5, the interval's length; ff 32.1 mV at VALID). The same circuit as schematic
+stayed at 13 mV, and the OTA's static common-mode error (ota_offset, tt) is 0.9 to 3.1 mV: the shift comes
+from the drawn core's couplings onto the CMFB's plates, whose effect on the equilibrium goes as the
+coupled charge over Cs. Fix: Cc and Cs doubled (400 and 200 fF; schematic at tt 13.7 to 9.6 mV). Drawn
+core extracted, commit 30c67fa: wake 1.2549 us at tt (10.5 mV at VALID), 1.2557 at ss, 1.2558 at
+ss_hot; wake_cm 13.7 mV at ss, 11.1 at ss_hot, 19.2 at ff; at ff the common mode still walks to 25 to 29 mV
+after VALID (wake missed there, as in the third cut). Cost: the outputs carry 0.2 pF more; extracted
+settle at ss_hot 17.98 ns (17.18 before), settling_p1 0.070 % (0.044), settle_step at ff 0.73 % (0.66).
