@@ -25,34 +25,37 @@ XB2P1 vdda vddd vcm vicmxb2p1 ncasxb2p1 pcasxb2p1 pd res vodxb2p1 ntxb2p1 cell c
 
 .control
 set num_threads=1
-* The four AC runs, each solving its own operating point (ngspice always does): the injections are AC
-* sources switched between magnitudes 0 and 1 by alter, with no re-parse (alterparam and reset re-read
-* the circuit and cost a fifth operating point); keepopinfo keeps each run's operating point (op1 with ac1)
-option keepopinfo
+* The four AC runs, each solving its own operating point (ngspice always does) from a reset circuit: the
+* injections are AC sources of magnitude 0 in the netlist, set to 1 by alter after each reset. Without the
+* resets each run's operating point started from the last run's solution, and at ss_hot, vod +0.5 V with
+* the re-budgeted OTA every second one failed gmin and source stepping and ngspice fell to its transient
+* operating point (kagres design failures, CI time). keepopinfo keeps each run's operating point (op1
+* with ac1); reset drops the control section's options, so it is set again
 * run 1: differential current into the outputs -> beta; run 2: into the summing nodes -> A
 * run 3: common-mode current into the outputs -> CM beta; run 4: into the CMFB node -> CM forward gain
+option keepopinfo
 foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
   alter @i.{$c}.ido[acmag] = 1
 end
 ac dec 20 100 10g
+reset
+option keepopinfo
 foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.ido[acmag] = 0
   alter @i.{$c}.ids[acmag] = 1
 end
 alter @v.xgm.vip[acmag] = 0.5
 alter @v.xgm.vin[acmag] = -0.5
 ac dec 20 100 10g
+reset
+option keepopinfo
 foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.ids[acmag] = 0
   alter @i.{$c}.icp[acmag] = 0.5
   alter @i.{$c}.icn[acmag] = 0.5
 end
-alter @v.xgm.vip[acmag] = 0
-alter @v.xgm.vin[acmag] = 0
 ac dec 20 100 10g
+reset
+option keepopinfo
 foreach c xa1p2 xa1p1 xb1p2 xb1p1 xa2p2 xa2p1 xb2p2 xb2p1
-  alter @i.{$c}.icp[acmag] = 0
-  alter @i.{$c}.icn[acmag] = 0
   alter @i.{$c}.icg[acmag] = 1
 end
 ac dec 20 100 10g

@@ -769,3 +769,12 @@ core extracted, commit 30c67fa: wake 1.2549 us at tt (10.5 mV at VALID), 1.2557 
 ss_hot; wake_cm 13.7 mV at ss, 11.1 at ss_hot, 19.2 at ff; at ff the common mode still walks to 25 to 29 mV
 after VALID (wake missed there, as in the third cut). Cost: the outputs carry 0.2 pF more; extracted
 settle at ss_hot 17.98 ns (17.18 before), settling_p1 0.070 % (0.044), settle_step at ff 0.73 % (0.66).
+### ota_loop at ss_hot, vod +0.5 V: every second AC run's operating point fell to the transient one (closed)
+Cause: with the injections switched by alter and no re-parse, each AC run's operating point started from
+the last run's solution; on the merged circuit (commit 30c67fa) at ss_hot, vod +0.5 V, runs 2 and 4 failed
+gmin and source stepping, and run 2's transient operating point stopped on 'timestep too small', so the
+deck could print no gain. Fix: a reset before runs 2 to 4 (each then starts as run 1, which converges by
+source stepping), the injections set by alter after it. `signoff sim signoff/kagres.toml ota_loop
+--corner ss_hot,ss -j 6`: no transient operating point in any of the six runs; gain_db 63.62 to 68.59,
+pm_deg 72.05 to 72.36, cm_pm_deg 57.84 to 61.56 (the doubled CMFB capacitors took the common-mode
+margin from about 74 to about 60 degrees, against 45); 445.6 CPU-s for the six.
