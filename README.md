@@ -71,6 +71,16 @@ draws 10.6 uA in power-down at ff (datasheet).
 Mismatch sigmas of the model's block figures: docs/mismatch.md (`make mismatch`). Crossing corners:
 docs/crossings.md (`make crossings`).
 
+## Latest CI run (commit 4840ad1)
+
+`bash .ci/run` on a clean clone with an empty HOME, under /usr/bin/time: 38 minutes wall on 8 cores,
+13,683 s user and 127 s system (230 CPU-minutes), against the 30 minutes and 180 CPU-minutes aimed at:
+missed (kagres design failures, CI time). Verdicts: resonator1 SIGNOFF PASS; kagres SIGNOFF FAIL, since
+the sndr row (two of sixteen runs, ss samples 1 and 4, without an operating point) and the circuit fault
+were not yet listed; they are listed in signoff/pending since commit 53bc6e9, which was not run through
+CI again. pytest 467 passed. The figures of that run are in the datasheet (docs/datasheet.md); the
+tables below are from earlier runs, as each names.
+
 ## Set-up and use
 
 The project needs this machine kind's tools on PATH: ngspice 45 (with d_cosim and Icarus' ivlng),

@@ -778,3 +778,11 @@ source stepping), the injections set by alter after it. `signoff sim signoff/kag
 --corner ss_hot,ss -j 6`: no transient operating point in any of the six runs; gain_db 63.62 to 68.59,
 pm_deg 72.05 to 72.36, cm_pm_deg 57.84 to 61.56 (the doubled CMFB capacitors took the common-mode
 margin from about 74 to about 60 degrees, against 45); 445.6 CPU-s for the six.
+
+### sndr bench: ss, samples 1 and 4, the first settle run found no operating point (open)
+Cause: after the CMFB capacitors were doubled (commit 30c67fa), the CI run of 4840ad1 gave no figure at ss
+samples 1 and 4: sndr_settle.sp's first transient for resonator 1 failed gmin and source stepping and fell
+to the transient operating point, which the bench refuses. Tried: itl1 400 with 40 gmin and source steps
+(`signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 4`): all four samples then failed
+(ngspice exit 1); taken back. Next: a start the deck always reaches (a power-up ramp from the all-zero
+operating point, as the settle bench has, at the cost of a longer window).
