@@ -53,6 +53,29 @@ def write_deck(name, workdir, subst):
     return path
 
 
+def start_from_op(path):
+    """For a deck that includes its start (.include of <deck>.ic before .control): an `op` of the same
+    netlist, whose node voltages wrnodev writes as .ic lines to that file. Returns the op run's seconds;
+    fails as run_deck does (an op that fell back to a transient one is refused)."""
+    with open(path) as f:
+        text = f.read()
+    ic = path[:-4] + ".ic"
+    inc = f".include {ic}\n"
+    if text.count(inc) != 1 or ".control" not in text:
+        raise CharError(f"{os.path.basename(path)}: no '.include {os.path.basename(ic)}' line before .control")
+    net = text.split(".control")[0].replace(inc, "")
+    op = path[:-4] + "_op.cir"
+    with open(op, "w") as f:
+        f.write(net + ".control\nset num_threads=1\noption method=gear\nop\n"
+                f"wrnodev {ic}\n.endc\n.end\n")
+    if os.path.exists(ic):
+        os.remove(ic)
+    _, sec = run_deck(op)
+    if not os.path.exists(ic):
+        raise CharError(f"{os.path.basename(op)}: wrnodev wrote no {os.path.basename(ic)}")
+    return sec
+
+
 def run_deck(path):
     """ngspice in batch on one thread; returns (log text, seconds). Fails on a non-zero exit, an error
     line, or an operating point that fell back to a transient one."""
@@ -231,12 +254,18 @@ def characterise(header, netlist, workdir, vddd, log=print):
     def deck(name, extra=None, tag=None):
         s = dict(sub)
         s.update(extra or {})
+        base = name.replace(".sp", "") + (f"_{tag}" if tag else "")
+        s["START_IC"] = os.path.join(workdir, base + ".ic")     # used by decks that start from an op
         path = write_deck(name, workdir, s)
         if tag:
-            new = path.replace(".cir", f"_{tag}.cir")
+            new = os.path.join(workdir, base + ".cir")
             os.replace(path, new)
             path = new
+        with open(path) as f:
+            starts = f".include {s['START_IC']}\n" in f.read()
+        sec0 = start_from_op(path) if starts else 0.0
         text, sec = run_deck(path)
+        sec += sec0
         seconds[os.path.basename(path)[:-4]] = sec
         log(f"characterise: {os.path.basename(path)} {sec:.1f} s")
         return text

@@ -61,6 +61,12 @@ CPCK clk 0 {cpin}
 XCK vddd 0 clk vicmb p1a p1ba p1ea p2a p2ba p2ea p1ta p2ta sta clkgen
 XDA vddd 0 0 p1a vrefp1 vrefn1 d1p d1n dac
 @INST1@
+* Start: every node of the transient's operating point is set (.ic) to the DC operating point that an
+* `op` of this same netlist found first (characterise.py writes it with wrnodev). Left to itself, the
+* transient's own operating point failed gmin and source stepping at ss, samples 1 and 4, where `op`
+* reaches it by source stepping; the transient operating point that ngspice then falls back to left
+* resonator 1's step 2.5 % off the one from the DC point (kagres design failures, sndr bench)
+.include @START_IC@
 
 .control
 set num_threads=1

@@ -779,10 +779,20 @@ source stepping), the injections set by alter after it. `signoff sim signoff/kag
 pm_deg 72.05 to 72.36, cm_pm_deg 57.84 to 61.56 (the doubled CMFB capacitors took the common-mode
 margin from about 74 to about 60 degrees, against 45); 445.6 CPU-s for the six.
 
-### sndr bench: ss, samples 1 and 4, the first settle run found no operating point (open)
+### sndr bench: ss, samples 1 and 4, the first settle run found no operating point (closed)
 Cause: after the CMFB capacitors were doubled (commit 30c67fa), the CI run of 4840ad1 gave no figure at ss
 samples 1 and 4: sndr_settle.sp's first transient for resonator 1 failed gmin and source stepping and fell
 to the transient operating point, which the bench refuses. Tried: itl1 400 with 40 gmin and source steps
 (`signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 4`): all four samples then failed
 (ngspice exit 1); taken back. Next: a start the deck always reaches (a power-up ramp from the all-zero
 operating point, as the settle bench has, at the cost of a longer window).
+Found: `op` on the same netlist (ss sample 4, the CI run's deck) reaches the DC operating point by
+source stepping in 5 s, where the transient's own operating point fails source stepping; and the transient
+operating point that ngspice falls back to is not a safe start: from it resonator 1's step read 0.4903 V,
+from the DC point 0.5029 V (the 4 reset periods do not clear what the start leaves). Fix: each
+sndr_settle deck first runs `op` on its own netlist and writes every node voltage as .ic (wrnodev); the
+transient's operating point is forced to it (both runs, as the reset re-reads the file). Where the
+transient's own point converged it changes little: ss sample 2, errors e_p2 of A1 -0.000179 against
+-0.000175 V. `signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 2` (drawn core of
+4840ad1): every sample has a figure, 63.60, 63.78, 64.03, 62.89 dB (samples 2 and 3 read 63.86 and 64.03
+in the CI run of 4840ad1); each settle deck 28 to 37 s with its op.
