@@ -24,6 +24,9 @@ CPIN = 1.5e-12                      # pad, ESD and bond capacitance on each driv
 TCLK = 0.5e-9                       # CLK source edges
 # A1's Cx plates, through resonator1's probe ports as the top cell names them (design review X1)
 PROBES = ("x1.a1bxp", "x1.a1tp", "x1.a1bxn", "x1.a1tn")
+# each cell's delayed reset RESD, on which its clearing switches and its OTA's preset open (design
+# review Y4): A2 and B2 through the SPICE levels; A1 and B1 inside resonator1, resolved from the netlist
+RESD_CELLS = ("a1", "b1", "a2", "b2")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from characterise import subckts  # noqa: E402  (the netlist's subcircuits, through its .include lines)
@@ -36,7 +39,41 @@ def env(name, default=None):
     return value
 
 
-def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
+def resd_nodes(netlist):
+    """Each cell's RESD as ngspice names it in this deck: through the SPICE levels x1.xr1.xa1.resd, but
+    where the netlist holds resonator1 flat (drawn, extracted) the net of that cell (xa1_resd, or a1_resd
+    as the layout labels it), found in the subcircuit's text (design review X1)."""
+    nodes = {"a2": "x1.xr2.xa2.resd", "b2": "x1.xr2.xb2.resd"}
+    body = subckt_text(netlist, "resonator1")
+    for cell in ("a1", "b1"):
+        flat = [n for n in ("x%s_resd" % cell, "%s_resd" % cell)
+                if body is not None and re.search(r"(?<![\w.])%s(?![\w.])" % n, body, re.I)]
+        if flat:
+            nodes[cell] = "x1.xr1.%s" % flat[0]
+        elif body is None or re.search(r"^x%s\s" % cell, body, re.I | re.M):
+            nodes[cell] = "x1.xr1.x%s.resd" % cell          # the cell instantiated through delay_a, delay_b
+        else:
+            sys.exit(f"modulator: {cell.upper()}'s RESD is not a net of resonator1 in {netlist}")
+    return [nodes[c] for c in RESD_CELLS]
+
+
+def subckt_text(path, name):
+    """The text of one subcircuit of a netlist, through its .include lines; None if not defined."""
+    with open(path) as f:
+        lines = f.readlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            end = next((j for j in range(i, len(lines)) if lines[j].lower().startswith(".ends")), len(lines))
+            return "".join(lines[i:end])
+        if len(words) > 1 and words[0].lower() == ".include":
+            found = subckt_text(os.path.join(os.path.dirname(path), words[1].strip('"')), name)
+            if found is not None:
+                return found
+    return None
+
+
+def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out, resd):
     f0 = tone_bin / cycles * FS
     # a level that signoff's netlist already holds (a drawn cell, extracted) is not included again
     given = subckts(netlist)
@@ -45,6 +82,7 @@ def deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out):
                        if name not in given)
     marks = [stop * k / 10 for k in range(1, 10)]
     probes = " ".join("v(%s)" % n for n in PROBES)
+    resds = " ".join("v(%s)" % n for n in resd)
     stops = "\n".join("stop when time = %.6e" % t for t in marks)
     resumes = "\n".join('echo "modulator: %3d %% of %.1f us simulated"\nresume' % (10 * k, stop * 1e6)
                          for k in range(1, 10))
@@ -88,7 +126,7 @@ CDOUT dout 0 20f
 CVALID valid 0 20f
 
 .save v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes}
-+ v(x1.y1p) v(x1.y1n) v(x1.p2) i(vip) i(vrp) i(vrn)
++ v(x1.y1p) v(x1.y1n) v(x1.p2) i(vip) i(vrp) i(vrn) {resds}
 
 .control
 set num_threads=1
@@ -99,14 +137,14 @@ option method=trap xtrtol=7
 tran 0.1n {stop} 0 0.5n
 {resumes}
 wrdata {out} v(dout) v(valid) v(x1.p1e) v(x1.res) i(vdda) i(vddd) {probes} v(x1.y1p) v(x1.y1n) v(x1.p2)
-+ i(vip) i(vrp) i(vrn)
++ i(vip) i(vrp) i(vrn) {resds}
 quit
 .endc
 .end
 """
 
 
-def run_ngspice(path, stop):
+def run_ngspice(path, stop, probes):
     """Run ngspice with its output in files (unbuffered, so that the deck's progress lines reach the file
     as the transient halts at each tenth) and relay that progress on standard error."""
     log_out, log_err = path + ".log", path + ".err"
@@ -129,7 +167,7 @@ def run_ngspice(path, stop):
         sys.exit(f"modulator: ngspice failed (exit {proc.returncode}); see {log_out}")
     with open(log_err, errors="replace") as f:
         err = f.read()
-    missing = [n for n in PROBES if re.search(r"\b%s\b.*(not found|no such)|(not found|no such).*\b%s\b"
+    missing = [n for n in probes if re.search(r"\b%s\b.*(not found|no such)|(not found|no such).*\b%s\b"
                                                % (re.escape(n), re.escape(n)), text + err, re.I)]
     if missing:
         sys.exit(f"modulator: probe(s) {', '.join(missing)} missing from the circuit; see {log_out}")
@@ -185,9 +223,10 @@ def main():
     stop = T_PD + (SEQ_CYCLES + 2 + cycles + 1) * T
     out = os.path.join(work, "modulator.dat")
     path = os.path.join(work, "modulator.cir")
+    resd = resd_nodes(netlist)
     with open(path, "w") as f:
-        f.write(deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out))
-    run_ngspice(path, stop)
+        f.write(deck(header, netlist, vdd, vddd, cycles, tone_bin, stop, out, resd))
+    run_ngspice(path, stop, PROBES + tuple(resd))
 
     d = np.loadtxt(out)
     t = d[:, 0]
@@ -195,11 +234,15 @@ def main():
     idda, iddd = -d[:, 9], -d[:, 11]
     bxp, tp, bxn, tn, y1p, y1n, p2 = (d[:, k] for k in (13, 15, 17, 19, 21, 23, 25))
     i_inp, i_vrefp, i_vrefn = -d[:, 27], -d[:, 29], -d[:, 31]
+    resd_v = [d[:, 33 + 2 * k] for k in range(len(resd))]
     half = vddd / 2
     # a probe on a node that is not in the circuit floats still: fail rather than record it
     for name, v in zip(PROBES, (bxp, tp, bxn, tn)):
         if np.ptp(v[t > T_PD + SEQ_CYCLES * T]) < 1e-3:
             sys.exit(f"modulator: probe {name} does not move: not a node of the circuit")
+    for name, v in zip(resd, resd_v):
+        if np.ptp(v[t > T_PD]) < vddd / 2:
+            sys.exit(f"modulator: RESD probe {name} does not swing: not the cell's release net")
 
     t_valid = crossings(t, valid, half, True)
     if len(t_valid) == 0:
@@ -246,6 +289,26 @@ def main():
         sys.exit("modulator: P2 never fell")
     gaps = [tr - t_p2f[np.argmin(np.abs(t_p2f - tr))] for tr in t_rel]
     res_gap = min(gaps)
+    # where the release happens (design review Y4): each cell's RESD falls 6 to 13 ns after RES, and its
+    # clearing switches must open inside the p1 in which RES fell, after P2 falling and before P1E falling
+    # (p1e ends the sampling). Each RES release is paired with each cell's next RESD fall; the p1 is the
+    # one ending at the first P1E fall after RES falls, and begins at the last P2 fall before that.
+    resd_after, resd_before = {}, {}
+    for cell, name, v in zip(RESD_CELLS, resd, resd_v):
+        falls = crossings(t, v, half, False)
+        after, before = [], []
+        for tr in t_rel:
+            nxt = falls[falls > tr - 0.5 * T]
+            ends = t_p1e[t_p1e > tr]
+            if len(nxt) == 0 or len(ends) == 0:
+                sys.exit(f"modulator: {name} (cell {cell.upper()}) never fell after RES released")
+            starts = t_p2f[t_p2f < ends[0]]
+            if len(starts) == 0:
+                sys.exit("modulator: no P2 falling before the p1 of RES release")
+            after.append(nxt[0] - starts[-1])
+            before.append(ends[0] - nxt[0])
+        resd_after[cell], resd_before[cell] = min(after), min(before)
+    resd_gap = min(min(resd_after.values()), min(resd_before.values()))
     samp = t_p1e[t_p1e > t_rel[0]]
     x_s = np.interp(samp, t, bxp - tp) - np.interp(samp, t, bxn - tn)
     y1_s = np.interp(samp, t, y1p - y1n)
@@ -267,7 +330,9 @@ def main():
             tone_bin, tone_bin * FS / cycles / 1e6, p[tone_bin],
             ", ".join("%d: %.1f" % (k, p[k]) for k in sorted(top))))
     # tone_err_db: |tone level - input level|; sndr_db: the 256-point record's own (not the sndr row);
-    # res_after_p2_ns: RES falling less the nearest P2 falling (W4, X3); dout_*: DOUT edges after CLK
+    # res_after_p2_ns: RES falling less the nearest P2 falling (W4, X3), kept beside
+    # resd_gap_ns, the row's figure: the least over the cells of RESD falling less P2 falling and of P1E
+    # falling less RESD falling (Y4), each cell's two gaps also printed; dout_*: DOUT edges after CLK
     # rising at the source; inp_rms_ua, vref*_avg_ua: the pin loads (positive out of the user's source)
     print("tone_err_db = %.4f" % tone_err)
     print("tone_dbfs = %.4f" % level)
@@ -276,6 +341,10 @@ def main():
     print("power_mw = %.4f" % (p_w * 1e3))
     print("valid_us = %.4f" % ((t_valid - T_PD) * 1e6))
     print("res_after_p2_ns = %.4f" % (res_gap * 1e9))
+    for cell in RESD_CELLS:
+        print("resd_%s_after_p2_ns = %.4f" % (cell, resd_after[cell] * 1e9))
+        print("resd_%s_before_p1e_ns = %.4f" % (cell, resd_before[cell] * 1e9))
+    print("resd_gap_ns = %.4f" % (resd_gap * 1e9))
     print("dout_after_clk_min_ns = %.4f" % (lag.min() * 1e9))
     print("dout_after_clk_max_ns = %.4f" % (lag.max() * 1e9))
     print("inp_rms_ua = %.3f" % (i_inp_rms * 1e6))
