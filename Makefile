@@ -13,7 +13,7 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch crossings core extracted pex sndr sndr-sweep wake model-test test clean
+.PHONY: all venv netlist rtl typ corners mismatch crossings crossings-modulator core extracted pex sndr sndr-sweep wake model-test test clean
 all: venv netlist rtl extracted
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
@@ -65,8 +65,16 @@ mismatch: venv netlist rtl
 # (architecture section 6; corners in signoff/crossings/kagres.toml), outside CI.
 XCORNERS   := ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low
 XBENCHES   := switches bias comparator clkgen dac ota_loop settle
+# The whole macro too, for res_release (each cell's RESD falling inside p1, design review Y4): the
+# modulator bench, 256 periods after VALID, about 10 minutes a corner on one core; alone by
+# `make crossings-modulator`.
+XMODULATOR := CYCLES=256 BIN=65 signoff sim signoff/crossings/kagres.toml modulator --corner $(XCORNERS) -j 2 \
+    --out build/signoff/crossings.modulator
 crossings: venv netlist rtl extracted
 	signoff sim signoff/crossings/kagres.toml $(XBENCHES) --corner $(XCORNERS) -j 4 --out build/signoff/crossings
+	$(XMODULATOR)
+crossings-modulator: venv netlist rtl extracted
+	$(XMODULATOR)
 
 # The drawn first resonator: layout/resonator1.tcl in batch Magic with the kit's generators, into
 # build/layout/ (.mag and .gds); its LVS schematic is the SPICE levels without the estimated wire
