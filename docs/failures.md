@@ -786,3 +786,28 @@ to the transient operating point, which the bench refuses. Tried: itl1 400 with 
 (`signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 4`): all four samples then failed
 (ngspice exit 1); taken back. Next: a start the deck always reaches (a power-up ramp from the all-zero
 operating point, as the settle bench has, at the cost of a longer window).
+
+## Reset release measured where it happens (design review Y4)
+### res_release timed RES, which cannot miss (closed)
+Cause: the row read RES falling less the nearest P2 falling. RES is clocked off P1, so that gap is the
+clock's non-overlap plus the sequencer's output delay by construction (2.96 to 3.70 ns), while each
+cell's clearing switches and its OTA's preset open on the cell's own RESD, a release delay later, and
+nothing held RESD before P1E ends the sampling. Fix: the modulator bench probes each cell's RESD (A1 and
+B1 as nets of the extracted resonator1, resolved from the netlist; A2 and B2 through the SPICE levels),
+prints each cell's gap after P2 falling and before P1E falling, in the p1 in which RES falls, and their
+least, resd_gap_ns, which the row now reads (limit unchanged: at least 0 ns); res_after_p2_ns is
+printed beside it. Figures, `signoff sim signoff/kagres.toml modulator --corner C -j 1 --out
+build/signoff/resd-mod-C`, commit d9dc716 (ns):
+
+| corner | RES after P2 | least RESD after P2 | least RESD before P1E (cell) | resd_gap (row) |
+|---|---|---|---|---|
+| tt | 3.24 | 10.64 (B2) | 8.64 (B1) | 8.64 |
+| ss | 3.68 | 14.98 (B2) | 1.92 (B1) | 1.92 |
+| ss_hot | 3.70 | 15.40 (B2) | 1.66 (B1) | 1.66 |
+| ff | 2.96 | 8.12 (B2) | 12.41 (B1) | 8.12 |
+
+Met at every corner, with the release delay unchanged. The drawn cells release 3.2 (ff) to 7.0 ns (ss)
+later than the schematic ones (A1, B1 against A2, B2): the extracted RDN carries 33 fF (A1) and 38 fF
+(B1) of wiring beside its 72 fF MIM capacitor, so B1's RESD falls 22.1 ns after P2 at ss_hot, 1.66 ns
+before P1E. The margin at ss and ss_hot is that thin; a shorter delay would move the release towards
+the p1 edges' kick (kagres design failures, resonator reset).
