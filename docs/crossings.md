@@ -59,3 +59,29 @@ Two cases miss, neither at a corner that CI runs:
   in this cut: the bench's DC servo needs a start that holds the CMFB plates at ff_cold.
 The settle bench's step error is worst at ff_rc_high (0.70 %, row 1 %); bias start-up is worst there
 too (0.443 us against 0.5).
+
+## Whole macro: the reset release (res_release)
+
+Run: `make crossings-modulator`, that is `CYCLES=256 BIN=65 signoff sim signoff/crossings/kagres.toml
+modulator --corner ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low -j 2 --out
+build/signoff/crossings.modulator` at commit eaa0001 (the modulator bench probing each cell's RESD,
+design review Y4; resonator1 extracted, the other blocks schematic). Each cell's clearing switches open
+on its RESD, which must fall inside the p1 in which RES falls: after P2 falls and before P1E falls. The
+row's figure is the least of those gaps over the four cells; RES's own gap after P2, the row's figure
+before, is printed beside it. The other figures of the same runs are printed, not judged here.
+
+| figure (row, limit) | ss_cold_hv | ff_hot_lv | ff_cold | ff_rc_high | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| least RESD gap, ns (res_release, at least 0) | 8.39 | 9.75 | 7.64 | 9.33 | 4.09 |
+| of which: least RESD before P1E, ns (cell) | 8.39 (B1) | 9.77 (B1) | 13.20 (B1) | 11.17 (B1) | 4.09 (B1) |
+| of which: least RESD after P2, ns (cell) | 10.93 (B2) | 9.75 (B2) | 7.64 (B2) | 9.33 (B2) | 13.08 (B2) |
+| RES after P2, ns (the row's former figure) | 3.14 | 3.19 | 2.73 | 2.92 | 3.67 |
+| tone error, dB (modulator_tone, 1) | 0.22 | 0.36 | 0.25 | 0.18 | 0.31 |
+| power, mW (active_power, 8 at tt) | 7.35 | 6.83 | 7.49 | 7.69 | 6.62 |
+| y1 rms difference, % FS (model_agreement, 5) | **7.56** | **6.95** | **6.55** | 4.64 | **5.12** |
+
+res_release is met at every crossing, least 4.09 ns at ss_hot_rc_low (B1's RESD 4.09 ns before P1E);
+at the locked corners it is least at ss_hot, 1.66 ns, and ss, 1.92 ns (kagres design failures, reset
+release measured where it happens). The release delay is unchanged. model_agreement misses at four
+crossings, as it does at tt (6.76 %) and ff (5.38 %) on the same commit: that row is pending and not
+taken up here; signoff sim exits 1 for it.
