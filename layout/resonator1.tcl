@@ -692,26 +692,45 @@ foreach side {A B} {
 }
 
 # ---------------------------------------------------------------- OTA copies
-# Each copy is one row beyond its switch rails: drains face the array and land on the near rails,
-# sources, gates and guard rings on the far rails (met3, 1.6 pitch), as in the switch rows.
-# A MIM's top plate goes to a near rail, its bottom plate to a far one. One definition per size
-# and copy scale.
-foreach side {A B} {
-    foreach o $OTA {
-        lassign $o name kind w l nf
-        if {$kind eq "cap"} {
-            if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
-            continue
-        }
-        lassign [otasize $o $OTAK($side)] w nf key
-        if {[info exists ODEV($key)]} continue
-        set fw [expr {$w / double($nf)}]
-        if {[string index $kind 0] eq "p"} {
-            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
-        } else {
-            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf]
-        }
+# Each copy is a block of rows beyond its switch rails, with its rails (met3, 1.6 pitch) in channels
+# between the rows: channel c lies on the array's side of row c. A row puts its drains (a MIM its top
+# plate) in one channel and its gates, sources and bodies (a MIM its bottom plate) in the other: the
+# channel toward the array (+) or away from it (-). A name given n times is drawn as n pieces of its
+# fingers; DUM is a dummy of its neighbour's finger, every terminal on VSS (LVS drops a device whose
+# terminals are all one net). A net in more than one channel is joined by a met2 line in a band at the
+# block's left. Rows from the array outward:
+#   the input pair common-centroid between dummies, its replicas mirrored beside it: gates and sources
+#     in channel 0, next to the switch rails, so that the summing nodes run tens of um; drains in 1;
+#   the NMOS cascodes common-centroid with the preset and sense switches mirrored beside them;
+#   the PMOS cascodes common-centroid between the CMFB's Cc, the drains of both rows in channel 2 (the
+#     outputs, tens of um from the switch rails, with each Cc beside its half);
+#   the loads common-centroid, drains in channel 3 beside the PMOS cascodes' sources;
+#   the tail, the replica and the bias lines; then whatever the table holds that no row names (Cs, the
+#   CMFB's switches, the logic), in table order.
+set OTAROWS {
+    {- MDRP MRIP DUM MIN MIP MIP MIN DUM MRIN MDRN}
+    {- MSRAN MSRAP MS1AN MS1AP MCN MCP MCP MCN MS1CP MS1CN MSRBP MSRBN}
+    {+ CCP MPCN MPCP MPCP MPCN CCN}
+    {+ MLN MLP MLP MLN}
+    {+ MT MT MTX MD MDX MRS MRX MRN MRC MRL}
+    {+}
+}
+# the two halves of a copy (the OTA's names): a channel holds the first half's nets, then the nets of
+# neither, then the second half's in the mirror order, so that no P net runs beside an N net but its own mirror
+set OTAHALF {INN INP X1P X1N OUTP OUTN YP YN CSPT CSNT CSPB CSNB}
+proc pnorder {nets} {
+    global OTAHALF
+    set p {}; set n {}; set u {}
+    foreach x $nets {
+        set i [lsearch -exact $OTAHALF $x]
+        if {$i < 0} { lappend u $x } elseif {$i % 2 == 0} { lappend p $x }
     }
+    foreach x $p {
+        set m [lindex $OTAHALF [expr {[lsearch -exact $OTAHALF $x] + 1}]]
+        if {[lsearch -exact $nets $m] >= 0} { set n [linsert $n 0 $m] }
+    }
+    foreach x $nets { if {[lsearch -exact [concat $p $u $n] $x] < 0} { lappend u $x } }
+    return [concat $p $u $n]
 }
 proc otanet {side n} {
     global OTAPORTS OTANETS
@@ -719,109 +738,189 @@ proc otanet {side n} {
     if {$i >= 0} { return [lindex $OTANETS($side) $i] }
     return ${side}1o_$n
 }
-# a net on both rail sets of a copy: a met2 link between them in the gap after the first device
-# that reaches it; returns the next free x
-proc otalinks {side nets x0} {
-    global ORY ORX OLINKED
+proc addnet {listvar n} {
+    upvar $listvar l
+    if {[lsearch -exact $l $n] < 0} { lappend l $n }
+}
+# the size of a placed definition: half width, half height
+proc defsize {def} {
+    global GEO
+    if {![info exists GEO($def,hw)]} {
+        box 0 0 0 0
+        getcell $def
+        set b [box values]
+        delete
+        set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+        set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    }
+    return [list $GEO($def,hw) $GEO($def,hh)]
+}
+# a net in both channels of row r: a met2 line between them in the gap after the first piece that
+# reaches it; returns the next free x
+proc rowlinks {side r nets x0} {
+    global ORY ORX RLINKED
     foreach n $nets {
-        if {[info exists OLINKED($side,$n)]} continue
-        if {![info exists ORY($side,near,$n)] || ![info exists ORY($side,far,$n)]} continue
+        set k1 $side,[expr {2*$r}],$n; set k2 $side,[expr {2*$r+1}],$n
+        if {[info exists RLINKED($k1)] || ![info exists ORY($k1)] || ![info exists ORY($k2)]} continue
         set xl [expr {$x0 + 0.5}]
-        set y1 $ORY($side,near,$n); set y2 $ORY($side,far,$n)
-        rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
-        v2 $xl $y1; v2 $xl $y2
-        lappend ORX($side,near,$n) $xl; lappend ORX($side,far,$n) $xl
-        set OLINKED($side,$n) 1
+        rect m2 [expr {$xl-0.2}] [expr {min($ORY($k1),$ORY($k2))}] [expr {$xl+0.2}] [expr {max($ORY($k1),$ORY($k2))}]
+        v2 $xl $ORY($k1); v2 $xl $ORY($k2)
+        lappend ORX($k1) $xl; lappend ORX($k2) $xl
+        set RLINKED($k1) 1
         set x0 [expr {$x0 + 1.5}]
     }
     return $x0
 }
-# nets kept next to the row (the OTA's names)
-set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
-set XEND 0.0
-set VSSTIES {}
-foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
+array set OTADEV {}
+foreach o $OTA { set OTADEV([lindex $o 0]) $o }
 foreach side {A B} {
     set d [expr {$side eq "A" ? 1 : -1}]
-    # rail sets: near (drains, top plates), far (the rest)
-    set near {}; set far {}
-    set hmax 0.0
+    # pieces: each row's devices, every table row placed once (the rest in the last row)
+    set rows {}
+    foreach r $OTAROWS { lappend rows [lrange $r 1 end] }
+    set named [concat {*}$rows]
     foreach o $OTA {
-        lassign $o name kind w l nf s dn gn sn bn
-        if {$kind eq "cap"} {
-            set tn [otanet $side $dn]; set bt [otanet $side $gn]
-            if {[lsearch $near $tn] < 0} { lappend near $tn }
-            if {[lsearch $far $bt] < 0} { lappend far $bt }
-            continue
-        }
-        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
-        if {$GEO($def,hh) > $hmax} { set hmax $GEO($def,hh) }
-        set dn [otanet $side $dn]
-        if {[lsearch $near $dn] < 0} { lappend near $dn }
-        foreach n [list [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]] {
-            if {[lsearch $far $n] < 0} { lappend far $n }
-        }
+        if {[lsearch -exact $named [lindex $o 0]] < 0} { lset rows end [concat [lindex $rows end] [lindex $o 0]] }
     }
-    # the high-impedance and CMFB nets on the tracks next to the row (short lines and links)
-    set hot {}
-    foreach n $OTAHOT { lappend hot [otanet $side $n] }
-    set nh {}; set nc {}
-    foreach n $near { if {[lsearch -exact $hot $n] >= 0} { lappend nh $n } else { lappend nc $n } }
-    # VCM between the outputs' rails
-    set on [otanet $side OUTN]; set op [otanet $side OUTP]
-    if {[lsearch -exact $nc $on] >= 0 && [lsearch -exact $nc $op] >= 0 && [lsearch -exact $nc VCM] >= 0} {
-        set nc [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $nc VCM] $op]
-        set i [lsearch -exact $nc $on]
-        set nc [linsert $nc [expr {$i + 1}] VCM $op]
+    array unset CNT
+    foreach r $rows { foreach n $r { incr CNT($n) } }
+    set NCH [expr {2 * [llength $rows]}]
+    for {set c 0} {$c < $NCH} {incr c} { set CH($c) {} }
+    array unset SEEN
+    set PCS {}
+    set r 0
+    foreach names $rows {
+        set e [expr {[string index [lindex $OTAROWS $r] 0] eq "+" ? $d : -$d}]
+        set cd [expr {$e == $d ? 2*$r : 2*$r + 1}]
+        set co [expr {$e == $d ? 2*$r + 1 : 2*$r}]
+        set i 0
+        foreach n $names {
+            if {$n eq "DUM"} {
+                # the neighbour's finger, two of them
+                set nb [lindex $names [expr {$i + 1 < [llength $names] && [lindex $names [expr {$i+1}]] ne "DUM" ? $i + 1 : $i - 1}]]
+                lassign [otasize $OTADEV($nb) $OTAK($side)] w nf
+                lassign $OTADEV($nb) - kind - l
+                set fw [expr {$w / double($nf)}]
+                set nf 2
+                set nets {VSS VSS VSS VSS}
+            } else {
+                set o $OTADEV($n)
+                lassign $o - kind w l nf s dn gn sn bn
+                if {$kind ne "cap"} {
+                    lassign [otasize $o $OTAK($side)] w nf
+                    set fw [expr {$w / double($nf)}]
+                    # piece j of CNT: its share of the fingers
+                    set j [incr SEEN($n)]
+                    set nf [expr {$nf / $CNT($n) + ($j <= $nf % $CNT($n) ? 1 : 0)}]
+                    if {$nf < 1} { error "resonator1: $n has fewer fingers than pieces" }
+                } else { set fw $w }
+                set nets [list [otanet $side $dn] [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]]
+                addnet CH($cd) $dn
+                foreach x [list $gn $sn $bn] { if {$x ne "-"} { addnet CH($co) $x } }
+            }
+            if {$n eq "DUM"} { addnet CH($cd) VSS; addnet CH($co) VSS }
+            set key $kind/$fw/$l/$nf
+            if {![info exists OPC($key)]} {
+                if {$kind eq "cap"} {
+                    set OPC($key) [gendef sky130_fd_pr__cap_mim_m3_1 w $fw l $l nx 1 ny 1]
+                } elseif {[string index $kind 0] eq "p"} {
+                    set OPC($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
+                } else {
+                    set OPC($key) [gendev $OTAKIND($kind) $fw $l $nf]
+                }
+            }
+            lappend PCS [list $r $e $cd $co $kind $OPC($key) {*}$nets]
+            incr i
+        }
+        incr r
     }
-    set near [concat $nc [lreverse $nh]]
-    set fh {}; set fc {}
-    foreach n $far { if {[lsearch -exact $hot $n] >= 0} { lappend fh $n } else { lappend fc $n } }
-    set far [concat $fh $fc]
-    set y0 [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
-    set i 0
-    foreach n $near { set ORY($side,near,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
-    set cy [expr {$y0 - $d*(1.6*$i + 4.0 + $hmax)}]
-    set y0 [expr {$cy - $d*($hmax + 4.0)}]
-    set i 0
-    foreach n $far { set ORY($side,far,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
-    set OEND($side) [expr {$y0 - $d*1.6*$i}]
-    set x0 $ROWX($side)
-    foreach o $OTA {
-        lassign $o name kind w l nf s dn gn sn bn
+    # channels' rails in the halves' order, on the copy's nets; rows' heights; the band's lines
+    set band {}
+    array unset NCHS
+    for {set c 0} {$c < $NCH} {incr c} {
+        set CH($c) [lmap n [pnorder $CH($c)] {otanet $side $n}]
+        foreach n $CH($c) { lappend NCHS($n) $c }
+    }
+    foreach n [array names NCHS] {
+        if {[llength [lsort -unique [lmap c $NCHS($n) {expr {$c / 2}}]]] > 1} { lappend band $n }
+    }
+    set band [lsort $band]
+    set XO [expr {$ROWX($side) + 2.0 + 1.5*[llength $band]}]
+    array unset HM
+    foreach p $PCS {
+        lassign [defsize [lindex $p 5]] hw hh
+        set r [lindex $p 0]
+        if {![info exists HM($r)] || $hh > $HM($r)} { set HM($r) $hh }
+    }
+    set y [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
+    for {set c 0} {$c < $NCH} {incr c} {
+        set i 0
+        foreach n $CH($c) { set ORY($side,$c,$n) [expr {$y - $d*1.6*$i}]; incr i }
+        set y [expr {$y - $d*1.6*$i}]
+        if {$c % 2 == 0} {
+            set r [expr {$c / 2}]
+            set CY($r) [expr {$y - $d*(2.4 + 4.0 + $HM($r))}]
+            set y [expr {$CY($r) - $d*($HM($r) + 4.0 + 1.6)}]
+        } else { set y [expr {$y - $d*3.0}] }
+    }
+    # the rows: a piece's drain (top plate) line to its channel, the rest to the other
+    set x0 $XO
+    set lastr -1
+    set VSSTIES {}
+    foreach p [concat $PCS {{end}}] {
+        lassign $p r e cd co kind def dn gn sn bn
+        if {$r ne $lastr && $lastr >= 0} {
+            # substrate ring round the row, tied to VSS where the nfets' VSS lines cross it
+            set cy $CY($lastr); set hm $HM($lastr)
+            set gx1 [expr {$XO - 1.5}]; set gx2 [expr {$x0 + 1.0}]
+            set gy1 [expr {$cy - $hm - 1.5}]; set gy2 [expr {$cy + $hm + 1.5}]
+            foreach {a b c f} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
+                                    $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
+                rect psd $a $b $c $f
+                rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$f-0.1}]
+                rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$f-0.2}]
+            }
+            foreach t $VSSTIES {
+                lassign $t x te
+                set ty [expr {$te > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
+                rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
+                rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+            }
+            set VSSTIES {}
+            set x0 $XO
+        }
+        if {$r eq "end"} break
+        set lastr $r
+        set cy $CY($r)
         if {$kind eq "cap"} {
-            set def $ODEV($w)
             box ${x0}um ${cy}um ${x0}um ${cy}um
             getcell $def
             lassign [box values] bx1 by1 bx2 by2
             move n [expr {$cy - ($by1 + $by2)/2.0}]um
             move e [expr {$x0 + 0.5 - $bx1}]um
             lassign [box values] bx1 by1 bx2 by2
-            set tn [otanet $side $dn]; set bt [otanet $side $gn]
-            # top plate: met4 tab out of the MIM toward the near rails, via3 and via2, met2 line
+            # top plate: met4 tab toward its channel, via3 and via2, met2 line
             set tx [expr {$bx1 + 1.4}]
-            if {$d > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+            if {$e > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
             else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
             v3 $tx $ty
             v2 $tx $ty
-            set ry $ORY($side,near,$tn)
+            set ry $ORY($side,$cd,$dn)
             rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
             v2 $tx $ry
-            lappend ORX($side,near,$tn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to the far rails
+            lappend ORX($side,$cd,$dn) $tx
+            # bottom plate: met3 out of its right edge, via2, met2 line to the other channel
             set jx [expr {$bx2 + 1.5}]
             set jy [expr {($by1 + $by2) / 2.0}]
             rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
             v2 $jx $jy
-            set ry $ORY($side,far,$bt)
+            set ry $ORY($side,$co,$gn)
             rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
             v2 $jx $ry
-            lappend ORX($side,far,$bt) $jx
-            set x0 [expr {$jx + 2.0}]
-            set x0 [otalinks $side [list $tn $bt] $x0]
+            lappend ORX($side,$co,$gn) $jx
+            set x0 [rowlinks $side $r [list $dn $gn] [expr {$jx + 2.0}]]
             continue
         }
-        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
         set hw $GEO($def,hw)
         set xr [expr {$x0 + 0.5}]
         set cx [expr {$x0 + 1.0 + $hw}]
@@ -829,69 +928,46 @@ foreach side {A B} {
         set xnear [expr {$xg + 0.8}]
         set xfar [expr {$xnear + 0.9}]
         mosat $def $cx $cy
-        # straps inside the stripes: drains toward the array
+        # straps inside the stripes: drains toward their channel
         lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
         set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
         set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
         set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $d*$off}]
-        set yb [expr {$sc - $d*$off}]
+        set ya [expr {$sc + $e*$off}]
+        set yb [expr {$sc - $e*$off}]
         lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh] xs xe glow gtop ry1
         rect m2 [expr {min($xs, $xnear)}] [expr {$ya-$sh}] [expr {max($xe, $xnear)}] [expr {$ya+$sh}]
         rect m2 [expr {min($xs, $xfar)}] [expr {$yb-$sh}] [expr {max($xe, $xfar)}] [expr {$yb+$sh}]
-        set dn [otanet $side $dn]; set gn [otanet $side $gn]
-        set sn [otanet $side $sn]; set bn [otanet $side $bn]
-        # drain line to its near rail
-        set ry $ORY($side,near,$dn)
-        rect m2 [expr {$xnear-0.2}] [expr {min($ya,$ry)}] [expr {$xnear+0.2}] [expr {max($ya,$ry)}]
-        v2 $xnear $ry
-        lappend ORX($side,near,$dn) $xnear
-        # source line to its far rail
-        set ry $ORY($side,far,$sn)
-        rect m2 [expr {$xfar-0.2}] [expr {min($yb,$ry)}] [expr {$xfar+0.2}] [expr {max($yb,$ry)}]
-        v2 $xfar $ry
-        lappend ORX($side,far,$sn) $xfar
-        # gate and guard ring (met1) to their far rails
-        set gy [expr {$d > 0 ? $gtop : $glow}]
-        set ry $ORY($side,far,$gn)
-        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
-        v12 $xg $ry
-        lappend ORX($side,far,$gn) $xg
-        set ry $ORY($side,far,$bn)
-        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
-        v12 $xr $ry
-        lappend ORX($side,far,$bn) $xr
-        if {$bn eq "VSS"} { lappend VSSTIES $xr }
+        # drain and source (met2), gate and guard ring (met1) to their rails
+        set gy [expr {$e > 0 ? $gtop : $glow}]
+        foreach {net c lx ly m} [list $dn $cd $xnear $ya m2  $sn $co $xfar $yb m2  $gn $co $xg $gy m1  $bn $co $xr $ry1 m1] {
+            set ry $ORY($side,$c,$net)
+            set hl [expr {$m eq "m2" ? 0.2 : 0.15}]
+            rect $m [expr {$lx-$hl}] [expr {min($ly,$ry)}] [expr {$lx+$hl}] [expr {max($ly,$ry)}]
+            if {$m eq "m2"} { v2 $lx $ry } else { v12 $lx $ry }
+            lappend ORX($side,$c,$net) $lx
+        }
+        if {$bn eq "VSS"} { lappend VSSTIES [list $xr $e] }
         set x0 [expr {$xfar + 0.8}]
-        set x0 [otalinks $side [list $dn $gn $sn $bn] $x0]
+        set x0 [rowlinks $side $r [list $dn $gn $sn $bn] $x0]
     }
-    if {$x0 > $XEND} { set XEND $x0 }
-    # guard ring round the copy: substrate tap (li), tied to VSS where the nfets' VSS lines cross it
-    set gx1 [expr {$ROWX($side) - 1.5}]
-    set gx2 [expr {$x0 + 1.0}]
-    set gy1 [expr {$cy - $hmax - 1.5}]
-    set gy2 [expr {$cy + $hmax + 1.5}]
-    foreach {a b c e} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
-                            $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
-        rect psd $a $b $c $e
-        rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$e-0.1}]
-        rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$e-0.2}]
+    # the band: a net in several channels, one met2 line across them
+    set xb [expr {$ROWX($side) + 1.0}]
+    foreach n $band {
+        set ys {}
+        foreach c $NCHS($n) { lappend ys $ORY($side,$c,$n); v2 $xb $ORY($side,$c,$n); lappend ORX($side,$c,$n) $xb }
+        rect m2 [expr {$xb-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$xb+0.2}] [tcl::mathfunc::max {*}$ys]
+        set xb [expr {$xb + 1.5}]
     }
-    set ty [expr {$d > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
-    foreach x $VSSTIES {
-        rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
-        rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
-    }
-    set VSSTIES {}
+    # the copy's ports: the channel nearest the array that holds each
+    foreach n [lsort -unique [array names NCHS]] { set OCH($side,$n) [lindex $NCHS($n) 0] }
 }
-# links (met2): a copy's port to its switch row's rail, in the band left of the rows
+# links (met2): a copy's port to its switch row's rail, in the band left of the rows, in the halves' order
 foreach side {A B} {
     set xp $XLB($side)
-    foreach n $OTANETS($side) {
-        if {![info exists RAILY($side,$n)]} continue
-        set key $side,far,$n
-        if {![info exists ORY($key)]} { set key $side,near,$n }
-        if {![info exists ORY($key)]} continue
+    foreach n [lmap x [pnorder $OTAPORTS] {otanet $side $x}] {
+        if {![info exists RAILY($side,$n)] || ![info exists OCH($side,$n)]} continue
+        set key $side,$OCH($side,$n),$n
         set y1 $ORY($key); set y2 $RAILY($side,$n)
         rect m2 [expr {$xp-0.2}] [expr {min($y1,$y2)}] [expr {$xp+0.2}] [expr {max($y1,$y2)}]
         v2 $xp $y1; v2 $xp $y2
@@ -903,10 +979,10 @@ foreach side {A B} {
 # ports that only the OTAs use, common to both copies: met2 lines up the left side
 set xl [expr {$XLC - 1.5*[llength $RAILS(A)] - 2.0}]
 foreach n {VDDA NCAS PCAS PD} {
-    set y1 $ORY(A,far,$n); set y2 $ORY(B,far,$n)
-    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
-    v2 $xl $y1; v2 $xl $y2
-    lappend ORX(A,far,$n) $xl; lappend ORX(B,far,$n) $xl
+    set ka A,$OCH(A,$n),$n; set kb B,$OCH(B,$n),$n
+    rect m2 [expr {$xl-0.2}] $ORY($ka) [expr {$xl+0.2}] $ORY($kb)
+    v2 $xl $ORY($ka); v2 $xl $ORY($kb)
+    lappend ORX($ka) $xl; lappend ORX($kb) $xl
     set xl [expr {$xl - 1.5}]
 }
 foreach key [array names ORY] {
@@ -1034,14 +1110,8 @@ foreach port $PORTS {
     if {[info exists PORTNET($port)]} { set net $PORTNET($port) }
     if {[info exists RAILL(A,$net)]} {
         set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
-    } elseif {[info exists ORL(A,far,$net)]} {
-        set x $ORL(A,far,$net); set y $ORY(A,far,$net); set layer m3
-    } elseif {[info exists ORL(B,far,$net)]} {
-        set x $ORL(B,far,$net); set y $ORY(B,far,$net); set layer m3
-    } elseif {[info exists ORL(A,near,$net)]} {
-        set x $ORL(A,near,$net); set y $ORY(A,near,$net); set layer m3
-    } elseif {[info exists ORL(B,near,$net)]} {
-        set x $ORL(B,near,$net); set y $ORY(B,near,$net); set layer m3
+    } elseif {[set key [lindex [lmap s {A B} {expr {[info exists OCH($s,$net)] ? "$s,$OCH($s,$net),$net" : [continue]}}] 0]] ne ""} {
+        set x $ORL($key); set y $ORY($key); set layer m3
     } elseif {[info exists RAILL(B,$net)]} {
         set x $RAILL(B,$net); set y $RAILY(B,$net); set layer m3
     } elseif {[info exists BUSY($net)]} {
