@@ -419,11 +419,65 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2} {split 0}} {
     rect m1 $a $ry1 $b $ry2
     return [list $xs $xe $glow $gtop $ry1]
 }
+# a vertical line on met2 (via2 at its end) or met1 (via1 and via2) from y1 to a rail at y2
+proc drop {m x y1 y2} {
+    set h [expr {$m eq "m2" ? 0.2 : 0.15}]
+    rect $m [expr {$x-$h}] [expr {min($y1,$y2)}] [expr {$x+$h}] [expr {max($y1,$y2)}]
+    if {$m eq "m2"} { v2 $x $y2 } else { v12 $x $y2 }
+}
+# one MIM at x0 in a row (centre line cy): its top plate by a met4 tab toward e, via3, via2 and a met2
+# line to the rail at yt; its bottom plate by met3 out of its right edge, via2 and a met2 line to the
+# rail at yb; returns the two lines' x
+proc mimpiece {def x0 cy e yt yb} {
+    box ${x0}um ${cy}um ${x0}um ${cy}um
+    getcell $def
+    lassign [box values] bx1 by1 bx2 by2
+    move n [expr {$cy - ($by1 + $by2)/2.0}]um
+    move e [expr {$x0 + 0.5 - $bx1}]um
+    lassign [box values] bx1 by1 bx2 by2
+    set tx [expr {$bx1 + 1.4}]
+    if {$e > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+    else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+    v3 $tx $ty
+    v2 $tx $ty
+    drop m2 $tx $ty $yt
+    set jx [expr {$bx2 + 1.5}]
+    set jy [expr {($by1 + $by2) / 2.0}]
+    rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+    v2 $jx $jy
+    drop m2 $jx $jy $yb
+    return [list $tx $jx]
+}
+# one generated MOS at x0 in a row (centre line cy), its drains strapped toward e (split: stripes too
+# short for two straps, see moswire); returns the x of its ring, gate, drain and source lines, the
+# drain and source straps' y, the gate bar's y on the far side and the ring's
+proc mospiece {def x0 cy e {cansplit 0}} {
+    global GEO
+    set hw $GEO($def,hw)
+    set xr [expr {$x0 + 0.5}]
+    set cx [expr {$x0 + 1.0 + $hw}]
+    set xg [expr {$cx + $hw + 0.4}]
+    set xa [expr {$xg + 0.8}]
+    set xb [expr {$xa + 0.9}]
+    mosat $def $cx $cy
+    lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+    set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+    set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+    set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+    set ya [expr {$sc + $e*$off}]
+    set yb [expr {$sc - $e*$off}]
+    set split [expr {$cansplit && $sy2 - $sy1 < 0.5}]
+    if {$split} { set ya $sc; set yb [expr {$sc - $e*0.5}] }
+    lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
+    rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xa)}] [expr {$ya-$sh}] [expr {max($xe, $xa)}] [expr {$ya+$sh}]
+    rect m2 [expr {min($xs, $xb)}] [expr {$yb-$sh}] [expr {max($xe, $xb)}] [expr {$yb+$sh}]
+    return [list $xr $xg $xa $xb $ya $yb [expr {$e > 0 ? $gtop : $glow}] $ry1]
+}
 # release-delay cluster of one cell at x0 in its switch row (centre line cy): every net on the
 # switch rails; drains by a met1 line from a met2 stub on the array's side, sources by a met2
 # line, gates and ties by met1 lines, as in the switches; returns the next free x
 proc dlycluster {side d cy x0} {
-    global DLY DLYGLOBAL ODEV GEO RAILY RAILX
+    global DLY DLYGLOBAL ODEV RAILY RAILX
     foreach dv $DLY {
         lassign $dv name kind w l nf dn gn sn bn
         set nets {}
@@ -432,78 +486,22 @@ proc dlycluster {side d cy x0} {
         }
         lassign $nets dn gn sn bn
         if {$kind eq "cap"} {
-            set def $ODEV($w)
-            box ${x0}um ${cy}um ${x0}um ${cy}um
-            getcell $def
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$x0 + 0.5 - $bx1}]um
-            lassign [box values] bx1 by1 bx2 by2
-            # top plate: met4 tab toward the rails, via3 and via2, met2 line to its rail
-            set tx [expr {$bx1 + 1.4}]
-            if {$d < 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
-            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
-            v3 $tx $ty
-            v2 $tx $ty
-            set ry $RAILY($side,$dn)
-            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
-            v2 $tx $ry
+            lassign [mimpiece $ODEV($w) $x0 $cy [expr {-$d}] $RAILY($side,$dn) $RAILY($side,$gn)] tx jx
             lappend RAILX($side,$dn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to its rail
-            set jx [expr {$bx2 + 1.5}]
-            set jy [expr {($by1 + $by2) / 2.0}]
-            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
-            v2 $jx $jy
-            set ry $RAILY($side,$gn)
-            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
-            v2 $jx $ry
             lappend RAILX($side,$gn) $jx
             set x0 [expr {$jx + 2.0}]
             continue
         }
-        set def $ODEV($kind/$w/$l/$nf)
-        set hw $GEO($def,hw)
-        set xr [expr {$x0 + 0.5}]
-        set cx [expr {$x0 + 1.0 + $hw}]
-        set xg [expr {$cx + $hw + 0.4}]
-        set xup [expr {$xg + 0.8}]
-        set xdn [expr {$xup + 0.9}]
-        mosat $def $cx $cy
-        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
-        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
-        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
-        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $d*$off}]
-        set yb [expr {$sc - $d*$off}]
-        set split [expr {$sy2 - $sy1 < 0.5}]
-        if {$split} { set ya $sc; set yb [expr {$sc - $d*0.5}] }
-        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
-        rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xup)}] [expr {$ya-$sh}] [expr {max($xe, $xup)}] [expr {$ya+$sh}]
-        rect m2 [expr {min($xs, $xdn)}] [expr {$yb-$sh}] [expr {max($xe, $xdn)}] [expr {$yb+$sh}]
-        # drain: met2 stub away from the source strap, via1, met1 line to its rail
+        lassign [mospiece $ODEV($kind/$w/$l/$nf) $x0 $cy $d 1] xr xg xup xdn ya yb gy ry1
+        # drain: met2 stub away from the source strap, via1, then its met1 line
         set ys [expr {$ya + $d*1.0}]
         rect m2 [expr {$xup-0.2}] [expr {min($ya,$ys)}] [expr {$xup+0.2}] [expr {max($ya,$ys)}]
         foreach m {m1 m2} { rect $m [expr {$xup-0.3}] [expr {$ys-0.3}] [expr {$xup+0.3}] [expr {$ys+0.3}] }
         rect via1 [expr {$xup-0.2}] [expr {$ys-0.2}] [expr {$xup+0.2}] [expr {$ys+0.2}]
-        set ry $RAILY($side,$dn)
-        rect m1 [expr {$xup-0.15}] [expr {min($ys,$ry)}] [expr {$xup+0.15}] [expr {max($ys,$ry)}]
-        v12 $xup $ry
-        lappend RAILX($side,$dn) $xup
-        # source: met2 line to its rail
-        set ry $RAILY($side,$sn)
-        rect m2 [expr {$xdn-0.2}] [expr {min($yb,$ry)}] [expr {$xdn+0.2}] [expr {max($yb,$ry)}]
-        v2 $xdn $ry
-        lappend RAILX($side,$sn) $xdn
-        # gate and tie: met1 lines to their rails
-        set gy [expr {$d > 0 ? $gtop : $glow}]
-        set ry $RAILY($side,$gn)
-        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
-        v12 $xg $ry
-        lappend RAILX($side,$gn) $xg
-        set ry $RAILY($side,$bn)
-        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
-        v12 $xr $ry
-        lappend RAILX($side,$bn) $xr
+        foreach {net m x y} [list $dn m1 $xup $ys  $sn m2 $xdn $yb  $gn m1 $xg $gy  $bn m1 $xr $ry1] {
+            drop $m $x $y $RAILY($side,$net)
+            lappend RAILX($side,$net) $x
+        }
         set x0 [expr {$xdn + 0.8}]
     }
     return [expr {$x0 + 2.0}]
@@ -700,21 +698,24 @@ foreach side {A B} {
 # terminals are all one net). A net in more than one channel is joined by a met2 line in a band at the
 # block's left. Rows from the array outward:
 #   the input pair common-centroid between dummies, its replicas mirrored beside it: gates and sources
-#     in channel 0, next to the switch rails, so that the summing nodes run tens of um; drains in 1;
-#   the NMOS cascodes common-centroid with the preset and sense switches mirrored beside them;
-#   the PMOS cascodes common-centroid between the CMFB's Cc, the drains of both rows in channel 2 (the
-#     outputs, tens of um from the switch rails, with each Cc beside its half);
-#   the loads common-centroid, drains in channel 3 beside the PMOS cascodes' sources;
-#   the tail, the replica and the bias lines; then whatever the table holds that no row names (Cs, the
-#   CMFB's switches, the logic), in table order.
+#     in channel 0, next to the switch rails, so that the summing nodes run tens of um;
+#   the NMOS cascodes and the PMOS cascodes, each common-centroid, their drains (the outputs) in the
+#     channels between them, tens of um from the switch rails;
+#   the CMFB as one cluster (Cc and the output preset first, each Cs between its switches, then its
+#     phase inverters), as the table orders it, beside the outputs it senses and the loads it drives;
+#   the loads common-centroid; the tail, the replica, the bias lines and the logic, in table order.
 set OTAROWS {
     {- MDRP MRIP DUM MIN MIP MIP MIN DUM MRIN MDRN}
-    {- MSRAN MSRAP MS1AN MS1AP MCN MCP MCP MCN MS1CP MS1CN MSRBP MSRBN}
-    {+ CCP MPCN MPCP MPCP MPCN CCN}
+    {- MCN MCP MCP MCN}
+    {+ MPCN MPCP MPCP MPCN}
+    {+ MPU MSRCN MSRCP CCP CCN MSRAN MSRAP MSRBN MSRBP MS1BN MS1BP MS1DN MS1DP CSP CSN MS2BN MS2BP
+       MS2DN MS2DP MS1AN MS1AP MS1CN MS1CP MS2AN MS2AP MS2CN MS2CP MIP1P MIP1N MIP1AP MIP1AN MIP2P
+       MIP2N MIP2AP MIP2AN}
     {+ MLN MLP MLP MLN}
-    {+ MT MT MTX MD MDX MRS MRX MRN MRC MRL}
     {+}
 }
+# nets kept on the rails next to their row (the OTA's names): high-impedance and CMFB nets
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
 # the two halves of a copy (the OTA's names): a channel holds the first half's nets, then the nets of
 # neither, then the second half's in the mirror order, so that no P net runs beside an N net but its own mirror
 set OTAHALF {INN INP X1P X1N OUTP OUTN YP YN CSPT CSNT CSPB CSNB}
@@ -737,6 +738,12 @@ proc otanet {side n} {
     set i [lsearch -exact $OTAPORTS $n]
     if {$i >= 0} { return [lindex $OTANETS($side) $i] }
     return ${side}1o_$n
+}
+proc otaname {side n} {
+    global OTAPORTS OTANETS
+    set i [lsearch -exact $OTANETS($side) $n]
+    if {$i >= 0} { return [lindex $OTAPORTS $i] }
+    return [string map [list ${side}1o_ ""] $n]
 }
 proc addnet {listvar n} {
     upvar $listvar l
@@ -838,13 +845,16 @@ foreach side {A B} {
     set band {}
     array unset NCHS
     for {set c 0} {$c < $NCH} {incr c} {
-        set CH($c) [lmap n [pnorder $CH($c)] {otanet $side $n}]
+        set hot {}; set cold {}
+        foreach n $CH($c) { if {[lsearch -exact $OTAHOT $n] >= 0} { lappend hot $n } else { lappend cold $n } }
+        set o [expr {$c % 2 ? [concat [pnorder $hot] [pnorder $cold]] : [concat [pnorder $cold] [pnorder $hot]]}]
+        set CH($c) [lmap n $o {otanet $side $n}]
         foreach n $CH($c) { lappend NCHS($n) $c }
     }
     foreach n [array names NCHS] {
         if {[llength [lsort -unique [lmap c $NCHS($n) {expr {$c / 2}}]]] > 1} { lappend band $n }
     }
-    set band [lsort $band]
+    set band [lmap n [pnorder [lmap n [lsort $band] {otaname $side $n}]] {otanet $side $n}]
     set XO [expr {$ROWX($side) + 2.0 + 1.5*[llength $band]}]
     array unset HM
     foreach p $PCS {
@@ -893,58 +903,16 @@ foreach side {A B} {
         set lastr $r
         set cy $CY($r)
         if {$kind eq "cap"} {
-            box ${x0}um ${cy}um ${x0}um ${cy}um
-            getcell $def
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$x0 + 0.5 - $bx1}]um
-            lassign [box values] bx1 by1 bx2 by2
-            # top plate: met4 tab toward its channel, via3 and via2, met2 line
-            set tx [expr {$bx1 + 1.4}]
-            if {$e > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
-            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
-            v3 $tx $ty
-            v2 $tx $ty
-            set ry $ORY($side,$cd,$dn)
-            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
-            v2 $tx $ry
+            lassign [mimpiece $def $x0 $cy $e $ORY($side,$cd,$dn) $ORY($side,$co,$gn)] tx jx
             lappend ORX($side,$cd,$dn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to the other channel
-            set jx [expr {$bx2 + 1.5}]
-            set jy [expr {($by1 + $by2) / 2.0}]
-            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
-            v2 $jx $jy
-            set ry $ORY($side,$co,$gn)
-            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
-            v2 $jx $ry
             lappend ORX($side,$co,$gn) $jx
             set x0 [rowlinks $side $r [list $dn $gn] [expr {$jx + 2.0}]]
             continue
         }
-        set hw $GEO($def,hw)
-        set xr [expr {$x0 + 0.5}]
-        set cx [expr {$x0 + 1.0 + $hw}]
-        set xg [expr {$cx + $hw + 0.4}]
-        set xnear [expr {$xg + 0.8}]
-        set xfar [expr {$xnear + 0.9}]
-        mosat $def $cx $cy
-        # straps inside the stripes: drains toward their channel
-        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
-        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
-        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
-        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $e*$off}]
-        set yb [expr {$sc - $e*$off}]
-        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh] xs xe glow gtop ry1
-        rect m2 [expr {min($xs, $xnear)}] [expr {$ya-$sh}] [expr {max($xe, $xnear)}] [expr {$ya+$sh}]
-        rect m2 [expr {min($xs, $xfar)}] [expr {$yb-$sh}] [expr {max($xe, $xfar)}] [expr {$yb+$sh}]
+        lassign [mospiece $def $x0 $cy $e] xr xg xnear xfar ya yb gy ry1
         # drain and source (met2), gate and guard ring (met1) to their rails
-        set gy [expr {$e > 0 ? $gtop : $glow}]
         foreach {net c lx ly m} [list $dn $cd $xnear $ya m2  $sn $co $xfar $yb m2  $gn $co $xg $gy m1  $bn $co $xr $ry1 m1] {
-            set ry $ORY($side,$c,$net)
-            set hl [expr {$m eq "m2" ? 0.2 : 0.15}]
-            rect $m [expr {$lx-$hl}] [expr {min($ly,$ry)}] [expr {$lx+$hl}] [expr {max($ly,$ry)}]
-            if {$m eq "m2"} { v2 $lx $ry } else { v12 $lx $ry }
+            drop $m $lx $ly $ORY($side,$c,$net)
             lappend ORX($side,$c,$net) $lx
         }
         if {$bn eq "VSS"} { lappend VSSTIES [list $xr $e] }
