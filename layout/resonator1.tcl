@@ -670,18 +670,15 @@ foreach side {A B} {
             rect m2 [expr {min($xs, $xdn)}] [expr {$yb-0.2}] [expr {max($xe, $xdn)}] [expr {$yb+0.2}]
             # gate and tie lines (met1) to their rails
             set gy [expr {$d > 0 ? $gtop : $glow}]
-            rect m1 [expr {$xg-0.15}] [expr {min($gy, $RAILY($side,$gnet))}] [expr {$xg+0.15}] [expr {max($gy, $RAILY($side,$gnet))}]
-            v12 $xg $RAILY($side,$gnet)
-            rect m1 [expr {$xr-0.15}] [expr {min($ry1, $RAILY($side,$tnet))}] [expr {$xr+0.15}] [expr {max($ry1, $RAILY($side,$tnet))}]
-            v12 $xr $RAILY($side,$tnet)
+            drop m1 $xg $gy $RAILY($side,$gnet)
+            drop m1 $xr $ry1 $RAILY($side,$tnet)
             lappend RAILX($side,$gnet) $xg
             lappend RAILX($side,$tnet) $xr
             set x0 $next
         }
         # strap lines: to the array bus, and to the rail
         lappend TAPS($up) [list $xup $ya]
-        rect m2 [expr {$xdn-0.2}] [expr {min($yb, $RAILY($side,$dn))}] [expr {$xdn+0.2}] [expr {max($yb, $RAILY($side,$dn))}]
-        v2 $xdn $RAILY($side,$dn)
+        drop m2 $xdn $yb $RAILY($side,$dn)
         lappend RAILX($side,$dn) $xdn
         set x0 [expr {$x0 + 1.0}]
         if {$name eq "RSN"} { set x0 [dlycluster $side $d $cy [expr {$x0 + 1.0}]] }
@@ -770,8 +767,7 @@ proc rowlinks {side r nets x0} {
         set k1 $side,[expr {2*$r}],$n; set k2 $side,[expr {2*$r+1}],$n
         if {[info exists RLINKED($k1)] || ![info exists ORY($k1)] || ![info exists ORY($k2)]} continue
         set xl [expr {$x0 + 0.5}]
-        rect m2 [expr {$xl-0.2}] [expr {min($ORY($k1),$ORY($k2))}] [expr {$xl+0.2}] [expr {max($ORY($k1),$ORY($k2))}]
-        v2 $xl $ORY($k1); v2 $xl $ORY($k2)
+        v2 $xl $ORY($k1); drop m2 $xl $ORY($k1) $ORY($k2)
         lappend ORX($k1) $xl; lappend ORX($k2) $xl
         set RLINKED($k1) 1
         set x0 [expr {$x0 + 1.5}]
@@ -937,8 +933,7 @@ foreach side {A B} {
         if {![info exists RAILY($side,$n)] || ![info exists OCH($side,$n)]} continue
         set key $side,$OCH($side,$n),$n
         set y1 $ORY($key); set y2 $RAILY($side,$n)
-        rect m2 [expr {$xp-0.2}] [expr {min($y1,$y2)}] [expr {$xp+0.2}] [expr {max($y1,$y2)}]
-        v2 $xp $y1; v2 $xp $y2
+        v2 $xp $y1; drop m2 $xp $y1 $y2
         lappend ORX($key) $xp; lappend RAILX($side,$n) $xp
         set xp [expr {$xp - 1.5}]
     }
@@ -948,8 +943,7 @@ foreach side {A B} {
 set xl [expr {$XLC - 1.5*[llength $RAILS(A)] - 2.0}]
 foreach n {VDDA NCAS PCAS PD} {
     set ka A,$OCH(A,$n),$n; set kb B,$OCH(B,$n),$n
-    rect m2 [expr {$xl-0.2}] $ORY($ka) [expr {$xl+0.2}] $ORY($kb)
-    v2 $xl $ORY($ka); v2 $xl $ORY($kb)
+    v2 $xl $ORY($ka); drop m2 $xl $ORY($ka) $ORY($kb)
     lappend ORX($ka) $xl; lappend ORX($kb) $xl
     set xl [expr {$xl - 1.5}]
 }
@@ -1007,8 +1001,7 @@ foreach l $LINES {
 proc bustap {net x y} {
     global BUSY BUSL XS
     set by $BUSY($net)
-    rect m2 [expr {$x-0.2}] [expr {min($y, $by)}] [expr {$x+0.2}] [expr {max($y, $by)}]
-    v2 $x $by
+    drop m2 $x $y $by
     if {$BUSL($net) eq "m4"} { v3 $x $by }
     lappend XS($net) $x
 }
@@ -1036,9 +1029,8 @@ foreach net $RAILS(A) {
     if {![info exists RAILY(B,$net)]} continue
     set y1 $RAILY(A,$net)
     set y2 $RAILY(B,$net)
-    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
     v2 $xl $y1
-    v2 $xl $y2
+    drop m2 $xl $y1 $y2
     lappend RAILX(A,$net) $xl
     lappend RAILX(B,$net) $xl
     if {$net eq "VSS"} {
