@@ -224,7 +224,7 @@ set OTA {
 }
 array set OTAKIND {
     nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
-    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt
+    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt  cap sky130_fd_pr__cap_mim_m3_1
 }
 # Each copy's ports on resonator1's nets (resonator1.spice: A1 on NTAILA, B1 on NTAILB); its inner
 # nets take the copy's prefix.
@@ -353,6 +353,17 @@ proc gendev {dev w l nf args} {
     set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
     return $def
 }
+# a generated device for one set of sizes (per finger w), made once: a MOS with its guard ring (a
+# pfet's gate contacts on top only), or a MIM
+proc devdef {dev w l nf} {
+    global DEFS
+    set key $dev/$w/$l/$nf
+    if {[info exists DEFS($key)]} { return $DEFS($key) }
+    if {[string match *cap_mim* $dev]} { set DEFS($key) [gendef $dev w $w l $l nx 1 ny 1] } \
+    elseif {[string match *pfet* $dev]} { set DEFS($key) [gendev $dev $w $l $nf topc 1 botc 0] } \
+    else { set DEFS($key) [gendev $dev $w $l $nf] }
+    return $DEFS($key)
+}
 # place a device's origin (its centre) at (cx, cy); returns its bbox
 proc mosat {def cx cy} {
     box 0 0 0 0
@@ -418,6 +429,12 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2} {split 0}} {
     set b [expr {max($cx + $x2, $xr + 0.2)}]
     rect m1 $a $ry1 $b $ry2
     return [list $xs $xe $glow $gtop $ry1]
+}
+# a rail (met3, 0.8 wide) at y over the lines that land on it at xs; returns its left end's line
+proc rail {y xs} {
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+    return [lindex $xs 0]
 }
 # a vertical line on met2 (via2 at its end) or met1 (via1 and via2) from y1 to a rail at y2
 proc drop {m x y1 y2} {
@@ -486,7 +503,7 @@ proc dlycluster {side d cy x0} {
         }
         lassign $nets dn gn sn bn
         if {$kind eq "cap"} {
-            lassign [mimpiece $ODEV($w) $x0 $cy [expr {-$d}] $RAILY($side,$dn) $RAILY($side,$gn)] tx jx
+            lassign [mimpiece $ODEV($kind/$w/$l/$nf) $x0 $cy [expr {-$d}] $RAILY($side,$dn) $RAILY($side,$gn)] tx jx
             lappend RAILX($side,$dn) $tx
             lappend RAILX($side,$gn) $jx
             set x0 [expr {$jx + 2.0}]
@@ -519,42 +536,23 @@ load resonator1
 
 # ---------------------------------------------------------------- capacitor array
 set CAP [gendef sky130_fd_pr__cap_mim_m3_1 w $CU l $CU nx 1 ny 1]
-# switch devices, one definition per size
+# switch and release-delay devices (per finger w = W / nf)
 foreach side {A B} {
     foreach sw $SW($side) {
         lassign $sw name kind k
-        if {$kind eq "tg"} {
-            foreach {t dv} [list n $TG_N p $TG_P] {
-                lassign $dv dev w l nf
-                set key $t$k
-                if {![info exists DEV($key)]} {
-                    if {$t eq "p"} { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}] topc 1 botc 0] } \
-                    else           { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}]] }
-                }
-            }
-        } else {
-            lassign $TS_N dev w l nf
-            if {![info exists DEV(s$k)]} { set DEV(s$k) [gendev $dev $w $l [expr {$nf*$k}]] }
+        foreach {t dv} [expr {$kind eq "tg" ? [list n $TG_N p $TG_P] : [list s $TS_N]}] {
+            lassign $dv dev w l nf
+            set DEV($t$k) [devdef $dev $w $l [expr {$nf*$k}]]
         }
     }
 }
-# release-delay devices (per finger w = W / nf), keyed as the OTA's
 foreach dv $DLY {
     lassign $dv name kind w l nf
-    if {$kind eq "cap"} {
-        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
-        continue
-    }
-    set key $kind/$w/$l/$nf
-    if {[info exists ODEV($key)]} continue
-    set fw [expr {$w / double($nf)}]
-    if {$kind eq "p"} { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0] } \
-    else              { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf] }
+    set ODEV($kind/$w/$l/$nf) [devdef $OTAKIND($kind) [expr {$w / double($nf)}] $l $nf]
 }
 # unit geometry from its lower-left corner: met3 plate 29.1 x 27.64, top-plate met4 inside
 set UW 29.1
 set UH 27.64
-set VSSNETS {}
 for {set c 0} {$c < $NCOL + 2} {incr c} {
     for {set r 0} {$r < $NROW + 2} {incr r} {
         set x [expr {$c * $PX}]
@@ -640,7 +638,6 @@ foreach side {A B} {
     foreach sw $SW($side) {
         lassign $sw name kind k up dn gates
         set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
-        set first 1
         foreach t $devs {
             set def $DEV($t)
             set hw $GEO($def,hw)
@@ -822,17 +819,7 @@ foreach side {A B} {
                 foreach x [list $gn $sn $bn] { if {$x ne "-"} { addnet CH($co) $x } }
             }
             if {$n eq "DUM"} { addnet CH($cd) VSS; addnet CH($co) VSS }
-            set key $kind/$fw/$l/$nf
-            if {![info exists OPC($key)]} {
-                if {$kind eq "cap"} {
-                    set OPC($key) [gendef sky130_fd_pr__cap_mim_m3_1 w $fw l $l nx 1 ny 1]
-                } elseif {[string index $kind 0] eq "p"} {
-                    set OPC($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
-                } else {
-                    set OPC($key) [gendev $OTAKIND($kind) $fw $l $nf]
-                }
-            }
-            lappend PCS [list $r $e $cd $co $kind $OPC($key) {*}$nets]
+            lappend PCS [list $r $e $cd $co $kind [devdef $OTAKIND($kind) $fw $l $nf] {*}$nets]
             incr i
         }
         incr r
@@ -947,18 +934,11 @@ foreach n {VDDA NCAS PCAS PD} {
     lappend ORX($ka) $xl; lappend ORX($kb) $xl
     set xl [expr {$xl - 1.5}]
 }
-foreach key [array names ORY] {
-    set xs [lsort -real $ORX($key)]
-    set y $ORY($key)
-    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
-    set ORL($key) [lindex $xs 0]
-}
+foreach key [array names ORY] { set ORL($key) [rail $ORY($key) $ORX($key)] }
 
 # ---------------------------------------------------------------- buses over and under the array
 # A1's lines run down to buses under the array, B1's up to buses over it: bottom plates first
 # (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) 8 um past the last bottom-plate bus.
-set ARRW [expr {$XR + $UW}]
-set ARRH [expr {$YT + $UH}]
 foreach side {A B} {
     set i 0
     foreach n $BOTBUS($side) {
@@ -985,17 +965,11 @@ foreach l $LINES {
 foreach l $LINES {
     lassign $l cell net x y layer
     set by $BUSY($net)
-    if {$layer eq "m4"} {
-        # bottom plate: met4 line to its met3 bus
-        if {$by < $y} { rect m4 [expr {$x-0.4}] [expr {$by-0.5}] [expr {$x+0.4}] $y } \
-        else          { rect m4 [expr {$x-0.4}] $y [expr {$x+0.4}] [expr {$by+0.5}] }
-        v3 $x $by
-    } else {
-        # top plate: met5 track to its met4 bus
-        if {$by < $y} { rect m5 [expr {$x-0.8}] [expr {$by-0.8}] [expr {$x+0.8}] $y } \
-        else          { rect m5 [expr {$x-0.8}] $y [expr {$x+0.8}] [expr {$by+0.8}] }
-        v4 $x $by
-    }
+    # bottom plate: met4 line onto its met3 bus; top plate: met5 track onto its met4 bus
+    set h [expr {$layer eq "m4" ? 0.4 : 0.8}]
+    set e [expr {$layer eq "m4" ? 0.5 : 0.8}]
+    rect $layer [expr {$x-$h}] [expr {min($by-$e, $y)}] [expr {$x+$h}] [expr {max($by+$e, $y)}]
+    if {$layer eq "m4"} { v3 $x $by } else { v4 $x $by }
 }
 # switch strap lines up to their buses (met2; via2 onto a met3 bus, via2 and via3 onto a met4 bus)
 proc bustap {net x y} {
@@ -1041,15 +1015,7 @@ foreach net $RAILS(A) {
     set xl [expr {$xl - 1.5}]
 }
 # rails: met3, 0.8 wide, over every line that lands on them; ports labelled at the left end
-foreach side {A B} {
-    foreach net $RAILS($side) {
-        if {![info exists RAILX($side,$net)]} continue
-        set xs [lsort -real $RAILX($side,$net)]
-        set y $RAILY($side,$net)
-        rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
-        set RAILL($side,$net) [lindex $xs 0]
-    }
-}
+foreach key [array names RAILX] { set RAILL($key) [rail $RAILY($key) $RAILX($key)] }
 foreach net [array names XS] {
     set xs [lsort -real $XS($net)]
     set x1 [expr {[lindex $xs 0] - 1.0}]
