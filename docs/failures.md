@@ -786,3 +786,70 @@ to the transient operating point, which the bench refuses. Tried: itl1 400 with 
 (`signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 4`): all four samples then failed
 (ngspice exit 1); taken back. Next: a start the deck always reaches (a power-up ramp from the all-zero
 operating point, as the settle bench has, at the cost of a longer window).
+
+## Drawn first resonator, redrawn: each OTA copy a compact block (issue 13, part 1)
+Runs: `make extracted`, then `signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1b`
+and `signoff sim signoff/kagres.toml settle --corner C -j 1 --out build/signoff/layout-settle-C`, on the
+commits named (layout commits that only tidy the script draw the same GDS, compared by XOR of every
+layer). Capacitances are the extraction's totals and couplings (Magic, "c"), against the same figures
+of the main tree's extraction at commit e4a88db.
+### the OTA copies drawn as one row of about 1 mm each (closed)
+Cause: each copy was one device row (A1's about 1.06 mm at k = 1.2), its outputs and summing nodes on
+rails the row's length, with met2 lines from them to the switch rows. Fix: each copy is a block of six
+rows (about 200 by 320 um) beyond its switch row's rails, its rails in two channels per row: the input
+pair next to the switch rails (MIN MIP MIP MIN between dummy fingers of their own size, all terminals on
+VSS, which LVS drops as shorted devices; the replica inputs mirrored beside them), then the NMOS
+cascodes and the PMOS cascodes (each MCN MCP MCP MCN, common-centroid), their drains (the outputs) in
+the channels between them, then the CMFB as one cluster in the table's order, the loads (MLN MLP MLP
+MLN), the tail, replica, bias and logic. A net in more than one row is joined by a met2 line in a band
+at the block's left; each channel's rails hold the P half's nets, then those of neither half, then the
+N half's in the mirror order, with the high-impedance and CMFB nets next to their row. Output totals AP
+721.2, AN 706.6, YP 711.4, YN 712.6 fF (main 757.8, 742.8, 744.2, 746.6; the rest is the devices' own
+and the MIM plates' edges); summing nodes A1SP 442.5, B1SP 425.4 fF (434.8, 418.2); X1 nodes of A1
+156.7 and 150.9 fF (128.3, 134.4: two rows' rails and a band line in place of one row's). P-to-N
+couplings of the outputs against their mirrors (fF): YP-B1SN 1.18 / YN-B1SP 0.87 (7.8 / 2.2 in the
+third cut, design review Y3), AP-A1SN 1.05 / AN-A1SP 0.61, AP-YN 0.53 / AN-YP 0.48; the first
+draw's A1SP to A1's X1N (5.6 fF, no mirror) and B1SP to B1's X1N (4.8 fF) are gone.
+### first block: rows sharing one channel shorted X1N to PRE (closed)
+Cause: two rows drew into one channel between them; a line from one row to a rail at the channel's far
+side passed the via pad of the other row's line at the same x (LVS: X1N of both copies merged with
+PRE). Fix: each row has its own two channels; nets of several rows meet in the band.
+### first block: the CMFB split over two rows moved the common mode and the p1 error (closed)
+Cause: the sense switches (MS1A, MS1C) sat in the cascode row and Cs in the last row, so CSPT and CSNT
+ran two rows' rails and a band line: 102 and 112 fF on Cs's plates (200 fF; main 43.7), CMG 60 fF more.
+Extracted settle at ss_hot (commit da1b4bf): settle_ns 17.80, p1_err_pct 0.1136 against 0.1,
+cm_err_mv 20.9, step_err_pct 0.72. Fix: the CMFB one cluster as the table orders it (Cc and the output
+preset, each Cs between its switches, the phase inverters), high-impedance and CMFB rails next to their
+row: CSPT 35.1, CSNT 35.2 fF. Same run at 7c82b8d: 17.82 ns, 0.0488 %, 12.4 mV, 0.32 %.
+### result: settling and p1 error met at every corner on the extracted core
+`signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1b` (commit a90710a, the array
+reordered below; the planted fault's patch of eb6a21a): SIGNOFF PASS: DRC (KLayout and Magic), LVS (234
+devices and 40 ports match), extraction, the planted missing via3 caught by LVS. Extracted settle bench:
+settle_ns tt 13.92, ss 14.61, ss_hot 17.82, ff 15.21 (CI run of 4840ad1: 14.03, 14.72, 17.98, 15.32);
+p1_err_pct 0.0073, 0.0075, 0.0480, 0.0229 (CI: at most 0.0699); step_err_pct 0.37, 0.30, 0.31, 0.76;
+cm_err_mv 17.3, 7.9, 12.3, 36.7. The same run on the layout before the array's reorder (commit
+8ea4a5e, build/signoff/layout-r1): PASS, settle_ns 13.92, 14.55, 17.82, 15.21, p1_err_pct 0.0071,
+0.0053, 0.0488, 0.0236. The core's bounding box is 826,190 um^2 (764,962 before): each block adds about
+320 um of height where its row added about 1 mm of width beside the switch rows. The script is 1,066
+lines (1,066 before): the block's rows, channels, band and the pieces' drawing replace the one long
+row and its links, and `duplicates` finds no repeated code in layout/ (only the two switch tables' shape).
+### the array: A1's row-3 top-plate tracks beside B1's tracks with no mirror (closed)
+Cause (the same figures in main's extraction): row 3's two corner units were both A1_TN (AYN, ADN),
+and each one's top-plate track runs down beside the track of the B1 C2 unit below it (B2N in column 0,
+B2P in column 6), which runs up: A1TN-B1SP 4.98 fF with no mirror (A1TP-B1SN 0), A1TN-B1SN 5.56
+against A1TP-B1SP 0.58, and A1TN 33 fF more than A1TP in all (613.5 against 580.6). Fix: a model of
+each channel's adjacent lines (bottom-plate lines at 1.6 pitch, top-plate tracks at 3.2, the row-3
+line beside the row-3 track, each over the rows both lines run) scored against their P/N mirrors over
+every order of rows 1 and 3 with their point reflections in rows 2 and 0 (row 3 alone has no better
+order: putting ADP in its corner turns B3N-TN into B3N-TP); the order taken keeps the six row-3 pairs
+paired (now BYN-SP, BYP-SN, AP-TP, AN-TN, B3P-TN, B3N-TP). Extraction at commit a90710a (fF, against
+the mirror): A1TP-B1TN 5.56 / A1TN-B1TP 4.98, A1 to B1's summing nodes 0; A1TP 587.4, A1TN 597.1 fF
+in all; YP-B1SN 1.15 / YN-B1SP 0.85, AP-A1SN 1.07 / AN-A1SP 0.75, AP-YN 4.25 / AN-YP 4.20. Summed over
+every coupling of the eight top-plate and summing-node nets, |C - C(mirror)| is 91.7 fF (main 102.0).
+### P-to-N couplings left in the buses and switch rails (open)
+The bottom-plate buses under the array couple unequally: DP-A1_B3N 22.6 against DN-A1_B3P 3.6 fF
+(adjacent buses of unequal overlap), A1BXP-A1_B3N 8.7 against A1BXN-A1_B3P 3.0 fF; both ends are
+driven by switches in both phases, so these load the drivers and move no charge onto a top plate.
+Same-side differences left on the summing nodes: A1SN-VICM 57.3 against A1SP-VICM 40.6 fF (switch
+rails, as in main), A1SN and B1SN to VSS 12.7 fF more than their mirrors, and the OTA block's replica
+node RS 13.0 fF more on A1SP than on A1SN (input channel: RS is the quiet rail beside INN only).
