@@ -833,6 +833,14 @@ cm_err_mv 17.3, 7.9, 12.3, 36.7. The same run on the layout before the array's r
 320 um of height where its row added about 1 mm of width beside the switch rows. The script is 1,066
 lines (1,066 before): the block's rows, channels, band and the pieces' drawing replace the one long
 row and its links, and `duplicates` finds no repeated code in layout/ (only the two switch tables' shape).
+The macro's configuration on the same extraction (`signoff sim signoff/kagres.toml settle --corner C -j 1
+--out build/signoff/layout-settle-C`, commit a90710a, one corner a run) prints the same figures at all
+four corners (settling, settling_p1, settle_step met). `signoff sim signoff/kagres.toml ota_loop --corner
+tt -j 1 --out build/signoff/layout-ota_loop-tt`: ota_gain 65.09 dB, ota_phase_margin 71.84 deg,
+cm_phase_margin 60.48 deg (met), but that bench holds the OTA schematic with its estimated wire loads,
+not the drawn core, so it says nothing about the new wiring; the caps bench at tt (build/signoff/
+layout-caps-tt) measures unit MIM instances alone (every ratio error 0 without mismatch), not the drawn
+array either.
 ### the array: A1's row-3 top-plate tracks beside B1's tracks with no mirror (closed)
 Cause (the same figures in main's extraction): row 3's two corner units were both A1_TN (AYN, ADN),
 and each one's top-plate track runs down beside the track of the B1 C2 unit below it (B2N in column 0,
