@@ -27,18 +27,14 @@ set NROW 4
 # lines and those of its mirror column couple the same nets with P and N exchanged.
 # Outer rows: the only long lines side by side are row 3's (they run down the whole array): in each
 # channel the bottom-plate line of the unit on its left, 1 um beside the top-plate track of the unit
-# on its right. Row 3 is ordered so that these six couplings come in P/N pairs (BYN-SP, BYP-SN,
-# AP-TP, AN-TN, B3P-TN, B3N-TP); in the first order (A2N, AYP, A3N, ...) AN ran beside A1_TP
+# on its right. Row 3 is ordered so that these six couplings come in P/N pairs (AN-TN, AP-TP,
+# B3N-TN, B3P-TP, BYN-SP, BYP-SN); in the first order (A2N, AYP, A3N, ...) AN ran beside A1_TP
 # (4.8 fF) with no mirror (AP to A1_TN 0.8 fF).
-# Row 3's tracks run down beside those of row 2's B1 units, which run up: rows 1 to 3 are ordered
-# (by trying every order of rows 1 and 3 with their reflections in rows 2 and 0 against the adjacent
-# lines of each channel) so that these couplings come in P/N pairs too: with both of row 3's corners
-# on A1_TN, A1_TN ran beside B1_SP (4.98 fF) and B1_SN (5.56) where A1_TP saw 0 and 0.58 fF.
 set PLACES {
-    {ADP A2N AYP A3N A3P A2P AYN}
-    {B3P B2P BIP AXP BIN B2N B3N}
-    {B3N B2N BIN AXN BIP B2P B3P}
-    {AYN A2P A3P A3N AYP A2N ADN}
+    {ADP A3N A2N AYP A3P A2P AYN}
+    {B2P B3P BIP AXP BIN B3N B2N}
+    {B2N B3N BIN AXN BIP B3P B2P}
+    {AYN A2P A3P AYP A2N A3N ADN}
 }
 # Unit -> {top plate, bottom plate, cell}. The top plate comes first (sky130 MIM in LVS).
 # A1 (delay_a): Cx, Cd, Cy = 2Cu, C3 = 2Cu crossed, C2 = 2Cu; B1 (delay_b): Cin, C3, C2.
