@@ -788,7 +788,7 @@ to the transient operating point, which the bench refuses. Tried: itl1 400 with 
 operating point, as the settle bench has, at the cost of a longer window).
 
 ## Drawn first resonator, redrawn: each OTA copy a compact block (issue 13, part 1)
-Runs: `make extracted`, then `signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1b`
+Runs: `make extracted`, then `signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1`
 and `signoff sim signoff/kagres.toml settle --corner C -j 1 --out build/signoff/layout-settle-C`, on the
 commits named (layout commits that only tidy the script draw the same GDS, compared by XOR of every
 layer). Capacitances are the extraction's totals and couplings (Magic, "c"), against the same figures
@@ -822,42 +822,48 @@ cm_err_mv 20.9, step_err_pct 0.72. Fix: the CMFB one cluster as the table orders
 preset, each Cs between its switches, the phase inverters), high-impedance and CMFB rails next to their
 row: CSPT 35.1, CSNT 35.2 fF. Same run at 7c82b8d: 17.82 ns, 0.0488 %, 12.4 mV, 0.32 %.
 ### result: settling and p1 error met at every corner on the extracted core
-`signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1b` (commit a90710a, the array
-reordered below; the planted fault's patch of eb6a21a): SIGNOFF PASS: DRC (KLayout and Magic), LVS (234
-devices and 40 ports match), extraction, the planted missing via3 caught by LVS. Extracted settle bench:
-settle_ns tt 13.92, ss 14.61, ss_hot 17.82, ff 15.21 (CI run of 4840ad1: 14.03, 14.72, 17.98, 15.32);
-p1_err_pct 0.0073, 0.0075, 0.0480, 0.0229 (CI: at most 0.0699); step_err_pct 0.37, 0.30, 0.31, 0.76;
-cm_err_mv 17.3, 7.9, 12.3, 36.7. The same run on the layout before the array's reorder (commit
-8ea4a5e, build/signoff/layout-r1): PASS, settle_ns 13.92, 14.55, 17.82, 15.21, p1_err_pct 0.0071,
-0.0053, 0.0488, 0.0236. The core's bounding box is 826,190 um^2 (764,962 before): each block adds about
-320 um of height where its row added about 1 mm of width beside the switch rows. The script is 1,066
-lines (1,066 before): the block's rows, channels, band and the pieces' drawing replace the one long
-row and its links, and `duplicates` finds no repeated code in layout/ (only the two switch tables' shape).
-The macro's configuration on the same extraction (`signoff sim signoff/kagres.toml settle --corner C -j 1
---out build/signoff/layout-settle-C`, commit a90710a, one corner a run) prints the same figures at all
-four corners (settling, settling_p1, settle_step met). `signoff sim signoff/kagres.toml ota_loop --corner
-tt -j 1 --out build/signoff/layout-ota_loop-tt`: ota_gain 65.09 dB, ota_phase_margin 71.84 deg,
-cm_phase_margin 60.48 deg (met), but that bench holds the OTA schematic with its estimated wire loads,
-not the drawn core, so it says nothing about the new wiring; the caps bench at tt (build/signoff/
-layout-caps-tt) measures unit MIM instances alone (every ratio error 0 without mismatch), not the drawn
-array either.
-### the array: A1's row-3 top-plate tracks beside B1's tracks with no mirror (closed)
-Cause (the same figures in main's extraction): row 3's two corner units were both A1_TN (AYN, ADN),
-and each one's top-plate track runs down beside the track of the B1 C2 unit below it (B2N in column 0,
-B2P in column 6), which runs up: A1TN-B1SP 4.98 fF with no mirror (A1TP-B1SN 0), A1TN-B1SN 5.56
-against A1TP-B1SP 0.58, and A1TN 33 fF more than A1TP in all (613.5 against 580.6). Fix: a model of
-each channel's adjacent lines (bottom-plate lines at 1.6 pitch, top-plate tracks at 3.2, the row-3
-line beside the row-3 track, each over the rows both lines run) scored against their P/N mirrors over
-every order of rows 1 and 3 with their point reflections in rows 2 and 0 (row 3 alone has no better
-order: putting ADP in its corner turns B3N-TN into B3N-TP); the order taken keeps the six row-3 pairs
-paired (now BYN-SP, BYP-SN, AP-TP, AN-TN, B3P-TN, B3N-TP). Extraction at commit a90710a (fF, against
-the mirror): A1TP-B1TN 5.56 / A1TN-B1TP 4.98, A1 to B1's summing nodes 0; A1TP 587.4, A1TN 597.1 fF
-in all; YP-B1SN 1.15 / YN-B1SP 0.85, AP-A1SN 1.07 / AN-A1SP 0.75, AP-YN 4.25 / AN-YP 4.20. Summed over
-every coupling of the eight top-plate and summing-node nets, |C - C(mirror)| is 91.7 fF (main 102.0).
+`signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1` (commit 8ea4a5e; commits
+639f580 and 92c92a1 draw the same GDS): SIGNOFF PASS: DRC (KLayout and Magic), LVS (234 devices and 40
+ports match), extraction, the planted missing via3 caught by LVS (the patch written again against the
+script each time it moved; on 639f580, build/signoff/layout-r1-faults). Extracted settle bench:
+settle_ns tt 13.92, ss 14.55, ss_hot 17.82, ff 15.21 (CI run of 4840ad1: 14.03, 14.72, 17.98, 15.32);
+p1_err_pct 0.0071, 0.0053, 0.0488, 0.0236 (CI: at most 0.0699); step_err_pct 0.38, 0.32, 0.32, 0.77;
+cm_err_mv 17.4, 7.9, 12.4, 36.8. The macro's configuration on the same extraction (`signoff sim
+signoff/kagres.toml settle --corner C -j 1 --out build/signoff/layout-settle-C`, one corner a run)
+prints the same figures. The sndr bench at tt, sample 0 (`signoff sim signoff/kagres.toml sndr --corner
+tt --samples 0 -j 1 --out build/signoff/layout-sndr-tt-7c82`): 62.64 dB; antiphase ratios to C2: A1's
+Cy 0.99866, C3 0.99863, B1's Cin 0.99874, C3 0.99870. The core's bounding box is 826,190 um^2 (764,962
+before): each block adds about 320 um of height where its row added about 1 mm of width beside the
+switch rows. The script is 1,062 lines (1,066 before): the block's rows, channels, band and the pieces'
+drawing replace the one long row and its links, and `duplicates` finds no repeated code in layout/
+(only the two switch tables' shape). `signoff sim signoff/kagres.toml ota_loop --corner tt -j 1 --out
+build/signoff/layout-ota_loop-tt`: ota_gain 65.09 dB, ota_phase_margin 71.84 deg, cm_phase_margin 60.48
+deg (met), but that bench holds the OTA schematic with its estimated wire loads, not the drawn core, so
+it says nothing about the new wiring; the caps bench at tt (build/signoff/layout-caps-tt) measures unit
+MIM instances alone (every ratio error 0 without mismatch), not the drawn array either.
+### the array: A1's row-3 top-plate tracks beside B1's tracks with no mirror (open)
+Unchanged by the redraw (the same figures in main's extraction): row 3's two corner units are both
+A1_TN (AYN, ADN), and each one's top-plate track runs down beside the track of the B1 C2 unit below it
+(B2N in column 0, B2P in column 6), which runs up: A1TN-B1SP 4.98 fF with no mirror (A1TP-B1SN 0),
+A1TN-B1SN 5.56 against A1TP-B1SP 0.58, and A1TN 33 fF more than A1TP in all (613.5 against 580.6).
+A model of each channel's adjacent lines (bottom-plate lines at 1.6 pitch, top-plate tracks at 3.2, the
+row-3 line beside the row-3 track, each over the rows both lines run), scored against their P/N mirrors
+over every order of rows 1 and 3 with their reflections in rows 2 and 0, finds no order of rows 1 and 2
+that pairs them with row 3 as it is. Tried (commit a90710a, taken back in 92c92a1): rows 1 to 3 as
+{B3P B2P BIP AXP BIN B2N B3N} and {AYN A2P A3P A3N AYP A2N ADN}. The tracks then came in pairs (A1TP-B1TN
+5.56 / A1TN-B1TP 4.98, A1 to B1's summing nodes 0, A1TP 587.4 and A1TN 597.1 fF in all) and
+resonator1.toml passed (build/signoff/layout-r1b: settle_ns 13.92, 14.61, 17.82, 15.21; p1_err_pct
+0.0073, 0.0075, 0.0480, 0.0229), but row 3's pairs became B3P-TN and B3N-TP: each C3 bottom plate
+beside the other half's top-plate track, which takes charge from A1's C3 in antiphase. The sndr bench at
+tt, sample 0 (build/signoff/layout-sndr-tt): A1's C3/C2 0.99630 against 0.99863, 62.50 dB against 62.64.
+A1's couplings to B1's two summing nodes are nearly equal (4.98 and 5.56 fF: 0.58 fF differential), so
+the former order stays. Next: an order, or a shield line between row 3's tracks and the row-2 B1
+tracks in the corner channels, that pairs them without moving a C3 plate.
 ### P-to-N couplings left in the buses and switch rails (open)
-The bottom-plate buses under the array couple unequally: DP-A1_B3N 22.6 against DN-A1_B3P 3.6 fF
-(adjacent buses of unequal overlap), A1BXP-A1_B3N 8.7 against A1BXN-A1_B3P 3.0 fF; both ends are
-driven by switches in both phases, so these load the drivers and move no charge onto a top plate.
-Same-side differences left on the summing nodes: A1SN-VICM 57.3 against A1SP-VICM 40.6 fF (switch
-rails, as in main), A1SN and B1SN to VSS 12.7 fF more than their mirrors, and the OTA block's replica
-node RS 13.0 fF more on A1SP than on A1SN (input channel: RS is the quiet rail beside INN only).
+The bottom-plate buses and lines under the array couple unequally (as in main): DP-A1_B3N 22.6 against
+DN-A1_B3P 3.6 fF (adjacent buses of unequal overlap), A1BXN-A1BYP 8.9 against A1BXP-A1BYN 0.4 fF; both
+ends are driven by switches in both phases, so these load the drivers and move no charge onto a top
+plate. Same-side differences left on the summing nodes: A1SN-VICM 57.3 against A1SP-VICM 40.6 fF (switch
+rails, as in main), B1SN-VSS 12.8 fF more than B1SP-VSS, and the OTA block's replica node RS 13.0 fF
+more on A1SP than on A1SN (input channel: RS is the quiet rail beside INN only); the summing nodes'
+totals stay within 6 fF of their mirrors (A1SP 442.5, A1SN 436.7, B1SP 425.4, B1SN 423.8 fF).
