@@ -825,7 +825,8 @@ row: CSPT 35.1, CSNT 35.2 fF. Same run at 7c82b8d: 17.82 ns, 0.0488 %, 12.4 mV, 
 `signoff run signoff/resonator1.toml -j 2 --out build/signoff/layout-r1` (commit 8ea4a5e; commits
 639f580 and 92c92a1 draw the same GDS): SIGNOFF PASS: DRC (KLayout and Magic), LVS (234 devices and 40
 ports match), extraction, the planted missing via3 caught by LVS (the patch written again against the
-script each time it moved; on 639f580, build/signoff/layout-r1-faults). Extracted settle bench:
+script each time it moved; DRC, LVS and the fault again on 639f580, build/signoff/layout-r1-faults, and
+on a64f9d7, build/signoff/layout-r1-final). Extracted settle bench:
 settle_ns tt 13.92, ss 14.55, ss_hot 17.82, ff 15.21 (CI run of 4840ad1: 14.03, 14.72, 17.98, 15.32);
 p1_err_pct 0.0071, 0.0053, 0.0488, 0.0236 (CI: at most 0.0699); step_err_pct 0.38, 0.32, 0.32, 0.77;
 cm_err_mv 17.4, 7.9, 12.4, 36.8. The macro's configuration on the same extraction (`signoff sim
