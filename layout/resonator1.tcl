@@ -224,7 +224,7 @@ set OTA {
 }
 array set OTAKIND {
     nlvt sky130_fd_pr__nfet_01v8_lvt  n sky130_fd_pr__nfet_01v8
-    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt
+    p    sky130_fd_pr__pfet_01v8      plvt sky130_fd_pr__pfet_01v8_lvt  cap sky130_fd_pr__cap_mim_m3_1
 }
 # Each copy's ports on resonator1's nets (resonator1.spice: A1 on NTAILA, B1 on NTAILB); its inner
 # nets take the copy's prefix.
@@ -353,6 +353,17 @@ proc gendev {dev w l nf args} {
     set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
     return $def
 }
+# a generated device for one set of sizes (per finger w), made once: a MOS with its guard ring (a
+# pfet's gate contacts on top only), or a MIM
+proc devdef {dev w l nf} {
+    global DEFS
+    set key $dev/$w/$l/$nf
+    if {[info exists DEFS($key)]} { return $DEFS($key) }
+    if {[string match *cap_mim* $dev]} { set DEFS($key) [gendef $dev w $w l $l nx 1 ny 1] } \
+    elseif {[string match *pfet* $dev]} { set DEFS($key) [gendev $dev $w $l $nf topc 1 botc 0] } \
+    else { set DEFS($key) [gendev $dev $w $l $nf] }
+    return $DEFS($key)
+}
 # place a device's origin (its centre) at (cx, cy); returns its bbox
 proc mosat {def cx cy} {
     box 0 0 0 0
@@ -419,11 +430,71 @@ proc moswire {def cx cy ya yb xg xr {sh 0.2} {split 0}} {
     rect m1 $a $ry1 $b $ry2
     return [list $xs $xe $glow $gtop $ry1]
 }
+# a rail (met3, 0.8 wide) at y over the lines that land on it at xs; returns its left end's line
+proc rail {y xs} {
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
+    return [lindex $xs 0]
+}
+# a vertical line on met2 (via2 at its end) or met1 (via1 and via2) from y1 to a rail at y2
+proc drop {m x y1 y2} {
+    set h [expr {$m eq "m2" ? 0.2 : 0.15}]
+    rect $m [expr {$x-$h}] [expr {min($y1,$y2)}] [expr {$x+$h}] [expr {max($y1,$y2)}]
+    if {$m eq "m2"} { v2 $x $y2 } else { v12 $x $y2 }
+}
+# one MIM at x0 in a row (centre line cy): its top plate by a met4 tab toward e, via3, via2 and a met2
+# line to the rail at yt; its bottom plate by met3 out of its right edge, via2 and a met2 line to the
+# rail at yb; returns the two lines' x
+proc mimpiece {def x0 cy e yt yb} {
+    box ${x0}um ${cy}um ${x0}um ${cy}um
+    getcell $def
+    lassign [box values] bx1 by1 bx2 by2
+    move n [expr {$cy - ($by1 + $by2)/2.0}]um
+    move e [expr {$x0 + 0.5 - $bx1}]um
+    lassign [box values] bx1 by1 bx2 by2
+    set tx [expr {$bx1 + 1.4}]
+    if {$e > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
+    else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
+    v3 $tx $ty
+    v2 $tx $ty
+    drop m2 $tx $ty $yt
+    set jx [expr {$bx2 + 1.5}]
+    set jy [expr {($by1 + $by2) / 2.0}]
+    rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
+    v2 $jx $jy
+    drop m2 $jx $jy $yb
+    return [list $tx $jx]
+}
+# one generated MOS at x0 in a row (centre line cy), its drains strapped toward e (split: stripes too
+# short for two straps, see moswire); returns the x of its ring, gate, drain and source lines, the
+# drain and source straps' y, the gate bar's y on the far side and the ring's
+proc mospiece {def x0 cy e {cansplit 0}} {
+    global GEO
+    set hw $GEO($def,hw)
+    set xr [expr {$x0 + 0.5}]
+    set cx [expr {$x0 + 1.0 + $hw}]
+    set xg [expr {$cx + $hw + 0.4}]
+    set xa [expr {$xg + 0.8}]
+    set xb [expr {$xa + 0.9}]
+    mosat $def $cx $cy
+    lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
+    set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
+    set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
+    set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
+    set ya [expr {$sc + $e*$off}]
+    set yb [expr {$sc - $e*$off}]
+    set split [expr {$cansplit && $sy2 - $sy1 < 0.5}]
+    if {$split} { set ya $sc; set yb [expr {$sc - $e*0.5}] }
+    lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
+    rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xa)}] [expr {$ya-$sh}] [expr {max($xe, $xa)}] [expr {$ya+$sh}]
+    rect m2 [expr {min($xs, $xb)}] [expr {$yb-$sh}] [expr {max($xe, $xb)}] [expr {$yb+$sh}]
+    return [list $xr $xg $xa $xb $ya $yb [expr {$e > 0 ? $gtop : $glow}] $ry1]
+}
 # release-delay cluster of one cell at x0 in its switch row (centre line cy): every net on the
 # switch rails; drains by a met1 line from a met2 stub on the array's side, sources by a met2
 # line, gates and ties by met1 lines, as in the switches; returns the next free x
 proc dlycluster {side d cy x0} {
-    global DLY DLYGLOBAL ODEV GEO RAILY RAILX
+    global DLY DLYGLOBAL ODEV RAILY RAILX
     foreach dv $DLY {
         lassign $dv name kind w l nf dn gn sn bn
         set nets {}
@@ -432,78 +503,22 @@ proc dlycluster {side d cy x0} {
         }
         lassign $nets dn gn sn bn
         if {$kind eq "cap"} {
-            set def $ODEV($w)
-            box ${x0}um ${cy}um ${x0}um ${cy}um
-            getcell $def
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$x0 + 0.5 - $bx1}]um
-            lassign [box values] bx1 by1 bx2 by2
-            # top plate: met4 tab toward the rails, via3 and via2, met2 line to its rail
-            set tx [expr {$bx1 + 1.4}]
-            if {$d < 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
-            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
-            v3 $tx $ty
-            v2 $tx $ty
-            set ry $RAILY($side,$dn)
-            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
-            v2 $tx $ry
+            lassign [mimpiece $ODEV($kind/$w/$l/$nf) $x0 $cy [expr {-$d}] $RAILY($side,$dn) $RAILY($side,$gn)] tx jx
             lappend RAILX($side,$dn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to its rail
-            set jx [expr {$bx2 + 1.5}]
-            set jy [expr {($by1 + $by2) / 2.0}]
-            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
-            v2 $jx $jy
-            set ry $RAILY($side,$gn)
-            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
-            v2 $jx $ry
             lappend RAILX($side,$gn) $jx
             set x0 [expr {$jx + 2.0}]
             continue
         }
-        set def $ODEV($kind/$w/$l/$nf)
-        set hw $GEO($def,hw)
-        set xr [expr {$x0 + 0.5}]
-        set cx [expr {$x0 + 1.0 + $hw}]
-        set xg [expr {$cx + $hw + 0.4}]
-        set xup [expr {$xg + 0.8}]
-        set xdn [expr {$xup + 0.9}]
-        mosat $def $cx $cy
-        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
-        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
-        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
-        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $d*$off}]
-        set yb [expr {$sc - $d*$off}]
-        set split [expr {$sy2 - $sy1 < 0.5}]
-        if {$split} { set ya $sc; set yb [expr {$sc - $d*0.5}] }
-        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh $split] xs xe glow gtop ry1
-        rect m2 [expr {$split ? $xe - 0.2 : min($xs, $xup)}] [expr {$ya-$sh}] [expr {max($xe, $xup)}] [expr {$ya+$sh}]
-        rect m2 [expr {min($xs, $xdn)}] [expr {$yb-$sh}] [expr {max($xe, $xdn)}] [expr {$yb+$sh}]
-        # drain: met2 stub away from the source strap, via1, met1 line to its rail
+        lassign [mospiece $ODEV($kind/$w/$l/$nf) $x0 $cy $d 1] xr xg xup xdn ya yb gy ry1
+        # drain: met2 stub away from the source strap, via1, then its met1 line
         set ys [expr {$ya + $d*1.0}]
         rect m2 [expr {$xup-0.2}] [expr {min($ya,$ys)}] [expr {$xup+0.2}] [expr {max($ya,$ys)}]
         foreach m {m1 m2} { rect $m [expr {$xup-0.3}] [expr {$ys-0.3}] [expr {$xup+0.3}] [expr {$ys+0.3}] }
         rect via1 [expr {$xup-0.2}] [expr {$ys-0.2}] [expr {$xup+0.2}] [expr {$ys+0.2}]
-        set ry $RAILY($side,$dn)
-        rect m1 [expr {$xup-0.15}] [expr {min($ys,$ry)}] [expr {$xup+0.15}] [expr {max($ys,$ry)}]
-        v12 $xup $ry
-        lappend RAILX($side,$dn) $xup
-        # source: met2 line to its rail
-        set ry $RAILY($side,$sn)
-        rect m2 [expr {$xdn-0.2}] [expr {min($yb,$ry)}] [expr {$xdn+0.2}] [expr {max($yb,$ry)}]
-        v2 $xdn $ry
-        lappend RAILX($side,$sn) $xdn
-        # gate and tie: met1 lines to their rails
-        set gy [expr {$d > 0 ? $gtop : $glow}]
-        set ry $RAILY($side,$gn)
-        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
-        v12 $xg $ry
-        lappend RAILX($side,$gn) $xg
-        set ry $RAILY($side,$bn)
-        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
-        v12 $xr $ry
-        lappend RAILX($side,$bn) $xr
+        foreach {net m x y} [list $dn m1 $xup $ys  $sn m2 $xdn $yb  $gn m1 $xg $gy  $bn m1 $xr $ry1] {
+            drop $m $x $y $RAILY($side,$net)
+            lappend RAILX($side,$net) $x
+        }
         set x0 [expr {$xdn + 0.8}]
     }
     return [expr {$x0 + 2.0}]
@@ -521,42 +536,23 @@ load resonator1
 
 # ---------------------------------------------------------------- capacitor array
 set CAP [gendef sky130_fd_pr__cap_mim_m3_1 w $CU l $CU nx 1 ny 1]
-# switch devices, one definition per size
+# switch and release-delay devices (per finger w = W / nf)
 foreach side {A B} {
     foreach sw $SW($side) {
         lassign $sw name kind k
-        if {$kind eq "tg"} {
-            foreach {t dv} [list n $TG_N p $TG_P] {
-                lassign $dv dev w l nf
-                set key $t$k
-                if {![info exists DEV($key)]} {
-                    if {$t eq "p"} { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}] topc 1 botc 0] } \
-                    else           { set DEV($key) [gendev $dev $w $l [expr {$nf*$k}]] }
-                }
-            }
-        } else {
-            lassign $TS_N dev w l nf
-            if {![info exists DEV(s$k)]} { set DEV(s$k) [gendev $dev $w $l [expr {$nf*$k}]] }
+        foreach {t dv} [expr {$kind eq "tg" ? [list n $TG_N p $TG_P] : [list s $TS_N]}] {
+            lassign $dv dev w l nf
+            set DEV($t$k) [devdef $dev $w $l [expr {$nf*$k}]]
         }
     }
 }
-# release-delay devices (per finger w = W / nf), keyed as the OTA's
 foreach dv $DLY {
     lassign $dv name kind w l nf
-    if {$kind eq "cap"} {
-        if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
-        continue
-    }
-    set key $kind/$w/$l/$nf
-    if {[info exists ODEV($key)]} continue
-    set fw [expr {$w / double($nf)}]
-    if {$kind eq "p"} { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0] } \
-    else              { set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf] }
+    set ODEV($kind/$w/$l/$nf) [devdef $OTAKIND($kind) [expr {$w / double($nf)}] $l $nf]
 }
 # unit geometry from its lower-left corner: met3 plate 29.1 x 27.64, top-plate met4 inside
 set UW 29.1
 set UH 27.64
-set VSSNETS {}
 for {set c 0} {$c < $NCOL + 2} {incr c} {
     for {set r 0} {$r < $NROW + 2} {incr r} {
         set x [expr {$c * $PX}]
@@ -642,7 +638,6 @@ foreach side {A B} {
     foreach sw $SW($side) {
         lassign $sw name kind k up dn gates
         set devs [expr {$kind eq "tg" ? [list n$k p$k] : [list s$k]}]
-        set first 1
         foreach t $devs {
             set def $DEV($t)
             set hw $GEO($def,hw)
@@ -672,18 +667,15 @@ foreach side {A B} {
             rect m2 [expr {min($xs, $xdn)}] [expr {$yb-0.2}] [expr {max($xe, $xdn)}] [expr {$yb+0.2}]
             # gate and tie lines (met1) to their rails
             set gy [expr {$d > 0 ? $gtop : $glow}]
-            rect m1 [expr {$xg-0.15}] [expr {min($gy, $RAILY($side,$gnet))}] [expr {$xg+0.15}] [expr {max($gy, $RAILY($side,$gnet))}]
-            v12 $xg $RAILY($side,$gnet)
-            rect m1 [expr {$xr-0.15}] [expr {min($ry1, $RAILY($side,$tnet))}] [expr {$xr+0.15}] [expr {max($ry1, $RAILY($side,$tnet))}]
-            v12 $xr $RAILY($side,$tnet)
+            drop m1 $xg $gy $RAILY($side,$gnet)
+            drop m1 $xr $ry1 $RAILY($side,$tnet)
             lappend RAILX($side,$gnet) $xg
             lappend RAILX($side,$tnet) $xr
             set x0 $next
         }
         # strap lines: to the array bus, and to the rail
         lappend TAPS($up) [list $xup $ya]
-        rect m2 [expr {$xdn-0.2}] [expr {min($yb, $RAILY($side,$dn))}] [expr {$xdn+0.2}] [expr {max($yb, $RAILY($side,$dn))}]
-        v2 $xdn $RAILY($side,$dn)
+        drop m2 $xdn $yb $RAILY($side,$dn)
         lappend RAILX($side,$dn) $xdn
         set x0 [expr {$x0 + 1.0}]
         if {$name eq "RSN"} { set x0 [dlycluster $side $d $cy [expr {$x0 + 1.0}]] }
@@ -692,26 +684,48 @@ foreach side {A B} {
 }
 
 # ---------------------------------------------------------------- OTA copies
-# Each copy is one row beyond its switch rails: drains face the array and land on the near rails,
-# sources, gates and guard rings on the far rails (met3, 1.6 pitch), as in the switch rows.
-# A MIM's top plate goes to a near rail, its bottom plate to a far one. One definition per size
-# and copy scale.
-foreach side {A B} {
-    foreach o $OTA {
-        lassign $o name kind w l nf
-        if {$kind eq "cap"} {
-            if {![info exists ODEV($w)]} { set ODEV($w) [gendef sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
-            continue
-        }
-        lassign [otasize $o $OTAK($side)] w nf key
-        if {[info exists ODEV($key)]} continue
-        set fw [expr {$w / double($nf)}]
-        if {[string index $kind 0] eq "p"} {
-            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf topc 1 botc 0]
-        } else {
-            set ODEV($key) [gendev $OTAKIND($kind) $fw $l $nf]
-        }
+# Each copy is a block of rows beyond its switch rails, with its rails (met3, 1.6 pitch) in channels
+# between the rows: channel c lies on the array's side of row c. A row puts its drains (a MIM its top
+# plate) in one channel and its gates, sources and bodies (a MIM its bottom plate) in the other: the
+# channel toward the array (+) or away from it (-). A name given n times is drawn as n pieces of its
+# fingers; DUM is a dummy of its neighbour's finger, every terminal on VSS (LVS drops a device whose
+# terminals are all one net). A net in more than one channel is joined by a met2 line in a band at the
+# block's left. Rows from the array outward:
+#   the input pair common-centroid between dummies, its replicas mirrored beside it: gates and sources
+#     in channel 0, next to the switch rails, so that the summing nodes run tens of um;
+#   the NMOS cascodes and the PMOS cascodes, each common-centroid, their drains (the outputs) in the
+#     channels between them, tens of um from the switch rails;
+#   the CMFB as one cluster (Cc and the output preset first, each Cs between its switches, then its
+#     phase inverters), as the table orders it, beside the outputs it senses and the loads it drives;
+#   the loads common-centroid; the tail, the replica, the bias lines and the logic, in table order.
+set OTAROWS {
+    {- MDRP MRIP DUM MIN MIP MIP MIN DUM MRIN MDRN}
+    {- MCN MCP MCP MCN}
+    {+ MPCN MPCP MPCP MPCN}
+    {+ MPU MSRCN MSRCP CCP CCN MSRAN MSRAP MSRBN MSRBP MS1BN MS1BP MS1DN MS1DP CSP CSN MS2BN MS2BP
+       MS2DN MS2DP MS1AN MS1AP MS1CN MS1CP MS2AN MS2AP MS2CN MS2CP MIP1P MIP1N MIP1AP MIP1AN MIP2P
+       MIP2N MIP2AP MIP2AN}
+    {+ MLN MLP MLP MLN}
+    {+}
+}
+# nets kept on the rails next to their row (the OTA's names): high-impedance and CMFB nets
+set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
+# the two halves of a copy (the OTA's names): a channel holds the first half's nets, then the nets of
+# neither, then the second half's in the mirror order, so that no P net runs beside an N net but its own mirror
+set OTAHALF {INN INP X1P X1N OUTP OUTN YP YN CSPT CSNT CSPB CSNB}
+proc pnorder {nets} {
+    global OTAHALF
+    set p {}; set n {}; set u {}
+    foreach x $nets {
+        set i [lsearch -exact $OTAHALF $x]
+        if {$i < 0} { lappend u $x } elseif {$i % 2 == 0} { lappend p $x }
     }
+    foreach x $p {
+        set m [lindex $OTAHALF [expr {[lsearch -exact $OTAHALF $x] + 1}]]
+        if {[lsearch -exact $nets $m] >= 0} { set n [linsert $n 0 $m] }
+    }
+    foreach x $nets { if {[lsearch -exact [concat $p $u $n] $x] < 0} { lappend u $x } }
+    return [concat $p $u $n]
 }
 proc otanet {side n} {
     global OTAPORTS OTANETS
@@ -719,182 +733,194 @@ proc otanet {side n} {
     if {$i >= 0} { return [lindex $OTANETS($side) $i] }
     return ${side}1o_$n
 }
-# a net on both rail sets of a copy: a met2 link between them in the gap after the first device
-# that reaches it; returns the next free x
-proc otalinks {side nets x0} {
-    global ORY ORX OLINKED
+proc otaname {side n} {
+    global OTAPORTS OTANETS
+    set i [lsearch -exact $OTANETS($side) $n]
+    if {$i >= 0} { return [lindex $OTAPORTS $i] }
+    return [string map [list ${side}1o_ ""] $n]
+}
+proc addnet {listvar n} {
+    upvar $listvar l
+    if {[lsearch -exact $l $n] < 0} { lappend l $n }
+}
+# the size of a placed definition: half width, half height
+proc defsize {def} {
+    global GEO
+    if {![info exists GEO($def,hw)]} {
+        box 0 0 0 0
+        getcell $def
+        set b [box values]
+        delete
+        set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+        set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    }
+    return [list $GEO($def,hw) $GEO($def,hh)]
+}
+# a net in both channels of row r: a met2 line between them in the gap after the first piece that
+# reaches it; returns the next free x
+proc rowlinks {side r nets x0} {
+    global ORY ORX RLINKED
     foreach n $nets {
-        if {[info exists OLINKED($side,$n)]} continue
-        if {![info exists ORY($side,near,$n)] || ![info exists ORY($side,far,$n)]} continue
+        set k1 $side,[expr {2*$r}],$n; set k2 $side,[expr {2*$r+1}],$n
+        if {[info exists RLINKED($k1)] || ![info exists ORY($k1)] || ![info exists ORY($k2)]} continue
         set xl [expr {$x0 + 0.5}]
-        set y1 $ORY($side,near,$n); set y2 $ORY($side,far,$n)
-        rect m2 [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+0.2}] [expr {max($y1,$y2)}]
-        v2 $xl $y1; v2 $xl $y2
-        lappend ORX($side,near,$n) $xl; lappend ORX($side,far,$n) $xl
-        set OLINKED($side,$n) 1
+        v2 $xl $ORY($k1); drop m2 $xl $ORY($k1) $ORY($k2)
+        lappend ORX($k1) $xl; lappend ORX($k2) $xl
+        set RLINKED($k1) 1
         set x0 [expr {$x0 + 1.5}]
     }
     return $x0
 }
-# nets kept next to the row (the OTA's names)
-set OTAHOT {INP INN X1P X1N CMG CSPT CSPB CSNT CSNB SRC YP YN}
-set XEND 0.0
-set VSSTIES {}
-foreach side {A B} { if {$ROWE($side) > $XEND} { set XEND $ROWE($side) } }
+array set OTADEV {}
+foreach o $OTA { set OTADEV([lindex $o 0]) $o }
 foreach side {A B} {
     set d [expr {$side eq "A" ? 1 : -1}]
-    # rail sets: near (drains, top plates), far (the rest)
-    set near {}; set far {}
-    set hmax 0.0
+    # pieces: each row's devices, every table row placed once (the rest in the last row)
+    set rows {}
+    foreach r $OTAROWS { lappend rows [lrange $r 1 end] }
+    set named [concat {*}$rows]
     foreach o $OTA {
-        lassign $o name kind w l nf s dn gn sn bn
-        if {$kind eq "cap"} {
-            set tn [otanet $side $dn]; set bt [otanet $side $gn]
-            if {[lsearch $near $tn] < 0} { lappend near $tn }
-            if {[lsearch $far $bt] < 0} { lappend far $bt }
-            continue
+        if {[lsearch -exact $named [lindex $o 0]] < 0} { lset rows end [concat [lindex $rows end] [lindex $o 0]] }
+    }
+    array unset CNT
+    foreach r $rows { foreach n $r { incr CNT($n) } }
+    set NCH [expr {2 * [llength $rows]}]
+    for {set c 0} {$c < $NCH} {incr c} { set CH($c) {} }
+    array unset SEEN
+    set PCS {}
+    set r 0
+    foreach names $rows {
+        set e [expr {[string index [lindex $OTAROWS $r] 0] eq "+" ? $d : -$d}]
+        set cd [expr {$e == $d ? 2*$r : 2*$r + 1}]
+        set co [expr {$e == $d ? 2*$r + 1 : 2*$r}]
+        set i 0
+        foreach n $names {
+            if {$n eq "DUM"} {
+                # the neighbour's finger, two of them
+                set nb [lindex $names [expr {$i + 1 < [llength $names] && [lindex $names [expr {$i+1}]] ne "DUM" ? $i + 1 : $i - 1}]]
+                lassign [otasize $OTADEV($nb) $OTAK($side)] w nf
+                lassign $OTADEV($nb) - kind - l
+                set fw [expr {$w / double($nf)}]
+                set nf 2
+                set nets {VSS VSS VSS VSS}
+            } else {
+                set o $OTADEV($n)
+                lassign $o - kind w l nf s dn gn sn bn
+                if {$kind ne "cap"} {
+                    lassign [otasize $o $OTAK($side)] w nf
+                    set fw [expr {$w / double($nf)}]
+                    # piece j of CNT: its share of the fingers
+                    set j [incr SEEN($n)]
+                    set nf [expr {$nf / $CNT($n) + ($j <= $nf % $CNT($n) ? 1 : 0)}]
+                    if {$nf < 1} { error "resonator1: $n has fewer fingers than pieces" }
+                } else { set fw $w }
+                set nets [list [otanet $side $dn] [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]]
+                addnet CH($cd) $dn
+                foreach x [list $gn $sn $bn] { if {$x ne "-"} { addnet CH($co) $x } }
+            }
+            if {$n eq "DUM"} { addnet CH($cd) VSS; addnet CH($co) VSS }
+            lappend PCS [list $r $e $cd $co $kind [devdef $OTAKIND($kind) $fw $l $nf] {*}$nets]
+            incr i
         }
-        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
-        if {$GEO($def,hh) > $hmax} { set hmax $GEO($def,hh) }
-        set dn [otanet $side $dn]
-        if {[lsearch $near $dn] < 0} { lappend near $dn }
-        foreach n [list [otanet $side $gn] [otanet $side $sn] [otanet $side $bn]] {
-            if {[lsearch $far $n] < 0} { lappend far $n }
-        }
+        incr r
     }
-    # the high-impedance and CMFB nets on the tracks next to the row (short lines and links)
-    set hot {}
-    foreach n $OTAHOT { lappend hot [otanet $side $n] }
-    set nh {}; set nc {}
-    foreach n $near { if {[lsearch -exact $hot $n] >= 0} { lappend nh $n } else { lappend nc $n } }
-    # VCM between the outputs' rails
-    set on [otanet $side OUTN]; set op [otanet $side OUTP]
-    if {[lsearch -exact $nc $on] >= 0 && [lsearch -exact $nc $op] >= 0 && [lsearch -exact $nc VCM] >= 0} {
-        set nc [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $nc VCM] $op]
-        set i [lsearch -exact $nc $on]
-        set nc [linsert $nc [expr {$i + 1}] VCM $op]
+    # channels' rails in the halves' order, on the copy's nets; rows' heights; the band's lines
+    set band {}
+    array unset NCHS
+    for {set c 0} {$c < $NCH} {incr c} {
+        set hot {}; set cold {}
+        foreach n $CH($c) { if {[lsearch -exact $OTAHOT $n] >= 0} { lappend hot $n } else { lappend cold $n } }
+        set o [expr {$c % 2 ? [concat [pnorder $hot] [pnorder $cold]] : [concat [pnorder $cold] [pnorder $hot]]}]
+        set CH($c) [lmap n $o {otanet $side $n}]
+        foreach n $CH($c) { lappend NCHS($n) $c }
     }
-    set near [concat $nc [lreverse $nh]]
-    set fh {}; set fc {}
-    foreach n $far { if {[lsearch -exact $hot $n] >= 0} { lappend fh $n } else { lappend fc $n } }
-    set far [concat $fh $fc]
-    set y0 [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
-    set i 0
-    foreach n $near { set ORY($side,near,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
-    set cy [expr {$y0 - $d*(1.6*$i + 4.0 + $hmax)}]
-    set y0 [expr {$cy - $d*($hmax + 4.0)}]
-    set i 0
-    foreach n $far { set ORY($side,far,$n) [expr {$y0 - $d*1.6*$i}]; incr i }
-    set OEND($side) [expr {$y0 - $d*1.6*$i}]
-    set x0 $ROWX($side)
-    foreach o $OTA {
-        lassign $o name kind w l nf s dn gn sn bn
-        if {$kind eq "cap"} {
-            set def $ODEV($w)
-            box ${x0}um ${cy}um ${x0}um ${cy}um
-            getcell $def
-            lassign [box values] bx1 by1 bx2 by2
-            move n [expr {$cy - ($by1 + $by2)/2.0}]um
-            move e [expr {$x0 + 0.5 - $bx1}]um
-            lassign [box values] bx1 by1 bx2 by2
-            set tn [otanet $side $dn]; set bt [otanet $side $gn]
-            # top plate: met4 tab out of the MIM toward the near rails, via3 and via2, met2 line
-            set tx [expr {$bx1 + 1.4}]
-            if {$d > 0} { set ty [expr {$by2 + 2.5}]; rect m4 [expr {$tx-0.8}] [expr {$by2-0.45}] [expr {$tx+0.8}] $ty } \
-            else        { set ty [expr {$by1 - 2.5}]; rect m4 [expr {$tx-0.8}] $ty [expr {$tx+0.8}] [expr {$by1+0.45}] }
-            v3 $tx $ty
-            v2 $tx $ty
-            set ry $ORY($side,near,$tn)
-            rect m2 [expr {$tx-0.2}] [expr {min($ty,$ry)}] [expr {$tx+0.2}] [expr {max($ty,$ry)}]
-            v2 $tx $ry
-            lappend ORX($side,near,$tn) $tx
-            # bottom plate: met3 out of its right edge, via2, met2 line to the far rails
-            set jx [expr {$bx2 + 1.5}]
-            set jy [expr {($by1 + $by2) / 2.0}]
-            rect m3 [expr {$bx2-0.01}] [expr {$jy-0.5}] [expr {$jx+0.3}] [expr {$jy+0.5}]
-            v2 $jx $jy
-            set ry $ORY($side,far,$bt)
-            rect m2 [expr {$jx-0.2}] [expr {min($jy,$ry)}] [expr {$jx+0.2}] [expr {max($jy,$ry)}]
-            v2 $jx $ry
-            lappend ORX($side,far,$bt) $jx
-            set x0 [expr {$jx + 2.0}]
-            set x0 [otalinks $side [list $tn $bt] $x0]
-            continue
-        }
-        set def $ODEV([lindex [otasize $o $OTAK($side)] 2])
-        set hw $GEO($def,hw)
-        set xr [expr {$x0 + 0.5}]
-        set cx [expr {$x0 + 1.0 + $hw}]
-        set xg [expr {$cx + $hw + 0.4}]
-        set xnear [expr {$xg + 0.8}]
-        set xfar [expr {$xnear + 0.9}]
-        mosat $def $cx $cy
-        # straps inside the stripes: drains toward the array
-        lassign [lindex $GEO($def) 0 0] sx1 sy1 sx2 sy2
-        set sc [expr {$cy + ($sy1 + $sy2) / 2.0}]
-        set off [expr {min(0.9, max(0.22, ($sy2 - $sy1) / 4.0))}]
-        set sh [expr {$off < 0.4 ? 0.13 : 0.2}]
-        set ya [expr {$sc + $d*$off}]
-        set yb [expr {$sc - $d*$off}]
-        lassign [moswire $def $cx $cy $ya $yb $xg $xr $sh] xs xe glow gtop ry1
-        rect m2 [expr {min($xs, $xnear)}] [expr {$ya-$sh}] [expr {max($xe, $xnear)}] [expr {$ya+$sh}]
-        rect m2 [expr {min($xs, $xfar)}] [expr {$yb-$sh}] [expr {max($xe, $xfar)}] [expr {$yb+$sh}]
-        set dn [otanet $side $dn]; set gn [otanet $side $gn]
-        set sn [otanet $side $sn]; set bn [otanet $side $bn]
-        # drain line to its near rail
-        set ry $ORY($side,near,$dn)
-        rect m2 [expr {$xnear-0.2}] [expr {min($ya,$ry)}] [expr {$xnear+0.2}] [expr {max($ya,$ry)}]
-        v2 $xnear $ry
-        lappend ORX($side,near,$dn) $xnear
-        # source line to its far rail
-        set ry $ORY($side,far,$sn)
-        rect m2 [expr {$xfar-0.2}] [expr {min($yb,$ry)}] [expr {$xfar+0.2}] [expr {max($yb,$ry)}]
-        v2 $xfar $ry
-        lappend ORX($side,far,$sn) $xfar
-        # gate and guard ring (met1) to their far rails
-        set gy [expr {$d > 0 ? $gtop : $glow}]
-        set ry $ORY($side,far,$gn)
-        rect m1 [expr {$xg-0.15}] [expr {min($gy,$ry)}] [expr {$xg+0.15}] [expr {max($gy,$ry)}]
-        v12 $xg $ry
-        lappend ORX($side,far,$gn) $xg
-        set ry $ORY($side,far,$bn)
-        rect m1 [expr {$xr-0.15}] [expr {min($ry1,$ry)}] [expr {$xr+0.15}] [expr {max($ry1,$ry)}]
-        v12 $xr $ry
-        lappend ORX($side,far,$bn) $xr
-        if {$bn eq "VSS"} { lappend VSSTIES $xr }
-        set x0 [expr {$xfar + 0.8}]
-        set x0 [otalinks $side [list $dn $gn $sn $bn] $x0]
+    foreach n [array names NCHS] {
+        if {[llength [lsort -unique [lmap c $NCHS($n) {expr {$c / 2}}]]] > 1} { lappend band $n }
     }
-    if {$x0 > $XEND} { set XEND $x0 }
-    # guard ring round the copy: substrate tap (li), tied to VSS where the nfets' VSS lines cross it
-    set gx1 [expr {$ROWX($side) - 1.5}]
-    set gx2 [expr {$x0 + 1.0}]
-    set gy1 [expr {$cy - $hmax - 1.5}]
-    set gy2 [expr {$cy + $hmax + 1.5}]
-    foreach {a b c e} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
-                            $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
-        rect psd $a $b $c $e
-        rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$e-0.1}]
-        rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$e-0.2}]
+    set band [lmap n [pnorder [lmap n [lsort $band] {otaname $side $n}]] {otanet $side $n}]
+    set XO [expr {$ROWX($side) + 2.0 + 1.5*[llength $band]}]
+    array unset HM
+    foreach p $PCS {
+        lassign [defsize [lindex $p 5]] hw hh
+        set r [lindex $p 0]
+        if {![info exists HM($r)] || $hh > $HM($r)} { set HM($r) $hh }
     }
-    set ty [expr {$d > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
-    foreach x $VSSTIES {
-        rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
-        rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+    set y [expr {$RY0($side) - $d*(1.6*[llength $RAILS($side)] + 4.0)}]
+    for {set c 0} {$c < $NCH} {incr c} {
+        set i 0
+        foreach n $CH($c) { set ORY($side,$c,$n) [expr {$y - $d*1.6*$i}]; incr i }
+        set y [expr {$y - $d*1.6*$i}]
+        if {$c % 2 == 0} {
+            set r [expr {$c / 2}]
+            set CY($r) [expr {$y - $d*(2.4 + 4.0 + $HM($r))}]
+            set y [expr {$CY($r) - $d*($HM($r) + 4.0 + 1.6)}]
+        } else { set y [expr {$y - $d*3.0}] }
     }
+    # the rows: a piece's drain (top plate) line to its channel, the rest to the other
+    set x0 $XO
+    set lastr -1
     set VSSTIES {}
+    foreach p [concat $PCS {{end}}] {
+        lassign $p r e cd co kind def dn gn sn bn
+        if {$r ne $lastr && $lastr >= 0} {
+            # substrate ring round the row, tied to VSS where the nfets' VSS lines cross it
+            set cy $CY($lastr); set hm $HM($lastr)
+            set gx1 [expr {$XO - 1.5}]; set gx2 [expr {$x0 + 1.0}]
+            set gy1 [expr {$cy - $hm - 1.5}]; set gy2 [expr {$cy + $hm + 1.5}]
+            foreach {a b c f} [list $gx1 $gy1 $gx2 [expr {$gy1+0.6}]  $gx1 [expr {$gy2-0.6}] $gx2 $gy2 \
+                                    $gx1 $gy1 [expr {$gx1+0.6}] $gy2  [expr {$gx2-0.6}] $gy1 $gx2 $gy2] {
+                rect psd $a $b $c $f
+                rect li [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$f-0.1}]
+                rect psc [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$f-0.2}]
+            }
+            foreach t $VSSTIES {
+                lassign $t x te
+                set ty [expr {$te > 0 ? $gy1 + 0.3 : $gy2 - 0.3}]
+                rect m1 [expr {$x-0.2}] [expr {$ty-0.2}] [expr {$x+0.2}] [expr {$ty+0.2}]
+                rect viali [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+            }
+            set VSSTIES {}
+            set x0 $XO
+        }
+        if {$r eq "end"} break
+        set lastr $r
+        set cy $CY($r)
+        if {$kind eq "cap"} {
+            lassign [mimpiece $def $x0 $cy $e $ORY($side,$cd,$dn) $ORY($side,$co,$gn)] tx jx
+            lappend ORX($side,$cd,$dn) $tx
+            lappend ORX($side,$co,$gn) $jx
+            set x0 [rowlinks $side $r [list $dn $gn] [expr {$jx + 2.0}]]
+            continue
+        }
+        lassign [mospiece $def $x0 $cy $e] xr xg xnear xfar ya yb gy ry1
+        # drain and source (met2), gate and guard ring (met1) to their rails
+        foreach {net c lx ly m} [list $dn $cd $xnear $ya m2  $sn $co $xfar $yb m2  $gn $co $xg $gy m1  $bn $co $xr $ry1 m1] {
+            drop $m $lx $ly $ORY($side,$c,$net)
+            lappend ORX($side,$c,$net) $lx
+        }
+        if {$bn eq "VSS"} { lappend VSSTIES [list $xr $e] }
+        set x0 [expr {$xfar + 0.8}]
+        set x0 [rowlinks $side $r [list $dn $gn $sn $bn] $x0]
+    }
+    # the band: a net in several channels, one met2 line across them
+    set xb [expr {$ROWX($side) + 1.0}]
+    foreach n $band {
+        set ys {}
+        foreach c $NCHS($n) { lappend ys $ORY($side,$c,$n); v2 $xb $ORY($side,$c,$n); lappend ORX($side,$c,$n) $xb }
+        rect m2 [expr {$xb-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$xb+0.2}] [tcl::mathfunc::max {*}$ys]
+        set xb [expr {$xb + 1.5}]
+    }
+    # the copy's ports: the channel nearest the array that holds each
+    foreach n [lsort -unique [array names NCHS]] { set OCH($side,$n) [lindex $NCHS($n) 0] }
 }
-# links (met2): a copy's port to its switch row's rail, in the band left of the rows
+# links (met2): a copy's port to its switch row's rail, in the band left of the rows, in the halves' order
 foreach side {A B} {
     set xp $XLB($side)
-    foreach n $OTANETS($side) {
-        if {![info exists RAILY($side,$n)]} continue
-        set key $side,far,$n
-        if {![info exists ORY($key)]} { set key $side,near,$n }
-        if {![info exists ORY($key)]} continue
+    foreach n [lmap x [pnorder $OTAPORTS] {otanet $side $x}] {
+        if {![info exists RAILY($side,$n)] || ![info exists OCH($side,$n)]} continue
+        set key $side,$OCH($side,$n),$n
         set y1 $ORY($key); set y2 $RAILY($side,$n)
-        rect m2 [expr {$xp-0.2}] [expr {min($y1,$y2)}] [expr {$xp+0.2}] [expr {max($y1,$y2)}]
-        v2 $xp $y1; v2 $xp $y2
+        v2 $xp $y1; drop m2 $xp $y1 $y2
         lappend ORX($key) $xp; lappend RAILX($side,$n) $xp
         set xp [expr {$xp - 1.5}]
     }
@@ -903,24 +929,16 @@ foreach side {A B} {
 # ports that only the OTAs use, common to both copies: met2 lines up the left side
 set xl [expr {$XLC - 1.5*[llength $RAILS(A)] - 2.0}]
 foreach n {VDDA NCAS PCAS PD} {
-    set y1 $ORY(A,far,$n); set y2 $ORY(B,far,$n)
-    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
-    v2 $xl $y1; v2 $xl $y2
-    lappend ORX(A,far,$n) $xl; lappend ORX(B,far,$n) $xl
+    set ka A,$OCH(A,$n),$n; set kb B,$OCH(B,$n),$n
+    v2 $xl $ORY($ka); drop m2 $xl $ORY($ka) $ORY($kb)
+    lappend ORX($ka) $xl; lappend ORX($kb) $xl
     set xl [expr {$xl - 1.5}]
 }
-foreach key [array names ORY] {
-    set xs [lsort -real $ORX($key)]
-    set y $ORY($key)
-    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
-    set ORL($key) [lindex $xs 0]
-}
+foreach key [array names ORY] { set ORL($key) [rail $ORY($key) $ORX($key)] }
 
 # ---------------------------------------------------------------- buses over and under the array
 # A1's lines run down to buses under the array, B1's up to buses over it: bottom plates first
 # (met3, 2.0 pitch), then top plates (met4, 3.0 pitch) 8 um past the last bottom-plate bus.
-set ARRW [expr {$XR + $UW}]
-set ARRH [expr {$YT + $UH}]
 foreach side {A B} {
     set i 0
     foreach n $BOTBUS($side) {
@@ -947,24 +965,17 @@ foreach l $LINES {
 foreach l $LINES {
     lassign $l cell net x y layer
     set by $BUSY($net)
-    if {$layer eq "m4"} {
-        # bottom plate: met4 line to its met3 bus
-        if {$by < $y} { rect m4 [expr {$x-0.4}] [expr {$by-0.5}] [expr {$x+0.4}] $y } \
-        else          { rect m4 [expr {$x-0.4}] $y [expr {$x+0.4}] [expr {$by+0.5}] }
-        v3 $x $by
-    } else {
-        # top plate: met5 track to its met4 bus
-        if {$by < $y} { rect m5 [expr {$x-0.8}] [expr {$by-0.8}] [expr {$x+0.8}] $y } \
-        else          { rect m5 [expr {$x-0.8}] $y [expr {$x+0.8}] [expr {$by+0.8}] }
-        v4 $x $by
-    }
+    # bottom plate: met4 line onto its met3 bus; top plate: met5 track onto its met4 bus
+    set h [expr {$layer eq "m4" ? 0.4 : 0.8}]
+    set e [expr {$layer eq "m4" ? 0.5 : 0.8}]
+    rect $layer [expr {$x-$h}] [expr {min($by-$e, $y)}] [expr {$x+$h}] [expr {max($by+$e, $y)}]
+    if {$layer eq "m4"} { v3 $x $by } else { v4 $x $by }
 }
 # switch strap lines up to their buses (met2; via2 onto a met3 bus, via2 and via3 onto a met4 bus)
 proc bustap {net x y} {
     global BUSY BUSL XS
     set by $BUSY($net)
-    rect m2 [expr {$x-0.2}] [expr {min($y, $by)}] [expr {$x+0.2}] [expr {max($y, $by)}]
-    v2 $x $by
+    drop m2 $x $y $by
     if {$BUSL($net) eq "m4"} { v3 $x $by }
     lappend XS($net) $x
 }
@@ -992,9 +1003,8 @@ foreach net $RAILS(A) {
     if {![info exists RAILY(B,$net)]} continue
     set y1 $RAILY(A,$net)
     set y2 $RAILY(B,$net)
-    rect m2 [expr {$xl-0.2}] $y1 [expr {$xl+0.2}] $y2
     v2 $xl $y1
-    v2 $xl $y2
+    drop m2 $xl $y1 $y2
     lappend RAILX(A,$net) $xl
     lappend RAILX(B,$net) $xl
     if {$net eq "VSS"} {
@@ -1005,15 +1015,7 @@ foreach net $RAILS(A) {
     set xl [expr {$xl - 1.5}]
 }
 # rails: met3, 0.8 wide, over every line that lands on them; ports labelled at the left end
-foreach side {A B} {
-    foreach net $RAILS($side) {
-        if {![info exists RAILX($side,$net)]} continue
-        set xs [lsort -real $RAILX($side,$net)]
-        set y $RAILY($side,$net)
-        rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y-0.4}] [expr {[lindex $xs end] + 0.5}] [expr {$y+0.4}]
-        set RAILL($side,$net) [lindex $xs 0]
-    }
-}
+foreach key [array names RAILX] { set RAILL($key) [rail $RAILY($key) $RAILX($key)] }
 foreach net [array names XS] {
     set xs [lsort -real $XS($net)]
     set x1 [expr {[lindex $xs 0] - 1.0}]
@@ -1034,14 +1036,8 @@ foreach port $PORTS {
     if {[info exists PORTNET($port)]} { set net $PORTNET($port) }
     if {[info exists RAILL(A,$net)]} {
         set x $RAILL(A,$net); set y $RAILY(A,$net); set layer m3
-    } elseif {[info exists ORL(A,far,$net)]} {
-        set x $ORL(A,far,$net); set y $ORY(A,far,$net); set layer m3
-    } elseif {[info exists ORL(B,far,$net)]} {
-        set x $ORL(B,far,$net); set y $ORY(B,far,$net); set layer m3
-    } elseif {[info exists ORL(A,near,$net)]} {
-        set x $ORL(A,near,$net); set y $ORY(A,near,$net); set layer m3
-    } elseif {[info exists ORL(B,near,$net)]} {
-        set x $ORL(B,near,$net); set y $ORY(B,near,$net); set layer m3
+    } elseif {[set key [lindex [lmap s {A B} {expr {[info exists OCH($s,$net)] ? "$s,$OCH($s,$net),$net" : [continue]}}] 0]] ne ""} {
+        set x $ORL($key); set y $ORY($key); set layer m3
     } elseif {[info exists RAILL(B,$net)]} {
         set x $RAILL(B,$net); set y $RAILY(B,$net); set layer m3
     } elseif {[info exists BUSY($net)]} {
