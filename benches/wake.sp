@@ -165,6 +165,11 @@ let e1 = abs((v(x1.a1p)+v(x1.a1n))/2 - 0.95)
 let e2 = abs((v(x1.y1p)+v(x1.y1n))/2 - 0.95)
 let e3 = abs((v(x1.a2p)+v(x1.a2n))/2 - 0.95)
 let e4 = abs((v(x1.y2p)+v(x1.y2n))/2 - 0.95)
+* signed, per copy, for the table of every sample (mV)
+let s1 = 1000*((v(x1.a1p)+v(x1.a1n))/2 - 0.95)
+let s2 = 1000*((v(x1.y1p)+v(x1.y1n))/2 - 0.95)
+let s3 = 1000*((v(x1.a2p)+v(x1.a2n))/2 - 0.95)
+let s4 = 1000*((v(x1.y2p)+v(x1.y2n))/2 - 0.95)
 let e = e1
 let e = e2 * (e2 gt e) + e * (e2 le e)
 let e = e3 * (e3 gt e) + e * (e3 le e)
@@ -182,25 +187,52 @@ let tbada = 0
 let tbadb = 0
 let cma = -1
 let cmb = -1
+* the whole run's common mode: every sample of both wakes in a table (signed, per copy), and the
+* largest error from each wake's VALID to the end of its interval (cm_run_max_mv)
+let cmra = 0
+let cmrb = 0
+echo "wake common mode, every period at the end of p2 (mV from VCM): wake, sample, time from release (us), A1, B1, A2, B2"
 let k = 0
 while k < 49
   let tk = t0a + k*50n
   meas tran cm_sample find e at=$&tk
+  meas tran q1 find s1 at=$&tk
+  meas tran q2 find s2 at=$&tk
+  meas tran q3 find s3 at=$&tk
+  meas tran q4 find s4 at=$&tk
+  let tr = (tk - 1.5u)*1e6
+  echo "cm A $&k $&tr $&q1 $&q2 $&q3 $&q4"
   if cm_sample gt 20m
     let tbada = tk
   end
   if (tk le tva) and (tk gt tva - 50n)
     let cma = cm_sample*1000
   end
+  if (tk gt tva - 50n) and (cm_sample*1000 gt cmra)
+    let cmra = cm_sample*1000
+  end
   let tk = t0b + k*50n
   meas tran cm_sample find e at=$&tk
+  meas tran q1 find s1 at=$&tk
+  meas tran q2 find s2 at=$&tk
+  meas tran q3 find s3 at=$&tk
+  meas tran q4 find s4 at=$&tk
+  let tr = (tk - 5.5u)*1e6
+  echo "cm B $&k $&tr $&q1 $&q2 $&q3 $&q4"
   if cm_sample gt 20m
     let tbadb = tk
   end
   if (tk le tvb) and (tk gt tvb - 50n)
     let cmb = cm_sample*1000
   end
+  if (tk gt tvb - 50n) and (cm_sample*1000 gt cmrb)
+    let cmrb = cm_sample*1000
+  end
   let k = k + 1
+end
+let cmrun = cmra
+if cmrb gt cmra
+  let cmrun = cmrb
 end
 if (cma lt 0) or (cmb lt 0)
   echo "wake: no common-mode sample in the last period before VALID; cm_err_mv fails"
@@ -236,12 +268,14 @@ if cmb gt cma
   let cmv = cmb
 end
 * wake_us: the later wake's VALID minus its release, if both wakes' CM settled by VALID, else the
-* interval's length (finding R7); cm_err_mv: worst CM error in the last p2 before VALID
+* interval's length (finding R7); cm_err_mv: worst CM error in the last p2 before VALID; cm_run_max_mv:
+* worst CM error from that sample to the end of the interval, both wakes (the table above has every one)
 echo "cm_settle_us = $&cms"
 echo "wake_us = $&wake"
 echo "wake_a_us = $&wa"
 echo "wake_b_us = $&wb"
 echo "cm_err_mv = $&cmv"
+echo "cm_run_max_mv = $&cmrun"
 echo "powerup_valid = $&powerup_valid"
 echo "drift_fail = $&nbad"
 .endc
