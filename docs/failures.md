@@ -786,3 +786,64 @@ to the transient operating point, which the bench refuses. Tried: itl1 400 with 
 (`signoff sim signoff/kagres.toml sndr --corner ss --samples 4 -j 4`): all four samples then failed
 (ngspice exit 1); taken back. Next: a start the deck always reaches (a power-up ramp from the all-zero
 operating point, as the settle bench has, at the cost of a longer window).
+
+## The CMFB's common-mode error in operation (design review Y7, second part)
+### what sets the equilibrium: the CMFB's p1 switches open inside the cells' kick (cause found)
+A debug copy of the wake bench (wake A only; each copy's output CM sampled at the end of p1 and of p2,
+CMG less VBP, the summing nodes' CM; one period on a 1 ns grid; `signoff sim` at ff on commit e4a88db,
+drawn core extracted) read, from RES release to the end of the window: output CM at the end of p2 A1
+-25, B1 -15, A2 -17, B2 -19 mV, at the end of p1 -2, +5, -10, -5 mV, while CMG sat 1.4 to 1.9 mV under
+VBP in both phases and moved less than 0.1 mV between them. So the loads' gate is where it must be; what
+differs between the phases is the charge on Cc. Not leakage (CMG holds to 0.1 mV through p2) and not a
+slow drift: on the 1 ns grid the cells' p1 edges (P1E and the boosted P1T, then P1) kick the output CM by
+-22 mV, then +20 to +34 mV, within 3 ns, and the OTA's P1A, two inverters behind P1, opens the CMFB's p1
+switches inside that kick, so Cs leaves with the kicked output-to-CMG voltage and Cc keeps the rest.
+VBP too is kicked (-22, +65 mV) at the end of p2, when the p2 switches open, but slowing those switches
+(0.42/1 and 0.42/2.5, attempt 1 below) left A2 at -17 mV: on the schematic copies the p1 instant sets it.
+A2 and B2 stay schematic in the wake bench, A1 and B1 are drawn, and the drawn copies answer the same
+change differently (their CMFB plates couple a few fF to the phase lines: CSPB to P1A 2.7 fF, to P2A
+1.9 fF; CMG to P1B 2.0 fF), so each attempt is read on all four.
+
+### attempts (debug copy, `signoff sim` with the variant's netlist, extracted A1, B1 by its sizes)
+End-of-p2 CM, mV, in the periods after RES release (A1, B1, A2, B2); switch sizes W/L in um, n and p alike
+unless given:
+| variant | ff | ss | ss_hot | tt |
+|---|---|---|---|---|
+| as at e4a88db (p1 and p2 switches 1/0.15 n, 1/0.35 p) | -25, -15, -17, -19 | -1, +4, -6, -5 | | -9, +1, -8, -9 |
+| 1: p2 switches 0.42/1 | -48, -41, -17, -20 | | | |
+| 2: p2 switches 0.42/2.5 | -50, -43, -17, -22 | | | |
+| 3: p1 switches 0.42/0.5 | +20, +27, -3, -2 | +4 to +9, +6 to +12, -2 to -4, -1 | | |
+| 4: p1 switches 0.42/1 | +31, +38, -2, -1 | | | |
+| 5: p1 switches 0.42/0.25 n, 0.42/0.35 p | +10, +17, -4, -4 | | | |
+| 6: as 3, Cc 800 fF | +25, +31, -1.5, -1 | | | |
+| 7: as 3 with the p2 switches 0.42/1 | -5, -3, -2, -3 | +9 to +15, +11 to +17, +4 to +6, +4 to +7 | +5 to +7, +6 to +9, 0, +1 | 0, +3, -1, -1 |
+| 8: p1 switches 1/1.2, p2 switches 1/2.4 (7 at W 1) | -2, 0, -2, -7 | +37 to +43, +40 to +46, +22, +21 | | |
+| 9: p1 switches 1/0.3 n, 1/0.5 p (adopted) | -10, -2, -12, -13 | 0, +5, -4, -3 | | |
+The slower the p1 switches, the more the schematic copies lose the kick, but the drawn copies swing
+positive, the more so at ss, where the switches are slowest (their CM recovers from the p1 kick with
+some 6 ns, and a low-passed Cs regulates the average of that recovery rather than its end). Variant 7
+was best at ff but put ss at up to 17 mV; it also could not be drawn: the OTA row's wiring takes no
+finger narrower than 1 um (W 0.42 in the table shorted AP to AN and YP to YN in LVS, `make extracted`),
+and at W 1 the same resistance needs four times the gate area, whose charge took ss to 40 mV (8).
+Fix (this part's sizes only): the p1 switches at L 0.3 (n) and 0.5 (p), W 1 (variant 9), in the
+schematic and in the layout's OTA table. Wake bench (whole macro, drawn core extracted), `signoff sim
+signoff/kagres.toml wake --corner C -j 1`, figures below in the next note.
+
+### not done here: the CMFB senses in p2 (the robust fix, needs the layout's gate nets)
+With the sizes of e4a88db and only the phases exchanged (Cs across Cc in p2, refreshed to VCM - VBP in
+p1: gate nets P1A/P1B and P2A/P2B swapped on all sixteen MS1 and MS2 devices), the debug copy read at
+the end of p2 ff -8, -1, -1, -2 mV; ss -10, -6, -4, -4; ss_hot -1, +2, -3, -4 (p1: ff -12, -4, 0, +3).
+The CMFB then settles its charge in the phase that the row judges, and the kick at the end of p2 is
+smaller than at the end of p1. Its spread over corners is some 3 mV a copy, against about 15 mV for
+the sizes. It changes the gate nets of the MS rows in the layout script, which this part did not touch;
+not run: tt, mismatch, settling (Cs then loads the outputs in p2, not p1) and the loop benches.
+Wake bench with variant 9 (whole macro, drawn core extracted; `signoff sim signoff/kagres.toml wake
+--corner C -j 1`, folders build/signoff/cmfb-wake-C), against the CI run of 4840ad1:
+| corner | wake_us | cm_err_mv at VALID | cm_run_max_mv (VALID to the end) | cm_settle_us |
+|---|---|---|---|---|
+| tt | 1.2549 (1.2549) | 9.99 (10.47) | 9.99 | 0.351 |
+| ss | 1.2557 (1.2557) | 12.66 (13.69) | 12.66 | 0.451 |
+| ss_hot | 1.2559 (1.2558) | 10.66 (11.09) | 10.66 | 0.401 |
+| ff | 1.2545 (2.5, not settled) | 14.61 (19.23, then 25 to 29) | 15.54 | 0.301 |
+The wake row is met at every corner; the aim of 10 mV is not (ff 15.5 mV: A2 and B2 -11 to -14 mV through
+the window, A1 -9 to -11; ss 12.7 mV at VALID, the first sample after the release, then within 5 mV).
