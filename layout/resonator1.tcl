@@ -173,20 +173,20 @@ set OTA {
     {MSRAP  plvt 24 0.35 3 - OUTP PREB VCM VDDA {PMOS half, as MSRAN}}
     {MSRBN  nlvt 24 0.15 3 - OUTN PRE VCM VSS {RES preset, as MSRAN}}
     {MSRBP  plvt 24 0.35 3 - OUTN PREB VCM VDDA {PMOS half, as MSRAN}}
-    {MS1BN  nlvt 1 0.3 1 - CSPB P1A CMG VSS {p1 switch, L 0.3: twice the on-resistance, a CM low-pass against the cells' kick at the end of p1}}
-    {MS1BP  plvt 1 0.5 1 - CSPB P1B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
-    {MS1DN  nlvt 1 0.3 1 - CSNB P1A CMG VSS {p1 switch, as MS1BN}}
-    {MS1DP  plvt 1 0.5 1 - CSNB P1B CMG VDDA {PMOS half, as MS1BP}}
+    {MS1BN  nlvt 1 0.2 1 - CSPB P1A CMG VSS {p1 switch, L 0.2: more on-resistance, a CM low-pass against the cells' kick at the end of p1}}
+    {MS1BP  plvt 1 0.35 1 - CSPB P1B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
+    {MS1DN  nlvt 1 0.2 1 - CSNB P1A CMG VSS {p1 switch, as MS1BN}}
+    {MS1DP  plvt 1 0.35 1 - CSNB P1B CMG VDDA {PMOS half, as MS1BP}}
     {CSP    cap 9.9 9.9 1 - CSPT CSPB - - {Cs 200 fF: refreshes Cc by a third a period}}
     {CSN    cap 9.9 9.9 1 - CSNT CSNB - - {Cs, matched to CSP}}
     {MS2BN  nlvt 1 0.15 1 - VBP P2A CSPB VSS {p2 switch, as MS1BN}}
     {MS2BP  plvt 1 0.35 1 - VBP P2B CSPB VDDA {PMOS half, as MS1BP}}
     {MS2DN  nlvt 1 0.15 1 - VBP P2A CSNB VSS {p2 switch, as MS1BN}}
     {MS2DP  plvt 1 0.35 1 - VBP P2B CSNB VDDA {PMOS half, as MS1BP}}
-    {MS1AN  nlvt 1 0.3 1 - OUTP P1A CSPT VSS {p1 switch, as MS1BN}}
-    {MS1AP  plvt 1 0.5 1 - OUTP P1B CSPT VDDA {PMOS half, as MS1BP}}
-    {MS1CN  nlvt 1 0.3 1 - OUTN P1A CSNT VSS {p1 switch, as MS1BN}}
-    {MS1CP  plvt 1 0.5 1 - OUTN P1B CSNT VDDA {PMOS half, as MS1BP}}
+    {MS1AN  nlvt 1 0.2 1 - OUTP P1A CSPT VSS {p1 switch, as MS1BN}}
+    {MS1AP  plvt 1 0.35 1 - OUTP P1B CSPT VDDA {PMOS half, as MS1BP}}
+    {MS1CN  nlvt 1 0.2 1 - OUTN P1A CSNT VSS {p1 switch, as MS1BN}}
+    {MS1CP  plvt 1 0.35 1 - OUTN P1B CSNT VDDA {PMOS half, as MS1BP}}
     {MS2AN  nlvt 1 0.15 1 - VCM P2A CSPT VSS {p2 switch, as MS1BN}}
     {MS2AP  plvt 1 0.35 1 - VCM P2B CSPT VDDA {PMOS half, as MS1BP}}
     {MS2CN  nlvt 1 0.15 1 - VCM P2A CSNT VSS {p2 switch, as MS1BN}}

@@ -152,49 +152,49 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CSN model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 2800 870 0 1 {name=l83 lab=CSNT}
 C {devices/lab_pin.sym} 2800 930 0 1 {name=l84 lab=CSNB}
 T {CSN: 200 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 870 0 1 {name=l85 lab=OUTP}
 C {devices/lab_pin.sym} 3520 930 0 1 {name=l86 lab=CSPT}
 C {devices/lab_pin.sym} 3480 900 0 0 {name=l87 lab=P1A}
 C {devices/lab_pin.sym} 3520 900 0 1 {name=l88 lab=VSS}
-T {MS1AN: p1: Cs across Cc. L 0.3 (was 0.15), its pfet L 0.5 (was 0.35): twice the on-resistance, so Cs sees the output CM through a low-pass of about a ns and keeps less of the cells' kick at the end of p1 (wake at ff: A1 -25 mV with L 0.15, -10 with L 0.3); W 1, the narrowest the OTA row's wiring takes} 3620 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MS1AP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MS1AN: p1: Cs across Cc. L 0.2 (was 0.15): a third more on-resistance, so Cs keeps less of the cells' kick at the end of p1 (wake at ff: 2.5 us and 25 to 29 mV at L 0.15, 0.60 us and 19.6 mV at most at L 0.2); L 0.3 took it to 15.5 mV but slowed Cs's differential draw in p1 (settling_p1 0.115 % at ss_hot against 0.1); W 1, the narrowest the OTA row's wiring takes} 3620 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MS1AP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l89 lab=CSPT}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l90 lab=OUTP}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=P1B}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l92 lab=VDDA}
-T {MS1AP: PMOS half, L 0.5 with MS1AN at L 0.3} 120 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MS1BN L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MS1AP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MS1BN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1170 0 1 {name=l93 lab=CSPB}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l94 lab=CMG}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l95 lab=P1A}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l96 lab=VSS}
 T {MS1BN: p1} 820 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MS1BP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MS1BP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l97 lab=CMG}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l98 lab=CSPB}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l99 lab=P1B}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l100 lab=VDDA}
 T {MS1BP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MS1CN L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MS1CN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l101 lab=OUTN}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l102 lab=CSNT}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l103 lab=P1A}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l104 lab=VSS}
 T {MS1CN: p1} 2220 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MS1CP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MS1CP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l105 lab=CSNT}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=OUTN}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l107 lab=P1B}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l108 lab=VDDA}
 T {MS1CP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 2920 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=MS1DN L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=MS1DN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 1170 0 1 {name=l109 lab=CSNB}
 C {devices/lab_pin.sym} 3520 1230 0 1 {name=l110 lab=CMG}
 C {devices/lab_pin.sym} 3480 1200 0 0 {name=l111 lab=P1A}
 C {devices/lab_pin.sym} 3520 1200 0 1 {name=l112 lab=VSS}
 T {MS1DN: p1} 3620 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MS1DP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MS1DP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l113 lab=CMG}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l114 lab=CSNB}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=P1B}

@@ -825,9 +825,8 @@ some 6 ns, and a low-passed Cs regulates the average of that recovery rather tha
 was best at ff but put ss at up to 17 mV; it also could not be drawn: the OTA row's wiring takes no
 finger narrower than 1 um (W 0.42 in the table shorted AP to AN and YP to YN in LVS, `make extracted`),
 and at W 1 the same resistance needs four times the gate area, whose charge took ss to 40 mV (8).
-Fix (this part's sizes only): the p1 switches at L 0.3 (n) and 0.5 (p), W 1 (variant 9), in the
-schematic and in the layout's OTA table. Wake bench (whole macro, drawn core extracted), `signoff sim
-signoff/kagres.toml wake --corner C -j 1`, figures below in the next note.
+Variant 9 went into the schematic and the layout's OTA table first (its wake figures follow), then
+back to L 0.2 (n), 0.35 (p), for the p1 sampling error (the note after the next).
 
 ### not done here: the CMFB senses in p2 (the robust fix, needs the layout's gate nets)
 With the sizes of e4a88db and only the phases exchanged (Cs across Cc in p2, refreshed to VCM - VBP in
@@ -847,3 +846,36 @@ Wake bench with variant 9 (whole macro, drawn core extracted; `signoff sim signo
 | ff | 1.2545 (2.5, not settled) | 14.61 (19.23, then 25 to 29) | 15.54 | 0.301 |
 The wake row is met at every corner; the aim of 10 mV is not (ff 15.5 mV: A2 and B2 -11 to -14 mV through
 the window, A1 -9 to -11; ss 12.7 mV at VALID, the first sample after the release, then within 5 mV).
+
+### p1 switches at L 0.3 cost the sampling-phase error at ss_hot; L 0.2 adopted (open at 10 mV)
+Settle bench at ss_hot, drawn core extracted (`signoff sim signoff/kagres.toml settle --corner ss_hot
+-j 1`): with variant 9 settling_p1 read 0.115 % against the row's 0.1 (0.0699 % in the CI run of
+4840ad1), settling 17.97 ns: the slower p1 switches stretch the differential charge that Cs draws from
+the outputs at the start of p1 into the time when the next cell samples (as the sense resistors did,
+note above on the CMFB's sense resistors). Fix: the p1 switches' nfets at L 0.2, pfets back to L 0.35,
+W 1 (a third more on-resistance than at e4a88db): settling_p1 0.0751 %, settling 17.97 ns, settle_step
+0.29 % (folder build/signoff/cmfb-settle2-ss_hot). ota_loop at ss_hot with variant 9 (`signoff sim
+signoff/kagres.toml ota_loop --corner ss_hot -j 1`): gain 63.62 dB, phase margin 72.22 deg, common-mode
+margin 62.14 deg (57.84 before); not rerun at L 0.2, which lies between variant 9 and e4a88db. Wake
+bench with L 0.2 and the sequencer's count at N_RES 7 (next note), folders build/signoff/cmfb-wake2-C:
+| corner | wake_us | cm_err_mv at VALID | cm_run_max_mv | cm_settle_us |
+|---|---|---|---|---|
+| ff | 0.6045 | 16.37 | 19.61 | 0.301 |
+| ss | 0.6057 | 15.04 | 15.04 | 0.551 |
+| ss_hot | 0.6058 | 10.90 | 10.90 | 0.401 |
+| tt | 0.6049 | 10.00 | 10.00 | 0.351 |
+Also on L 0.2 and N_RES 7: powerdown at ff 0.0163 uA; the stock flow 0 violations, slack 0.77 ns
+slow, 0.11 ns fast (`signoff sim signoff/kagres.toml powerdown --corner ff`, `... flow`).
+The wake row holds at every corner, at ff by 0.4 mV (A1 -16 to -19 mV through the window, A2 and B2
+-12 to -16); the 10 mV aim is missed at ff and ss. ota_offset at ff over four mismatch samples (`signoff
+sim signoff/kagres.toml ota_offset --corner ff --samples 4 -j 1`, variant 9; the static error does not
+depend on the switches): cm_err up to 7.18 mV (B2), so the static replica error alone takes most of the
+10 mV on some samples. The exchange of phases (note above) is the way to the aim.
+
+### sequencer: N_RES 20 to 7, VALID 0.60 us after the release (wake_stretch met at every corner run)
+The count's rule (architecture section 5) on the wake figures with N_RES 20 and L 0.3 (common mode
+settled by 0.45 us at ss, bias start-up 0.43 us at ss_hot in the bias bench) asks for 0.56 us plus the
+release's periods: N_RES 7, VALID N_RES + N_RUN + 3 = 12 periods after the release. The Icarus bench
+with the reference model at N_RES 7: 129,760 checks, 0 failures, 0 unknown outputs. With N_RES 7 the
+release's own kick is the last sample over 20 mV at ss (0.55 us, one period before VALID), so the 25 %
+margin on that figure would ask for N_RES 9 (VALID 0.70 us); not run.
