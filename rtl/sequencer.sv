@@ -9,10 +9,10 @@
 // registers have no other reset.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int N_RES = 20,  // VALID 1.25 us after PD falls. The wake bench's latest common-mode
-                               // settling at a settled corner (ss, 0.30 us) and the bias start-up
-                               // (ss_hot, 0.43 us), plus 25 %, ask for 0.53 us (N_RES 6); 20 is kept
-                               // until ff's common mode settles and the shorter count is run
+    parameter int N_RES = 7,   // VALID 0.60 us after PD falls: the wake bench's latest common-mode
+                               // settling (ss, 0.45 us, every corner settled) and the bias start-up
+                               // (ss_hot, 0.43 us), plus 25 %, ask for 0.56 us; VALID comes
+                               // N_RES + N_RUN + 3 periods after the release
     parameter int N_RUN = 2    // loop runs from its cleared state before VALID
 ) (
     input  logic clk,
