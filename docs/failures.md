@@ -865,7 +865,8 @@ bench with L 0.2 and the sequencer's count at N_RES 7 (next note), folders build
 | ss_hot | 0.6058 | 10.90 | 10.90 | 0.401 |
 | tt | 0.6049 | 10.00 | 10.00 | 0.351 |
 Also on L 0.2 and N_RES 7: powerdown at ff 0.0163 uA; the stock flow 0 violations, slack 0.77 ns
-slow, 0.11 ns fast (`signoff sim signoff/kagres.toml powerdown --corner ff`, `... flow`).
+slow, 0.11 ns fast (`signoff sim signoff/kagres.toml powerdown --corner ff`, `... flow`); the drawn
+core with L 0.2: DRC clean, LVS matched (`signoff run signoff/resonator1.toml --only drc,lvs -j 2`).
 The wake row holds at every corner, at ff by 0.4 mV (A1 -16 to -19 mV through the window, A2 and B2
 -12 to -16); the 10 mV aim is missed at ff and ss. ota_offset at ff over four mismatch samples (`signoff
 sim signoff/kagres.toml ota_offset --corner ff --samples 4 -j 1`, variant 9; the static error does not
