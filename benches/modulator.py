@@ -18,7 +18,18 @@ VREFN = 0.70
 FULL_SCALE = VREFP - VREFN          # 0.5 V differential
 AMP = 0.25                          # differential peak: -6.02 dBFS
 T_PD = 100e-9                       # PD released here
-SEQ_CYCLES = 2 + 20 + 2             # synchroniser, N_RES, N_RUN of rtl/sequencer.sv
+
+
+def _seq_param(name):
+    """A count parameter of the sequencer, read from its RTL (rtl/sequencer.sv)."""
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "sequencer.sv")) as f:
+        m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, f.read())
+    if not m:
+        sys.exit(f"modulator: no parameter {name} in rtl/sequencer.sv")
+    return int(m.group(1))
+
+
+SEQ_CYCLES = 2 + _seq_param("N_RES") + _seq_param("N_RUN")   # synchroniser, N_RES, N_RUN
 RSRC = 50.0                         # pin drivers: a reference buffer's or the IF driver's output, ohm
 CPIN = 1.5e-12                      # pad, ESD and bond capacitance on each driven pin
 TCLK = 0.5e-9                       # CLK source edges

@@ -57,7 +57,7 @@ SOURCES = {   # row -> (how the figure is made, netlist or model)
     "bias_startup": ("bias bench", SCHEMATIC),
     "dac_settle": ("dac bench: D from the comparator", SCHEMATIC),
     "settle_step": ("settle bench: each cell's step against 0.5 V", "transistors, resonator1 extracted"),
-    "res_release": ("modulator bench: RES falling after P2 falling", EXTRACTED),
+    "res_release": ("modulator bench: each cell's RESD falling after P2 falling and before P1E falling, the least", EXTRACTED),
 }
 
 ABOUT = """kagres is a hard macro for SKY130: a fourth-order switched-capacitor bandpass delta-sigma modulator for

@@ -167,30 +167,30 @@ set OTA {
     {MPU    p    1 0.5 1 - VDDA PDB CMG VDDA {PD: CMG to VDDA, a logic-sized pull-up}}
     {MSRCN  nlvt 2 0.15 1 - VBP PRE CMG VSS {RES preset: CMG to VBP, small: Cc is 200 fF}}
     {MSRCP  plvt 2 0.35 1 - VBP PREB CMG VDDA {PMOS half, as MSRCN}}
-    {CCP    cap 14.1 14.1 1 - OUTP CMG - - {Cc 400 fF, CM sense, doubled against the couplings onto the CMFB plates}}
-    {CCN    cap 14.1 14.1 1 - OUTN CMG - - {Cc, matched to CCP}}
+    {CCP    cap 9.9 9.9 1 - OUTP CMG - - {Cc 200 fF, CM sense: each output carries Cc and, in p2, Cs while it settles}}
+    {CCN    cap 9.9 9.9 1 - OUTN CMG - - {Cc, matched to CCP}}
     {MSRAN  nlvt 24 0.15 3 - OUTP PRE VCM VSS {RES preset: output to VCM against the load-tail difference (8 um left 22 to 47 mV)}}
     {MSRAP  plvt 24 0.35 3 - OUTP PREB VCM VDDA {PMOS half, as MSRAN}}
     {MSRBN  nlvt 24 0.15 3 - OUTN PRE VCM VSS {RES preset, as MSRAN}}
     {MSRBP  plvt 24 0.35 3 - OUTN PREB VCM VDDA {PMOS half, as MSRAN}}
-    {MS1BN  nlvt 1 0.2 1 - CSPB P1A CMG VSS {p1 switch, L 0.2: more on-resistance, a CM low-pass against the cells' kick at the end of p1}}
-    {MS1BP  plvt 1 0.35 1 - CSPB P1B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
-    {MS1DN  nlvt 1 0.2 1 - CSNB P1A CMG VSS {p1 switch, as MS1BN}}
-    {MS1DP  plvt 1 0.35 1 - CSNB P1B CMG VDDA {PMOS half, as MS1BP}}
-    {CSP    cap 9.9 9.9 1 - CSPT CSPB - - {Cs 200 fF: refreshes Cc by a third a period}}
-    {CSN    cap 9.9 9.9 1 - CSNT CSNB - - {Cs, matched to CSP}}
-    {MS2BN  nlvt 1 0.15 1 - VBP P2A CSPB VSS {p2 switch, as MS1BN}}
-    {MS2BP  plvt 1 0.35 1 - VBP P2B CSPB VDDA {PMOS half, as MS1BP}}
-    {MS2DN  nlvt 1 0.15 1 - VBP P2A CSNB VSS {p2 switch, as MS1BN}}
-    {MS2DP  plvt 1 0.35 1 - VBP P2B CSNB VDDA {PMOS half, as MS1BP}}
-    {MS1AN  nlvt 1 0.2 1 - OUTP P1A CSPT VSS {p1 switch, as MS1BN}}
-    {MS1AP  plvt 1 0.35 1 - OUTP P1B CSPT VDDA {PMOS half, as MS1BP}}
-    {MS1CN  nlvt 1 0.2 1 - OUTN P1A CSNT VSS {p1 switch, as MS1BN}}
-    {MS1CP  plvt 1 0.35 1 - OUTN P1B CSNT VDDA {PMOS half, as MS1BP}}
-    {MS2AN  nlvt 1 0.15 1 - VCM P2A CSPT VSS {p2 switch, as MS1BN}}
-    {MS2AP  plvt 1 0.35 1 - VCM P2B CSPT VDDA {PMOS half, as MS1BP}}
-    {MS2CN  nlvt 1 0.15 1 - VCM P2A CSNT VSS {p2 switch, as MS1BN}}
-    {MS2CP  plvt 1 0.35 1 - VCM P2B CSNT VDDA {PMOS half, as MS1BP}}
+    {MS1BN  nlvt 1 0.15 1 - CSPB P2A CMG VSS {Cs across Cc in p2 (phases exchanged: in p1 these opened inside the cells' own p1 kick, and the CM settled 25 to 29 mV off at ff)}}
+    {MS1BP  plvt 1 0.35 1 - CSPB P2B CMG VDDA {PMOS half: conducts near VDDA - 0.6}}
+    {MS1DN  nlvt 1 0.15 1 - CSNB P2A CMG VSS {p2 switch, as MS1BN}}
+    {MS1DP  plvt 1 0.35 1 - CSNB P2B CMG VDDA {PMOS half, as MS1BP}}
+    {CSP    cap 6.92 6.92 1 - CSPT CSPB - - {Cs 100 fF: refreshes Cc by a third a period, to VCM - VBP in p1}}
+    {CSN    cap 6.92 6.92 1 - CSNT CSNB - - {Cs, matched to CSP}}
+    {MS2BN  nlvt 1 0.15 1 - VBP P1A CSPB VSS {p1 switch (refresh), as MS1BN}}
+    {MS2BP  plvt 1 0.35 1 - VBP P1B CSPB VDDA {PMOS half, as MS1BP}}
+    {MS2DN  nlvt 1 0.15 1 - VBP P1A CSNB VSS {p1 switch (refresh), as MS1BN}}
+    {MS2DP  plvt 1 0.35 1 - VBP P1B CSNB VDDA {PMOS half, as MS1BP}}
+    {MS1AN  nlvt 1 0.15 1 - OUTP P2A CSPT VSS {p2 switch, as MS1BN}}
+    {MS1AP  plvt 1 0.35 1 - OUTP P2B CSPT VDDA {PMOS half, as MS1BP}}
+    {MS1CN  nlvt 1 0.15 1 - OUTN P2A CSNT VSS {p2 switch, as MS1BN}}
+    {MS1CP  plvt 1 0.35 1 - OUTN P2B CSNT VDDA {PMOS half, as MS1BP}}
+    {MS2AN  nlvt 1 0.15 1 - VCM P1A CSPT VSS {p1 switch (refresh), as MS1BN}}
+    {MS2AP  plvt 1 0.35 1 - VCM P1B CSPT VDDA {PMOS half, as MS1BP}}
+    {MS2CN  nlvt 1 0.15 1 - VCM P1A CSNT VSS {p1 switch (refresh), as MS1BN}}
+    {MS2CP  plvt 1 0.35 1 - VCM P1B CSNT VDDA {PMOS half, as MS1BP}}
     {MIP1P  p    2 0.5 1 - P1B P1 VDDA VDDA {phase inverter, L 0.5 for PD leakage}}
     {MIP1N  n    1 0.5 1 - P1B P1 VSS VSS {inverter pull-down, L 0.5 for PD leakage}}
     {MIP1AP p    2 0.5 1 - P1A P1B VDDA VDDA {phase buffer, L 0.5 for PD leakage}}

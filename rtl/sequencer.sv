@@ -9,11 +9,12 @@
 // registers have no other reset.
 `timescale 1ns / 1ps
 module sequencer #(
-    parameter int N_RES = 7,   // VALID 0.60 us after PD falls: the wake bench's latest common-mode
-                               // settling (ss, 0.45 us, every corner settled) and the bias start-up
-                               // (ss_hot, 0.43 us), plus 25 %, ask for 0.56 us; VALID comes
-                               // N_RES + N_RUN + 3 periods after the release
-    parameter int N_RUN = 2    // loop runs from its cleared state before VALID
+    parameter int N_RES = 9,   // RES falls 0.60 us after PD falls: the bias start-up (0.46 us at ss),
+                               // plus 25 %
+    parameter int N_RUN = 4    // VALID 0.80 us after PD falls, four periods after RES: the release
+                               // kicks the output common mode up to 28 mV (ss), which decays by about
+                               // a third a period (7 mV at the fourth); the worst-corner wake with the
+                               // common mode within 20 mV, 0.60 us (ss), plus 25 % asks for 0.75 us
 ) (
     input  logic clk,
     input  logic pd,

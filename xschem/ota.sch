@@ -136,116 +136,116 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l74 lab=CMG}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l75 lab=PDB}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=VDDA}
 T {MPU: PD: CMG to VDDA, loads off} 120 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CCP model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CCP model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l77 lab=OUTP}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l78 lab=CMG}
-T {CCP: 400 fF, CM sense: twice the third cut's, so that the drawn core's couplings onto the CMFB plates (rows 1 mm long with the wide loads) move the output CM half as far} 820 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=CCN model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+T {CCP: 200 fF, CM sense: the compact drawn core couples about 35 fF onto the CMFB plates (100 fF with the 1 mm rows, when Cc was doubled to 400 fF); with Cs across Cc in p2 each output carries Cc and Cs while it settles: 400 and 200 fF read 21.5 ns at ss_hot, 200 and 100 fF 18.2 ns} 820 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=CCN model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 870 0 1 {name=l79 lab=OUTN}
 C {devices/lab_pin.sym} 1400 930 0 1 {name=l80 lab=CMG}
-T {CCN: 400 fF, matched to CCP} 1520 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CSP model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+T {CCN: 200 fF, matched to CCP} 1520 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CSP model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 870 0 1 {name=l81 lab=CSPT}
 C {devices/lab_pin.sym} 2100 930 0 1 {name=l82 lab=CSPB}
-T {CSP: 200 fF: refreshes Cc by one third a period; doubled with Cc} 2220 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CSN model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+T {CSP: 100 fF: refreshes Cc by one third a period, as Cc} 2220 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=CSN model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 870 0 1 {name=l83 lab=CSNT}
 C {devices/lab_pin.sym} 2800 930 0 1 {name=l84 lab=CSNB}
-T {CSN: 200 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {CSN: 100 fF, matched to CSP} 2920 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 900 0 0 {name=MS1AN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 870 0 1 {name=l85 lab=OUTP}
 C {devices/lab_pin.sym} 3520 930 0 1 {name=l86 lab=CSPT}
-C {devices/lab_pin.sym} 3480 900 0 0 {name=l87 lab=P1A}
+C {devices/lab_pin.sym} 3480 900 0 0 {name=l87 lab=P2A}
 C {devices/lab_pin.sym} 3520 900 0 1 {name=l88 lab=VSS}
-T {MS1AN: p1: Cs across Cc. L 0.2 (was 0.15): a third more on-resistance, so Cs keeps less of the cells' kick at the end of p1 (wake at ff: 2.5 us and 25 to 29 mV at L 0.15, 0.60 us and 19.6 mV at most at L 0.2); L 0.3 took it to 15.5 mV but slowed Cs's differential draw in p1 (settling_p1 0.115 % at ss_hot against 0.1); W 1, the narrowest the OTA row's wiring takes} 3620 880 0 0 0.2 0.2 {}
+T {MS1AN: p2 (phases exchanged): Cs across Cc while the cells transfer, refreshed to VCM - VBP in p1. With Cs across Cc in p1 the OTA's P1A opened these switches inside the cells' own p1 kick (-22 mV, then +20 to +34 mV within 3 ns), so Cs left with the kicked level and the CM settled 25 to 29 mV off at ff; at L 0.2 19.6 mV, L 0.3 missed settling_p1. L 0.15, W 1: the narrowest the OTA row's wiring takes} 3620 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MS1AP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l89 lab=CSPT}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l90 lab=OUTP}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=P1B}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=P2B}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l92 lab=VDDA}
 T {MS1AP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MS1BN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=MS1BN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1170 0 1 {name=l93 lab=CSPB}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l94 lab=CMG}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l95 lab=P1A}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l95 lab=P2A}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l96 lab=VSS}
-T {MS1BN: p1} 820 1180 0 0 0.2 0.2 {}
+T {MS1BN: p2} 820 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MS1BP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l97 lab=CMG}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l98 lab=CSPB}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l99 lab=P1B}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l99 lab=P2B}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l100 lab=VDDA}
 T {MS1BP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MS1CN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=MS1CN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l101 lab=OUTN}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l102 lab=CSNT}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l103 lab=P1A}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l103 lab=P2A}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l104 lab=VSS}
-T {MS1CN: p1} 2220 1180 0 0 0.2 0.2 {}
+T {MS1CN: p2} 2220 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MS1CP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l105 lab=CSNT}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l106 lab=OUTN}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l107 lab=P1B}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l107 lab=P2B}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l108 lab=VDDA}
 T {MS1CP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 2920 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=MS1DN L=0.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=MS1DN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 1170 0 1 {name=l109 lab=CSNB}
 C {devices/lab_pin.sym} 3520 1230 0 1 {name=l110 lab=CMG}
-C {devices/lab_pin.sym} 3480 1200 0 0 {name=l111 lab=P1A}
+C {devices/lab_pin.sym} 3480 1200 0 0 {name=l111 lab=P2A}
 C {devices/lab_pin.sym} 3520 1200 0 1 {name=l112 lab=VSS}
-T {MS1DN: p1} 3620 1180 0 0 0.2 0.2 {}
+T {MS1DN: p2} 3620 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MS1DP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l113 lab=CMG}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l114 lab=CSNB}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=P1B}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=P2B}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l116 lab=VDDA}
 T {MS1DP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1500 0 0 {name=MS2AN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1470 0 1 {name=l117 lab=VCM}
 C {devices/lab_pin.sym} 720 1530 0 1 {name=l118 lab=CSPT}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=l119 lab=P2A}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l119 lab=P1A}
 C {devices/lab_pin.sym} 720 1500 0 1 {name=l120 lab=VSS}
-T {MS2AN: p2: Cs to VCM - VBP} 820 1480 0 0 0.2 0.2 {}
+T {MS2AN: p1 (phases exchanged): Cs to VCM - VBP} 820 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1500 0 0 {name=MS2AP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1470 0 1 {name=l121 lab=CSPT}
 C {devices/lab_pin.sym} 1420 1530 0 1 {name=l122 lab=VCM}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l123 lab=P2B}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l123 lab=P1B}
 C {devices/lab_pin.sym} 1420 1500 0 1 {name=l124 lab=VDDA}
 T {MS2AP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1500 0 0 {name=MS2BN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1470 0 1 {name=l125 lab=VBP}
 C {devices/lab_pin.sym} 2120 1530 0 1 {name=l126 lab=CSPB}
-C {devices/lab_pin.sym} 2080 1500 0 0 {name=l127 lab=P2A}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l127 lab=P1A}
 C {devices/lab_pin.sym} 2120 1500 0 1 {name=l128 lab=VSS}
-T {MS2BN: p2} 2220 1480 0 0 0.2 0.2 {}
+T {MS2BN: p1} 2220 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1500 0 0 {name=MS2BP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1470 0 1 {name=l129 lab=CSPB}
 C {devices/lab_pin.sym} 2820 1530 0 1 {name=l130 lab=VBP}
-C {devices/lab_pin.sym} 2780 1500 0 0 {name=l131 lab=P2B}
+C {devices/lab_pin.sym} 2780 1500 0 0 {name=l131 lab=P1B}
 C {devices/lab_pin.sym} 2820 1500 0 1 {name=l132 lab=VDDA}
 T {MS2BP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 2920 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1500 0 0 {name=MS2CN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3520 1470 0 1 {name=l133 lab=VCM}
 C {devices/lab_pin.sym} 3520 1530 0 1 {name=l134 lab=CSNT}
-C {devices/lab_pin.sym} 3480 1500 0 0 {name=l135 lab=P2A}
+C {devices/lab_pin.sym} 3480 1500 0 0 {name=l135 lab=P1A}
 C {devices/lab_pin.sym} 3520 1500 0 1 {name=l136 lab=VSS}
-T {MS2CN: p2} 3620 1480 0 0 0.2 0.2 {}
+T {MS2CN: p1} 3620 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MS2CP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l137 lab=CSNT}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l138 lab=VCM}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l139 lab=P2B}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l139 lab=P1B}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l140 lab=VDDA}
 T {MS2CP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 120 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1800 0 0 {name=MS2DN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1770 0 1 {name=l141 lab=VBP}
 C {devices/lab_pin.sym} 720 1830 0 1 {name=l142 lab=CSNB}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l143 lab=P2A}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l143 lab=P1A}
 C {devices/lab_pin.sym} 720 1800 0 1 {name=l144 lab=VSS}
-T {MS2DN: p2} 820 1780 0 0 0.2 0.2 {}
+T {MS2DN: p1} 820 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1800 0 0 {name=MS2DP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1770 0 1 {name=l145 lab=CSNB}
 C {devices/lab_pin.sym} 1420 1830 0 1 {name=l146 lab=VBP}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l147 lab=P2B}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l147 lab=P1B}
 C {devices/lab_pin.sym} 1420 1800 0 1 {name=l148 lab=VDDA}
 T {MS2DP: PMOS half: conducts at gate-bias levels near VDDA-0.6} 1520 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1800 0 0 {name=MSRAN L=0.15 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

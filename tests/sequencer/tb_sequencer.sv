@@ -1,8 +1,8 @@
 // kagres wake-up sequencer: self-checking bench against a reference model, and reset test (+seed=N, +periods=N)
 `timescale 1ns / 1ps
 module tb_sequencer;
-    localparam int    N_RES   = 7;
-    localparam int    N_RUN   = 2;
+    localparam int    N_RES   = 9;
+    localparam int    N_RUN   = 4;
     localparam int    E_RES   = N_RES + 3;          // edge after release at which RES falls
     localparam int    E_VALID = N_RES + N_RUN + 3;  // edge after release at which VALID rises
     localparam int    E_MAX   = E_VALID + 4;        // count values of interest: 0 .. E_MAX
@@ -18,7 +18,7 @@ module tb_sequencer;
 
     // ---- reference model, from the sequencer's specification, not its code: PD high sets e = 0 and the
     // outputs at once; each rising P1 edge with PD low adds one; RES while e < N_RES + 3 (two edges of
-    // synchroniser, one of output register), VALID from e = N_RES + N_RUN + 3 (0.60 us at 20 MHz).
+    // synchroniser, one of output register), VALID from e = N_RES + N_RUN + 3 (0.80 us at 20 MHz).
     // PD moves at least GUARD from a rising edge: nearer, it is the synchroniser's one edge either way ----
     int e;                 // rising edges since PD's release
     bit reset_seen;        // PD has been high at least once

@@ -1000,3 +1000,29 @@ release's periods: N_RES 7, VALID N_RES + N_RUN + 3 = 12 periods after the relea
 with the reference model at N_RES 7: 129,760 checks, 0 failures, 0 unknown outputs. With N_RES 7 the
 release's own kick is the last sample over 20 mV at ss (0.55 us, one period before VALID), so the 25 %
 margin on that figure would ask for N_RES 9 (VALID 0.70 us); not run.
+
+### the CMFB senses in p2 on the redrawn core (phases exchanged; Cc 200 fF, Cs 100 fF) (closed at 20 mV; 10 mV open)
+Cause: on the redrawn core (compact OTA blocks) with the p1 switches at L 0.2 and N_RES 7, the wake at ff
+read 35.0 mV (wake_us 2.5, the interval's length; `signoff sim signoff/kagres.toml wake --corner ff -j 1
+--out build/signoff/lead-wake-ff`, the three parts joined at commit 1104610): the sizes' trade between ff
+and ss did not survive the new couplings. Tried: the phases exchanged (Cs across Cc in p2, refreshed to
+VCM - VBP in p1; all sixteen switches back to L 0.15) with Cc 400 fF and Cs 200 fF: wake at ff 0.604 us,
+10.5 mV; ss 17.3 mV; but settling at ss_hot 21.50 ns (20) and settling_p1 0.104 %, since each output now
+carries Cs as well as Cc while it settles in p2 (worktree swap, folders build/signoff/swap-*). Cs 100 fF:
+settling 19.02 ns, settling_p1 0.042 %, wake at ff 14.3 mV. Fix: Cc 200 and Cs 100 fF (the compact core
+couples some 35 fF onto the CMFB plates, against 100 fF when Cc was doubled): settle at ss_hot 18.21 ns,
+settling_p1 0.0337 %, settle_step 0.32 %; ota_loop at ss_hot gain 63.62 dB, phase margin 70.60 deg,
+common-mode margin 70.23 deg; wake (N_RES 7) tt 0.6049 us 10.2 mV, ss 0.6056 us 18.2 mV, ss_hot 0.6057 us
+12.3 mV, ff 0.6044 us 15.2 mV, each the worst from VALID to the end of the window (worktree swap2, folders
+build/signoff/swap2-*). At ss the 18.2 mV is the release's own kick (A2 -28 mV one period after RES falls,
+decaying by about a third a period: -18, -12, -7.4, -4.5 mV); at ff A1 stays near -10 mV through the window.
+The 10 mV aim of design review Y7 is not reached at ss and ff.
+
+### sequencer: N_RES 9, N_RUN 4 (RES 0.60 us, VALID 0.80 us after PD)
+With N_RES 7 and N_RUN 2 the sample before VALID fell in the release's kick (ss 18.2 mV, note above), and
+N_RES alone moves the kick with VALID. The count now follows both halves of the rule (architecture
+section 5): RES falls after the bias start-up (0.46 us at ss) plus 25 %, N_RES 9; VALID after the worst
+corner's common mode is within 20 mV (0.60 us at ss) plus 25 %, N_RUN 4, so VALID comes four periods
+after the release (ss: about 7 mV left of the kick). The Icarus bench with the reference model: 131,424
+checks, 0 failures, 0 unknown outputs. The modulator bench reads N_RES and N_RUN from the RTL (it had
+20 and 2 written in). Wake figures with this count: the CI run of this commit.
