@@ -290,6 +290,19 @@ proc place {def x y} {
     move n ${dy}um
     return [box values]
 }
+# the size of a placed definition: half width, half height
+proc defsize {def} {
+    global GEO
+    if {![info exists GEO($def,hw)]} {
+        box 0 0 0 0
+        getcell $def
+        set b [box values]
+        delete
+        set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+        set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    }
+    return [list $GEO($def,hw) $GEO($def,hh)]
+}
 # the cell definition that the kit's generator writes for one set of parameters
 proc gendef {dev args} {
     set before [cellname list children resonator1]
@@ -344,13 +357,7 @@ proc gendev {dev w l nf args} {
         elseif {$y1 > 0} { lappend gt $r } else { lappend gb $r }
     }
     set GEO($def) [list [lsort -real -index 0 $sd] $gt $gb $ring]
-    # half width of its bounding box
-    box 0 0 0 0
-    getcell $def
-    set b [box values]
-    delete
-    set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-    set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    defsize $def
     return $def
 }
 # a generated device for one set of sizes (per finger w), made once: a MOS with its guard ring (a
@@ -742,19 +749,6 @@ proc otaname {side n} {
 proc addnet {listvar n} {
     upvar $listvar l
     if {[lsearch -exact $l $n] < 0} { lappend l $n }
-}
-# the size of a placed definition: half width, half height
-proc defsize {def} {
-    global GEO
-    if {![info exists GEO($def,hw)]} {
-        box 0 0 0 0
-        getcell $def
-        set b [box values]
-        delete
-        set GEO($def,hw) [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
-        set GEO($def,hh) [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
-    }
-    return [list $GEO($def,hw) $GEO($def,hh)]
 }
 # a net in both channels of row r: a met2 line between them in the gap after the first piece that
 # reaches it; returns the next free x
