@@ -26,60 +26,35 @@ listed, with its reason, in signoff/pending.
 
 ## Results
 
-Figures from the CI run of commit a0b88c4 (`bash .ci/run` on a clean clone with an empty HOME: `signoff run`
-on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff, then the model's pytest).
-resonator1 is its drawn layout, extracted (Magic, parasitics c, parallel fingers as one instance); the other
-blocks are schematics with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: SIGNOFF
-OPEN for the macro (every failing item is listed in signoff/pending), SIGNOFF PASS for the drawn core,
-pytest 502 passed, exit 0. The CI run of commit da091b3 (two benches share one helper function since;
-the circuits are the same) gave the same figures and verdicts, exit 0. The datasheet (docs/datasheet.md) lists every row with min/typ/max and its
-source; signoff/pending holds each miss with its reason and attempts.
+Figures from the CI run of commit 7caf6a7 (`bash .ci/run` on a clean clone with an empty HOME, under
+/usr/bin/time: `signoff run` on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff,
+then the model's pytest). resonator1 is its drawn layout (each OTA copy a compact block beside its switch
+row), extracted (Magic, parasitics c, parallel fingers as one instance); the other blocks are schematics
+with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: resonator1 SIGNOFF PASS; kagres
+SIGNOFF FAIL, with the spec check OPEN (only model_agreement fails, listed) and the circuit fault not
+caught and not yet listed then (its faulted copy's sndr run at ss sample 1 found no operating point); it is
+listed in signoff/pending since the commit after, which was not run through CI again, so its OPEN verdict
+is expected, not seen. pytest 467 passed. Every row with min/typ/max and its source is in the datasheet
+(docs/datasheet.md, generated from this run).
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
 |---|---|---|---|---|---|---|
-| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 56.11 (one run timed out) | 56.04 | 37.20 | 54.38 | missed |
-| model_agreement: y1, transistors minus model replay | <= 5 % FS | 3.24 | 7.95 | 8.78 | 4.78 | missed at ss, ss_hot |
-| modulator_tone: tone error, whole macro, -6 dBFS on bin 65 of 256 | <= 1 dB | 0.11 | 0.00 | 0.09 | 0.11 | met |
-| active_power (VDDA + VDDD) | <= 8 mW at tt | 5.65 | | | | met |
-| powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.015 | met |
-| wake: PD release to VALID, CM within 20 mV | <= 2 us | 1.25 | 1.26 | 1.26 | not settled (2.5) | missed at ff |
-| settling: 0.1 % of 0.5 V, from p2 start, extracted core (both configurations) | <= 20 ns | 15.45 | 16.31 | 19.86 | 15.29 | met |
-| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 66.1 | 67.7 | 60.9 | 64.2 | met |
-| ota_phase_margin (lowest cell and phase) | >= 60 deg | 64.6 | 64.2 | 64.7 | 64.5 | met |
-| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 60.7 | 60.1 | 60.3 | 60.0 | met |
-| sequencer_bench, sequencer_reset (Icarus, 136,386 checks) | 0 | 0, 0 | | | | met |
-| flow_violations; slack slow, fast (5 % derate) | 0; >= 0 ns | 0; 0.78, 0.10 | | | | met |
+| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 62.47 | 63.24 | 62.90 | 62.17 | met |
+| model_agreement: y1, transistors minus model replay | <= 5 % FS | 6.617 | 2.722 | 4.320 | 5.700 | missed at tt, ff |
+| modulator_tone: tone error, whole macro, -6 dBFS, 256 periods | <= 1 dB | 0.27 | 0.12 | 0.19 | 0.30 | met |
+| active_power (VDDA + VDDD) | <= 8 mW at tt | 7.02 | | | | met |
+| powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.016 | met |
+| wake: PD release to VALID, CM within 20 mV | <= 2 us | 0.805 | 0.806 | 0.806 | 0.804 | met (stretch 1 us met) |
+| settling: 0.1 % of 0.5 V, extracted core | <= 20 ns | 14.13 | 14.94 | 18.21 | 14.92 | met |
+| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 65.09 | 67.67 | 63.62 | 61.95 | met |
+| ota_phase_margin (lowest) | >= 60 deg | 70.43 | 70.48 | 70.60 | 70.53 | met |
+| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 54.18 | 57.85 | 55.00 | 49.10 | met |
 
-The sndr row: the model clips each delay cell at its OTA's 6 dB swing (architecture section 7, finding R9),
-0.56 to 0.65 V at tt, ss and ff and 0.36 to 0.50 V at ss_hot, under the cells' peaks of about 0.64 V; the
-best runs read 62.1 dB (tt), 61.4 (ss), 60.1 (ff). Bias levels that widen the swing (tt 62.1, ss 62.6, ff
-61.6 dB at sample 0; ss_hot still 36 dB) came after this CI run and are on branch swing, not merged
-(docs/failures.md, OTA output swing for the sndr row). The ideal loop gives 64.48 dB (pytest). The
-circuit fault of the model (cell A's C3 one unit short) takes tt sample 0 from 59.85 to 46.25 dB, but the
-faults check counts no catch while the clean row fails (listed).
-
-Project rows: cm_phase_margin 78.4 to 86.4 deg (at least 45), settling_p1 0.026 to 0.043 % at tt, ss, ff
-and 0.106 % at ss_hot (0.1 %: missed there, on the extracted core), settle_step 0.17 to 0.26 % (1 %),
-res_release 2.9 to 3.6 ns (at least 0), bias_startup 0.36 to 0.43 us (0.5 us), powerup_valid 0,
-switch_ron 575 ohm at ss (600), topswitch_ron 162 ohm at ss and 248 at ss_hot (300), comparator, clock and
-DAC rows met at every corner. Missed: wake_cm 24.3 mV at ss and 23.7 at ff (20; tt 16.4, ss_hot 15.4),
-ota_swing_gain 43.2 dB at ss_hot and 53.7 dB at ff (54). Stretch rows: wake_stretch (1 us) is missed, 1.25
-us at best (the sequencer's count is kept at 20 periods of reset); sndr_stretch (66 dB) is missed, above
-the ideal loop's 64.5 dB (finding R12). Beyond the rows: DOUT changes 2.9 to 4.9 ns after CLK rises, VDDD
-draws 10.6 uA in power-down at ff (datasheet).
-
-Mismatch sigmas of the model's block figures: docs/mismatch.md (`make mismatch`). Crossing corners:
-docs/crossings.md (`make crossings`).
-
-## Latest CI run (commit 4840ad1)
-
-`bash .ci/run` on a clean clone with an empty HOME, under /usr/bin/time: 38 minutes wall on 8 cores,
-13,683 s user and 127 s system (230 CPU-minutes), against the 30 minutes and 180 CPU-minutes aimed at:
-missed (kagres design failures, CI time). Verdicts: resonator1 SIGNOFF PASS; kagres SIGNOFF FAIL, since
-the sndr row (two of sixteen runs, ss samples 1 and 4, without an operating point) and the circuit fault
-were not yet listed; they are listed in signoff/pending since commit 53bc6e9, which was not run through
-CI again. pytest 467 passed. The figures of that run are in the datasheet (docs/datasheet.md); the
-tables below are from earlier runs, as each names.
+Project rows (same run): settling_p1 at most 0.034 % (0.1), wake_cm 8.4, 8.0, 7.1, 14.6 mV (20),
+cm_phase_margin at least 70.1 deg (45), ota_swing_gain at least 57.74 dB (54), res_release (each cell's
+RESD after P2 falling and before P1E falling, the least) 8.94, 2.25, 1.96, 8.05 ns (at least 0). The
+sequencer releases RES 0.60 us and raises VALID 0.80 us after PD (N_RES 9, N_RUN 4: the bias start-up and
+the worst corner's common mode, each plus 25 %).
 
 ## Set-up and use
 
@@ -113,18 +88,12 @@ one corner. The layout needs Magic, Netgen and KLayout on PATH; the flow needs O
 stock flow in $FLOW_HOME.
 
 CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `make test`, which runs
-signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit a0b88c4
-took 59 minutes on 8 cores, against the 30 aimed at: the macro's specification benches 38.5 minutes (the
-sndr bench's 16 runs took 5 to 8 minutes each under that load), its faults 20 minutes (the circuit fault
-reruns the sndr row), the drawn core's 25 minutes beside them (docs/failures.md, CI); the CI run of
-commit da091b3 took 52; a clean clone of commit 846cde5 under extra load took 78 minutes and 367
-CPU-minutes (user plus system time of `bash .ci/run` under /usr/bin/time). The aim is 30 minutes on 8 cores
-and 180 CPU-minutes in all. Since then the settle bench powers up from an all-zero operating point (at
-ss its DC operating point had fallen to ngspice's transient one, which had not finished in 30 minutes:
-377 CPU-seconds now), ota_swing solves only the copies it reads (246 to 80 CPU-seconds at tt) and ota_loop
-re-reads no circuit (199 to 171); the CPU-seconds of one run of each bench at one corner, and the whole
-run's estimate from them, are in kagres design failures (CI time). That is an estimate, not a CI run: no CI run
-has been timed since these changes. The modulator and wake decks run with trap
+signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit 7caf6a7
+(clean clone, empty HOME, /usr/bin/time): 41.7 minutes wall on 8 cores, 14,780 s user and 161 s system
+(249 CPU-minutes), against the 30 minutes and 180 CPU-minutes aimed at: missed (kagres design failures, CI
+time). The run before it (commit 4840ad1) took 38 minutes and 230 CPU-minutes. The largest costs are the
+four modulator runs, the sndr row's 16 runs with the circuit fault's rerun of them, and the extracted
+settle runs, which both configurations hold. The modulator and wake decks run with trap
 integration and xtrtol=7, adopted after whole-run comparisons (docs/failures.md, simulation settings).
 Longer records are `make typ CYCLES=1024` and `make corners`.
 

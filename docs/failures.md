@@ -1026,3 +1026,17 @@ corner's common mode is within 20 mV (0.60 us at ss) plus 25 %, N_RUN 4, so VALI
 after the release (ss: about 7 mV left of the kick). The Icarus bench with the reference model: 131,424
 checks, 0 failures, 0 unknown outputs. The modulator bench reads N_RES and N_RUN from the RTL (it had
 20 and 2 written in). Wake figures with this count: the CI run of this commit.
+
+### sndr bench: the circuit fault's copy at ss, sample 1, found no operating point in resonator 2's op (open)
+In the CI run of commit 7caf6a7 the clean sndr row gave all sixteen figures (62.17 to 63.97 dB), each
+settle deck started from its own `op`. In the copy with the planted fault (cell A's C3 one unit short),
+ss sample 1's `op` of resonator 2's settle deck (sndr_settle_r2_op) failed gmin and source stepping and
+fell back to a transient operating point, which the bench refuses; the faulted row then gave an error, not
+a fail, and the faults check counted no catch. Not fixed in this round (pending, with the fault's row).
+
+### CI time, third pass (design review Y6; open)
+CI run of commit 7caf6a7, clean clone, empty HOME: 41.7 minutes wall, 14,780 s user and 161 s system
+(249 CPU-minutes) against 30 minutes and 180 CPU-minutes; the run of 4840ad1 took 38 minutes and 230. The
+sequencer's shorter count (VALID at 0.80 us, was 1.25 us) and the modulator bench's counts read from the
+RTL (it had simulated 20 periods of reset) shorten the wake and modulator windows; the sndr row's sixteen
+runs now each run two `op` decks more, and the redrawn core carries a few more extracted nodes.
