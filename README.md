@@ -3,10 +3,10 @@
 kagres is a hard macro for SKY130: a fourth-order switched-capacitor bandpass delta-sigma modulator for the
 IF strip of a digital radio receiver. It samples at 20 MHz and digitises a 5 MHz IF into a one-bit stream
 for the receiver's DSP, aiming at 60 dB SNDR in the 200 kHz band around 5 MHz (OSR 50). It powers down to
-under 1 uA and wakes in under 2 us. The loop is the second-order lowpass prototype (Boser and Wooley, both
-coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two unity-gain SC delay cells in negative
-feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass sigma-delta modulator designed on a
-digital CMOS process".
+under 1 uA on its analog supply (VDDA) and wakes in under 2 us. The loop is the second-order lowpass
+prototype (Boser and Wooley, both coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two
+unity-gain SC delay cells in negative feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass
+sigma-delta modulator designed on a digital CMOS process".
 
 This cut completes the specification's parts: every block is transistors on the kit with the first resonator
 drawn (layout/resonator1.tcl: DRC clean, LVS matched, simulated extracted in every bench that holds it);
