@@ -13,7 +13,7 @@ SAMPLES    ?= 10
 VENV       := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist rtl typ corners mismatch crossings crossings-modulator core extracted pex sndr sndr-sweep wake model-test test clean
+.PHONY: all venv netlist rtl typ corners mismatch crossings crossings-modulator crossings-ota core extracted pex sndr sndr-sweep wake model-test test clean
 all: venv netlist rtl extracted
 
 # The Python packages the project imports (numpy for the modulator bench; scipy, matplotlib, pytest
@@ -75,6 +75,12 @@ crossings: venv netlist rtl extracted
 	$(XMODULATOR)
 crossings-modulator: venv netlist rtl extracted
 	$(XMODULATOR)
+# The OTA's gain and swing at the crossings of passives against transistors, where the bias block's
+# resistor-set margins are least and most (row ota_gain_rc_cross in signoff/crossings/kagres.toml);
+# about 7 CPU-minutes a corner for ota_loop, more for ota_swing's search.
+crossings-ota: venv netlist
+	signoff sim signoff/crossings/kagres.toml ota_loop ota_swing --corner ss_hot_rc_low,ff_rc_high -j 4 \
+	    --out build/signoff/crossings.ota
 
 # The drawn first resonator: layout/resonator1.tcl in batch Magic with the kit's generators, into
 # build/layout/ (.mag and .gds); its LVS schematic is the SPICE levels without the estimated wire

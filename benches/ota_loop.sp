@@ -3,8 +3,11 @@
 * 1e12 ohm from every node to ground (a card, so that each reset keeps it): at ss (-40 C) the nine
 * networks' operating point at vod -0.5 V found no solution without it (gmin and source stepping, then the
 * transient op, failed), as the CMFB plates reach DC only through switches that hardly conduct when off;
-* against the outputs' tens of megohms at 100 Hz the shunts move no figure beyond rounding
-.option rshunt=1e12
+* against the outputs' tens of megohms at 100 Hz the shunts move no figure beyond rounding. itl1 1000
+* (Newton iterations of the operating point before gmin stepping, 100 by default): at ss, 1.89 V, -40 C,
+* vod +0.5 V the nine networks otherwise fell through gmin and source stepping to a failed transient op,
+* and with it they give the figures of vod -0.5 V (68.70 dB), as the circuit is symmetric
+.option rshunt=1e12 itl1=1000
 * the hold-phase copies (p1) and the A1 gm copy beside the network's transfer-phase copies, each on its
 * own bias instance and at the same vod
 VODGM vodgm 0 {vod}

@@ -1,5 +1,9 @@
 ota_swing: OTA gain against output offset, in each cell's network (architecture section 5, finding R9)
 .include $ROOT/benches/ota_network.spice
+* 1e12 ohm from every node to ground, as in ota_loop: the CMFB plates reach DC only through off switches,
+* and without it some operating points of the search fell to a failed transient op (ff, 1.89 V, -40 C at
+* the crossings; tt with a lower PCAS). The gains read the same to 0.002 dB with and without it (tt, ss_hot)
+.option rshunt=1e12
 * the network's four transfer-phase copies only (the hold-phase and gm copies are ota_loop's): each point
 * solves four copies, not nine. One copy's servo moved at a time: with all nine at +-0.75 V the operating
 * point did not converge at ss, and with the four moved together not at ss_hot, vod -0.75 V (kagres design

@@ -268,18 +268,18 @@ C {devices/lab_pin.sym} 4300 770 0 1 {name=l256 lab=TB}
 C {devices/lab_pin.sym} 4300 830 0 1 {name=l257 lab=VSS}
 C {devices/lab_pin.sym} 4280 800 0 0 {name=l258 lab=VSS}
 T {RT / 4} 4370 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 0 0 {name=MPB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 0 0 {name=MPB L=1 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5020 170 0 1 {name=l259 lab=VDDS}
 C {devices/lab_pin.sym} 4980 200 0 0 {name=l260 lab=PG}
 C {devices/lab_pin.sym} 5020 230 0 1 {name=l261 lab=NB}
 C {devices/lab_pin.sym} 5020 200 0 1 {name=l262 lab=VDDA}
-T {half unit, 2/1 plvt, no cascode: about 6 uA into the diode MNB} 5070 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 400 0 0 {name=MNB L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two half units (m=2), 2/1 plvt, no cascode: about 12 uA into the diode MNB, so that NB, under the 18 MNS gates, rises in about 0.1 us at wake (6 uA took 0.2 us of the bias start-up at ss)} 5070 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 400 0 0 {name=MNB L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 370 0 1 {name=l263 lab=NB}
 C {devices/lab_pin.sym} 4980 400 0 0 {name=l264 lab=NB}
 C {devices/lab_pin.sym} 5020 430 0 1 {name=l265 lab=VSS}
 C {devices/lab_pin.sym} 5020 400 0 1 {name=l266 lab=VSS}
-T {nfet 20/1, diode at 0.3 uA/um (weak inversion, Vdsat about 0.1 V)} 5070 380 0 0 0.2 0.2 {}
+T {nfet 40/1, diode at 0.3 uA/um (weak inversion, Vdsat about 0.1 V)} 5070 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 600 0 0 {name=MCNB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 570 0 1 {name=l267 lab=NB}
 C {devices/lab_pin.sym} 4980 600 0 0 {name=l268 lab=PDA}
@@ -292,17 +292,17 @@ C {devices/lab_pin.sym} 5580 200 0 0 {name=l272 lab=PR}
 C {devices/lab_pin.sym} 5620 230 0 1 {name=l273 lab=PR}
 C {devices/lab_pin.sym} 5620 200 0 1 {name=l274 lab=VDDA}
 T {pfet_01v8 172/0.5 at about 108 uA (0.63 uA/um), replica of the OTA load (800/0.5 at 0.5 mA at k = 1), source on VDDA as there: PR = VDDA - Vsg} 5670 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=1.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5600 400 0 0 {name=RP L=1.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 370 0 1 {name=l275 lab=PR}
 C {devices/lab_pin.sym} 5600 430 0 1 {name=l276 lab=PCAS}
 C {devices/lab_pin.sym} 5580 400 0 0 {name=l277 lab=VSS}
-T {L = 1.1 (about 2.4 k with its contacts): PCAS = PR - 108 uA * RP, the load's Vsd of about 0.26 V (VDDA - PCAS 1.2 V at ss_hot, 1.4 V at ss: the window of the gain at +-0.75 V follows the load's Vsg); 108 uA so that RP and the 11 pF of PMOS cascode gates settle with tau about 35 ns} 5670 380 0 0 0.2 0.2 {}
+T {L = 1.7 (about 3.1 k with its contacts): PCAS = PR - 108 uA * RP, the load's Vsd of about 0.33 V; RP moves +-14 % over the passive corners, so L sits between the load's triode edge with low passives (ss, 1.71 V, 85 C: gain at vod +-0.5 V 61.2 dB at this L) and the PMOS cascode's at +0.375 V output with high passives (ss_hot: the gain at +-0.75 V falls to 54 dB near L = 1.9); 108 uA so that RP and the 11 pF of PMOS cascode gates settle with tau about 40 ns} 5670 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=MNS L=1 W=20 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l280 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l281 lab=VSS}
-T {MNB x 18 (m=18): 108 uA sink, in saturation down to about 0.1 V (PCAS at ss, -40 C, 1.71 V); it pulls PCAS (11 pF of cascode gates) down from VDDA at wake: 72 uA took 0.46 us at tt} 5670 580 0 0 0.2 0.2 {}
+T {nfet 20/1 x 18 (m=18), 9 times MNB: 108 uA sink, in saturation down to about 0.1 V (PCAS 0.26 V at ss, -40 C, 1.71 V); it pulls PCAS (11 pF of cascode gates) down from VDDA at wake: 72 uA took 0.46 us at tt} 5670 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6100 200 0 0 {name=MPU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 170 0 1 {name=l282 lab=VDDA}
 C {devices/lab_pin.sym} 6080 200 0 0 {name=l283 lab=PDB}
