@@ -4,10 +4,11 @@
 * networks' operating point at vod -0.5 V found no solution without it (gmin and source stepping, then the
 * transient op, failed), as the CMFB plates reach DC only through switches that hardly conduct when off;
 * against the outputs' tens of megohms at 100 Hz the shunts move no figure beyond rounding. itl1 1000
-* (Newton iterations of the operating point before gmin stepping, 100 by default): at ss, 1.89 V, -40 C,
-* vod +0.5 V the nine networks otherwise fell through gmin and source stepping to a failed transient op,
-* and with it they give the figures of vod -0.5 V (68.70 dB), as the circuit is symmetric
-.option rshunt=1e12 itl1=1000
+* (Newton iterations of the operating point before gmin stepping, 100 by default) and gminsteps 20 (the
+* gmin ladder in 20 steps): at ss, 1.89 V, -40 C, vod +0.5 V the nine networks otherwise fell through gmin
+* and source stepping to a failed transient op; with both they give the vod -0.5 V figure (68.69 dB), as
+* the circuit is symmetric
+.option rshunt=1e12 itl1=1000 gminsteps=20
 * the hold-phase copies (p1) and the A1 gm copy beside the network's transfer-phase copies, each on its
 * own bias instance and at the same vod
 VODGM vodgm 0 {vod}
