@@ -79,7 +79,9 @@ for SNDR against level, -80 dBFS to overload), `make wake` (the sequencer's Icar
 reference model and reset test, then its stock OpenROAD flow at slow and fast corners, both through
 signoff; about 1.5 minutes), `make model-test` (the model's pytest), `make corners` (the modulator at tt,
 ss, ss_hot and ff), `make mismatch` (block benches over fixed-seed mismatch samples; docs/mismatch.md),
-`make crossings` (each block's shortest bench at the crossing corners; docs/crossings.md), `make core`
+`make crossings` (each block's shortest bench at the crossing corners; docs/crossings.md), `make
+crossings-ota` (ota_loop and ota_swing at the crossings of passives against transistors, with the row
+ota_gain_rc_cross), `make core`
 (the first resonator drawn by layout/resonator1.tcl in batch Magic), `make extracted` (signoff's
 extraction of it, with parallel fingers written as one instance by layout/merge_fingers.py: the netlist
 every bench simulates for resonator1) and `make pex` (its DRC, LVS, extraction and extracted settling

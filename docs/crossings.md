@@ -32,33 +32,37 @@ the miss was listed in signoff/pending. Mended later: topsw 7 um a unit with 70 
 
 ## OTA, bias block and delay cells
 
-Run: `signoff sim signoff/crossings/kagres.toml bias ota_loop settle --corner
-ss_cold_hv,ff_hot_lv,ff_cold,ff_rc_high,ss_hot_rc_low -j 2` at commit 371d46a (the third cut: the
-schematic with estimated wire loads, as CI runs it). ota_loop's gain and margins are the lowest over the
-four copies in their cells' networks; at vod = +-0.5 V the lower of the two sides.
+Runs (`signoff sim signoff/crossings/kagres.toml`, the schematic with estimated wire loads and resonator1
+extracted, as CI runs them): bias and settle at commit ffce306 (RP L 1.7, MPB x 2); ota_loop at commit
+05d06f8 (the same circuit; the bench with itl1 1000 and gminsteps 20), except the two cases marked *,
+whose operating point failed there and which come from the run of ffce306's bench (itl1 1000 alone);
+ota_swing at ss_hot_rc_low and ff_rc_high from `make crossings-ota` at ffce306. ota_loop's gain and margins
+are the lowest over the four copies in their cells' networks; at vod = +-0.5 V the lower of the two sides.
+Row ota_gain_rc_cross in signoff/crossings/kagres.toml holds ota_gain at the two crossings of passives
+against transistors (ff_rc_high, ss_hot_rc_low); `make crossings-ota` runs it with ota_swing (six ota_loop
+runs and two ota_swing searches). It is not in CI: CI already takes 249 CPU-minutes against the 180 aimed at (README).
 
 | figure (row, limit) | ss_cold_hv | ff_hot_lv | ff_cold | ff_rc_high | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| OTA gain at vod 0, dB (ota_gain, 60) | 70.6 | 65.4 | 69.6 | 68.6 | 63.5 |
-| OTA gain at vod +-0.5 V, dB (ota_gain, 60) | 68.8 | 61.5 | no operating point | **59.4** | 60.6 |
-| loop phase margin, deg (ota_phase_margin, 60) | 64.7 | 64.6 | 64.0 (vod 0) | 64.8 | 64.4 |
-| CM loop margin, deg (cm_pm_deg) | 74.2 | 86.0 | 83.9 (vod 0) | 75.5 | 85.5 |
-| bias start-up, us (bias_startup, 0.5) | 0.412 | 0.358 | 0.343 | **0.443** | 0.356 |
-| bias power, mW | 0.68 | 0.65 | 0.72 | 0.72 | 0.63 |
-| settling, ns (settling, 20; design target 18) | 12.67 | 13.25 | 9.70 | 16.20 | 14.50 |
-| p1 error, % (settling_p1, 0.1) | 0.0014 | 0.0062 | 0.0011 | 0.0175 | 0.0021 |
-| step error, % (settle_step, 1) | 0.29 | 0.69 | 0.29 | 0.70 | 0.55 |
+| OTA gain at vod 0, dB (ota_gain, 60) | 69.55 | 63.84* | 67.74 | 67.18 | 62.39 |
+| OTA gain at vod +-0.5 V, dB (ota_gain, 60) | 68.68* | 62.42 | 67.07 | 64.92 | 61.19 |
+| loop phase margin, deg (ota_phase_margin, 60) | 70.46 | 70.57 | 70.33 | 70.71 | 70.55 |
+| CM loop margin, deg (cm_phase_margin, 45) | 69.32 | 75.48 | 75.31 | 71.53 | 73.64 |
+| OTA gain at vod +-0.75 V, dB (ota_swing_gain, 54) | | | | 54.48 | 57.33 |
+| bias start-up, us (bias_startup, 0.5) | 0.394 | 0.328 | 0.332 | 0.368 | 0.336 |
+| bias power, mW | 0.82 | 0.79 | 0.87 | 0.86 | 0.76 |
+| settling, ns (settling, 20; design target 18) | 13.37 | 15.15 | 10.84 | 15.72 | 16.99 |
+| p1 error, % (settling_p1, 0.1) | 0.0107 | 0.0193 | 0.0115 | 0.0091 | 0.0285 |
+| step error, % (settle_step, 1) | 0.41 | 0.85 | 0.49 | 0.40 | 0.56 |
 
-Two cases miss, neither at a corner that CI runs:
-- ff_rc_high (fast devices, high passives, 85 C, 1.89 V): the OTA's gain at +-0.5 V output is 59.4 dB
-  against 60. At vod 0 it is 68.6 dB: the output stage's cascodes leave saturation on the low side, the
-  cause of the ota_swing_gain miss (signoff/pending), where the fix belongs.
-- ff_cold at vod = +-0.5 V: the ota_loop bench finds no operating point (gmin and source stepping and
-  the transient operating point fail; a singular matrix at the gm copy's CMFB plate xgm.xo.csnb), so
-  the gain there is not measured. At vod 0 the same corner converges (69.6 dB, 64.0 deg). Not mended
-  in this cut: the bench's DC servo needs a start that holds the CMFB plates at ff_cold.
-The settle bench's step error is worst at ff_rc_high (0.70 %, row 1 %); bias start-up is worst there
-too (0.443 us against 0.5).
+Every row holds at every crossing. The gain is least with low passives at 85 C (ss_hot_rc_low 61.19 dB,
+ff_hot_lv 62.42 dB): the bias block's level shifts are reference currents times res_high_po, 14 % low
+there, and RP's length sits between that case and the PMOS cascode's edge at +-0.75 V with high passives
+(ff_rc_high 54.48 dB here; ss_hot 55.36 dB, ota_swing at ffce306's circuit). ota_loop's operating point is
+not robust at two crossings: at ss_cold_hv, vod -0.5 V and at ff_hot_lv, vod 0 it failed with the current
+bench (at ff_hot_lv it fell to a transient operating point and printed a false 35.0 dB), while ffce306's
+bench converged there and failed at ss_cold_hv, vod +0.5 V instead; the four locked corners converge with
+both (kagres design failures, OTA gain at the crossing of slow transistors with low passives).
 
 ## Whole macro: the reset release (res_release)
 

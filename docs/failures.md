@@ -1040,3 +1040,46 @@ CI run of commit 7caf6a7, clean clone, empty HOME: 41.7 minutes wall, 14,780 s u
 sequencer's shorter count (VALID at 0.80 us, was 1.25 us) and the modulator bench's counts read from the
 RTL (it had simulated 20 periods of reset) shorten the wake and modulator windows; the sndr row's sixteen
 runs now each run two `op` decks more, and the redrawn core carries a few more extracted nodes.
+
+## OTA gain at the crossing of slow transistors with low passives (issue 19)
+### ota_gain 59.42 dB at ss, 1.71 V, 85 C with low passives (closed)
+The crossing runs of the OTA (kagres crossing runs) dated from an earlier OTA, and CI's corners tie the
+passives to the process, so the miss went unseen: `signoff sim signoff/crossings/kagres.toml ota_loop` at
+ss_hot_rc_low on commit 853b92f read 59.42 dB at vod +-0.5 V (A2; A1 and B1 about 59.9) and 60.57 dB at
+vod 0, against 63.62 dB at ss_hot. Cause: the bias block's level shifts are IREF-derived currents times
+res_high_po (NCAS = VICM + 50 uA RN, PCAS = PR - 108 uA RP, the tail level 8.4 uA RTR), and res_high_po
+moves -14.8 % and +13.8 % over the passive corners. With low passives A2's input pair, PMOS load and
+tail sat 46, 34 and 26 mV over Vdsat at vod 0 (MIP Vds 0.150 V, MLN Vsd 0.155 V, MT Vds 0.164 V; the
+cascodes 0.47 to 0.51 V over), and the input pair's and load's gm/gds fell to about 15.
+
+Trials on copies of the ota_loop and ota_swing runs with the bias resistors patched (ngspice with
+signoff's start-up file; without its `ngbehavior=hsa` the copies read 58.25 dB, not 59.42, and the first
+trials were discarded for that):
+- RN L 2.9 to 3.6 alone: 61.25 dB at ss_hot_rc_low, but the gain at +-0.75 V at ff, 1.89 V, 85 C with
+  high passives fell from 54.48 to 48.90 dB (the NMOS cascode's low side, where NCAS is highest). RN stays.
+- RP L 1.5, 1.7, 1.9 alone: 60.84, 61.23, 61.48 dB at ss_hot_rc_low; the gain at +-0.75 V at ss_hot (high
+  passives, the PMOS cascode's high side) 56.77, 55.36 and about 54 dB, against 57.74; ff_rc_high unmoved.
+- RN 3.6 with RP 1.5: 63.00 dB, but ff_rc_high at +-0.75 V 48.90 dB.
+
+Fix: RP L 1.7 (about 3.1 k), centred between the load's triode edge with low passives and the PMOS
+cascode's with high passives. With it the bias start-up read 0.507 us at ss (row 0.5): PCAS now settles
+into a band of 1 % of 0.26 V, and NB, under the 18 MNS gates, took 0.2 us to rise on MPB's 6 uA. MPB is
+now two half units (12 uA) into MNB 40/1 (the same density; MNS/MNB 9, the 108 uA sink unchanged).
+Runs of commit ffce306 (`signoff sim signoff/crossings/kagres.toml`): bias start-up at most 0.419 us (ss)
+over the nine corners, bias power 0.80 mW at tt; the OTA figures at the crossings are in kagres crossing
+runs, OTA section; at the locked corners, the CI run that the README names.
+
+The two benches met failed operating points on the way: ota_swing's search at tt with RP L 1.5 (and at
+ff_cold before the change) fell to a failed transient op, now held by rshunt 1e12 as in ota_loop (the
+gains read the same to 0.002 dB with and without it at tt and ss_hot); ota_loop at ss_cold_hv, vod +0.5 V
+failed likewise and converged with itl1 1000 (68.70 dB, the vod -0.5 V figure of the symmetric circuit).
+
+### ota_loop: the nine networks' operating point is not robust at two crossings (open)
+On ffce306's circuit, with itl1 1000 alone, ss_cold_hv at vod +0.5 V failed again (`Error: inf, 0.3 out
+of range`); trials on that run's copy: itl1 3000 and 300 failed, gminsteps 20, rshunt 1e11 or vntol 1e-5
+converged (68.689, 68.681, 68.687 dB). gminsteps 20 was adopted (commit 05d06f8): the four locked corners
+converge with it at every vod, as ss_hot_rc_low, ff_rc_high and ff_cold do, but ss_cold_hv at vod -0.5 V
+now fails, and ff_hot_lv at vod 0 falls to a transient operating point and prints a false 35.0 dB, which
+the bench does not refuse. Not fixed here: the bench needs a start that does not hang on the CMFB plates
+(each network solved from its own DC start, or the op refused when the servos miss vod); kagres crossing
+runs give those two figures from the earlier bench.
