@@ -77,8 +77,30 @@ def start_from_op(path):
 
 
 def run_deck(path):
-    """ngspice in batch on one thread; returns (log text, seconds). Fails on a non-zero exit, an error
-    line, or an operating point that fell back to a transient one."""
+    """ngspice in batch on one thread; returns (log text, seconds). A run that fails (a non-zero exit, an
+    error line, or an operating point that fell back to a transient one) is run once more as
+    <deck>_rshunt.cir, the same deck with 1e12 ohm from every node to ground, a second start for the
+    operating point (the CMFB plates reach DC only through off switches); its log is kept beside the
+    first. Fails when that run fails too."""
+    try:
+        return run_once(path)
+    except CharError as first:
+        with open(path) as f:
+            text = f.read()
+        if ".option rshunt" in text or "\n.control" not in text:
+            raise
+        retry = path[:-4] + "_rshunt.cir"
+        with open(retry, "w") as f:
+            f.write(text.replace("\n.control", "\n.option rshunt=1e12\n.control", 1))
+        try:
+            return run_once(retry)
+        except CharError as second:
+            raise CharError(f"{first}; with rshunt: {second}")
+
+
+def run_once(path):
+    """One batch run of ngspice on one thread; returns (log text, seconds); raises CharError on a
+    non-zero exit, an error line, or an operating point that fell back to a transient one."""
     t0 = time.time()
     log = path + ".log"
     with open(log, "w") as fo:
