@@ -1083,3 +1083,11 @@ now fails, and ff_hot_lv at vod 0 falls to a transient operating point and print
 the bench does not refuse. Not fixed here: the bench needs a start that does not hang on the CMFB plates
 (each network solved from its own DC start, or the op refused when the servos miss vod); kagres crossing
 runs give those two figures from the earlier bench.
+
+### sndr bench: B2's OTA deck at ss, sample 1 found no operating point after the bias change (closed in the bench, not yet in CI)
+CI run of commit 2a3db5b: B2's OTA deck (sndr_ota) at ss, sample 1 found its CMFB plates singular, fell
+to a failed transient op, and the sndr row gave an error there (15 of 16 runs gave figures). rshunt 1e12
+on every OTA deck of that run cured it, but made ss, sample 4's B2 fail instead. The bench now runs a
+deck whose run fails once more with rshunt 1e12 and accepts it only if it ends clean (commit 21edb77):
+sample 1 passes through the second run (gain 3336.84), sample 4 on the first. Not yet seen in a whole CI
+run.
