@@ -1089,5 +1089,6 @@ CI run of commit 2a3db5b: B2's OTA deck (sndr_ota) at ss, sample 1 found its CMF
 to a failed transient op, and the sndr row gave an error there (15 of 16 runs gave figures). rshunt 1e12
 on every OTA deck of that run cured it, but made ss, sample 4's B2 fail instead. The bench now runs a
 deck whose run fails once more with rshunt 1e12 and accepts it only if it ends clean (commit 21edb77):
-sample 1 passes through the second run (gain 3336.84), sample 4 on the first. Not yet seen in a whole CI
-run.
+sample 1 passes through the second run (gain 3336.84), sample 4 on the first. `signoff sim
+signoff/kagres.toml sndr --corner ss --samples 4` at 21edb77: 63.37 to 63.50 dB, sample 1 through the
+second run. Not yet seen in a whole CI run.
