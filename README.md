@@ -93,9 +93,10 @@ CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `m
 signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit 2a3db5b
 (the bias block with RP L 1.7; clean clone, empty HOME): resonator1 SIGNOFF PASS; kagres's spec group gave
 an ERROR, as the sndr bench's B2 OTA deck at ss, sample 1 found no operating point (the bench's second
-run with rshunt, added in commit 21edb77, passes that case in `signoff sim`; not yet run through CI). Its
-spec group alone took 3830 s, and the run had not finished after 95 minutes wall, with other simulations
-beside it on the same machine for part of that time; its CPU time is not recorded. The results above and
+run with rshunt, added in commit 21edb77, passes that case in `signoff sim`; not yet run through CI). It
+took 95.7 minutes wall and 33,348 s user and 211 s system (559 CPU-minutes; spec group 3830 s, faults
+1808 s, the circuit fault OPEN as listed), with other simulations beside it on the same machine for part
+of that time: more than twice the run of 7caf6a7, cause not yet found (kagres design failures, CI time). The results above and
 the datasheet are from the run before, of 7caf6a7. The CI run of commit 7caf6a7
 (clean clone, empty HOME, /usr/bin/time): 41.7 minutes wall on 8 cores, 14,780 s user and 161 s system
 (249 CPU-minutes), against the 30 minutes and 180 CPU-minutes aimed at: missed (kagres design failures, CI

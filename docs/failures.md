@@ -1092,3 +1092,9 @@ deck whose run fails once more with rshunt 1e12 and accepts it only if it ends c
 sample 1 passes through the second run (gain 3336.84), sample 4 on the first. `signoff sim
 signoff/kagres.toml sndr --corner ss --samples 4` at 21edb77: 63.37 to 63.50 dB, sample 1 through the
 second run. Not yet seen in a whole CI run.
+
+### CI time after the bias change (open)
+CI run of commit 2a3db5b, clean clone, empty HOME: 95.7 minutes wall, 33,348 s user and 211 s system (559
+CPU-minutes) against 249 for 7caf6a7; spec group 3830 s, faults 1808 s; other simulations ran beside it
+for part of the time. Not analysed yet: candidates are ota_loop's itl1 1000 and gminsteps 20 (a failing
+Newton start now iterates ten times longer) and the modulator runs with the new PCAS level.
