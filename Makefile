@@ -77,7 +77,7 @@ crossings-modulator: venv netlist rtl extracted
 	$(XMODULATOR)
 # The OTA's gain and swing at the crossings of passives against transistors, where the bias block's
 # resistor-set margins are least and most (row ota_gain_rc_cross in signoff/crossings/kagres.toml);
-# about 7 CPU-minutes a corner for ota_loop, more for ota_swing's search.
+# ota_loop about 6.3 CPU-minutes a corner (its three vods: 379 s at ss_hot_rc_low), ota_swing more.
 crossings-ota: venv netlist
 	signoff sim signoff/crossings/kagres.toml ota_loop ota_swing --corner ss_hot_rc_low,ff_rc_high -j 4 \
 	    --out build/signoff/crossings.ota
