@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -264,6 +265,15 @@ def ota_scale(cell):
 CELL_NAMES = ("a1", "b1", "a2", "b2")
 
 
+def lanes():
+    """How many decks run at once: two when the machine has a core to spare beyond its load (a sndr run
+    alone, or signoff's faults check, which gives the faulted copy's runs two slots), else one (the spec
+    group keeps every core busy). The decks are independent single-thread ngspice runs, each in its own
+    files, so their figures do not depend on this; only the run's wall time does."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return 2 if os.getloadavg()[0] + 1.5 < cores else 1
+
+
 def characterise(header, netlist, workdir, vddd, log=print):
     """Every parameter of the model's interface for this corner and sample (dict as params.json, less
     corner and sample), plus 'seconds' per deck and 'measured' (figures before they enter the
@@ -292,8 +302,21 @@ def characterise(header, netlist, workdir, vddd, log=print):
         log(f"characterise: {os.path.basename(path)} {sec:.1f} s")
         return text
 
+    pool = ThreadPoolExecutor(lanes())
+    try:
+        return _characterise(deck, pool, seconds, measured, log)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)     # after a failure, decks not yet started are dropped
+
+
+def _characterise(deck, pool, seconds, measured, log):
+    """characterise's measures, its decks started on the pool in the order that keeps two lanes even: the
+    capacitor deck and resonator 1's settling first, the OTA decks once the capacitors are read."""
+    caps_run = pool.submit(deck, "sndr_caps.sp")
+    settle_runs = {res: pool.submit(deck, "sndr_settle.sp", settle_subst(res), f"r{res}") for res in (1, 2)}
+    comparator_run = pool.submit(deck, "sndr_comparator.sp")
     # capacitor ratios and feedback factors (P and N in antiphase: finding Y3)
-    caps = lines(deck("sndr_caps.sp"), "cap")
+    caps = lines(caps_run.result(), "cap")
     cap_keys = ([f"{c}_{k}" for c in ("a1", "a2") for k in ("cx", "cd", "cy", "c3", "c2", "sp1", "sp2")] +
                 [f"{c}_{k}" for c in ("b1", "b2") for k in ("cin", "c3", "c2", "sp1", "sp2")])
     need(caps, cap_keys + ["vicm_v"], "sndr_caps")
@@ -303,36 +326,39 @@ def characterise(header, netlist, workdir, vddd, log=print):
                         ", ".join(f"{k} {caps[k]:.4g} pF" for k in wrong))
     measured.update({f"cap_{k}_pf": caps[k] for k in cap_keys})
     measured["vicm_v"] = caps["vicm_v"]
+    # OTA copies, one deck each: A(0), the gain curve, supply, noise; each copy's network holds its cell's
+    # capacitors as measured above (C2; the input side, every capacitor on the top plate) and switch
+    # units in proportion to them (2 per pF, as the delay cells size them)
+    ota, curves, ota_runs, betas = {}, {}, {}, {}
+    for k, c in enumerate(CELL_NAMES):
+        c2 = caps[f"{c}_c2"]
+        cin = (caps[f"{c}_cx"] + caps[f"{c}_cd"] + caps[f"{c}_cy"] + caps[f"{c}_c3"] if c[0] == "a"
+               else caps[f"{c}_cin"] + caps[f"{c}_c3"])
+        betas[c] = beta_p2 = c2 / caps[f"{c}_sp2"]
+        ota_runs[c] = pool.submit(deck, "sndr_ota.sp",
+                                  {"CELL": c.upper(), "BIAS": f"biasl{k + 1}", "C2": f"{c2:.6g}p",
+                                   "CIN": f"{cin:.6g}p", "U": max(1, round(2 * cin)), "K": ota_scale(c),
+                                   "VICM": f"{caps['vicm_v']:.6g}", "VMORE": f"{1 / beta_p2:.6g}"}, c)
     # settling, resonator 1 (the netlist's: extracted where drawn) and resonator 2
     st = {}
     for res in (1, 2):
-        r = settle_params(deck("sndr_settle.sp", settle_subst(res), tag=f"r{res}"))
+        r = settle_params(settle_runs[res].result())
         a, b = f"a{res}", f"b{res}"
         st[a] = {"e_p1": r["e_p1_a"], "e_p2": r["e_p2_a"]}
         st[b] = {"e_p1": r["e_p1_b"], "e_p2": r["e_p2_b"]}
         measured[f"step_{a}_v"] = r["step_a"]
         measured[f"step_{b}_v"] = r["step_b"]
         measured[f"vref_r{res}_v"] = r["vref"]
-    # OTA copies, one deck each: A(0), the gain curve, supply, noise; each copy's network holds its cell's
-    # capacitors as measured above (C2; the input side, every capacitor on the top plate) and switch
-    # units in proportion to them (2 per pF, as the delay cells size them)
-    ota, curves = {}, {}
-    for k, c in enumerate(CELL_NAMES):
-        c2 = caps[f"{c}_c2"]
-        cin = (caps[f"{c}_cx"] + caps[f"{c}_cd"] + caps[f"{c}_cy"] + caps[f"{c}_c3"] if c[0] == "a"
-               else caps[f"{c}_cin"] + caps[f"{c}_c3"])
-        beta_p2 = c2 / caps[f"{c}_sp2"]
-        text = deck("sndr_ota.sp", {"CELL": c.upper(), "BIAS": f"biasl{k + 1}", "C2": f"{c2:.6g}p",
-                                    "CIN": f"{cin:.6g}p", "U": max(1, round(2 * cin)), "K": ota_scale(c),
-                                    "VICM": f"{caps['vicm_v']:.6g}", "VMORE": f"{1 / beta_p2:.6g}"}, tag=c)
+    for c in CELL_NAMES:
+        text = ota_runs[c].result()
         o = lines(text, "ota")
         need(o, ("gain", "supply", "noise_p1", "noise_p2"), f"sndr_ota {c}")
         ota[c] = o
-        curves[c], notes = gain_curve(o["gain"], beta_p2, curve_points(text), c)
+        curves[c], notes = gain_curve(o["gain"], betas[c], curve_points(text), c)
         for n in notes:
             log(f"characterise: {c} gain curve: {n}")
     # comparator trip point: the input at which D turns to 1 (finding Y5)
-    text = deck("sndr_comparator.sp")
+    text = comparator_run.result()
     c1, c2 = lines(text, "comparator1"), lines(text, "comparator2")
     need(c1, ("k", "vin"), "sndr_comparator run 1")
     need(c2, ("k", "v0"), "sndr_comparator run 2")

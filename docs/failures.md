@@ -1027,12 +1027,16 @@ after the release (ss: about 7 mV left of the kick). The Icarus bench with the r
 checks, 0 failures, 0 unknown outputs. The modulator bench reads N_RES and N_RUN from the RTL (it had
 20 and 2 written in). Wake figures with this count: the CI run of this commit.
 
-### sndr bench: the circuit fault's copy at ss, sample 1, found no operating point in resonator 2's op (open)
+### sndr bench: the circuit fault's copy at ss, sample 1, found no operating point in resonator 2's op (closed)
 In the CI run of commit 7caf6a7 the clean sndr row gave all sixteen figures (62.17 to 63.97 dB), each
 settle deck started from its own `op`. In the copy with the planted fault (cell A's C3 one unit short),
 ss sample 1's `op` of resonator 2's settle deck (sndr_settle_r2_op) failed gmin and source stepping and
 fell back to a transient operating point, which the bench refuses; the faulted row then gave an error, not
 a fail, and the faults check counted no catch. Not fixed in this round (pending, with the fault's row).
+Closed by the sndr bench's second run with rshunt 1e12 for a deck that fails (commit 21edb77, below): in
+the CI run of the landing of commit 71e814e the faults check printed that nothing failed under the
+fault's pending row any more (the faulted copy's sndr row failed, so the fault is caught), and the row
+left signoff/pending.
 
 ### CI time, third pass (design review Y6; open)
 CI run of commit 7caf6a7, clean clone, empty HOME: 41.7 minutes wall, 14,780 s user and 161 s system
@@ -1098,3 +1102,32 @@ CI run of commit 2a3db5b, clean clone, empty HOME: 95.7 minutes wall, 33,348 s u
 CPU-minutes) against 249 for 7caf6a7; spec group 3830 s, faults 1808 s; other simulations ran beside it
 for part of the time. Not analysed yet: candidates are ota_loop's itl1 1000 and gminsteps 20 (a failing
 Newton start now iterates ten times longer) and the modulator runs with the new PCAS level.
+
+### CI time: where it goes (design review Y6; open)
+The landing's CI of commit 71e814e took 6019 s (the landing before it, 2557 s). From the
+run folders of the CI run of 2a3db5b (files' first and last times): the spec group took 64.6 minutes, its
+longest chain the four wake runs (06:24 to 07:03, 39 minutes each with 11 to 21 runs on 8 cores) and then
+the four settle runs (13 minutes); the four modulator runs took 39 to 43 minutes from 06:38. The faults
+group took 30 minutes, nearly all of it the circuit fault's copy: its sixteen sndr runs went two at a
+time, 3.5 minutes each (seconds_run 210 s: resonator 1's settle deck 80 s, resonator 2's 63 s, the
+four OTA decks 48 s, the capacitor deck 12 s), while the other faults were done after 3 minutes. In the
+runs before, that copy gave an error at ss, sample 1; how long their faults group took was not recorded.
+
+Measured alone (`signoff sim ... --corner tt`, /usr/bin/time, nothing else on the machine), user CPU:
+- wake: 657 s at HEAD, 718 s with the bias of 853b92f (before RP L 1.7): the bias change did not slow it.
+- modulator: 2263 s at HEAD, 2260 s with the bias of 853b92f (the transient and its characterisation):
+  the four modulator runs are about 150 CPU-minutes, the largest single cost.
+- sndr, samples 1 to 4: 957 s user for four (about 240 s a run).
+- wake with KLU in place of Sparse 1.3 (`.options klu`, a copy of the run): 726 s, slower; not adopted.
+The bias change, ota_loop's options and the rshunt retry are therefore not the cause of the doubling:
+the circuit fault's copy now gives sixteen figures (about 64 CPU-minutes at 240 s a run), and CPU
+seconds grow under load (the wake run's 657 s alone took 39 minutes of wall with every core busy).
+Summed from runs alone the whole CI is near 370 CPU-minutes, against the 180 aimed at.
+
+Fix for the wall time, not the CPU: characterise (the sndr bench, and the modulator's characterisation)
+runs its decks in two lanes when the machine has a core to spare beyond its load (two when the 1-minute
+load plus 1.5 is below the cores; the spec group keeps every core busy, so it runs one). The decks are
+independent single-thread runs in their own files. sndr at tt, samples 1 to 4, with two lanes: the same
+four figures as the CI run of 2a3db5b (62.82, 63.54, 63.27, 63.58 dB) and the same params.json but for
+the seconds; seconds_run 126 s against 210 s. Open: the CPU itself (the modulator's 256 periods on the
+extracted core, the sndr bench's two settle decks at 0.25 ns steps, the wake bench's 8 us).
