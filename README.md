@@ -26,33 +26,31 @@ listed, with its reason, in signoff/pending.
 
 ## Results
 
-Figures from the CI run of commit 7caf6a7 (`bash .ci/run` on a clean clone with an empty HOME, under
+Figures from the CI run of commit 7734f14 (`bash .ci/run` on a clean clone with an empty HOME, under
 /usr/bin/time: `signoff run` on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff,
-then the model's pytest). resonator1 is its drawn layout (each OTA copy a compact block beside its switch
-row), extracted (Magic, parasitics c, parallel fingers as one instance); the other blocks are schematics
-with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: resonator1 SIGNOFF PASS; kagres
-SIGNOFF FAIL, with the spec check OPEN (only model_agreement fails, listed) and the circuit fault not
-caught and not yet listed then (its faulted copy's sndr run at ss sample 1 found no operating point); it is
-listed in signoff/pending since the commit after, which was not run through CI again, so its OPEN verdict
-is expected, not seen. pytest 467 passed. Every row with min/typ/max and its source is in the datasheet
-(docs/datasheet.md, generated from this run).
+then the model's pytest; exit 0). resonator1 is its drawn layout (each OTA copy a compact block beside its
+switch row), extracted (Magic, parasitics c, parallel fingers as one instance); the other blocks are
+schematics with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: resonator1 SIGNOFF
+PASS; kagres SIGNOFF OPEN (spec: 28 of 29 items pass, model_agreement fails and is listed in
+signoff/pending; faults: 3 of 3 caught, the circuit fault among them). pytest 467 passed. Every row with
+min/typ/max and its source is in the kagres datasheet, generated from this run.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
 |---|---|---|---|---|---|---|
-| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 62.47 | 63.24 | 62.90 | 62.17 | met |
-| model_agreement: y1, transistors minus model replay | <= 5 % FS | 6.617 | 2.722 | 4.320 | 5.700 | missed at tt, ff |
-| modulator_tone: tone error, whole macro, -6 dBFS, 256 periods | <= 1 dB | 0.27 | 0.12 | 0.19 | 0.30 | met |
-| active_power (VDDA + VDDD) | <= 8 mW at tt | 7.02 | | | | met |
+| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 62.82 | 63.37 | 62.27 | 62.15 | met |
+| model_agreement: y1, transistors minus model replay | <= 5 % FS | 6.665 | 2.727 | 4.326 | 5.791 | missed at tt, ff |
+| modulator_tone: tone error, whole macro, -6 dBFS, 256 periods | <= 1 dB | 0.24 | 0.11 | 0.19 | 0.29 | met |
+| active_power (VDDA + VDDD) | <= 8 mW at tt | 7.03 | | | | met |
 | powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.016 | met |
 | wake: PD release to VALID, CM within 20 mV | <= 2 us | 0.805 | 0.806 | 0.806 | 0.804 | met (stretch 1 us met) |
-| settling: 0.1 % of 0.5 V, extracted core | <= 20 ns | 14.13 | 14.94 | 18.21 | 14.92 | met |
-| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 65.09 | 67.67 | 63.62 | 61.95 | met |
-| ota_phase_margin (lowest) | >= 60 deg | 70.43 | 70.48 | 70.60 | 70.53 | met |
-| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 54.18 | 57.85 | 55.00 | 49.10 | met |
+| settling: 0.1 % of 0.5 V, extracted core | <= 20 ns | 14.12 | 15.05 | 18.31 | 14.91 | met |
+| ota_gain at vod -0.5, 0, +0.5 V (lowest) | >= 60 dB | 65.97 | 68.53 | 64.49 | 62.84 | met |
+| ota_phase_margin (lowest) | >= 60 deg | 70.43 | 70.48 | 70.61 | 70.52 | met |
+| ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 55.29 | 59.35 | 56.33 | 49.78 | met |
 
-Project rows (same run): settling_p1 at most 0.034 % (0.1), wake_cm 8.4, 8.0, 7.1, 14.6 mV (20),
-cm_phase_margin at least 70.1 deg (45), ota_swing_gain at least 57.74 dB (54), res_release (each cell's
-RESD after P2 falling and before P1E falling, the least) 8.94, 2.25, 1.96, 8.05 ns (at least 0). The
+Project rows (same run): settling_p1 at most 0.032 % (0.1), wake_cm 8.9, 8.0, 6.8, 12.7 mV (20),
+cm_phase_margin at least 70.2 deg (45), ota_swing_gain at least 55.62 dB (54), res_release (each cell's
+RESD after P2 falling and before P1E falling, the least) 8.88, 2.28, 1.95, 8.04 ns (at least 0). The
 sequencer releases RES 0.60 us and raises VALID 0.80 us after PD (N_RES 9, N_RUN 4: the bias start-up and
 the worst corner's common mode, each plus 25 %).
 
@@ -70,7 +68,7 @@ netlists, the compiled sequencer):
     make typ        # the whole modulator, every block as transistors, at typical: 256 periods after VALID
                     # (CYCLES=1024 for the long record, bin 259; BIN= for another tone), progress on the
                     # way, then the bitstream, its tone and y1_rms_pct (the model replaying the run); about
-                    # 12 minutes, the blocks' characterisation running beside the transient
+                    # 35 minutes at tt (2263 CPU-s), the blocks' characterisation beside the transient
     make test       # what CI runs: signoff run on each configuration in signoff/, then signoff/pending
 
 Also: `make sndr CORNER=ss` (the sndr bench at one corner, sample 0: each block characterised through
@@ -78,8 +76,8 @@ signoff, then the model's 65536-point spectrum summary and SNDR, with build/sndr
 for SNDR against level, -80 dBFS to overload), `make wake` (the sequencer's Icarus bench against its
 reference model and reset test, then its stock OpenROAD flow at slow and fast corners, both through
 signoff; about 1.5 minutes), `make model-test` (the model's pytest), `make corners` (the modulator at tt,
-ss, ss_hot and ff), `make mismatch` (block benches over fixed-seed mismatch samples; docs/mismatch.md),
-`make crossings` (each block's shortest bench at the crossing corners; docs/crossings.md), `make
+ss, ss_hot and ff), `make mismatch` (block benches over fixed-seed mismatch samples; kagres mismatch figures),
+`make crossings` (each block's shortest bench at the crossing corners; kagres crossing runs), `make
 crossings-ota` (ota_loop and ota_swing at the crossings of passives against transistors, with the row
 ota_gain_rc_cross), `make core`
 (the first resonator drawn by layout/resonator1.tcl in batch Magic), `make extracted` (signoff's
@@ -90,26 +88,26 @@ one corner. The layout needs Magic, Netgen and KLayout on PATH; the flow needs O
 stock flow in $FLOW_HOME.
 
 CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `make test`, which runs
-signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit 2a3db5b
-(the bias block with RP L 1.7; clean clone, empty HOME): resonator1 SIGNOFF PASS; kagres's spec group gave
-an ERROR, as the sndr bench's B2 OTA deck at ss, sample 1 found no operating point (the bench's second
-run with rshunt, added in commit 21edb77, passes that case in `signoff sim`; not yet run through CI). It
-took 95.7 minutes wall and 33,348 s user and 211 s system (559 CPU-minutes; spec group 3830 s, faults
-1808 s, the circuit fault OPEN as listed), with other simulations beside it on the same machine for part
-of that time: more than twice the run of 7caf6a7, cause not yet found (kagres design failures, CI time). The results above and
-the datasheet are from the run before, of 7caf6a7. The CI run of commit 7caf6a7
-(clean clone, empty HOME, /usr/bin/time): 41.7 minutes wall on 8 cores, 14,780 s user and 161 s system
-(249 CPU-minutes), against the 30 minutes and 180 CPU-minutes aimed at: missed (kagres design failures, CI
-time). The run before it (commit 4840ad1) took 38 minutes and 230 CPU-minutes. The largest costs are the
-four modulator runs, the sndr row's 16 runs with the circuit fault's rerun of them, and the extracted
-settle runs, which both configurations hold. The modulator and wake decks run with trap
-integration and xtrtol=7, adopted after whole-run comparisons (docs/failures.md, simulation settings).
-Longer records are `make typ CYCLES=1024` and `make corners`.
+signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit 7734f14
+(clean clone, empty HOME, /usr/bin/time, nothing else on the machine): exit 0 in 70.6 minutes wall on 8
+cores, 30,040 s user and 177 s system (504 CPU-minutes); kagres's spec group 3463 s, its faults group 704
+s, resonator1's spec group 2319 s beside them. That misses the 30 minutes and 180 CPU-minutes aimed at, and
+on a machine of 2 cores it would take far longer than the 120 minutes a landing may take. Measured alone
+at tt, the largest costs are the four modulator runs (about 2260 CPU-s each: 256 periods of the whole
+macro with the extracted core), the sndr row's 16 runs and the circuit fault's 16 again (about 240 CPU-s
+each), the wake runs (657 CPU-s each) and the extracted settle runs, which both configurations hold; CPU
+seconds also grow when every core is busy (kagres design failures, CI time: where it goes). The sndr
+bench runs its decks two at a time when a core is spare, which took the faults group from 1808 s (the
+CI run of 2a3db5b) to 704 s with the same figures. The earlier runs: 2a3db5b 95.7 minutes and 559
+CPU-minutes (with other simulations beside it), 7caf6a7 41.7 minutes and 249 CPU-minutes (its circuit
+fault's copy then gave an error at ss, sample 1, and no catch). The modulator and wake decks run with
+trap integration and xtrtol=7, adopted after whole-run comparisons (kagres design failures, simulation
+settings). Longer records are `make typ CYCLES=1024` and `make corners`.
 
 ## Pins
 
 The pins, operating conditions, DOUT's timing against CLK and the loads on the inputs and references are
-in the datasheet (docs/datasheet.md). Hold PD high until VDDA and VDDD are valid: the sequencer has no other
+in the kagres datasheet. Hold PD high until VDDA and VDDD are valid: the sequencer has no other
 reset.
 
 ## Cells

@@ -1131,3 +1131,7 @@ independent single-thread runs in their own files. sndr at tt, samples 1 to 4, w
 four figures as the CI run of 2a3db5b (62.82, 63.54, 63.27, 63.58 dB) and the same params.json but for
 the seconds; seconds_run 126 s against 210 s. Open: the CPU itself (the modulator's 256 periods on the
 extracted core, the sndr bench's two settle decks at 0.25 ns steps, the wake bench's 8 us).
+In the CI run of commit 7734f14 (clean clone, empty HOME, nothing else on the machine): exit 0 in 70.6
+minutes, 30,040 s user and 177 s system (504 CPU-minutes); spec group 3463 s, faults group 704 s (the
+circuit fault's sixteen sndr runs 71 to 116 s each, two lanes); every figure as in the CI run of 2a3db5b
+where both gave one.
