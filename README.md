@@ -3,7 +3,8 @@
 kagres is a hard macro for SKY130: a fourth-order switched-capacitor bandpass delta-sigma modulator for the
 IF strip of a digital radio receiver. It samples at 20 MHz and digitises a 5 MHz IF into a one-bit stream
 for the receiver's DSP, aiming at 60 dB SNDR in the 200 kHz band around 5 MHz (OSR 50). It powers down to
-under 1 uA on its analog supply (VDDA) and wakes in under 2 us. The loop is the second-order lowpass
+under 1 uA on its analog supply (VDDA; its digital supply VDDD still draws 10.6 uA at ff, 1.89 V, 85 C
+with the clock stopped, in the CI run of 7734f14) and wakes in under 2 us. The loop is the second-order lowpass
 prototype (Boser and Wooley, both coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two
 unity-gain SC delay cells in negative feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass
 sigma-delta modulator designed on a digital CMOS process".
