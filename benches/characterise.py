@@ -267,8 +267,8 @@ CELL_NAMES = ("a1", "b1", "a2", "b2")
 
 def lanes():
     """How many decks run at once: two when the machine has a core to spare beyond its load (a sndr run
-    alone, or signoff's faults check, which gives the faulted copy's runs two slots), else one (the spec
-    group keeps every core busy). The decks are independent single-thread ngspice runs, each in its own
+    alone, or signoff's faults check, which in CI ran the faulted copy's sndr runs two at a time), else one
+    (the spec group keeps every core busy). The decks are independent single-thread ngspice runs, each in its own
     files, so their figures do not depend on this; only the run's wall time does."""
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     return 2 if os.getloadavg()[0] + 1.5 < cores else 1

@@ -93,13 +93,14 @@ signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The
 (clean clone, empty HOME, /usr/bin/time, nothing else on the machine): exit 0 in 70.6 minutes wall on 8
 cores, 30,040 s user and 177 s system (504 CPU-minutes); kagres's spec group 3463 s, its faults group 704
 s, resonator1's spec group 2319 s beside them. That misses the 30 minutes and 180 CPU-minutes aimed at, and
-on a machine of 2 cores it would take far longer than the 120 minutes a landing may take. Measured alone
-at tt, the largest costs are the four modulator runs (about 2260 CPU-s each: 256 periods of the whole
+on a machine of 2 cores it would take far longer than the 120 minutes a landing may take. Measured at tt
+with at most one other run beside, the largest costs are the four modulator runs (about 2260 CPU-s each: 256 periods of the whole
 macro with the extracted core), the sndr row's 16 runs and the circuit fault's 16 again (about 240 CPU-s
-each), the wake runs (657 CPU-s each) and the extracted settle runs, which both configurations hold; CPU
-seconds also grow when every core is busy (kagres design failures, CI time: where it goes). The sndr
+each), the wake runs (657 CPU-s each) and the extracted settle runs, which both configurations hold; these
+sum to an estimated 370 CPU-minutes, and CI's measured total is above that (kagres design failures, CI
+time: where it goes). The sndr
 bench runs its decks two at a time when a core is spare, which took the faults group from 1808 s (the
-CI run of 2a3db5b) to 704 s with the same figures. The earlier runs: 2a3db5b 95.7 minutes and 559
+CI run of 2a3db5b) to 704 s, each row's worst figure the same as in that run. The earlier runs: 2a3db5b 95.7 minutes and 559
 CPU-minutes (with other simulations beside it), 7caf6a7 41.7 minutes and 249 CPU-minutes (its circuit
 fault's copy then gave an error at ss, sample 1, and no catch). The modulator and wake decks run with
 trap integration and xtrtol=7, adopted after whole-run comparisons (kagres design failures, simulation

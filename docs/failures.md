@@ -1113,16 +1113,19 @@ time, 3.5 minutes each (seconds_run 210 s: resonator 1's settle deck 80 s, reson
 four OTA decks 48 s, the capacitor deck 12 s), while the other faults were done after 3 minutes. In the
 runs before, that copy gave an error at ss, sample 1; how long their faults group took was not recorded.
 
-Measured alone (`signoff sim ... --corner tt`, /usr/bin/time, nothing else on the machine), user CPU:
-- wake: 657 s at HEAD, 718 s with the bias of 853b92f (before RP L 1.7): the bias change did not slow it.
-- modulator: 2263 s at HEAD, 2260 s with the bias of 853b92f (the transient and its characterisation):
-  the four modulator runs are about 150 CPU-minutes, the largest single cost.
-- sndr, samples 1 to 4: 957 s user for four (about 240 s a run).
-- wake with KLU in place of Sparse 1.3 (`.options klu`, a copy of the run): 726 s, slower; not adopted.
-The bias change, ota_loop's options and the rshunt retry are therefore not the cause of the doubling:
-the circuit fault's copy now gives sixteen figures (about 64 CPU-minutes at 240 s a run), and CPU
-seconds grow under load (the wake run's 657 s alone took 39 minutes of wall with every core busy).
-Summed from runs alone the whole CI is near 370 CPU-minutes, against the 180 aimed at.
+Measured at tt (`signoff sim ... --corner tt`, /usr/bin/time), user CPU:
+- wake: 657 s at HEAD, alone; 718 s with the bias of 853b92f (before RP L 1.7), alone: the bias change did
+  not slow it.
+- modulator: 2263 s at HEAD and 2260 s with the bias of 853b92f (the transient and its characterisation),
+  the two runs side by side: the four modulator runs are about 150 CPU-minutes, the largest single cost.
+- sndr, samples 1 to 4 at once: 957 s user for four (about 240 s a run).
+- wake with KLU in place of Sparse 1.3 (`.options klu`, a copy of the run, one other run beside it): 726 s,
+  slower; not adopted.
+So the bias change is not the cause of the doubling; ota_loop's options were not measured apart (its
+twelve runs took 110 to 190 s of wall each in CI). What is known: the circuit fault's copy now gives
+sixteen figures (about 64 CPU-minutes at 240 s a run), and the wake runs took 39 minutes of wall each in
+CI against 11 minutes alone. Summed from the runs above, the whole CI is an estimated 370 CPU-minutes,
+against the 180 aimed at.
 
 Fix for the wall time, not the CPU: characterise (the sndr bench, and the modulator's characterisation)
 runs its decks in two lanes when the machine has a core to spare beyond its load (two when the 1-minute
@@ -1133,5 +1136,6 @@ the seconds; seconds_run 126 s against 210 s. Open: the CPU itself (the modulato
 extracted core, the sndr bench's two settle decks at 0.25 ns steps, the wake bench's 8 us).
 In the CI run of commit 7734f14 (clean clone, empty HOME, nothing else on the machine): exit 0 in 70.6
 minutes, 30,040 s user and 177 s system (504 CPU-minutes); spec group 3463 s, faults group 704 s (the
-circuit fault's sixteen sndr runs 71 to 116 s each, two lanes); every figure as in the CI run of 2a3db5b
-where both gave one.
+circuit fault's sixteen sndr runs 71 to 116 s each, two lanes); each row's worst figure as in the CI run
+of 2a3db5b (compared row by row with that run's report; sndr aside, which had no figure at ss, sample 1
+there).
