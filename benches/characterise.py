@@ -74,7 +74,22 @@ def start_from_op(path):
     _, sec = run_deck(op)
     if not os.path.exists(ic):
         raise CharError(f"{os.path.basename(op)}: wrnodev wrote no {os.path.basename(ic)}")
+    drop_source_nodes(ic, net)
     return sec
+
+
+def drop_source_nodes(ic, net):
+    """Removes from the .ic file the nodes that a voltage source (V, or B with V =) holds against ground:
+    the source sets them anyway, and KLU, which the settle decks use, has no matrix entry on which to
+    hold such a node (with them in the file ngspice warned, and every measure of the settle deck failed)."""
+    held = {m.group(2).lower() for m in re.finditer(r"^(V\S*|B\S*(?=\s+\S+\s+0\s+V\s*=))\s+(\S+)\s+0\s",
+                                                       net, re.M | re.I)}
+    with open(ic) as f:
+        rows = f.read().splitlines()
+    keep = [r for r in rows
+            if not (m := re.match(r"\.ic\s+v\(([^)]+)\)", r, re.I)) or m.group(1).lower() not in held]
+    with open(ic, "w") as f:
+        f.write("\n".join(keep) + "\n")
 
 
 def run_deck(path):
@@ -118,6 +133,8 @@ def run_once(path):
         raise CharError(f"{name}: {bad.group(0).strip()}; see {log}")
     if re.search(r"Transient op", text, re.I):
         raise CharError(f"{name}: an operating point fell back to a transient one; see {log}")
+    if re.search(r"KLU mode cannot create a new element", text):
+        raise CharError(f"{name}: KLU could not hold an .ic node; see {log}")
     return text, sec
 
 
@@ -266,10 +283,12 @@ CELL_NAMES = ("a1", "b1", "a2", "b2")
 
 
 def lanes():
-    """How many decks run at once: two when the machine has a core to spare beyond its load (a sndr run
-    alone, or signoff's faults check, which in CI ran the faulted copy's sndr runs two at a time), else one
-    (the spec group keeps every core busy). The decks are independent single-thread ngspice runs, each in its own
-    files, so their figures do not depend on this; only the run's wall time does."""
+    """How many decks run at once: two when the machine has a core to spare beyond its 1-minute load (a sndr
+    run alone, or signoff's faults check, which in CI ran the faulted copy's sndr runs two at a time), else
+    one. The load lags: in the CI run of 7734f14 the spec group's first eight sndr runs (tt, ss) took two
+    lanes on a machine whose cores were all about to be busy, the next eight one. The decks are independent
+    single-thread ngspice runs, each in its own files, so their figures do not depend on this; only the
+    run's wall time does."""
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     return 2 if os.getloadavg()[0] + 1.5 < cores else 1
 

@@ -143,6 +143,10 @@ CVALID valid 0 20f
 set num_threads=1
 * trap with xtrtol=7: compared with gear on whole runs (kagres design failures, simulation settings)
 option method=trap xtrtol=7
+* KLU in place of Sparse 1.3: the first 2.5 us at tt in 343 against 440 CPU-s side by side; tone and power
+* as before, y1 within 0.015 mV until the bitstreams parted, 10 periods after the release (kagres design
+* failures, CI time: the landing's CI of 20ff1e8)
+option klu
 * progress: the transient halts at each tenth of the run, says so and resumes
 {stops}
 tran 0.1n {stop} 0 0.5n

@@ -111,6 +111,9 @@ X2 xp2 xn2 d2p d2n z1p z1n b1p b1n vcm2 vicm2 p1b p1bb p2b p2bb p1tb p2tb res re
 .control
 set num_threads=1
 option method=gear
+* KLU in place of Sparse 1.3: at tt 628 against 835 CPU-s side by side; settle_ns 14.119 against 14.1189,
+* cm_err_mv 9.199 against 9.161 (kagres design failures, CI time: the landing's CI of 20ff1e8)
+option klu
 let tstop = tsc + 0.95u
 let tstart = tsc - 0.25u
 let t_a = tsc + 10n

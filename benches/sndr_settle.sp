@@ -71,6 +71,9 @@ XDA vddd 0 0 p1a vrefp1 vrefn1 d1p d1n dac
 .control
 set num_threads=1
 option method=gear
+* KLU in place of Sparse 1.3: resonator 1's deck at tt, sample 1 in 97 against 146 CPU-s, every printed
+* figure the same to six digits (kagres design failures, CI time: the landing's CI of 20ff1e8)
+option klu
 save v(p1a) v(p1ea) v(p2a) v(p2ea) v(a1p) v(a1n) v(y1p) v(y1n) v(d1p) v(d1n)
 + v(@C1_BIP@) v(@C1_BTP@) v(@C1_BIN@) v(@C1_BTN@) v(@C1_AYP@) v(@C1_ATP@) v(@C1_AYN@) v(@C1_ATN@)
 * ---- run 1: 20 MHz; e_p2 = (final - held at P2E falling) / step; e_p1: charge sampled at P1E
@@ -118,6 +121,7 @@ echo "settle1 vref $&vref"
 * point followed). reset drops the control section's options, so they are set again
 reset
 option method=gear
+option klu
 alter @vsel[dc] = 1
 tran 0.05n 475n 150n 0.25n
 let half = 0.5*@VDDD@

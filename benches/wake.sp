@@ -113,6 +113,9 @@ XD12 x1.xr2.xb2.xota.csnb dra drb vdda driftd
 set num_threads=1
 * trap with xtrtol=7: compared with gear on whole runs (kagres design failures, simulation settings)
 option method=trap xtrtol=7
+* KLU in place of Sparse 1.3: at tt 918 against 1141 CPU-s side by side; wake_us 0.804882 against 0.804869,
+* cm_err_mv 8.902 against 8.912 (kagres design failures, CI time: the landing's CI of 20ff1e8)
+option klu
 tran 0.1n 8u 0 0.5n
 let half = vddd/2
 * each drifted node at the end of its drift windows, and its movement through wake A's active interval:

@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 5620 570 0 1 {name=l278 lab=PCAS}
 C {devices/lab_pin.sym} 5580 600 0 0 {name=l279 lab=NB}
 C {devices/lab_pin.sym} 5620 630 0 1 {name=l280 lab=VSS}
 C {devices/lab_pin.sym} 5620 600 0 1 {name=l281 lab=VSS}
-T {nfet 20/1 x 18 (m=18), 9 times MNB: 108 uA sink, in saturation down to about 0.1 V (PCAS 0.26 V at ss, -40 C, 1.71 V); it pulls PCAS (11 pF of cascode gates) down from VDDA at wake: 72 uA took 0.46 us at tt} 5670 580 0 0 0.2 0.2 {}
+T {nfet 20/1 x 18 (m=18), 9 times MNB: 108 uA sink, in saturation down to about 0.1 V (PCAS 0.26 V at ss, -40 C, 1.71 V); it pulls PCAS (11 pF of cascode gates) down from VDDA at wake: the block starts in 0.36 us at tt, 0.42 us at ss (bias bench, CI run of 7734f14)} 5670 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6100 200 0 0 {name=MPU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 170 0 1 {name=l282 lab=VDDA}
 C {devices/lab_pin.sym} 6080 200 0 0 {name=l283 lab=PDB}

@@ -1139,3 +1139,43 @@ minutes, 30,040 s user and 177 s system (504 CPU-minutes); spec group 3463 s, fa
 circuit fault's sixteen sndr runs 71 to 116 s each, two lanes); each row's worst figure as in the CI run
 of 2a3db5b (compared row by row with that run's report; sndr aside, which had no figure at ss, sample 1
 there).
+
+### CI time: the landing's CI of 20ff1e8 failed on the sndr row (time-outs raised; KLU adopted)
+The landing's CI of commit 20ff1e8 (the code of 7734f14, with text changes) exited 2 after 5461 s: in
+kagres the spec and faults groups failed, and the faults check said that spec:sndr fails without the fault
+too. The part of that output on record does not hold the spec group's item lines, so which sndr run failed,
+and how, is not known from it. What is known: the sndr bench had `minutes = 10`, set when a run took 1.5
+minutes; in the CI run of 7734f14 its sixteen runs took 296 to 409 s of wall (the first eight in two
+lanes, the load average still low), and that CI took 70.6 minutes against the landing's 91. The same run
+had the wake runs at 1298 to 1365 s and resonator1's settle runs at 905 to 1440 s, against the default
+time-out of 30 minutes. A slower or busier machine takes a run past its time-out, which signoff counts as
+a run with no figure. The figures themselves do not depend on the machine (fixed seeds, one thread a run).
+Fix: time-outs with room for a slower machine, stated beside each bench with the times measured: sndr 30
+minutes, wake 60, settle 60 in both configurations. No limit moves.
+
+CPU: KLU in place of Sparse 1.3 as ngspice's matrix solver, each pair of runs side by side on this machine
+(user seconds from /usr/bin/time, copies of the CI run's decks at tt):
+| deck | Sparse 1.3 | KLU | figures |
+|---|---|---|---|
+| modulator, first 2.5 us | 440 s | 343 s | the bitstreams part 10 periods after the release (the whole run below) |
+| sndr_settle, resonator 1 (tt, sample 1) | 146 s | 97 s | every printed figure the same to six digits |
+| settle (kagres) | 835 s | 628 s | settle_ns 14.1189 / 14.119, settle_b1_ns 11.8098 / 11.8101, cm_err_mv 9.161 / 9.199, step_err_pct 0.34526 / 0.3452 |
+| wake | 1141 s | 918 s | wake_us 0.804869 / 0.804882, cm_err_mv 8.912 / 8.902, cm_run_max_mv 9.132 / 9.279, cm_settle_us 0.2507 both |
+The earlier wake comparison above (726 s with KLU) was set against a run made alone, not side by side;
+side by side, KLU is the faster.
+The modulator's whole run at tt with KLU (`signoff sim ... modulator --corner tt`, beside other runs, so
+its time is not a comparison): tone_err_db 0.2512 against 0.2444 in the CI run of 7734f14, power_mw 7.0297
+against 7.0306, valid_us 0.7548 both; the record's x within 0.022 mV rms, y1 within 0.015 mV until the
+first bit that differs (period 10 after the release), then y1_rms_pct 6.732 against 6.665. That is within
+the tolerance set for the gear and trap comparison (simulation settings, above): tone 0.05 dB, power 0.5 %,
+x 0.1 mV rms, y1 0.1 mV until the first differing bit. The settle bench's change is within the tolerance of
+its reset-period comparison (0.1 ns, 0.5 mV), the wake bench's within that of the gear and trap comparison
+(wake_us 0.01 us, cm_err_mv 0.5 mV). KLU holds no `.ic` on a node that only a voltage source
+drives (ngspice warned, and every measure of the sndr settle deck failed), so characterise drops those
+nodes from the operating point that it writes, and refuses a run that prints the warning.
+The sndr row moves with it: at tt, samples 1 to 4, 62.17, 63.11, 63.27 and 63.58 dB against 62.82, 63.54,
+63.27 and 63.58 in the CI run of 7734f14. Of the model's parameters only resonator 2's e_p1 and e_p2
+moved (samples 1 and 2), by 3e-7 to 2e-6 of the step; resonator 1's measured errors moved by up to
+2.4e-5 in sample 3, below zero, where the model takes zero. The model's 65536-point SNDR moves by up to
+0.65 dB with a change of its parameters that small: that is the spread of one run's figure, not a change
+of the circuit.
