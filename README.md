@@ -4,7 +4,7 @@ kagres is a hard macro for SKY130: a fourth-order switched-capacitor bandpass de
 IF strip of a digital radio receiver. It samples at 20 MHz and digitises a 5 MHz IF into a one-bit stream
 for the receiver's DSP, aiming at 60 dB SNDR in the 200 kHz band around 5 MHz (OSR 50). It powers down to
 under 1 uA on its analog supply (VDDA; its digital supply VDDD still draws 10.6 uA at ff, 1.89 V, 85 C
-with the clock stopped, in the CI run of 7734f14) and wakes in under 2 us. The loop is the second-order lowpass
+with the clock stopped, in the CI run of a1ecede) and wakes in under 2 us. The loop is the second-order lowpass
 prototype (Boser and Wooley, both coefficients 0.5) under z^-1 -> -z^-2: two resonators, each two
 unity-gain SC delay cells in negative feedback, after Bazarjani and Snelgrove, "A 4th order SC bandpass
 sigma-delta modulator designed on a digital CMOS process".
@@ -27,20 +27,20 @@ listed, with its reason, in signoff/pending.
 
 ## Results
 
-Figures from the CI run of commit 7734f14 (`bash .ci/run` on a clean clone with an empty HOME, under
+Figures from the CI run of commit a1ecede (`bash .ci/run` on a clean clone with an empty HOME, under
 /usr/bin/time: `signoff run` on signoff/kagres.toml and signoff/resonator1.toml at tt, ss, ss_hot and ff,
 then the model's pytest; exit 0). resonator1 is its drawn layout (each OTA copy a compact block beside its
 switch row), extracted (Magic, parasitics c, parallel fingers as one instance); the other blocks are
 schematics with estimated wire loads, pins driven through 50 ohm and 1.5 pF. Verdicts: resonator1 SIGNOFF
 PASS; kagres SIGNOFF OPEN (spec: 28 of 29 items pass, model_agreement fails and is listed in
-signoff/pending; faults: 3 of 3 caught, the circuit fault among them). pytest 467 passed. Every row with
+signoff/pending; faults: 3 of 3 caught, the circuit fault among them). pytest 469 passed. Every row with
 min/typ/max and its source is in the kagres datasheet, generated from this run.
 
 | row (specification) | limit | tt | ss | ss_hot | ff | |
 |---|---|---|---|---|---|---|
-| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 62.82 | 63.37 | 62.27 | 62.15 | met |
-| model_agreement: y1, transistors minus model replay | <= 5 % FS | 6.665 | 2.727 | 4.326 | 5.791 | missed at tt, ff |
-| modulator_tone: tone error, whole macro, -6 dBFS, 256 periods | <= 1 dB | 0.24 | 0.11 | 0.19 | 0.29 | met |
+| sndr: the model, 65536 points, -6 dBFS, four mismatch samples (worst) | >= 60 dB | 62.17 | 63.37 | 62.27 | 62.04 | met |
+| model_agreement: y1, transistors minus model replay | <= 5 % FS | 6.732 | 2.735 | 4.303 | 5.799 | missed at tt, ff |
+| modulator_tone: tone error, whole macro, -6 dBFS, 256 periods | <= 1 dB | 0.25 | 0.13 | 0.19 | 0.29 | met |
 | active_power (VDDA + VDDD) | <= 8 mW at tt | 7.03 | | | | met |
 | powerdown_current (VDDA, clock stopped, sink on) | <= 1 uA at ff | | | | 0.016 | met |
 | wake: PD release to VALID, CM within 20 mV | <= 2 us | 0.805 | 0.806 | 0.806 | 0.804 | met (stretch 1 us met) |
@@ -49,9 +49,9 @@ min/typ/max and its source is in the kagres datasheet, generated from this run.
 | ota_phase_margin (lowest) | >= 60 deg | 70.43 | 70.48 | 70.61 | 70.52 | met |
 | ota_psrr at 5 MHz, 10 mismatch samples (lowest) | >= 40 dB | 55.29 | 59.35 | 56.33 | 49.78 | met |
 
-Project rows (same run): settling_p1 at most 0.032 % (0.1), wake_cm 8.9, 8.0, 6.8, 12.7 mV (20),
+Project rows (same run): settling_p1 at most 0.032 % (0.1), wake_cm 8.9, 8.1, 6.9, 13.2 mV (20),
 cm_phase_margin at least 70.2 deg (45), ota_swing_gain at least 55.62 dB (54), res_release (each cell's
-RESD after P2 falling and before P1E falling, the least) 8.88, 2.28, 1.95, 8.04 ns (at least 0). The
+RESD after P2 falling and before P1E falling, the least) 8.94, 2.19, 1.96, 8.03 ns (at least 0). The
 sequencer releases RES 0.60 us and raises VALID 0.80 us after PD (N_RES 9, N_RUN 4: the bias start-up and
 the worst corner's common mode, each plus 25 %).
 
@@ -68,8 +68,9 @@ netlists, the compiled sequencer):
 
     make typ        # the whole modulator, every block as transistors, at typical: 256 periods after VALID
                     # (CYCLES=1024 for the long record, bin 259; BIN= for another tone), progress on the
-                    # way, then the bitstream, its tone and y1_rms_pct (the model replaying the run); about
-                    # 35 minutes at tt (2263 CPU-s), the blocks' characterisation beside the transient
+                    # way, then the bitstream, its tone and y1_rms_pct (the model replaying the run); 30 to
+                    # 35 minutes at tt (32 in the CI run of a1ecede, beside other runs), the blocks'
+                    # characterisation beside the transient
     make test       # what CI runs: signoff run on each configuration in signoff/, then signoff/pending
 
 Also: `make sndr CORNER=ss` (the sndr bench at one corner, sample 0: each block characterised through
@@ -89,18 +90,22 @@ one corner. The layout needs Magic, Netgen and KLayout on PATH; the flow needs O
 stock flow in $FLOW_HOME.
 
 CI (`.ci/run`) installs what it uses, netlists and draws from source and runs `make test`, which runs
-signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit 7734f14
-(clean clone, empty HOME, /usr/bin/time, nothing else on the machine): exit 0 in 70.6 minutes wall on 8
-cores, 30,040 s user and 177 s system (504 CPU-minutes); kagres's spec group 3463 s, its faults group 704
-s, resonator1's spec group 2319 s beside them. That misses the 30 minutes and 180 CPU-minutes aimed at, and
-on a machine of 2 cores it would take far longer than the 120 minutes a landing may take. Measured at tt
-with at most one other run beside, the largest costs are the four modulator runs (about 2260 CPU-s each: 256 periods of the whole
-macro with the extracted core), the sndr row's 16 runs and the circuit fault's 16 again (about 240 CPU-s
-each), the wake runs (657 CPU-s each) and the extracted settle runs, which both configurations hold; these
-sum to an estimated 370 CPU-minutes, and CI's measured total is above that (kagres design failures, CI
-time: where it goes). The sndr
-bench runs its decks two at a time when a core is spare, which took the faults group from 1808 s (the
-CI run of 2a3db5b) to 704 s, each row's worst figure the same as in that run. The earlier runs: 2a3db5b 95.7 minutes and 559
+signoff/resonator1.toml beside signoff/kagres.toml, then the model's pytest. The CI run of commit a1ecede
+(clean clone, empty HOME, /usr/bin/time, nothing else on the machine): exit 0 in 66.9 minutes wall on 8
+cores, 27,709 s user and 210 s system (465 CPU-minutes); kagres's spec group 3165 s, its faults group 750
+s, resonator1's spec group 1658 s beside them. That misses the 30 minutes and 180 CPU-minutes aimed at, and
+on a machine of 2 cores it would take far longer than the 120 minutes a landing may take. The largest
+costs are the four modulator runs (256 periods of the whole macro with the extracted core; 1770 to 1918 s
+of wall each in that run), the sndr row's 16 runs and the circuit fault's 16 again, the wake runs and the
+extracted settle runs, which both configurations hold (kagres design failures, CI time: where it goes).
+The modulator, wake, settle and sndr settle decks solve with KLU, 20 to 34 % less CPU than Sparse 1.3 side
+by side with the figures within the tolerances set before; against the CI run of 7734f14 (70.6 minutes,
+504 CPU-minutes) the modulator runs took 1770 to 1918 s of wall against 2272 to 2560 and the wake runs 805
+to 897 s against 1298 to 1365, while the sndr runs, which start first, took 291 to 498 s against 296 to
+409 (kagres design failures, CI time: the landing's CI of 20ff1e8). Each bench's time-out leaves room for
+a slower machine (sndr 30 minutes, wake and settle 60, modulator 120): the landing's CI of 20ff1e8 failed
+on the sndr row, whose time-out was then 10 minutes (the part of its output on record does not say how
+the run failed). The earlier runs: 2a3db5b 95.7 minutes and 559
 CPU-minutes (with other simulations beside it), 7caf6a7 41.7 minutes and 249 CPU-minutes (its circuit
 fault's copy then gave an error at ss, sample 1, and no catch). The modulator and wake decks run with
 trap integration and xtrtol=7, adopted after whole-run comparisons (kagres design failures, simulation

@@ -1179,3 +1179,18 @@ moved (samples 1 and 2), by 3e-7 to 2e-6 of the step; resonator 1's measured err
 2.4e-5 in sample 3, below zero, where the model takes zero. The model's 65536-point SNDR moves by up to
 0.65 dB with a change of its parameters that small: that is the spread of one run's figure, not a change
 of the circuit.
+CI run of commit a1ecede (clean clone, empty HOME, nothing else on the machine): exit 0 in 66.9 minutes,
+27,709 s user and 210 s system (465 CPU-minutes, against 504 for 7734f14); kagres's spec group 3165 s
+(3463), faults 750 s (704), resonator1's spec group 1658 s (2319). Wall of each run in the spec group
+against 7734f14: modulator 1770 to 1918 s (2272 to 2560), wake 805 to 897 s (1298 to 1365), settle 464
+to 568 s (690 to 744), resonator1's settle 614 to 1108 s (905 to 1440); the sndr runs 291 to 498 s (296 to
+409), the ss_hot and ff ones, in one lane, about 470 s against 340 to 410: resonator 1's settle deck took
+139 to 204 s there, as before, so KLU's saving on that deck did not show under that load. The same decks
+measured side by side on a quieter machine also took longer than in earlier sessions (wake 1141 s with
+Sparse against 657 s alone before), so the machine's speed varies between runs and the CI totals compare
+loosely. Figures (the report's table against that of 7734f14): the rows that the modulator's bitstream
+moves changed (model_agreement 6.732, 2.735, 4.303, 5.799 % at tt, ss, ss_hot, ff; modulator_tone at
+most 0.29 dB; res_release at least 1.96 ns), the sndr row as resonator 2's errors moved it (worst 62.17,
+63.37, 62.27, 62.04 dB), wake_cm at most 13.2 mV (12.7 before, at ff); the other rows' worst figures are
+as before to their printed digits. Open: the 30 minutes and 180
+CPU-minutes aimed at; a 2-core machine still needs about four hours.
