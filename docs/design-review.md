@@ -73,6 +73,6 @@ another run.
 | Y3 | the caps deck drove P and N in phase, so every P-to-N coupling entered with the wrong sign; the drawn core was lopsided (YP to B1SN 7.8 fF, YN to B1SP 2.2 fF) | caps deck in antiphase (differential current); the drawn core redrawn: each OTA copy a compact block of six rows beside its switch row (input pair and cascodes common-centroid, the input pair between dummies, the CMFB cluster beside the outputs), P and N halves mirrored about one axis | model_agreement at ss; the extraction's couplings, each against its mirror | partly: the redrawn core (signoff/resonator1.toml: SIGNOFF PASS, DRC clean, LVS matched, planted via3 caught) has YP-B1SN 1.15 fF against YN-B1SP 0.85 fF (was 7.8 and 2.2); one array pair stays unmirrored, A1TN-B1SP 4.98 fF (kagres design failures, drawn first resonator redrawn); settling_p1 at most 0.034 % (ss_hot); model_agreement 2.72 % at ss, but 6.62 % at tt and 5.70 % at ff (pending); the layout script is 1,056 lines, not well under 1,000 |
 | Y4 | row res_release could not fail: it timed RES, clocked off P1; the clearing switches open on each cell's RESD, 6 to 13 ns later, unguarded against P1E ending p1 | the modulator bench probes each cell's RESD (A1, B1 in the extracted core, A2, B2 in the schematic) and the row reads the least of its gap after P2 falling and its gap before P1E falling | res_release at every corner; the crossing corners (`make crossings`) | held: res_release (the least RESD gap) 8.94, 2.25, 1.96, 8.05 ns at tt, ss, ss_hot, ff (at least 0); at the crossing corners at least 4.09 ns (ss_hot_rc_low; docs/crossings.md, run of eaa0001 on the previous core) |
 | Y5 | the comparator's offset entered the model with its sign reversed | the model decides on the trip point itself (d = 1 when y2 > v_trip) | a pytest with a known trip point | held: model/tests (pytest 467 passed in the CI run) |
-| Y6 | CI took 52 to 78 minutes and up to 367 CPU-minutes; the circuit fault reruns the sndr row; an sndr run found no operating point | CI within 30 min on 8 cores and 180 CPU-minutes; every sndr run finds its operating point (each settle deck now starts from the DC point of an `op` of its own netlist); the fault stays on the sndr row | CI's wall and CPU time (README); the faults check on the circuit fault | partly: the circuit fault is caught since the sndr bench reruns a failed deck with rshunt 1e12 (the landing's CI of commit 71e814e: nothing failed under its pending row, which is removed); CI time missed: the CI run of a1ecede took 66.9 minutes and 465 CPU-minutes (exit 0; README), 7734f14 70.6 and 504; the sndr bench runs its decks two at a time when a core is spare (126 s a run against 210 s, the same figures; kagres design failures, CI time: where it goes); the modulator, wake and settle decks solve with KLU, and each bench's time-out leaves room for a slower machine after the landing's CI of 20ff1e8 failed on the sndr row (kagres design failures, CI time: the landing's CI of 20ff1e8) |
+| Y6 | CI took 52 to 78 minutes and up to 367 CPU-minutes; the circuit fault reruns the sndr row; an sndr run found no operating point | CI within 30 min on 8 cores and 180 CPU-minutes; every sndr run finds its operating point (each settle deck now starts from the DC point of an `op` of its own netlist); the fault stays on the sndr row | CI's wall and CPU time (README); the faults check on the circuit fault | partly: the circuit fault is caught since the sndr bench reruns a failed deck with rshunt 1e12 (the landing's CI of commit 71e814e: nothing failed under its pending row, which is removed); CI time missed: the CI run of a1ecede took 66.9 minutes and 465 CPU-minutes (exit 0; README), 7734f14 70.6 and 504; the sndr bench runs its decks two at a time when a core is spare (126 s a run against 210 s, the same figures; kagres design failures, CI time: where it goes); the modulator, wake, settle and sndr settle decks solve with KLU, and each bench's time-out leaves room for a slower machine after the landing's CI of 20ff1e8 failed on the sndr row (kagres design failures, CI time: the landing's CI of 20ff1e8) |
 | Y7 | the wake bench at ff: the output common mode walked to 36 to 38 mV after RES release, a steady error of the switched-capacitor CMFB in operation | cause found: the CMFB's p1 switches opened inside the cells' own p1 kick (-22 mV, then +20 to +34 mV within 3 ns), so Cs left with the kicked level; fix: the CMFB senses in p2 (Cs across Cc in p2, refreshed to VCM - VBP in p1), Cc 200 fF and Cs 100 fF so that the outputs' load in p2 keeps settling; the sequencer's count from the worst corner plus 25 % (N_RES 9, N_RUN 4: RES 0.60 us, VALID 0.80 us after PD) | wake and wake_cm at every corner; the wake bench prints every period's common mode per copy and cm_run_max_mv, the worst from VALID to the end | held at 20 mV: wake 0.8049, 0.8056, 0.8057, 0.8044 us and wake_cm 8.4, 8.0, 7.1, 14.6 mV at tt, ss, ss_hot, ff (cm_run_max_mv the same but tt 8.7); wake_stretch (1 us) met; the 10 mV aim is missed at ff (A1 near -10 to -15 mV through the window) |
 | Y8 | ota_gain 59.42 dB at ss, 1.71 V, 85 C with low passives: resistor-set OTA margins shrink 14 % | RP L 1.7, between the passive corners; MPB 12 uA | row ota_gain_rc_cross, `make crossings-ota` | held: 61.19 dB (commit ffce306) |

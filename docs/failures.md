@@ -1192,5 +1192,5 @@ loosely. Figures (the report's table against that of 7734f14): the rows that the
 moves changed (model_agreement 6.732, 2.735, 4.303, 5.799 % at tt, ss, ss_hot, ff; modulator_tone at
 most 0.29 dB; res_release at least 1.96 ns), the sndr row as resonator 2's errors moved it (worst 62.17,
 63.37, 62.27, 62.04 dB), wake_cm at most 13.2 mV (12.7 before, at ff); the other rows' worst figures are
-as before to their printed digits. Open: the 30 minutes and 180
-CPU-minutes aimed at; a 2-core machine still needs about four hours.
+as before to their printed digits. Open: the 30 minutes and 180 CPU-minutes aimed at; a 2-core machine
+still needs about four hours.
